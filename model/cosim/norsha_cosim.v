@@ -1,0 +1,208 @@
+`timescale 1ps / 1fs
+
+// Loop logic as one d_cosim block: norsha_logic, a host that replays register writes from a
+// text file in the run folder, and a per-reference-cycle logger. With INVERT = 1 every output
+// bound for an analog block is complemented, because the transistor deck passes each of them
+// through one kit inverter. The thermometer word leaves as two 32-bit ports because the
+// Icarus shim of d_cosim swaps the 32-bit halves of a wider port on its output nodes.
+//
+// Register write file (default presets.txt), one write a line, '#' starts a comment:
+//   <cycle> <address> <value>
+// cycle is decimal, counted in REF falls after reset release; address and value are hex.
+// Writes are made in file order, at most one per cycle, each at its cycle or the first free
+// cycle after it.
+module norsha_cosim #(
+  parameter INVERT = 0,
+  parameter RAW_W = 16,
+  parameter RESET_CYCLES = 2,
+  parameter PRESET_FILE = "presets.txt",
+  parameter LOG_FILE = "cycles.log"
+) (
+  input  wire             refck,
+  input  wire             div,
+  input  wire [RAW_W-1:0] tdc_raw,
+  output wire             dco_en,
+  output wire [7:0]       band,
+  output wire [31:0]      fine_t_high,
+  output wire [31:0]      fine_t_low,
+  output wire [2:0]       mmd_mod,
+  output wire             mmd_sync,
+  output wire [9:0]       dtc_code,
+  output wire             tdc_zero,
+  output wire             tdc_clear
+);
+
+  localparam MAX_WRITES = 256;
+  localparam RAW_WEIGHTS_W = 32;
+
+  reg        rst_n;
+  reg [4:0]  reg_addr;
+  reg [15:0] reg_wdata;
+  reg        reg_we;
+  wire [15:0] reg_rdata;
+
+  wire        logic_dco_en, logic_sync, logic_zero, logic_clear;
+  wire [7:0]  logic_band;
+  wire [63:0] logic_fine_t;
+  wire [2:0]  logic_mod;
+  wire [9:0]  logic_dtc;
+
+  norsha_logic #(.RAW_W(RAW_W)) u_logic (
+    .refck(refck), .rst_n(rst_n), .tdc_raw(tdc_raw), .div(div),
+    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
+    .dco_en(logic_dco_en), .band(logic_band), .fine_t(logic_fine_t), .mmd_mod(logic_mod),
+    .mmd_sync(logic_sync), .dtc_code(logic_dtc), .tdc_zero(logic_zero), .tdc_clear(logic_clear)
+  );
+
+  wire polarity = (INVERT != 0);
+  assign dco_en    = logic_dco_en ^ polarity;
+  assign band      = logic_band ^ {8{polarity}};
+  assign fine_t_high = logic_fine_t[63:32] ^ {32{polarity}};
+  assign fine_t_low  = logic_fine_t[31:0] ^ {32{polarity}};
+  assign mmd_mod   = logic_mod ^ {3{polarity}};
+  assign mmd_sync  = logic_sync ^ polarity;
+  assign dtc_code  = logic_dtc ^ {10{polarity}};
+  assign tdc_zero  = logic_zero ^ polarity;
+  assign tdc_clear = logic_clear ^ polarity;
+
+  // write list
+  integer    write_cycle [0:MAX_WRITES-1];
+  reg [4:0]  write_addr  [0:MAX_WRITES-1];
+  reg [15:0] write_value [0:MAX_WRITES-1];
+  integer    write_count;
+  integer    next_write;
+  integer    cycle;
+  integer    rises;
+  integer    log_handle;
+
+  initial begin : load_writes
+    integer handle, fields, line_cycle, line_addr, line_value;
+    reg [8*256-1:0] line;
+    write_count = 0;
+    next_write = 0;
+    cycle = 0;
+    rises = 0;
+    rst_n = 1'b0;
+    reg_we = 1'b0;
+    reg_addr = 5'd0;
+    reg_wdata = 16'd0;
+    handle = $fopen(PRESET_FILE, "r");
+    if (handle == 0) begin
+      $display("norsha_cosim: cannot open %0s", PRESET_FILE);
+      $finish_and_return(1);
+    end
+    while (!$feof(handle)) begin
+      line = 0;
+      if ($fgets(line, handle) != 0) begin
+        fields = $sscanf(line, "%d %h %h", line_cycle, line_addr, line_value);
+        if (fields == 3) begin
+          if (write_count == MAX_WRITES) begin
+            $display("norsha_cosim: more than %0d writes in %0s", MAX_WRITES, PRESET_FILE);
+            $finish_and_return(1);
+          end
+          write_cycle[write_count] = line_cycle;
+          write_addr[write_count] = line_addr[4:0];
+          write_value[write_count] = line_value[15:0];
+          write_count = write_count + 1;
+        end else if (fields > 0 || !blank_or_comment(line)) begin
+          $display("norsha_cosim: unreadable line in %0s: %0s", PRESET_FILE, line);
+          $finish_and_return(1);
+        end
+      end
+    end
+    $fclose(handle);
+    log_handle = $fopen(LOG_FILE, "w");
+    $fdisplay(log_handle, "cycle time_ps state code valid saturated fine integrator band modulus dtc gain trim_busy");
+  end
+
+  function blank_or_comment(input [8*256-1:0] text);
+    integer i;
+    reg [7:0] c;
+    reg done;
+    begin
+      blank_or_comment = 1'b1;
+      done = 1'b0;
+      for (i = 255; i >= 0; i = i - 1) begin
+        c = text[8*i +: 8];
+        if (!done && c != 0 && c != " " && c != "\t" && c != "\n" && c != "\r") begin
+          blank_or_comment = (c == "#");
+          done = 1'b1;
+        end
+      end
+    end
+  endfunction
+
+  // Preload: writes listed at cycle 0 are placed straight into the register file as reset
+  // is released, as if a host had written them long before. The transistor decks use it to
+  // start in lock without spending simulated reference cycles on register writes.
+  task preload(input [4:0] address, input [15:0] value);
+    begin
+      case (address)
+        5'h00: begin
+          u_logic.u_regs.run = value[0];
+          u_logic.u_regs.open_loop = value[1];
+          u_logic.u_regs.hold = value[2];
+        end
+        5'h01: u_logic.u_regs.fcw_lo_shadow = value;
+        5'h02: begin
+          u_logic.u_regs.fcw_hi_shadow = value[8:0];
+          u_logic.u_regs.dtc_gain = u_logic.u_regs.gain_shadow;
+          u_logic.u_regs.fcw_int = (value[8:4] >= 5'd16) ? 5'd16 :
+                                   (value[8:4] < 5'd12) ? 5'd12 : value[8:4];
+          u_logic.u_regs.fcw_frac = (value[8:4] >= 5'd16) ? 20'd0 :
+                                    {value[3:0], u_logic.u_regs.fcw_lo_shadow};
+        end
+        5'h03: u_logic.u_regs.gain_shadow = value;
+        5'h04: u_logic.u_regs.dtc_offset = value[9:0];
+        5'h05: u_logic.u_regs.kp = value;
+        5'h06: u_logic.u_regs.ki = value;
+        5'h07: u_logic.u_regs.band_preset = value[7:0];
+        5'h08: u_logic.u_regs.fine_preset = value[6:0];
+        5'h09: u_logic.u_regs.tdc_weights[15:0] = value;
+        5'h0a: u_logic.u_regs.tdc_weights[RAW_WEIGHTS_W-1:16] = value[RAW_WEIGHTS_W-17:0];
+        default: begin
+          $display("norsha_cosim: register %0h can't be preloaded", address);
+          $finish_and_return(1);
+        end
+      endcase
+    end
+  endtask
+
+  // host: reset, then one write a cycle, set up on the rising edge for the next fall
+  always @(posedge refck) begin
+    rises = rises + 1;
+    if (rises == RESET_CYCLES) begin
+      rst_n <= 1'b1;
+      while (next_write < write_count && write_cycle[next_write] == 0) begin
+        preload(write_addr[next_write], write_value[next_write]);
+        next_write = next_write + 1;
+      end
+    end
+    reg_we <= 1'b0;
+    if (rst_n && next_write < write_count && write_cycle[next_write] <= cycle + 1) begin
+      reg_addr  <= write_addr[next_write];
+      reg_wdata <= write_value[next_write];
+      reg_we    <= 1'b1;
+      next_write = next_write + 1;
+    end
+  end
+
+  // logger: the code captured at this fall and the codes launched by it
+  always @(negedge refck) begin : log_cycle
+    reg signed [11:0] code;
+    reg valid, saturated;
+    if (rst_n) begin
+      cycle = cycle + 1;
+      code = u_logic.tdc_code;
+      valid = u_logic.code_valid;
+      saturated = u_logic.saturated;
+      #1;
+      $fdisplay(log_handle, "%0d %0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                cycle, $realtime - 1.0, u_logic.state, code, valid, saturated, u_logic.fine,
+                u_logic.integrator, u_logic.band, u_logic.modulus, u_logic.dtc_code,
+                u_logic.dtc_gain, u_logic.trim_busy);
+      $fflush(log_handle);
+    end
+  end
+
+endmodule

@@ -1,0 +1,307 @@
+"""Behavioural NORSHA loop in ngspice: the oscillator-divider model in Verilog-A and the loop
+logic with behavioural MMD, DTC and TDC in one d_cosim block.
+
+The run starts from preset codes, releases sync, trims the TDC for 18 cycles, closes the loop,
+then moves REF earlier by a time step at the source (a +250 ps step of the time error at the
+TDC pins) and runs until it has settled, ending with ten locked cycles.
+"""
+import argparse
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from norsha import loop  # noqa: E402
+from norsha.loop import mean_between, read_cycles, settling_index, time_errors  # noqa: E402
+from norsha.spice import SimulationError, read_table, run_ngspice  # noqa: E402
+
+RTL = ["mash1.sv", "dtc_ctrl.sv", "loop_filter.sv", "regs.sv", "seq.sv", "norsha_logic.sv"]
+COSIM = ["norsha_cosim.v", "mmd_behav.v", "dtc_behav.v", "loop_behav_top.v"]
+
+# register addresses, as in the register map of the logic's block note
+CTRL, FCW_LO, FCW_HI, GAIN, DTC_OFFSET, KP, KI, BAND, FINE = range(9)
+RUN = 1
+
+T_REF = 20e-9
+VDD = 1.8
+
+
+@dataclass
+class LoopCase:
+    fcw: float = 14.25
+    kdco: float = 190e3          # Hz per fine LSB
+    tdc_step_ps: float = 7.0
+    tdc_zero_ps: float = 1000.0  # setpoint T0
+    dtc_step_ps: float = 5.0
+    dtc_intrinsic_ps: float = 250.0
+    frequency_error_ppm: float = 100.0  # DCO at the preset codes against FCW*fref
+    kp: float = 0.12
+    ki: float = 0.004
+    fine_preset: int = 32
+    band_preset: int = 128
+    step_ps: float = 250.0       # time error step at the TDC pins
+    step_cycle: int = 100        # REF cycle of the step, counted from the first REF edge
+    cycles: int = 240
+    gain_error: float = 0.0      # relative error of the DTC gain preset
+    extra_writes: list = field(default_factory=list)
+
+    @property
+    def f_target(self):
+        return self.fcw / T_REF
+
+    def registers(self):
+        integer = int(self.fcw)
+        fraction = round((self.fcw - integer) * 2**20)
+        if integer >= 16:
+            integer, fraction = 16, 0
+        t_dco_ps = 1e12 / self.f_target
+        gain = round(t_dco_ps / self.dtc_step_ps * (1 + self.gain_error) * 64)
+        offset = round((self.tdc_zero_ps - self.dtc_intrinsic_ps) / self.dtc_step_ps)
+        writes = [
+            (1, KP, round(self.kp * 4096)),
+            (2, KI, round(self.ki * 65536)),
+            (3, BAND, self.band_preset),
+            (4, FINE, self.fine_preset),
+            (5, DTC_OFFSET, offset),
+            (6, GAIN, gain),
+            (7, FCW_LO, fraction & 0xFFFF),
+            (8, FCW_HI, (integer << 4) | (fraction >> 16)),
+            (10, CTRL, RUN),
+        ]
+        return writes + list(self.extra_writes)
+
+
+def preset_file(case):
+    return loop.preset_file(case.registers(), "model/loop_behav.py")
+
+
+def ref_source(case):
+    """PWL of REF with a corner at every mid-level crossing, so the bridge sees each edge exactly."""
+    first = 5e-9
+    return loop.ref_source(case.cycles + 2, case.step_cycle, case.step_ps, first=first, vdd=VDD), first
+
+
+def deck(case, vvp, osdi):
+    pwl, _ = ref_source(case)
+    f0 = case.f_target * (1 + case.frequency_error_ppm * 1e-6)
+    band = " ".join(f"d_band{i}" for i in range(7, -1, -1))
+    fine = " ".join(f"d_fine{i}" for i in range(6, -1, -1))
+    count = " ".join(f"d_count{i}" for i in range(19, -1, -1))
+    digital = f"d_en {band} {fine} d_sync {count}"
+    analog = digital.replace("d_", "")
+    stop = (case.cycles + 1) * T_REF
+    return f"""* NORSHA behavioural loop, FCW {case.fcw}
+vref refsource 0 pwl({pwl})
+rref refsource ref 50
+
+.model ref_bridge adc_bridge(in_low=0.8999 in_high=0.8999 rise_delay=1e-15 fall_delay=1e-15)
+.model div_bridge adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-15 fall_delay=1e-15)
+aref [ref] [d_ref] ref_bridge
+adiv [div] [d_div] div_bridge
+
+.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=0
+alogic [d_ref d_div] [{digital}] logic
+
+.model line_bridge dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2}
++ input_load=1e-15 t_rise=20e-12 t_fall=20e-12)
+alines [{digital}] [{analog}] line_bridge
+
+ndco en sync {band.replace("d_", "")} {fine.replace("d_", "")} {count.replace("d_", "")} div freq dco_model
+.model dco_model dco_div f0={f0:.6e} kdco={case.kdco:.6e} fine_ref={case.fine_preset} vdd={VDD}
+
+* the charge tolerance would otherwise let a DIV edge pass within one step
+.options chgtol=1e-20 reltol=1e-4
+
+.control
+pre_osdi {osdi}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(div) v(freq) v(ref)
+tran 10e-12 {stop:.6e} 0 50e-12
+wrdata loop.txt v(div) v(freq) v(ref)
+.endc
+.end
+"""
+
+
+def build(case, folder, tdc_readout, tdc_behav):
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / "loop_behav.vvp"
+    osdi = folder / "dco_div.osdi"
+    sources = [str(ROOT / "rtl" / name) for name in RTL] + [str(tdc_readout)]
+    sources += [str(ROOT / "model" / "cosim" / name) for name in COSIM] + [str(tdc_behav)]
+    for tool in ("iverilog", "openvaf"):
+        if shutil.which(tool) is None:
+            raise SimulationError(f"{tool} is not installed")
+    parameters = [f"-Ploop_behav_top.DTC_STEP_PS={case.dtc_step_ps}",
+                  f"-Ploop_behav_top.DTC_OFFSET_PS={case.dtc_intrinsic_ps}",
+                  f"-Ploop_behav_top.TDC_STEP_PS={case.tdc_step_ps}",
+                  f"-Ploop_behav_top.TDC_ZERO_PS={case.tdc_zero_ps}"]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "loop_behav_top"]
+                          + parameters + sources, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SimulationError("iverilog failed:\n" + done.stderr)
+    done = subprocess.run(["openvaf", "-o", str(osdi), str(ROOT / "model" / "dco_div.va")],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SimulationError("openvaf failed:\n" + done.stdout + done.stderr)
+    return vvp.name, osdi.name
+
+
+
+
+def read_edges(path):
+    """Edge log of loop_behav_top as {"ref"|"div"|"divd": rising-edge times in s}."""
+    edges = {"ref": [], "div": [], "divd": []}
+    lines = Path(path).read_text().splitlines()
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in edges:
+            raise SimulationError(f"{path}: unreadable line {line!r}")
+        edges[fields[0]].append(float(fields[1]) * 1e-12)
+    return {kind: np.array(times) for kind, times in edges.items()}
+
+
+
+
+
+
+def step_time(t, v, after, settle=2e-9):
+    """Time at which V first crosses half-way between its value at AFTER and its value SETTLE
+    after it starts to move."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    begin = int(np.searchsorted(t, after))
+    if begin >= len(t) - 2:
+        raise SimulationError("no samples after the requested time")
+    base = v[begin]
+    moved = np.nonzero(np.abs(v[begin:] - base) > 1e-6 * max(1.0, abs(base)))[0]
+    if len(moved) == 0:
+        raise SimulationError("the waveform does not move after the requested time")
+    first = begin + moved[0]
+    half = (base + np.interp(t[first] + settle, t, v)) / 2
+    side = np.sign(v[first - 1:] - half)
+    crossing = first - 1 + np.nonzero(side != side[0])[0][0]
+    a, b = crossing - 1, crossing
+    return float(t[a] + (half - v[a]) / (v[b] - v[a]) * (t[b] - t[a]))
+
+
+
+
+def analyse(case, cycles, edges, wave):
+    """Figures of one behavioural run (all from the model)."""
+    ref = edges["ref"]
+    if len(ref) < case.cycles:
+        raise SimulationError(f"{len(ref)} REF edges logged, {case.cycles} expected")
+    errors = time_errors(ref, edges["divd"])
+    tracking = np.nonzero(cycles["state"] == 7)[0]
+    if len(tracking) == 0:
+        raise SimulationError("the logic never reached TRACK")
+    track_time = cycles["time_ps"][tracking[0]] * 1e-12
+    step_ref = case.step_cycle
+    step_at = ref[step_ref]
+    figures = {}
+    figures["track_cycle"] = int(np.searchsorted(ref, track_time))
+    before = errors[step_ref - 10:step_ref]
+    figures["locked_error_before_ps"] = (np.nanmean(before) - case.tdc_zero_ps * 1e-12) * 1e12
+    figures["step_seen_ps"] = (errors[step_ref] - np.nanmean(before)) * 1e12
+
+    # codes captured at the fall after the step, and the fine code launched there
+    fall = np.searchsorted(cycles["time_ps"] * 1e-12, step_at)
+    figures["code_at_step"] = int(cycles["code"][fall])
+    figures["fine_move_at_step"] = int(cycles["fine"][fall] - cycles["fine"][fall - 1])
+    change = step_time(wave["time"], wave["v(freq)"], step_at)
+    figures["loop_delay_cycles"] = 1 + (change - step_at) / T_REF
+    move = np.interp(change + 2e-9, wave["time"], wave["v(freq)"]) - \
+        np.interp(change - 2e-9, wave["time"], wave["v(freq)"])
+    figures["frequency_move_ppm"] = move / (case.f_target * 1e-9) * 1e6
+
+    tolerance = 2 * case.tdc_step_ps * 1e-12
+    settled = settling_index(errors, step_ref, case.tdc_zero_ps * 1e-12, tolerance)
+    figures["settling_cycles"] = settled - step_ref
+    figures["settling_ns"] = (ref[settled] - step_at) * 1e9
+    undershoot = np.nanmin(errors[step_ref:]) - case.tdc_zero_ps * 1e-12
+    figures["overshoot_pct"] = max(0.0, -undershoot) / (case.step_ps * 1e-12) * 100
+    last = errors[-10:]
+    figures["locked_error_mean_ps"] = (last.mean() - case.tdc_zero_ps * 1e-12) * 1e12
+    figures["locked_error_pp_ps"] = (last.max() - last.min()) * 1e12
+    codes = cycles["code"][-10:]
+    figures["locked_code_max"] = int(np.max(np.abs(codes)))
+    mean_f = mean_between(wave["time"], wave["v(freq)"], ref[-11], ref[-1]) * 1e9
+    figures["freq_error_ppm"] = (mean_f / case.f_target - 1) * 1e6
+    return figures
+
+
+def run(case, folder, tdc_readout, tdc_behav):
+    """Build, simulate and read one case; returns (wall seconds, cycles, edges, waveforms)."""
+    folder = Path(folder)
+    vvp, osdi = build(case, folder, tdc_readout, tdc_behav)
+    (folder / "presets.txt").write_text(preset_file(case))
+    started = time.monotonic()
+    run_ngspice(deck(case, vvp, osdi), folder, "loop")
+    wall = time.monotonic() - started
+    wave = read_table(folder / "loop.txt")
+    return wall, read_cycles(folder / "cycles.log"), read_edges(folder / "edges.log"), wave
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--folder", default=str(ROOT / "build" / "logic" / "loop_behav"))
+    parser.add_argument("--tdc-readout", default=str(ROOT / "rtl" / "tdc_readout.sv"))
+    parser.add_argument("--tdc-behav", default=str(ROOT / "model" / "tdc_behav.v"))
+    parser.add_argument("--fcw", type=float, default=14.25)
+    parser.add_argument("--kdco-scale", type=float, default=1.0)
+    parser.add_argument("--tdc-scale", type=float, default=1.0)
+    parser.add_argument("--plot", help="write the lock transient as a PNG here")
+    args = parser.parse_args()
+    for path in (args.tdc_readout, args.tdc_behav):
+        if not Path(path).is_file():
+            raise SystemExit(f"loop_behav: missing {path}")
+    case = LoopCase(fcw=args.fcw)
+    case.kdco *= args.kdco_scale
+    case.tdc_step_ps *= args.tdc_scale
+    try:
+        wall, cycles, edges, wave = run(case, args.folder, args.tdc_readout, args.tdc_behav)
+        figures = analyse(case, cycles, edges, wave)
+    except SimulationError as failure:
+        raise SystemExit(f"loop_behav: {failure}")
+    print(f"fcw = {case.fcw}")
+    print(f"kdco_hz = {case.kdco:.0f}")
+    print(f"tdc_step_ps = {case.tdc_step_ps:g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"wall_s = {wall:.1f}")
+    if args.plot:
+        plot(case, cycles, edges, wave, args.plot)
+
+
+def plot(case, cycles, edges, wave, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    errors = (time_errors(edges["ref"], edges["divd"]) - case.tdc_zero_ps * 1e-12) * 1e12
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
+    top.plot(edges["ref"] * 1e6, errors, ".", markersize=3)
+    top.set_ylim(-100, 300)
+    top.set_ylabel("DIVD - REF - T0 (ps)")
+    top.set_title(f"Behavioural loop, FCW {case.fcw} (model)")
+    bottom.plot(wave["time"] * 1e6, (wave["v(freq)"] * 1e9 / case.f_target - 1) * 1e6)
+    bottom.set_ylim(-500, 1500)
+    bottom.set_ylabel("DCO error (ppm)")
+    bottom.set_xlabel("time (us)")
+    for axis in (top, bottom):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    main()

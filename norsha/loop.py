@@ -1,0 +1,109 @@
+"""Pieces shared by the loop decks: register presets, the REF source, the logic's cycle log,
+and the time-error measurements of a loop run."""
+from pathlib import Path
+
+import numpy as np
+
+from norsha.spice import SimulationError
+
+T_REF = 20e-9
+
+# register map of the loop logic
+CTRL, FCW_LO, FCW_HI, GAIN, DTC_OFFSET, KP, KI, BAND, FINE, TDC_W0, TDC_W1 = range(11)
+RUN = 1
+
+
+def fcw_words(fcw):
+    """FCW_LO and FCW_HI for a frequency word from 12.0 to 16.0."""
+    if not 12.0 <= fcw <= 16.0:
+        raise ValueError(f"FCW {fcw} is outside 12.0 to 16.0")
+    integer = int(fcw)
+    fraction = round((fcw - integer) * 2**20)
+    if fraction == 2**20:
+        integer, fraction = integer + 1, 0
+    if integer == 16 and fraction:
+        raise ValueError("FCW above 16.0")
+    return fraction & 0xFFFF, (integer << 4) | (fraction >> 16)
+
+
+def preset_file(writes, source):
+    """Text of the host's write list: one 'cycle address value' line a write."""
+    lines = [f"# cycle address value, written by {source}"]
+    for cycle, address, value in writes:
+        if not 0 <= value <= 0xFFFF:
+            raise ValueError(f"register {address:#x} value {value} is not 16 bits")
+        lines.append(f"{cycle} {address:02x} {value:04x}")
+    return "\n".join(lines) + "\n"
+
+
+def ref_source(cycles, step_cycle=None, step_ps=0.0, first=5e-9, edge=0.4e-9, vdd=1.8):
+    """PWL text of REF_IN at 50 MHz with EDGE ramps; from STEP_CYCLE on, every edge comes
+    STEP_PS earlier, which raises the time error at the TDC pins by STEP_PS."""
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        start = first + cycle * T_REF
+        if step_cycle is not None and cycle >= step_cycle:
+            start -= step_ps * 1e-12
+        for mid, low, high in ((start, 0.0, vdd), (start + T_REF / 2, vdd, 0.0)):
+            points += [(mid - edge / 2, low), (mid, vdd / 2), (mid + edge / 2, high)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def read_cycles(path):
+    """The logic's per-cycle log as {column: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no cycle log {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise SimulationError(f"{path} holds no cycles")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError as garbled:
+        raise SimulationError(f"{path} has a line that is not numbers") from garbled
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: rows do not match the header")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def time_errors(ref, divd, window=10e-9):
+    """DIVD minus REF for each REF rising edge, from the nearest DIVD edge within WINDOW;
+    NaN where there is none."""
+    ref = np.asarray(ref, dtype=float)
+    divd = np.asarray(divd, dtype=float)
+    errors = np.full(len(ref), np.nan)
+    if len(divd) == 0:
+        return errors
+    for index, start in enumerate(ref):
+        nearest = divd[np.argmin(np.abs(divd - start))]
+        if -window < nearest - start <= window:
+            errors[index] = nearest - start
+    return errors
+
+
+def settling_index(values, start, target, tolerance, tail=10):
+    """First index at or after START from which every value stays within TOLERANCE of TARGET;
+    raises when the run ends unsettled or fewer than TAIL values later."""
+    values = np.asarray(values, dtype=float)
+    if start >= len(values) - tail or np.isnan(values[start:]).any():
+        raise SimulationError("too few values, or a missing one, after the step")
+    outside = np.nonzero(np.abs(values[start:] - target) > tolerance)[0]
+    if len(outside) == 0:
+        return start
+    settled = start + outside[-1] + 1
+    if settled > len(values) - tail:
+        raise SimulationError(f"the time error has not settled {tail} cycles before the end")
+    return settled
+
+
+def mean_between(t, v, start, stop):
+    """Time average of V over [START, STOP] (trapezoids)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise SimulationError("averaging window outside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (stop - start))

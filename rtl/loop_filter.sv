@@ -1,0 +1,88 @@
+`timescale 1ns / 1ps
+
+// Digital PI filter, y = KP*e + I and I <- I + KI*e, updated at REF fall from the TDC code
+// captured at the same fall. The integrator holds KI*e in fine LSBs with FRAC fraction bits,
+// so a gain write changes only what is added from then on and never moves the code by itself.
+// The integer part of y, saturated to 0..FINE_MAX, is the fine code; it is launched as a
+// registered thermometer word so that the bank sees no decoder glitch.
+module loop_filter #(
+  parameter int ERROR_W = 12,
+  parameter int FRAC = 16,
+  parameter int FINE_MAX = 64
+) (
+  input  logic                      clk,
+  input  logic                      rst_n,
+  input  logic                      preset,
+  input  logic                      enable,
+  input  logic                      hold,
+  input  logic [6:0]                fine_preset,
+  input  logic signed [ERROR_W-1:0] error,
+  input  logic                      error_valid,
+  input  logic [15:0]               kp,
+  input  logic [15:0]               ki,
+  output logic [6:0]                fine,
+  output logic [FINE_MAX-1:0]       fine_t,
+  output logic signed [FRAC+8:0]    integrator
+);
+
+  // KP is unsigned Q4.12, KI unsigned Q0.16, both scaled here to FRAC fraction bits
+  localparam int KP_FRAC = 12;
+  localparam int KI_FRAC = 16;
+  localparam int ACC_W = FRAC + 9;
+  localparam int WIDE_W = ACC_W + ERROR_W + 2;
+
+  localparam logic signed [WIDE_W-1:0] I_MAX = WIDE_W'((FINE_MAX + 1) * (2 ** FRAC) - 1);
+  localparam logic signed [WIDE_W-1:0] Y_MAX = WIDE_W'(FINE_MAX * (2 ** FRAC));
+
+  logic signed [WIDE_W-1:0] proportional;
+  logic signed [WIDE_W-1:0] increment;
+  logic signed [WIDE_W-1:0] integrator_next;
+  logic signed [WIDE_W-1:0] output_sum;
+  logic [6:0]               fine_next;
+  logic [6:0]               preset_code;
+  logic signed [WIDE_W-1:0] preset_value;
+
+  assign proportional = ($signed({1'b0, kp}) * WIDE_W'(error)) <<< (FRAC - KP_FRAC);
+  assign increment    = ($signed({1'b0, ki}) * WIDE_W'(error)) >>> (KI_FRAC - FRAC);
+
+  // preset sits in the middle of its LSB so that a small KP*e leaves the code alone
+  assign preset_code  = (fine_preset > 7'(FINE_MAX)) ? 7'(FINE_MAX) : fine_preset;
+  assign preset_value = (WIDE_W'(preset_code) <<< FRAC) + WIDE_W'(2 ** (FRAC - 1));
+
+  always_comb begin
+    integrator_next = WIDE_W'(integrator) + increment;
+    if (integrator_next < 0)
+      integrator_next = '0;
+    else if (integrator_next > I_MAX)
+      integrator_next = I_MAX;
+  end
+
+  always_comb begin
+    output_sum = WIDE_W'(integrator) + proportional;
+    if (output_sum < 0)
+      fine_next = 7'd0;
+    else if (output_sum >= Y_MAX)
+      fine_next = 7'(FINE_MAX);
+    else
+      fine_next = 7'(output_sum >>> FRAC);
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      integrator <= '0;
+      fine       <= '0;
+      fine_t     <= '0;
+    end else if (preset) begin
+      integrator <= ACC_W'(preset_value);
+      fine       <= preset_code;
+      for (int i = 0; i < FINE_MAX; i++)
+        fine_t[i] <= (preset_code > 7'(i));
+    end else if (enable && !hold && error_valid) begin
+      integrator <= ACC_W'(integrator_next);
+      fine       <= fine_next;
+      for (int i = 0; i < FINE_MAX; i++)
+        fine_t[i] <= (fine_next > 7'(i));
+    end
+  end
+
+endmodule

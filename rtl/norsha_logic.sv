@@ -1,0 +1,103 @@
+`timescale 1ns / 1ps
+
+// NORSHA loop logic, clocked by REFCK. The TDC code of each reference cycle is captured at REF
+// fall together with the launch of the fine code, the next modulus and the DTC code, which gives
+// the loop its 1.5-cycle delay; only the MMD sync release acts on the rising edge.
+module norsha_logic #(
+  parameter int RAW_W = 16,
+  parameter int WEIGHTS_W = 32,
+  parameter int ERROR_W = 12
+) (
+  input  logic             refck,
+  input  logic             rst_n,
+  input  logic [RAW_W-1:0] tdc_raw,
+  input  logic             div,
+  input  logic [4:0]       reg_addr,
+  input  logic [15:0]      reg_wdata,
+  input  logic             reg_we,
+  output logic [15:0]      reg_rdata,
+  output logic             dco_en,
+  output logic [7:0]       band,
+  output logic [63:0]      fine_t,
+  output logic [2:0]       mmd_mod,
+  output logic             mmd_sync,
+  output logic [9:0]       dtc_code,
+  output logic             tdc_zero,
+  output logic             tdc_clear
+);
+
+  // registers
+  logic                 run, open_loop, hold, trim_request;
+  logic [4:0]           fcw_int;
+  logic [19:0]          fcw_frac;
+  logic [15:0]          dtc_gain, kp, ki;
+  logic [9:0]           dtc_offset;
+  logic [7:0]           band_preset;
+  logic [6:0]           fine_preset;
+  logic [WEIGHTS_W-1:0] tdc_weights;
+
+  // sequencer
+  logic [3:0] state;
+  logic       mash_restart, trim_req, loop_preset, loop_enable;
+
+  // TDC readout
+  logic signed [ERROR_W-1:0] tdc_code;
+  logic                      code_valid, saturated, unshaped, trim_busy;
+
+  // MASH and filter
+  logic [4:0]  modulus;
+  logic [19:0] residue_dtc, residue_lead, residue_lag;
+  logic [6:0]  fine;
+  logic signed [24:0] integrator;
+
+  regs #(.WEIGHTS_W(WEIGHTS_W)) u_regs (
+    .clk(refck), .rst_n,
+    .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
+    .run, .open_loop, .hold, .trim_request,
+    .fcw_int, .fcw_frac, .dtc_gain, .dtc_offset, .kp, .ki,
+    .band_preset, .fine_preset, .tdc_weights,
+    .status_state(state), .status_band(band), .status_fine(fine), .status_gain(dtc_gain)
+  );
+
+  seq u_seq (
+    .clk(refck), .rst_n,
+    .run, .trim_request, .trim_busy,
+    .state, .dco_en, .mmd_sync, .mash_restart, .trim_req, .loop_preset, .loop_enable
+  );
+
+  tdc_readout #(.RAW_W(RAW_W), .WEIGHTS_W(WEIGHTS_W), .CODE_W(ERROR_W)) u_tdc_readout (
+    .clk(refck), .rst_n,
+    .raw(tdc_raw), .weights(tdc_weights), .trim_req,
+    .tdc_zero, .tdc_clear,
+    .code(tdc_code), .code_valid, .saturated, .unshaped, .trim_busy
+  );
+
+  mash1 #(.FRAC_W(20)) u_mash1 (
+    .clk(refck), .rst_n,
+    .restart(mash_restart), .fcw_int, .fcw_frac,
+    .modulus, .residue_dtc, .residue_lead, .residue_lag
+  );
+
+  loop_filter #(.ERROR_W(ERROR_W), .FRAC(16), .FINE_MAX(64)) u_loop_filter (
+    .clk(refck), .rst_n,
+    .preset(loop_preset || open_loop), .enable(loop_enable), .hold,
+    .fine_preset, .error(tdc_code), .error_valid(code_valid),
+    .kp, .ki,
+    .fine, .fine_t, .integrator
+  );
+
+  dtc_ctrl #(.FRAC_W(20), .CODE_W(10), .GAIN_W(16), .GAIN_FRAC(6)) u_dtc_ctrl (
+    .clk(refck), .rst_n,
+    .offset(dtc_offset), .gain(dtc_gain), .residue(residue_dtc),
+    .code(dtc_code)
+  );
+
+  // band search comes here; until then the preset drives the bank
+  assign band = band_preset;
+
+  assign mmd_mod = 3'(modulus - 5'd12);
+
+  // div, saturated, unshaped and residue_lag are for the frequency search, lock detection
+  // and gain calibration, which are not built yet
+
+endmodule

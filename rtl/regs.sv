@@ -1,0 +1,138 @@
+`timescale 1ns / 1ps
+
+// Register file on the 16-bit REFCK port; writes are sampled at REF fall. The fractional word
+// spans FCW_LO and FCW_HI: FCW_LO and GAIN only load shadows, and the write of FCW_HI moves the
+// whole word and the DTC gain preset into use at that one fall, so a half-written word never
+// reaches the MASH. A word of 16 or more is taken as exactly 16.0.
+module regs #(
+  parameter int WEIGHTS_W = 32
+) (
+  input  logic                 clk,
+  input  logic                 rst_n,
+  input  logic [4:0]           addr,
+  input  logic [15:0]          wdata,
+  input  logic                 we,
+  output logic [15:0]          rdata,
+
+  output logic                 run,
+  output logic                 open_loop,
+  output logic                 hold,
+  output logic                 trim_request,
+  output logic [4:0]           fcw_int,
+  output logic [19:0]          fcw_frac,
+  output logic [15:0]          dtc_gain,
+  output logic [9:0]           dtc_offset,
+  output logic [15:0]          kp,
+  output logic [15:0]          ki,
+  output logic [7:0]           band_preset,
+  output logic [6:0]           fine_preset,
+  output logic [WEIGHTS_W-1:0] tdc_weights,
+
+  input  logic [3:0]           status_state,
+  input  logic [7:0]           status_band,
+  input  logic [6:0]           status_fine,
+  input  logic [15:0]          status_gain
+);
+
+  localparam logic [4:0] ADDR_CTRL       = 5'h00;
+  localparam logic [4:0] ADDR_FCW_LO     = 5'h01;
+  localparam logic [4:0] ADDR_FCW_HI     = 5'h02;
+  localparam logic [4:0] ADDR_GAIN       = 5'h03;
+  localparam logic [4:0] ADDR_DTC_OFFSET = 5'h04;
+  localparam logic [4:0] ADDR_KP         = 5'h05;
+  localparam logic [4:0] ADDR_KI         = 5'h06;
+  localparam logic [4:0] ADDR_BAND       = 5'h07;
+  localparam logic [4:0] ADDR_FINE       = 5'h08;
+  localparam logic [4:0] ADDR_TDC_W0     = 5'h09;
+  localparam logic [4:0] ADDR_TDC_W1     = 5'h0a;
+  localparam logic [4:0] ADDR_STATE      = 5'h10;
+  localparam logic [4:0] ADDR_CODES      = 5'h11;
+  localparam logic [4:0] ADDR_GAIN_NOW   = 5'h12;
+
+  logic [15:0] fcw_lo_shadow;
+  logic [8:0]  fcw_hi_shadow;
+  logic [15:0] gain_shadow;
+  logic [4:0]  int_written;
+  logic        word_full;
+
+  assign int_written = wdata[8:4];
+  assign word_full = (int_written >= 5'd16);
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      run           <= 1'b0;
+      open_loop     <= 1'b0;
+      hold          <= 1'b0;
+      trim_request  <= 1'b0;
+      fcw_lo_shadow <= '0;
+      fcw_hi_shadow <= {5'd14, 4'd0};
+      gain_shadow   <= '0;
+      fcw_int       <= 5'd14;
+      fcw_frac      <= '0;
+      dtc_gain      <= '0;
+      dtc_offset    <= '0;
+      kp            <= 16'd492;
+      ki            <= 16'd262;
+      band_preset   <= 8'd128;
+      fine_preset   <= 7'd32;
+      tdc_weights   <= '0;
+    end else begin
+      trim_request <= 1'b0;
+      if (we) begin
+        case (addr)
+          ADDR_CTRL: begin
+            run          <= wdata[0];
+            open_loop    <= wdata[1];
+            hold         <= wdata[2];
+            trim_request <= wdata[3];
+          end
+          ADDR_FCW_LO: fcw_lo_shadow <= wdata;
+          ADDR_FCW_HI: begin
+            fcw_hi_shadow <= wdata[8:0];
+            dtc_gain      <= gain_shadow;
+            if (word_full) begin
+              fcw_int  <= 5'd16;
+              fcw_frac <= '0;
+            end else if (int_written < 5'd12) begin
+              fcw_int  <= 5'd12;
+              fcw_frac <= {wdata[3:0], fcw_lo_shadow};
+            end else begin
+              fcw_int  <= int_written;
+              fcw_frac <= {wdata[3:0], fcw_lo_shadow};
+            end
+          end
+          ADDR_GAIN:       gain_shadow <= wdata;
+          ADDR_DTC_OFFSET: dtc_offset  <= wdata[9:0];
+          ADDR_KP:         kp          <= wdata;
+          ADDR_KI:         ki          <= wdata;
+          ADDR_BAND:       band_preset <= wdata[7:0];
+          ADDR_FINE:       fine_preset <= wdata[6:0];
+          ADDR_TDC_W0:     tdc_weights[15:0] <= wdata;
+          ADDR_TDC_W1:     tdc_weights[WEIGHTS_W-1:16] <= wdata[WEIGHTS_W-17:0];
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  always_comb begin
+    case (addr)
+      ADDR_CTRL:       rdata = {12'd0, 1'b0, hold, open_loop, run};
+      ADDR_FCW_LO:     rdata = fcw_lo_shadow;
+      ADDR_FCW_HI:     rdata = {7'd0, fcw_hi_shadow};
+      ADDR_GAIN:       rdata = gain_shadow;
+      ADDR_DTC_OFFSET: rdata = {6'd0, dtc_offset};
+      ADDR_KP:         rdata = kp;
+      ADDR_KI:         rdata = ki;
+      ADDR_BAND:       rdata = {8'd0, band_preset};
+      ADDR_FINE:       rdata = {9'd0, fine_preset};
+      ADDR_TDC_W0:     rdata = tdc_weights[15:0];
+      ADDR_TDC_W1:     rdata = 16'(tdc_weights[WEIGHTS_W-1:16]);
+      ADDR_STATE:      rdata = {12'd0, status_state};
+      ADDR_CODES:      rdata = {1'b0, status_fine, status_band};
+      ADDR_GAIN_NOW:   rdata = status_gain;
+      default:         rdata = 16'd0;
+    endcase
+  end
+
+endmodule

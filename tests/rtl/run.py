@@ -1,0 +1,57 @@
+"""Compile and run every self-checking RTL testbench in this folder with Icarus Verilog.
+
+A bench passes when vvp exits 0 and prints its PASS line; anything else, a missing tool
+included, fails the run.
+"""
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+SOURCES = ["mash1.sv", "dtc_ctrl.sv", "loop_filter.sv", "regs.sv", "seq.sv"]
+
+
+def main():
+    build = ROOT / "build" / "logic" / "rtl_tests"
+    build.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"FAIL: {tool} is not installed")
+            return 1
+    benches = sorted(HERE.glob("*_tb.sv"))
+    if not benches:
+        print("FAIL: no testbenches found")
+        return 1
+    failed = []
+    for bench in benches:
+        name = bench.stem
+        image = build / f"{name}.vvp"
+        compiled = subprocess.run(
+            ["iverilog", "-g2012", "-o", str(image), "-s", name, str(bench)]
+            + [str(ROOT / "rtl" / source) for source in SOURCES],
+            capture_output=True, text=True)
+        if compiled.returncode != 0:
+            print(f"FAIL {name}: iverilog\n{compiled.stderr}")
+            failed.append(name)
+            continue
+        try:
+            ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                                 timeout=120)
+        except subprocess.TimeoutExpired:
+            print(f"FAIL {name}: timed out")
+            failed.append(name)
+            continue
+        (build / f"{name}.log").write_text(ran.stdout + ran.stderr)
+        if ran.returncode != 0 or f"PASS {name}" not in ran.stdout:
+            print(f"FAIL {name}\n{ran.stdout[-2000:]}{ran.stderr[-2000:]}")
+            failed.append(name)
+        else:
+            print(f"pass {name}")
+    print(f"{len(benches) - len(failed)} of {len(benches)} RTL testbenches pass")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+# NORSHA
+
+NORSHA is a fractional-N all-digital PLL for SoC clocking in SKY130: a 50 MHz reference in,
+a 600 to 800 MHz clock out, at 1.8 V ±5 % from −40 to 125 °C. A ring DCO with binary
+capacitor bands and a thermometer fine bank is divided by a TSPC multi-modulus divider
+(12…16) that a first-order MASH steps; a capacitor-loaded inverter-chain DTC cancels the
+fractional ramp, and a gated-ring Vernier TDC, whose rings hold their phase between
+measurements, shapes its quantisation error to first order. A digital PI loop filter in
+SystemVerilog closes the loop. Every analog block is a hand-written SPICE subcircuit on the
+kit's devices.
+
+```
+REF_IN ─50Ω─▶ refbuf ──REFCK──────────────────────────▶ START ┐ tdc: slow and fast gated rings,
+                │                                               │ arbiters, lap counters ──▶ logic
+                │            ┌─▶ dtc ──DIVD────────────▶ STOP  ┘
+                │            │
+                │   dco ──▶ mmd (÷12…16) ─DIV─┘     dco ──▶ outbuf ──▶ CKOUT (250 fF)
+                │    ▲ band (8 bits), fine (64 units)
+                └──▶ logic (REFCK): sequencer, PI, MASH-1, DTC code, TDC readout, registers
+bias (beta multiplier) ──▶ dco (light starving)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Rows that are not met yet, and parts not built yet, are listed with their reasons in
+`signoff/pending`; the datasheet (docs/datasheet.md) gives every figure with its corner and
+source.
+
+## Running it
+
+The project needs the `signoff` command, the project's sign-off tool, installed on the
+machine; its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means
+that everything failing is on the pending list). It also needs ngspice 45 with d_cosim, Icarus
+Verilog, OpenVAF, Yosys and the SKY130 kit under `$PDK_ROOT`.
+
+On a fresh machine, from the project's root:
+
+```
+make loop-tt    # the closed loop at tt: fits, settling run, ten transistor cycles, lock PNG
+make check      # the tests: Python measurements, RTL benches, model precision
+```
+
+`make loop-tt` takes about MAIN_MINUTES minutes and writes `build/loop_lock_tt.png`.
+`bash .ci/run` does what CI does: installs the Python packages, builds the model and the
+logic, runs `make check`, then `signoff run signoff/norsha.toml`, and prints `signoff/pending`.
+
+## Layout of the project
+
+| folder | what |
+|---|---|
+| circuits/ | one analog block a file; `norsha.spice`, the analog top, is written by `scripts/make_top.py` |
+| rtl/ | the loop logic, one module a file |
+| model/ | the Verilog-A oscillator models and the Verilog side of the d_cosim decks |
+| benches/ | the block and loop benches (signoff command benches and make targets) |
+| norsha/ | measurement and simulation helpers of the benches, with tests in tests/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| docs/ | datasheet, block notes, design review, design failures, plots |

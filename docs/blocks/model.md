@@ -1,0 +1,112 @@
+# Behavioural model: oscillator-divider and closed loop
+
+## Oscillator-divider (model/dco_div.va)
+
+The model never draws the 700 MHz waveform. It integrates the DCO phase in cycles,
+
+    phase = ∫ f·released dt,   f = (f0 + kdco·(fine − fine_ref) + kband·(band − band_ref))·en,
+
+and raises DIV when the phase reaches the cumulative count K that the behavioural MMD supplies as
+a 20-bit word (K grows by the modulus at each DIV edge). DIV falls two DCO cycles later, so it is
+high for about 2.8 ns. Both edges are tanh steps 0.001 cycles wide (about 1.4 ps at 712.5 MHz),
+driven through 10 Ω into 10 fF inside the model. A second output gives f at 1 V per GHz. The fine
+and band lines are summed with their binary weights, so a code change ramps f linearly with the
+line ramps and the trapezoidal integral stays exact; the count lines are thresholded at vdd/2.
+`released` is 1 − V(sync)/vdd, so a linear sync ramp acts at its midpoint. Only the first sync
+release is modelled: a later sync freezes the phase instead of restarting it. OpenVAF compiles it
+(`make model-osdi`, build/model/dco_div.osdi); it uses only idt and ddt.
+
+| parameter | default | meaning |
+|---|---|---|
+| f0 | 712.5 MHz | frequency at fine_ref and band_ref |
+| kdco | 190 kHz | Hz per fine LSB |
+| fine_ref, band_ref | 32, 128 | codes at which f = f0 |
+| kband | 0 | Hz per band step |
+| high | 2 | DIV high time in DCO cycles |
+| ramp | 0.001 | DIV edge width in DCO cycles |
+| rout, cout | 10 Ω, 10 fF | DIV output |
+
+f0 and kdco are to be fitted per corner by the loop bench at the locked band; kband is left at 0
+until the band search needs it.
+
+### Precision
+
+`make dco-div-check` (model/dco_div_check.py) runs the loop deck open at FCW 14.0 and compares each
+DIV rising edge, interpolated at vdd/2, with the edge worked out from the phase integral. Only the
+release instant is taken from the first edge. Run here with the stand-in TDC readout and model:
+
+| run | edges | span | worst edge error | wall time |
+|---|---|---|---|---|
+| constant fine code | 209 | 4.16 µs | 0.0049 ps | 3.5 s |
+| fine step 32 → 40 at 2 µs | 210 | 4.18 µs | 0.0091 ps | 3.5 s |
+
+The limit is 0.1 ps. The phase reaches about 2,970 cycles in these runs.
+
+## Behavioural MMD, DTC and TDC (model/cosim)
+
+`mmd_behav.v` registers the modulus at the DIV rising edge and adds it to K at the next REF fall,
+while DIV is low. It holds K at 12 + mod while `sync` is high, so the first edge comes M cycles
+after the release. Because K changes only at REF falls, the model needs one REF fall between each
+DIV fall and the next DIV rise, which holds near lock but not during a coarse frequency search.
+`dtc_behav.v` delays both DIV edges by D0 + code·step, the code taken at the edge. The TDC is the
+TDC block's behavioural model (model/tdc_behav.v); `loop_behav_top.v` passes it STEP_PS and
+ZERO_PS. Until that file exists the runs here used a stand-in in the build folder: a quantiser with
+held residue (first-order shaping), STOP = START + ZERO_PS in zero mode, a timeout at 8 ns and an
+early flag when DIVD came less than 4 ns before START.
+
+The REF source is a PWL through 50 Ω with 0.4 ns edges and a corner at each mid-level crossing,
+so the adc_bridge sees every REF edge exactly at a time point. DIV edges reach the Verilog side
+within 0.25 ps of the interpolated crossing (a fixed 1 ps, the same for REF, is added by the
+bridges and cancels). DIVD stays inside the Verilog block.
+
+## Behavioural loop (model/loop_behav.py)
+
+`make loop-behav` builds the Verilog and the model into build/logic/loop_behav, writes
+`presets.txt`, runs ngspice once and prints figures. The case: FCW 14.25, DCO 100 ppm fast at the
+preset codes, KP = 0.12, KI = 0.004, Kdco = 190 kHz, TDC step 7 ps, T0 = 1 ns, DTC step 5 ps,
+g preset to Tdco/step. Presets are written in cycles 1 to 8 and `run` in cycle 10 (cycles counted in REF falls after
+reset); sync is released at the next REF rising edge, ALIGN starts at cycle 11, the zero trim takes
+18 cycles, and TRACK starts at cycle 31. At cycle 100 every later
+REF edge comes 250 ps earlier at the source, a +250 ps step of the time error at the TDC pins.
+The run is 240 reference cycles (4.8 µs).
+
+Results (model, stand-in TDC, `make loop-behav TDC_READOUT=… TDC_BEHAV=…`):
+
+| figure | value |
+|---|---|
+| time error before the step, mean of 10 cycles, from T0 | −0.9 ps |
+| step seen at the TDC | +249.7 ps, code +35 |
+| fine code moved at the capturing fall | +4 LSB (DCO +1067 ppm) |
+| loop delay, from the REF edge of the step to the half-way point of the f change | 1.501 cycles |
+| undershoot after the step | 21 % of the step |
+| settling to within ±2 TDC steps of T0 | 78 cycles (1.56 µs) |
+| last ten cycles: mean time error from T0, peak-to-peak | −1.8 ps, 7.6 ps |
+| last ten cycles: largest TDC code, mean frequency error | 1, +6.6 ppm |
+| wall time | 3.6 s |
+
+The signs are right: a late DIVD gives a positive code, which raises the fine code and the DCO
+frequency. The response matches the linear loop of the NORSHA architecture, section 1, with the
+1.5-cycle delay: worked in reals for the same gains it dips to −48 ps after the step, against −53 ps
+here. The slow tail after the undershoot is the integrator's, so settling to ±2 steps takes about
+80 cycles.
+
+Gain margin, one factor at a time, same case (model, stand-in TDC):
+
+| case | loop gain | settling (cycles) | undershoot |
+|---|---|---|---|
+| nominal | 1× | 78 | 21 % |
+| Kdco × 0.5 | 0.5× | 114 | 30 % |
+| Kdco × 2 | 2× | 58 | 15 % |
+| TDC step × 0.5 (3.5 ps) | 2× | 101 | 14 % |
+| TDC step × 2 (14 ps) | 0.5× | 110 | 34 % |
+
+The two combined extremes (Kdco × 2 with step × 0.5, and Kdco × 0.5 with step × 2) did not settle
+to ±2 TDC steps within the run. With 4× gain the loop is stable, but one fine LSB then walks the
+phase by 10.7 ps a cycle, more than the ±7 ps band; with ¼ gain the run is too short. These two
+cases are listed as not met by this run.
+
+## Not done yet
+
+The model's f0 and kdco are not yet fitted from the DCO bench; the TDC block's behavioural model
+and readout were not available, so every figure above comes from the stand-in. No band term, DCO
+noise, temperature term, or DTC curve from the DTC bench is in the model yet.
