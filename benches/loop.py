@@ -71,6 +71,7 @@ class Presets:
     kp: int                  # Q4.12
     ki: int                  # Q0.16
     weights: tuple           # TDC_W0, TDC_W1
+    setpoint: int            # TDC codes that the loop holds DIVD after REFCK
     trim: int = None         # TDC trim to load; None runs the zero trim
     extra: list = field(default_factory=list)
 
@@ -80,11 +81,12 @@ class Presets:
         writes = [(loop.KP, self.kp), (loop.KI, self.ki), (loop.BAND, self.band),
                   (loop.FINE, self.fine), (loop.DTC_OFFSET, self.offset),
                   (loop.GAIN, self.gain), (loop.FCW_LO, low), (loop.FCW_HI, high),
-                  (loop.TDC_W0, self.weights[0]), (loop.TDC_W1, self.weights[1])]
+                  (loop.TDC_W0, self.weights[0]), (loop.TDC_W1, self.weights[1]),
+                  (loop.SETPOINT, self.setpoint)]
         control = loop.RUN
         if self.trim is not None:
             writes.append((loop.TDC_TRIM, self.trim & 0xFFFF))
-            control |= loop.KEEP_TRIM
+            control |= loop.KEEP_TRIM | loop.CAPTURE_PHASE
         writes += self.extra
         if preload:
             return [(0, address, value) for address, value in writes] + [(0, loop.CTRL, control)]
@@ -109,11 +111,18 @@ def presets_for(fit, fine, trim=None):
         raise spice.SimulationError(f"gains out of their registers: KP {kp}, KI {ki}, g {gain / 64}")
     return Presets(band=fit.band, fine=int(np.clip(round(fine), 0, 64)), gain=gain,
                    offset=OFFSET_CODE, kp=round(kp * 4096), ki=round(ki * 65536),
-                   weights=fit.tdc.weight_words, trim=trim)
+                   weights=fit.tdc.weight_words, setpoint=round(SETPOINT_S / fit.tdc.step_s),
+                   trim=trim)
 
 
 # DTC code offset: keeps D0 + g*r inside the 10-bit code for g up to about 900
 OFFSET_CODE = 64
+# phase setpoint T0: DIVD this long after REFCK in lock
+SETPOINT_S = 1e-9
+# the model divider's edge through its two kit inverters, an estimate
+DIV_PATH_S = 50e-12
+# a REF cycle inside the zero trim of the settling run
+ALIGN_SHIFT_CYCLE = 20
 
 
 def build_logic(folder, fit, ext_divd, ext_raw):
@@ -126,7 +135,8 @@ def build_logic(folder, fit, ext_divd, ext_raw):
                   f"-Ploop_top.EXT_RAW={int(ext_raw)}",
                   f"-Ploop_top.DTC_OFFSET_PS={fit.dtc_d0_s * 1e12:.3f}",
                   f"-Ploop_top.DTC_STEP_PS={fit.dtc_step_s * 1e12:.4f}",
-                  f"-Ploop_top.TDC_STEP_PS={fit.tdc.step_s * 1e12:.4f}",
+                  f"-Ploop_top.TDC_SLOW_NS={fit.tdc.slow_s * 1e9:.5f}",
+                  f"-Ploop_top.TDC_FAST_NS={fit.tdc.fast_s * 1e9:.5f}",
                   f"-Pnorsha_cosim.RAW_W={len(raw_pins())}"]
     done = subprocess.run(["iverilog", "-g2012", "-s", "loop_top", "-o", str(vvp)] + parameters
                           + sources, capture_output=True, text=True)
@@ -189,8 +199,8 @@ def header_lines(header, netlist, title):
     return vdd, lines
 
 
-def ref_lines(cycles, step_cycle, step_ps, vdd):
-    pwl = loop.ref_source(cycles, step_cycle, step_ps, first=FIRST_REF, vdd=vdd)
+def ref_lines(cycles, step_cycle, step_ps, vdd, steps=()):
+    pwl = loop.ref_source(cycles, step_cycle, step_ps, first=FIRST_REF, vdd=vdd, steps=steps)
     return [f"vrefsource refsource 0 pwl({pwl})", "rrefsource refsource ref_in 50",
             "cref ref_in 0 2p  $ pin and board capacitance", "xref ref_in refck vdd_ref 0 refbuf",
             "cw_refck refck 0 20f  $ estimate, REFCK to the TDC and the logic"]
@@ -200,7 +210,10 @@ def settling_deck(header, netlist, fit, vvp, osdi, cycles, step_cycle, step_ps, 
     """Settling run: refbuf, and per SWAP the DTC and TDC, as transistors; the oscillator and
     divider as the fitted model."""
     vdd, lines = header_lines(header, netlist, "NORSHA loop bench, settling run")
-    lines += ref_lines(cycles, step_cycle, step_ps, vdd)
+    # During the zero trim REF moves later by the DIVD delay that the sync release leaves beyond
+    # the setpoint, so the loop closes near T0 and the run is spent on the step.
+    start_ps = (fit.dtc_d0_s + OFFSET_CODE * fit.dtc_step_s + DIV_PATH_S - SETPOINT_S) * 1e12
+    lines += ref_lines(cycles, step_cycle, step_ps, vdd, steps=[(ALIGN_SHIFT_CYCLE, -start_ps)])
     fine_model = vector("", bits("fine", 7))
     if "mmd" in swap:
         lines += [
@@ -241,15 +254,18 @@ def settling_deck(header, netlist, fit, vvp, osdi, cycles, step_cycle, step_ps, 
                   "xstopn stopload divd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15"]
     lines += logic_block(vvp, vdd, "dtc" in swap, "tdc" in swap)
     stop = FIRST_REF + (cycles - 0.5) * T_REF
+    if "tdc" not in swap:
+        # the model TDC times DIVD through a bridge, which reports a crossing at the first time
+        # point after it: keep the steps at the edges short
+        lines.append(".options chgtol=1e-20 reltol=1e-4")
     lines += [
-        ".options chgtol=1e-20 reltol=1e-4",
         ".control",
         f"pre_osdi {osdi}",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(refck) v(divd) v(div) v(freq)",
-        f"tran 10e-12 {stop:.6e} 0 20e-12",
+        f"tran 10e-12 {stop:.6e}",
         "wrdata settle.txt v(refck) v(divd) v(div) v(freq)",
         ".endc",
         ".end",
@@ -351,13 +367,21 @@ def window_frequency(clk, start, stop):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def analyse_cycles(table, cycles, vdd, t0, step_s, measured=10):
-    """Figures of the transistor cycles run over its last MEASURED reference cycles."""
+def analyse_cycles(table, cycles, vdd, step_s, measured=10):
+    """Figures of the transistor cycles run over its last MEASURED reference cycles. The loop
+    captured its phase setpoint at the conversion of the REF edge before it entered TRACK."""
     ref = rising(table, "v(refck)", vdd)
     divd = rising(table, "v(divd)", vdd)
     div, counts, moduli = dco_counts(table, vdd)
     clk = rising(table, "v(xtop.dcop)", vdd)
     errors = loop.time_errors(ref, divd)
+    tracking = np.nonzero(cycles["state"] == STATE_TRACK)[0]
+    if len(tracking) == 0:
+        raise spice.SimulationError("the logic never reached TRACK in the cycles run")
+    captured = int(np.searchsorted(ref, cycles["time_ps"][tracking[0]] * 1e-12)) - 1
+    if captured < 0 or np.isnan(errors[captured]):
+        raise spice.SimulationError("no DIVD edge at the conversion that set the phase")
+    t0 = errors[captured]
     if len(ref) < measured + 2:
         raise spice.SimulationError(f"only {len(ref)} REF edges in the cycles run")
     window = ref[-measured - 1:-1]
@@ -401,6 +425,21 @@ def analyse_cycles(table, cycles, vdd, t0, step_s, measured=10):
     }
 
 
+@dataclass
+class TdcFit:
+    step_s: float            # Vernier step
+    slow_s: float            # stage delays, for the behavioural TDC of the swap runs
+    fast_s: float
+    weight_words: tuple      # TDC_W0 (clear offset), TDC_W1 (codes per lap)
+
+
+def tdc_fit(header, netlist, folder):
+    found = tdc.measure_for_loop(header, netlist, folder, os.environ.get("SIGNOFF_CORNER", "tt"))
+    weights = found["weights"]
+    fast = found["codes_per_lap"] * found["step_s"] / (2 * tdc.STAGES)
+    return TdcFit(found["step_s"], fast + found["step_s"], fast, (weights & 0xFFFF, weights >> 16))
+
+
 def fit_blocks(header, netlist, folder):
     """Measure what the loop needs of its blocks at this corner: the band for FCW, Kdco there,
     the DTC over the codes used, and the TDC step and readout weights."""
@@ -409,10 +448,10 @@ def fit_blocks(header, netlist, folder):
     codes = [OFFSET_CODE, OFFSET_CODE + 256, OFFSET_CODE + 512]
     runs = dtc.measure_codes(header, netlist, Path(folder) / "fit_dtc", codes)
     step, intercept, _ = measure.linear_fit([run.code for run in runs], [run.rise_s for run in runs])
-    tdc_fit = tdc.loop_fit(header, netlist, Path(folder) / "fit_tdc")
+    tdc_found = tdc_fit(header, netlist, Path(folder) / "fit_tdc")
     f_ref = point.f0_hz + point.kdco_hz * 32
     return Fit(band=point.band, f_ref_hz=f_ref, kdco_hz=point.kdco_hz, dtc_step_s=step,
-               dtc_d0_s=intercept, tdc=tdc_fit)
+               dtc_d0_s=intercept, tdc=tdc_found)
 
 
 def print_figures(prefix, figures):
@@ -439,7 +478,11 @@ def main():
     except KeyError as missing:
         print(f"loop bench: {missing.args[0]} is not set", file=sys.stderr)
         return 2
-    swap = set(args.swap.split(",")) if args.swap else set()
+    # LOOP_SWAP, set by `make loop-swap`, runs one swap stage's settling run alone
+    chosen = os.environ.get("LOOP_SWAP", args.swap)
+    swap = set(chosen.split(",")) | {"refbuf"}
+    if "LOOP_SWAP" in os.environ:
+        args.no_cycles = True
     started = time.monotonic()
     try:
         vdd = dco.header_vdd(header)
@@ -481,7 +524,7 @@ def main():
         done = time.monotonic()
         table = spice.read_table(run / "cycles.txt")
         log = loop.read_cycles(run / "cycles.log")
-        result = analyse_cycles(table, log, vdd, settle["t0_ps"] * 1e-12, fit.tdc.step_s)
+        result = analyse_cycles(table, log, vdd, fit.tdc.step_s)
         for detail in result.pop("details"):
             print(f"# cycle error: {detail}")
         print(f"# cycles run: {CYCLES_RUN} cycles, {done - settled_at:.0f} s")

@@ -9,8 +9,10 @@ from norsha.spice import SimulationError
 T_REF = 20e-9
 
 # register map of the loop logic
-CTRL, FCW_LO, FCW_HI, GAIN, DTC_OFFSET, KP, KI, BAND, FINE, TDC_W0, TDC_W1 = range(11)
+CTRL, FCW_LO, FCW_HI, GAIN, DTC_OFFSET, KP, KI, BAND, FINE, TDC_W0, TDC_W1, TDC_TRIM, SETPOINT = range(13)
 RUN = 1
+KEEP_TRIM = 1 << 4
+CAPTURE_PHASE = 1 << 5
 
 
 def fcw_words(fcw):
@@ -36,16 +38,21 @@ def preset_file(writes, source):
     return "\n".join(lines) + "\n"
 
 
-def ref_source(cycles, step_cycle=None, step_ps=0.0, first=5e-9, edge=0.4e-9, vdd=1.8):
-    """PWL text of REF_IN at 50 MHz with EDGE ramps; from STEP_CYCLE on, every edge comes
-    STEP_PS earlier, which raises the time error at the TDC pins by STEP_PS."""
+def ref_source(cycles, step_cycle=None, step_ps=0.0, first=5e-9, edge=0.4e-9, vdd=1.8, steps=()):
+    """PWL text of REF_IN at 50 MHz with EDGE ramps. From STEP_CYCLE on, every edge comes STEP_PS
+    earlier, which raises the time error at the TDC pins by STEP_PS; STEPS adds more such
+    (cycle, ps) steps, a negative one moving the edges later."""
+    shifts = list(steps)
+    if step_cycle is not None:
+        shifts.append((step_cycle, step_ps))
     points = [(0.0, 0.0)]
     for cycle in range(cycles):
-        start = first + cycle * T_REF
-        if step_cycle is not None and cycle >= step_cycle:
-            start -= step_ps * 1e-12
+        start = first + cycle * T_REF - sum(ps for at, ps in shifts if cycle >= at) * 1e-12
         for mid, low, high in ((start, 0.0, vdd), (start + T_REF / 2, vdd, 0.0)):
             points += [(mid - edge / 2, low), (mid, vdd / 2), (mid + edge / 2, high)]
+    times = [t for t, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("REF steps move an edge past its neighbour")
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 

@@ -4,7 +4,7 @@
 // fall together with the launch of the fine code, the next modulus and the DTC code, which gives
 // the loop its 1.5-cycle delay; only the MMD sync release acts on the rising edge.
 module norsha_logic #(
-  parameter int RAW_W = 16,
+  parameter int RAW_W = 18,
   parameter int WEIGHTS_W = 32,
   parameter int ERROR_W = 12
 ) (
@@ -27,7 +27,9 @@ module norsha_logic #(
 );
 
   // registers
-  logic                 run, open_loop, hold, trim_request;
+  logic                 run, open_loop, hold, trim_request, keep_trim, trim_load;
+  logic                 capture_phase, setpoint_load, enter_track;
+  logic [15:0]          tdc_trim, trim_now;
   logic [4:0]           fcw_int;
   logic [19:0]          fcw_frac;
   logic [15:0]          dtc_gain, kp, ki;
@@ -41,7 +43,9 @@ module norsha_logic #(
   logic       mash_restart, trim_req, loop_preset, loop_enable;
 
   // TDC readout
-  logic signed [ERROR_W-1:0] tdc_code;
+  logic signed [ERROR_W-1:0] tdc_code, phase_error;
+  logic signed [15:0]        setpoint, setpoint_now;
+  logic signed [ERROR_W:0]   offset_code;
   logic                      code_valid, saturated, unshaped, trim_busy;
 
   // MASH and filter
@@ -53,21 +57,25 @@ module norsha_logic #(
   regs #(.WEIGHTS_W(WEIGHTS_W)) u_regs (
     .clk(refck), .rst_n,
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
-    .run, .open_loop, .hold, .trim_request,
+    .run, .open_loop, .hold, .trim_request, .keep_trim, .tdc_trim, .trim_load,
+    .capture_phase, .setpoint_load,
     .fcw_int, .fcw_frac, .dtc_gain, .dtc_offset, .kp, .ki,
-    .band_preset, .fine_preset, .tdc_weights,
-    .status_state(state), .status_band(band), .status_fine(fine), .status_gain(dtc_gain)
+    .band_preset, .fine_preset, .tdc_weights, .setpoint,
+    .status_state(state), .status_band(band), .status_fine(fine), .status_gain(dtc_gain),
+    .status_trim(trim_now)
   );
 
   seq u_seq (
     .clk(refck), .rst_n,
-    .run, .trim_request, .trim_busy,
-    .state, .dco_en, .mmd_sync, .mash_restart, .trim_req, .loop_preset, .loop_enable
+    .run, .trim_request, .keep_trim, .trim_busy,
+    .state, .dco_en, .mmd_sync, .mash_restart, .trim_req, .loop_preset, .loop_enable,
+    .enter_track
   );
 
   tdc_readout #(.RAW_W(RAW_W), .WEIGHTS_W(WEIGHTS_W), .CODE_W(ERROR_W)) u_tdc_readout (
     .clk(refck), .rst_n,
     .raw(tdc_raw), .weights(tdc_weights), .trim_req,
+    .trim_load, .trim_value(tdc_trim), .trim_now,
     .tdc_zero, .tdc_clear,
     .code(tdc_code), .code_valid, .saturated, .unshaped, .trim_busy
   );
@@ -81,7 +89,7 @@ module norsha_logic #(
   loop_filter #(.ERROR_W(ERROR_W), .FRAC(16), .FINE_MAX(64)) u_loop_filter (
     .clk(refck), .rst_n,
     .preset(loop_preset || open_loop), .enable(loop_enable), .hold,
-    .fine_preset, .error(tdc_code), .error_valid(code_valid),
+    .fine_preset, .error(phase_error), .error_valid(code_valid),
     .kp, .ki,
     .fine, .fine_t, .integrator
   );
@@ -91,6 +99,30 @@ module norsha_logic #(
     .offset(dtc_offset), .gain(dtc_gain), .residue(residue_dtc),
     .code(dtc_code)
   );
+
+  // The loop holds DIVD one setpoint after REFCK (about 1 ns, inside the TDC's linear range),
+  // not on it: the trimmed code reads the true interval, and an interval near zero would turn
+  // into early conversions.
+  // With capture_phase the loop takes the phase it finds on entering TRACK as its setpoint,
+  // so a start from preset codes begins with no phase step, whatever the MMD's sync latency.
+  always_ff @(negedge refck or negedge rst_n) begin
+    if (!rst_n)
+      setpoint_now <= '0;
+    else if (setpoint_load)
+      setpoint_now <= setpoint;
+    else if (enter_track && capture_phase && code_valid)
+      setpoint_now <= 16'(tdc_code);
+  end
+
+  assign offset_code = (ERROR_W+1)'(tdc_code) - (ERROR_W+1)'(setpoint_now);
+  always_comb begin
+    if (offset_code > (ERROR_W+1)'(2 ** (ERROR_W - 1) - 1))
+      phase_error = ERROR_W'(2 ** (ERROR_W - 1) - 1);
+    else if (offset_code < -(ERROR_W+1)'(2 ** (ERROR_W - 1) - 1))
+      phase_error = -ERROR_W'(2 ** (ERROR_W - 1) - 1);
+    else
+      phase_error = ERROR_W'(offset_code);
+  end
 
   // band search comes here; until then the preset drives the bank
   assign band = band_preset;

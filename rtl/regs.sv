@@ -18,6 +18,11 @@ module regs #(
   output logic                 open_loop,
   output logic                 hold,
   output logic                 trim_request,
+  output logic                 keep_trim,
+  output logic                 capture_phase,
+  output logic                 setpoint_load,
+  output logic [15:0]          tdc_trim,
+  output logic                 trim_load,
   output logic [4:0]           fcw_int,
   output logic [19:0]          fcw_frac,
   output logic [15:0]          dtc_gain,
@@ -27,11 +32,13 @@ module regs #(
   output logic [7:0]           band_preset,
   output logic [6:0]           fine_preset,
   output logic [WEIGHTS_W-1:0] tdc_weights,
+  output logic signed [15:0]   setpoint,
 
   input  logic [3:0]           status_state,
   input  logic [7:0]           status_band,
   input  logic [6:0]           status_fine,
-  input  logic [15:0]          status_gain
+  input  logic [15:0]          status_gain,
+  input  logic [15:0]          status_trim
 );
 
   localparam logic [4:0] ADDR_CTRL       = 5'h00;
@@ -45,9 +52,12 @@ module regs #(
   localparam logic [4:0] ADDR_FINE       = 5'h08;
   localparam logic [4:0] ADDR_TDC_W0     = 5'h09;
   localparam logic [4:0] ADDR_TDC_W1     = 5'h0a;
+  localparam logic [4:0] ADDR_TDC_TRIM   = 5'h0b;
+  localparam logic [4:0] ADDR_SETPOINT   = 5'h0c;
   localparam logic [4:0] ADDR_STATE      = 5'h10;
   localparam logic [4:0] ADDR_CODES      = 5'h11;
   localparam logic [4:0] ADDR_GAIN_NOW   = 5'h12;
+  localparam logic [4:0] ADDR_TRIM_NOW   = 5'h13;
 
   logic [15:0] fcw_lo_shadow;
   logic [8:0]  fcw_hi_shadow;
@@ -64,6 +74,11 @@ module regs #(
       open_loop     <= 1'b0;
       hold          <= 1'b0;
       trim_request  <= 1'b0;
+      keep_trim     <= 1'b0;
+      capture_phase <= 1'b0;
+      setpoint_load <= 1'b0;
+      tdc_trim      <= '0;
+      trim_load     <= 1'b0;
       fcw_lo_shadow <= '0;
       fcw_hi_shadow <= {5'd14, 4'd0};
       gain_shadow   <= '0;
@@ -76,8 +91,11 @@ module regs #(
       band_preset   <= 8'd128;
       fine_preset   <= 7'd32;
       tdc_weights   <= '0;
+      setpoint      <= '0;
     end else begin
       trim_request <= 1'b0;
+      trim_load    <= 1'b0;
+      setpoint_load <= 1'b0;
       if (we) begin
         case (addr)
           ADDR_CTRL: begin
@@ -85,6 +103,8 @@ module regs #(
             open_loop    <= wdata[1];
             hold         <= wdata[2];
             trim_request <= wdata[3];
+            keep_trim    <= wdata[4];
+            capture_phase <= wdata[5];
           end
           ADDR_FCW_LO: fcw_lo_shadow <= wdata;
           ADDR_FCW_HI: begin
@@ -109,6 +129,14 @@ module regs #(
           ADDR_FINE:       fine_preset <= wdata[6:0];
           ADDR_TDC_W0:     tdc_weights[15:0] <= wdata;
           ADDR_TDC_W1:     tdc_weights[WEIGHTS_W-1:16] <= wdata[WEIGHTS_W-17:0];
+          ADDR_SETPOINT: begin
+            setpoint      <= wdata;
+            setpoint_load <= 1'b1;
+          end
+          ADDR_TDC_TRIM: begin
+            tdc_trim  <= wdata;
+            trim_load <= 1'b1;
+          end
           default: ;
         endcase
       end
@@ -117,7 +145,7 @@ module regs #(
 
   always_comb begin
     case (addr)
-      ADDR_CTRL:       rdata = {12'd0, 1'b0, hold, open_loop, run};
+      ADDR_CTRL:       rdata = {10'd0, capture_phase, keep_trim, 1'b0, hold, open_loop, run};
       ADDR_FCW_LO:     rdata = fcw_lo_shadow;
       ADDR_FCW_HI:     rdata = {7'd0, fcw_hi_shadow};
       ADDR_GAIN:       rdata = gain_shadow;
@@ -131,6 +159,9 @@ module regs #(
       ADDR_STATE:      rdata = {12'd0, status_state};
       ADDR_CODES:      rdata = {1'b0, status_fine, status_band};
       ADDR_GAIN_NOW:   rdata = status_gain;
+      ADDR_TDC_TRIM:   rdata = tdc_trim;
+      ADDR_SETPOINT:   rdata = setpoint;
+      ADDR_TRIM_NOW:   rdata = status_trim;
       default:         rdata = 16'd0;
     endcase
   end

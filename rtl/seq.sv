@@ -10,6 +10,7 @@ module seq (
   input  logic       rst_n,
   input  logic       run,
   input  logic       trim_request,
+  input  logic       keep_trim,
   input  logic       trim_busy,
   output logic [3:0] state,
   output logic       dco_en,
@@ -17,7 +18,8 @@ module seq (
   output logic       mash_restart,
   output logic       trim_req,
   output logic       loop_preset,
-  output logic       loop_enable
+  output logic       loop_enable,
+  output logic       enter_track
 );
 
   typedef enum logic [3:0] {
@@ -29,14 +31,16 @@ module seq (
     // 8 kept for LOCK
   } state_t;
 
-  state_t current;
-  logic   trim_seen;
+  state_t     current;
+  logic       trim_seen;
+  logic [1:0] settle;
 
   assign state        = current;
   assign dco_en       = (current != RESET);
   assign mash_restart = mmd_sync;
   assign loop_preset  = (current == RESET) || (current == PRESET);
   assign loop_enable  = (current == TRACK);
+  assign enter_track  = (current == ALIGN) && run && (keep_trim ? settle == 2'd1 : trim_seen && !trim_busy);
 
   // the one action on the REF rising edge
   always_ff @(posedge clk or negedge rst_n) begin
@@ -51,6 +55,7 @@ module seq (
       current   <= RESET;
       trim_req  <= 1'b0;
       trim_seen <= 1'b0;
+      settle    <= 2'd0;
     end else begin
       trim_req <= 1'b0;
       case (current)
@@ -59,16 +64,20 @@ module seq (
         PRESET:
           if (run && !mmd_sync) begin
             current   <= ALIGN;
-            trim_req  <= 1'b1;
+            trim_req  <= !keep_trim;
             trim_seen <= 1'b0;
+            settle    <= 2'd0;
           end
 
+        // with keep_trim the loaded trim stands, and two cycles pass for the first DIV edge
         ALIGN: begin
           if (trim_busy)
             trim_seen <= 1'b1;
+          if (settle != 2'd3)
+            settle <= settle + 2'd1;
           if (!run)
             current <= PRESET;
-          else if (trim_seen && !trim_busy)
+          else if (enter_track)
             current <= TRACK;
         end
 

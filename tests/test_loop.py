@@ -72,3 +72,14 @@ def test_read_cycles_garbled(tmp_path):
     assert list(loop.read_cycles(path)["code"]) == [2, 3]
     with pytest.raises(SimulationError):
         loop.read_cycles(tmp_path / "none.log")
+
+
+def test_ref_source_preset_shift_moves_edges_later():
+    text = loop.ref_source(4, steps=[(1, -900.0)], first=5e-9, edge=0.4e-9)
+    values = [float(x) for x in text.split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    rising = times[levels == 0.9][0::2]
+    assert rising[1] - rising[0] == pytest.approx(20e-9 + 900e-12)
+    assert rising[2] - rising[1] == pytest.approx(20e-9)
+    with pytest.raises(ValueError):
+        loop.ref_source(3, steps=[(1, 30000.0)])

@@ -7,13 +7,13 @@
 // Lines bound for a circuit leave complemented (<name>_l), because each passes one kit
 // inverter on its way; lines bound for the model leave as they are.
 module loop_top #(
-  parameter RAW_W = 20,
+  parameter RAW_W = 18,
   parameter EXT_DIVD = 1,
   parameter EXT_RAW = 1,
   parameter real DTC_OFFSET_PS = 250.0,
   parameter real DTC_STEP_PS = 5.0,
-  parameter real TDC_STEP_PS = 7.0,
-  parameter real TDC_ZERO_PS = 1000.0
+  parameter real TDC_SLOW_NS = 0.0601,
+  parameter real TDC_FAST_NS = 0.0539
 ) (
   input  wire             refck,
   input  wire             div,
@@ -57,8 +57,11 @@ module loop_top #(
   );
   assign divd = EXT_DIVD ? divd_ext : divd_model;
 
-  tdc_behav #(.RAW_W(RAW_W), .STEP_PS(TDC_STEP_PS), .ZERO_PS(TDC_ZERO_PS)) u_tdc (
-    .start(refck), .stop(divd), .zero(tdc_zero), .clear(tdc_clear), .raw(raw_model)
+  tdc_behav #(.T_SLOW(TDC_SLOW_NS), .T_FAST(TDC_FAST_NS)) u_tdc (
+    .start(refck), .stop(divd), .zero(tdc_zero), .clear(tdc_clear),
+    .early(raw_model[RAW_W-1]), .caught(raw_model[RAW_W-2]),
+    .scnt(raw_model[RAW_W-3 -: 5]), .fcnt(raw_model[RAW_W-8 -: 5]),
+    .stap(raw_model[5:3]), .ftap(raw_model[2:0])
   );
   assign raw = EXT_RAW ? raw_ext : raw_model;
 

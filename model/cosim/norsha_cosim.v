@@ -112,7 +112,7 @@ module norsha_cosim #(
     end
     $fclose(handle);
     log_handle = $fopen(LOG_FILE, "w");
-    $fdisplay(log_handle, "cycle time_ps state code valid saturated fine integrator band modulus dtc gain trim_busy");
+    $fdisplay(log_handle, "cycle time_ps state code valid saturated fine integrator band modulus dtc gain trim_busy trim");
   end
 
   function blank_or_comment(input [8*256-1:0] text);
@@ -142,6 +142,8 @@ module norsha_cosim #(
           u_logic.u_regs.run = value[0];
           u_logic.u_regs.open_loop = value[1];
           u_logic.u_regs.hold = value[2];
+          u_logic.u_regs.keep_trim = value[4];
+          u_logic.u_regs.capture_phase = value[5];
         end
         5'h01: u_logic.u_regs.fcw_lo_shadow = value;
         5'h02: begin
@@ -160,6 +162,14 @@ module norsha_cosim #(
         5'h08: u_logic.u_regs.fine_preset = value[6:0];
         5'h09: u_logic.u_regs.tdc_weights[15:0] = value;
         5'h0a: u_logic.u_regs.tdc_weights[RAW_WEIGHTS_W-1:16] = value[RAW_WEIGHTS_W-17:0];
+        5'h0c: begin
+          u_logic.u_regs.setpoint = value;
+          u_logic.setpoint_now = value;
+        end
+        5'h0b: begin
+          u_logic.u_regs.tdc_trim = value;
+          u_logic.u_regs.trim_load = 1'b1;
+        end
         default: begin
           $display("norsha_cosim: register %0h can't be preloaded", address);
           $finish_and_return(1);
@@ -193,14 +203,14 @@ module norsha_cosim #(
     reg valid, saturated;
     if (rst_n) begin
       cycle = cycle + 1;
-      code = u_logic.tdc_code;
+      code = u_logic.phase_error;
       valid = u_logic.code_valid;
       saturated = u_logic.saturated;
       #1;
-      $fdisplay(log_handle, "%0d %0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+      $fdisplay(log_handle, "%0d %0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                 cycle, $realtime - 1.0, u_logic.state, code, valid, saturated, u_logic.fine,
                 u_logic.integrator, u_logic.band, u_logic.modulus, u_logic.dtc_code,
-                u_logic.dtc_gain, u_logic.trim_busy);
+                u_logic.dtc_gain, u_logic.trim_busy, $signed(u_logic.trim_now));
       $fflush(log_handle);
     end
   end

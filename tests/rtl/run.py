@@ -20,7 +20,8 @@ def main():
         if shutil.which(tool) is None:
             print(f"FAIL: {tool} is not installed")
             return 1
-    benches = sorted(HERE.glob("*_tb.sv"))
+    # the TDC benches take vector files and are run by tests/test_tdc.py
+    benches = sorted(bench for bench in HERE.glob("*_tb.sv") if not bench.name.startswith("tdc_"))
     if not benches:
         print("FAIL: no testbenches found")
         return 1

@@ -1,0 +1,73 @@
+`timescale 1ns / 1ps
+
+// Self-checking bench of tdc_readout: drives the raw words and trim requests of a vector file
+// (+vectors=PATH) one REFCK fall each and checks every output against the file.
+module tdc_readout_tb;
+  localparam int RAW_W = 18;
+  localparam int CODE_W = 11;
+
+  logic clk = 1'b1, rst_n = 1'b0, trim_req = 1'b0;
+  logic [RAW_W-1:0] raw = '0;
+  logic [31:0] weights;
+  logic tdc_zero, tdc_clear, code_valid, saturated, unshaped, trim_busy;
+  logic signed [CODE_W-1:0] code, code_seen;
+  logic valid_seen, saturated_seen;
+  logic [15:0] trim_now;
+
+  tdc_readout #(.RAW_W(RAW_W), .WEIGHTS_W(32), .CODE_W(CODE_W)) dut (
+    .clk, .rst_n, .raw, .weights, .trim_req, .trim_load(1'b0), .trim_value(16'd0), .trim_now,
+    .tdc_zero, .tdc_clear, .code, .code_valid, .saturated, .unshaped, .trim_busy
+  );
+
+  always #10 clk = ~clk;
+
+  initial begin
+    string path, line;
+    int fd, vectors, misses, got;
+    int w_raw, w_trim, w_code, w_valid, w_sat, w_unshaped, w_clear, w_zero, w_busy;
+    if (!$value$plusargs("vectors=%s", path)) $fatal(1, "tdc_readout_tb: no +vectors=PATH");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "tdc_readout_tb: cannot open %s", path);
+    weights = 'x;
+    vectors = 0;
+    misses = 0;
+    while (!$feof(fd)) begin
+      if ($fgets(line, fd) == 0) break;
+      if (line.len() < 2) continue;
+      if (line.substr(0, 12) == "# weights_hex") begin
+        got = $sscanf(line, "# weights_hex %h", weights);
+        continue;
+      end
+      if (line[0] == "#") continue;
+      got = $sscanf(line, "%h %d %d %d %d %d %d %d %d", w_raw, w_trim, w_code, w_valid, w_sat,
+                    w_unshaped, w_clear, w_zero, w_busy);
+      if (got != 9) $fatal(1, "tdc_readout_tb: unparsed line: %s", line);
+      if ($isunknown(weights)) $fatal(1, "tdc_readout_tb: no weights line before the vectors");
+      @(posedge clk);
+      rst_n = 1'b1;
+      raw = RAW_W'(w_raw);
+      trim_req = w_trim[0];
+      // the code is combinational and read at the edge; the rest is registered there
+      #9;
+      code_seen = code;
+      valid_seen = code_valid;
+      saturated_seen = saturated;
+      @(negedge clk);
+      #1;
+      if (code_seen !== CODE_W'(w_code) || valid_seen !== w_valid[0] || saturated_seen !== w_sat[0]
+          || unshaped !== w_unshaped[0] || tdc_clear !== w_clear[0] || tdc_zero !== w_zero[0]
+          || trim_busy !== w_busy[0]) begin
+        misses++;
+        $display("MISS vector %0d raw %h: code %0d/%0d valid %b/%0d sat %b/%0d unshaped %b/%0d clear %b/%0d zero %b/%0d busy %b/%0d",
+                 vectors, raw, code_seen, w_code, valid_seen, w_valid, saturated_seen, w_sat, unshaped,
+                 w_unshaped, tdc_clear, w_clear, tdc_zero, w_zero, trim_busy, w_busy);
+      end
+      vectors++;
+    end
+    $fclose(fd);
+    if (vectors == 0) $fatal(1, "tdc_readout_tb: no vectors in %s", path);
+    if (misses != 0) $fatal(1, "tdc_readout_tb: %0d of %0d vectors missed", misses, vectors);
+    $display("tdc_readout_tb: %0d vectors, all match", vectors);
+    $finish;
+  end
+endmodule
