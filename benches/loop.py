@@ -325,7 +325,8 @@ def analyse_settling(table, cycles, fit, vdd, step_cycle, step_ps):
     step = fit.tdc.step_s
     settled = loop.settling_index(errors, step_cycle, t0, 2 * step)
     f_target = FCW / T_REF
-    mean_f = loop.mean_between(table["time"], table["v(freq)"], ref[-11], ref[-1]) * 1e9
+    # the model's own frequency, averaged from the settled cycle to the end
+    mean_f = loop.mean_between(table["time"], table["v(freq)"], ref[settled], ref[-1]) * 1e9
     return {
         "t0_ps": t0 * 1e12,
         "error_before_step_ps": (before - t0) * 1e12,

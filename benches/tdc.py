@@ -68,15 +68,14 @@ def main():
     print(f"power_mw = {energy / (t[span][-1] - t[span][0]) * 1e3:.4g}")
 
     # weights from every shaped conversion of known interval (not a held-out set; the first
-    # reading after the L3 clear is held out)
-    cal = [i for i, k in enumerate(kinds) if k in ("cal", "lap", "l3a", "l3b", "l3c")
-           and not cleared[i]]
+    # reading after the L3 clear is held out); every conversion carries the rings' state on
+    cal = [k in ("cal", "lap", "l3a", "l3b", "l3c") and not cleared[i]
+           for i, k in enumerate(kinds)]
     # the first zero-mode conversion starts from cleared rings at a known interval (zero at the
     # pins): it sets the clear offset
-    cal.append(kinds.index("zero"))
-    zero_at = np.array([0.0 if kinds[i] == "zero" else intervals[i] for i in cal])
-    step, codes_per_lap, clear_offset = tdc.calibrate(
-        zero_at, [words[i] for i in cal], [cleared[i] for i in cal])
+    cal[kinds.index("zero")] = True
+    zero_at = np.array([0.0 if k == "zero" else intervals[i] for i, k in enumerate(kinds)])
+    step, codes_per_lap, clear_offset = tdc.calibrate(zero_at, words, cleared, cal)
 
     readout = tdc.Readout(codes_per_lap, clear_offset, start_cleared=True)
     results = []

@@ -135,9 +135,10 @@ xp vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.4
 * catch: at one fast edge on node i the slow ring's edge of the same sense lies between nodes
 * i-1 and i (node i-1 already moved, node i not yet), so the fast edge passed it inside stage i.
 * Both samples come from the same clock edge: no pairing across time, no window
-.subckt tdc_pass passed notyet x vss
-xa x notyet m1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ stack of two against the keeper
-xb m1 passed vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xa
+.subckt tdc_pass passed notyet armed x vss
+xa x notyet m1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ stack of three against the keeper
+xb m1 passed m2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xa
+xc m2 armed vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xa; steady during a catch, so at the foot
 .ends tdc_pass
 
 * dummy loads, so each tap and buffered node carries the same arbiter load in both rings: the
@@ -231,14 +232,26 @@ xlh2 fu2 vdd vss tdc_likedata
 xli0 fb0 vdd vss tdc_likedata
 xli1 ftap1 vdd vss tdc_likedata
 xli2 ftap2 vdd vss tdc_likedata
+* armed: some sample since the fast ring started saw the slow edge ahead (a q output high). A
+* fast ring that starts just past the slow edge must not catch before it has gone a lap
+xab armb runf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ precharge while the fast ring is held
+xak armb armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ keeper, weak
+xa0 armb qr0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ beats the keeper
+xa1 armb qr1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xa0
+xa2 armb qr2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xa0
+xa3 armb qf0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xa0
+xa4 armb qf1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xa0
+xa5 armb qf2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xa0
+xai armb armed vdd vss tdc_inv
+cw_armb armb vss 2f  $ estimate
 * a pass in stage i at a rising fast node: slow i-1 low and slow i still low; at a falling one:
 * slow i-1 high and slow i still high
-xc0r pr0 qrb0 catchb vss tdc_pass
-xc1r pr1 qrb1 catchb vss tdc_pass
-xc2r pr2 qrb2 catchb vss tdc_pass
-xc0f pf0 qfb0 catchb vss tdc_pass
-xc1f pf1 qfb1 catchb vss tdc_pass
-xc2f pf2 qfb2 catchb vss tdc_pass
+xc0r pr0 qrb0 armed catchb vss tdc_pass
+xc1r pr1 qrb1 armed catchb vss tdc_pass
+xc2r pr2 qrb2 armed catchb vss tdc_pass
+xc0f pf0 qfb0 armed catchb vss tdc_pass
+xc1f pf1 qfb1 armed catchb vss tdc_pass
+xc2f pf2 qfb2 armed catchb vss tdc_pass
 
 * clear pulse: about 1 ns from the rising edge of clear; the rings run with node 0 held low
 * and settle to the same state; the counters reset; force outlasts the enable

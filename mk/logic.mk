@@ -6,7 +6,7 @@ LOGIC_RTL := rtl/mash1.sv rtl/dtc_ctrl.sv rtl/loop_filter.sv rtl/regs.sv rtl/seq
 	$(TDC_READOUT) rtl/norsha_logic.sv
 
 .PHONY: model-osdi cosim test-rtl loop-behav dco-div-check logic-synth-check
-all: model-osdi
+all: model-osdi cosim
 
 model-osdi: $(BUILD)/model/dco_div.osdi
 
@@ -19,11 +19,11 @@ cosim: $(LOGIC_BUILD)/norsha_cosim.vvp $(LOGIC_BUILD)/norsha_cosim_inv.vvp
 
 $(LOGIC_BUILD)/norsha_cosim.vvp: $(LOGIC_RTL) model/cosim/norsha_cosim.v
 	mkdir -p $(dir $@)
-	iverilog -g2012 -s norsha_cosim -P norsha_cosim.INVERT=0 -o $@ $^
+	iverilog -g2012 -s norsha_cosim -P norsha_cosim.INVERT=0 -P norsha_cosim.RAW_W=18 -o $@ $^
 
 $(LOGIC_BUILD)/norsha_cosim_inv.vvp: $(LOGIC_RTL) model/cosim/norsha_cosim.v
 	mkdir -p $(dir $@)
-	iverilog -g2012 -s norsha_cosim -P norsha_cosim.INVERT=1 -o $@ $^
+	iverilog -g2012 -s norsha_cosim -P norsha_cosim.INVERT=1 -P norsha_cosim.RAW_W=18 -o $@ $^
 
 test-rtl:
 	$(PYTHON) tests/rtl/run.py

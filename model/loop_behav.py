@@ -39,6 +39,7 @@ class LoopCase:
     kdco: float = 190e3          # Hz per fine LSB
     tdc_step_ps: float = 7.0
     tdc_zero_ps: float = 1000.0  # setpoint T0
+    tdc_fast_ps: float = 53.9    # fast-ring stage of the model TDC
     dtc_step_ps: float = 5.0
     dtc_intrinsic_ps: float = 250.0
     frequency_error_ppm: float = 100.0  # DCO at the preset codes against FCW*fref
@@ -73,7 +74,9 @@ class LoopCase:
             (6, GAIN, gain),
             (7, FCW_LO, fraction & 0xFFFF),
             (8, FCW_HI, (integer << 4) | (fraction >> 16)),
-            (10, CTRL, RUN),
+            (9, loop.TDC_W1, round(6 * self.tdc_fast_ps / self.tdc_step_ps * 256)),
+            (10, loop.SETPOINT, round(self.tdc_zero_ps / self.tdc_step_ps)),
+            (12, CTRL, RUN),
         ]
         return writes + list(self.extra_writes)
 
@@ -144,7 +147,7 @@ def build(case, folder, tdc_readout, tdc_behav):
     parameters = [f"-Ploop_behav_top.DTC_STEP_PS={case.dtc_step_ps}",
                   f"-Ploop_behav_top.DTC_OFFSET_PS={case.dtc_intrinsic_ps}",
                   f"-Ploop_behav_top.TDC_STEP_PS={case.tdc_step_ps}",
-                  f"-Ploop_behav_top.TDC_ZERO_PS={case.tdc_zero_ps}"]
+                  f"-Ploop_behav_top.TDC_FAST_PS={case.tdc_fast_ps}"]
     done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "loop_behav_top"]
                           + parameters + sources, capture_output=True, text=True)
     if done.returncode != 0:

@@ -123,7 +123,9 @@ class Readout:
             out["zero"] = self.zero
             out["trim_busy"] = False
             return out
-        early, caught, slow, fast = unpack(word)
+        early, caught = _field(word, RAW_W - 1, 1), _field(word, RAW_W - 2, 1)
+        if not early and caught:
+            early, caught, slow, fast = unpack(word)
         if early or not caught:
             out["code"] = -self.code_max if early else self.code_max
             out["saturated"] = True
@@ -172,26 +174,38 @@ class Readout:
         return out
 
 
-def calibrate(intervals, words, cleared):
+def calibrate(intervals, words, cleared, use=None):
     """Vernier step (s a slow stage), codes per lap and clear offset from conversions of
-    known input interval: T = step*(slow stages + laps*codes_per_lap) + offset. CLEARED marks
-    conversions that started from cleared rings; they set only the clear offset."""
+    known input interval: T = step*(slow stages + laps*codes_per_lap) + offset. WORDS are every
+    conversion in order, since each starts where the last stopped; USE marks those that enter
+    the fit (default all). CLEARED marks conversions that started from cleared rings; they set
+    only the clear offset."""
     intervals = np.asarray(intervals, dtype=float)
-    if len(intervals) != len(words) or len(words) != len(cleared) or len(words) < 6:
+    use = [True] * len(words) if use is None else list(use)
+    if len({len(intervals), len(words), len(cleared), len(use)}) != 1 or sum(use) < 6:
         raise MeasureError("calibration needs six or more conversions with their intervals")
     previous = (CLEARED, CLEARED)
-    rows, after = [], []
-    for interval, word, was_cleared in zip(intervals, words, cleared):
-        early, caught, slow, fast = unpack(word)
-        if early or not caught:
-            raise MeasureError("a calibration conversion timed out or came early")
+    rows, after, fitted = [], [], []
+    for interval, word, was_cleared, used in zip(intervals, words, cleared, use):
         if was_cleared:
             previous = (CLEARED, CLEARED)
+        early, caught = _field(word, RAW_W - 1, 1), _field(word, RAW_W - 2, 1)
+        if not used:
+            # a timeout or early conversion leaves the rings in no known state
+            previous = unpack(word)[2:] if caught and not early else None
+            continue
+        if early or not caught or not np.isfinite(interval):
+            raise MeasureError("a calibration conversion timed out or came early")
+        if previous is None:
+            raise MeasureError("a calibration conversion follows a timeout with no clear")
+        _, _, slow, fast = unpack(word)
         slow_steps = (slow - previous[0]) % WRAP
         fast_steps = (fast - previous[1]) % WRAP
         rows.append((slow_steps, laps(slow_steps, fast_steps)))
         after.append(was_cleared)
+        fitted.append(interval)
         previous = (slow, fast)
+    intervals = np.array(fitted)
     rows = np.array(rows, dtype=float)
     after = np.array(after, dtype=bool)
     keep = ~after
@@ -338,10 +352,9 @@ def measure_for_loop(header, netlist, folder, corner):
     run_ngspice(deck(cycles, header, netlist).replace("tdc_run.txt", f"{name}.txt"), folder, name)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     words, _, _ = capture(read_table(folder / f"{name}.txt"), cycles, vdd)
-    cal = [i for i, c in enumerate(cycles) if c[0] == "cal"]
     step, codes_per_lap, clear_offset = calibrate(
-        [cycles[i][1] for i in cal], [words[i] for i in cal],
-        [cycles[i - 1][2] for i in cal])
+        [c[1] for c in cycles], words, [i > 0 and cycles[i - 1][2] for i in range(len(cycles))],
+        [c[0] == "cal" for c in cycles])
     readout = Readout(codes_per_lap, clear_offset)
     weights = (readout.lap_weight << 16) | (readout.clear_weight & 0xFFFF)
     return {"step_s": step, "codes_per_lap": codes_per_lap, "clear_offset": clear_offset,

@@ -120,6 +120,24 @@ def test_calibrate_recovers_step_and_lap():
     assert clear_offset == 0.0
 
 
+def test_calibrate_skipped_conversions_still_carry_the_rings():
+    step, lap_time, offset = 6.2e-12, 330e-12, 300e-12
+    rows = [(m, s) for m in range(0, 8) for s in (3, 9, 15)]
+    words = conversions(rows)
+    intervals = [step * (LAP * m + s) + lap_time * m + offset for m, s in rows]
+    use = [k % 3 != 1 for k in range(len(rows))]
+    garbled = [t if u else float("nan") for t, u in zip(intervals, use)]
+    got_step, per_lap, _ = tdc.calibrate(garbled, words, [False] * len(rows), use)
+    assert got_step == pytest.approx(step, rel=1e-6)
+    assert per_lap == pytest.approx(lap_time / step, rel=1e-6)
+    # the kept words alone, each taken from where the last kept one stopped, fit no physical step
+    kept = [k for k, u in enumerate(use) if u]
+    with pytest.raises(MeasureError):
+        tdc.calibrate([intervals[k] for k in kept], [words[k] for k in kept], [False] * len(kept))
+    with pytest.raises(MeasureError):
+        tdc.calibrate(garbled, words, [False] * len(rows))   # an unknown interval in the fit
+
+
 def test_calibrate_refuses_bad_input():
     words = conversions([(1, 5)] * 8)
     with pytest.raises(MeasureError):

@@ -6,11 +6,11 @@
 // that changes after a Verilog delay can fall inside an analog step that ngspice then rejects,
 // which the Verilog side cannot undo.
 module loop_behav_top #(
-  parameter RAW_W = 16,
+  parameter RAW_W = 18,
   parameter real DTC_OFFSET_PS = 250.0,
   parameter real DTC_STEP_PS = 5.0,
   parameter real TDC_STEP_PS = 7.0,
-  parameter real TDC_ZERO_PS = 1000.0,
+  parameter real TDC_FAST_PS = 53.9,
   parameter EDGE_FILE = "edges.log"
 ) (
   input  wire        refck,
@@ -42,8 +42,11 @@ module loop_behav_top #(
     .in(div), .code(dtc_code), .out(divd)
   );
 
-  tdc_behav #(.RAW_W(RAW_W), .STEP_PS(TDC_STEP_PS), .ZERO_PS(TDC_ZERO_PS)) u_tdc (
-    .start(refck), .stop(divd), .zero(tdc_zero), .clear(tdc_clear), .raw(tdc_raw)
+  tdc_behav #(.T_SLOW((TDC_FAST_PS + TDC_STEP_PS) / 1000.0), .T_FAST(TDC_FAST_PS / 1000.0)) u_tdc (
+    .start(refck), .stop(divd), .zero(tdc_zero), .clear(tdc_clear),
+    .early(tdc_raw[RAW_W-1]), .caught(tdc_raw[RAW_W-2]),
+    .scnt(tdc_raw[RAW_W-3 -: 5]), .fcnt(tdc_raw[RAW_W-8 -: 5]),
+    .stap(tdc_raw[5:3]), .ftap(tdc_raw[2:0])
   );
 
   // the bank counts its units

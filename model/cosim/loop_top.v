@@ -51,19 +51,29 @@ module loop_top #(
 
   mmd_behav u_mmd (.refck(refck), .div(div), .mod(mmd_mod), .sync(sync), .count(count));
 
-  // model blocks, used where the circuit is not in the deck
-  dtc_behav #(.OFFSET_PS(DTC_OFFSET_PS), .STEP_PS(DTC_STEP_PS)) u_dtc (
-    .in(div), .code(dtc_code), .out(divd_model)
-  );
-  assign divd = EXT_DIVD ? divd_ext : divd_model;
-
-  tdc_behav #(.T_SLOW(TDC_SLOW_NS), .T_FAST(TDC_FAST_NS)) u_tdc (
-    .start(refck), .stop(divd), .zero(tdc_zero), .clear(tdc_clear),
-    .early(raw_model[RAW_W-1]), .caught(raw_model[RAW_W-2]),
-    .scnt(raw_model[RAW_W-3 -: 5]), .fcnt(raw_model[RAW_W-8 -: 5]),
-    .stap(raw_model[5:3]), .ftap(raw_model[2:0])
-  );
-  assign raw = EXT_RAW ? raw_ext : raw_model;
+  // model blocks, only where the circuit is not in the deck: their delayed events would fall
+  // inside analog steps that ngspice may reject ("time reversal" in the d_cosim shim)
+  generate
+    if (EXT_DIVD) begin : circuit_dtc
+      assign divd = divd_ext;
+    end else begin : model_dtc
+      dtc_behav #(.OFFSET_PS(DTC_OFFSET_PS), .STEP_PS(DTC_STEP_PS)) u_dtc (
+        .in(div), .code(dtc_code), .out(divd_model)
+      );
+      assign divd = divd_model;
+    end
+    if (EXT_RAW) begin : circuit_tdc
+      assign raw = raw_ext;
+    end else begin : model_tdc
+      tdc_behav #(.T_SLOW(TDC_SLOW_NS), .T_FAST(TDC_FAST_NS)) u_tdc (
+        .start(refck), .stop(divd), .zero(tdc_zero), .clear(tdc_clear),
+        .early(raw_model[RAW_W-1]), .caught(raw_model[RAW_W-2]),
+        .scnt(raw_model[RAW_W-3 -: 5]), .fcnt(raw_model[RAW_W-8 -: 5]),
+        .stap(raw_model[5:3]), .ftap(raw_model[2:0])
+      );
+      assign raw = raw_model;
+    end
+  endgenerate
 
   assign en_l        = ~dco_en;
   assign band_l      = ~band;

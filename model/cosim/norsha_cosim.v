@@ -13,7 +13,7 @@
 // cycle after it.
 module norsha_cosim #(
   parameter INVERT = 0,
-  parameter RAW_W = 16,
+  parameter RAW_W = 18,
   parameter RESET_CYCLES = 2,
   parameter PRESET_FILE = "presets.txt",
   parameter LOG_FILE = "cycles.log"
@@ -197,22 +197,32 @@ module norsha_cosim #(
     end
   end
 
-  // logger: the code captured at this fall and the codes launched by it
-  always @(negedge refck) begin : log_cycle
-    reg signed [11:0] code;
-    reg valid, saturated;
+  // logger: the code captured at a fall, written at the next rise with the codes that fall
+  // launched. No delay inside Verilog: a delayed event can fall inside an analog step that
+  // ngspice later rejects, which the d_cosim shim reports as a time reversal.
+  reg signed [11:0] logged_code;
+  reg               logged_valid, logged_saturated, logged_pending;
+  real              logged_time;
+  initial logged_pending = 1'b0;
+
+  always @(negedge refck)
     if (rst_n) begin
       cycle = cycle + 1;
-      code = u_logic.phase_error;
-      valid = u_logic.code_valid;
-      saturated = u_logic.saturated;
-      #1;
+      logged_code = u_logic.phase_error;
+      logged_valid = u_logic.code_valid;
+      logged_saturated = u_logic.saturated;
+      logged_time = $realtime;
+      logged_pending = 1'b1;
+    end
+
+  always @(posedge refck)
+    if (logged_pending) begin
+      logged_pending = 1'b0;
       $fdisplay(log_handle, "%0d %0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
-                cycle, $realtime - 1.0, u_logic.state, code, valid, saturated, u_logic.fine,
-                u_logic.integrator, u_logic.band, u_logic.modulus, u_logic.dtc_code,
-                u_logic.dtc_gain, u_logic.trim_busy, $signed(u_logic.trim_now));
+                cycle, logged_time, u_logic.state, logged_code, logged_valid, logged_saturated,
+                u_logic.fine, u_logic.integrator, u_logic.band, u_logic.modulus,
+                u_logic.dtc_code, u_logic.dtc_gain, u_logic.trim_busy, $signed(u_logic.trim_now));
       $fflush(log_handle);
     end
-  end
 
 endmodule

@@ -1,9 +1,13 @@
 # TDC: gated-ring Vernier with held phase
 
-Status: schematic built and simulated at tt, ss and ff; **the catch-up detector does not yet stop
-the rings at a repeatable relative phase**, so the readout's calibration fails and the locked rows
-`tdc.step_ps` and `tdc.accumulated_error_lsb` are not measured (see "Unmet" below). The ring
-speeds, the Vernier difference, the lap count, the conversion time and the power are measured.
+Status: schematic built and simulated. The catch detector now decides each catch from two
+samples taken at one fast edge, so the rings stop at the same relative phase within a stage in
+almost every conversion and the calibration fits physically (step 6.7 ps, 48 codes a lap, from
+15 conversions at tt). **The tt bench still fails**: in one conversion of 84 a ring is held with
+its node 0 at mid level, the period counter and the captured tap then disagree by a period, the
+readout counts two laps wrong, and that one reading throws the line fit and the floor search
+(see "Unmet" below). `tdc.step_ps` and `tdc.accumulated_error_lsb` are therefore still not
+printed by the bench at any corner.
 
 ## What it is
 
@@ -40,8 +44,9 @@ fcnt0 stap2 stap1 stap0 ftap2 ftap1 ftap0 vdd vss` (raw width 18, MSB first as l
 | gated inverter | input 1/2 µm, enable 2/4 µm at the rails | a stack with the enable at the output ran 2.7× slower than an inverter; at the rails, twice wide, it costs 1.4× |
 | slow-stage load | n and p MOS capacitor 0.42/0.18 µm | Δ ≈ 6.6 ps at tt on 54 ps fast stages |
 | taps | inverter 0.84/1.68, buffered node 1.68/3.36 µm | follow the 3.5 GHz ring with their fan-out |
-| arbiters | true single-phase flip-flops, clocked by the fast ring, data from the slow ring, rising type on buffered nodes and falling type on taps | clock and data pass equal paths; static flip-flops were too slow (190 ps clock to output) |
-| catch | four-high stacks (1.5 µm) on a precharged node, keeper 0.42/0.3 µm | the window gate at the foot, so it shares no charge with the node |
+| arbiters | two true single-phase flip-flops a fast edge: one samples slow node i (the decision), one slow node i−1 (the slow edge already passed it); rising type on buffered nodes, falling type on taps | both samples come from one clock edge, so a catch needs no pairing across time; the decision is taken from the flip-flop's dynamic node, which settles before the other's buffered output |
+| armed | precharged node (0.84 µm), six 0.84 µm pull-downs from the "slow ahead" samples, keeper 0.42/0.3 µm | a fast ring that starts just past the slow edge must go a lap before it may catch |
+| catch | three-high stacks (1.5 µm) on a precharged node, keeper 0.42/0.3 µm | the armed gate at the foot: it is steady during a catch |
 | counters | 5-bit ripple of single-phase toggle flip-flops | the static ones missed counts at 3.5 GHz |
 | STOP delay | selector (three NAND2) and four inverters | zero mode a few stages above the floor |
 
@@ -58,7 +63,9 @@ of the last 16 becomes the trim. After reset the first edge clears (the rings' s
 `norsha/tdc.py` holds a transcription, checked against the RTL on 94 vectors
 (`tests/rtl/tdc_readout_tb.sv`, `make test-tdc-rtl`); `norsha.tdc.measure_for_loop(header,
 netlist, folder, corner)` runs 15 conversions and returns Δ, codes per lap, the clear offset and
-the weights word for the loop bench (it raises where the calibration fails, as it does now).
+the weights word for the loop bench (it raises where the calibration fails). The calibration
+takes every conversion in order, since each starts where the last one stopped, and fits only
+those marked; a timeout or early conversion leaves the ring state unknown until a clear.
 
 ## Model (model/tdc_behav.v)
 
@@ -70,49 +77,63 @@ delays. It is the TDC the detector should become, not a fit to the present schem
 
 ## Figures (schematic)
 
-Runs: `signoff sim signoff/norsha.toml tdc --corner C --samples 0 -j 1 --out build/tdc/runs/C`
-(`make bench-tdc CORNER=C`). Stage delays from the counter clocks; conversion time from START
-rise to the catch flag; power over eight conversions of 0.8–1.2 ns, one per 20 ns.
+With the catch detector above; runs:
+- bench: `signoff sim signoff/norsha.toml tdc --corner tt --samples 0 -j 1 --out
+  build/tdc/runs/tt` (`make bench-tdc CORNER=tt`), 84 conversions, one ngspice;
+- weights: the 15-conversion deck of `norsha.tdc.measure_for_loop` written to a scratch folder
+  with the header of a signoff run of that corner and `circuits/tdc.spice`, `ngspice -b`, then
+  `norsha.tdc.calibrate` on its words (the function itself, called from the loop bench, was not
+  run here).
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| slow stage, ps | 60.3 | 79.3 | 46.3 * | |
-| fast stage, ps | 53.7 | 71.3 | 41.4 * | |
-| Δ from the ring periods, ps | 6.61 | 7.97 | 4.96 * | ≤ 7 tt, ≤ 9 ss |
-| conversion, longest, ns | 6.04 | 8.23 | not measured | ≤ 8 at ss |
-| power, mW | 1.53 | 1.20 | not measured | ≤ 3 |
-| step_ps, accumulated_error_lsb, floor, zero mean, excursion, codes per lap | not measured | not measured | not measured | |
-| bench wall time | 7 min 0 s | 6 min 26 s | timed out at 8 min | ≤ 4 min |
+| slow stage, ps (bench) | 59.7 | not run | not run | |
+| fast stage, ps (bench) | 52.9 | not run | not run | |
+| Δ from the ring periods, ps (bench) | 6.79 | not run | not run | ≤ 7 tt, ≤ 9 ss |
+| conversion, longest, ns | 6.77 (bench), 6.77 (weights deck) | 7.00 (weights deck) | not run | ≤ 8 at ss |
+| power, mW (bench) | 1.37 | not run | not run | ≤ 3 |
+| step from the calibration, ps (weights deck) | 6.68 | 6.82 | not run | |
+| codes per lap (weights deck) | 48.0 | 61.2 | not run | |
+| clear offset, steps (weights deck) | −12.0 | −16.2 | not run | |
+| stop phase, slow − fast stages mod 6 (bench) | 4 or 5 in 75 of 80 caught conversions, 3 or 0 in five | | | |
+| step_ps, accumulated_error_lsb, floor, zero mean, excursion | not measured: the fit fails | not run | not run | |
+| wall time | bench 6 min 28 s and 7 min 10 s (two runs); weights deck 1 min 9 s | weights deck 1 min 4 s | weights deck stopped unfinished, to free the one ngspice | bench ≤ 4 min |
 
-Each column is printed by that corner's run (its command.log, under build/tdc/runs/C/spec/tdc/C)
-before the calibration stops it: at tt the fit of interval to (slow stages, laps) gives a step or
-lap time that is not positive; at ss it gives a step of 1.1 ps and a clear offset of −369 steps,
-outside the weight registers; at ff the run timed out (8 minutes) in ngspice, before any
-figure. The longest conversion includes catches that came a lap late; at ss it is over the 8 ns
-budget.
+The tt bench column is printed by the run of this circuit and bench (made twice, the same
+figures both times; the run folder was later overwritten by the timed-out trial under
+"Unmet"); the step it fitted (4.9 ps, 66 codes a lap) is thrown by the one conversion that
+reads two laps wrong, so it is not a figure of the converter. The ss and ff bench runs were not made with this detector.
 
-\* ff stage delays from a scratch deck of the same schematic, not committed (the ff header of a
-signoff run, three 150 ps conversions, `ngspice -b`), periods of ring node 0. That deck of
-60 ns took 7 min 47 s: at ff the transient runs about ten times slower a nanosecond than at tt,
-for a reason not yet found; that is why the ff bench timed out.
+Stop phase: in the weights deck at tt every conversion now approaches the catch from the slow
+side (the fast edge's lead grows from about 12 ps by one Δ a stage) and the catch flag falls
+when the lead is 62–71 ps at the last fast edge, the enables 193–211 ps later (a deck of the
+bench's first 19 conversions); before the
+armed node, one conversion whose fast ring started just past the slow edge caught at once
+at a lead of about 90 ps, half a stage late.
 
 ## Unmet, with their reason
 
-- **Catch-up at a repeatable phase.** The stop phase K_slow − K_fast (mod 6) should be the same
-  after every catch. In short decks of one interval (ten zero-mode conversions; ten of 150 ps) it
-  held, but in the bench sequence it moves by up to 5 stages between conversions, and some
-  catches come a lap late. The arbiter flip-flops decide about 50 ps late (data rising in the
-  clock-high phase still moves them) and their clock to output (150–220 ps) is near a half
-  period (180 ps), so the window that pairs two neighbouring decisions can see a stale sample
-  near each arbiter's aliasing point (a lag of half a period). Next step: a symmetric
-  sense-amplifier flip-flop (aperture of a few ps) sampling both slow nodes of the stage at one
-  fast edge, so that a catch needs no pairing across time.
-- **Calibration and the rows.** With stop phases spread over stages, the fit of interval to
-  (slow stages, laps) is not physical (a step or lap time not positive), so no weights, codes,
-  step, linearity, floor, shaping, zero mean or excursion figures. `tdc.step_ps` and
-  `tdc.accumulated_error_lsb` stay unmeasured at every corner; the mismatch row was not run.
-- **Bench time.** 7 minutes a corner against 4 (84 conversions of the 3.5 GHz rings, one
-  ngspice); the loop-bench function runs 15.
+- **Counter clock held at mid level.** The rings stop with an edge in flight, so a held node
+  sits anywhere between the rails. In the tt bench, after conversion 15, counting from 0 (the lap sweep) the
+  fast ring's counter clock (tap 0, three inverters from node 0) was held at 0.95 V; the
+  counter and the bench's capture read it differently, the next conversion's stage difference
+  was 13 instead of about 24, and its laps came out 2 where the neighbours read 4. That one
+  reading breaks the floor search ("the longest interval is off the line") and so step_ps and
+  accumulated_error_lsb. A latch on the counter clock (keeper 4:1 and 8:1 below the tap driver)
+  was tried and made the fast counter miss periods (stage differences of 12 and 18 at 50 and
+  150 ps in a 19-conversion deck); a keeper switched on only while the ring is held (a gated
+  inverter, a quarter of the tap driver) counted right in that deck, but the tt bench with it
+  ran past its 8 minutes, so its effect on the held mid level was not measured; neither is in
+  the circuit. Next step: that held-only keeper with a faster bench, or count on two nodes and
+  let the readout pick the one away from its edge (a readout change).
+- **Stop phase spread.** Five conversions of 80 stopped one to two stages off the usual phase
+  (stage differences of 4 and 8 in pairs), about 9 codes each, which the next conversion takes
+  back; not yet traced.
+- **ss and ff benches** were not run with this detector; at ss only the weights deck
+  (15 conversions: step 6.8 ps, longest conversion 7.0 ns). The ff slowness of ngspice is not
+  traced.
+- **Bench time.** 6.5 minutes a corner at tt against 4; `tran 10p` bounds the step to 10 ps
+  through the 17 ns a cycle that the rings are held; a larger print step was not tried.
 - **Clear glitch.** `tdc_clear` = clear request AND NOT REFCK: where a request ends, the request
   flip-flop's clock-to-output after REFCK falls leaves a short high pulse, which the clear pulse
   shaper can take for a clear. Not yet mended (the shaper needs a minimum width, or the readout

@@ -35,8 +35,30 @@
 - **Slow STOP-flag edge.** The STOP flip-flop's output drove 12 flip-flop resets and the ring
   enable: a 600 ps ramp started the fast ring and released the arbiters at no fixed time.
   Fix: a strong buffer for the run flag and its complement.
-- **Stop phase not repeatable (open).** In the bench sequence the relative phase of the rings at
-  the catch moves by up to 5 stages, so the calibration of codes per lap fails. Cause: arbiter
-  flip-flops with a late, asymmetric aperture and a clock-to-output near half a ring period, paired
-  across time by a window. Fix proposed, not built: sense-amplifier arbiters sampling both slow
-  nodes of a stage at one fast edge.
+- **Stop phase not repeatable.** In the bench sequence the relative phase of the rings at the
+  catch moved by up to 5 stages, so the calibration of codes per lap failed. Cause: arbiter
+  flip-flops with a late aperture (about 50 ps) and a clock-to-output near half a ring period,
+  whose decisions at neighbouring fast edges were paired across time by a window, so a stale
+  sample could complete a pair half a lap early. Fix: at each fast edge a second flip-flop
+  samples the slow ring's previous node, and a catch is the pair from that one edge (slow node
+  i−1 passed, node i not yet); no window. The stop phase then held to 4 or 5 stages in almost
+  every conversion (tt bench).
+- **Catch at once when the fast ring started just past the slow edge.** With the one-edge
+  pair, a fast ring that started within a stage past the slow edge caught at its first
+  samples, half a stage later in phase than a catch approached from behind. Fix: an armed node
+  that lets a catch through only after some sample has seen the slow edge ahead, so such a
+  start goes a lap.
+- **Calibration took the wrong previous state.** The calibration was given only the
+  conversions it fitted, so the first of each run of them was counted from the cleared state or
+  from an earlier conversion, not from the one before it: a fit with a step that was not
+  positive even with a good detector. Fix: it takes every conversion in order and fits those
+  marked.
+- **Readout model decoded the taps of a timeout.** The transcription decoded the ring position
+  before looking at the timeout and early flags, and a ring stopped by REF fall in flight gave
+  taps that are no ring state. Fix: flags first, as the logic does.
+- **Counter clock held at mid level (open).** A ring held with node 0 near the inverter
+  threshold left its counter clock at 0.95 V at tt; counter and tap capture disagreed by a
+  period, one conversion in 84 read two laps wrong, and the line fit failed. A latch on the
+  counter clock (keeper a quarter and an eighth of the tap driver) made the fast counter miss
+  periods; removed. A keeper on only while the ring is held counted right in a short deck but
+  slowed the simulation past the bench's 8 minutes; removed. Fix not yet found.
