@@ -470,7 +470,7 @@ def main():
     parser.add_argument("--no-cycles", action="store_true", help="skip the transistor cycles run")
     parser.add_argument("--settle-cycles", type=int, default=150)
     parser.add_argument("--step-cycle", type=int, default=40)
-    parser.add_argument("--plot", help="write the lock transient of the settling run as a PNG")
+    parser.add_argument("--plot", help="where to write the lock transient PNG (default: the run folder)")
     args = parser.parse_args()
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -501,16 +501,16 @@ def main():
         vvp = build_logic(run, fit, "dtc" in swap, "tdc" in swap)
         osdi = build_model(run, "dco" if "mmd" in swap else "dco_div")
         deck = settling_deck(header, netlist, fit, vvp, osdi, args.settle_cycles, args.step_cycle, 250.0, swap)
-        spice.run_ngspice(deck, run, "settle")
+        log = spice.run_ngspice(deck, run, "settle", allow_shim=True)
+        print(f"# settling run: d_cosim shim time reversals {spice.shim_reversals(log)}")
         settled_at = time.monotonic()
         table = spice.read_table(run / "settle.txt")
         cycles = loop.read_cycles(run / "cycles.log")
         settle = analyse_settling(table, cycles, fit, vdd, args.step_cycle, 250.0)
         print(f"# settling run: {args.settle_cycles} cycles, swap {sorted(swap)}, {settled_at - fitted:.0f} s")
-        print_figures("settle_" if args.no_cycles is False else "", {k: v for k, v in settle.items() if k != "freq_error_ppm"})
+        print_figures("settle_", {k: v for k, v in settle.items() if k != "freq_error_ppm"})
         print(f"freq_error_ppm = {settle['freq_error_ppm']:.4g}")
-        if args.plot:
-            plot(settle, fit, args.step_cycle, args.plot)
+        plot(settle, args.step_cycle, swap, args.plot or str(folder / "lock.png"))
         if args.no_cycles:
             return 0
 
@@ -521,7 +521,8 @@ def main():
         presets = presets_for(fit, settle["final_fine"], trim=trim)
         (run / "presets.txt").write_text(loop.preset_file(presets.writes(preload=True), "benches/loop.py"))
         vvp = build_logic(run, fit, True, True)
-        spice.run_ngspice(cycles_deck(header, netlist, vvp, CYCLES_RUN), run, "cycles")
+        log = spice.run_ngspice(cycles_deck(header, netlist, vvp, CYCLES_RUN), run, "transistor", allow_shim=True)
+        print(f"# cycles run: d_cosim shim time reversals {spice.shim_reversals(log)}")
         done = time.monotonic()
         table = spice.read_table(run / "cycles.txt")
         log = loop.read_cycles(run / "cycles.log")
@@ -541,7 +542,7 @@ def main():
 CYCLES_RUN = 15
 
 
-def plot(settle, fit, step_cycle, path):
+def plot(settle, step_cycle, swap, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -552,7 +553,9 @@ def plot(settle, fit, step_cycle, path):
     axis.set_ylim(-150, 350)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("DIVD - REFCK - T0 (ps)")
-    axis.set_title("Settling run at tt: +250 ps step (schematic TDC, DTC, refbuf; model DCO)")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    circuits = ", ".join(name for name in ("refbuf", "dtc", "tdc", "mmd") if name in swap)
+    axis.set_title(f"Settling run, {corner}: +250 ps step\n(schematic: {circuits}; model: DCO and divider)", fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)

@@ -17,7 +17,13 @@ class SimulationError(RuntimeError):
     """An ngspice run that failed or left its output incomplete."""
 
 
-def run_ngspice(deck_text, folder, name, timeout_s=3600):
+# The d_cosim shim for Icarus prints this when ngspice rejects a time step after the logic has
+# seen an input edge inside it; the logic then runs ahead of the analog time by less than the
+# rejected step. Decks whose logic acts only on its clock edges may accept it (allow_shim=True).
+SHIM_REVERSAL = re.compile(r"(?im)^error: time reversal \([-+0-9.e]+->[-+0-9.e]+\) in icarus shim vpi!$")
+
+
+def run_ngspice(deck_text, folder, name, timeout_s=3600, allow_shim=False):
     """Write DECK_TEXT to FOLDER/NAME.sp, run ngspice -b on it there and return the log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -36,7 +42,8 @@ def run_ngspice(deck_text, folder, name, timeout_s=3600):
     log.write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"ngspice on {deck} exited {done.returncode}; see {log}")
-    bad = _FATAL.search(text)
+    checked = SHIM_REVERSAL.sub("", text) if allow_shim else text
+    bad = _FATAL.search(checked)
     if bad:
         raise SimulationError(f"ngspice on {deck}: {bad.group(0).strip()}; see {log}")
     return text
@@ -69,3 +76,8 @@ def printed_values(log_text, names):
             raise SimulationError(f"ngspice printed no value for {name}")
         found[name] = float(hits[-1])
     return found
+
+
+def shim_reversals(log_text):
+    """How many time reversals the d_cosim shim reported in a log."""
+    return len(SHIM_REVERSAL.findall(log_text))

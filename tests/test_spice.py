@@ -58,3 +58,11 @@ op
 """
     with pytest.raises(SimulationError):
         spice.run_ngspice(deck, tmp_path, "broken")
+
+
+def test_shim_reversal_is_counted_and_only_it_is_allowed():
+    log = "x\nError: time reversal (9.534139e-08->9.534075799e-08) in Icarus Shim VPI!\ny\n"
+    assert spice.shim_reversals(log) == 1
+    assert spice.shim_reversals("Error: singular matrix\n") == 0
+    assert spice.SHIM_REVERSAL.sub("", log).count("Error") == 0
+    assert spice._FATAL.search(spice.SHIM_REVERSAL.sub("", log + "Error: no convergence\n"))

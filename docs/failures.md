@@ -1,0 +1,205 @@
+# Design failures
+
+Each failure met while designing NORSHA, with its cause and fix, block by block. Figures come
+from the schematic unless a note says otherwise.
+
+## Oscillator, bias and output buffer
+
+### The ring stuck in a common-mode latch
+The first ring held p1 low while disabled and released it at enable. From the all-low start the
+two halves of the ring stayed equal (p and n of every stage at the same level), the latches
+fought the main inverters and the ring drew current without oscillating. Cause: a symmetric
+start, which the pseudo-differential ring keeps. Fix: the first stage is gated by `en` (a
+series device and a hold device on each side), so that a disabled ring rests at p1 high and n1
+low, a differential state, and restarts in its differential mode.
+
+### Gate-cap band bank too weak when off
+The band bank started as nfet gate caps with the channel on the code line. Switched off, a cap
+kept about 57 % of its effect, so the top band was only 650 MHz. Fix: each band unit is a MIM
+cap in series with an nfet switch to ground, whose off-state residue is the switch junction
+in series with the MIM.
+
+### Ring too slow with pfets at twice the minimum length
+With every device at L = 0.3 µm the bare ring (no caps) ran at 730 MHz at tt, because the
+pfet at that length has a threshold near 1 V. Fix: ring pfets at the minimum length; the nfets
+keep twice the minimum length.
+
+### Period depended on the bias history
+With the whole header starved from `vbp`, the same code read up to 10 ps apart within one run.
+The header ran with only about 0.23 V of overdrive, so the millivolts by which the bias lines
+settle for some 300 ns after the ring starts moved the ring supply. Fix: a plain header carries
+most of the current and a header on `vbp` about 1/8 of it, with its gate behind an RC filter;
+the bias lost its own decoupling caps and settles faster.
+
+### Binary weights broken across the cap corners
+Band bits made of MIM caps of scaled size lost their binary ratio at the cap corners, because the
+corner's edge bias changes a small cap by a larger share than a large one. At ss the step from
+band 127 to 128 went down, at ff it left a gap. Fix: every band bit is built of one unit MIM,
+repeated, and a bit's switch is its units' switches drawn apart.
+
+### Superposition from band 0 misread the slow corner
+Predicting every band from bit steps measured at band 0 put the overlap 10 to 40 % off at ss.
+The switched-off MIM plates float and keep a memory of large code changes for hundreds of ns.
+Fix: the DCO bench simulates every carry of bit 4 and above inside 600-800 MHz directly, and
+predicts only the carries of the four low bits, from steps measured next to the window's middle
+with the reference code before and after each one.
+
+### Keepers on the floating plates
+A weak pfet keeper on each switched-off plate removed the drift, but a keeper fast enough to
+settle within a band step loaded the off state and opened gaps of several fine ranges at ss.
+The keepers were taken out; the floating plates stay, with their slow settling written down in
+the DCO note.
+
+## Divider
+
+- **The clk-to-DIV delay spread read 2.1–2.4 ps, and a corner took 2.5 minutes.** The first
+  bench ran the three dividers (top, 600 and 800 MHz) in one transient with a max step of 1/40
+  of the top period; delays after periods of the same modulus differed by up to 1.8 ps with no
+  pattern. Cause: interpolation on a time axis shared by three clocks, not the circuit. Fix:
+  one transient per frequency with a max step of 1/100 of its period: the spread reads
+  0.015–0.05 ps and a corner takes about 86 s.
+- **ngspice stopped with "timestep too small" at 31.6 ns in the 2.5 GHz tt margin run.** The
+  stop fell on a corner of the clk pulse source (50 ps edges); it stayed there with gear
+  integration, and moved to 31.41 ns, again a source corner, when the first edge was shifted
+  by 10 ps. Moving the mod and sync events off the half period, where they sat on the clk
+  source's corners, did not change it. With 40 ps source edges the same run finished and
+  counted every period right. Fix: 40 ps clk source edges in every run; the cause inside
+  ngspice was not found.
+
+## DTC and reference buffer
+
+- **Switched caps with the channel on a code line lost 7 % of their weight.** The first load
+  was a gate cap whose channel a minimum code inverter pulled to a rail; on a node edge the
+  channel charge bounced that line, and the bounce grew with the cap. Cause: the code line's
+  drive did not scale with the cap. Fix: a transmission gate to a plate of equal n and p gate
+  caps, its gates held by two local inverters a cell; the off load also fell from about 45 %
+  to about 12 % of the on load, which halved the delay at code 0.
+- **Loads on one node did not add: code 127 read 49 ps more than its bits.** Bits 6..0 shared
+  one node; a node's delay grows faster than its load because the plate follows a slow edge
+  more closely through the switch. Fix: switches with half the cap's width (the superposition
+  error of two equal loads on one node fell from 31 ps to 11 ps), and bits 6 and 5 on nodes of
+  their own; only bits 4..0 (31 units) share a node.
+- **The three smallest switched loads weighed 2 to 3 units each.** The plate-side junctions of
+  a minimum switch alone outweigh one unit (2.7 ps at tt). Fix: bits 2..0 are plain gate caps
+  on the node with their channel on a local code line, trimmed by length.
+- **Adjacent loaded nodes' delays added at ss: bit 9 read 515.5 units against 4 × 128.** One
+  inverter between loaded nodes passed part of the slow edge on to the next driver, whose delay
+  then depended on both loads. Fix: three inverters after each cap_128 node; bit 9 now reads
+  512.0 units at ss, tt and ff. The delay at code 0 rose from 1.2 to 1.7 ns at tt.
+- **Open (first cut): inl_ps is 7.0 ps at ss against ±5 ps.** The bench's figure takes the line
+  from the bits' superposition, and at ss the loads of bits 4..0 on one node add up to 2.3 units
+  more than their separate weights, so the directly measured full and whole codes sit off the
+  superposed line. Not fixed yet: candidates are three inverters after a8 and a9 as well, and a
+  trim of the bits 4..0 group at ss and tt together.
+
+## TDC
+
+- **Gated stages four times slower than an inverter.** A 9-stage ring of gated inverters with
+  the enable devices next to the output ran at about 100 ps a stage at tt (a plain inverter ring
+  of the same sizes: 25 ps; the gated one, unloaded: 67 ps). Cause: the series enable devices and
+  their drains on the output node. Fix: enable devices at the rails, twice the input devices
+  (unloaded 35 ps, 54-60 ps with the tap and arbiter loads).
+- **Catch only at whole periods.** With one arbiter per stage and half period, the fast edge was
+  caught only where both edges were in the same half period: a lap was a full period, and with
+  5 stages the catch-up took up to 4 ns at tt. Fix: a ring of 3 stages (a period of 6 stage
+  delays, 0.36 ns at tt), so the lap is short enough.
+- **Arbiter offset alternating by a tap delay.** Four-transistor dynamic arbiters took one ring's
+  edge straight from the node and the other through a tap inverter, so even and odd stages
+  decided about one inverter delay apart, and glitches drained the catch node: the rings stopped
+  at positions spread over two stages. Fix: flip-flop arbiters whose clock (fast ring) and data
+  (slow ring) pass equal paths.
+- **Arbiters kept the last catch while the rings were held.** The held ring states kept the
+  arbiters' decisions, so the next conversion caught as soon as the fast ring started. Fix:
+  arbiters held reset until the fast ring starts, with a second flip-flop a node saying it has
+  sampled since.
+- **Flip-flop came out of reset high.** The static flip-flop cleared only its slave, so a reset
+  that ended with the clock high left the output high. Fix: the master is cleared too.
+- **Static flip-flops too slow for a 3.5 GHz ring.** Clock to output was 190 ps: counters
+  missed counts and arbiter samples came late. A ratioed-latch toggle raced through on the
+  ring's slow clock edges. Fix: true single-phase clocked flip-flops for the counter bits and the
+  arbiters.
+- **Minimum tap inverters could not follow the ring.** With their fan-out the counter clock
+  pulses shrank to nothing. Fix: taps twice minimum, buffered nodes four times.
+- **Arbiter data inputs loaded the slow ring by the fast ring's state.** A transmission-gate
+  input loads its driver only while the master is open, so the slow period moved by 10 % with
+  the fast ring's phase. Fix: the arbiters take buffered nodes; dummy loads equalise both rings.
+- **Catch node drooped.** The window gate (toggling every half period) sat next to the catch
+  node and shared charge with it each time; with a weak keeper the node drifted to the inverter
+  threshold and caught early. Fix: window gate at the foot of the stack, keeper stronger.
+- **Slow STOP-flag edge.** The STOP flip-flop's output drove 12 flip-flop resets and the ring
+  enable: a 600 ps ramp started the fast ring and released the arbiters at no fixed time.
+  Fix: a strong buffer for the run flag and its complement.
+- **Stop phase not repeatable.** In the bench sequence the relative phase of the rings at the
+  catch moved by up to 5 stages, so the calibration of codes per lap failed. Cause: arbiter
+  flip-flops with a late aperture (about 50 ps) and a clock-to-output near half a ring period,
+  whose decisions at neighbouring fast edges were paired across time by a window, so a stale
+  sample could complete a pair half a lap early. Fix: at each fast edge a second flip-flop
+  samples the slow ring's previous node, and a catch is the pair from that one edge (slow node
+  i−1 passed, node i not yet); no window. The stop phase then held to 4 or 5 stages in almost
+  every conversion (tt bench).
+- **Catch at once when the fast ring started just past the slow edge.** With the one-edge
+  pair, a fast ring that started within a stage past the slow edge caught at its first
+  samples, half a stage later in phase than a catch approached from behind. Fix: an armed node
+  that lets a catch through only after some sample has seen the slow edge ahead, so such a
+  start goes a lap.
+- **Calibration took the wrong previous state.** The calibration was given only the
+  conversions it fitted, so the first of each run of them was counted from the cleared state or
+  from an earlier conversion, not from the one before it: a fit with a step that was not
+  positive even with a good detector. Fix: it takes every conversion in order and fits those
+  marked.
+- **Readout model decoded the taps of a timeout.** The transcription decoded the ring position
+  before looking at the timeout and early flags, and a ring stopped by REF fall in flight gave
+  taps that are no ring state. Fix: flags first, as the logic does.
+- **Counter clock held at mid level (open).** A ring held with node 0 near the inverter
+  threshold left its counter clock at 0.95 V at tt; counter and tap capture disagreed by a
+  period, one conversion in 84 read two laps wrong, and the line fit failed. A latch on the
+  counter clock (keeper a quarter and an eighth of the tap driver) made the fast counter miss
+  periods; removed. A keeper on only while the ring is held counted right in a short deck but
+  slowed the simulation past the bench's 8 minutes; removed. Fix not yet found.
+
+## Logic and model
+
+- **DIV edges reached the logic up to 14 ps late.** The adc_bridge reports a crossing at the
+  first time point after it, and with the default charge tolerance ngspice stepped 6 to 14 ps
+  across the 10 fF DIV edge. Fix: `.options chgtol=1e-20 reltol=1e-4` in the loop deck; the steps at
+  the edge are now 0.2 ps and each DIV edge reaches the Verilog side within 0.25 ps.
+- **"time reversal" errors from the Icarus shim of d_cosim.** The behavioural MMD first updated its
+  count at the DIV falling edge, and the DIVD line left the Verilog block after the DTC delay. Both
+  changed Verilog outputs at time points that ngspice later rejected, and the Verilog side can't go
+  back (156 errors in a 2.8 µs run). Fix: the count advances at the next REF fall, whose time point
+  is a PWL corner that is never rejected, and DIVD stays inside the Verilog block.
+- **Fine code on the wrong lines.** With one 64-bit thermometer port, the shim swapped the two
+  32-bit halves on the output nodes (fine code 10 set fine41…fine32). Fix: the cosimulation top
+  exports the word as two 32-bit ports; a port test in ngspice now shows fine9…fine0 set.
+
+## Loop integration
+
+- **The loop held DIVD on REFCK's edge and read early conversions.** The zero trim removes the
+  fixed STOP delay along with the TDC's offset, so a trimmed code of zero means a zero interval,
+  and the loop drove DIVD onto REFCK; an excursion of a few picoseconds then read as an early
+  conversion at full scale. Fix: a phase setpoint register (SETPOINT, in TDC codes) that the
+  logic subtracts from the trimmed code; the loop now holds DIVD about 1 ns after REFCK, inside
+  the TDC's linear range (settling run with the DTC on transistors: T0 read 994 ps).
+- **The TDC's readout added a cycle of loop delay.** The first readout registered its code at
+  the REF fall, so the loop filter, which captures at the same fall, used the previous cycle's
+  code: 2.5 cycles of delay against the 1.5 the gains are designed for. Fix: the code, its valid
+  and saturated flags are combinational from the raw word and the held state; the RTL bench of
+  the readout now reads them just before the edge.
+- **The settling run was still acquiring when the step came.** After the sync release DIVD
+  lands the DTC's intrinsic delay (1.7 ns at tt) after REFCK, about 0.9 ns beyond the setpoint,
+  and the pull-in with its undershoot took over 60 cycles. Fix: during the zero trim, which does
+  not look at DIVD, the bench moves REF later by that difference, so the loop closes within a
+  few codes of its setpoint and the run is spent on the +250 ps step.
+- **A start in lock is not repeatable on transistors.** The MMD synchronises `sync` to the DCO,
+  so the first DIV edge can come anywhere within one DCO period of where the preset expects it.
+  Fix: CTRL bit capture_phase makes the logic take the phase it finds on entering TRACK as its
+  setpoint; the cycles run uses it and measures its errors against that phase.
+- **Swap runs with the model TDC were seven times slower.** The model TDC times DIVD through an
+  adc_bridge, which needs `chgtol=1e-20 reltol=1e-4`, and those options slowed the transistor
+  DTC to 10 s a cycle. Fix: the options stand only in decks where the model TDC reads DIVD; with
+  the TDC on transistors the settling run takes 1.4 s a cycle at tt without the TDC's own share.
+- **The model TDC's internal delays raise "time reversal" errors in the d_cosim shim.** In the
+  swap run with the DTC on transistors and the TDC as a model, Icarus events scheduled by the
+  model's delays lay inside analog steps that ngspice later rejected. Not fixed: that swap run
+  is recorded from its waveforms with the errors noted; the loop bench's settling run, with the
+  TDC on transistors, has no delayed Verilog event.
