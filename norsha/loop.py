@@ -1,10 +1,9 @@
 """Pieces shared by the loop decks: register presets, the REF source, the logic's cycle log,
 and the time-error measurements of a loop run."""
-from pathlib import Path
 
 import numpy as np
 
-from norsha.spice import SimulationError
+from norsha.spice import SimulationError, read_table
 
 T_REF = 20e-9
 
@@ -57,21 +56,8 @@ def ref_source(cycles, step_cycle=None, step_ps=0.0, first=5e-9, edge=0.4e-9, vd
 
 
 def read_cycles(path):
-    """The logic's per-cycle log as {column: array}."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"no cycle log {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 2:
-        raise SimulationError(f"{path} holds no cycles")
-    names = lines[0].split()
-    try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as garbled:
-        raise SimulationError(f"{path} has a line that is not numbers") from garbled
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise SimulationError(f"{path}: rows do not match the header")
-    return {name: data[:, i] for i, name in enumerate(names)}
+    """The logic's per-cycle log as {column: array}: a header line, then one line a cycle."""
+    return read_table(path)
 
 
 def time_errors(ref, divd, window=10e-9):

@@ -22,7 +22,25 @@ bias (beta multiplier) ──▶ dco (light starving)
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (hand-written SPICE with junction areas and estimated wire loads)
+or from the behavioural model, each with the run that made it; nothing is drawn or extracted yet.
+
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| lowest DCO frequency, MHz | ≤ 600 | 376.6 | 246.1 | 576.8 | DCO bench, schematic |
+| highest DCO frequency, MHz | ≥ 800 | 1503.9 | 1117.8 | 2002.9 | DCO bench, schematic |
+| least band overlap, % | ≥ 5 | 63.0 (62.5 in 5 mismatch samples) | 38.9 | 70.5 | DCO bench, schematic |
+| DTC span, ns | ≥ 1.7 at ff | 2.98 | 3.61 | 2.61 | DTC bench, schematic |
+| TDC step, ps | ≤ 15 at ss | 6.68 | 6.82 | not run | TDC calibration in the loop bench's fit, schematic; the TDC bench itself does not complete |
+| frequency error after the +250 ps step, ppm | ≤ 50 | LOOP_PPM | LOOP_PPM_SS | LOOP_PPM_FF | loop bench, settling run: DTC, TDC and refbuf schematic, DCO and divider model |
+| cycles with a wrong count or sign, of ten | 0 | LOOP_CYCLES | LOOP_CYCLES_SS | LOOP_CYCLES_FF | loop bench, cycles run: every analog block schematic |
+| analog power in lock, mW | ≤ 22 at tt | LOOP_POWER | | | loop bench, cycles run, schematic |
+| settling of the +250 ps step, reference cycles | | LOOP_SETTLE | | | loop bench, settling run |
+| spread of DIVD − REFCK in the ten cycles, ps | T0 ± 30 | LOOP_SPREAD | | | loop bench, cycles run, schematic |
+| loop delay, reference cycles | 1.5 | 1.50 | | | `make loop-behav`, model |
+
+The loop bandwidth, jitter, spurs, lock time from a cold start, the model's agreement with the
+transistors and the monitor are not built yet.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in
 `signoff/pending`; the datasheet (docs/datasheet.md) gives every figure with its corner and
@@ -38,8 +56,8 @@ Verilog, OpenVAF, Yosys and the SKY130 kit under `$PDK_ROOT`.
 On a fresh machine, from the project's root:
 
 ```
-make loop-tt    # the closed loop at tt: fits, settling run, ten transistor cycles, lock PNG
-make check      # the tests: Python measurements, RTL benches, model precision
+python3 -m pip install -r requirements.txt && make loop-tt   # the closed loop at tt, with its lock PNG
+python3 -m pip install -r requirements.txt && make check     # the tests: measurements, RTL benches, model precision
 ```
 
 `make loop-tt` takes about MAIN_MINUTES minutes and writes `build/loop_lock_tt.png`.

@@ -64,8 +64,10 @@ LOOP_TABLE
 | DTC | power at 50 MHz, mW | 0.219 | 0.204 | 0.239 | ≤ 1 | DTC bench |
 | refbuf | output edge, ps | 42.6 | 53.1 | 34.9 | ≤ 80 | `make bench-refbuf` |
 | refbuf | power, mW | 0.023 | 0.021 | 0.025 | ≤ 0.5 | `make bench-refbuf` |
-| TDC | Vernier step Δ from ring periods, ps | 6.79 | TDC_SS_STEP | | ≤ 7 tt, ≤ 9 ss | TDC bench, calibration run |
-| TDC | longest conversion, ns | 6.77 | 7.00 | | ≤ 8 at ss | TDC calibration run |
+| TDC | Vernier step Δ from the ring periods, ps | 6.79 | | | ≤ 7 at tt | TDC bench |
+| TDC | step from the calibration fit, ps | 6.68 | 6.82 | | row ≤ 15 at ss | `norsha.tdc.measure_for_loop`, 15 conversions |
+| TDC | codes per lap | 48.0 | 61.2 | | measured, a register | `norsha.tdc.measure_for_loop` |
+| TDC | longest conversion, ns | 6.77 | 7.00 | | ≤ 8 at ss | `norsha.tdc.measure_for_loop` |
 | TDC | power, mW | 1.37 | | | ≤ 3 | TDC bench |
 
 The TDC's own bench does not complete yet (one conversion in 84 reads a counter clock held at

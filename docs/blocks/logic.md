@@ -83,7 +83,7 @@ All registers are 16 bits wide; writes are sampled at REF fall.
 
 | addr | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0x00 | CTRL | 0 run, 1 open_loop, 2 hold, 3 trim | 0 | trim is a one-cycle request and reads back 0 |
+| 0x00 | CTRL | 0 run, 1 open_loop, 2 hold, 3 trim, 4 keep_trim, 5 capture_phase | 0 | trim is a one-cycle request and reads back 0; keep_trim skips the zero trim in ALIGN and keeps the trim loaded through TDC_TRIM; capture_phase takes the phase found on entering TRACK as the setpoint |
 | 0x01 | FCW_LO | α[15:0] | 0 | shadow only |
 | 0x02 | FCW_HI | 8:4 N, 3:0 α[19:16] | 14, 0 | writing it moves N, α and the GAIN shadow into use at that fall; N ≥ 16 is taken as 16.0, N < 12 as 12 |
 | 0x03 | GAIN | g, Q10.6 | 0 | shadow, taken with FCW_HI |
@@ -94,22 +94,25 @@ All registers are 16 bits wide; writes are sampled at REF fall.
 | 0x08 | FINE | 6:0 | 32 | fine preset (0…64) |
 | 0x09 | TDC_W0 | weights[15:0] | 0 | TDC weights for `tdc_readout` |
 | 0x0A | TDC_W1 | weights[31:16] | 0 | |
+| 0x0B | TDC_TRIM | signed, 8 fraction bits | 0 | loaded into the readout's trim at the next fall |
+| 0x0C | SETPOINT | signed TDC codes | 0 | phase setpoint T0: the loop error is the trimmed code less this |
 | 0x10 | STATE | 3:0 | | sequencer state (read only) |
 | 0x11 | CODES | 14:8 fine, 7:0 band | | codes in use (read only) |
 | 0x12 | GAIN_NOW | g | | DTC gain in use (read only) |
+| 0x13 | TRIM_NOW | | | trim in use (read only) |
 
 A frequency word is written as FCW_LO (and GAIN) first and FCW_HI last. Until FCW_HI is written
 the word in use does not change, however long the writes are spaced.
 
-## Interface assumed of `tdc_readout`
+## Interface of `tdc_readout`
 
-`norsha_logic` instantiates `tdc_readout #(RAW_W, WEIGHTS_W = 32, CODE_W = 12)` with inputs clk,
-rst_n, raw, weights, trim_req and outputs tdc_zero, tdc_clear, code (signed), code_valid,
-saturated, unshaped, trim_busy. The filter captures `code` at the same REF fall at which the raw
+`norsha_logic` instantiates `tdc_readout #(RAW_W = 18, WEIGHTS_W = 32, CODE_W = 12)` with inputs
+clk, rst_n, raw, weights, trim_req, trim_load, trim_value and outputs tdc_zero, tdc_clear, code
+(signed), code_valid, saturated, unshaped, trim_busy, trim_now. The filter captures `code` at the same REF fall at which the raw
 outputs are sampled, so `code` must follow `raw` without a register of its own; the trim and the
 previous lap counts are the module's registered state. `code_valid` low makes the filter skip a
-cycle. Until the TDC block's module exists, the runs below used a stand-in of that interface in
-the build folder (raw = early flag, timeout flag, step count).
+cycle. The first behavioural runs used a stand-in of that interface; the figures of the model
+note now come from the TDC block's own readout.
 
 ## Cosimulation top
 
@@ -131,9 +134,12 @@ The host reads `presets.txt` from the run folder at time 0: one write a line, `c
 value`, with the cycle in decimal (REF falls after reset release) and address and value in hex;
 `#` starts a comment, and any other unreadable line stops the simulation. Writes go out in file
 order, one a cycle, each at its cycle or the first free one after it. Reset is held for two REF
-rising edges. The logger writes `cycles.log`: cycle, time in ps, state, the code captured at the
-fall, code_valid, saturated, and the fine code, integrator, band, modulus, DTC code and gain
-launched by it.
+rising edges. Writes listed at cycle 0 are preloaded into the register file as reset is released
+(the transistor decks start in lock that way). The logger writes `cycles.log`: cycle, time of the
+fall in ps, state, the phase error captured at the fall, code_valid, saturated, and the fine code,
+integrator, band, modulus, DTC code, gain, trim_busy and trim in use after it; it writes each
+line at the next rising edge, because an event delayed inside Verilog can fall in an analog step
+that ngspice later rejects.
 
 ## Verification
 
@@ -151,7 +157,7 @@ The mash1 bench was also run once against a copy of `mash1` whose lag residue to
 instead of the old one, and failed (2040 failed checks), as it should.
 
 `make logic-synth-check` reads the RTL with Yosys `read_slang` and synthesises `norsha_logic` with
-`synth` and `check -assert`; with the stand-in readout it gave 6142 generic cells and no problems.
+`synth` and `check -assert`; with the TDC block's readout it gives 8856 generic cells and no problems.
 The 16 × 20 multiplier of the DTC path is the largest part.
 
 Not built yet: band and fine search, ACQUIRE gear shift, LMS gain calibration, lock and

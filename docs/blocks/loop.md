@@ -47,4 +47,16 @@ The loop was closed first on behavioural blocks (`make loop-behav`, the logic wi
 behavioural MMD, DTC and TDC) and then with one block after another on transistors
 (`make loop-swap SWAP=… CORNER=tt`), each a run of the loop bench's settling deck:
 
-SWAP_TABLE
+| run | on transistors | result at tt | wall time |
+|---|---|---|---|
+| `make loop-behav` | none (model MMD, DTC, TDC; Verilog-A DCO and divider) | locks; the +250 ps step reads 254 ps at the TDC, settles within ±2 steps in 76 cycles, 20 % undershoot; loop delay 1.501 cycles; last ten cycles −20 ppm (model) | 3.7 s |
+| SWAP=refbuf | refbuf | not run as a stage of its own | |
+| SWAP=refbuf,dtc | refbuf, DTC | T0 read 994 ps against the 1 ns setpoint; the step read 241 ps; settled within ±2 TDC steps in 82 cycles; 19.2 ppm from the settled cycle to the end (schematic DTC and refbuf, model TDC, DCO and divider). The d_cosim shim reported 25 time reversals, from the model TDC's internal delays, so this run is recorded from its waveforms with that noted; it used the tight tolerances the model TDC needs, about 10 s a cycle | about 25 min |
+| SWAP=refbuf,dtc,tdc | refbuf, DTC, TDC | the loop bench's settling run: see the datasheet | |
+| SWAP=refbuf,dtc,tdc,mmd | refbuf, DTC, TDC, MMD (Verilog-A DCO with a clock output, `model/dco.va`) | not run yet | |
+| cycles run | every analog block | the loop bench's cycles run: see the datasheet | |
+
+A trial of the cycles run before the settling run's codes were wired in (band 159, fine 40.6,
+trim 0, TDC weights from the model's stage delays) ran 15 cycles in 472 s at tt with no count
+or sign error and 5.47 mW of analog power; it was not yet in lock (1,278 ppm, 246 ps spread),
+which is why the bench now starts it from the settling run's fine code and trim.

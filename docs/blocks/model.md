@@ -33,12 +33,13 @@ until the band search needs it.
 
 `make dco-div-check` (model/dco_div_check.py) runs the loop deck open at FCW 14.0 and compares each
 DIV rising edge, interpolated at vdd/2, with the edge worked out from the phase integral. Only the
-release instant is taken from the first edge. Run here with the stand-in TDC readout and model:
+release instant is taken from the first edge. Run with the TDC block's readout and model
+(`make check`):
 
 | run | edges | span | worst edge error | wall time |
 |---|---|---|---|---|
-| constant fine code | 209 | 4.16 µs | 0.0049 ps | 3.5 s |
-| fine step 32 → 40 at 2 µs | 210 | 4.18 µs | 0.0091 ps | 3.5 s |
+| constant fine code | 207 | 4.12 µs | 0.0051 ps | 4.4 s |
+| fine step 32 → 40 at 2 µs | 208 | 4.14 µs | 0.0100 ps | 3.7 s |
 
 The limit is 0.1 ps. The phase reaches about 2,970 cycles in these runs.
 
@@ -49,10 +50,8 @@ while DIV is low. It holds K at 12 + mod while `sync` is high, so the first edge
 after the release. Because K changes only at REF falls, the model needs one REF fall between each
 DIV fall and the next DIV rise, which holds near lock but not during a coarse frequency search.
 `dtc_behav.v` delays both DIV edges by D0 + code·step, the code taken at the edge. The TDC is the
-TDC block's behavioural model (model/tdc_behav.v); `loop_behav_top.v` passes it STEP_PS and
-ZERO_PS. Until that file exists the runs here used a stand-in in the build folder: a quantiser with
-held residue (first-order shaping), STOP = START + ZERO_PS in zero mode, a timeout at 8 ns and an
-early flag when DIVD came less than 4 ns before START.
+TDC block's behavioural model (model/tdc_behav.v), to which `loop_behav_top.v` passes its stage
+delays (TDC_FAST_PS, and the step as their difference).
 
 The REF source is a PWL through 50 Ω with 0.4 ns edges and a corner at each mid-level crossing,
 so the adc_bridge sees every REF edge exactly at a time point. DIV edges reach the Verilog side
@@ -70,19 +69,25 @@ reset); sync is released at the next REF rising edge, ALIGN starts at cycle 11, 
 REF edge comes 250 ps earlier at the source, a +250 ps step of the time error at the TDC pins.
 The run is 240 reference cycles (4.8 µs).
 
-Results (model, stand-in TDC, `make loop-behav TDC_READOUT=… TDC_BEHAV=…`):
+Results (model: the TDC block's readout, rtl/tdc_readout.sv, and its behavioural TDC,
+model/tdc_behav.v, with a 7 ps step; `make loop-behav`). Since the TDC block's readout reads the
+true interval after the trim, the presets now also write the TDC's codes per lap (TDC_W1) and the
+1 ns phase setpoint (SETPOINT), and `run` goes out in cycle 12; TRACK starts at cycle 34.
 
 | figure | value |
 |---|---|
 | time error before the step, mean of 10 cycles, from T0 | −0.9 ps |
-| step seen at the TDC | +249.7 ps, code +35 |
-| fine code moved at the capturing fall | +4 LSB (DCO +1067 ppm) |
+| step seen at the TDC | +254 ps, code +37 |
+| fine code moved at the capturing fall | +5 LSB (DCO +1333 ppm) |
 | loop delay, from the REF edge of the step to the half-way point of the f change | 1.501 cycles |
-| undershoot after the step | 21 % of the step |
-| settling to within ±2 TDC steps of T0 | 78 cycles (1.56 µs) |
-| last ten cycles: mean time error from T0, peak-to-peak | −1.8 ps, 7.6 ps |
-| last ten cycles: largest TDC code, mean frequency error | 1, +6.6 ppm |
-| wall time | 3.6 s |
+| undershoot after the step | 20 % of the step |
+| settling to within ±2 TDC steps of T0 | 76 cycles (1.52 µs) |
+| last ten cycles: mean time error from T0, peak-to-peak | +1.7 ps, 7.6 ps |
+| last ten cycles: largest TDC code, mean frequency error | 1, −20 ppm |
+| wall time | 3.7 s |
+
+The first runs, with a stand-in readout and quantiser, gave the same response within a few
+percent (+249.7 ps, 78 cycles, 21 % undershoot).
 
 The signs are right: a late DIVD gives a positive code, which raises the fine code and the DCO
 frequency. The response matches the linear loop of the NORSHA architecture, section 1, with the
@@ -107,6 +112,6 @@ cases are listed as not met by this run.
 
 ## Not done yet
 
-The model's f0 and kdco are not yet fitted from the DCO bench; the TDC block's behavioural model
-and readout were not available, so every figure above comes from the stand-in. No band term, DCO
-noise, temperature term, or DTC curve from the DTC bench is in the model yet.
+In `make loop-behav` the model's f0 and kdco are set by hand; the loop bench fits them from the DCO
+at its corner. The gain-margin runs above used the stand-in TDC. No band term, DCO noise,
+temperature term, or DTC curve from the DTC bench is in the model yet.
