@@ -392,7 +392,7 @@ def analyse_cycles(table, cycles, vdd, step_s, measured=10):
 
     # code and correction of each measured cycle, from the log line of the fall after its edge
     fall_times = cycles["time_ps"] * 1e-12
-    wrong_sign = []
+    wrong_sign, held_out = [], []
     previous_f = None
     for index in range(len(ref) - measured - 1, len(ref) - 1):
         edge = ref[index]
@@ -401,7 +401,9 @@ def analyse_cycles(table, cycles, vdd, step_s, measured=10):
             raise spice.SimulationError("a measured cycle has no log line or no DIVD edge")
         error = errors[index] - t0
         code = cycles["code"][line]
-        if abs(error) > 2 * step_s and np.sign(code) != np.sign(error):
+        if not cycles["valid"][line]:
+            held_out.append((edge, code))
+        elif abs(error) > 2 * step_s and np.sign(code) != np.sign(error):
             wrong_sign.append((edge, "code", error, code))
         f_now = window_frequency(clk, fall_times[line] + 1e-9, fall_times[line] + T_REF - 1e-9)
         if previous_f is not None:
@@ -418,6 +420,7 @@ def analyse_cycles(table, cycles, vdd, step_s, measured=10):
         "cycle_errors": len(wrong_count) + len(wrong_sign),
         "count_errors": len(wrong_count),
         "sign_errors": len(wrong_sign),
+        "codes_held_out": len(held_out),
         "power_mw": loop.mean_between(table["time"], analog, start, stop) * 1e3,
         "driver_power_mw": loop.mean_between(table["time"], logic_drivers, start, stop) * 1e3,
         "cycle_spread_ps": float(np.max(np.abs(in_window - t0))) * 1e12,
@@ -468,7 +471,7 @@ def main():
     parser.add_argument("--swap", default="refbuf,dtc,tdc",
                         help="blocks on transistors in the settling run (refbuf is always)")
     parser.add_argument("--no-cycles", action="store_true", help="skip the transistor cycles run")
-    parser.add_argument("--settle-cycles", type=int, default=150)
+    parser.add_argument("--settle-cycles", type=int, default=180)
     parser.add_argument("--step-cycle", type=int, default=40)
     parser.add_argument("--plot", help="where to write the lock transient PNG (default: the run folder)")
     args = parser.parse_args()

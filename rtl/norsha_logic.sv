@@ -46,6 +46,7 @@ module norsha_logic #(
   logic signed [ERROR_W-1:0] tdc_code, phase_error;
   logic signed [15:0]        setpoint, setpoint_now;
   logic signed [ERROR_W:0]   offset_code;
+  logic                      plausible;
   logic                      code_valid, saturated, unshaped, trim_busy;
 
   // MASH and filter
@@ -89,7 +90,7 @@ module norsha_logic #(
   loop_filter #(.ERROR_W(ERROR_W), .FRAC(16), .FINE_MAX(64)) u_loop_filter (
     .clk(refck), .rst_n,
     .preset(loop_preset || open_loop), .enable(loop_enable), .hold,
-    .fine_preset, .error(phase_error), .error_valid(code_valid),
+    .fine_preset, .error(phase_error), .error_valid(code_valid && plausible),
     .kp, .ki,
     .fine, .fine_t, .integrator
   );
@@ -123,6 +124,12 @@ module norsha_logic #(
     else
       phase_error = ERROR_W'(offset_code);
   end
+
+  // A reading beyond the tracking window (about 1.7 ns at a 7 ps step) can't come from a loop in
+  // lock, where the phase moves at most a few tens of codes a cycle; the TDC's rare misread of a
+  // lap is held out of the filter instead of kicking the fine code to a rail.
+  localparam int TRACK_WINDOW = 255;
+  assign plausible = (phase_error <= ERROR_W'(TRACK_WINDOW)) && (phase_error >= -ERROR_W'(TRACK_WINDOW));
 
   // band search comes here; until then the preset drives the bank
   assign band = band_preset;

@@ -209,7 +209,7 @@ module norsha_cosim #(
     if (rst_n) begin
       cycle = cycle + 1;
       logged_code = u_logic.phase_error;
-      logged_valid = u_logic.code_valid;
+      logged_valid = u_logic.code_valid && u_logic.plausible;
       logged_saturated = u_logic.saturated;
       logged_time = $realtime;
       logged_pending = 1'b1;

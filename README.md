@@ -32,11 +32,10 @@ or from the behavioural model, each with the run that made it; nothing is drawn 
 | least band overlap, % | ≥ 5 | 63.0 (62.5 in 5 mismatch samples) | 38.9 | 70.5 | DCO bench, schematic |
 | DTC span, ns | ≥ 1.7 at ff | 2.98 | 3.61 | 2.61 | DTC bench, schematic |
 | TDC step, ps | ≤ 15 at ss | 6.68 | 6.82 | not run | TDC calibration in the loop bench's fit, schematic; the TDC bench itself does not complete |
-| frequency error after the +250 ps step, ppm | ≤ 50 | LOOP_PPM | LOOP_PPM_SS | LOOP_PPM_FF | loop bench, settling run: DTC, TDC and refbuf schematic, DCO and divider model |
-| cycles with a wrong count or sign, of ten | 0 | LOOP_CYCLES | LOOP_CYCLES_SS | LOOP_CYCLES_FF | loop bench, cycles run: every analog block schematic |
-| analog power in lock, mW | ≤ 22 at tt | LOOP_POWER | | | loop bench, cycles run, schematic |
-| settling of the +250 ps step, reference cycles | | LOOP_SETTLE | | | loop bench, settling run |
-| spread of DIVD − REFCK in the ten cycles, ps | T0 ± 30 | LOOP_SPREAD | | | loop bench, cycles run, schematic |
+| frequency error after the +250 ps step, ppm | ≤ 50 | not met: not settled | not run | not run | loop bench, settling run: DTC, TDC and refbuf schematic, DCO and divider model |
+| cycles with a wrong count or sign, of ten | 0 | not run | not run | not run | loop bench, cycles run: every analog block schematic |
+| analog power, mW | ≤ 22 at tt | 5.47 | | | trial cycles run at tt (15 cycles, not yet in lock), schematic |
+| settling of the +250 ps step, reference cycles | | 82 | | | swap run with the DTC on transistors and the TDC as a model (`make loop-swap SWAP=refbuf,dtc`) |
 | loop delay, reference cycles | 1.5 | 1.50 | | | `make loop-behav`, model |
 
 The loop bandwidth, jitter, spurs, lock time from a cold start, the model's agreement with the
@@ -60,7 +59,7 @@ python3 -m pip install -r requirements.txt && make loop-tt   # the closed loop a
 python3 -m pip install -r requirements.txt && make check     # the tests: measurements, RTL benches, model precision
 ```
 
-`make loop-tt` takes about MAIN_MINUTES minutes and writes `build/loop_lock_tt.png`.
+`make loop-tt` takes about 40 minutes and writes `build/loop_lock_tt.png`.
 `bash .ci/run` does what CI does: installs the Python packages, builds the model and the
 logic, runs `make check`, then `signoff run signoff/norsha.toml`, and prints `signoff/pending`.
 

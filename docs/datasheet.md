@@ -39,7 +39,34 @@ capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low).
 
 ## Loop
 
-LOOP_TABLE
+The loop bench fits the blocks at its corner, then closes the loop in the specification's
+two-run form (docs/blocks/loop.md). Fits from the signoff run of the loop bench (schematic):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band chosen for 712.5 MHz | 159 | 213 | 67 |
+| DCO at fine code 32, MHz | 710.850 | 714.481 | 712.917 |
+| Kdco, kHz per fine LSB | 190.0 | 247.0 | 153.1 |
+| DTC step, ps (delay at code 0, ns) | 2.916 (1.696) | 3.525 (2.272) | 2.554 (1.309) |
+| TDC step from its calibration, ps | 6.679 | 7.641 | 4.275 |
+| fit wall time, s | 189 | 177 | 610 |
+
+The settling run at tt (schematic TDC, DTC and refbuf; model DCO and divider; FCW 14.25) closed
+the loop at T0 = 981 ps and took the +250 ps step, but did not settle within two TDC steps ten
+cycles before the end of its 150 cycles: it undershot to −70 ps, and one TDC misread at cycle 89
+(a code of −918) sent the fine code to 0 and threw the phase 230 ps late; it ended 17 ps early.
+So the frequency error, the ten transistor cycles and the locked power are not measured yet at
+any corner, and their rows stand in signoff/pending. The runs at ss and ff were stopped before
+their end.
+
+| figure | tt | run |
+|---|---|---|
+| time error setpoint T0 held, ps | 994 | swap run, DTC and refbuf on transistors, model TDC |
+| +250 ps step seen at the TDC pins, ps | 241 | same |
+| settling to ±2 TDC steps, reference cycles | 82 | same |
+| frequency error from the settled cycle to the end, ppm | 19.2 | same (model DCO) |
+| loop delay, reference cycles | 1.501 | `make loop-behav`, model |
+| analog power, mW | 5.47 | trial cycles run, every analog block on transistors, not yet in lock |
 
 ## Blocks (schematic)
 
