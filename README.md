@@ -32,13 +32,14 @@ or from the behavioural model, each with the run that made it; nothing is drawn 
 | least band overlap, % | ≥ 5 | 63.0 (62.5 in 5 mismatch samples) | 38.9 | 70.5 | DCO bench, schematic |
 | DTC span, ns | ≥ 1.7 at ff | 2.98 | 3.61 | 2.61 | DTC bench, schematic |
 | TDC step, ps | ≤ 15 at ss | 6.68 | 6.82 | not run | TDC calibration in the loop bench's fit, schematic; the TDC bench itself does not complete |
-| frequency error after the +250 ps step, ppm | ≤ 50 | not met: not settled | not run | not run | loop bench, settling run: DTC, TDC and refbuf schematic, DCO and divider model |
-| cycles with a wrong count or sign, of ten | 0 | not run | not run | not run | loop bench, cycles run: every analog block schematic |
-| analog power, mW | ≤ 22 at tt | 5.47 | | | trial cycles run at tt (15 cycles, not yet in lock), schematic |
-| settling of the +250 ps step, reference cycles | | 82 | | | swap run with the DTC on transistors and the TDC as a model (`make loop-swap SWAP=refbuf,dtc`) |
+| frequency error after the +250 ps step, ppm | ≤ 50 | 14.6 | not run | not run | loop bench, settling run: DTC, TDC and refbuf schematic, DCO and divider model |
+| cycles with a wrong count or sign, of ten | 0 | 0 | not run | not run | loop bench, cycles run: every analog block schematic |
+| analog power, mW | ≤ 22 at tt | 5.53 | | | loop bench, cycles run, schematic |
+| settling of the +250 ps step to ±2 TDC steps, reference cycles | | 70 | | | loop bench, settling run |
+| spread of DIVD − REFCK in the ten transistor cycles, ps | T0 ± 30 | 270 (the cycles ran 1405 ppm from lock) | | | loop bench, cycles run, schematic |
 | loop delay, reference cycles | 1.5 | 1.50 | | | `make loop-behav`, model |
 
-The loop bandwidth, jitter, spurs, lock time from a cold start, the model's agreement with the
+Figures at tt come from `signoff sim signoff/norsha.toml loop --corner tt` (wall time 36 minutes); the ss and ff loop runs have not finished yet. The loop bandwidth, jitter, spurs, lock time from a cold start, the model's agreement with the
 transistors and the monitor are not built yet.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in

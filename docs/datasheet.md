@@ -51,13 +51,30 @@ two-run form (docs/blocks/loop.md). Fits from the signoff run of the loop bench 
 | TDC step from its calibration, ps | 6.679 | 7.641 | 4.275 |
 | fit wall time, s | 189 | 177 | 610 |
 
-The settling run at tt (schematic TDC, DTC and refbuf; model DCO and divider; FCW 14.25) closed
-the loop at T0 = 981 ps and took the +250 ps step, but did not settle within two TDC steps ten
-cycles before the end of its 150 cycles: it undershot to −70 ps, and one TDC misread at cycle 89
-(a code of −918) sent the fine code to 0 and threw the phase 230 ps late; it ended 17 ps early.
-So the frequency error, the ten transistor cycles and the locked power are not measured yet at
-any corner, and their rows stand in signoff/pending. The runs at ss and ff were stopped before
-their end.
+Loop at tt, FCW 14.25, from `signoff sim signoff/norsha.toml loop --corner tt` (36 minutes).
+The settling run has the TDC, DTC and refbuf on transistors and the DCO and divider as the
+fitted model; the cycles run has every analog block on transistors. At ss and ff the loop runs
+have not finished yet (their rows stand in signoff/pending).
+
+| figure | tt | run |
+|---|---|---|
+| frequency error, from the settled cycle to the end, ppm | 14.6 (row ≤ 50) | settling run |
+| time error setpoint T0 held, ps | 976.5 | settling run |
+| +250 ps step seen at the TDC pins, ps | 230.7 | settling run |
+| settling to ±2 TDC steps after the step, reference cycles | 70 | settling run |
+| TDC readings held out of the filter (beyond the tracking window) | 1 of 146 | settling run |
+| cycles with a wrong count or a correction of the wrong sign, of ten | 0 (row 0) | cycles run |
+| analog power, mW | 5.53 (row ≤ 22) | cycles run |
+| power of the logic's output inverters, mW | 0.003 | cycles run |
+| DIVD − REFCK spread in the ten cycles, ps | 270 (budget T0 ± 30: missed) | cycles run |
+| frequency error of the ten cycles, ppm | 1405 | cycles run |
+
+The ten transistor cycles count right and correct with the right sign, but they are not in
+lock: the transistor DCO, started at the settling run's fine code, runs 1405 ppm from its target,
+which matches the DCO's known drift of up to 0.2 % for some hundreds of ns after its ring starts
+(floating band plates). O1's 30 ps bound is therefore not met on transistors yet.
+
+Swap and model runs:
 
 | figure | tt | run |
 |---|---|---|

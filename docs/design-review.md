@@ -13,7 +13,7 @@ Figures name their run and say whether they come from the schematic or the model
 
 | id | failing case | fix | test or run | status |
 |---|---|---|---|---|
-| O1 | At FCW 14.25 the modulus and the DTC code launched together act on DIV edges one cycle apart, so each edge carries (α − c)·Tdco. | Two-deep residue pipeline: at REF fall n the modulus N + c(n+2) and the DTC code g·r(n+1). | Behavioural loop at FCW 14.25 (`make loop-behav`); the loop bench's cycles run at 14.25, every analog block on transistors: ten cycles within T0 ± 30 ps at the TDC pins. The logic bench at 14.5 and 12 + 1/64 and the LMS case are not built yet (logic). | Model: passing (the step settles, loop delay 1.501 cycles). Transistors: not measured yet; the loop bench's settling run at tt did not settle, so its cycles run did not run (listed). The planted logic fault that drops the one-cycle delay is not built yet (faults). |
+| O1 | At FCW 14.25 the modulus and the DTC code launched together act on DIV edges one cycle apart, so each edge carries (α − c)·Tdco. | Two-deep residue pipeline: at REF fall n the modulus N + c(n+2) and the DTC code g·r(n+1). | Behavioural loop at FCW 14.25 (`make loop-behav`); the loop bench's cycles run at 14.25, every analog block on transistors: ten cycles within T0 ± 30 ps at the TDC pins. The logic bench at 14.5 and 12 + 1/64 and the LMS case are not built yet (logic). | Model: passing (the step settles, loop delay 1.501 cycles). Transistors at tt: no count or sign error in ten cycles, but the spread is 270 ps, not within T0 ± 30 ps, because the cycles ran 1405 ppm from lock after the transistor DCO's start-up drift (loop bench, schematic): failing, listed under cycles_transistors. The planted logic fault that drops the one-cycle delay is not built yet (faults). |
 | O2 | Zero trim with START = STOP reads the catch-up latency, not zero. | Fixed delay in STOP after the zero-mode selector; trim = mean of 16 codes after 2 discarded. | TDC bench at tt, ss, ff: the floor and the zero-mode mean against the fitted line; loop bench monitor at −5, 0, +5 steps. | Failing (listed): the TDC bench does not complete, because one conversion in 84 reads a counter clock held at mid level, so neither the floor nor the zero-mode mean is printed; the fixed STOP delay is built and the zero trim runs in every loop bench run. The monitor is not built yet (logic). |
 | O3 | A 20 °C warm-up drives the fine code to its rail, LOL restarts the search. | Band re-centring in TRACK; fine range ≥ 3 band steps. | Model temperature ramp at tt and ss. | Not built yet (logic: band re-centring; model: temperature term). The fine range is 2.70 band steps at tt and 1.64 at ss on the schematic (DCO bench), short of the 3 the fix needs. |
 | O4 | A 15-step phase step compared over 140 cycles gives 20 % disagreement from quantisation alone. | +250 ps step, 55 cycles, model preset from the transistor state. | Model against itself with the residue half a step apart. | Not built yet (model bench). The loop bench applies the +250 ps step. |
@@ -27,7 +27,7 @@ Figures name their run and say whether they come from the schematic or the model
 | B2 | FCW 12.0 at ff: a search ending a band low can't be reached by fine. | Equal windows, fine range ≥ 3 band steps. | Model lock time at ff for FCW 12.0. | Not built yet (logic, model). |
 | B3 | A 2.5 % g error and a ±10 ps DTC bow give −28 dBc at 15 + 1 − 2⁻⁷. | \|Δg/g\| ≤ 1 %, INL ≤ ±5 ps. | spur.py at tt, ss, ff. | Not built yet (model). DTC INL after the gain fit: 3.20/2.68/6.98 ps at tt/ff/ss (DTC bench, schematic), so ss misses ±5 ps. |
 | B4 | TDC step 10 ps at tt became 13 ps at ss; extraction slows stages more. | Δ ≤ 7 ps at tt on schematic (≤ 9 at ss). | TDC bench at tt and ss; extracted core with five seeds. | Partly shown: Δ from the ring periods is 6.79 ps at tt, and the loop bench's TDC calibration reads 6.68 ps at tt and 6.82 ps at ss (schematic), inside the 7 and 9 ps aims; the TDC bench's fitted step is not printed (see O2), and the extracted core with five seeds is not built yet (layout). |
-| B5 | The loop bench redoes the model fit and 3 µs of transistors: it times out. | Fit only what is compared; time a 0.2 µs transistor run first; two-run form. | Timed 0.2 µs run and each bench's wall time. | Done: the 0.2 µs run of the whole top at tt took 20,128 points in 170 s (118 points/s; 3 µs projects to 42 minutes), so the loop bench uses the two-run form. Wall times at tt on the schematic: DCO bench 87 s, DTC bench 49 s, MMD bench 86 s, TDC bench about 7 minutes (over its 4-minute budget), loop bench 35 to 40 minutes (over its 20-minute budget: the settling run with the TDC on transistors takes about 10 s a reference cycle). |
+| B5 | The loop bench redoes the model fit and 3 µs of transistors: it times out. | Fit only what is compared; time a 0.2 µs transistor run first; two-run form. | Timed 0.2 µs run and each bench's wall time. | Done: the 0.2 µs run of the whole top at tt took 20,128 points in 170 s (118 points/s; 3 µs projects to 42 minutes), so the loop bench uses the two-run form. Wall times at tt on the schematic: DCO bench 87 s, DTC bench 49 s, MMD bench 86 s, TDC bench about 7 minutes (over its 4-minute budget), loop bench 36 minutes (over its 20-minute budget: the settling run with the TDC on transistors takes about 10 s a reference cycle). |
 
 ## Second review
 
