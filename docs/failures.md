@@ -203,3 +203,13 @@ the DCO note.
   model's delays lay inside analog steps that ngspice later rejected. Not fixed: that swap run
   is recorded from its waveforms with the errors noted; the loop bench's settling run, with the
   TDC on transistors, has no delayed Verilog event.
+- **One TDC misread broke the first settling run at tt.** After the +250 ps step the loop
+  undershot to −70 ps, and a single misread code of −918 (the TDC's counter clock held at mid
+  level) drove the fine code to 0 and threw the phase 230 ps late, so the run had not settled
+  ten cycles before its end. Fix: the logic holds a reading beyond its tracking window (±255
+  codes, about 1.7 ns) out of the loop filter, and the settling run is 180 cycles; the second
+  run held one reading out and read 14.6 ppm (loop bench at tt, schematic TDC). The TDC's own
+  fault stays open.
+- **The cycles run's log was overwritten.** ngspice's log of a deck named `cycles` and the
+  logic's `cycles.log` shared one file name in the run folder. Fix: the transistor deck is named
+  `transistor`.
