@@ -42,7 +42,8 @@ def block_ports(block):
 
 
 def raw_pins():
-    """The TDC's raw outputs, in its port order: the logic's raw vector, MSB first."""
+    """The TDC's raw outputs, in its port order: the logic's raw vector, MSB first; the TDC
+    level above its leaf cells is circuits/tdc.spice."""
     ports = block_ports("tdc")
     return ports[ports.index("clear") + 1:ports.index("vdd")]
 
@@ -193,8 +194,9 @@ def logic_block(vvp, vdd, ext_divd, ext_raw):
 
 def header_lines(header, netlist, title):
     vdd = dco.header_vdd(header)
-    lines = [f"* {title}", f".include {header}", f".include {netlist}",
-             f".include {os.path.expandvars(KIT_CELLS)}"]
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    lines += spice.level_includes(netlist, "tdc")
+    lines.append(f".include {os.path.expandvars(KIT_CELLS)}")
     lines += [f"v{name} {name} 0 {vdd}" for name in SUPPLIES + ["vddl"]]
     return vdd, lines
 

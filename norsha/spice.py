@@ -13,6 +13,13 @@ _FATAL = re.compile(
     r"|.*measure .* failed|.*cannot open)")
 
 
+CIRCUITS = Path(__file__).resolve().parents[1] / "circuits"
+
+# Levels above the leaf cells, in include order, with the leaves they instantiate. signoff's
+# netlist holds only the cells a bench lists, so a deck adds the levels it uses itself.
+LEVELS = {"tdc": ["tdc_core", "tdc_ctl"]}
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that failed or left its output incomplete."""
 
@@ -81,3 +88,19 @@ def printed_values(log_text, names):
 def shim_reversals(log_text):
     """How many time reversals the d_cosim shim reported in a log."""
     return len(SHIM_REVERSAL.findall(log_text))
+
+
+def level_includes(netlist, level):
+    """Include lines for LEVEL (a cell of LEVELS) and each of its leaves that NETLIST lacks."""
+    if level not in LEVELS:
+        raise SimulationError(f"no level {level} above the leaf cells")
+    path = Path(netlist)
+    if not path.is_file():
+        raise SimulationError(f"no netlist {netlist}")
+    text = path.read_text().lower()
+    lines = []
+    for leaf in LEVELS[level]:
+        if not re.search(rf"(?m)^\.subckt\s+{leaf}\s", text):
+            lines.append(f".include {CIRCUITS / (leaf + '.spice')}")
+    lines.append(f".include {CIRCUITS / (level + '.spice')}")
+    return lines

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from norsha.measure import MeasureError, crossings, linear_fit
-from norsha.spice import read_table, run_ngspice
+from norsha.spice import level_includes, read_table, run_ngspice
 
 STAGES = 3                      # stages a ring; a lap (one period) is 2*STAGES stage delays
 COUNT_BITS = 5                  # ripple period counter bits a ring
@@ -288,9 +288,11 @@ def deck(cycles, header, netlist):
     outputs = " ".join(RAW_NAMES)
     loads = "\n".join(f"cl_{name} {name} 0 2f" for name in RAW_NAMES)
     saved = " ".join(f"v({name})" for name in RAW_NAMES)
+    levels = "\n".join(level_includes(netlist, "tdc"))
     return f"""* NORSHA TDC bench
 .include {header}
 .include {netlist}
+{levels}
 vdd vdd 0 {{vdd}}
 * START from REFCK: 50 MHz, 50 % duty, real edges through 50 ohms
 vstart start_src 0 pulse(0 {{vdd}} {FIRST - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})

@@ -66,3 +66,16 @@ def test_shim_reversal_is_counted_and_only_it_is_allowed():
     assert spice.shim_reversals("Error: singular matrix\n") == 0
     assert spice.SHIM_REVERSAL.sub("", log).count("Error") == 0
     assert spice._FATAL.search(spice.SHIM_REVERSAL.sub("", log + "Error: no convergence\n"))
+
+
+def test_level_includes_add_only_missing_leaves(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tdc_core a b\n.ends\n")
+    lines = spice.level_includes(netlist, "tdc")
+    assert [line.rsplit("/", 1)[-1] for line in lines] == ["tdc_ctl.spice", "tdc.spice"]
+    netlist.write_text(".SUBCKT tdc_core a b\n.ends\n.subckt tdc_ctl c\n.ends\n")
+    assert [line.rsplit("/", 1)[-1] for line in spice.level_includes(netlist, "tdc")] == ["tdc.spice"]
+    with pytest.raises(SimulationError):
+        spice.level_includes(tmp_path / "none.spice", "tdc")
+    with pytest.raises(SimulationError):
+        spice.level_includes(netlist, "nolevel")
