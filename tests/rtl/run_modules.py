@@ -21,8 +21,8 @@ BENCHES = {
     # bench: (sources, corners of the DCO table or None)
     "freq_search_tb": (["rtl/freq_search.sv", "rtl/mash1.sv"] + MODELS, ("tt", "ss", "ff")),
     "dtc_lms_tb": (["rtl/dtc_lms.sv"], None),
-    "lock_detect_tb": (["rtl/lock_detect.sv"], None),
-    "monitor_tb": (["rtl/monitor.sv"], None),
+    "lock_detect_tb": (["rtl/lock_detect.sv", "rtl/freq_search.sv"], None),
+    "monitor_tb": (["rtl/monitor.sv", "rtl/freq_search.sv", "rtl/mash1.sv"], None),
 }
 
 
