@@ -22,7 +22,8 @@ BENCHES = {
     "freq_search_tb": (["rtl/freq_search.sv", "rtl/mash1.sv"] + MODELS, ("tt", "ss", "ff")),
     "dtc_lms_tb": (["rtl/dtc_lms.sv"], None),
     "lock_detect_tb": (["rtl/lock_detect.sv", "rtl/freq_search.sv"], None),
-    "monitor_tb": (["rtl/monitor.sv", "rtl/freq_search.sv", "rtl/mash1.sv"], None),
+    "monitor_tb": (["rtl/monitor.sv", "rtl/freq_search.sv", "rtl/mash1.sv",
+                    "model/logic/mmd_model.v"], None),
 }
 
 
