@@ -64,7 +64,8 @@ def main():
                 moved = np.nonzero(cycles["fine"] == fine_after)[0]
                 if len(moved) == 0:
                     raise SimulationError("the fine code never moved")
-                step_at = cycles["time_ps"][moved[0]] * 1e-12
+                # the log line of fall n gives the fine code launched at rise n+1
+                step_at = cycles["time_ps"][moved[0]] * 1e-12 + loop_behav.T_REF / 2
                 errors, edges = edge_errors(case, cycles, wave, step_at, fine_after)
         except SimulationError as failure:
             raise SystemExit(f"dco_div_check: {failure}")

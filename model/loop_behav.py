@@ -22,7 +22,8 @@ from norsha import loop  # noqa: E402
 from norsha.loop import mean_between, read_cycles, settling_index, time_errors  # noqa: E402
 from norsha.spice import SimulationError, read_table, run_ngspice  # noqa: E402
 
-RTL = ["mash1.sv", "dtc_ctrl.sv", "loop_filter.sv", "regs.sv", "seq.sv", "norsha_logic.sv"]
+# the readout comes in on its own path (--tdc-readout)
+RTL = [name for name in loop.LOGIC_RTL if name != "tdc_readout.sv"]
 COSIM = ["norsha_cosim.v", "mmd_behav.v", "dtc_behav.v", "loop_behav_top.v"]
 
 # register addresses, as in the register map of the logic's block note
@@ -205,7 +206,7 @@ def analyse(case, cycles, edges, wave):
     if len(ref) < case.cycles:
         raise SimulationError(f"{len(ref)} REF edges logged, {case.cycles} expected")
     errors = time_errors(ref, edges["divd"])
-    tracking = np.nonzero(cycles["state"] == 7)[0]
+    tracking = np.nonzero(cycles["state"] == loop.STATE_TRACK)[0]
     if len(tracking) == 0:
         raise SimulationError("the logic never reached TRACK")
     track_time = cycles["time_ps"][tracking[0]] * 1e-12
@@ -217,12 +218,18 @@ def analyse(case, cycles, edges, wave):
     figures["locked_error_before_ps"] = (np.nanmean(before) - case.tdc_zero_ps * 1e-12) * 1e12
     figures["step_seen_ps"] = (errors[step_ref] - np.nanmean(before)) * 1e12
 
-    # codes captured at the fall after the step, and the fine code launched there
+    # the code of the step's REF edge, worked out after the fall that follows it; a step of more
+    # than half a lap is held out by the guard (hit, dropped conversion, probe), so the loop
+    # delay is timed from the first code after the step that entered the filter: its REF edge,
+    # the fine move at the rise after its fall, and the frequency change that follows
     fall = np.searchsorted(cycles["time_ps"] * 1e-12, step_at)
     figures["code_at_step"] = int(cycles["code"][fall])
-    figures["fine_move_at_step"] = int(cycles["fine"][fall] - cycles["fine"][fall - 1])
-    change = step_time(wave["time"], wave["v(freq)"], step_at)
-    figures["loop_delay_cycles"] = 1 + (change - step_at) / T_REF
+    taken = fall + int(np.nonzero(cycles["valid"][fall:] == 1)[0][0])
+    figures["codes_held_at_step"] = taken - fall
+    edge = ref[np.searchsorted(ref, cycles["time_ps"][taken] * 1e-12) - 1]
+    figures["fine_move_at_step"] = int(cycles["fine"][taken] - cycles["fine"][taken - 1])
+    change = step_time(wave["time"], wave["v(freq)"], edge)
+    figures["loop_delay_cycles"] = 1 + (change - edge) / T_REF
     move = np.interp(change + 2e-9, wave["time"], wave["v(freq)"]) - \
         np.interp(change - 2e-9, wave["time"], wave["v(freq)"])
     figures["frequency_move_ppm"] = move / (case.f_target * 1e-9) * 1e6

@@ -93,7 +93,12 @@ def laps(slow_steps, fast_steps):
 
 
 class Readout:
-    """Cycle model of tdc_readout: call step() once a REFCK fall with the raw word."""
+    """Cycle model of tdc_readout: call step() once a reference cycle with the raw word
+    registered at that REFCK fall; it returns what the readout shows in the low half after it
+    (code and flags, the clear pulse, zero mode and trim_busy as launched at the fall) and
+    takes the state the readout registers at the next rise. guard is the guard_en input."""
+
+    TRIM_CONVERSIONS = 18
 
     def __init__(self, codes_per_lap, clear_offset, code_w=CODE_W, start_cleared=False):
         self.lap_weight = int(round(codes_per_lap * (1 << FRAC)))
@@ -108,69 +113,88 @@ class Readout:
         self.trim_count = 0
         self.trim_sum = 0
         self.zero = False
-        self.need_clear = not start_cleared   # after reset the rings are in no known state
+        self.reset_clear = not start_cleared   # after reset the rings are in no known state
+        self.guard_clear = False
+        self.reference = None                  # last code taken while the guard is on
+        self.probe = False
 
-    def step(self, word, trim_req=False):
-        out = {"clear": False, "code": 0, "valid": True, "saturated": False,
-               "unshaped": self.after_clear, "fixed": None}
-        if self.need_clear:
-            self.need_clear = False
-            out["clear"] = True
-            out["valid"] = False
-            self.residue = 0
-            self.after_clear = True
-            self.previous = (CLEARED, CLEARED)
-            out["zero"] = self.zero
-            out["trim_busy"] = False
-            return out
+    def step(self, word, trim_req=False, guard=False):
+        # fall: register the word, launch clear and zero mode
+        need_clear = self.reset_clear or self.guard_clear
         early, caught = _field(word, RAW_W - 1, 1), _field(word, RAW_W - 2, 1)
-        if not early and caught:
-            early, caught, slow, fast = unpack(word)
-        if early or not caught:
-            out["code"] = -self.code_max if early else self.code_max
-            out["saturated"] = True
-            out["clear"] = True
+        timeout = bool(early or not caught)
+        trim_start = not need_clear and self.trim_count == 0 and trim_req
+        clear = need_clear or timeout or trim_start
+        tag = 0 if need_clear else self.trim_count
+        if not need_clear:
+            if self.trim_count:
+                if self.trim_count == self.TRIM_CONVERSIONS:
+                    self.trim_count = 0
+                    self.zero = False
+                else:
+                    self.trim_count += 1
+            elif trim_req:
+                self.trim_count = 1
+                self.zero = True
+        self.reset_clear = False
+        out = {"clear": clear, "code": 0, "valid": not need_clear and tag == 0,
+               "saturated": False, "unshaped": self.after_clear, "fixed": None,
+               "held": False, "guard_hit": False, "zero": self.zero,
+               "trim_busy": bool(self.trim_count)}
+
+        # low half: code, flags and guard; rise: the state takes them
+        self.guard_clear = False
+        if need_clear:
             self.residue = 0
             self.after_clear = True
         else:
-            slow_steps = (slow - self.previous[0]) % WRAP
-            fast_steps = (fast - self.previous[1]) % WRAP
-            fixed = (slow_steps << FRAC) + laps(slow_steps, fast_steps) * self.lap_weight
-            if self.after_clear:
-                fixed += self.clear_weight
-            out["fixed"] = fixed
-            value = fixed - self.trim + self.residue
-            code = (value + (1 << (FRAC - 1))) >> FRAC
-            if abs(code) > self.code_max:
-                code = self.code_max if code > 0 else -self.code_max
+            if timeout:
+                out["code"] = -self.code_max if early else self.code_max
                 out["saturated"] = True
                 self.residue = 0
             else:
-                self.residue = value - (code << FRAC)
-            out["code"] = code
-            self.previous = (slow, fast)
-            self.after_clear = False
-        if self.trim_count:
-            out["valid"] = False
-            if self.trim_count > 2:
+                _, _, slow, fast = unpack(word)
+                slow_steps = (slow - self.previous[0]) % WRAP
+                fast_steps = (fast - self.previous[1]) % WRAP
+                fixed = (slow_steps << FRAC) + laps(slow_steps, fast_steps) * self.lap_weight
+                if self.after_clear:
+                    fixed += self.clear_weight
+                out["fixed"] = fixed
+                value = fixed - self.trim + self.residue
+                code = (value + (1 << (FRAC - 1))) >> FRAC
+                if abs(code) > self.code_max:
+                    code = self.code_max if code > 0 else -self.code_max
+                    out["saturated"] = True
+                    self.residue = 0
+                else:
+                    self.residue = value - (code << FRAC)
+                out["code"] = code
+                self.previous = (slow, fast)
+            self.after_clear = timeout or trim_start
+            if trim_start:
+                self.residue = 0
+                self.trim_sum = 0
+            elif tag > 2:
                 self.trim_sum += out["fixed"] if out["fixed"] is not None else 0
-            if self.trim_count == 18:
-                self.trim = self.trim_sum >> 4
-                self.trim_count = 0
-                self.zero = False
-            else:
-                self.trim_count += 1
-        elif trim_req:
-            self.trim_count = 1
-            self.trim_sum = 0
-            self.zero = True
-            out["clear"] = True
-            self.after_clear = True
-            self.residue = 0
-        if out["clear"]:
+            if tag == self.TRIM_CONVERSIONS:
+                self.trim = min(max(self.trim_sum >> 4, -(1 << 15)), (1 << 15) - 1)
+        if clear:
             self.previous = (CLEARED, CLEARED)
-        out["zero"] = self.zero
-        out["trim_busy"] = bool(self.trim_count)
+        if not guard:
+            self.reference = None
+            self.probe = False
+        elif out["valid"]:
+            far = (self.reference is not None
+                   and 2 * abs(out["code"] - self.reference) << FRAC > self.lap_weight)
+            out["guard_hit"] = far
+            out["held"] = far or out["saturated"] or (self.reference is None and self.probe)
+            if far:
+                self.reference = None
+                self.probe = True
+                self.guard_clear = True
+            elif not out["saturated"]:
+                self.reference = out["code"]
+                self.probe = False
         return out
 
 

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
-// Digital PI filter, y = KP*e + I and I <- I + KI*e, updated at REF fall from the TDC code
-// captured at the same fall. The integrator holds KI*e in fine LSBs with FRAC fraction bits,
+// Digital PI filter, y = KP*e + I and I <- I + KI*e. The TDC code of REF edge n is worked out
+// in the low half after fall n; the filter adds it in the same low half and launches the fine
+// code at rise n+1 (NORSHA architecture, section 3). The integrator holds KI*e in fine LSBs with FRAC fraction bits,
 // so a gain write changes only what is added from then on and never moves the code by itself.
 // The integer part of y, saturated to 0..FINE_MAX, is the fine code; it is launched as a
 // registered thermometer word so that the bank sees no decoder glitch.
@@ -22,7 +23,10 @@ module loop_filter #(
   input  logic [15:0]               ki,
   output logic [6:0]                fine,
   output logic [FINE_MAX-1:0]       fine_t,
-  output logic signed [FRAC+8:0]    integrator
+  output logic signed [FRAC+8:0]    integrator,
+  // what the next rise loads into fine and integrator (for the cycle log)
+  output logic [6:0]                fine_d,
+  output logic signed [FRAC+8:0]    integrator_d
 );
 
   // KP is unsigned Q4.12, KI unsigned Q0.16, both scaled here to FRAC fraction bits
@@ -67,21 +71,28 @@ module loop_filter #(
       fine_next = 7'(output_sum >>> FRAC);
   end
 
-  always_ff @(negedge clk or negedge rst_n) begin
+  always_comb begin
+    fine_d       = fine;
+    integrator_d = integrator;
+    if (preset) begin
+      fine_d       = preset_code;
+      integrator_d = ACC_W'(preset_value);
+    end else if (enable && !hold && error_valid) begin
+      fine_d       = fine_next;
+      integrator_d = ACC_W'(integrator_next);
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integrator <= '0;
       fine       <= '0;
       fine_t     <= '0;
-    end else if (preset) begin
-      integrator <= ACC_W'(preset_value);
-      fine       <= preset_code;
+    end else begin
+      integrator <= integrator_d;
+      fine       <= fine_d;
       for (int i = 0; i < FINE_MAX; i++)
-        fine_t[i] <= (preset_code > 7'(i));
-    end else if (enable && !hold && error_valid) begin
-      integrator <= ACC_W'(integrator_next);
-      fine       <= fine_next;
-      for (int i = 0; i < FINE_MAX; i++)
-        fine_t[i] <= (fine_next > 7'(i));
+        fine_t[i] <= (fine_d > 7'(i));
     end
   end
 

@@ -1,8 +1,11 @@
 `timescale 1ns / 1ps
 
-// NORSHA loop logic, clocked by REFCK. The TDC code of each reference cycle is captured at REF
-// fall together with the launch of the fine code, the next modulus and the DTC code, which gives
-// the loop its 1.5-cycle delay; only the MMD sync release acts on the rising edge.
+// NORSHA loop logic, clocked by REFCK (NORSHA architecture, sections 3 and 4). At REF fall n the
+// raw TDC word of REF edge n is registered and the modulus and DTC code are launched; in the
+// low half the readout works out the code, the guard and the PI filter's next fine code from the
+// registered word; at rise n+1 the fine code is launched. The loop delay is 2.0 cycles: TDC edge
+// n, fine move at rise n+1, and that move shows in the DIV edge of the cycle after. The MMD sync
+// release also acts on a rising edge.
 module norsha_logic #(
   parameter int RAW_W = 18,
   parameter int WEIGHTS_W = 32,
@@ -46,14 +49,16 @@ module norsha_logic #(
   logic signed [ERROR_W-1:0] tdc_code, phase_error;
   logic signed [15:0]        setpoint, setpoint_now;
   logic signed [ERROR_W:0]   offset_code;
-  logic                      plausible;
-  logic                      code_valid, saturated, unshaped, trim_busy;
+  logic signed [15:0]        setpoint_use;
+  logic                      code_valid, saturated, unshaped, trim_busy, held, guard_hit;
+  logic                      guard_en, capture_now, track_first;
+  logic [15:0]               guard_hits;
 
   // MASH and filter
   logic [4:0]  modulus;
   logic [19:0] residue_dtc, residue_lead, residue_lag;
-  logic [6:0]  fine;
-  logic signed [24:0] integrator;
+  logic [6:0]  fine, fine_d;
+  logic signed [24:0] integrator, integrator_d;
 
   regs #(.WEIGHTS_W(WEIGHTS_W)) u_regs (
     .clk(refck), .rst_n,
@@ -63,7 +68,7 @@ module norsha_logic #(
     .fcw_int, .fcw_frac, .dtc_gain, .dtc_offset, .kp, .ki,
     .band_preset, .fine_preset, .tdc_weights, .setpoint,
     .status_state(state), .status_band(band), .status_fine(fine), .status_gain(dtc_gain),
-    .status_trim(trim_now)
+    .status_trim(trim_now), .status_guard(guard_hits)
   );
 
   seq u_seq (
@@ -76,9 +81,9 @@ module norsha_logic #(
   tdc_readout #(.RAW_W(RAW_W), .WEIGHTS_W(WEIGHTS_W), .CODE_W(ERROR_W)) u_tdc_readout (
     .clk(refck), .rst_n,
     .raw(tdc_raw), .weights(tdc_weights), .trim_req,
-    .trim_load, .trim_value(tdc_trim), .trim_now,
+    .trim_load, .trim_value(tdc_trim), .guard_en, .trim_now,
     .tdc_zero, .tdc_clear,
-    .code(tdc_code), .code_valid, .saturated, .unshaped, .trim_busy
+    .code(tdc_code), .code_valid, .saturated, .unshaped, .held, .guard_hit, .trim_busy
   );
 
   mash1 #(.FRAC_W(20)) u_mash1 (
@@ -90,9 +95,9 @@ module norsha_logic #(
   loop_filter #(.ERROR_W(ERROR_W), .FRAC(16), .FINE_MAX(64)) u_loop_filter (
     .clk(refck), .rst_n,
     .preset(loop_preset || open_loop), .enable(loop_enable), .hold,
-    .fine_preset, .error(phase_error), .error_valid(code_valid && plausible),
+    .fine_preset, .error(phase_error), .error_valid(code_valid && !held),
     .kp, .ki,
-    .fine, .fine_t, .integrator
+    .fine, .fine_t, .integrator, .fine_d, .integrator_d
   );
 
   dtc_ctrl #(.FRAC_W(20), .CODE_W(10), .GAIN_W(16), .GAIN_FRAC(6)) u_dtc_ctrl (
@@ -104,18 +109,29 @@ module norsha_logic #(
   // The loop holds DIVD one setpoint after REFCK (about 1 ns, inside the TDC's linear range),
   // not on it: the trimmed code reads the true interval, and an interval near zero would turn
   // into early conversions.
-  // With capture_phase the loop takes the phase it finds on entering TRACK as its setpoint,
-  // so a start from preset codes begins with no phase step, whatever the MMD's sync latency.
+  // With capture_phase the loop takes the code of its first cycle in TRACK as its setpoint (that
+  // cycle's error is then zero), so a start from preset codes begins with no phase step,
+  // whatever the MMD's sync latency.
   always_ff @(negedge refck or negedge rst_n) begin
+    if (!rst_n)
+      track_first <= 1'b0;
+    else
+      track_first <= enter_track;
+  end
+
+  assign capture_now  = track_first && capture_phase && code_valid;
+  assign setpoint_use = capture_now ? 16'(tdc_code) : setpoint_now;
+
+  always_ff @(posedge refck or negedge rst_n) begin
     if (!rst_n)
       setpoint_now <= '0;
     else if (setpoint_load)
       setpoint_now <= setpoint;
-    else if (enter_track && capture_phase && code_valid)
-      setpoint_now <= 16'(tdc_code);
+    else if (capture_now)
+      setpoint_now <= setpoint_use;
   end
 
-  assign offset_code = (ERROR_W+1)'(tdc_code) - (ERROR_W+1)'(setpoint_now);
+  assign offset_code = (ERROR_W+1)'(tdc_code) - (ERROR_W+1)'(setpoint_use);
   always_comb begin
     if (offset_code > (ERROR_W+1)'(2 ** (ERROR_W - 1) - 1))
       phase_error = ERROR_W'(2 ** (ERROR_W - 1) - 1);
@@ -125,11 +141,17 @@ module norsha_logic #(
       phase_error = ERROR_W'(offset_code);
   end
 
-  // A reading beyond the tracking window (about 1.7 ns at a 7 ps step) can't come from a loop in
-  // lock, where the phase moves at most a few tens of codes a cycle; the TDC's rare misread of a
-  // lap is held out of the filter instead of kicking the fine code to a rail.
-  localparam int TRACK_WINDOW = 255;
-  assign plausible = (phase_error <= ERROR_W'(TRACK_WINDOW)) && (phase_error >= -ERROR_W'(TRACK_WINDOW));
+  // Guard (NORSHA architecture, section 4): while the loop is closed, a code more than half a
+  // lap from the last one taken is held out of the filter, counted here and clears the rings
+  // (in tdc_readout). It replaces a fixed window, which a lap misread of 48 codes fell inside.
+  assign guard_en = (state == 4'd7);
+
+  always_ff @(posedge refck or negedge rst_n) begin
+    if (!rst_n)
+      guard_hits <= '0;
+    else if (guard_hit && guard_hits != 16'hffff)
+      guard_hits <= guard_hits + 16'd1;
+  end
 
   // band search comes here; until then the preset drives the bank
   assign band = band_preset;

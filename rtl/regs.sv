@@ -38,7 +38,8 @@ module regs #(
   input  logic [7:0]           status_band,
   input  logic [6:0]           status_fine,
   input  logic [15:0]          status_gain,
-  input  logic [15:0]          status_trim
+  input  logic [15:0]          status_trim,
+  input  logic [15:0]          status_guard
 );
 
   localparam logic [4:0] ADDR_CTRL       = 5'h00;
@@ -58,6 +59,7 @@ module regs #(
   localparam logic [4:0] ADDR_CODES      = 5'h11;
   localparam logic [4:0] ADDR_GAIN_NOW   = 5'h12;
   localparam logic [4:0] ADDR_TRIM_NOW   = 5'h13;
+  localparam logic [4:0] ADDR_GUARD_HITS = 5'h14;
 
   logic [15:0] fcw_lo_shadow;
   logic [8:0]  fcw_hi_shadow;
@@ -162,6 +164,7 @@ module regs #(
       ADDR_TDC_TRIM:   rdata = tdc_trim;
       ADDR_SETPOINT:   rdata = setpoint;
       ADDR_TRIM_NOW:   rdata = status_trim;
+      ADDR_GUARD_HITS: rdata = status_guard;
       default:         rdata = 16'd0;
     endcase
   end

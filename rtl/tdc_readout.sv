@@ -1,15 +1,31 @@
 `timescale 1ns / 1ps
 
-// NORSHA TDC readout, acting on the falling edge of REFCK (10 ns after START).
+// NORSHA TDC readout, a two-stage pipeline on REFCK (NORSHA architecture, section 3).
+// Fall n (10 ns after START): the raw word of REF edge n is registered, and the actions that
+// must reach the TDC before the next conversion are launched: clear (on a timeout or an early
+// conversion, seen from two raw bits, on a pending clear, or at the start of a zero trim) and
+// zero mode. Low half (10...20 ns): the code, its flags and the guard are worked out from the
+// registered word. Rise n+1: the readout's state (previous counts, rounding residue, trim,
+// guard reference) takes the results, together with the fine code launched by the filter.
+//
 // raw, MSB first: early, caught, slow count[4:0], fast count[4:0], slow taps[2:0], fast taps[2:0]
 //   (counts: ring periods, ticking as node 0 falls; taps: inverted ring nodes).
 // weights[31:16]: codes per lap (one ring period), unsigned, 8 fraction bits.
 // weights[15:0]:  offset added to the first code after a clear, signed, 8 fraction bits.
 // code = slow stages + laps * codes per lap - trim, rounded with the rounding residue carried to
 // the next code (so sums keep the fraction), saturated at +-(2^(CODE_W-1) - 1). A timeout (no
-// catch-up by this edge) reads +max, an early conversion (STOP before START) -max; both clear
-// the rings. trim_req: clear, then tdc_zero for 18 conversions; the mean of the last 16 is the
-// trim, 8 fraction bits. tdc_clear is high in the low half of REFCK after a request.
+// catch-up by REF fall) reads +max, an early conversion (STOP before START) -max; both clear the
+// rings. trim_req: clear, then tdc_zero for 18 conversions; the mean of the last 16 is the trim,
+// 8 fraction bits, held in 16 bits. tdc_clear is high in the low half after the fall that asks,
+// and is made glitch-free from two flops.
+//
+// Guard (guard_en, set in ACQUIRE and TRACK): a code more than half a lap from the last code
+// taken is held out (held, guard_hit) and asks for a clear. The clear is launched at the next
+// fall from a flop, so no combinational glitch reaches the rings; the conversion of that next
+// edge, which started from the misread phase, is dropped. The first code read after the guard's
+// clear is a probe: held out, it becomes the reference for the code after it. A saturated code
+// is held out while the guard is on and never becomes the reference. With guard_en low there is no reference, and the first code
+// after guard_en rises is taken as it is.
 module tdc_readout #(
   parameter int RAW_W = 18,
   parameter int WEIGHTS_W = 32,
@@ -22,6 +38,7 @@ module tdc_readout #(
   input  logic                     trim_req,
   input  logic                     trim_load,
   input  logic [15:0]              trim_value,
+  input  logic                     guard_en,
   output logic [15:0]              trim_now,
   output logic                     tdc_zero,
   output logic                     tdc_clear,
@@ -29,134 +46,236 @@ module tdc_readout #(
   output logic                     code_valid,
   output logic                     saturated,
   output logic                     unshaped,
+  output logic                     held,
+  output logic                     guard_hit,
   output logic                     trim_busy
 );
 
   localparam int STAGES = 3;
   localparam int COUNT_BITS = 5;
   localparam int LAP = 2 * STAGES;
-  localparam int WRAP = LAP << COUNT_BITS;
+  localparam int WRAP = LAP << COUNT_BITS;        // 192 stage positions before a count wraps
   localparam int FRAC = 8;
-  localparam int CLEARED = STAGES - 1;  // count 0, taps of nodes 0,1,0
+  localparam int CLEARED = STAGES - 1;            // count 0, taps of nodes 0,1,0
   localparam int CODE_MAX = (1 << (CODE_W - 1)) - 1;
+  localparam int TRIM_CONVERSIONS = 18;           // 2 discarded, 16 averaged
+
+  // widths from the ranges
+  localparam int POS_W = 8;                       // ring positions and steps, 0...WRAP-1
+  localparam int LAPS_W = 7;                      // laps, -32...+32
+  localparam int FIX_W = 25;                      // slow<<8 (16 b) + laps x weight (23 b) + offset
+  localparam int RES_W = 9;                       // rounding residue, -128...127 (8 fraction bits)
+  localparam int SUM_W = FIX_W + 4;               // sum of 16 fixed values
 
   initial begin
     if (RAW_W != 2 + 2 * COUNT_BITS + 2 * STAGES) $fatal(1, "tdc_readout: RAW_W must be 18");
     if (WEIGHTS_W != 32) $fatal(1, "tdc_readout: WEIGHTS_W must be 32");
+    if (CODE_W > 14) $fatal(1, "tdc_readout: CODE_W above 14 needs wider arithmetic");
   end
 
-  function automatic int position(input logic [STAGES-1:0] taps);
-    int ones;
-    logic toggled;
-    ones = 0;
-    for (int k = 0; k < STAGES; k++) begin
-      toggled = ~taps[k] ^ k[0];  // 1 bit wide before it is counted
-      ones += int'(toggled);
-    end
-    return taps[0] ? (LAP - ones) % LAP : ones;
+  function automatic logic [2:0] position(input logic [STAGES-1:0] taps);
+    logic [1:0] ones;
+    ones = 2'(~taps[0]) + 2'(taps[1]) + 2'(~taps[2]);   // toggled nodes, node k inverted k-odd
+    return taps[0] ? ((ones == 0) ? 3'd0 : 3'(LAP - ones)) : 3'(ones);
   endfunction
 
-  function automatic int ring_count(input logic [COUNT_BITS-1:0] count,
-                                    input logic [STAGES-1:0] taps);
-    return (LAP * int'(count) + (position(taps) - STAGES - 1 + LAP) % LAP) % WRAP;
+  // stage count modulo WRAP: LAP per counted period plus the position, less the counter's tick
+  function automatic logic [POS_W-1:0] ring_count(input logic [COUNT_BITS-1:0] count,
+                                                  input logic [STAGES-1:0] taps);
+    logic [2:0]  offset;
+    logic [POS_W-1:0] sum;
+    offset = (position(taps) + 3'(LAP - STAGES - 1)) % 3'(LAP);   // (position - 4) mod 6
+    sum = POS_W'(LAP * count) + POS_W'(offset);                  // < 6*31 + 6 = 192
+    return sum;
   endfunction
 
-  logic       early, caught;
-  int         slow, fast;
-  assign early  = raw[RAW_W-1];
-  assign caught = raw[RAW_W-2];
-  assign slow = ring_count(raw[RAW_W-3 -: COUNT_BITS], raw[2*STAGES-1 -: STAGES]);
-  assign fast = ring_count(raw[RAW_W-3-COUNT_BITS -: COUNT_BITS], raw[STAGES-1:0]);
+  // ---- fall n: register the raw word, launch clear and zero mode -------------------------
+  logic [RAW_W-1:0] raw_q;
+  logic             reset_clear, guard_clear, need_clear;
+  logic             clear_q, zero_q, discard_q, start_q;
+  logic             clear_toggle, clear_seen;
+  logic [4:0]       trim_count, trim_tag;
+  logic             raw_timeout, trim_start, clear_now;
 
-  int   prev_slow, prev_fast;
-  logic after_clear, need_clear, clear_q, zero_q;
-  int   residue, trim, trim_sum;
-  logic [4:0] trim_count;
-
-  // this conversion
-  int   slow_steps, fast_steps, laps, fixed, value, rounded, code_next;
-  logic timeout, have_fixed, sat, clear, valid;
-
-  always_comb begin
-    timeout    = early || !caught;
-    slow_steps = (slow - prev_slow + WRAP) % WRAP;
-    fast_steps = (fast - prev_fast + WRAP) % WRAP;
-    laps       = (slow_steps - fast_steps + STAGES + WRAP) / LAP - WRAP / LAP;
-    fixed      = (slow_steps <<< FRAC) + laps * int'({16'd0, weights[31:16]})
-                 + (after_clear ? int'(signed'(weights[15:0])) : 0);
-    have_fixed = !need_clear && !timeout;
-    value      = fixed - trim + residue;
-    rounded    = (value + (1 <<< (FRAC - 1))) >>> FRAC;
-    sat        = !need_clear && (timeout || rounded > CODE_MAX || rounded < -CODE_MAX);
-    if (timeout) code_next = early ? -CODE_MAX : CODE_MAX;
-    else if (rounded > CODE_MAX) code_next = CODE_MAX;
-    else if (rounded < -CODE_MAX) code_next = -CODE_MAX;
-    else code_next = rounded;
-    if (need_clear) code_next = 0;
-    clear = need_clear || timeout || (trim_count == 0 && trim_req);
-    valid = !need_clear && trim_count == 0;
-  end
+  assign need_clear  = reset_clear || guard_clear;
+  assign raw_timeout = raw[RAW_W-1] || !raw[RAW_W-2];
+  assign trim_start  = !need_clear && trim_count == 0 && trim_req;
+  assign clear_now   = need_clear || raw_timeout || trim_start;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      prev_slow   <= CLEARED;
-      prev_fast   <= CLEARED;
-      after_clear <= 1'b1;
-      need_clear  <= 1'b1;
-      residue     <= 0;
-      trim        <= 0;
-      trim_sum    <= 0;
-      trim_count  <= '0;
-      zero_q      <= 1'b0;
+      raw_q       <= '0;
+      clear_toggle <= 1'b0;
+      reset_clear <= 1'b1;
       clear_q     <= 1'b0;
-      unshaped    <= 1'b0;
+      zero_q      <= 1'b0;
+      discard_q   <= 1'b1;
+      start_q     <= 1'b0;
+      trim_count  <= '0;
+      trim_tag    <= '0;
     end else begin
-      unshaped   <= after_clear;
-      clear_q    <= clear;
-      need_clear <= 1'b0;
+      raw_q       <= raw;
+      reset_clear <= 1'b0;
+      clear_q     <= clear_now;
+      if (clear_now)
+        clear_toggle <= ~clear_toggle;
+      discard_q   <= need_clear;
+      start_q     <= trim_start;
+      trim_tag    <= need_clear ? 5'd0 : trim_count;
       if (!need_clear) begin
-        if (timeout || sat) residue <= 0;
-        else residue <= value - (rounded <<< FRAC);
-        after_clear <= timeout;
+        if (trim_count != 0) begin
+          if (trim_count == 5'(TRIM_CONVERSIONS)) begin
+            trim_count <= '0;
+            zero_q     <= 1'b0;
+          end else begin
+            trim_count <= trim_count + 5'd1;
+          end
+        end else if (trim_req) begin
+          trim_count <= 5'd1;
+          zero_q     <= 1'b1;
+        end
+      end
+    end
+  end
+
+  // ---- low half: code, flags and guard from the registered word --------------------------
+  logic [POS_W-1:0]        prev_slow, prev_fast;
+  logic                    after_clear;
+  logic signed [RES_W-1:0] residue;
+  logic signed [15:0]      trim;
+  logic signed [SUM_W-1:0] trim_sum;
+  logic signed [CODE_W-1:0] ref_code;
+  logic                    ref_ok, probe;
+
+  logic                    early, caught, timeout;
+  logic [POS_W-1:0]        slow, fast;
+  logic [POS_W-1:0]        slow_steps, fast_steps;
+  logic signed [LAPS_W-1:0] laps;
+  logic signed [LAPS_W+16:0] lap_part;
+  logic signed [FIX_W-1:0] fixed, value, code_fixed;
+  logic signed [FIX_W-FRAC-1:0] rounded;
+  logic                    have_fixed, sat, valid;
+  logic signed [CODE_W-1:0] code_next;
+  logic signed [CODE_W:0]  delta;
+  logic [CODE_W:0]         distance;
+  logic                    far;
+
+  assign early   = raw_q[RAW_W-1];
+  assign caught  = raw_q[RAW_W-2];
+  assign timeout = early || !caught;
+  assign slow = ring_count(raw_q[RAW_W-3 -: COUNT_BITS], raw_q[2*STAGES-1 -: STAGES]);
+  assign fast = ring_count(raw_q[RAW_W-3-COUNT_BITS -: COUNT_BITS], raw_q[STAGES-1:0]);
+
+  always_comb begin
+    logic [POS_W:0] d;
+    // differences modulo WRAP (both inputs < WRAP)
+    slow_steps = (slow >= prev_slow) ? slow - prev_slow : slow + POS_W'(WRAP) - prev_slow;
+    fast_steps = (fast >= prev_fast) ? fast - prev_fast : fast + POS_W'(WRAP) - prev_fast;
+    // whole laps by which the slow ring ran ahead: (D + STAGES + WRAP) / LAP - WRAP / LAP
+    d    = (POS_W+1)'(slow_steps) + (POS_W+1)'(STAGES + WRAP) - (POS_W+1)'(fast_steps);
+    laps = LAPS_W'(d / (POS_W+1)'(LAP)) - LAPS_W'(WRAP / LAP);
+    lap_part = laps * $signed({1'b0, weights[31:16]});          // 7 x 17 bits
+    fixed = ($signed(FIX_W'(slow_steps)) <<< FRAC) + FIX_W'(lap_part)
+            + (after_clear ? FIX_W'(signed'(weights[15:0])) : FIX_W'(0));
+    have_fixed = !discard_q && !timeout;
+    value      = fixed - FIX_W'(trim) + FIX_W'(residue);
+    rounded    = (FIX_W-FRAC)'((value + FIX_W'(1 <<< (FRAC - 1))) >>> FRAC);
+    sat        = !discard_q && (timeout || rounded > (FIX_W-FRAC)'(CODE_MAX)
+                                || rounded < -(FIX_W-FRAC)'(CODE_MAX));
+    if (timeout) code_next = early ? CODE_W'(-CODE_MAX) : CODE_W'(CODE_MAX);
+    else if (rounded > (FIX_W-FRAC)'(CODE_MAX)) code_next = CODE_W'(CODE_MAX);
+    else if (rounded < -(FIX_W-FRAC)'(CODE_MAX)) code_next = CODE_W'(-CODE_MAX);
+    else code_next = CODE_W'(rounded);
+    if (discard_q) code_next = '0;
+    code_fixed = FIX_W'(rounded) <<< FRAC;
+    valid = !discard_q && trim_tag == 0;
+
+    // guard: more than half a lap (weights[31:16] / 2, 8 fraction bits) from the reference
+    delta    = (CODE_W+1)'(code_next) - (CODE_W+1)'(ref_code);
+    distance = delta[CODE_W] ? (CODE_W+1)'(-delta) : (CODE_W+1)'(delta);
+    far      = ref_ok && ({distance, 9'd0} > (CODE_W+10)'(weights[31:16]));
+  end
+
+  assign code       = code_next;
+  assign code_valid = valid;
+  assign saturated  = sat;
+  assign unshaped   = after_clear;
+  assign guard_hit  = guard_en && valid && far;
+  assign held       = guard_en && valid && (far || sat || (!ref_ok && probe));
+
+  // ---- rise n+1: the readout's state takes the results -------------------------------------
+  logic signed [SUM_W-1:0] trim_total;
+  logic signed [SUM_W-1:0] trim_mean;
+  assign trim_total = trim_sum + (have_fixed ? SUM_W'(fixed) : SUM_W'(0));
+  assign trim_mean  = trim_total >>> 4;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      prev_slow   <= POS_W'(CLEARED);
+      prev_fast   <= POS_W'(CLEARED);
+      after_clear <= 1'b1;
+      residue     <= '0;
+      trim        <= '0;
+      trim_sum    <= '0;
+      guard_clear <= 1'b0;
+      clear_seen  <= 1'b0;
+      ref_code    <= '0;
+      ref_ok      <= 1'b0;
+      probe       <= 1'b0;
+    end else begin
+      guard_clear <= guard_hit;
+      clear_seen  <= clear_toggle;
+      if (discard_q) begin
+        residue     <= '0;
+        after_clear <= 1'b1;
+      end else begin
+        if (sat) residue <= '0;
+        else residue <= RES_W'(value - code_fixed);
+        after_clear <= timeout || start_q;
+        if (start_q) residue <= '0;
         if (!timeout) begin
           prev_slow <= slow;
           prev_fast <= fast;
         end
-        if (trim_count != 0) begin
-          if (trim_count > 2) trim_sum <= trim_sum + (have_fixed ? fixed : 0);
-          if (trim_count == 18) begin
-            trim       <= (trim_sum + (have_fixed ? fixed : 0)) >>> 4;
-            trim_count <= '0;
-            zero_q     <= 1'b0;
-          end else begin
-            trim_count <= trim_count + 1'b1;
-          end
-        end else if (trim_req) begin
-          trim_count  <= 5'd1;
-          trim_sum    <= 0;
-          zero_q      <= 1'b1;
-          after_clear <= 1'b1;
-          residue     <= 0;
+        if (start_q)
+          trim_sum <= '0;
+        else if (trim_tag > 5'd2)
+          trim_sum <= trim_total;
+        if (trim_tag == 5'(TRIM_CONVERSIONS)) begin
+          if (trim_mean > SUM_W'(32767)) trim <= 16'sd32767;
+          else if (trim_mean < -SUM_W'(32768)) trim <= -16'sd32768;
+          else trim <= 16'(trim_mean);
         end
-      end else begin
-        residue     <= 0;
-        after_clear <= 1'b1;
       end
       if (trim_load)
-        trim <= int'(signed'(trim_value));
-      if (clear) begin
-        prev_slow <= CLEARED;
-        prev_fast <= CLEARED;
+        trim <= signed'(trim_value);
+      if (clear_q) begin
+        prev_slow <= POS_W'(CLEARED);
+        prev_fast <= POS_W'(CLEARED);
+      end
+      // guard reference
+      if (!guard_en) begin
+        ref_ok <= 1'b0;
+        probe  <= 1'b0;
+      end else if (valid) begin
+        if (far) begin
+          ref_ok <= 1'b0;
+          probe  <= 1'b1;
+        end else if (!sat) begin
+          ref_code <= code_next;
+          ref_ok   <= 1'b1;
+          probe    <= 1'b0;
+        end
       end
     end
   end
 
-  assign code       = CODE_W'(code_next);
-  assign code_valid = valid;
-  assign saturated  = sat;
-  assign trim_now   = 16'(trim);
+  assign trim_now  = trim;
   assign tdc_zero  = zero_q;
-  assign tdc_clear = clear_q & ~clk;
+  // The clear pulse, from fall to rise: a toggle at the fall and its copy at the rise, so that
+  // one flop moves at each edge and the pulse has no glitch (an AND of a fall flop with the
+  // inverted clock was high for an instant at every fall where the flop dropped).
+  assign tdc_clear = clear_toggle ^ clear_seen;
   assign trim_busy = trim_count != 0;
 
 endmodule

@@ -112,7 +112,7 @@ module norsha_cosim #(
     end
     $fclose(handle);
     log_handle = $fopen(LOG_FILE, "w");
-    $fdisplay(log_handle, "cycle time_ps state code valid saturated fine integrator band modulus dtc gain trim_busy trim");
+    $fdisplay(log_handle, "cycle time_ps state code valid saturated fine integrator band modulus dtc gain trim_busy trim held guard_hits");
   end
 
   function blank_or_comment(input [8*256-1:0] text);
@@ -131,6 +131,22 @@ module norsha_cosim #(
       end
     end
   endfunction
+
+  // The setpoint in use and the readout's trim are registers of the rising edge, which at the
+  // rise of the reset release still act as reset: they are preloaded at the fall after it.
+  reg [15:0] late_setpoint, late_trim;
+  reg        late_setpoint_set, late_trim_set;
+  initial begin
+    late_setpoint_set = 1'b0;
+    late_trim_set = 1'b0;
+  end
+
+  always @(negedge refck) begin
+    if (late_setpoint_set) u_logic.setpoint_now = late_setpoint;
+    if (late_trim_set) u_logic.u_tdc_readout.trim = late_trim;
+    late_setpoint_set = 1'b0;
+    late_trim_set = 1'b0;
+  end
 
   // Preload: writes listed at cycle 0 are placed straight into the register file as reset
   // is released, as if a host had written them long before. The transistor decks use it to
@@ -164,11 +180,13 @@ module norsha_cosim #(
         5'h0a: u_logic.u_regs.tdc_weights[RAW_WEIGHTS_W-1:16] = value[RAW_WEIGHTS_W-17:0];
         5'h0c: begin
           u_logic.u_regs.setpoint = value;
-          u_logic.setpoint_now = value;
+          late_setpoint = value;
+          late_setpoint_set = 1'b1;
         end
         5'h0b: begin
           u_logic.u_regs.tdc_trim = value;
-          u_logic.u_regs.trim_load = 1'b1;
+          late_trim = value;
+          late_trim_set = 1'b1;
         end
         default: begin
           $display("norsha_cosim: register %0h can't be preloaded", address);
@@ -197,20 +215,21 @@ module norsha_cosim #(
     end
   end
 
-  // logger: the code captured at a fall, written at the next rise with the codes that fall
-  // launched. No delay inside Verilog: a delayed event can fall inside an analog step that
-  // ngspice later rejects, which the d_cosim shim reports as a time reversal.
-  reg signed [11:0] logged_code;
-  reg               logged_valid, logged_saturated, logged_pending;
-  real              logged_time;
+  // logger: one line a reference cycle, written at the rise n+1 after REF fall n, from the
+  // values just before that rise: the time of fall n, the state after it, the phase error of
+  // REF edge n worked out in the low half, whether it entered the filter (valid), saturated,
+  // the fine code and integrator that rise n+1 loads, the band, the modulus and DTC code
+  // launched at fall n, the gain, trim_busy, the trim, whether the guard held the code out
+  // (held) and the guard's count of hits so far. No delay inside Verilog: a delayed event can
+  // fall inside an analog step that ngspice later rejects, which the d_cosim shim reports as a
+  // time reversal.
+  real    logged_time;
+  reg     logged_pending;
   initial logged_pending = 1'b0;
 
   always @(negedge refck)
     if (rst_n) begin
       cycle = cycle + 1;
-      logged_code = u_logic.phase_error;
-      logged_valid = u_logic.code_valid && u_logic.plausible;
-      logged_saturated = u_logic.saturated;
       logged_time = $realtime;
       logged_pending = 1'b1;
     end
@@ -218,10 +237,12 @@ module norsha_cosim #(
   always @(posedge refck)
     if (logged_pending) begin
       logged_pending = 1'b0;
-      $fdisplay(log_handle, "%0d %0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
-                cycle, logged_time, u_logic.state, logged_code, logged_valid, logged_saturated,
-                u_logic.fine, u_logic.integrator, u_logic.band, u_logic.modulus,
-                u_logic.dtc_code, u_logic.dtc_gain, u_logic.trim_busy, $signed(u_logic.trim_now));
+      $fdisplay(log_handle, "%0d %0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                cycle, logged_time, u_logic.state, u_logic.phase_error,
+                u_logic.code_valid && !u_logic.held, u_logic.saturated,
+                u_logic.fine_d, u_logic.integrator_d, u_logic.band, u_logic.modulus,
+                u_logic.dtc_code, u_logic.dtc_gain, u_logic.trim_busy, $signed(u_logic.trim_now),
+                u_logic.held, u_logic.guard_hits + u_logic.guard_hit);
       $fflush(log_handle);
     end
 

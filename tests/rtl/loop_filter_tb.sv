@@ -15,6 +15,8 @@ module loop_filter_tb;
   logic [6:0]        fine;
   logic [63:0]       fine_t;
   logic signed [24:0] integrator;
+  logic [6:0]        fine_d;
+  logic signed [24:0] integrator_d;
   integer            failures = 0;
 
   loop_filter dut (.*);
@@ -44,7 +46,7 @@ module loop_filter_tb;
     error = 12'(e);
     kpr = kp / 4096.0;
     kir = ki / 65536.0;
-    @(negedge clk);
+    @(posedge clk);
     model_y = kpr * e + model_i;
     model_i = model_i + kir * e;
     if (model_i < 0) model_i = 0;
@@ -60,7 +62,7 @@ module loop_filter_tb;
 
   initial begin
     #25 rst_n = 1'b1;
-    @(negedge clk);
+    @(posedge clk);
     #1;
     check(fine == 32 && integrator == 25'((32 << 16) + (1 << 15)),
           "preset loads the middle of the preset LSB");
@@ -107,7 +109,7 @@ module loop_filter_tb;
     before_fine = fine;
     before_integrator = integrator;
     error = 12'sd300;
-    repeat (3) @(negedge clk);
+    repeat (3) @(posedge clk);
     #1;
     check(fine == before_fine && integrator == before_integrator, "hold freezes the filter");
     hold = 1'b0;

@@ -10,7 +10,7 @@ module tdc_model_tb;
   wire [4:0] scnt, fcnt;
   wire [2:0] stap, ftap;
   wire signed [10:0] code;
-  wire code_valid, saturated, unshaped, trim_busy;
+  wire code_valid, saturated, unshaped, trim_busy, held, guard_hit;
   logic [31:0] weights;
   real interval = 1.0;
   integer sum_a = 0, sum_b = 0, n = 0, bad = 0;
@@ -18,8 +18,8 @@ module tdc_model_tb;
   tdc_behav model (.start, .stop, .zero, .clear, .early, .caught, .scnt, .fcnt, .stap, .ftap);
   tdc_readout #(.RAW_W(18), .WEIGHTS_W(32), .CODE_W(11)) readout (
     .clk(start), .rst_n, .raw({early, caught, scnt, fcnt, stap, ftap}), .weights, .trim_req,
-    .trim_load(1'b0), .trim_value(16'd0), .trim_now(),
-    .tdc_zero(zero), .tdc_clear(clear), .code, .code_valid, .saturated, .unshaped, .trim_busy);
+    .trim_load(1'b0), .trim_value(16'd0), .guard_en(1'b0), .trim_now(),
+    .tdc_zero(zero), .tdc_clear(clear), .code, .code_valid, .saturated, .unshaped, .held, .guard_hit, .trim_busy);
 
   initial begin
     weights = {16'($rtoi(6 * 0.0539 / STEP * 256 + 0.5)), 16'd0};
@@ -38,16 +38,16 @@ module tdc_model_tb;
     wait (!trim_busy);
     repeat (4) @(negedge start);
     repeat (32) begin
-      // the code is combinational: read it just before the edge that captures it
-      @(posedge start); #9.5;
+      // the code is worked out in the low half: read it just before the rise that takes it
+      @(negedge start); #9;
       if (!code_valid || saturated) bad++;
       sum_a += code;
     end
     interval = 1.15;
     @(negedge start);
     repeat (32) begin
-      // the code is combinational: read it just before the edge that captures it
-      @(posedge start); #9.5;
+      // the code is worked out in the low half: read it just before the rise that takes it
+      @(negedge start); #9;
       if (!code_valid || saturated) bad++;
       sum_b += code;
     end

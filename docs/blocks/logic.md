@@ -1,11 +1,12 @@
 # Loop logic
 
-The loop logic is synthesisable SystemVerilog clocked by REFCK. Every register acts on the falling
-edge of REFCK, 10 ns after the TDC starts, so the code of a conversion is captured at the same edge
-that launches the fine code, the next modulus and the next DTC code. This gives the loop its delay
-of 1.5 reference cycles: the new fine code runs for the second half of the cycle in which the
-error was measured and for the whole of the next one. The one action on the rising edge is the
-release of the MMD `sync`.
+The loop logic is synthesisable SystemVerilog clocked by REFCK, in the pipeline of the NORSHA
+architecture, section 3. At REF fall n, 10 ns after the TDC starts, the raw TDC word of REF edge n
+is registered, and the next modulus and DTC code are launched. In the low half that follows
+(10…20 ns) the readout works out the code, its flags and the guard from the registered word and
+the PI filter its next fine code; at REF rise n+1 the fine code is launched. The loop delay is 2.0
+reference cycles: the fine move at rise n+1 shows in the DIV edge that ends the cycle after it.
+The MMD `sync` release also acts on the rising edge.
 
 | module | file | role |
 |---|---|---|
@@ -44,6 +45,37 @@ for the gain calibration, whose code for edge n+1 arrives at fall n+1. While `sy
 the MASH is parked with r(n+1) = α and r(n) = 0, and the DTC gets a zero residue, so that the sync
 release acts as a DIV edge with r = 0 and the first real edge carries no offset. FCW = 16.0 is
 N = 16 with α = 0, and the MMD mod pins carry the modulus minus 12.
+
+### Timing of one cycle
+
+| edge or window | registers | what |
+|---|---|---|
+| fall n | `tdc_readout`: raw word, clear and zero launch, trim counter; `mash1`, `dtc_ctrl`, `regs`, `seq` | raw word of edge n registered; modulus N + c(n+2) and DTC code D0 + g·r(n+1) launched; register writes |
+| low half n | none (logic) | code, saturation, guard; phase error less the setpoint; PI sum and fine code |
+| rise n+1 | `tdc_readout`: previous counts, residue, trim, guard reference; `loop_filter`; setpoint; guard count | fine code launched; the readout's state moves on |
+
+Only two raw bits, early and caught, go straight from the TDC to a flop input other than the raw
+word's own register: a timeout or an early conversion launches the clear at fall n, so the
+rings are realigned in the low half before the next conversion. The clear pulse is the XOR of a
+flop that toggles at the fall and its copy taken at the rise, so one flop moves at each edge and
+the pulse has no glitch.
+
+The arithmetic is as wide as its ranges: ring positions and their differences 8 bits, laps 7
+bits signed (−32…+32), the lap weight a 7 × 17-bit product, the fixed-point code 25 bits, the
+rounding residue 9 bits, the trim 16 bits (saturated).
+
+## Guard
+
+While the loop is closed (TRACK; ACQUIRE when it is built) a code more than half a lap from the
+last code taken, |code − reference| · 512 > TDC_W1, is held out of the filter, counted
+(GUARD_HITS), and asks for a clear (NORSHA architecture, section 4). The clear is launched from a
+flop at the next fall, and the conversion of that next edge, which started from the misread phase,
+is dropped; the first code read from the cleared rings is a probe, held out, which becomes the
+reference for the code after it. A saturated code is held out while the guard is on and never
+becomes the reference. So a lap misread costs three codes, and so does a true phase step of more
+than half a lap, which enters the filter on the fourth code: the behavioural loop's +250 ps step
+(36 codes against a half lap of 23) is held out three cycles. The guard replaces a fixed window of
+±255 codes, inside which a lap misread of 48 codes fell.
 
 ## PI filter
 
@@ -100,6 +132,7 @@ All registers are 16 bits wide; writes are sampled at REF fall.
 | 0x11 | CODES | 14:8 fine, 7:0 band | | codes in use (read only) |
 | 0x12 | GAIN_NOW | g | | DTC gain in use (read only) |
 | 0x13 | TRIM_NOW | | | trim in use (read only) |
+| 0x14 | GUARD_HITS | 15:0 | 0 | codes held out by the guard since reset, saturating (read only) |
 
 A frequency word is written as FCW_LO (and GAIN) first and FCW_HI last. Until FCW_HI is written
 the word in use does not change, however long the writes are spaced.
@@ -135,11 +168,15 @@ value`, with the cycle in decimal (REF falls after reset release) and address an
 `#` starts a comment, and any other unreadable line stops the simulation. Writes go out in file
 order, one a cycle, each at its cycle or the first free one after it. Reset is held for two REF
 rising edges. Writes listed at cycle 0 are preloaded into the register file as reset is released
-(the transistor decks start in lock that way). The logger writes `cycles.log`: cycle, time of the
-fall in ps, state, the phase error captured at the fall, code_valid, saturated, and the fine code,
-integrator, band, modulus, DTC code, gain, trim_busy and trim in use after it; it writes each
-line at the next rising edge, because an event delayed inside Verilog can fall in an analog step
-that ngspice later rejects.
+(the transistor decks start in lock that way; the setpoint in use and the readout's trim, which
+are registers of the rising edge, are preloaded at the fall after the release). The logger writes
+`cycles.log`, one line a reference cycle, at rise n+1 from the values just before it: `cycle`,
+`time_ps` (time of fall n), `state` (after fall n), `code` (phase error of REF edge n),
+`valid` (the code entered the filter), `saturated`, `fine` and `integrator` (what rise n+1
+loads), `band`, `modulus` and `dtc` (launched at fall n), `gain`, `trim_busy`, `trim`, `held`
+(the guard held the code out) and `guard_hits` (hits so far). No event is delayed inside Verilog,
+because one can fall in an analog step that ngspice later rejects. So a fine code in the line of
+fall n acts from rise n+1, half a cycle after `time_ps`.
 
 ## Verification
 
