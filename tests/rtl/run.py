@@ -1,7 +1,9 @@
 """Compile and run every self-checking RTL testbench in this folder with Icarus Verilog.
 
 A bench passes when vvp exits 0 and prints its PASS line; anything else, a missing tool
-included, fails the run.
+included, fails the run. The benches of the search, calibration, lock and monitor modules are
+run by run_modules.py, which names each one's sources; this runner runs those of them whose
+bench file is in the folder and prints the names of the listed ones that are not.
 """
 import shutil
 import subprocess
@@ -10,6 +12,9 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
+sys.path.insert(0, str(HERE))
+import run_modules  # noqa: E402
+
 SOURCES = ["mash1.sv", "dtc_ctrl.sv", "loop_filter.sv", "regs.sv", "seq.sv"]
 
 
@@ -21,7 +26,8 @@ def main():
             print(f"FAIL: {tool} is not installed")
             return 1
     # the TDC benches take vector files and are run by tests/test_tdc.py
-    benches = sorted(bench for bench in HERE.glob("*_tb.sv") if not bench.name.startswith("tdc_"))
+    benches = sorted(bench for bench in HERE.glob("*_tb.sv")
+                     if not bench.name.startswith("tdc_") and bench.stem not in run_modules.BENCHES)
     if not benches:
         print("FAIL: no testbenches found")
         return 1
@@ -51,7 +57,12 @@ def main():
         else:
             print(f"pass {name}")
     print(f"{len(benches) - len(failed)} of {len(benches)} RTL testbenches pass")
-    return 1 if failed else 0
+    present = [name for name in run_modules.BENCHES if (HERE / f"{name}.sv").exists()]
+    absent = [name for name in run_modules.BENCHES if name not in present]
+    if absent:
+        print(f"module benches listed but not built yet: {', '.join(absent)}")
+    modules_failed = run_modules.main(["run_modules"] + present) if present else 0
+    return 1 if failed or modules_failed else 0
 
 
 if __name__ == "__main__":
