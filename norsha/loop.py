@@ -8,15 +8,18 @@ from norsha.spice import SimulationError, read_table
 T_REF = 20e-9
 
 # register map of the loop logic (the logic's block note); read-only status from 0x10
-CTRL, FCW_LO, FCW_HI, GAIN, DTC_OFFSET, KP, KI, BAND, FINE, TDC_W0, TDC_W1, TDC_TRIM, SETPOINT = range(13)
-STATE, CODES, GAIN_NOW, TRIM_NOW, GUARD_HITS = range(0x10, 0x15)
+(CTRL, FCW_LO, FCW_HI, GAIN, DTC_OFFSET, KP, KI, BAND, FINE, TDC_W0, TDC_W1, TDC_TRIM, SETPOINT,
+ CAL, PHASE_OFFSET, MONITOR_WINDOW) = range(16)
+STATE, CODES, GAIN_NOW, TRIM_NOW, GUARD_HITS, FLAGS = range(0x10, 0x16)
 STATE_TRACK = 7
 RUN = 1
 # the loop logic's sources in rtl/, in compile order, norsha_logic last
-LOGIC_RTL = ["mash1.sv", "dtc_ctrl.sv", "loop_filter.sv", "regs.sv", "seq.sv", "tdc_readout.sv",
-             "norsha_logic.sv"]
+LOGIC_RTL = ["mash1.sv", "dtc_ctrl.sv", "loop_filter.sv", "regs.sv", "seq.sv", "freq_search.sv",
+             "dtc_lms.sv", "tdc_readout.sv", "norsha_logic.sv"]
 KEEP_TRIM = 1 << 4
 CAPTURE_PHASE = 1 << 5
+AUTO_START = 1 << 6     # lock from a cold start: bias wait, band and fine search, ALIGN, ACQUIRE
+CAL_ON = 1 << 7         # DTC gain LMS in TRACK
 
 
 def fcw_words(fcw):

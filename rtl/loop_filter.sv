@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// Digital PI filter, y = KP*e + I and I <- I + KI*e. The TDC code of REF edge n is worked out
+// Digital PI filter, y = KP*e + I and I <- I + KI*e; `adjust` adds whole fine LSBs to I first
+// (the band re-centring hop, which moves the code at the same rise as the band). The TDC code of REF edge n is worked out
 // in the low half after fall n; the filter adds it in the same low half and launches the fine
 // code at rise n+1 (NORSHA architecture, section 3). The integrator holds KI*e in fine LSBs with FRAC fraction bits,
 // so a gain write changes only what is added from then on and never moves the code by itself.
@@ -21,6 +22,7 @@ module loop_filter #(
   input  logic                      error_valid,
   input  logic [15:0]               kp,
   input  logic [15:0]               ki,
+  input  logic signed [8:0]         adjust,     // fine LSBs added to I (band re-centring hop)
   output logic [6:0]                fine,
   output logic [FINE_MAX-1:0]       fine_t,
   output logic signed [FRAC+8:0]    integrator,
@@ -45,6 +47,7 @@ module loop_filter #(
   logic [6:0]               fine_next;
   logic [6:0]               preset_code;
   logic signed [WIDE_W-1:0] preset_value;
+  logic signed [WIDE_W-1:0] base;
 
   assign proportional = ($signed({1'b0, kp}) * WIDE_W'(error)) <<< (FRAC - KP_FRAC);
   assign increment    = ($signed({1'b0, ki}) * WIDE_W'(error)) >>> (KI_FRAC - FRAC);
@@ -53,8 +56,17 @@ module loop_filter #(
   assign preset_code  = (fine_preset > 7'(FINE_MAX)) ? 7'(FINE_MAX) : fine_preset;
   assign preset_value = (WIDE_W'(preset_code) <<< FRAC) + WIDE_W'(2 ** (FRAC - 1));
 
+  // the integrator after a re-centring hop, clamped like I itself
   always_comb begin
-    integrator_next = WIDE_W'(integrator) + increment;
+    base = WIDE_W'(integrator) + (WIDE_W'(adjust) <<< FRAC);
+    if (base < 0)
+      base = '0;
+    else if (base > I_MAX)
+      base = I_MAX;
+  end
+
+  always_comb begin
+    integrator_next = base + increment;
     if (integrator_next < 0)
       integrator_next = '0;
     else if (integrator_next > I_MAX)
@@ -62,7 +74,7 @@ module loop_filter #(
   end
 
   always_comb begin
-    output_sum = WIDE_W'(integrator) + proportional;
+    output_sum = base + (error_valid ? proportional : WIDE_W'(0));
     if (output_sum < 0)
       fine_next = 7'd0;
     else if (output_sum >= Y_MAX)
@@ -80,6 +92,9 @@ module loop_filter #(
     end else if (enable && !hold && error_valid) begin
       fine_d       = fine_next;
       integrator_d = ACC_W'(integrator_next);
+    end else if (enable && !hold && adjust != '0) begin
+      fine_d       = fine_next;
+      integrator_d = ACC_W'(base);
     end
   end
 

@@ -17,7 +17,8 @@ module mash1 #(
   output logic [4:0]        modulus,
   output logic [FRAC_W-1:0] residue_dtc,
   output logic [FRAC_W-1:0] residue_lead,
-  output logic [FRAC_W-1:0] residue_lag
+  output logic [FRAC_W-1:0] residue_lag,
+  output logic [FRAC_W-1:0] residue_lag2
 );
 
   logic [FRAC_W:0] sum;
@@ -31,14 +32,17 @@ module mash1 #(
     if (!rst_n) begin
       residue_lead <= '0;
       residue_lag  <= '0;
+      residue_lag2 <= '0;
       modulus      <= 5'd16;
     end else if (restart) begin
       residue_lead <= fcw_frac;
       residue_lag  <= '0;
+      residue_lag2 <= '0;
       modulus      <= fcw_int;
     end else begin
       residue_lead <= sum[FRAC_W-1:0];
       residue_lag  <= residue_lead;
+      residue_lag2 <= residue_lag;
       modulus      <= fcw_int + {4'd0, sum[FRAC_W]};
     end
   end

@@ -3,9 +3,11 @@
 // NORSHA loop logic, clocked by REFCK (NORSHA architecture, sections 3 and 4). At REF fall n the
 // raw TDC word of REF edge n is registered and the modulus and DTC code are launched; in the
 // low half the readout works out the code, the guard and the PI filter's next fine code from the
-// registered word; at rise n+1 the fine code is launched. The loop delay is 2.0 cycles: TDC edge
-// n, fine move at rise n+1, and that move shows in the DIV edge of the cycle after. The MMD sync
-// release also acts on a rising edge.
+// registered word; at rise n+1 the fine code (and the band on a re-centring hop) is launched. The
+// loop delay is 2.0 cycles: TDC edge n, fine move at rise n+1, and that move shows in the DIV edge
+// of the cycle after. The MMD sync release also acts on a rising edge. The code of edge n is
+// registered at rise n+1 for what runs at fall n+1: the sequencer's gear shift and the DTC gain
+// calibration (with the residue r(n) that edge carried, kept three deep by mash1).
 module norsha_logic #(
   parameter int RAW_W = 18,
   parameter int WEIGHTS_W = 32,
@@ -29,53 +31,92 @@ module norsha_logic #(
   output logic             tdc_clear
 );
 
+  localparam int FINE_MAX = 64;
+  localparam int FINE_PARK = FINE_MAX / 4;   // the search's park code (freq_search)
+  localparam int RECENTRE_CYCLES = 16;
+
   // registers
   logic                 run, open_loop, hold, trim_request, keep_trim, trim_load;
-  logic                 capture_phase, setpoint_load, enter_track;
+  logic                 capture_phase, setpoint_load, enter_track, auto_start, cal_on, fcw_load;
+  logic                 refused;
   logic [15:0]          tdc_trim, trim_now;
   logic [4:0]           fcw_int;
   logic [19:0]          fcw_frac;
-  logic [15:0]          dtc_gain, kp, ki;
+  logic [15:0]          dtc_gain, kp, ki, monitor_window;
   logic [9:0]           dtc_offset;
-  logic [7:0]           band_preset;
+  logic [7:0]           band_preset, band_step;
   logic [6:0]           fine_preset;
+  logic [3:0]           mu_shift;
+  logic [2:0]           align_k;
+  logic signed [15:0]   phase_offset;
   logic [WEIGHTS_W-1:0] tdc_weights;
 
   // sequencer
   logic [3:0] state;
-  logic       mash_restart, trim_req, loop_preset, loop_enable;
+  logic       mash_restart, trim_req, loop_preset, loop_enable, gain_boost, align_sync;
+  logic       search_start, search_abort;
+  logic       searching;
+
+  // frequency search
+  logic       search_busy, search_fine, search_done, search_sync, mod_extra;
+  logic [7:0] search_band;
+  logic [6:0] search_fine_code;
+  logic [3:0] search_steps;
+  logic [15:0] div_count;
 
   // TDC readout
-  logic signed [ERROR_W-1:0] tdc_code, phase_error;
+  logic signed [ERROR_W-1:0] tdc_code, phase_error, error_q;
   logic signed [15:0]        setpoint, setpoint_now;
-  logic signed [ERROR_W:0]   offset_code;
+  logic signed [ERROR_W+1:0] offset_code;
   logic signed [15:0]        setpoint_use;
   logic                      code_valid, saturated, unshaped, trim_busy, held, guard_hit;
-  logic                      guard_en, capture_now, track_first;
+  logic                      guard_en, capture_now, track_first, code_in;
+  logic                      code_in_q, code_small_q;
   logic [15:0]               guard_hits;
 
-  // MASH and filter
-  logic [4:0]  modulus;
-  logic [19:0] residue_dtc, residue_lead, residue_lag;
-  logic [6:0]  fine, fine_d;
+  // MASH, DTC gain and filter
+  logic [4:0]  modulus, mod_pins;
+  logic [19:0] residue_dtc, residue_lead, residue_lag, residue_lag2;
+  logic [15:0] dtc_g;
+  logic        lms_running, cal_fail;
+  logic [15:0] kp_use, ki_use;
+  logic [6:0]  fine, fine_d, fine_preset_use;
   logic signed [24:0] integrator, integrator_d;
+  logic [7:0]  band_now;
+  logic [4:0]  off_centre;
+  logic        hop_up, hop_down;
+  logic signed [8:0] hop_adjust;
 
   regs #(.WEIGHTS_W(WEIGHTS_W)) u_regs (
     .clk(refck), .rst_n,
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .run, .open_loop, .hold, .trim_request, .keep_trim, .tdc_trim, .trim_load,
-    .capture_phase, .setpoint_load,
+    .capture_phase, .setpoint_load, .auto_start, .cal_on, .fcw_load, .mu_shift, .align_k,
+    .band_step, .phase_offset, .monitor_window, .refused,
     .fcw_int, .fcw_frac, .dtc_gain, .dtc_offset, .kp, .ki,
     .band_preset, .fine_preset, .tdc_weights, .setpoint,
-    .status_state(state), .status_band(band), .status_fine(fine), .status_gain(dtc_gain),
-    .status_trim(trim_now), .status_guard(guard_hits)
+    .status_state(state), .status_band(band), .status_fine(fine), .status_gain(dtc_g),
+    .status_trim(trim_now), .status_guard(guard_hits),
+    .status_flags({12'd0, saturated, lms_running, cal_fail, 1'b0})
   );
 
   seq u_seq (
     .clk(refck), .rst_n,
-    .run, .trim_request, .keep_trim, .trim_busy,
-    .state, .dco_en, .mmd_sync, .mash_restart, .trim_req, .loop_preset, .loop_enable,
-    .enter_track
+    .run, .auto_start, .trim_request, .keep_trim, .trim_busy,
+    .search_fine, .search_done, .search_sync,
+    .code_in(code_in_q), .code_small(code_small_q),
+    .state, .dco_en, .mmd_sync, .align_sync, .mash_restart, .trim_req,
+    .search_start, .search_abort, .loop_preset, .loop_enable, .gain_boost, .enter_track
+  );
+
+  assign searching = (state == 4'd3) || (state == 4'd4);   // BAND, FINE
+
+  freq_search #(.W_LOG2(5), .COUNT_W(16), .BAND_W(8), .FINE_BITS(6)) u_freq_search (
+    .clk(refck), .rst_n, .div,
+    .start(search_start), .abort(search_abort), .fine_park(7'(FINE_PARK)), .fcw_int,
+    .busy(search_busy), .fine_phase(search_fine), .done(search_done),
+    .band(search_band), .fine(search_fine_code), .sync(search_sync), .mod_extra,
+    .steps(search_steps), .div_count
   );
 
   tdc_readout #(.RAW_W(RAW_W), .WEIGHTS_W(WEIGHTS_W), .CODE_W(ERROR_W)) u_tdc_readout (
@@ -89,29 +130,46 @@ module norsha_logic #(
   mash1 #(.FRAC_W(20)) u_mash1 (
     .clk(refck), .rst_n,
     .restart(mash_restart), .fcw_int, .fcw_frac,
-    .modulus, .residue_dtc, .residue_lead, .residue_lag
+    .modulus, .residue_dtc, .residue_lead, .residue_lag, .residue_lag2
   );
 
-  loop_filter #(.ERROR_W(ERROR_W), .FRAC(16), .FINE_MAX(64)) u_loop_filter (
+  // ACQUIRE runs at four times the gains; the integrator holds KI*e, so the gear shift moves
+  // no code (NORSHA architecture, section 1)
+  assign kp_use = gain_boost ? ((kp > 16'h3fff) ? 16'hffff : {kp[13:0], 2'b00}) : kp;
+  assign ki_use = gain_boost ? ((ki > 16'h3fff) ? 16'hffff : {ki[13:0], 2'b00}) : ki;
+
+  assign fine_preset_use = searching ? search_fine_code : fine_preset;
+
+  loop_filter #(.ERROR_W(ERROR_W), .FRAC(16), .FINE_MAX(FINE_MAX)) u_loop_filter (
     .clk(refck), .rst_n,
     .preset(loop_preset || open_loop), .enable(loop_enable), .hold,
-    .fine_preset, .error(phase_error), .error_valid(code_valid && !held),
-    .kp, .ki,
+    .fine_preset(fine_preset_use), .error(phase_error), .error_valid(code_in),
+    .kp(kp_use), .ki(ki_use), .adjust(hop_adjust),
     .fine, .fine_t, .integrator, .fine_d, .integrator_d
+  );
+
+  // DTC gain: LMS in TRACK with cal on; preset from the GAIN register while the loop is parked
+  // and on every FCW write
+  dtc_lms #(.ERROR_W(ERROR_W), .FRAC_W(20)) u_dtc_lms (
+    .clk(refck), .rst_n,
+    .preset(fcw_load || loop_preset), .g_preset(dtc_gain),
+    .enable(cal_on && (state == 4'd7 || state == 4'd8)), .alpha_zero(fcw_frac == '0),
+    .mu_shift, .error(error_q), .error_valid(code_in_q), .residue(residue_lag2),
+    .g(dtc_g), .running(lms_running), .cal_fail
   );
 
   dtc_ctrl #(.FRAC_W(20), .CODE_W(10), .GAIN_W(16), .GAIN_FRAC(6)) u_dtc_ctrl (
     .clk(refck), .rst_n,
-    .offset(dtc_offset), .gain(dtc_gain), .residue(residue_dtc),
+    .offset(dtc_offset), .gain(dtc_g), .residue(residue_dtc),
     .code(dtc_code)
   );
 
   // The loop holds DIVD one setpoint after REFCK (about 1 ns, inside the TDC's linear range),
   // not on it: the trimmed code reads the true interval, and an interval near zero would turn
-  // into early conversions.
-  // With capture_phase the loop takes the code of its first cycle in TRACK as its setpoint (that
-  // cycle's error is then zero), so a start from preset codes begins with no phase step,
-  // whatever the MMD's sync latency.
+  // into early conversions. PHASE_OFFSET adds to the setpoint (an injected phase step).
+  // With capture_phase the preset path takes the code of its first cycle in TRACK as its
+  // setpoint (that cycle's error is then zero), so a start from preset codes begins with no
+  // phase step, whatever the MMD's sync latency.
   always_ff @(negedge refck or negedge rst_n) begin
     if (!rst_n)
       track_first <= 1'b0;
@@ -131,11 +189,12 @@ module norsha_logic #(
       setpoint_now <= setpoint_use;
   end
 
-  assign offset_code = (ERROR_W+1)'(tdc_code) - (ERROR_W+1)'(setpoint_use);
+  assign offset_code = (ERROR_W+2)'(tdc_code) - (ERROR_W+2)'(setpoint_use)
+                       - (capture_now ? (ERROR_W+2)'(0) : (ERROR_W+2)'(phase_offset));
   always_comb begin
-    if (offset_code > (ERROR_W+1)'(2 ** (ERROR_W - 1) - 1))
+    if (offset_code > (ERROR_W+2)'(2 ** (ERROR_W - 1) - 1))
       phase_error = ERROR_W'(2 ** (ERROR_W - 1) - 1);
-    else if (offset_code < -(ERROR_W+1)'(2 ** (ERROR_W - 1) - 1))
+    else if (offset_code < -(ERROR_W+2)'(2 ** (ERROR_W - 1) - 1))
       phase_error = -ERROR_W'(2 ** (ERROR_W - 1) - 1);
     else
       phase_error = ERROR_W'(offset_code);
@@ -144,21 +203,69 @@ module norsha_logic #(
   // Guard (NORSHA architecture, section 4): while the loop is closed, a code more than half a
   // lap from the last one taken is held out of the filter, counted here and clears the rings
   // (in tdc_readout). It replaces a fixed window, which a lap misread of 48 codes fell inside.
-  assign guard_en = (state == 4'd7);
+  assign guard_en = (state == 4'd5) || (state == 4'd7) || (state == 4'd8);
+  assign code_in  = code_valid && !held;
 
   always_ff @(posedge refck or negedge rst_n) begin
-    if (!rst_n)
-      guard_hits <= '0;
-    else if (guard_hit && guard_hits != 16'hffff)
-      guard_hits <= guard_hits + 16'd1;
+    if (!rst_n) begin
+      guard_hits   <= '0;
+      error_q      <= '0;
+      code_in_q    <= 1'b0;
+      code_small_q <= 1'b0;
+    end else begin
+      if (guard_hit && guard_hits != 16'hffff)
+        guard_hits <= guard_hits + 16'd1;
+      error_q      <= phase_error;
+      code_in_q    <= code_in;
+      code_small_q <= code_in && phase_error <= ERROR_W'(2) && phase_error >= -ERROR_W'(2);
+    end
   end
 
-  // band search comes here; until then the preset drives the bank
-  assign band = band_preset;
+  // Band: the preset while parked, the search's trial codes in BAND and FINE, its result after.
+  // Re-centring in TRACK (NORSHA architecture, section 4, O3): when the fine code stays outside
+  // F/4...3F/4 for 16 cycles, the band steps toward the centre and the integrator moves by
+  // -+B fine LSBs at the same rise. B is the CAL register's band step; 0 turns re-centring off.
+  assign hop_up   = off_centre == 5'(RECENTRE_CYCLES) && fine > 7'(3 * FINE_MAX / 4)
+                    && band_now != 8'hff;
+  assign hop_down = off_centre == 5'(RECENTRE_CYCLES) && fine < 7'(FINE_MAX / 4)
+                    && band_now != 8'h00;
+  assign hop_adjust = hop_up ? -$signed({1'b0, band_step}) :
+                      hop_down ? $signed({1'b0, band_step}) : 9'sd0;
 
-  assign mmd_mod = 3'(modulus - 5'd12);
+  always_ff @(posedge refck or negedge rst_n) begin
+    if (!rst_n) begin
+      band_now   <= 8'd128;
+      off_centre <= '0;
+    end else begin
+      if (searching)
+        band_now <= search_band;
+      else if (loop_preset)
+        band_now <= band_preset;
+      else if (hop_up)
+        band_now <= band_now + 8'd1;
+      else if (hop_down)
+        band_now <= band_now - 8'd1;
+      if ((state != 4'd7 && state != 4'd8) || band_step == '0 || hold || hop_up || hop_down
+          || (fine >= 7'(FINE_MAX / 4) && fine <= 7'(3 * FINE_MAX / 4)))
+        off_centre <= '0;
+      else if (off_centre != 5'(RECENTRE_CYCLES))
+        off_centre <= off_centre + 5'd1;
+    end
+  end
 
-  // div, saturated, unshaped and residue_lag are for the frequency search, lock detection
-  // and gain calibration, which are not built yet
+  assign band = searching ? search_band : band_now;
+
+  // mod pins: modulus - 12, one more in a search window's first cycle, N - k for the first
+  // cycle after the ALIGN release; 12...16
+  always_comb begin
+    mod_pins = modulus + (mod_extra ? 5'd1 : 5'd0);
+    if (align_sync)
+      mod_pins = (modulus >= 5'd12 + 5'(align_k)) ? modulus - 5'(align_k) : 5'd12;
+    if (mod_pins > 5'd16)
+      mod_pins = 5'd16;
+  end
+  assign mmd_mod = 3'(mod_pins - 5'd12);
+
+  // monitor_window and div_count are for the monitor and lock detection, not built yet
 
 endmodule

@@ -2,8 +2,11 @@
 
 // Register file on the 16-bit REFCK port; writes are sampled at REF fall. The fractional word
 // spans FCW_LO and FCW_HI: FCW_LO and GAIN only load shadows, and the write of FCW_HI moves the
-// whole word and the DTC gain preset into use at that one fall, so a half-written word never
-// reaches the MASH. A word of 16 or more is taken as exactly 16.0.
+// whole word and the DTC gain preset into use at that one fall (fcw_load), so a half-written word
+// never reaches the MASH. A write outside a register's range is refused: the old value stays
+// and `refused` is set until the next write that is taken. Refused: a word below 12.0 or above
+// 16.0 (FCW_HI with the FCW_LO shadow), a fine preset above 64, KP of 0, codes per lap (TDC_W1)
+// of 0. Addresses 0x00 to 0x0F are written, 0x10 to 0x1F read only.
 module regs #(
   parameter int WEIGHTS_W = 32
 ) (
@@ -20,6 +23,15 @@ module regs #(
   output logic                 trim_request,
   output logic                 keep_trim,
   output logic                 capture_phase,
+  output logic                 auto_start,
+  output logic                 cal_on,
+  output logic                 fcw_load,
+  output logic [3:0]           mu_shift,
+  output logic [2:0]           align_k,
+  output logic [7:0]           band_step,
+  output logic signed [15:0]   phase_offset,
+  output logic [15:0]          monitor_window,
+  output logic                 refused,
   output logic                 setpoint_load,
   output logic [15:0]          tdc_trim,
   output logic                 trim_load,
@@ -39,7 +51,8 @@ module regs #(
   input  logic [6:0]           status_fine,
   input  logic [15:0]          status_gain,
   input  logic [15:0]          status_trim,
-  input  logic [15:0]          status_guard
+  input  logic [15:0]          status_guard,
+  input  logic [15:0]          status_flags
 );
 
   localparam logic [4:0] ADDR_CTRL       = 5'h00;
@@ -55,20 +68,27 @@ module regs #(
   localparam logic [4:0] ADDR_TDC_W1     = 5'h0a;
   localparam logic [4:0] ADDR_TDC_TRIM   = 5'h0b;
   localparam logic [4:0] ADDR_SETPOINT   = 5'h0c;
+  localparam logic [4:0] ADDR_CAL        = 5'h0d;
+  localparam logic [4:0] ADDR_PHASE_OFFSET = 5'h0e;
+  localparam logic [4:0] ADDR_MON_WINDOW = 5'h0f;
   localparam logic [4:0] ADDR_STATE      = 5'h10;
   localparam logic [4:0] ADDR_CODES      = 5'h11;
   localparam logic [4:0] ADDR_GAIN_NOW   = 5'h12;
   localparam logic [4:0] ADDR_TRIM_NOW   = 5'h13;
   localparam logic [4:0] ADDR_GUARD_HITS = 5'h14;
+  localparam logic [4:0] ADDR_FLAGS      = 5'h15;
 
   logic [15:0] fcw_lo_shadow;
   logic [8:0]  fcw_hi_shadow;
   logic [15:0] gain_shadow;
   logic [4:0]  int_written;
-  logic        word_full;
+  logic        word_ok;
 
+  // 12.0 <= N + alpha <= 16.0, alpha from bits 3:0 here and the FCW_LO shadow
   assign int_written = wdata[8:4];
-  assign word_full = (int_written >= 5'd16);
+  assign word_ok = wdata[15:9] == '0 && int_written >= 5'd12
+                   && (int_written < 5'd16 || (int_written == 5'd16 && wdata[3:0] == '0
+                                                && fcw_lo_shadow == '0));
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -94,10 +114,22 @@ module regs #(
       fine_preset   <= 7'd32;
       tdc_weights   <= '0;
       setpoint      <= '0;
+      auto_start    <= 1'b0;
+      cal_on        <= 1'b0;
+      fcw_load      <= 1'b0;
+      mu_shift      <= 4'd10;
+      align_k       <= 3'd0;
+      band_step     <= 8'd0;
+      phase_offset  <= '0;
+      monitor_window <= 16'd64;
+      refused       <= 1'b0;
     end else begin
       trim_request <= 1'b0;
       trim_load    <= 1'b0;
       setpoint_load <= 1'b0;
+      fcw_load     <= 1'b0;
+      if (we)
+        refused <= 1'b0;
       if (we) begin
         case (addr)
           ADDR_CTRL: begin
@@ -107,30 +139,40 @@ module regs #(
             trim_request <= wdata[3];
             keep_trim    <= wdata[4];
             capture_phase <= wdata[5];
+            auto_start   <= wdata[6];
+            cal_on       <= wdata[7];
           end
           ADDR_FCW_LO: fcw_lo_shadow <= wdata;
-          ADDR_FCW_HI: begin
-            fcw_hi_shadow <= wdata[8:0];
-            dtc_gain      <= gain_shadow;
-            if (word_full) begin
-              fcw_int  <= 5'd16;
-              fcw_frac <= '0;
-            end else if (int_written < 5'd12) begin
-              fcw_int  <= 5'd12;
-              fcw_frac <= {wdata[3:0], fcw_lo_shadow};
-            end else begin
-              fcw_int  <= int_written;
-              fcw_frac <= {wdata[3:0], fcw_lo_shadow};
-            end
-          end
+          ADDR_FCW_HI:
+            if (word_ok) begin
+              fcw_hi_shadow <= wdata[8:0];
+              dtc_gain      <= gain_shadow;
+              fcw_int       <= int_written;
+              fcw_frac      <= {wdata[3:0], fcw_lo_shadow};
+              fcw_load      <= 1'b1;
+            end else
+              refused <= 1'b1;
           ADDR_GAIN:       gain_shadow <= wdata;
           ADDR_DTC_OFFSET: dtc_offset  <= wdata[9:0];
-          ADDR_KP:         kp          <= wdata;
+          ADDR_KP:
+            if (wdata != '0) kp <= wdata;
+            else refused <= 1'b1;
           ADDR_KI:         ki          <= wdata;
           ADDR_BAND:       band_preset <= wdata[7:0];
-          ADDR_FINE:       fine_preset <= wdata[6:0];
+          ADDR_FINE:
+            if (wdata <= 16'd64) fine_preset <= wdata[6:0];
+            else refused <= 1'b1;
           ADDR_TDC_W0:     tdc_weights[15:0] <= wdata;
-          ADDR_TDC_W1:     tdc_weights[WEIGHTS_W-1:16] <= wdata[WEIGHTS_W-17:0];
+          ADDR_TDC_W1:
+            if (wdata != '0) tdc_weights[WEIGHTS_W-1:16] <= wdata[WEIGHTS_W-17:0];
+            else refused <= 1'b1;
+          ADDR_CAL: begin
+            mu_shift  <= wdata[3:0];
+            align_k   <= wdata[6:4];
+            band_step <= wdata[15:8];
+          end
+          ADDR_PHASE_OFFSET: phase_offset <= wdata;
+          ADDR_MON_WINDOW:   monitor_window <= wdata;
           ADDR_SETPOINT: begin
             setpoint      <= wdata;
             setpoint_load <= 1'b1;
@@ -147,7 +189,8 @@ module regs #(
 
   always_comb begin
     case (addr)
-      ADDR_CTRL:       rdata = {10'd0, capture_phase, keep_trim, 1'b0, hold, open_loop, run};
+      ADDR_CTRL:       rdata = {8'd0, cal_on, auto_start, capture_phase, keep_trim, 1'b0, hold,
+                                open_loop, run};
       ADDR_FCW_LO:     rdata = fcw_lo_shadow;
       ADDR_FCW_HI:     rdata = {7'd0, fcw_hi_shadow};
       ADDR_GAIN:       rdata = gain_shadow;
@@ -165,6 +208,10 @@ module regs #(
       ADDR_SETPOINT:   rdata = setpoint;
       ADDR_TRIM_NOW:   rdata = status_trim;
       ADDR_GUARD_HITS: rdata = status_guard;
+      ADDR_FLAGS:      rdata = {status_flags[15:1], refused};
+      ADDR_CAL:        rdata = {band_step, 1'b0, align_k, mu_shift};
+      ADDR_PHASE_OFFSET: rdata = phase_offset;
+      ADDR_MON_WINDOW: rdata = monitor_window;
       default:         rdata = 16'd0;
     endcase
   end

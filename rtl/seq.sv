@@ -1,97 +1,203 @@
 `timescale 1ns / 1ps
 
-// Start-up sequencer. After reset the codes are held at their presets with the MMD in sync;
-// setting run releases sync on a REF rising edge, the TDC zero trim runs in ALIGN, and TRACK
-// closes the PI loop from the preset integrator. The frequency search, the acquisition gear
-// shift and lock detection will sit between PRESET and TRACK and after it, using the state
-// codes kept free below.
+// Start-up sequencer (NORSHA architecture, section 4). Two ways to lock:
+//   search (auto set):  PRESET -> BIAS (1 us) -> BAND -> FINE -> ALIGN -> ACQUIRE -> TRACK
+//   preset (auto clear): PRESET -> ALIGN -> TRACK, from the band, fine, gain, trim and setpoint
+//                        the host wrote (the transistor benches start near lock that way)
+// Clearing run returns to PRESET from any state. In ALIGN the MMD is restarted by sync on a REF
+// rise with a first modulus N - k, and the TDC zero trim runs unless keep_trim; with keep_trim
+// two cycles pass for the first DIV edge. ACQUIRE runs the filter at four times its gains,
+// shifts to TRACK after |e| <= 2 codes for 8 valid codes in a row, and goes back to BAND after
+// 8 us (400 cycles). Writing the trim bit in TRACK runs a new zero trim in ALIGN with the filter
+// held. LOCK (lock detection) is not built yet: its code is kept.
 module seq (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       run,
+  input  logic       auto_start,
   input  logic       trim_request,
   input  logic       keep_trim,
   input  logic       trim_busy,
+  input  logic       search_fine,
+  input  logic       search_done,
+  input  logic       search_sync,
+  input  logic       code_in,        // a code entered the filter in this low half
+  input  logic       code_small,     // ... and |e| <= 2
   output logic [3:0] state,
   output logic       dco_en,
   output logic       mmd_sync,
+  output logic       align_sync,     // sync high in ALIGN: modulus N - k on the pins
   output logic       mash_restart,
   output logic       trim_req,
+  output logic       search_start,
+  output logic       search_abort,
   output logic       loop_preset,
   output logic       loop_enable,
+  output logic       gain_boost,
   output logic       enter_track
 );
 
   typedef enum logic [3:0] {
-    RESET  = 4'd0,
-    PRESET = 4'd1,
-    // 2 to 5 kept for BIAS, BAND, FINE and ACQUIRE
-    ALIGN  = 4'd6,
-    TRACK  = 4'd7
-    // 8 kept for LOCK
+    RESET   = 4'd0,
+    PRESET  = 4'd1,
+    BIAS    = 4'd2,
+    BAND    = 4'd3,
+    FINE    = 4'd4,
+    ACQUIRE = 4'd5,
+    ALIGN   = 4'd6,
+    TRACK   = 4'd7,
+    LOCK    = 4'd8
   } state_t;
 
+  localparam int BIAS_CYCLES = 50;        // 1 us
+  localparam int ACQUIRE_CYCLES = 400;    // 8 us
+  localparam int SMALL_RUN = 8;
+
   state_t     current;
-  logic       trim_seen;
+  logic       trim_seen, searched, hold_sync, released;
   logic [1:0] settle;
+  logic [8:0] timer;
+  logic [3:0] small_run;
+  logic       align_done, small_enough, seq_sync;
 
   assign state        = current;
   assign dco_en       = (current != RESET);
   assign mash_restart = mmd_sync;
-  assign loop_preset  = (current == RESET) || (current == PRESET);
-  assign loop_enable  = (current == TRACK);
-  assign enter_track  = (current == ALIGN) && run && (keep_trim ? settle == 2'd1 : trim_seen && !trim_busy);
+  assign loop_preset  = (current == RESET) || (current == PRESET) || (current == BIAS)
+                        || (current == BAND) || (current == FINE);
+  assign loop_enable  = (current == ACQUIRE) || (current == TRACK) || (current == LOCK);
+  assign gain_boost   = (current == ACQUIRE);
+  assign search_abort = !run;
+  assign align_done   = (current == ALIGN) && run && !hold_sync && released
+                        && (keep_trim ? settle == 2'd1 : trim_seen && !trim_busy);
+  assign enter_track  = align_done && !searched;
+  assign small_enough = small_run == 4'(SMALL_RUN);
 
-  // the one action on the REF rising edge
+  // sync: the search's while it runs; else high while parked and for the first cycle of a
+  // searched ALIGN (the MMD has run free since the search), released on a REF rise
+  assign seq_sync = !((current == PRESET && run && !auto_start)
+                      || (current == ALIGN && !hold_sync)
+                      || current == ACQUIRE || current == TRACK || current == LOCK);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       mmd_sync <= 1'b1;
+    else if (current == BAND || current == FINE)
+      mmd_sync <= search_sync;
     else
-      mmd_sync <= !((current == PRESET && run) || current == ALIGN || current == TRACK);
+      mmd_sync <= seq_sync;
   end
+
+  // N - k on the mod pins from the fall before the released's sync to the fall after the
+  // released, so the MMD takes it whatever its delay from the rise
+  assign align_sync = (current == PRESET && run && !auto_start) || (current == ALIGN && !released);
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      current   <= RESET;
-      trim_req  <= 1'b0;
-      trim_seen <= 1'b0;
-      settle    <= 2'd0;
+      current      <= RESET;
+      trim_req     <= 1'b0;
+      trim_seen    <= 1'b0;
+      settle       <= 2'd0;
+      searched     <= 1'b0;
+      hold_sync    <= 1'b0;
+      released      <= 1'b0;
+      timer        <= '0;
+      small_run    <= '0;
+      search_start <= 1'b0;
     end else begin
-      trim_req <= 1'b0;
-      case (current)
-        RESET: current <= PRESET;
+      trim_req     <= 1'b0;
+      search_start <= 1'b0;
+      if (timer != '1)
+        timer <= timer + 9'd1;
+      if (!run && current != RESET) begin
+        current <= PRESET;
+      end else begin
+        case (current)
+          RESET: current <= PRESET;
 
-        PRESET:
-          if (run && !mmd_sync) begin
-            current   <= ALIGN;
-            trim_req  <= !keep_trim;
-            trim_seen <= 1'b0;
-            settle    <= 2'd0;
+          PRESET:
+            if (run && auto_start) begin
+              current <= BIAS;
+              timer   <= '0;
+            end else if (run && !mmd_sync) begin
+              current   <= ALIGN;
+              searched  <= 1'b0;
+              hold_sync <= 1'b0;
+              released   <= 1'b1;
+              trim_req  <= !keep_trim;
+              trim_seen <= 1'b0;
+              settle    <= 2'd0;
+            end
+
+          BIAS:
+            if (timer == 9'(BIAS_CYCLES - 1)) begin
+              current      <= BAND;
+              search_start <= 1'b1;
+            end
+
+          BAND, FINE:
+            if (search_done) begin
+              current   <= ALIGN;
+              searched  <= 1'b1;
+              hold_sync <= 1'b1;        // one cycle of sync, then the released
+              released   <= 1'b0;
+              trim_seen <= 1'b0;
+              settle    <= 2'd0;
+            end else if (search_fine)
+              current <= FINE;
+
+          // with keep_trim the loaded trim stands, and two cycles pass for the first DIV edge
+          ALIGN: begin
+            if (hold_sync)
+              hold_sync <= 1'b0;
+            else if (!released) begin
+              // sync was released at the rise before this fall
+              if (!mmd_sync) begin
+                released  <= 1'b1;
+                trim_req <= !keep_trim;
+              end
+            end else begin
+              if (trim_busy)
+                trim_seen <= 1'b1;
+              if (settle != 2'd3)
+                settle <= settle + 2'd1;
+            end
+            if (align_done) begin
+              if (searched)
+                current <= ACQUIRE;
+              else
+                current <= TRACK;
+              timer     <= '0;
+              small_run <= '0;
+            end
           end
 
-        // with keep_trim the loaded trim stands, and two cycles pass for the first DIV edge
-        ALIGN: begin
-          if (trim_busy)
-            trim_seen <= 1'b1;
-          if (settle != 2'd3)
-            settle <= settle + 2'd1;
-          if (!run)
-            current <= PRESET;
-          else if (enter_track)
-            current <= TRACK;
-        end
-
-        TRACK:
-          if (!run)
-            current <= PRESET;
-          else if (trim_request) begin
-            current   <= ALIGN;
-            trim_req  <= 1'b1;
-            trim_seen <= 1'b0;
+          ACQUIRE: begin
+            if (code_in)
+              small_run <= code_small ? (small_enough ? small_run : small_run + 4'd1) : 4'd0;
+            if (small_enough)
+              current <= TRACK;
+            else if (timer == 9'(ACQUIRE_CYCLES - 1)) begin
+              current      <= BAND;
+              search_start <= 1'b1;
+              timer        <= '0;
+            end
           end
 
-        default: current <= RESET;
-      endcase
+          TRACK, LOCK:
+            if (trim_request) begin
+              current   <= ALIGN;
+              searched  <= 1'b0;
+              hold_sync <= 1'b0;
+              released   <= 1'b1;
+              trim_req  <= 1'b1;
+              trim_seen <= 1'b0;
+              settle    <= 2'd0;
+            end
+
+          default: current <= RESET;
+        endcase
+      end
     end
   end
 

@@ -160,15 +160,20 @@ module norsha_cosim #(
           u_logic.u_regs.hold = value[2];
           u_logic.u_regs.keep_trim = value[4];
           u_logic.u_regs.capture_phase = value[5];
+          u_logic.u_regs.auto_start = value[6];
+          u_logic.u_regs.cal_on = value[7];
         end
         5'h01: u_logic.u_regs.fcw_lo_shadow = value;
         5'h02: begin
+          if (value[15:9] != 0 || value[8:4] < 5'd12 || value[8:4] > 5'd16
+              || (value[8:4] == 5'd16 && (value[3:0] != 0 || u_logic.u_regs.fcw_lo_shadow != 0))) begin
+            $display("norsha_cosim: preloaded FCW_HI %h is outside 12.0 to 16.0", value);
+            $finish_and_return(1);
+          end
           u_logic.u_regs.fcw_hi_shadow = value[8:0];
           u_logic.u_regs.dtc_gain = u_logic.u_regs.gain_shadow;
-          u_logic.u_regs.fcw_int = (value[8:4] >= 5'd16) ? 5'd16 :
-                                   (value[8:4] < 5'd12) ? 5'd12 : value[8:4];
-          u_logic.u_regs.fcw_frac = (value[8:4] >= 5'd16) ? 20'd0 :
-                                    {value[3:0], u_logic.u_regs.fcw_lo_shadow};
+          u_logic.u_regs.fcw_int = value[8:4];
+          u_logic.u_regs.fcw_frac = {value[3:0], u_logic.u_regs.fcw_lo_shadow};
         end
         5'h03: u_logic.u_regs.gain_shadow = value;
         5'h04: u_logic.u_regs.dtc_offset = value[9:0];
@@ -183,6 +188,13 @@ module norsha_cosim #(
           late_setpoint = value;
           late_setpoint_set = 1'b1;
         end
+        5'h0d: begin
+          u_logic.u_regs.mu_shift = value[3:0];
+          u_logic.u_regs.align_k = value[6:4];
+          u_logic.u_regs.band_step = value[15:8];
+        end
+        5'h0e: u_logic.u_regs.phase_offset = value;
+        5'h0f: u_logic.u_regs.monitor_window = value;
         5'h0b: begin
           u_logic.u_regs.tdc_trim = value;
           late_trim = value;
@@ -241,7 +253,7 @@ module norsha_cosim #(
                 cycle, logged_time, u_logic.state, u_logic.phase_error,
                 u_logic.code_valid && !u_logic.held, u_logic.saturated,
                 u_logic.fine_d, u_logic.integrator_d, u_logic.band, u_logic.modulus,
-                u_logic.dtc_code, u_logic.dtc_gain, u_logic.trim_busy, $signed(u_logic.trim_now),
+                u_logic.dtc_code, u_logic.dtc_g, u_logic.trim_busy, $signed(u_logic.trim_now),
                 u_logic.held, u_logic.guard_hits + u_logic.guard_hit);
       $fflush(log_handle);
     end

@@ -12,6 +12,7 @@ module loop_filter_tb;
   logic              error_valid = 1'b1;
   logic [15:0]       kp = 16'd492;
   logic [15:0]       ki = 16'd262;
+  logic signed [8:0] adjust = '0;
   logic [6:0]        fine;
   logic [63:0]       fine_t;
   logic signed [24:0] integrator;

@@ -8,7 +8,7 @@ module mash1_tb;
   logic [4:0]  fcw_int = 5'd14;
   logic [19:0] fcw_frac = 20'h40000;
   logic [4:0]  modulus;
-  logic [19:0] residue_dtc, residue_lead, residue_lag;
+  logic [19:0] residue_dtc, residue_lead, residue_lag, residue_lag2;
   integer      failures = 0;
 
   mash1 dut (.*);
@@ -27,7 +27,7 @@ module mash1_tb;
 
   task automatic run_word(input int n, input int unsigned alpha, input int cycles,
                           output int moduli_sum, output int carries);
-    logic [19:0] lead_before, lag_expected;
+    logic [19:0] lead_before, lag_before, lag_expected;
     fcw_int = 5'(n);
     fcw_frac = 20'(alpha);
     restart = 1'b1;
@@ -43,6 +43,7 @@ module mash1_tb;
     carries = 0;
     repeat (cycles) begin
       lead_before = residue_lead;
+      lag_before = residue_lag;
       #1;
       check(residue_dtc == lead_before, "DTC residue is the lead residue before the step");
       @(negedge clk);
@@ -52,6 +53,7 @@ module mash1_tb;
       model_lead = (model_lead + alpha) & 20'hFFFFF;
       check(residue_lead == 20'(model_lead), "lead residue steps by alpha");
       check(residue_lag == lead_before, "lag residue keeps the previous lead, two deep");
+      check(residue_lag2 == lag_before, "second lag keeps the previous lag, three deep");
       check(modulus == 5'(n + model_carry), "carry of this step sets the modulus");
       moduli_sum += modulus;
       carries += int'(model_carry);

@@ -20,13 +20,14 @@ module regs_fcw_tb;
   logic [31:0] tdc_weights;
   logic [4:0]  modulus;
   logic [19:0] residue_dtc, residue_lead, residue_lag;
+  logic        refused;
   integer      failures = 0;
 
   regs u_regs (
     .clk, .rst_n, .addr, .wdata, .we, .rdata,
     .run, .open_loop, .hold, .trim_request, .fcw_int, .fcw_frac, .dtc_gain, .dtc_offset,
     .kp, .ki, .band_preset, .fine_preset, .tdc_weights,
-    .status_state(4'd7), .status_band(band_preset), .status_fine(7'd32), .status_gain(dtc_gain)
+    .refused, .status_state(4'd7), .status_band(band_preset), .status_fine(7'd32), .status_gain(dtc_gain)
   );
 
   mash1 u_mash (
@@ -114,16 +115,32 @@ module regs_fcw_tb;
     watch(100, 16, 0, "locked at 16.0");
     check(sum == 1600, "16.0: modulus 16 every cycle");
 
-    // a word above 16 is taken as 16.0, below 12 as 12
+    // words above 16.0 and below 12.0 are refused: the word in use stays, the flag rises
     write(5'h01, 16'h1234);
     write(5'h02, 16'h0115);
     @(negedge clk);
     #1;
-    check(fcw_int == 16 && fcw_frac == 0, "17.x is taken as 16.0");
+    check(fcw_int == 16 && fcw_frac == 0 && refused, "17.x is refused, 16.0 kept");
+    write(5'h02, 16'h0100);
+    @(negedge clk);
+    #1;
+    check(fcw_int == 16 && fcw_frac == 0 && refused, "16 + 0x01234 / 2^20 is refused");
     write(5'h02, 16'h00A5);
     @(negedge clk);
     #1;
-    check(fcw_int == 12 && fcw_frac == 20'h51234, "10.x is raised to N = 12");
+    check(fcw_int == 16 && fcw_frac == 0 && refused, "10.x is refused");
+    write(5'h02, 16'h00C5);
+    @(negedge clk);
+    #1;
+    check(fcw_int == 12 && fcw_frac == 20'h51234 && !refused, "12.x is taken, the flag drops");
+    write(5'h08, 16'd65);
+    @(negedge clk);
+    #1;
+    check(fine_preset == 7'd32 && refused, "fine preset 65 is refused");
+    write(5'h08, 16'd64);
+    @(negedge clk);
+    #1;
+    check(fine_preset == 7'd64 && !refused, "fine preset 64 is taken");
 
     // read-back
     addr = 5'h05;
