@@ -203,8 +203,24 @@ module norsha_logic #(
   // Guard (NORSHA architecture, section 4): while the loop is closed, a code more than half a
   // lap from the last one taken is held out of the filter, counted here and clears the rings
   // (in tdc_readout). It replaces a fixed window, which a lap misread of 48 codes fell inside.
-  assign guard_en = (state == 4'd5) || (state == 4'd7) || (state == 4'd8);
+  // In ACQUIRE the guard arms at the first code within half a lap of the setpoint: the first
+  // DIVD after the release lands up to one DCO period (over 200 codes) from T0, and at four
+  // times the gains the loop then moves the phase faster than half a lap a cycle.
+  logic [ERROR_W-1:0] error_size;
+  logic               near_setpoint, acquire_armed;
+  assign error_size    = phase_error[ERROR_W-1] ? ERROR_W'(-phase_error) : ERROR_W'(phase_error);
+  assign near_setpoint = ({error_size, 9'd0} <= (ERROR_W+9)'(tdc_weights[31:16]));
+  assign guard_en = (state == 4'd5 && acquire_armed) || (state == 4'd7) || (state == 4'd8);
   assign code_in  = code_valid && !held;
+
+  always_ff @(posedge refck or negedge rst_n) begin
+    if (!rst_n)
+      acquire_armed <= 1'b0;
+    else if (state != 4'd5)
+      acquire_armed <= 1'b0;
+    else if (code_in && !saturated && near_setpoint)
+      acquire_armed <= 1'b1;
+  end
 
   always_ff @(posedge refck or negedge rst_n) begin
     if (!rst_n) begin
@@ -256,11 +272,14 @@ module norsha_logic #(
   assign band = searching ? search_band : band_now;
 
   // mod pins: modulus - 12, one more in a search window's first cycle, N - k for the first
-  // cycle after the ALIGN release; 12...16
+  // cycle after the ALIGN release (k from the CAL register, -4...3: the MMD's first edge comes
+  // up to one DCO cycle early, so a T0 under one DCO period needs k = -1); 12...16
+  logic signed [6:0] aligned;
   always_comb begin
+    aligned  = $signed({2'b00, modulus}) - 7'(signed'(align_k));
     mod_pins = modulus + (mod_extra ? 5'd1 : 5'd0);
     if (align_sync)
-      mod_pins = (modulus >= 5'd12 + 5'(align_k)) ? modulus - 5'(align_k) : 5'd12;
+      mod_pins = (aligned < 7'sd12) ? 5'd12 : (aligned > 7'sd16) ? 5'd16 : 5'(aligned);
     if (mod_pins > 5'd16)
       mod_pins = 5'd16;
   end

@@ -54,7 +54,7 @@ module seq (
   localparam int SMALL_RUN = 8;
 
   state_t     current;
-  logic       trim_seen, searched, hold_sync, released;
+  logic       trim_seen, searched, hold_sync, released, trim_ready;
   logic [1:0] settle;
   logic [8:0] timer;
   logic [3:0] small_run;
@@ -68,28 +68,35 @@ module seq (
   assign loop_enable  = (current == ACQUIRE) || (current == TRACK) || (current == LOCK);
   assign gain_boost   = (current == ACQUIRE);
   assign search_abort = !run;
+  // preset path: released before ALIGN, then the trim (or two cycles with keep_trim);
+  // search path: the trim while the MMD is held, then the release, then ACQUIRE at the fall
+  // after the first DIV edge
+  assign trim_ready   = keep_trim ? 1'b1 : trim_seen && !trim_busy;
   assign align_done   = (current == ALIGN) && run && !hold_sync && released
-                        && (keep_trim ? settle == 2'd1 : trim_seen && !trim_busy);
+                        && (searched ? 1'b1 : (keep_trim ? settle == 2'd1 : trim_ready));
   assign enter_track  = align_done && !searched;
   assign small_enough = small_run == 4'(SMALL_RUN);
 
   // sync: the search's while it runs; else high while parked and for the first cycle of a
-  // searched ALIGN (the MMD has run free since the search), released on a REF rise
+  // searched ALIGN, through its zero trim (the MMD has run free since the search; the zero
+  // mode needs no DIV edge), then released on a REF rise
   assign seq_sync = !((current == PRESET && run && !auto_start)
                       || (current == ALIGN && !hold_sync)
                       || current == ACQUIRE || current == TRACK || current == LOCK);
 
+  // the search's sync is a rising-edge flop of its own and is low outside a search; the
+  // sequencer's is low in BAND and FINE
+  logic sync_q;
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      mmd_sync <= 1'b1;
-    else if (current == BAND || current == FINE)
-      mmd_sync <= search_sync;
+      sync_q <= 1'b1;
     else
-      mmd_sync <= seq_sync;
+      sync_q <= seq_sync && current != BAND && current != FINE;
   end
+  assign mmd_sync = sync_q || search_sync;
 
-  // N - k on the mod pins from the fall before the released's sync to the fall after the
-  // released, so the MMD takes it whatever its delay from the rise
+  // N - k on the mod pins from the fall before the sync release to the fall after it, so the
+  // MMD takes it whatever its delay from the rise
   assign align_sync = (current == PRESET && run && !auto_start) || (current == ALIGN && !released);
 
   always_ff @(negedge clk or negedge rst_n) begin
@@ -123,7 +130,7 @@ module seq (
               current   <= ALIGN;
               searched  <= 1'b0;
               hold_sync <= 1'b0;
-              released   <= 1'b1;
+              released  <= 1'b1;
               trim_req  <= !keep_trim;
               trim_seen <= 1'b0;
               settle    <= 2'd0;
@@ -139,8 +146,9 @@ module seq (
             if (search_done) begin
               current   <= ALIGN;
               searched  <= 1'b1;
-              hold_sync <= 1'b1;        // one cycle of sync, then the released
-              released   <= 1'b0;
+              hold_sync <= 1'b1;        // sync through the trim, then the release
+              released  <= 1'b0;
+              trim_req  <= !keep_trim;
               trim_seen <= 1'b0;
               settle    <= 2'd0;
             end else if (search_fine)
@@ -148,14 +156,15 @@ module seq (
 
           // with keep_trim the loaded trim stands, and two cycles pass for the first DIV edge
           ALIGN: begin
-            if (hold_sync)
-              hold_sync <= 1'b0;
-            else if (!released) begin
+            if (hold_sync) begin
+              if (trim_busy)
+                trim_seen <= 1'b1;
+              if (trim_ready)
+                hold_sync <= 1'b0;
+            end else if (!released) begin
               // sync was released at the rise before this fall
-              if (!mmd_sync) begin
-                released  <= 1'b1;
-                trim_req <= !keep_trim;
-              end
+              if (!mmd_sync)
+                released <= 1'b1;
             end else begin
               if (trim_busy)
                 trim_seen <= 1'b1;
@@ -189,7 +198,7 @@ module seq (
               current   <= ALIGN;
               searched  <= 1'b0;
               hold_sync <= 1'b0;
-              released   <= 1'b1;
+              released  <= 1'b1;
               trim_req  <= 1'b1;
               trim_seen <= 1'b0;
               settle    <= 2'd0;
