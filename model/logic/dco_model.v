@@ -22,6 +22,7 @@ module dco_model #(
   real t_fine64 [0:255];
   real drift_ppm;
   real start_ps;
+  real extra_ps;
   real period;
   integer ones;
   integer cycles;
@@ -33,6 +34,7 @@ module dco_model #(
     out = 1'b0;
     drift_ppm = 0.0;
     start_ps = START_PS;
+    extra_ps = 0.0;
     cycles = 0;
     for (k = 0; k < 256; k = k + 1) t_fine0[k] = -1.0;
     handle = $fopen(TABLE, "r");
@@ -70,6 +72,11 @@ module dco_model #(
     start_ps = ps;
   endtask
 
+  // the next low half period lasts ps longer: the ring's phase moves back by ps
+  task shift_phase(input real ps);
+    extra_ps = ps;
+  endtask
+
   always @(fine_t) begin : count_ones
     integer i;
     ones = 0;
@@ -89,7 +96,8 @@ module dco_model #(
       cycles = cycles + 1;
       #(period / 2.0);
       out = 1'b0;
-      #(period / 2.0);
+      #(period / 2.0 + extra_ps);
+      extra_ps = 0.0;
     end
   end
 

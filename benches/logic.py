@@ -1,0 +1,640 @@
+"""Logic bench: the loop logic (rtl/norsha_logic.sv) closed around behavioural analog blocks in
+Icarus Verilog, with self-checking cases, and the reset test.
+
+The analog side is model/logic/logic_bench_top.v: a DCO with a band and fine table fitted at
+tt, ss or ff to the DCO figures in tests/cases/dco_corners.txt (model/logic/dco_table.py) and a
+drift term, the behavioural MMD (model/logic/mmd_model.v), DTC (model/cosim/dtc_behav.v) and TDC
+(model/tdc_behav.v). Each case writes a script of register writes and model events, runs it,
+and checks the per-cycle log. Prints one line a failed case, `failures = N` and
+`reset_unknown_bits = N` (every output bit of norsha_logic that is X or Z after reset, from
+tests/rtl/reset_tb.sv). A case that needs a part the top does not have fails and says so.
+Exits non-zero only when the bench cannot run (a missing tool or file, a compile error).
+
+Run from the project's root: python3 benches/logic.py [--only NAME ...] [--keep]
+"""
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model" / "logic"))
+import dco_table  # noqa: E402
+
+T_REF_PS = 20000.0
+F_REF_MHZ = 50.0
+
+# ---- register map of norsha_logic (its block note); None: not in the top yet
+REG = {
+    "CTRL": 0x00, "FCW_LO": 0x01, "FCW_HI": 0x02, "GAIN": 0x03, "DTC_OFFSET": 0x04,
+    "KP": 0x05, "KI": 0x06, "BAND": 0x07, "FINE": 0x08, "TDC_W0": 0x09, "TDC_W1": 0x0A,
+    "TDC_TRIM": 0x0B, "SETPOINT": 0x0C, "CAL": 0x0D, "PHASE_OFFSET": 0x0E, "MON_WINDOW": 0x0F,
+    "STATE": 0x10, "CODES": 0x11, "GAIN_NOW": 0x12, "TRIM_NOW": 0x13, "GUARD_HITS": 0x14,
+    "FLAGS": 0x15,
+    # lock detection and monitor status: not in the register map yet
+    "LOCK": None, "LOL_COUNT": None, "MON_EDGES": None, "MON_MODSUM": None,
+    "MON_MEAN": None, "MON_SPREAD": None,
+}
+CTRL_RUN, CTRL_AUTO, CTRL_CAL = 1, 1 << 6, 1 << 7
+FLAG_CAL_FAIL, FLAG_LMS, FLAG_SATURATED = 1 << 1, 1 << 2, 1 << 3
+RESET, PRESET, BIAS, BAND, FINE, ACQUIRE, ALIGN, TRACK, LOCK = range(9)
+LOCKED_STATES = (TRACK, LOCK)
+
+# status registers logged every cycle, by name
+READS = ["STATE", "CODES", "GAIN_NOW", "TRIM_NOW", "FLAGS", "GUARD_HITS"]
+LOG_FIELDS = ["cycle", "t_ps", "dt_ps", "period_ps", "band", "fine", "dtc", "sync", "en", "mod"]
+
+RTL = ["rtl/mash1.sv", "rtl/dtc_ctrl.sv", "rtl/loop_filter.sv", "rtl/regs.sv", "rtl/seq.sv",
+       "rtl/tdc_readout.sv", "rtl/freq_search.sv", "rtl/dtc_lms.sv", "rtl/lock_detect.sv",
+       "rtl/monitor.sv", "rtl/norsha_logic.sv"]
+MODELS = ["model/logic/dco_model.v", "model/logic/mmd_model.v", "model/cosim/dtc_behav.v",
+          "model/tdc_behav.v", "model/logic/logic_bench_top.v"]
+
+
+@dataclass
+class Analog:
+    """Behavioural analog blocks of a run (tt figures of the block notes)."""
+    dtc_offset_ps: float = 250.0
+    dtc_step_ps: float = 5.0
+    tdc_step_ps: float = 7.0
+    tdc_fast_ps: float = 53.9
+    d_div_ps: float = 150.0
+
+    def defines(self):
+        return {"DTC_OFFSET_PS": self.dtc_offset_ps, "DTC_STEP_PS": self.dtc_step_ps,
+                "TDC_STEP_PS": self.tdc_step_ps, "TDC_FAST_PS": self.tdc_fast_ps,
+                "D_DIV_PS": self.d_div_ps}
+
+    def key(self):
+        return "_".join(f"{v:g}" for v in self.defines().values())
+
+
+# ---- log parsing and measurements (tests/test_logic_bench.py)
+
+class LogError(ValueError):
+    pass
+
+
+def parse_log(path, reads):
+    """Rows of a bench log as dicts; status fields are None on a fall that carried a write.
+    A missing file, an empty log or a line that doesn't parse raises LogError."""
+    path = Path(path)
+    if not path.exists():
+        raise LogError(f"no log {path}")
+    rows = []
+    width = len(LOG_FIELDS) + len(reads)
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != width:
+            raise LogError(f"{path.name}:{number}: {len(words)} fields, expected {width}")
+        try:
+            row = {name: float(w) for name, w in zip(LOG_FIELDS, words)}
+            for name, w in zip(reads, words[len(LOG_FIELDS):]):
+                row[name] = None if w == "-" else int(w)
+        except ValueError as error:
+            raise LogError(f"{path.name}:{number}: {error}") from None
+        if not (math.isfinite(row["period_ps"]) and row["period_ps"] >= 0):
+            raise LogError(f"{path.name}:{number}: bad period")
+        rows.append(row)
+    if not rows:
+        raise LogError(f"{path.name}: empty log")
+    for a, b in zip(rows, rows[1:]):
+        if b["cycle"] != a["cycle"] + 1:
+            raise LogError(f"{path.name}: cycle {b['cycle']:.0f} follows {a['cycle']:.0f}")
+    return rows
+
+
+def fill_status(rows, reads):
+    """A fall that carried a write logged no status: take the fall before."""
+    last = {name: None for name in reads}
+    for row in rows:
+        for name in reads:
+            if row[name] is None:
+                row[name] = last[name]
+            else:
+                last[name] = row[name]
+    return rows
+
+
+def mean_frequency_mhz(rows, start, stop):
+    """Mean DCO frequency over rows[start:stop] from the period in use at each fall."""
+    chosen = [r["period_ps"] for r in rows[start:stop] if r["period_ps"] > 0]
+    if not chosen:
+        raise LogError("no DCO period in the window")
+    return sum(1e6 / p for p in chosen) / len(chosen)
+
+
+def ppm(value, target):
+    return (value - target) / target * 1e6
+
+
+def first_index(rows, predicate, start=0):
+    for i in range(start, len(rows)):
+        if predicate(rows[i]):
+            return i
+    return None
+
+
+def settle_index(rows, target_mhz, limit_ppm, start, window=50, stop=None):
+    """First index from start whose following window averages within limit_ppm of the target
+    and stays there up to stop (the end of the rows by default), checked window by window."""
+    stop = len(rows) if stop is None else stop
+    i = start
+    found = None
+    while i + window <= stop:
+        error = abs(ppm(mean_frequency_mhz(rows, i, i + window), target_mhz))
+        if error <= limit_ppm:
+            if found is None:
+                found = i
+        else:
+            found = None
+        i += window
+    return found
+
+
+def edge_spread_ps(rows, start, stop):
+    """Largest distance of the DIVD edge from the median edge time over rows[start:stop]."""
+    times = sorted(r["dt_ps"] for r in rows[start:stop] if r["dt_ps"] >= 0)
+    if len(times) < (stop - start) // 2 or not times:
+        raise LogError("DIVD edges missing in the window")
+    median = times[len(times) // 2]
+    return max(abs(t - median) for t in times), median
+
+
+# ---- scripts
+
+def fcw_words(fcw):
+    integer = int(math.floor(fcw + 1e-12))
+    fraction = round((fcw - integer) * 2**20)
+    if fraction == 2**20:
+        integer, fraction = integer + 1, 0
+    if integer >= 16:
+        integer, fraction = 16, 0
+    return fraction & 0xFFFF, (integer << 4) | (fraction >> 16), integer + fraction / 2**20
+
+
+@dataclass
+class Script:
+    lines: list = field(default_factory=list)
+    end: int = 0
+
+    def write(self, cycle, name, value):
+        address = REG[name]
+        if address is None:
+            raise KeyError(name)
+        self.lines.append(f"write {cycle} {address:x} {int(value) & 0xFFFF:x}")
+
+    def event(self, text):
+        self.lines.append(text)
+
+    def text(self, reads):
+        addresses = " ".join(f"{REG[n]:x}" for n in reads)
+        writes = [line for line in self.lines if line.startswith("write")]
+        timed = sorted((line for line in self.lines if line.split()[0] in
+                        ("drift", "dco_phase", "ref_stop")), key=lambda l: int(l.split()[1]))
+        other = [line for line in self.lines if line not in writes and line not in timed]
+        return "\n".join(["# logic bench case", f"read {addresses}"] + writes + timed + other
+                         + [f"end {self.end}"]) + "\n"
+
+
+def gain_word(fcw, analog):
+    t_dco = T_REF_PS / fcw
+    return round(t_dco / analog.dtc_step_ps * 64)
+
+
+def start_writes(script, cycle, fcw, analog, table, cal=False, kp=0.12, ki=0.004, mu_shift=5,
+                 dtc_offset=None, gain=None):
+    """Registers of a cold start on the search path, from cycle on; returns the next cycle."""
+    lo, hi, _ = fcw_words(fcw)
+    band_step = band_step_units(table, fcw)
+    offset = round((1000.0 - analog.dtc_offset_ps) / analog.dtc_step_ps) if dtc_offset is None \
+        else dtc_offset
+    writes = [
+        ("KP", round(kp * 4096)), ("KI", round(ki * 65536)),
+        ("TDC_W1", round(6 * analog.tdc_fast_ps / analog.tdc_step_ps * 256)),
+        ("SETPOINT", round(1000.0 / analog.tdc_step_ps)),
+        ("DTC_OFFSET", offset),
+        ("GAIN", gain_word(fcw, analog) if gain is None else gain),
+        ("CAL", (band_step << 8) | (0 << 4) | mu_shift),
+        ("FCW_LO", lo), ("FCW_HI", hi),
+        ("CTRL", CTRL_RUN | CTRL_AUTO | (CTRL_CAL if cal else 0)),
+    ]
+    for name, value in writes:
+        script.write(cycle, name, value)
+        cycle += 1
+    return cycle
+
+
+def band_step_units(table, fcw):
+    """Band step in fine units near the target: B for re-centring."""
+    target = fcw * F_REF_MHZ
+    b = min(range(255), key=lambda k: abs(dco_table.frequency_mhz(table, k, 32) - target))
+    step = dco_table.frequency_mhz(table, b + 1, 32) - dco_table.frequency_mhz(table, b, 32)
+    unit = dco_table.frequency_mhz(table, b, 33) - dco_table.frequency_mhz(table, b, 32)
+    return max(1, min(255, round(step / unit)))
+
+
+# ---- running
+
+class CannotRun(RuntimeError):
+    pass
+
+
+class Runner:
+    def __init__(self, build, tables, keep=False):
+        self.build = build
+        self.tables = tables
+        self.images = {}
+        self.keep = keep
+
+    def image(self, analog):
+        key = analog.key()
+        if key not in self.images:
+            image = self.build / f"logic_bench_{len(self.images)}.vvp"
+            params = [f"-Plogic_bench_top.{k}={v}" for k, v in analog.defines().items()]
+            command = ["iverilog", "-g2012", "-s", "logic_bench_top", "-o", str(image)] + params \
+                + [str(ROOT / f) for f in RTL + MODELS]
+            done = subprocess.run(command, capture_output=True, text=True)
+            if done.returncode != 0:
+                raise CannotRun(f"iverilog failed:\n{done.stderr[-3000:]}")
+            self.images[key] = image
+        return self.images[key]
+
+    def run(self, name, script, corner="tt", analog=None, reads=READS, timeout=600):
+        analog = analog or Analog()
+        folder = self.build / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for stale in ("case.log",):
+            (folder / stale).unlink(missing_ok=True)
+        dco_table.write_table(self.tables[corner], folder / "dco_table.txt", f"corner {corner}")
+        (folder / "case.txt").write_text(script.text(reads))
+        image = self.image(analog)
+        try:
+            done = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True,
+                                  text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise LogError(f"{name}: vvp timed out after {timeout} s") from None
+        (folder / "vvp.out").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise LogError(f"{name}: vvp exit {done.returncode}: {done.stdout[-500:]}")
+        return fill_status(parse_log(folder / "case.log", reads), reads)
+
+
+# ---- cases: each returns a list of failure strings (empty: pass)
+
+def needs(*names):
+    missing = [n for n in names if REG.get(n) is None]
+    return [f"the top has no {', '.join(missing)} status (not integrated)"] if missing else []
+
+
+def case_search_sweep(runner, corner, words, phases):
+    """L1, B2: cold searches through the top; target inside the chosen band's fine range with
+    10 % margin, within 0.25 % after the search, at most 9 us from BAND to the result."""
+    table = runner.tables[corner]
+    script = Script()
+    analog = Analog()
+    slot = 560
+    starts = []
+    for i, fcw in enumerate(words):
+        base = 1 + i * slot
+        script.write(base, "CTRL", 0)
+        cycle = start_writes(script, base + 2, fcw, analog, table)
+        script.event(f"dco_phase {base + 1} {phases[i % len(phases)]:.1f}")
+        starts.append((fcw, cycle))
+    script.end = 1 + len(words) * slot
+    rows = runner.run(f"search_{corner}", script, corner)
+    failures = []
+    worst = 0.0
+    for fcw, start in starts:
+        target = fcw_words(fcw)[2] * F_REF_MHZ
+        i_band = first_index(rows, lambda r: r["STATE"] == BAND, start)
+        i_done = first_index(rows, lambda r: r["STATE"] == ALIGN, start)
+        if i_band is None or i_done is None or i_done - start > slot - 20:
+            failures.append(f"FCW {fcw:.2f}: no search result (state reached "
+                            f"{max((r['STATE'] or 0) for r in rows[start:start + slot - 20])})")
+            continue
+        row = rows[i_done]
+        band, fine = int(row["band"]), int(row["fine"])
+        lo = dco_table.frequency_mhz(table, band, 6.4)
+        hi = dco_table.frequency_mhz(table, band, 57.6)
+        f = dco_table.frequency_mhz(table, band, fine)
+        error = 100 * (f - target) / target
+        worst = max(worst, abs(error))
+        took_us = (rows[i_done]["t_ps"] - rows[i_band]["t_ps"]) * 1e-6
+        if not (lo <= target <= hi) or abs(error) > 0.25 or took_us > 9.0:
+            failures.append(f"FCW {fcw:.2f}: band {band} fine {fine}, {error:+.3f} %, "
+                            f"fine range {lo:.1f}..{hi:.1f} MHz, {took_us:.2f} us")
+    return failures, f"{len(words)} searches, worst {worst:.3f} %"
+
+
+def lock_run(runner, name, fcw, cycles, corner="tt", cal=False, analog=None, events=(),
+             writes=(), gain=None, dtc_offset=None):
+    analog = analog or Analog()
+    table = runner.tables[corner]
+    script = Script()
+    start_writes(script, 1, fcw, analog, table, cal=cal, gain=gain, dtc_offset=dtc_offset)
+    for text in events:
+        script.event(text)
+    for cycle, reg, value in writes:
+        script.write(cycle, reg, value)
+    script.end = cycles
+    return runner.run(name, script, corner, analog)
+
+
+def locked_from(rows, fcw, limit_ppm=50.0, start=0, stop=None):
+    target = fcw_words(fcw)[2] * F_REF_MHZ
+    i_track = first_index(rows, lambda r: r["STATE"] in LOCKED_STATES, start)
+    if i_track is None:
+        return None, None
+    return i_track, settle_index(rows, target, limit_ppm, i_track, stop=stop)
+
+
+def case_edges(runner, fcw):
+    """O1: in lock with LMS off, every DIVD edge within T0 +- 2 TDC steps (of its median)."""
+    analog = Analog()
+    rows = lock_run(runner, f"edges_{fcw:.4f}", fcw, 2600)
+    i_track, i_lock = locked_from(rows, fcw)
+    if i_lock is None:
+        return [f"FCW {fcw:.4f}: no lock to 50 ppm (TRACK at {i_track})"], ""
+    start = max(i_lock, len(rows) - 400)
+    spread, median = edge_spread_ps(rows, start, len(rows))
+    limit = 2 * analog.tdc_step_ps
+    text = f"FCW {fcw:.4f}: edges within {spread:.1f} ps of {median:.0f} ps"
+    return ([f"{text}, limit {limit:.0f} ps"] if spread > limit else []), text
+
+
+def case_residual(runner, fcw, offset_pct):
+    """L2, L4: the search leaves offset_pct (DCO drift set on entering ALIGN): 50 ppm within
+    20 us, never back to BAND; at the gear shift |delta fine| <= 2 and no saturated code in the
+    50 cycles after it."""
+    rows = lock_run(runner, f"residual_{fcw:.2f}_{offset_pct:+.2f}", fcw, 2200,
+                    events=[f"drift_at {ALIGN} {offset_pct * 1e4:.1f}"])
+    target = fcw_words(fcw)[2] * F_REF_MHZ
+    i_align = first_index(rows, lambda r: r["STATE"] == ALIGN)
+    failures = []
+    if i_align is None:
+        return [f"FCW {fcw:.2f} {offset_pct:+.2f} %: never reached ALIGN"], ""
+    back = first_index(rows, lambda r: r["STATE"] in (BAND, FINE), i_align)
+    if back is not None:
+        failures.append(f"FCW {fcw:.2f} {offset_pct:+.2f} %: back to the search at cycle {back}")
+    i_lock = settle_index(rows, target, 50.0, i_align)
+    took = None if i_lock is None else (rows[i_lock]["t_ps"] - rows[i_align]["t_ps"]) * 1e-6
+    if took is None or took > 20.0:
+        failures.append(f"FCW {fcw:.2f} {offset_pct:+.2f} %: 50 ppm not within 20 us "
+                        f"({'never' if took is None else f'{took:.1f} us'})")
+    i_shift = first_index(rows, lambda r: r["STATE"] == TRACK, i_align)
+    if i_shift is None:
+        failures.append(f"FCW {fcw:.2f} {offset_pct:+.2f} %: no gear shift to TRACK")
+    else:
+        jump = abs(rows[i_shift + 1]["fine"] - rows[i_shift - 1]["fine"])
+        saturated = sum(1 for r in rows[i_shift:i_shift + 50] if (r["FLAGS"] or 0) & FLAG_SATURATED)
+        if jump > 2 or saturated:
+            failures.append(f"FCW {fcw:.2f} {offset_pct:+.2f} %: gear shift moved fine by {jump}, "
+                            f"{saturated} saturated codes after it")
+    return failures, f"FCW {fcw:.2f} {offset_pct:+.2f} %: 50 ppm after {took} us"
+
+
+def case_gain_writes(runner):
+    """L4: KI x2 and x1/2 and KP x2 written while locked: |delta fine| at the write <= 2, no
+    saturated code, still within 50 ppm."""
+    fcw = 14.25
+    ki = round(0.004 * 65536)
+    kp = round(0.12 * 4096)
+    writes = [(1800, "KI", 2 * ki), (2000, "KI", ki // 2), (2200, "KP", 2 * kp),
+              (2400, "KP", kp), (2401, "KI", ki)]
+    rows = lock_run(runner, "gain_writes", fcw, 2600, writes=writes)
+    i_track, i_lock = locked_from(rows, fcw, stop=1790)
+    if i_lock is None or i_lock > 1790:
+        return [f"no lock before the writes (TRACK at {i_track}, 50 ppm at {i_lock})"], ""
+    failures = []
+    for cycle, reg, value in writes[:3]:
+        i = first_index(rows, lambda r: r["cycle"] >= cycle)
+        jump = max(abs(rows[j + 1]["fine"] - rows[j]["fine"]) for j in range(i - 1, i + 3))
+        saturated = sum(1 for r in rows[i:i + 50] if (r["FLAGS"] or 0) & FLAG_SATURATED)
+        if jump > 2 or saturated:
+            failures.append(f"{reg} = {value} at {cycle}: fine moved {jump}, {saturated} saturated")
+    target = fcw_words(fcw)[2] * F_REF_MHZ
+    error = ppm(mean_frequency_mhz(rows, 2450, 2600), target)
+    if abs(error) > 50:
+        failures.append(f"after the gain writes {error:+.0f} ppm")
+    return failures, f"fine steady through the gain writes, {error:+.1f} ppm"
+
+
+def case_drift_lms(runner, fcw, then_fcw=None):
+    """L5: FCW 12.0 or 16.0 in TRACK with cal on and the DCO drifting 20 fine LSB over 100 us: g
+    constant, CAL_FAIL clear; then (12.0) FCW 12.05: DIVD within 2.5 % of Tdco of its median
+    after the LMS settles."""
+    table = runner.tables["tt"]
+    target = fcw_words(fcw)[2] * F_REF_MHZ
+    b = min(range(255), key=lambda k: abs(dco_table.frequency_mhz(table, k, 32) - target))
+    lsb_ppm = (dco_table.frequency_mhz(table, b, 33) / dco_table.frequency_mhz(table, b, 32) - 1) * 1e6
+    slope = -20 * lsb_ppm / 5000.0
+    drift_start = 1500
+    events = [f"drift {drift_start} 0 {slope:.4f}", f"drift {drift_start + 5000} {slope * 5000:.2f} 0"]
+    writes = []
+    cycles = drift_start + 5200
+    if then_fcw is not None:
+        lo, hi, _ = fcw_words(then_fcw)
+        analog = Analog()
+        writes = [(drift_start + 5100, "GAIN", gain_word(then_fcw, analog)),
+                  (drift_start + 5101, "FCW_LO", lo), (drift_start + 5102, "FCW_HI", hi)]
+        cycles = drift_start + 5100 + 4000
+    rows = lock_run(runner, f"drift_{fcw:.2f}", fcw, cycles, cal=True, events=events, writes=writes)
+    failures = []
+    i_track = first_index(rows, lambda r: r["STATE"] in LOCKED_STATES)
+    if i_track is None or i_track > drift_start:
+        return [f"FCW {fcw:.2f}: not in TRACK before the drift (at {i_track})"], ""
+    during = rows[drift_start:drift_start + 5000]
+    gains = {r["GAIN_NOW"] for r in during}
+    fails = [r for r in during if (r["FLAGS"] or 0) & FLAG_CAL_FAIL]
+    left = [r for r in during if r["STATE"] not in LOCKED_STATES]
+    if len(gains) != 1:
+        failures.append(f"FCW {fcw:.2f}: g moved during the drift ({min(gains)}..{max(gains)})")
+    if fails:
+        failures.append(f"FCW {fcw:.2f}: CAL_FAIL set during the drift")
+    if left:
+        failures.append(f"FCW {fcw:.2f}: left TRACK during the drift ({len(left)} cycles)")
+    text = f"FCW {fcw:.2f}: g {sorted(gains)[:2]} during the drift"
+    if then_fcw is not None:
+        t_dco = T_REF_PS / then_fcw
+        spread, median = edge_spread_ps(rows, len(rows) - 300, len(rows))
+        if spread > 0.025 * t_dco:
+            failures.append(f"FCW {then_fcw:.2f} after the drift: DIVD within {spread:.1f} ps of its "
+                            f"median, limit {0.025 * t_dco:.1f} ps (2.5 % of Tdco)")
+        text += f"; {then_fcw:.2f}: edges within {spread:.1f} ps"
+    return failures, text
+
+
+def case_cal_fail(runner):
+    """A calibration that can't succeed: a DTC of 1.3495 ps steps needs g = 1040 DTC steps a DCO
+    period at 14.25, past the top rail of 1023; preset at 1020 the loop locks, and with cal on
+    LMS must rail, set CAL_FAIL and keep the last good g (the preset, 1020)."""
+    analog = Analog(dtc_step_ps=1.3495)
+    preset = 1020 * 64
+    rows = lock_run(runner, "cal_fail", 14.25, 9000, cal=True, analog=analog, gain=preset,
+                    dtc_offset=0)
+    last = rows[-1]
+    failures = []
+    if not (last["FLAGS"] or 0) & FLAG_CAL_FAIL:
+        failures.append("CAL_FAIL not set")
+    if last["GAIN_NOW"] != preset:
+        failures.append(f"g in use {last['GAIN_NOW'] / 64:.2f}, not the last good 1020")
+    return failures, f"CAL_FAIL {bool((last['FLAGS'] or 0) & FLAG_CAL_FAIL)}, g {last['GAIN_NOW'] / 64:.2f}"
+
+
+def case_monitor(runner):
+    """C3: monitor windows of 64 and 8192 cycles at FCW 14.3; LOL must not drop a good lock."""
+    missing = needs("LOCK", "LOL_COUNT", "MON_EDGES", "MON_MODSUM")
+    if missing:
+        return missing, ""
+    raise NotImplementedError
+
+
+def case_word_change(runner):
+    """C4: locked at 15.9, FCW_LO and FCW_HI of 16.0 written 40 cycles apart: modulus never
+    above 16, never back to the search, 50 ppm at 800 MHz within 20 us of the FCW_HI write."""
+    lo, hi, _ = fcw_words(16.0)
+    analog = Analog()
+    writes = [(1600, "GAIN", gain_word(16.0, analog)), (1610, "FCW_LO", lo), (1650, "FCW_HI", hi)]
+    rows = lock_run(runner, "word_change", 15.9, 3000, writes=writes)
+    i_track, i_lock = locked_from(rows, 15.9, stop=1600)
+    if i_lock is None or i_lock > 1600:
+        return [f"no lock at 15.9 before the write (TRACK at {i_track}, 50 ppm at {i_lock})"], ""
+    failures = []
+    over = [r for r in rows if r["mod"] > 16]
+    if over:
+        failures.append(f"modulus {max(r['mod'] for r in over):.0f} on the pins")
+    i_hi = first_index(rows, lambda r: r["cycle"] >= 1651)
+    back = first_index(rows, lambda r: r["STATE"] in (BAND, FINE), i_hi)
+    if back is not None:
+        failures.append(f"back to the search at cycle {back}")
+    i_lock = settle_index(rows, 800.0, 50.0, i_hi)
+    took = None if i_lock is None else (rows[i_lock]["t_ps"] - rows[i_hi]["t_ps"]) * 1e-6
+    if took is None or took > 20.0:
+        failures.append(f"16.0 not within 50 ppm within 20 us ({took})")
+    return failures, f"15.9 to 16.0: 50 ppm after {took} us"
+
+
+def case_relock(runner):
+    """Relock after a lost reference: locked at 14.25, REF stopped for 5 us; back within 50 ppm
+    and in TRACK within 40 us of its return, with a zero trim within one step of the cold one."""
+    fcw = 14.25
+    rows = lock_run(runner, "relock", fcw, 5200, events=["ref_stop 2000 250"])
+    i_track, i_lock = locked_from(rows, fcw, stop=1990)
+    if i_lock is None or i_lock > 1990:
+        return [f"no lock before the reference stopped (TRACK at {i_track})"], ""
+    cold_trim = rows[1990]["TRIM_NOW"]
+    i_back = first_index(rows, lambda r: r["cycle"] >= 2001)
+    target = fcw_words(fcw)[2] * F_REF_MHZ
+    i_relock = settle_index(rows, target, 50.0, i_back)
+    failures = []
+    took = None if i_relock is None else (rows[i_relock]["t_ps"] - rows[i_back]["t_ps"]) * 1e-6
+    if took is None or took > 40.0 or rows[-1]["STATE"] not in LOCKED_STATES:
+        saturated = sum(1 for r in rows[i_back:] if (r["FLAGS"] or 0) & FLAG_SATURATED)
+        failures.append(f"no relock within 40 us (50 ppm after {took} us, state {rows[-1]['STATE']}, "
+                        f"{saturated} saturated codes after the reference came back)")
+    trims = [r["TRIM_NOW"] for r in rows[i_back:]]
+    worst = max(abs(_signed16(t) - _signed16(cold_trim)) for t in trims) / 256.0
+    if worst > 1.0:
+        failures.append(f"zero trim after the relock {worst:.2f} steps from the cold one")
+    return failures, f"relock 50 ppm after {took} us, trim within {worst:.2f} steps"
+
+
+def _signed16(value):
+    return value - 65536 if value >= 32768 else value
+
+
+# ---- reset test
+
+def reset_test(build):
+    image = build / "reset_tb.vvp"
+    command = ["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image),
+               str(ROOT / "tests" / "rtl" / "reset_tb.sv")] + [str(ROOT / f) for f in RTL]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CannotRun(f"iverilog failed on the reset test:\n{done.stderr[-3000:]}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120,
+                         cwd=build)
+    for line in ran.stdout.splitlines():
+        if line.startswith("reset_unknown_bits = "):
+            return int(line.split("=")[1]), [l for l in ran.stdout.splitlines() if l.startswith("unknown")]
+    raise CannotRun(f"the reset test printed no count:\n{ran.stdout[-2000:]}{ran.stderr[-2000:]}")
+
+
+# ---- main
+
+def all_cases(runner):
+    words = [12.0 + 0.05 * k for k in range(81)]
+    phases = [k * 1400.0 / 8 for k in range(8)]
+    cases = []
+    for corner in ("tt", "ss", "ff"):
+        cases.append((f"search_{corner}", lambda c=corner: case_search_sweep(runner, c, words, phases)))
+    for fcw in (14.25, 14.5, 12 + 1 / 64):
+        cases.append((f"edges_{fcw:.4f}", lambda f=fcw: case_edges(runner, f)))
+    for fcw in (12.0, 16.0):
+        for offset in (0.64, -0.64, 0.86, -0.86):
+            cases.append((f"residual_{fcw:.1f}_{offset:+.2f}",
+                          lambda f=fcw, o=offset: case_residual(runner, f, o)))
+    cases.append(("gain_writes", lambda: case_gain_writes(runner)))
+    cases.append(("drift_12.0_then_12.05", lambda: case_drift_lms(runner, 12.0, 12.05)))
+    cases.append(("drift_16.0", lambda: case_drift_lms(runner, 16.0)))
+    cases.append(("cal_fail", lambda: case_cal_fail(runner)))
+    cases.append(("monitor_14.3", lambda: case_monitor(runner)))
+    cases.append(("word_15.9_to_16.0", lambda: case_word_change(runner)))
+    cases.append(("relock", lambda: case_relock(runner)))
+    return cases
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--only", nargs="*", help="run only these cases")
+    parser.add_argument("--build", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic" / "bench"))
+    args = parser.parse_args(argv)
+    started = time.time()
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"cannot run: {tool} is not installed")
+            return 2
+    build = Path(args.build)
+    build.mkdir(parents=True, exist_ok=True)
+    try:
+        corners = dco_table.read_corners(ROOT / "tests" / "cases" / "dco_corners.txt")
+        tables = {c: dco_table.fit(corners[c])[1] for c in ("tt", "ss", "ff")}
+    except (OSError, ValueError, KeyError) as error:
+        print(f"cannot run: DCO table: {error}")
+        return 2
+    runner = Runner(build, tables)
+    failed = []
+    try:
+        unknown, unknown_lines = reset_test(build)
+        for case_name, run in all_cases(runner):
+            if args.only and case_name not in args.only:
+                continue
+            t0 = time.time()
+            try:
+                failures, text = run()
+            except LogError as error:
+                failures, text = [f"log: {error}"], ""
+            if failures:
+                print(f"FAIL {case_name}: {'; '.join(failures)} ({time.time() - t0:.1f} s)")
+                failed.append(case_name)
+            else:
+                print(f"pass {case_name}: {text} ({time.time() - t0:.1f} s)")
+    except CannotRun as error:
+        print(f"cannot run: {error}")
+        return 2
+    for line in unknown_lines:
+        print(line)
+    print(f"wall time {time.time() - started:.1f} s")
+    print(f"failures = {len(failed)}")
+    print(f"reset_unknown_bits = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
