@@ -10,7 +10,7 @@ and checks the per-cycle log. Prints one line a failed case, `failures = N` and
 tests/rtl/reset_tb.sv). A case that needs a part the top does not have fails and says so.
 Exits non-zero only when the bench cannot run (a missing tool or file, a compile error).
 
-Run from the project's root: python3 benches/logic.py [--only NAME ...] [--keep]
+Run from the project's root: python3 benches/logic.py [--only NAME ...] [--full-search]
 """
 import argparse
 import math
@@ -292,21 +292,23 @@ def needs(*names):
     return [f"the top has no {', '.join(missing)} status (not integrated)"] if missing else []
 
 
-def case_search_sweep(runner, corner, words, phases):
-    """L1, B2: cold searches through the top; target inside the chosen band's fine range with
-    10 % margin, within 0.25 % after the search, at most 9 us from BAND to the result."""
+def case_search_sweep(runner, corner, points):
+    """L1, B2: cold searches through the top, one a (word, DCO phase shift in ps) point; target
+    inside the chosen band's fine range with 10 % margin, within 0.25 % after the search, at
+    most 9 us from BAND to the result."""
     table = runner.tables[corner]
     script = Script()
     analog = Analog()
     slot = 560
     starts = []
-    for i, fcw in enumerate(words):
+    words = [fcw for fcw, _ in points]
+    for i, (fcw, phase) in enumerate(points):
         base = 1 + i * slot
         script.write(base, "CTRL", 0)
         cycle = start_writes(script, base + 2, fcw, analog, table)
-        script.event(f"dco_phase {base + 1} {phases[i % len(phases)]:.1f}")
+        script.event(f"dco_phase {base + 1} {phase:.1f}")
         starts.append((fcw, cycle))
-    script.end = 1 + len(words) * slot
+    script.end = 1 + len(points) * slot
     rows = runner.run(f"search_{corner}", script, corner)
     failures = []
     worst = 0.0
@@ -568,12 +570,23 @@ def reset_test(build):
 
 # ---- main
 
-def all_cases(runner):
-    words = [12.0 + 0.05 * k for k in range(81)]
+def search_points(corner, full):
+    """Words and DCO phase shifts of the search cases. Full: the design review's grid, FCW 12.0
+    to 16.0 in steps of 0.05 with eight phases each. Default (to keep the bench near a minute):
+    steps of 0.1 at tt and 0.2 at ss and ff, the eight phases taken in turn."""
     phases = [k * 1400.0 / 8 for k in range(8)]
+    if full:
+        return [(12.0 + 0.05 * k, p) for k in range(81) for p in phases]
+    step = 0.1 if corner == "tt" else 0.2
+    count = round(4.0 / step) + 1
+    return [(12.0 + step * k, phases[k % 8]) for k in range(count)]
+
+
+def all_cases(runner, full=False):
     cases = []
     for corner in ("tt", "ss", "ff"):
-        cases.append((f"search_{corner}", lambda c=corner: case_search_sweep(runner, c, words, phases)))
+        cases.append((f"search_{corner}",
+                      lambda c=corner: case_search_sweep(runner, c, search_points(c, full))))
     for fcw in (14.25, 14.5, 12 + 1 / 64):
         cases.append((f"edges_{fcw:.4f}", lambda f=fcw: case_edges(runner, f)))
     for fcw in (12.0, 16.0):
@@ -593,6 +606,8 @@ def all_cases(runner):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--only", nargs="*", help="run only these cases")
+    parser.add_argument("--full-search", action="store_true",
+                        help="search cases on the design review's whole grid (several minutes)")
     parser.add_argument("--build", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic" / "bench"))
     args = parser.parse_args(argv)
     started = time.time()
@@ -612,7 +627,7 @@ def main(argv=None):
     failed = []
     try:
         unknown, unknown_lines = reset_test(build)
-        for case_name, run in all_cases(runner):
+        for case_name, run in all_cases(runner, args.full_search):
             if args.only and case_name not in args.only:
                 continue
             t0 = time.time()

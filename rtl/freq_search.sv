@@ -18,10 +18,11 @@
 // FCW = 16.0, where no modulus 17 exists, 0..-1 cycle, 0.2 %.
 //
 // The band search brackets the target between band b and b + 1 at the park code, that is between
-// the park code and one band step above it; parking at a quarter of the fine range centres that
-// bracket in the fine range when a band step is about half of it (1.6 to 3.4 band steps a fine
-// range over the corners), where parking in the middle would leave the target past the top of
-// the fine range whenever the fine range is under two band steps.
+// the park code and one band step S above it, and each decision may be off by one DCO cycle
+// (n fine units): the target lies in park - n ... park + S + n of band b's fine range. With S of
+// 18 to 26 units near 700 MHz over the corners (the DCO block note) and n of 7 to 11, a park of
+// 20 of 64 leaves at least 9 units (14 %) to each end of the range at every corner; parking in
+// the middle would leave the target past the top of the range whenever S + n exceeds 32.
 //
 // The counter counts DIV rising edges in the DIV domain in Gray code (one bit changes an edge, so
 // a capture near an edge reads the old or the new count, never a mix). The search captures it at

@@ -23,7 +23,7 @@ module freq_search_tb;
   always #10 refck = ~refck;
 
   freq_search u_search (
-    .clk(refck), .rst_n, .div, .start, .abort(1'b0), .fine_park(7'd16), .fcw_int,
+    .clk(refck), .rst_n, .div, .start, .abort(1'b0), .fine_park(7'd20), .fcw_int,
     .busy, .fine_phase, .done, .band, .fine, .sync, .mod_extra, .steps, .div_count
   );
 
