@@ -33,7 +33,7 @@ module logic_bench_top #(
 ) ();
 
   localparam RAW_W = 18;
-  localparam MAX_CMDS = 4096;
+  localparam MAX_CMDS = 16384;
   localparam MAX_READS = 16;
   localparam real T_REF = 20000.0;
 

@@ -4,7 +4,7 @@
 // for three REF cycles and released; every output bit (the register read port at each address
 // included) is checked for X or Z at the end of the reset and again four REF cycles after its
 // release. Prints one line an unknown bit and `reset_unknown_bits = N`, N the number of output
-// bits unknown at either check.
+// bits unknown at either check, and its PASS line when N is 0.
 module reset_tb;
 
   logic        refck = 1'b0, rst_n, div = 1'b0, reg_we = 1'b0;
@@ -80,6 +80,7 @@ module reset_tb;
         unknown++;
       end
     $display("reset_unknown_bits = %0d", unknown);
+    if (unknown == 0) $display("PASS reset_tb");
     $finish;
   end
 

@@ -17,6 +17,9 @@ sys.path.insert(0, str(ROOT / "model" / "logic"))
 import dco_table  # noqa: E402
 
 MODELS = ["model/logic/dco_model.v", "model/logic/mmd_model.v"]
+LOGIC = ["rtl/mash1.sv", "rtl/dtc_ctrl.sv", "rtl/loop_filter.sv", "rtl/regs.sv", "rtl/seq.sv",
+         "rtl/tdc_readout.sv", "rtl/freq_search.sv", "rtl/dtc_lms.sv", "rtl/lock_detect.sv",
+         "rtl/monitor.sv", "rtl/norsha_logic.sv"]
 BENCHES = {
     # bench: (sources, corners of the DCO table or None)
     "freq_search_tb": (["rtl/freq_search.sv", "rtl/mash1.sv"] + MODELS, ("tt", "ss", "ff")),
@@ -24,6 +27,7 @@ BENCHES = {
     "lock_detect_tb": (["rtl/lock_detect.sv", "rtl/freq_search.sv"], None),
     "monitor_tb": (["rtl/monitor.sv", "rtl/freq_search.sv", "rtl/mash1.sv",
                     "model/logic/mmd_model.v"], None),
+    "reset_tb": (LOGIC, None),
 }
 
 

@@ -1,0 +1,15 @@
+# Logic bench: norsha_logic closed around behavioural analog blocks in Icarus, and the module
+# benches of the search, gain calibration, lock detection, monitor and reset test
+.PHONY: logic-bench logic-bench-full test-modules
+
+# the cases and the reset test (the sign-off command bench `logic`)
+logic-bench:
+	$(PYTHON) benches/logic.py
+
+# the search cases on the design review's whole grid: FCW 12.0 to 16.0 in 0.05, eight DCO
+# phases each, tt, ss and ff (several minutes)
+logic-bench-full:
+	$(PYTHON) benches/logic.py --full-search --only search_tt search_ss search_ff
+
+test-modules:
+	$(PYTHON) tests/rtl/run_modules.py
