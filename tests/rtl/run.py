@@ -16,6 +16,13 @@ sys.path.insert(0, str(HERE))
 import run_modules  # noqa: E402
 
 SOURCES = ["mash1.sv", "dtc_ctrl.sv", "loop_filter.sv", "regs.sv", "seq.sv"]
+# the top around behavioural blocks, at the tt band table
+TOP_BENCH = "norsha_logic_tb"
+TOP_SOURCES = ([f"rtl/{name}" for name in ("mash1.sv", "dtc_ctrl.sv", "loop_filter.sv", "regs.sv",
+                                          "seq.sv", "freq_search.sv", "dtc_lms.sv",
+                                          "tdc_readout.sv", "norsha_logic.sv")]
+               + ["model/logic/dco_model.v", "model/logic/mmd_model.v",
+                  "model/cosim/dtc_behav.v", "model/tdc_behav.v"])
 
 
 def main():
@@ -27,7 +34,8 @@ def main():
             return 1
     # the TDC benches take vector files and are run by tests/test_tdc.py
     benches = sorted(bench for bench in HERE.glob("*_tb.sv")
-                     if not bench.name.startswith("tdc_") and bench.stem not in run_modules.BENCHES)
+                     if not bench.name.startswith("tdc_") and bench.stem not in run_modules.BENCHES
+                     and bench.stem != TOP_BENCH)
     if not benches:
         print("FAIL: no testbenches found")
         return 1
@@ -56,6 +64,13 @@ def main():
             failed.append(name)
         else:
             print(f"pass {name}")
+    ok, text = run_modules.run_bench(TOP_BENCH, TOP_SOURCES, "tt", build)
+    benches.append(HERE / f"{TOP_BENCH}.sv")
+    if ok:
+        print(f"pass {TOP_BENCH} at tt: {text}")
+    else:
+        print(f"FAIL {TOP_BENCH} at tt: {text}")
+        failed.append(TOP_BENCH)
     print(f"{len(benches) - len(failed)} of {len(benches)} RTL testbenches pass")
     present = [name for name in run_modules.BENCHES if (HERE / f"{name}.sv").exists()]
     absent = [name for name in run_modules.BENCHES if name not in present]

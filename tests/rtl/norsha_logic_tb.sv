@@ -1,0 +1,145 @@
+`timescale 1ps / 1fs
+
+// norsha_logic around behavioural blocks: the DCO of a band table (dco_table.txt in the run
+// folder, model/logic/dco_table.py), the MMD, the DTC (250 ps + 5 ps a code) and the TDC
+// (model/tdc_behav.v, 6.2 ps step). Each case resets the logic, writes the registers as a host
+// would and runs 1500 reference cycles:
+//   search path (CTRL auto): must reach TRACK by cycle 700 without going back to BAND, with no
+//     guard hit, and hold |e| <= 3 codes over the last 200 cycles with a mean within 1 code;
+//   preset path: band and fine written, zero trim, capture of the phase: TRACK by cycle 40 and
+//     the same error limits.
+// The last case, a DTC gain preset 10 % low at FCW 14.3, is a listed miss: without the
+// measurement of g in ALIGN (not built yet), |e| swings by about +-11 codes with the residue,
+// ACQUIRE never shifts to TRACK and times out to BAND. It prints MISS and does not fail the bench.
+module norsha_logic_tb;
+
+  localparam real STEP_PS = 60.1 - 53.9;
+  localparam int CYCLES = 1500;
+
+  reg refck = 1'b0, rst_n;
+  reg [4:0] addr = '0;
+  reg [15:0] wdata = '0;
+  reg we = 1'b0;
+  wire [15:0] rdata;
+  wire dco_en, mmd_sync, tdc_zero, tdc_clear, dco, div, divd;
+  wire [7:0] band;
+  wire [63:0] fine_t;
+  wire [2:0] mmd_mod;
+  wire [9:0] dtc_code;
+  wire [17:0] raw;
+
+  norsha_logic u (
+    .refck, .rst_n, .tdc_raw(raw), .div, .reg_addr(addr), .reg_wdata(wdata), .reg_we(we),
+    .reg_rdata(rdata), .dco_en, .band, .fine_t, .mmd_mod, .mmd_sync, .dtc_code, .tdc_zero,
+    .tdc_clear
+  );
+  dco_model #(.TABLE("dco_table.txt")) u_dco (.en(dco_en), .band, .fine_t, .out(dco));
+  mmd_model u_mmd (.dco, .mod(mmd_mod), .sync(mmd_sync), .div);
+  dtc_behav #(.OFFSET_PS(250.0), .STEP_PS(5.0)) u_dtc (.in(div), .code(dtc_code), .out(divd));
+  tdc_behav u_tdc (
+    .start(refck), .stop(divd), .zero(tdc_zero), .clear(tdc_clear), .early(raw[17]),
+    .caught(raw[16]), .scnt(raw[15:11]), .fcnt(raw[10:6]), .stap(raw[5:3]), .ftap(raw[2:0])
+  );
+
+  always #10000 refck = ~refck;
+
+  task automatic wr(input logic [4:0] a, input int d);
+    @(posedge refck);
+    addr = a;
+    wdata = 16'(d);
+    we = 1'b1;
+    @(posedge refck);
+    we = 1'b0;
+  endtask
+
+  int failures = 0, misses = 0;
+
+  // one case; returns through the globals below
+  int track_at, band_again, worst, sum, taken;
+
+  task automatic run_case(input string name, input real fcw, input real start_ps, input bit auto,
+                          input real g_scale, input int band_preset, input int fine_preset,
+                          input bit expect_miss);
+    int n, frac, cyc, prev_state;
+    real kp, ki, g;
+    bit ok;
+    rst_n = 1'b0;
+    u_dco.set_start(start_ps);
+    repeat (3) @(posedge refck);
+    rst_n = 1'b1;
+    n = int'($floor(fcw));
+    frac = int'($floor((fcw - n) * 1048576.0 + 0.5));
+    kp = 0.09 * fcw * 50e6 * STEP_PS * 1e-12 / (185e3 * 20e-9);
+    ki = kp * 0.09 / (4 * 0.64);
+    g = 1e12 / (fcw * 50e6) / 5.0 * g_scale;
+    wr(5'h05, int'(kp * 4096 + 0.5));
+    wr(5'h06, int'(ki * 65536 + 0.5));
+    wr(5'h04, 150);
+    wr(5'h03, int'(g * 64 + 0.5));
+    wr(5'h01, frac & 16'hffff);
+    wr(5'h02, (n << 4) | (frac >> 16));
+    wr(5'h0a, int'(6 * 53.9 / STEP_PS * 256 + 0.5));
+    wr(5'h0c, int'(1000 / STEP_PS + 0.5));
+    if (!auto) begin
+      wr(5'h07, band_preset);
+      wr(5'h08, fine_preset);
+    end
+    wr(5'h00, auto ? 16'h0041 : 16'h0021);
+    if (u.refused || u.fcw_int != 5'(n) || u.fcw_frac != 20'(frac)) begin
+      $display("FAIL %s: a register write was refused or the word in use is wrong", name);
+      failures++;
+    end
+    track_at = -1;
+    band_again = 0;
+    worst = 0;
+    sum = 0;
+    taken = 0;
+    prev_state = -1;
+    for (cyc = 0; cyc < CYCLES; cyc++) begin
+      @(posedge refck);
+      #1;
+      if (u.state == 4'd7 && track_at < 0) track_at = cyc;
+      if (u.state == 4'd3 && prev_state == 4'd5) band_again++;
+      prev_state = u.state;
+      if (cyc >= CYCLES - 200) begin
+        if (u.error_q > worst) worst = u.error_q;
+        if (-u.error_q > worst) worst = -u.error_q;
+        sum += u.error_q;
+        taken++;
+      end
+    end
+    ok = track_at >= 0 && track_at <= (auto ? 700 : 40) && band_again == 0
+         && u.guard_hits == 0 && worst <= 3 && sum <= taken && -sum <= taken;
+    $display("%s: fcw %.4f start %.0f ps: TRACK at cycle %0d, back to BAND %0d, band %0d fine %0d, guard hits %0d, last 200 |e| <= %0d, mean %.2f",
+             name, fcw, start_ps, track_at, band_again, band, u.fine, u.guard_hits, worst,
+             real'(sum) / taken);
+    if (expect_miss) begin
+      if (ok) begin
+        $display("FAIL %s: a listed miss passed; take it off the list", name);
+        failures++;
+      end else begin
+        $display("MISS %s (listed: measurement of g in ALIGN not built)", name);
+        misses++;
+      end
+    end else if (!ok) begin
+      $display("FAIL %s", name);
+      failures++;
+    end
+  endtask
+
+  initial begin
+    rst_n = 1'b1;
+    #1 rst_n = 1'b0;
+    run_case("search", 13.0, 0.0, 1, 1.0, 0, 0, 0);
+    run_case("search", 14.25, 700.0, 1, 1.0, 0, 0, 0);
+    run_case("search", 16.0, 1400.0, 1, 1.0, 0, 0, 0);
+    run_case("search", 12.05, 300.0, 1, 1.0, 0, 0, 0);
+    run_case("search", 15.9, 1000.0, 1, 1.0, 0, 0, 0);
+    run_case("preset", 14.25, 300.0, 0, 1.0, 182, 21, 0);
+    run_case("g_low_10pct", 14.3, 300.0, 1, 0.9, 0, 0, 1);
+    $display("failures %0d, listed misses %0d", failures, misses);
+    if (failures == 0) $display("PASS norsha_logic_tb");
+    $finish;
+  end
+
+endmodule

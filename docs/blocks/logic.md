@@ -10,13 +10,18 @@ The MMD `sync` release also acts on the rising edge.
 
 | module | file | role |
 |---|---|---|
-| `norsha_logic` | rtl/norsha_logic.sv | top; instantiates the others and `tdc_readout` |
-| `regs` | rtl/regs.sv | 16-bit register port, FCW shadow |
-| `seq` | rtl/seq.sv | RESET, PRESET, ALIGN, TRACK |
-| `mash1` | rtl/mash1.sv | first-order MASH with the two-deep residue pipeline |
-| `loop_filter` | rtl/loop_filter.sv | PI filter, fine thermometer word |
+| `norsha_logic` | rtl/norsha_logic.sv | top; setpoint, guard count, ACQUIRE gains, band and re-centring, mod pins |
+| `regs` | rtl/regs.sv | 16-bit register port, FCW shadow, refused writes |
+| `seq` | rtl/seq.sv | RESET, PRESET, BIAS, BAND, FINE, ALIGN, ACQUIRE, TRACK |
+| `freq_search` | rtl/freq_search.sv | band and fine search with one comparator, DIV-domain Gray counter |
+| `mash1` | rtl/mash1.sv | first-order MASH with the residue kept three deep |
+| `loop_filter` | rtl/loop_filter.sv | PI filter, fine thermometer word, re-centring adjust |
+| `dtc_lms` | rtl/dtc_lms.sv | DTC gain g by LMS on r − r̄ |
 | `dtc_ctrl` | rtl/dtc_ctrl.sv | DTC code D0 + g·r |
-| `tdc_readout` | rtl/tdc_readout.sv | TDC counts to a signed, trimmed code (TDC block) |
+| `tdc_readout` | rtl/tdc_readout.sv | TDC counts to a signed, trimmed code; guard (TDC block) |
+
+Not built yet: `lock_detect` (LOCK, loss of lock) and `monitor`; in ALIGN the measurement of g from
+a one-cycle modulus change, of codes per lap and of codes per DCO period.
 
 ## Ports of `norsha_logic`
 
@@ -52,7 +57,8 @@ N = 16 with α = 0, and the MMD mod pins carry the modulus minus 12.
 |---|---|---|
 | fall n | `tdc_readout`: raw word, clear and zero launch, trim counter; `mash1`, `dtc_ctrl`, `regs`, `seq` | raw word of edge n registered; modulus N + c(n+2) and DTC code D0 + g·r(n+1) launched; register writes |
 | low half n | none (logic) | code, saturation, guard; phase error less the setpoint; PI sum and fine code |
-| rise n+1 | `tdc_readout`: previous counts, residue, trim, guard reference; `loop_filter`; setpoint; guard count | fine code launched; the readout's state moves on |
+| rise n+1 | `tdc_readout`: previous counts, residue, trim, guard reference; `loop_filter`; band; setpoint; guard count; the code of edge n for the sequencer and `dtc_lms` | fine code (and band on a re-centring hop) launched; the readout's state moves on |
+| fall n+1 | `seq`, `dtc_lms` | gear shift count and the gain update take the code of edge n with r(n), kept by `mash1` three deep |
 
 Only two raw bits, early and caught, go straight from the TDC to a flop input other than the raw
 word's own register: a timeout or an early conversion launches the clear at fall n, so the
@@ -75,7 +81,11 @@ reference for the code after it. A saturated code is held out while the guard is
 becomes the reference. So a lap misread costs three codes, and so does a true phase step of more
 than half a lap, which enters the filter on the fourth code: the behavioural loop's +250 ps step
 (36 codes against a half lap of 23) is held out three cycles. The guard replaces a fixed window of
-±255 codes, inside which a lap misread of 48 codes fell.
+±255 codes, inside which a lap misread of 48 codes fell. In ACQUIRE the guard arms at the first
+code within half a lap of the setpoint: the first DIVD after the release lands up to one DCO
+period (over 200 codes) from T0, and at four times the gains the loop then moves the phase by more
+than half a lap a cycle; armed from the start, the guard held those codes out and froze the
+filter (seen in the model below, FCW 14.25, before the arming was added).
 
 ## PI filter
 
@@ -85,17 +95,31 @@ KI·e in fine LSBs with 16 fraction bits and is clamped to 0…65 LSB, so a gain
 what is added from then on and never moves the code by itself. The fine code is the integer part of
 y, saturated to 0…64, and it leaves as a registered 64-line thermometer word. A preset loads the
 integrator in the middle of the preset LSB (preset + ½), so a small KP·e leaves the code alone.
-In RESET and PRESET, and whenever `open_loop` is set, the filter follows the fine preset; in ALIGN
-and under `hold` it keeps its state; in TRACK it updates once per valid code.
+In RESET, PRESET and BIAS, and whenever `open_loop` is set, the filter follows the fine preset, in
+BAND and FINE the search's trial code; in ALIGN and under `hold` it keeps its state; in ACQUIRE and
+TRACK it updates once per code that entered (valid and not held out by the guard). ACQUIRE uses
+4·KP and 4·KI (saturated at 0xFFFF); the integrator holds KI·e, so the gear shift moves no code.
+`adjust` adds whole fine LSBs to I before the update, in the same rise as a band hop.
+
+Band re-centring (NORSHA architecture, section 4): in TRACK, when the fine code stays below F/4
+(16) or above 3F/4 (48) for 16 cycles, the band steps one toward the centre and I moves by ∓B fine
+LSBs at the same rise. B is the band step of the CAL register; B = 0 turns re-centring off (its
+reset value, so the preset path is unchanged). Refining B after each hop is not built yet.
 
 The default gains are those of the NORSHA architecture, section 1: KP = 0.12 (492) and KI = 0.004
-(262), for Kdco = 190 kHz per LSB and a TDC step of 7 ps at 712.5 MHz.
+(262), for Kdco = 190 kHz per LSB and a TDC step of 7 ps at 712.5 MHz. With the loop delay of 2.0
+cycles the linear loop of section 1 (t[k+2] − t[k+1] = −G·y[k]) has its −3 dB bandwidth at
+1.145 MHz and 1.97 dB of peaking for G = 0.09 at ζ = 0.8; G = 0.080 gives 1.00 MHz (1.94 dB). It
+stays stable from 0.5× to 8× G (largest pole magnitude 0.951 at G = 0.09, 0.964 at 0.72). These
+come from the z-domain loop worked out with numpy, not from a simulation.
 
 ## DTC code
 
 `dtc_ctrl` launches code = D0 + round(g·r), saturated to 0…1023. g is unsigned Q10.6, in DTC steps
-per DCO period, so g ≈ Tdco/step (about 281 at 712.5 MHz with 5 ps steps). g is the preset taken
-with the frequency word; the gain calibration will drive this input later.
+per DCO period, so g ≈ Tdco/step (about 281 at 712.5 MHz with 5 ps steps). g comes from
+`dtc_lms`: preset from the GAIN register while the loop is parked (RESET to FINE) and on every
+FCW_HI write; with `cal_on` it learns in TRACK from the code of edge n and the residue r(n) that
+edge carried (μ = 2^−mu_shift); GAIN_NOW reads it, FLAGS shows it running and CAL_FAIL.
 
 ## Sequencer
 
@@ -103,11 +127,28 @@ with the frequency word; the gain calibration will drive this input later.
 |---|---|---|
 | RESET | 0 | one cycle after reset; DCO off |
 | PRESET | 1 | DCO on, codes at their presets, MMD held in sync; waits for `run` |
-| ALIGN | 6 | sync released on a REF rising edge; `trim_req` starts the 18-cycle zero trim in `tdc_readout`; leaves when `trim_busy` has risen and fallen |
-| TRACK | 7 | PI loop closed from the preset integrator |
+| BIAS | 2 | search path: 50 cycles (1 µs) for the bias |
+| BAND | 3 | `freq_search` finds the band, fine parked at 16 |
+| FINE | 4 | `freq_search` finds the fine code |
+| ACQUIRE | 5 | search path: loop closed at 4× gains; to TRACK after 8 codes in a row with \|e\| ≤ 2, to BAND after 400 cycles (8 µs) |
+| ALIGN | 6 | MMD restart and TDC zero trim (below) |
+| TRACK | 7 | loop closed at the register gains; DTC gain LMS with `cal_on`; band re-centring |
+| LOCK | 8 | kept for lock detection, not built yet |
 
-Codes 2 to 5 are kept for BIAS, BAND, FINE and ACQUIRE and code 8 for LOCK. Clearing `run` returns
-to PRESET. Writing the `trim` bit in TRACK runs a new zero trim in ALIGN with the filter held.
+Two ways to lock. The search path (CTRL `auto` set): PRESET → BIAS → BAND → FINE → ALIGN →
+ACQUIRE → TRACK; in its ALIGN the MMD stays in sync while the zero trim runs (zero mode takes
+STOP from START and needs no DIV edge), then sync is released on a REF rise with the first
+modulus N − k on the pins, and ACQUIRE starts at the fall after the first DIV edge. The preset path
+(`auto` clear), which the transistor benches use to start near lock: PRESET → ALIGN → TRACK, from
+the band, fine code, gain, trim and setpoint the host wrote; sync is released in PRESET with
+N − k on the pins, then the zero trim (or two cycles with keep_trim) runs in ALIGN, as before.
+Clearing `run` returns to PRESET from any state. Writing the `trim` bit in TRACK runs a new zero
+trim in ALIGN with the filter held.
+
+k is the signed 3-bit field of CAL (−4…3), 0 after reset. The MMD's first DIV edge after the
+release comes on its M-th DCO edge, up to one DCO period before M·Tdco, so the first DIVD lands up
+to one DCO period early of D0's position; k = −1 puts it late instead. Measuring k, g, codes per lap
+and codes per DCO period in ALIGN is not built yet: k and g come from the registers.
 
 ## Register map
 
@@ -115,24 +156,32 @@ All registers are 16 bits wide; writes are sampled at REF fall.
 
 | addr | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0x00 | CTRL | 0 run, 1 open_loop, 2 hold, 3 trim, 4 keep_trim, 5 capture_phase | 0 | trim is a one-cycle request and reads back 0; keep_trim skips the zero trim in ALIGN and keeps the trim loaded through TDC_TRIM; capture_phase takes the phase found on entering TRACK as the setpoint |
+| 0x00 | CTRL | 0 run, 1 open_loop, 2 hold, 3 trim, 4 keep_trim, 5 capture_phase, 6 auto, 7 cal_on | 0 | trim is a one-cycle request and reads back 0; keep_trim skips the zero trim in ALIGN and keeps the trim loaded through TDC_TRIM; capture_phase takes the code of the first TRACK cycle of the preset path as the setpoint; auto selects the search path; cal_on lets `dtc_lms` learn in TRACK |
 | 0x01 | FCW_LO | α[15:0] | 0 | shadow only |
-| 0x02 | FCW_HI | 8:4 N, 3:0 α[19:16] | 14, 0 | writing it moves N, α and the GAIN shadow into use at that fall; N ≥ 16 is taken as 16.0, N < 12 as 12 |
+| 0x02 | FCW_HI | 8:4 N, 3:0 α[19:16] | 14, 0 | writing it moves N, α and the GAIN shadow into use at that fall and presets g; a word below 12.0 or above 16.0 (with the FCW_LO shadow) is refused |
 | 0x03 | GAIN | g, Q10.6 | 0 | shadow, taken with FCW_HI |
 | 0x04 | DTC_OFFSET | 9:0 D0 | 0 | |
-| 0x05 | KP | Q4.12 | 492 | takes effect at the next fall |
+| 0x05 | KP | Q4.12 | 492 | takes effect at the next fall; 0 is refused |
 | 0x06 | KI | Q0.16 | 262 | takes effect at the next fall |
-| 0x07 | BAND | 7:0 | 128 | band preset, drives the bank until the band search exists |
-| 0x08 | FINE | 6:0 | 32 | fine preset (0…64) |
-| 0x09 | TDC_W0 | weights[15:0] | 0 | TDC weights for `tdc_readout` |
-| 0x0A | TDC_W1 | weights[31:16] | 0 | |
-| 0x0B | TDC_TRIM | signed, 8 fraction bits | 0 | loaded into the readout's trim at the next fall |
+| 0x07 | BAND | 7:0 | 128 | band preset (preset path, and while parked) |
+| 0x08 | FINE | 6:0 | 32 | fine preset (0…64; above 64 refused) |
+| 0x09 | TDC_W0 | weights[15:0] | 0 | TDC weights for `tdc_readout`: offset of the first code after a clear |
+| 0x0A | TDC_W1 | weights[31:16] | 0 | codes per lap, 8 fraction bits; also sets the guard's half lap; 0 is refused |
+| 0x0B | TDC_TRIM | signed, 8 fraction bits | 0 | loaded into the readout's trim at the next rise |
 | 0x0C | SETPOINT | signed TDC codes | 0 | phase setpoint T0: the loop error is the trimmed code less this |
+| 0x0D | CAL | 3:0 mu_shift, 6:4 k (signed), 15:8 B | 10, 0, 0 | LMS step 2^−mu_shift; first modulus N − k after the ALIGN release; band step in fine LSBs for re-centring (0: off) |
+| 0x0E | PHASE_OFFSET | signed TDC codes | 0 | added to the setpoint: an injected phase offset |
+| 0x0F | MONITOR_WINDOW | 15:0 | 64 | cycles a monitor window (the monitor is not built yet) |
 | 0x10 | STATE | 3:0 | | sequencer state (read only) |
 | 0x11 | CODES | 14:8 fine, 7:0 band | | codes in use (read only) |
-| 0x12 | GAIN_NOW | g | | DTC gain in use (read only) |
+| 0x12 | GAIN_NOW | g | | DTC gain in use, from `dtc_lms` (read only) |
 | 0x13 | TRIM_NOW | | | trim in use (read only) |
 | 0x14 | GUARD_HITS | 15:0 | 0 | codes held out by the guard since reset, saturating (read only) |
+| 0x15 | FLAGS | 0 refused, 1 CAL_FAIL, 2 LMS running, 3 TDC saturated | 0 | refused: the last write was out of range and the old value was kept; it clears at the next write that is taken (read only) |
+
+The map is backward compatible: addresses 0x00 to 0x14 keep their meaning; 0x0D to 0x0F and 0x15
+and CTRL bits 6 and 7 are new. Two changes of behaviour: an FCW_HI write outside 12.0…16.0 is
+refused (it was clamped), and a fine preset above 64, KP = 0 or TDC_W1 = 0 is refused.
 
 A frequency word is written as FCW_LO (and GAIN) first and FCW_HI last. Until FCW_HI is written
 the word in use does not change, however long the writes are spaced.
@@ -140,12 +189,17 @@ the word in use does not change, however long the writes are spaced.
 ## Interface of `tdc_readout`
 
 `norsha_logic` instantiates `tdc_readout #(RAW_W = 18, WEIGHTS_W = 32, CODE_W = 12)` with inputs
-clk, rst_n, raw, weights, trim_req, trim_load, trim_value and outputs tdc_zero, tdc_clear, code
-(signed), code_valid, saturated, unshaped, trim_busy, trim_now. The filter captures `code` at the same REF fall at which the raw
-outputs are sampled, so `code` must follow `raw` without a register of its own; the trim and the
-previous lap counts are the module's registered state. `code_valid` low makes the filter skip a
-cycle. The first behavioural runs used a stand-in of that interface; the figures of the model
-note now come from the TDC block's own readout.
+clk, rst_n, raw, weights, trim_req, trim_load, trim_value, guard_en and outputs tdc_zero,
+tdc_clear, code (signed), code_valid, saturated, unshaped, held, guard_hit, trim_busy, trim_now.
+The raw word is registered at REF fall; code and its flags are worked out in the low half after
+it and are read at the next rise, where the readout's own state moves on; so `code` is valid only
+in that low half. `code_valid` low (a dropped conversion or one of the zero trim) and `held` make
+the filter skip the cycle. `norsha.tdc.Readout` is the cycle model of the readout:
+`step(word, trim_req, guard)` once a cycle gives what the low half shows; tests/test_tdc.py holds
+the RTL to it on tests/cases/tdc_readout_vectors.txt (written by
+tests/cases/make_tdc_readout_vectors.py, 137 cycles: laps 0 to 9, timeout, early, zero trim,
+saturation, lap misreads of ±1 lap, a misread probe, a step of 36 codes, a timeout with the guard
+on).
 
 ## Cosimulation top
 
@@ -181,22 +235,42 @@ fall n acts from rise n+1, half a cycle after `time_ps`.
 ## Verification
 
 `make test-rtl` (tests/rtl/run.py) compiles each self-checking testbench with Icarus
-(`iverilog -g2012`) and fails on any nonzero exit or missing PASS line. Run here, all four pass:
+(`iverilog -g2012`) and fails on any nonzero exit or missing PASS line; it then runs the module
+benches of tests/rtl/run_modules.py whose bench file is present and names the listed ones that are
+not (lock_detect_tb and monitor_tb, not built yet). Run here, all pass:
 
 | testbench | checks |
 |---|---|
-| mash1_tb | restart parking, lead and lag residues against a reference accumulator every cycle, carries at 14.25 (100 in 400), 12 + 1/64 (10 in 640), 15.9 and 16.0 (modulus 16 every cycle) |
-| loop_filter_tb | preset value, sign (e > 0 raises the code), 200 random codes against a reference in reals, KI ×2 and ×½ and KP ×2 written while locked move neither code nor integrator, a gain write at e = 2 moves the code by at most 1 + KP·e, hold, saturation at 0 and 64 with a full thermometer word |
+| mash1_tb | restart parking, lead, lag and second-lag residues against a reference accumulator every cycle, carries at 14.25 (100 in 400), 12 + 1/64 (10 in 640), 15.9 and 16.0 (modulus 16 every cycle) |
+| loop_filter_tb | preset value, sign (e > 0 raises the code), 200 random codes against a reference in reals, KI ×2 and ×½ and KP ×2 written while locked move neither code nor integrator, a gain write at e = 2 moves the code by at most 1 + KP·e, hold, saturation at 0 and 64 with a full thermometer word; all at the rising edge |
 | dtc_ctrl_tb | D0 + round(g·r) at r = 0, ¼, ½, ¾ and 1 − 2⁻²⁰, growth with r, saturation at 1023 |
-| regs_fcw_tb | word at 15.9 in use (90 carries in 100 cycles), spaced writes of GAIN and FCW_LO leave 15.9 and the gain in use for 60 cycles, FCW_HI moves to 16.0 and the new gain at one fall, then modulus 16 every cycle; words above 16 and below 12 |
+| regs_fcw_tb | word at 15.9 in use (90 carries in 100 cycles), spaced writes of GAIN and FCW_LO leave 15.9 and the gain in use for 60 cycles, FCW_HI moves to 16.0 and the new gain at one fall, then modulus 16 every cycle; 17.x, 16 + 2⁻²⁰·0x1234 and 10.x refused with the flag and 16.0 kept, 12.x taken and the flag cleared; fine preset 65 refused, 64 taken |
+| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from four DCO start phases reaches TRACK at cycles 552 to 610 (11.0 to 12.2 µs after the run write) with no return to BAND and no guard hit, \|e\| ≤ 2 codes over the last 200 cycles, mean within 0.02 code; preset path at 14.25 in TRACK at cycle 20; listed miss: DTC gain preset 10 % low at 14.3 never leaves ACQUIRE (see Sequencer) |
 
 The mash1 bench was also run once against a copy of `mash1` whose lag residue took the new value
-instead of the old one, and failed (2040 failed checks), as it should.
+instead of the old one, and failed (2040 failed checks), as it should. norsha_logic_tb was run once
+against a copy of the top with the sign of the phase error flipped and failed 6 of its 6 cases that
+must pass; against a copy whose filter also took the codes the guard holds out it passed, because
+the behavioural TDC never misreads a lap: the guard itself is covered by the readout's vectors.
+
+`tests/test_tdc.py` holds tdc_readout to `norsha.tdc.Readout` on the vector file, and runs the
+behavioural TDC through the readout (32 codes at 1.00 ns and 32 at 1.15 ns, sums within 2 steps).
+
+`make loop-behav` (the behavioural loop in ngspice: Verilog-A oscillator-divider, this logic in
+d_cosim with the behavioural MMD, DTC and TDC; FCW 14.25, 7 ps step, Kdco 190 kHz) on this logic:
+loop delay 2.001 cycles, timed from the REF edge of the first code after the +250 ps step that
+entered the filter to the model's frequency move, plus one; the step's code (36 codes, more than
+the half lap of 23) is held out by the guard for 3 cycles; settling to ±2 steps in 79 cycles;
+overshoot 21 %; 6.7 ppm over the last ten cycles; wall time 17 to 33 s. `make dco-div-check`
+passes: DIV edges within 0.013 ps of the hand-worked phase integral, across a fine step that now
+acts at the rise after the logged fall.
 
 `make logic-synth-check` reads the RTL with Yosys `read_slang` and synthesises `norsha_logic` with
-`synth` and `check -assert`; with the TDC block's readout it gives 8856 generic cells and no problems.
-The 16 × 20 multiplier of the DTC path is the largest part.
+`synth` and `check -assert`: 12012 generic cells with the search and the LMS (7872 cells before
+them, with the narrowed readout), no problems. The 16 × 20 multiplier of the DTC path is not
+narrowed yet.
 
-Not built yet: band and fine search, ACQUIRE gear shift, LMS gain calibration, lock and
-loss-of-lock detection, the monitor, and the reset test on unknown outputs (which needs the TDC
-block's readout). The closed loop around the model is described in the model's block note.
+Not built yet: lock and loss-of-lock detection (LOCK), the monitor, the ALIGN measurements of g
+(C1), codes per lap (C2) and codes per DCO period (O5), the refinement of the re-centring step B
+after a hop, and the reset test on unknown outputs. The closed loop around the model is described
+in the model's block note.
