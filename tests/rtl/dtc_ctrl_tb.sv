@@ -29,6 +29,7 @@ module dtc_ctrl_tb;
   endtask
 
   int unsigned previous;
+  int          difference;
 
   initial begin
     #25 rst_n = 1'b1;
@@ -39,6 +40,16 @@ module dtc_ctrl_tb;
     expect_code(20'h80000, 150 + 140);     // 140.35
     expect_code(20'hC0000, 150 + 211);     // 210.53
     expect_code(20'hFFFFF, 150 + 281);     // 280.70
+
+    // every residue against the full-width product: within one step after rounding
+    for (int unsigned r = 0; r < 20'hFFFFF; r += 20'h00777) begin
+      residue = 20'(r);
+      @(negedge clk);
+      #1;
+      difference = int'(code) - 150 - int'($floor(17965.0 / 64.0 * r / 1048576.0 + 0.5));
+      check(difference == 0 || difference == -1,
+            $sformatf("r = %0d/2^20: code %0d against the full-width product", r, code));
+    end
 
     // the code only grows with the residue
     previous = 0;
