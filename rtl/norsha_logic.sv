@@ -83,6 +83,8 @@ module norsha_logic #(
   logic [6:0]  fine, fine_d, fine_preset_use;
   logic signed [24:0] integrator, integrator_d;
   logic [7:0]  band_now;
+  logic        gs_load, gs_done;
+  logic [15:0] gs_g;
   logic [4:0]  off_centre;
   logic        hop_up, hop_down;
   logic signed [8:0] hop_adjust;
@@ -104,7 +106,7 @@ module norsha_logic #(
     .clk(refck), .rst_n,
     .run, .auto_start, .trim_request, .keep_trim, .trim_busy,
     .search_fine, .search_done, .search_sync,
-    .code_in(code_in_q), .code_small(code_small_q),
+    .code_in(code_in_q), .code_small(code_small_q && gs_done),
     .state, .dco_en, .mmd_sync, .align_sync, .mash_restart, .trim_req,
     .search_start, .search_abort, .loop_preset, .loop_enable, .gain_boost, .enter_track
   );
@@ -149,10 +151,10 @@ module norsha_logic #(
   );
 
   // DTC gain: LMS in TRACK with cal on; preset from the GAIN register while the loop is parked
-  // and on every FCW write
+  // and on every FCW write, and from the gain search in ACQUIRE (below)
   dtc_lms #(.ERROR_W(ERROR_W), .FRAC_W(20)) u_dtc_lms (
     .clk(refck), .rst_n,
-    .preset(fcw_load || loop_preset), .g_preset(dtc_gain),
+    .preset(fcw_load || loop_preset || gs_load), .g_preset(gs_load ? gs_g : dtc_gain),
     .enable(cal_on && (state == 4'd7 || state == 4'd8)), .alpha_zero(fcw_frac == '0),
     .mu_shift, .error(error_q), .error_valid(code_in_q), .residue(residue_lag2),
     .g(dtc_g), .running(lms_running), .cal_fail
@@ -210,7 +212,7 @@ module norsha_logic #(
   logic               near_setpoint, acquire_armed;
   assign error_size    = phase_error[ERROR_W-1] ? ERROR_W'(-phase_error) : ERROR_W'(phase_error);
   assign near_setpoint = ({error_size, 9'd0} <= (ERROR_W+9)'(tdc_weights[31:16]));
-  assign guard_en = (state == 4'd5 && acquire_armed) || (state == 4'd7) || (state == 4'd8);
+  assign guard_en = (state == 4'd5 && acquire_armed && gs_done) || (state == 4'd7) || (state == 4'd8);
   assign code_in  = code_valid && !held;
 
   always_ff @(posedge refck or negedge rst_n) begin
@@ -234,6 +236,92 @@ module norsha_logic #(
       error_q      <= phase_error;
       code_in_q    <= code_in;
       code_small_q <= code_in && phase_error <= ERROR_W'(2) && phase_error >= -ERROR_W'(2);
+    end
+  end
+
+  // Gain search in ACQUIRE (C1 of the design review, by the residue's own carries): with the loop
+  // closed near the setpoint, e(k) = c + (smooth loop motion) + q*r(k), q = (g*step - Tdco)/Delta
+  // codes, r(k) the residue edge k carried. The second difference takes the smooth part out:
+  // d2e(k) = q*d2r(k) + noise, and d2r is large at every carry. The sign of sum(d2e*d2r) over a
+  // window is the sign of g's error; eight windows of 24 cycles search g from the GAIN preset in
+  // steps of g/4, g/8 ... g/512 (a range of +-g/2, 0.2 % at the end). Each trial g is preset
+  // into dtc_lms at a window's start; its products count from the sixth fall, when the three
+  // codes come from edges whose DTC codes were launched with it. The guard and the gear shift
+  // wait for the search. At alpha = 0 the residue is 0 and g unused: no search. A word whose
+  // carries are rare (alpha under about 1/24 or over 23/24) leaves windows with no carry, and
+  // those keep g where it is.
+  localparam int GS_WIN = 24;
+  localparam int GS_FIRST = 6;
+  localparam int GS_STEPS = 8;
+
+  logic [4:0]         gs_w;
+  logic [3:0]         gs_n;
+  logic [15:0]        gs_step;
+  logic signed [ERROR_W-1:0] e1, e2;
+  logic               v1, v2, ok_now;
+  logic [11:0]        r1, r2;
+  logic signed [ERROR_W+2:0] d2e;
+  logic signed [14:0] d2r;
+  logic signed [ERROR_W+17:0] gs_product;
+  logic signed [ERROR_W+22:0] gs_acc;
+  logic               sat_q, gs_run;
+
+  always_ff @(posedge refck or negedge rst_n) begin
+    if (!rst_n)
+      sat_q <= 1'b0;
+    else
+      sat_q <= saturated;
+  end
+
+  assign ok_now     = code_in_q && !sat_q;
+  assign d2e        = (ERROR_W+3)'(error_q) - ((ERROR_W+3)'(e1) <<< 1) + (ERROR_W+3)'(e2);
+  assign d2r        = $signed({3'b000, residue_lag2[19:8]}) - $signed({2'b00, r1, 1'b0})
+                      + $signed({3'b000, r2});
+  assign gs_product = (ERROR_W+18)'(d2e) * (ERROR_W+18)'(d2r);
+  assign gs_run     = state == 4'd5 && acquire_armed && !gs_done;
+
+  always_ff @(negedge refck or negedge rst_n) begin
+    if (!rst_n) begin
+      e1 <= '0; e2 <= '0; v1 <= 1'b0; v2 <= 1'b0; r1 <= '0; r2 <= '0;
+      gs_w <= '0; gs_n <= '0; gs_step <= '0; gs_g <= '0; gs_acc <= '0;
+      gs_load <= 1'b0; gs_done <= 1'b0;
+    end else begin
+      e1 <= error_q;  e2 <= e1;
+      v1 <= ok_now;   v2 <= v1;
+      r1 <= residue_lag2[19:8];  r2 <= r1;
+      gs_load <= 1'b0;
+      if (state != 4'd5) begin
+        gs_done <= 1'b0;
+        gs_w    <= '0;
+        gs_n    <= '0;
+        gs_g    <= dtc_gain;
+        gs_step <= dtc_gain >> 2;
+        gs_acc  <= '0;
+      end else if (gs_run) begin
+        if (fcw_frac == '0) begin
+          gs_done <= 1'b1;
+        end else begin
+          if (gs_w == 5'd0) gs_load <= 1'b1;
+          if (gs_w >= 5'(GS_FIRST) && ok_now && v1 && v2)
+            gs_acc <= gs_acc + (ERROR_W+23)'(gs_product);
+          if (gs_w == 5'(GS_WIN - 1)) begin
+            gs_w   <= '0;
+            gs_acc <= '0;
+            gs_n   <= gs_n + 4'd1;
+            // q > 0: DIVD late for a larger residue, g too large
+            if (gs_acc > 0)
+              gs_g <= gs_g - gs_step;
+            else if (gs_acc < 0)
+              gs_g <= gs_g + gs_step;
+            gs_step <= gs_step >> 1;
+            if (gs_n == 4'(GS_STEPS - 1)) begin
+              gs_done <= 1'b1;
+              gs_load <= 1'b1;
+            end
+          end else
+            gs_w <= gs_w + 5'd1;
+        end
+      end
     end
   end
 

@@ -4,13 +4,14 @@
 // folder, model/logic/dco_table.py), the MMD, the DTC (250 ps + 5 ps a code) and the TDC
 // (model/tdc_behav.v, 6.2 ps step). Each case resets the logic, writes the registers as a host
 // would and runs 1500 reference cycles:
-//   search path (CTRL auto): must reach TRACK by cycle 700 without going back to BAND, with no
-//     guard hit, and hold |e| <= 3 codes over the last 200 cycles with a mean within 1 code;
+//   search path (CTRL auto): must reach TRACK by cycle 800 (16 us; the specification asks for
+//     50 ppm within 20 us of a cold start) without going back to BAND, with no guard hit, and
+//     hold |e| <= 3 codes over the last 200 cycles with a mean within 1 code;
 //   preset path: band and fine written, zero trim, capture of the phase: TRACK by cycle 40 and
 //     the same error limits.
-// The last case, a DTC gain preset 10 % low at FCW 14.3, is a listed miss: without the
-// measurement of g in ALIGN (not built yet), |e| swings by about +-11 codes with the residue,
-// ACQUIRE never shifts to TRACK and times out to BAND. It prints MISS and does not fail the bench.
+// Cases with the DTC gain preset 10 % and 20 % low and 28 % high need the gain search of
+// ACQUIRE: without it |e| swings with the residue (+-11 codes at 10 %), ACQUIRE never shifts to
+// TRACK and times out to BAND; they also check the gain found, within 1 % of Tdco / 5 ps.
 module norsha_logic_tb;
 
   localparam real STEP_PS = 60.1 - 53.9;
@@ -108,17 +109,18 @@ module norsha_logic_tb;
         taken++;
       end
     end
-    ok = track_at >= 0 && track_at <= (auto ? 700 : 40) && band_again == 0
-         && u.guard_hits == 0 && worst <= 3 && sum <= taken && -sum <= taken;
-    $display("%s: fcw %.4f start %.0f ps: TRACK at cycle %0d, back to BAND %0d, band %0d fine %0d, guard hits %0d, last 200 |e| <= %0d, mean %.2f",
+    ok = track_at >= 0 && track_at <= (auto ? 800 : 40) && band_again == 0
+         && u.guard_hits == 0 && worst <= 3 && sum <= taken && -sum <= taken
+         && $abs(u.dtc_g / 64.0 - g / g_scale) <= 0.01 * g / g_scale;
+    $display("%s: fcw %.4f start %.0f ps: TRACK at cycle %0d, back to BAND %0d, band %0d fine %0d, guard hits %0d, last 200 |e| <= %0d, mean %.2f, g %.2f (Tdco / 5 ps %.2f, preset %.2f)",
              name, fcw, start_ps, track_at, band_again, band, u.fine, u.guard_hits, worst,
-             real'(sum) / taken);
+             real'(sum) / taken, u.dtc_g / 64.0, g / g_scale, g);
     if (expect_miss) begin
       if (ok) begin
         $display("FAIL %s: a listed miss passed; take it off the list", name);
         failures++;
       end else begin
-        $display("MISS %s (listed: measurement of g in ALIGN not built)", name);
+        $display("MISS %s (listed)", name);
         misses++;
       end
     end else if (!ok) begin
@@ -136,7 +138,9 @@ module norsha_logic_tb;
     run_case("search", 12.05, 300.0, 1, 1.0, 0, 0, 0);
     run_case("search", 15.9, 1000.0, 1, 1.0, 0, 0, 0);
     run_case("preset", 14.25, 300.0, 0, 1.0, 182, 21, 0);
-    run_case("g_low_10pct", 14.3, 300.0, 1, 0.9, 0, 0, 1);
+    run_case("g_low_10pct", 14.3, 300.0, 1, 0.9, 0, 0, 0);
+    run_case("g_low_20pct", 13.55, 900.0, 1, 0.8, 0, 0, 0);
+    run_case("g_high_28pct", 15.45, 200.0, 1, 1.28, 0, 0, 0);
     $display("failures %0d, listed misses %0d", failures, misses);
     if (failures == 0) $display("PASS norsha_logic_tb");
     $finish;

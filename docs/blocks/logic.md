@@ -20,8 +20,9 @@ The MMD `sync` release also acts on the rising edge.
 | `dtc_ctrl` | rtl/dtc_ctrl.sv | DTC code D0 + g·r |
 | `tdc_readout` | rtl/tdc_readout.sv | TDC counts to a signed, trimmed code; guard (TDC block) |
 
-Not built yet: `lock_detect` (LOCK, loss of lock) and `monitor`; in ALIGN the measurement of g from
-a one-cycle modulus change, of codes per lap and of codes per DCO period.
+Not built yet: `lock_detect` (LOCK, loss of lock) and `monitor`; the forced one-cycle modulus
+change for g at words with rare carries, and the measurements of codes per lap and codes per DCO
+period.
 
 ## Ports of `norsha_logic`
 
@@ -130,7 +131,7 @@ edge carried (μ = 2^−mu_shift); GAIN_NOW reads it, FLAGS shows it running and
 | BIAS | 2 | search path: 50 cycles (1 µs) for the bias |
 | BAND | 3 | `freq_search` finds the band, fine parked at 16 |
 | FINE | 4 | `freq_search` finds the fine code |
-| ACQUIRE | 5 | search path: loop closed at 4× gains; to TRACK after 8 codes in a row with \|e\| ≤ 2, to BAND after 400 cycles (8 µs) |
+| ACQUIRE | 5 | search path: loop closed at 4× gains; gain search (below); to TRACK after 8 codes in a row with \|e\| ≤ 2 once the search is done, to BAND after 400 cycles (8 µs) |
 | ALIGN | 6 | MMD restart and TDC zero trim (below) |
 | TRACK | 7 | loop closed at the register gains; DTC gain LMS with `cal_on`; band re-centring |
 | LOCK | 8 | kept for lock detection, not built yet |
@@ -144,6 +145,18 @@ the band, fine code, gain, trim and setpoint the host wrote; sync is released in
 N − k on the pins, then the zero trim (or two cycles with keep_trim) runs in ALIGN, as before.
 Clearing `run` returns to PRESET from any state. Writing the `trim` bit in TRACK runs a new zero
 trim in ALIGN with the filter held.
+
+Gain search in ACQUIRE (for C1 of the project's design review). With the loop closed near the
+setpoint, the code of edge k is e(k) = c + (smooth loop motion) + q·r(k), with
+q = (g·step − Tdco)/Δ and r(k) the residue edge k carried. The second difference removes the
+smooth part, d²e(k) = q·d²r(k) + noise, and d²r is large at every carry of the MASH; so the sign
+of Σ d²e·d²r over a window is the sign of g's error. Eight windows of 24 cycles search g from the
+GAIN preset in steps of g/4, g/8 … g/512 (a range of ±g/2; 0.2 % at the end), each trial preset
+into `dtc_lms`; the guard and the gear shift wait for it (192 cycles, 3.8 µs). At α = 0 there is
+no search. It is not the one-cycle modulus change of the design review's fix, which works at any
+word: by the residue's own carries it finds nothing at a word whose carries are rare (α under
+about 1/24 or over 23/24), where g stays at its preset; the forced modulus change for those words
+is not built yet.
 
 k is the signed 3-bit field of CAL (−4…3), 0 after reset. The MMD's first DIV edge after the
 release comes on its M-th DCO edge, up to one DCO period before M·Tdco, so the first DIVD lands up
@@ -243,14 +256,15 @@ not (lock_detect_tb and monitor_tb, not built yet). Run here, all pass:
 |---|---|
 | mash1_tb | restart parking, lead, lag and second-lag residues against a reference accumulator every cycle, carries at 14.25 (100 in 400), 12 + 1/64 (10 in 640), 15.9 and 16.0 (modulus 16 every cycle) |
 | loop_filter_tb | preset value, sign (e > 0 raises the code), 200 random codes against a reference in reals, KI ×2 and ×½ and KP ×2 written while locked move neither code nor integrator, a gain write at e = 2 moves the code by at most 1 + KP·e, hold, saturation at 0 and 64 with a full thermometer word; all at the rising edge |
-| dtc_ctrl_tb | D0 + round(g·r) at r = 0, ¼, ½, ¾ and 1 − 2⁻²⁰, growth with r, saturation at 1023 |
+| dtc_ctrl_tb | D0 + round(g·r) at r = 0, ¼, ½, ¾ and 1 − 2⁻²⁰, every 0x777th residue within one step of the full-width product (0 or −1), growth with r, saturation at 1023 |
 | regs_fcw_tb | word at 15.9 in use (90 carries in 100 cycles), spaced writes of GAIN and FCW_LO leave 15.9 and the gain in use for 60 cycles, FCW_HI moves to 16.0 and the new gain at one fall, then modulus 16 every cycle; 17.x, 16 + 2⁻²⁰·0x1234 and 10.x refused with the flag and 16.0 kept, 12.x taken and the flag cleared; fine preset 65 refused, 64 taken |
-| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from four DCO start phases reaches TRACK at cycles 552 to 610 (11.0 to 12.2 µs after the run write) with no return to BAND and no guard hit, \|e\| ≤ 2 codes over the last 200 cycles, mean within 0.02 code; preset path at 14.25 in TRACK at cycle 20; listed miss: DTC gain preset 10 % low at 14.3 never leaves ACQUIRE (see Sequencer) |
+| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from five DCO start phases, and at 14.3, 13.55 and 15.45 with the DTC gain preset 10 % low, 20 % low and 28 % high, reaches TRACK at cycles 564 to 724 (11.3 to 14.5 µs after the run write; the limit is 800) with no return to BAND and no guard hit, \|e\| ≤ 3 codes over the last 200 cycles, mean within 0.03 code, the gain in use within 1 % of Tdco / 5 ps (found within 0.3 %); preset path at 14.25 in TRACK at cycle 20 |
 
 The mash1 bench was also run once against a copy of `mash1` whose lag residue took the new value
 instead of the old one, and failed (2040 failed checks), as it should. norsha_logic_tb was run once
-against a copy of the top with the sign of the phase error flipped and failed 6 of its 6 cases that
-must pass; against a copy whose filter also took the codes the guard holds out it passed, because
+against a copy of the top with the sign of the phase error flipped (6 of the 6 cases it then had
+failed) and once against a copy with the gain search's decision reversed (the 6 cases at
+fractional words failed); against a copy whose filter also took the codes the guard holds out it passed, because
 the behavioural TDC never misreads a lap: the guard itself is covered by the readout's vectors.
 
 `tests/test_tdc.py` holds tdc_readout to `norsha.tdc.Readout` on the vector file, and runs the
@@ -266,11 +280,12 @@ passes: DIV edges within 0.013 ps of the hand-worked phase integral, across a fi
 acts at the rise after the logged fall.
 
 `make logic-synth-check` reads the RTL with Yosys `read_slang` and synthesises `norsha_logic` with
-`synth` and `check -assert`: 12012 generic cells with the search and the LMS (7872 cells before
-them, with the narrowed readout), no problems. The 16 × 20 multiplier of the DTC path is not
-narrowed yet.
+`synth` and `check -assert`: 13824 generic cells with the search, the LMS and the gain search
+(7872 cells before them, with the narrowed readout), no problems. The DTC path multiplies g by
+the top 12 residue bits (16 × 12), within a quarter step of the full product.
 
-Not built yet: lock and loss-of-lock detection (LOCK), the monitor, the ALIGN measurements of g
-(C1), codes per lap (C2) and codes per DCO period (O5), the refinement of the re-centring step B
+Not built yet: lock and loss-of-lock detection (LOCK), the monitor, the forced modulus change for
+g at words with rare carries (C1), the measurements of codes per lap (C2) and codes per DCO
+period (O5), the refinement of the re-centring step B
 after a hop, and the reset test on unknown outputs. The closed loop around the model is described
 in the model's block note.
