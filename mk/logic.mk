@@ -3,7 +3,8 @@ LOGIC_BUILD := $(BUILD)/logic
 TDC_READOUT ?= rtl/tdc_readout.sv
 TDC_BEHAV ?= model/tdc_behav.v
 LOGIC_RTL := rtl/mash1.sv rtl/dtc_ctrl.sv rtl/loop_filter.sv rtl/regs.sv rtl/seq.sv \
-	rtl/freq_search.sv rtl/dtc_lms.sv $(TDC_READOUT) rtl/norsha_logic.sv
+	rtl/freq_search.sv rtl/dtc_lms.sv rtl/lock_detect.sv rtl/monitor.sv $(TDC_READOUT) \
+	rtl/norsha_logic.sv
 
 .PHONY: model-osdi cosim test-rtl loop-behav dco-div-check logic-synth-check
 all: model-osdi cosim

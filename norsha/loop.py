@@ -9,17 +9,20 @@ T_REF = 20e-9
 
 # register map of the loop logic (the logic's block note); read-only status from 0x10
 (CTRL, FCW_LO, FCW_HI, GAIN, DTC_OFFSET, KP, KI, BAND, FINE, TDC_W0, TDC_W1, TDC_TRIM, SETPOINT,
- CAL, PHASE_OFFSET, MONITOR_WINDOW) = range(16)
-STATE, CODES, GAIN_NOW, TRIM_NOW, GUARD_HITS, FLAGS = range(0x10, 0x16)
+ CAL, PHASE_OFFSET, CODES_PER_TDCO) = range(16)
+STATE, CODES, GAIN_NOW, TRIM_NOW, GUARD_HITS, FLAGS, LOL = range(0x10, 0x17)
+(MON_DIV_EDGES, MON_MOD_SUM, MON_VALID, MON_MEAN, MON_SPREAD, MON_STEP_FS, MON_MEAN_FS,
+ MON_SPREAD_FS) = range(0x18, 0x20)
 STATE_TRACK = 7
 RUN = 1
 # the loop logic's sources in rtl/, in compile order, norsha_logic last
 LOGIC_RTL = ["mash1.sv", "dtc_ctrl.sv", "loop_filter.sv", "regs.sv", "seq.sv", "freq_search.sv",
-             "dtc_lms.sv", "tdc_readout.sv", "norsha_logic.sv"]
+             "dtc_lms.sv", "lock_detect.sv", "monitor.sv", "tdc_readout.sv", "norsha_logic.sv"]
 KEEP_TRIM = 1 << 4
 CAPTURE_PHASE = 1 << 5
 AUTO_START = 1 << 6     # lock from a cold start: bias wait, band and fine search, ALIGN, ACQUIRE
 CAL_ON = 1 << 7         # DTC gain LMS in TRACK
+MONITOR_LOG2_SHIFT = 8  # CTRL[11:8]: monitor window, log2 of its cycles (6 to 13)
 
 
 def fcw_words(fcw):

@@ -42,7 +42,8 @@ module norsha_logic #(
   logic [15:0]          tdc_trim, trim_now;
   logic [4:0]           fcw_int;
   logic [19:0]          fcw_frac;
-  logic [15:0]          dtc_gain, kp, ki, monitor_window;
+  logic [15:0]          dtc_gain, kp, ki, codes_per_tdco;
+  logic [3:0]           monitor_log2;
   logic [9:0]           dtc_offset;
   logic [7:0]           band_preset, band_step;
   logic [6:0]           fine_preset;
@@ -54,7 +55,24 @@ module norsha_logic #(
   // sequencer
   logic [3:0] state;
   logic       mash_restart, trim_req, loop_preset, loop_enable, gain_boost, align_sync;
-  logic       search_start, search_abort;
+  logic       search_start, search_abort, lock_arm;
+
+  // lock detection and monitor
+  logic        lol, locked;
+  logic [2:0]  lol_cause;
+  logic [7:0]  lol_count;
+  logic signed [15:0] window_error;
+  logic        monitor_done;
+  logic [15:0] monitor_div_edges;
+  logic [17:0] monitor_mod_sum;
+  logic [13:0] monitor_n_valid;
+  logic signed [19:0] monitor_mean;
+  logic [ERROR_W-1:0] monitor_spread;
+  logic [23:0] monitor_step_fs;
+  logic signed [31:0] monitor_mean_fs;
+  logic [31:0] monitor_spread_fs;
+  logic [15:0] monitor_words [0:7];
+  logic signed [ERROR_W-1:0] code_q;
   logic       searching;
 
   // frequency search
@@ -71,7 +89,7 @@ module norsha_logic #(
   logic signed [15:0]        setpoint_use;
   logic                      code_valid, saturated, unshaped, trim_busy, held, guard_hit;
   logic                      guard_en, capture_now, track_first, code_in;
-  logic                      code_in_q, code_small_q;
+  logic                      code_in_q, code_small_q, sat_q;
   logic [15:0]               guard_hits;
 
   // MASH, DTC gain and filter
@@ -94,12 +112,13 @@ module norsha_logic #(
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .run, .open_loop, .hold, .trim_request, .keep_trim, .tdc_trim, .trim_load,
     .capture_phase, .setpoint_load, .auto_start, .cal_on, .fcw_load, .mu_shift, .align_k,
-    .band_step, .phase_offset, .monitor_window, .refused,
+    .band_step, .phase_offset, .monitor_log2, .codes_per_tdco, .refused,
     .fcw_int, .fcw_frac, .dtc_gain, .dtc_offset, .kp, .ki,
     .band_preset, .fine_preset, .tdc_weights, .setpoint,
     .status_state(state), .status_band(band), .status_fine(fine), .status_gain(dtc_g),
     .status_trim(trim_now), .status_guard(guard_hits),
-    .status_flags({12'd0, saturated, lms_running, cal_fail, 1'b0})
+    .status_flags({8'd0, lol_cause, locked, sat_q, lms_running, cal_fail, 1'b0}),
+    .status_lol({8'd0, lol_count}), .status_monitor(monitor_words)
   );
 
   seq u_seq (
@@ -108,7 +127,9 @@ module norsha_logic #(
     .search_fine, .search_done, .search_sync,
     .code_in(code_in_q), .code_small(code_small_q && gs_done),
     .state, .dco_en, .mmd_sync, .align_sync, .mash_restart, .trim_req,
-    .search_start, .search_abort, .loop_preset, .loop_enable, .gain_boost, .enter_track
+    .locked, .lol,
+    .search_start, .search_abort, .loop_preset, .loop_enable, .gain_boost, .lock_arm,
+    .enter_track
   );
 
   assign searching = (state == 4'd3) || (state == 4'd4);   // BAND, FINE
@@ -264,13 +285,16 @@ module norsha_logic #(
   logic signed [14:0] d2r;
   logic signed [ERROR_W+17:0] gs_product;
   logic signed [ERROR_W+22:0] gs_acc;
-  logic               sat_q, gs_run;
+  logic               gs_run;
 
   always_ff @(posedge refck or negedge rst_n) begin
-    if (!rst_n)
-      sat_q <= 1'b0;
-    else
-      sat_q <= saturated;
+    if (!rst_n) begin
+      sat_q  <= 1'b0;
+      code_q <= '0;
+    end else begin
+      sat_q  <= saturated && code_valid;
+      code_q <= tdc_code;
+    end
   end
 
   assign ok_now     = code_in_q && !sat_q;
@@ -325,6 +349,41 @@ module norsha_logic #(
     end
   end
 
+  // Lock detection on its own window of 2^13 cycles (NORSHA architecture, section 4; C3 of the
+  // design review) and the monitor over 2^CTRL[11:8] cycles; both take the code of edge n at
+  // fall n+1, from the registers of rise n+1.
+  lock_detect #(.WIN_LOG2(13), .COUNT_W(16), .SAT_CYCLES(32), .FINE_MAX(FINE_MAX)) u_lock_detect (
+    .clk(refck), .rst_n, .arm(lock_arm), .div_count, .saturated(sat_q), .band, .fine,
+    .lol, .lol_cause, .lol_count, .locked, .window_error
+  );
+
+  monitor #(.COUNT_W(16), .ERROR_W(ERROR_W), .FRAC_W(20)) u_monitor (
+    .clk(refck), .rst_n, .enable(lock_arm), .win_log2(monitor_log2), .div_count,
+    .modulus, .error(code_q), .error_valid(code_in_q && !sat_q), .fcw_int, .fcw_frac,
+    .codes_per_tdco, .done(monitor_done), .div_edges(monitor_div_edges),
+    .mod_sum(monitor_mod_sum), .n_valid(monitor_n_valid), .mean(monitor_mean),
+    .spread(monitor_spread), .step_fs(monitor_step_fs), .mean_fs(monitor_mean_fs),
+    .spread_fs(monitor_spread_fs)
+  );
+
+  // monitor status words, 0x18 to 0x1F; fs figures in units of 64 fs, saturated
+  function automatic logic [15:0] fs64(input logic signed [31:0] fs);
+    logic signed [31:0] scaled;
+    scaled = fs >>> 6;
+    if (scaled > 32'sd32767) return 16'h7fff;
+    if (scaled < -32'sd32768) return 16'h8000;
+    return 16'(scaled);
+  endfunction
+
+  assign monitor_words[0] = monitor_div_edges;
+  assign monitor_words[1] = monitor_mod_sum[15:0];
+  assign monitor_words[2] = {monitor_mod_sum[17:16], monitor_n_valid};
+  assign monitor_words[3] = monitor_mean[19:4];
+  assign monitor_words[4] = 16'(monitor_spread);
+  assign monitor_words[5] = monitor_step_fs[23:8];
+  assign monitor_words[6] = fs64(monitor_mean_fs);
+  assign monitor_words[7] = fs64($signed(monitor_spread_fs));
+
   // Band: the preset while parked, the search's trial codes in BAND and FINE, its result after.
   // Re-centring in TRACK (NORSHA architecture, section 4, O3): when the fine code stays outside
   // F/4...3F/4 for 16 cycles, the band steps toward the centre and the integrator moves by
@@ -373,6 +432,5 @@ module norsha_logic #(
   end
   assign mmd_mod = 3'(mod_pins - 5'd12);
 
-  // monitor_window and div_count are for the monitor and lock detection, not built yet
 
 endmodule

@@ -30,7 +30,8 @@ module regs #(
   output logic [2:0]           align_k,
   output logic [7:0]           band_step,
   output logic signed [15:0]   phase_offset,
-  output logic [15:0]          monitor_window,
+  output logic [3:0]           monitor_log2,
+  output logic [15:0]          codes_per_tdco,
   output logic                 refused,
   output logic                 setpoint_load,
   output logic [15:0]          tdc_trim,
@@ -52,7 +53,9 @@ module regs #(
   input  logic [15:0]          status_gain,
   input  logic [15:0]          status_trim,
   input  logic [15:0]          status_guard,
-  input  logic [15:0]          status_flags
+  input  logic [15:0]          status_flags,
+  input  logic [15:0]          status_lol,
+  input  logic [15:0]          status_monitor [0:7]
 );
 
   localparam logic [4:0] ADDR_CTRL       = 5'h00;
@@ -70,13 +73,15 @@ module regs #(
   localparam logic [4:0] ADDR_SETPOINT   = 5'h0c;
   localparam logic [4:0] ADDR_CAL        = 5'h0d;
   localparam logic [4:0] ADDR_PHASE_OFFSET = 5'h0e;
-  localparam logic [4:0] ADDR_MON_WINDOW = 5'h0f;
+  localparam logic [4:0] ADDR_CODES_TDCO = 5'h0f;
   localparam logic [4:0] ADDR_STATE      = 5'h10;
   localparam logic [4:0] ADDR_CODES      = 5'h11;
   localparam logic [4:0] ADDR_GAIN_NOW   = 5'h12;
   localparam logic [4:0] ADDR_TRIM_NOW   = 5'h13;
   localparam logic [4:0] ADDR_GUARD_HITS = 5'h14;
   localparam logic [4:0] ADDR_FLAGS      = 5'h15;
+  localparam logic [4:0] ADDR_LOL        = 5'h16;
+  localparam logic [4:0] ADDR_MONITOR    = 5'h18;   // 0x18 to 0x1F
 
   logic [15:0] fcw_lo_shadow;
   logic [8:0]  fcw_hi_shadow;
@@ -121,7 +126,8 @@ module regs #(
       align_k       <= 3'd0;
       band_step     <= 8'd0;
       phase_offset  <= '0;
-      monitor_window <= 16'd64;
+      monitor_log2  <= 4'd6;
+      codes_per_tdco <= '0;
       refused       <= 1'b0;
     end else begin
       trim_request <= 1'b0;
@@ -141,6 +147,7 @@ module regs #(
             capture_phase <= wdata[5];
             auto_start   <= wdata[6];
             cal_on       <= wdata[7];
+            monitor_log2 <= wdata[11:8];
           end
           ADDR_FCW_LO: fcw_lo_shadow <= wdata;
           ADDR_FCW_HI:
@@ -172,7 +179,7 @@ module regs #(
             band_step <= wdata[15:8];
           end
           ADDR_PHASE_OFFSET: phase_offset <= wdata;
-          ADDR_MON_WINDOW:   monitor_window <= wdata;
+          ADDR_CODES_TDCO:   codes_per_tdco <= wdata;
           ADDR_SETPOINT: begin
             setpoint      <= wdata;
             setpoint_load <= 1'b1;
@@ -189,8 +196,8 @@ module regs #(
 
   always_comb begin
     case (addr)
-      ADDR_CTRL:       rdata = {8'd0, cal_on, auto_start, capture_phase, keep_trim, 1'b0, hold,
-                                open_loop, run};
+      ADDR_CTRL:       rdata = {4'd0, monitor_log2, cal_on, auto_start, capture_phase, keep_trim,
+                                1'b0, hold, open_loop, run};
       ADDR_FCW_LO:     rdata = fcw_lo_shadow;
       ADDR_FCW_HI:     rdata = {7'd0, fcw_hi_shadow};
       ADDR_GAIN:       rdata = gain_shadow;
@@ -211,8 +218,9 @@ module regs #(
       ADDR_FLAGS:      rdata = {status_flags[15:1], refused};
       ADDR_CAL:        rdata = {band_step, 1'b0, align_k, mu_shift};
       ADDR_PHASE_OFFSET: rdata = phase_offset;
-      ADDR_MON_WINDOW: rdata = monitor_window;
-      default:         rdata = 16'd0;
+      ADDR_CODES_TDCO: rdata = codes_per_tdco;
+      ADDR_LOL:        rdata = status_lol;
+      default:         rdata = (addr >= ADDR_MONITOR) ? status_monitor[addr[2:0]] : 16'd0;
     endcase
   end
 

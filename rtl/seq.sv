@@ -9,7 +9,9 @@
 // two cycles pass for the first DIV edge. ACQUIRE runs the filter at four times its gains,
 // shifts to TRACK after |e| <= 2 codes for 8 valid codes in a row, and goes back to BAND after
 // 8 us (400 cycles). Writing the trim bit in TRACK runs a new zero trim in ALIGN with the filter
-// held. LOCK (lock detection) is not built yet: its code is kept.
+// held. TRACK goes to LOCK when lock_detect has seen a clean window, back to TRACK when that
+// drops; a loss of lock sends the search path back to BAND (the preset path stays, and the
+// host sees the LOL count).
 module seq (
   input  logic       clk,
   input  logic       rst_n,
@@ -23,6 +25,8 @@ module seq (
   input  logic       search_sync,
   input  logic       code_in,        // a code entered the filter in this low half
   input  logic       code_small,     // ... and |e| <= 2
+  input  logic       locked,         // lock_detect: a clean window since arming
+  input  logic       lol,            // lock_detect: loss of lock
   output logic [3:0] state,
   output logic       dco_en,
   output logic       mmd_sync,
@@ -34,6 +38,7 @@ module seq (
   output logic       loop_preset,
   output logic       loop_enable,
   output logic       gain_boost,
+  output logic       lock_arm,
   output logic       enter_track
 );
 
@@ -67,6 +72,7 @@ module seq (
                         || (current == BAND) || (current == FINE);
   assign loop_enable  = (current == ACQUIRE) || (current == TRACK) || (current == LOCK);
   assign gain_boost   = (current == ACQUIRE);
+  assign lock_arm     = (current == TRACK) || (current == LOCK);
   assign search_abort = !run;
   // preset path: released before ALIGN, then the trim (or two cycles with keep_trim);
   // search path: the trim while the MMD is held, then the release, then ACQUIRE at the fall
@@ -194,7 +200,11 @@ module seq (
           end
 
           TRACK, LOCK:
-            if (trim_request) begin
+            if (lol && auto_start) begin
+              current      <= BAND;
+              search_start <= 1'b1;
+              timer        <= '0;
+            end else if (trim_request) begin
               current   <= ALIGN;
               searched  <= 1'b0;
               hold_sync <= 1'b0;
@@ -202,7 +212,10 @@ module seq (
               trim_req  <= 1'b1;
               trim_seen <= 1'b0;
               settle    <= 2'd0;
-            end
+            end else if (current == TRACK && locked)
+              current <= LOCK;
+            else if (current == LOCK && !locked)
+              current <= TRACK;
 
           default: current <= RESET;
         endcase

@@ -162,6 +162,7 @@ module norsha_cosim #(
           u_logic.u_regs.capture_phase = value[5];
           u_logic.u_regs.auto_start = value[6];
           u_logic.u_regs.cal_on = value[7];
+          u_logic.u_regs.monitor_log2 = value[11:8];
         end
         5'h01: u_logic.u_regs.fcw_lo_shadow = value;
         5'h02: begin
@@ -194,7 +195,7 @@ module norsha_cosim #(
           u_logic.u_regs.band_step = value[15:8];
         end
         5'h0e: u_logic.u_regs.phase_offset = value;
-        5'h0f: u_logic.u_regs.monitor_window = value;
+        5'h0f: u_logic.u_regs.codes_per_tdco = value;
         5'h0b: begin
           u_logic.u_regs.tdc_trim = value;
           late_trim = value;

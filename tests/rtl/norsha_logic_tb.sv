@@ -9,6 +9,10 @@
 //     hold |e| <= 3 codes over the last 200 cycles with a mean within 1 code;
 //   preset path: band and fine written, zero trim, capture of the phase: TRACK by cycle 40 and
 //     the same error limits.
+// A long case at FCW 14.3 (9000 cycles) must reach LOCK (a clean 2^13-cycle window of
+// lock_detect) with no loss of lock, and the monitor, over 2^8 cycles with codes per Tdco
+// written as Tdco / 6.2 ps, must read 256 DIV edges, a modulus sum of 256 * 14.3 within one, a
+// mean code within one of the setpoint and a step of 6200 fs within 1 %.
 // Cases with the DTC gain preset 10 % and 20 % low and 28 % high need the gain search of
 // ACQUIRE: without it |e| swings with the residue (+-11 codes at 10 %), ACQUIRE never shifts to
 // TRACK and times out to BAND; they also check the gain found, within 1 % of Tdco / 5 ps.
@@ -57,6 +61,45 @@ module norsha_logic_tb;
 
   // one case; returns through the globals below
   int track_at, band_again, worst, sum, taken;
+
+  task automatic lock_case();
+    real fcw, step_fs, mean;
+    int lock_at, cyc;
+    fcw = 14.3;
+    // the search path as in run_case, then a longer run and the monitor
+    rst_n = 1'b0;
+    u_dco.set_start(450.0);
+    repeat (3) @(posedge refck);
+    rst_n = 1'b1;
+    wr(5'h05, int'(0.09 * fcw * 50e6 * STEP_PS * 1e-12 / (185e3 * 20e-9) * 4096 + 0.5));
+    wr(5'h06, int'(0.09 * fcw * 50e6 * STEP_PS * 1e-12 / (185e3 * 20e-9) * 0.09 / 2.56 * 65536 + 0.5));
+    wr(5'h04, 150);
+    wr(5'h03, int'(1e12 / (fcw * 50e6) / 5.0 * 64 + 0.5));
+    wr(5'h01, int'($floor(0.3 * 1048576.0 + 0.5)) & 16'hffff);
+    wr(5'h02, (14 << 4) | (int'($floor(0.3 * 1048576.0 + 0.5)) >> 16));
+    wr(5'h0a, int'(6 * 53.9 / STEP_PS * 256 + 0.5));
+    wr(5'h0c, int'(1000 / STEP_PS + 0.5));
+    wr(5'h0f, int'(1e12 / (fcw * 50e6) / STEP_PS * 256 + 0.5));
+    wr(5'h00, 16'h0841);   // run, auto, monitor window 2^8
+    lock_at = -1;
+    for (cyc = 0; cyc < 9000; cyc++) begin
+      @(posedge refck);
+      #1;
+      if (u.state == 4'd8 && lock_at < 0) lock_at = cyc;
+    end
+    step_fs = u.monitor_step_fs / 256.0;
+    mean = u.monitor_mean / 256.0;
+    $display("lock: fcw %.4f: LOCK at cycle %0d, state %0d, LOL count %0d; monitor %0d edges, modulus sum %0d, %0d valid, mean %.2f codes, spread %0d, step %.1f fs",
+             fcw, lock_at, u.state, u.lol_count, u.monitor_div_edges, u.monitor_mod_sum,
+             u.monitor_n_valid, mean, u.monitor_spread, step_fs);
+    if (lock_at < 0 || u.state != 4'd8 || u.lol_count != 0 || u.monitor_div_edges != 256
+        || $abs(real'(u.monitor_mod_sum) - 256 * fcw) > 1.0 || u.monitor_n_valid != 256
+        || $abs(mean - real'(int'(1000 / STEP_PS + 0.5))) > 1.0
+        || $abs(step_fs - 1000.0 * STEP_PS) > 0.01 * 1000.0 * STEP_PS) begin
+      $display("FAIL lock");
+      failures++;
+    end
+  endtask
 
   task automatic run_case(input string name, input real fcw, input real start_ps, input bit auto,
                           input real g_scale, input int band_preset, input int fine_preset,
@@ -141,6 +184,7 @@ module norsha_logic_tb;
     run_case("g_low_10pct", 14.3, 300.0, 1, 0.9, 0, 0, 0);
     run_case("g_low_20pct", 13.55, 900.0, 1, 0.8, 0, 0, 0);
     run_case("g_high_28pct", 15.45, 200.0, 1, 1.28, 0, 0, 0);
+    lock_case();
     $display("failures %0d, listed misses %0d", failures, misses);
     if (failures == 0) $display("PASS norsha_logic_tb");
     $finish;

@@ -20,7 +20,8 @@ SOURCES = ["mash1.sv", "dtc_ctrl.sv", "loop_filter.sv", "regs.sv", "seq.sv"]
 TOP_BENCH = "norsha_logic_tb"
 TOP_SOURCES = ([f"rtl/{name}" for name in ("mash1.sv", "dtc_ctrl.sv", "loop_filter.sv", "regs.sv",
                                           "seq.sv", "freq_search.sv", "dtc_lms.sv",
-                                          "tdc_readout.sv", "norsha_logic.sv")]
+                                          "lock_detect.sv", "monitor.sv", "tdc_readout.sv",
+                                          "norsha_logic.sv")]
                + ["model/logic/dco_model.v", "model/logic/mmd_model.v",
                   "model/cosim/dtc_behav.v", "model/tdc_behav.v"])
 
