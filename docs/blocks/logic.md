@@ -19,10 +19,11 @@ The MMD `sync` release also acts on the rising edge.
 | `dtc_lms` | rtl/dtc_lms.sv | DTC gain g by LMS on r − r̄ |
 | `dtc_ctrl` | rtl/dtc_ctrl.sv | DTC code D0 + g·r |
 | `tdc_readout` | rtl/tdc_readout.sv | TDC counts to a signed, trimmed code; guard (TDC block) |
+| `lock_detect` | rtl/lock_detect.sv | LOCK after a clean 2^13-cycle window; loss of lock |
+| `monitor` | rtl/monitor.sv | DIV count, sum of moduli, mean and spread of the codes, in fs |
 
-Not built yet: `lock_detect` (LOCK, loss of lock) and `monitor`; the forced one-cycle modulus
-change for g at words with rare carries, and the measurements of codes per lap and codes per DCO
-period.
+Not built yet: the forced one-cycle modulus change for g at words with rare carries, and the
+measurements of codes per lap and codes per DCO period in ALIGN (both are registers for now).
 
 ## Ports of `norsha_logic`
 
@@ -134,7 +135,7 @@ edge carried (μ = 2^−mu_shift); GAIN_NOW reads it, FLAGS shows it running and
 | ACQUIRE | 5 | search path: loop closed at 4× gains; gain search (below); to TRACK after 8 codes in a row with \|e\| ≤ 2 once the search is done, to BAND after 400 cycles (8 µs) |
 | ALIGN | 6 | MMD restart and TDC zero trim (below) |
 | TRACK | 7 | loop closed at the register gains; DTC gain LMS with `cal_on`; band re-centring |
-| LOCK | 8 | kept for lock detection, not built yet |
+| LOCK | 8 | TRACK with lock_detect's clean window seen; back to TRACK when it drops |
 
 Two ways to lock. The search path (CTRL `auto` set): PRESET → BIAS → BAND → FINE → ALIGN →
 ACQUIRE → TRACK; in its ALIGN the MMD stays in sync while the zero trim runs (zero mode takes
@@ -144,7 +145,12 @@ modulus N − k on the pins, and ACQUIRE starts at the fall after the first DIV 
 the band, fine code, gain, trim and setpoint the host wrote; sync is released in PRESET with
 N − k on the pins, then the zero trim (or two cycles with keep_trim) runs in ALIGN, as before.
 Clearing `run` returns to PRESET from any state. Writing the `trim` bit in TRACK runs a new zero
-trim in ALIGN with the filter held.
+trim in ALIGN with the filter held. `lock_detect` is armed in TRACK and LOCK: LOCK follows its
+first whole 2^13-cycle window (fixed, independent of the monitor's) that counted exactly one DIV
+edge a cycle with no saturated code; loss of lock is 32 saturated codes running, a window's DIV
+count off by more than 200 ppm (2 edges), or the band at a rail with the fine code saturated for
+32 cycles. On the search path a loss of lock goes back to BAND; on the preset path the state
+drops to TRACK and the count (LOL) rises, and the host decides.
 
 Gain search in ACQUIRE (for C1 of the project's design review). With the loop closed near the
 setpoint, the code of edge k is e(k) = c + (smooth loop motion) + q·r(k), with
@@ -169,7 +175,7 @@ All registers are 16 bits wide; writes are sampled at REF fall.
 
 | addr | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0x00 | CTRL | 0 run, 1 open_loop, 2 hold, 3 trim, 4 keep_trim, 5 capture_phase, 6 auto, 7 cal_on | 0 | trim is a one-cycle request and reads back 0; keep_trim skips the zero trim in ALIGN and keeps the trim loaded through TDC_TRIM; capture_phase takes the code of the first TRACK cycle of the preset path as the setpoint; auto selects the search path; cal_on lets `dtc_lms` learn in TRACK |
+| 0x00 | CTRL | 0 run, 1 open_loop, 2 hold, 3 trim, 4 keep_trim, 5 capture_phase, 6 auto, 7 cal_on, 11:8 monitor window | 0 (window 6) | trim is a one-cycle request and reads back 0; keep_trim skips the zero trim in ALIGN and keeps the trim loaded through TDC_TRIM; capture_phase takes the code of the first TRACK cycle of the preset path as the setpoint; auto selects the search path; cal_on lets `dtc_lms` learn in TRACK; the monitor window is 2^(11:8) cycles, 6 to 13 |
 | 0x01 | FCW_LO | α[15:0] | 0 | shadow only |
 | 0x02 | FCW_HI | 8:4 N, 3:0 α[19:16] | 14, 0 | writing it moves N, α and the GAIN shadow into use at that fall and presets g; a word below 12.0 or above 16.0 (with the FCW_LO shadow) is refused |
 | 0x03 | GAIN | g, Q10.6 | 0 | shadow, taken with FCW_HI |
@@ -184,16 +190,25 @@ All registers are 16 bits wide; writes are sampled at REF fall.
 | 0x0C | SETPOINT | signed TDC codes | 0 | phase setpoint T0: the loop error is the trimmed code less this |
 | 0x0D | CAL | 3:0 mu_shift, 6:4 k (signed), 15:8 B | 10, 0, 0 | LMS step 2^−mu_shift; first modulus N − k after the ALIGN release; band step in fine LSBs for re-centring (0: off) |
 | 0x0E | PHASE_OFFSET | signed TDC codes | 0 | added to the setpoint: an injected phase offset |
-| 0x0F | MONITOR_WINDOW | 15:0 | 64 | cycles a monitor window (the monitor is not built yet) |
+| 0x0F | CODES_PER_TDCO | Q8.8 | 0 | TDC codes in one DCO period, for the monitor's fs figures (to be measured in ALIGN; written by the host until then) |
 | 0x10 | STATE | 3:0 | | sequencer state (read only) |
 | 0x11 | CODES | 14:8 fine, 7:0 band | | codes in use (read only) |
 | 0x12 | GAIN_NOW | g | | DTC gain in use, from `dtc_lms` (read only) |
 | 0x13 | TRIM_NOW | | | trim in use (read only) |
 | 0x14 | GUARD_HITS | 15:0 | 0 | codes held out by the guard since reset, saturating (read only) |
-| 0x15 | FLAGS | 0 refused, 1 CAL_FAIL, 2 LMS running, 3 TDC saturated | 0 | refused: the last write was out of range and the old value was kept; it clears at the next write that is taken (read only) |
+| 0x15 | FLAGS | 0 refused, 1 CAL_FAIL, 2 LMS running, 3 TDC saturated, 4 locked, 7:5 cause of the last loss of lock (bit 5 saturation, 6 count, 7 band rail) | 0 | refused: the last write was out of range and the old value was kept; it clears at the next write that is taken (read only) |
+| 0x16 | LOL | 7:0 | 0 | losses of lock since reset, saturating (read only) |
+| 0x18 | MON_DIV_EDGES | 15:0 | 0 | monitor, last closed window: DIV edges (read only, as 0x19 to 0x1F) |
+| 0x19 | MON_MOD_SUM | 15:0 | 0 | sum of the moduli launched, bits 15:0 |
+| 0x1A | MON_VALID | 15:14 sum bits 17:16, 13:0 valid codes | 0 | |
+| 0x1B | MON_MEAN | signed, 4 fraction bits | 0 | mean trimmed code |
+| 0x1C | MON_SPREAD | 11:0 | 0 | largest less smallest trimmed code |
+| 0x1D | MON_STEP_FS | 15:0 | 0 | TDC step in fs, 2e7 / (FCW · codes per Tdco) |
+| 0x1E | MON_MEAN_FS | signed, 64 fs units | 0 | mean in fs, saturated |
+| 0x1F | MON_SPREAD_FS | 64 fs units | 0 | spread in fs, saturated |
 
-The map is backward compatible: addresses 0x00 to 0x14 keep their meaning; 0x0D to 0x0F and 0x15
-and CTRL bits 6 and 7 are new. Two changes of behaviour: an FCW_HI write outside 12.0…16.0 is
+The map is backward compatible: addresses 0x00 to 0x14 keep their meaning; 0x0D to 0x0F, 0x15 to
+0x1F and CTRL bits 6 to 11 are new; 0x17 reads 0. Two changes of behaviour: an FCW_HI write outside 12.0…16.0 is
 refused (it was clamped), and a fine preset above 64, KP = 0 or TDC_W1 = 0 is refused.
 
 A frequency word is written as FCW_LO (and GAIN) first and FCW_HI last. Until FCW_HI is written
@@ -258,7 +273,8 @@ not (lock_detect_tb and monitor_tb, not built yet). Run here, all pass:
 | loop_filter_tb | preset value, sign (e > 0 raises the code), 200 random codes against a reference in reals, KI ×2 and ×½ and KP ×2 written while locked move neither code nor integrator, a gain write at e = 2 moves the code by at most 1 + KP·e, hold, saturation at 0 and 64 with a full thermometer word; all at the rising edge |
 | dtc_ctrl_tb | D0 + round(g·r) at r = 0, ¼, ½, ¾ and 1 − 2⁻²⁰, every 0x777th residue within one step of the full-width product (0 or −1), growth with r, saturation at 1023 |
 | regs_fcw_tb | word at 15.9 in use (90 carries in 100 cycles), spaced writes of GAIN and FCW_LO leave 15.9 and the gain in use for 60 cycles, FCW_HI moves to 16.0 and the new gain at one fall, then modulus 16 every cycle; 17.x, 16 + 2⁻²⁰·0x1234 and 10.x refused with the flag and 16.0 kept, 12.x taken and the flag cleared; fine preset 65 refused, 64 taken |
-| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from five DCO start phases, and at 14.3, 13.55 and 15.45 with the DTC gain preset 10 % low, 20 % low and 28 % high, reaches TRACK at cycles 564 to 724 (11.3 to 14.5 µs after the run write; the limit is 800) with no return to BAND and no guard hit, \|e\| ≤ 3 codes over the last 200 cycles, mean within 0.03 code, the gain in use within 1 % of Tdco / 5 ps (found within 0.3 %); preset path at 14.25 in TRACK at cycle 20 |
+| lock_detect_tb, monitor_tb, dtc_lms_tb, freq_search_tb | the module benches of rtl/lock_detect.sv, monitor.sv, dtc_lms.sv and freq_search.sv (their block's own benches, run by tests/rtl/run_modules.py) |
+| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from five DCO start phases, and at 14.3, 13.55 and 15.45 with the DTC gain preset 10 % low, 20 % low and 28 % high, reaches TRACK at cycles 564 to 724 (11.3 to 14.5 µs after the run write; the limit is 800) with no return to BAND and no guard hit, \|e\| ≤ 3 codes over the last 200 cycles, mean within 0.03 code, the gain in use within 1 % of Tdco / 5 ps (found within 0.3 %); preset path at 14.25 in TRACK at cycle 20; at 14.3 over 9000 cycles: LOCK at cycle 8911, no loss of lock, monitor over 2^8 cycles 256 DIV edges, modulus sum 3661 (256 · 14.3 = 3660.8), mean code 162.00 on a setpoint of 162, step 6200.0 fs |
 
 The mash1 bench was also run once against a copy of `mash1` whose lag residue took the new value
 instead of the old one, and failed (2040 failed checks), as it should. norsha_logic_tb was run once
