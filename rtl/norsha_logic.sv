@@ -42,7 +42,8 @@ module norsha_logic #(
   logic [15:0]          tdc_trim, trim_now;
   logic [4:0]           fcw_int;
   logic [19:0]          fcw_frac;
-  logic [15:0]          dtc_gain, kp, ki, monitor_window;
+  logic [15:0]          dtc_gain, kp, ki, codes_per_tdco;
+  logic [3:0]           monitor_log2;
   logic [9:0]           dtc_offset;
   logic [7:0]           band_preset, band_step;
   logic [6:0]           fine_preset;
@@ -54,7 +55,24 @@ module norsha_logic #(
   // sequencer
   logic [3:0] state;
   logic       mash_restart, trim_req, loop_preset, loop_enable, gain_boost, align_sync;
-  logic       search_start, search_abort;
+  logic       search_start, search_abort, lock_arm;
+
+  // lock detection and monitor
+  logic        lol, locked;
+  logic [2:0]  lol_cause;
+  logic [7:0]  lol_count;
+  logic signed [15:0] window_error;
+  logic        monitor_done;
+  logic [15:0] monitor_div_edges;
+  logic [17:0] monitor_mod_sum;
+  logic [13:0] monitor_n_valid;
+  logic signed [19:0] monitor_mean;
+  logic [ERROR_W-1:0] monitor_spread;
+  logic [23:0] monitor_step_fs;
+  logic signed [31:0] monitor_mean_fs;
+  logic [31:0] monitor_spread_fs;
+  logic [15:0] monitor_words [0:7];
+  logic signed [ERROR_W-1:0] code_q;
   logic       searching;
 
   // frequency search
@@ -71,7 +89,7 @@ module norsha_logic #(
   logic signed [15:0]        setpoint_use;
   logic                      code_valid, saturated, unshaped, trim_busy, held, guard_hit;
   logic                      guard_en, capture_now, track_first, code_in;
-  logic                      code_in_q, code_small_q;
+  logic                      code_in_q, code_small_q, sat_q;
   logic [15:0]               guard_hits;
 
   // MASH, DTC gain and filter
@@ -83,6 +101,8 @@ module norsha_logic #(
   logic [6:0]  fine, fine_d, fine_preset_use;
   logic signed [24:0] integrator, integrator_d;
   logic [7:0]  band_now;
+  logic        gs_load, gs_done;
+  logic [15:0] gs_g;
   logic [4:0]  off_centre;
   logic        hop_up, hop_down;
   logic signed [8:0] hop_adjust;
@@ -92,21 +112,24 @@ module norsha_logic #(
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .run, .open_loop, .hold, .trim_request, .keep_trim, .tdc_trim, .trim_load,
     .capture_phase, .setpoint_load, .auto_start, .cal_on, .fcw_load, .mu_shift, .align_k,
-    .band_step, .phase_offset, .monitor_window, .refused,
+    .band_step, .phase_offset, .monitor_log2, .codes_per_tdco, .refused,
     .fcw_int, .fcw_frac, .dtc_gain, .dtc_offset, .kp, .ki,
     .band_preset, .fine_preset, .tdc_weights, .setpoint,
     .status_state(state), .status_band(band), .status_fine(fine), .status_gain(dtc_g),
     .status_trim(trim_now), .status_guard(guard_hits),
-    .status_flags({12'd0, saturated, lms_running, cal_fail, 1'b0})
+    .status_flags({8'd0, lol_cause, locked, sat_q, lms_running, cal_fail, 1'b0}),
+    .status_lol({8'd0, lol_count}), .status_monitor(monitor_words)
   );
 
   seq u_seq (
     .clk(refck), .rst_n,
     .run, .auto_start, .trim_request, .keep_trim, .trim_busy,
     .search_fine, .search_done, .search_sync,
-    .code_in(code_in_q), .code_small(code_small_q),
+    .code_in(code_in_q), .code_small(code_small_q && gs_done),
     .state, .dco_en, .mmd_sync, .align_sync, .mash_restart, .trim_req,
-    .search_start, .search_abort, .loop_preset, .loop_enable, .gain_boost, .enter_track
+    .locked, .lol,
+    .search_start, .search_abort, .loop_preset, .loop_enable, .gain_boost, .lock_arm,
+    .enter_track
   );
 
   assign searching = (state == 4'd3) || (state == 4'd4);   // BAND, FINE
@@ -149,10 +172,10 @@ module norsha_logic #(
   );
 
   // DTC gain: LMS in TRACK with cal on; preset from the GAIN register while the loop is parked
-  // and on every FCW write
+  // and on every FCW write, and from the gain search in ACQUIRE (below)
   dtc_lms #(.ERROR_W(ERROR_W), .FRAC_W(20)) u_dtc_lms (
     .clk(refck), .rst_n,
-    .preset(fcw_load || loop_preset), .g_preset(dtc_gain),
+    .preset(fcw_load || loop_preset || gs_load), .g_preset(gs_load ? gs_g : dtc_gain),
     .enable(cal_on && (state == 4'd7 || state == 4'd8)), .alpha_zero(fcw_frac == '0),
     .mu_shift, .error(error_q), .error_valid(code_in_q), .residue(residue_lag2),
     .g(dtc_g), .running(lms_running), .cal_fail
@@ -210,7 +233,7 @@ module norsha_logic #(
   logic               near_setpoint, acquire_armed;
   assign error_size    = phase_error[ERROR_W-1] ? ERROR_W'(-phase_error) : ERROR_W'(phase_error);
   assign near_setpoint = ({error_size, 9'd0} <= (ERROR_W+9)'(tdc_weights[31:16]));
-  assign guard_en = (state == 4'd5 && acquire_armed) || (state == 4'd7) || (state == 4'd8);
+  assign guard_en = (state == 4'd5 && acquire_armed && gs_done) || (state == 4'd7) || (state == 4'd8);
   assign code_in  = code_valid && !held;
 
   always_ff @(posedge refck or negedge rst_n) begin
@@ -236,6 +259,130 @@ module norsha_logic #(
       code_small_q <= code_in && phase_error <= ERROR_W'(2) && phase_error >= -ERROR_W'(2);
     end
   end
+
+  // Gain search in ACQUIRE (C1 of the design review, by the residue's own carries): with the loop
+  // closed near the setpoint, e(k) = c + (smooth loop motion) + q*r(k), q = (g*step - Tdco)/Delta
+  // codes, r(k) the residue edge k carried. The second difference takes the smooth part out:
+  // d2e(k) = q*d2r(k) + noise, and d2r is large at every carry. The sign of sum(d2e*d2r) over a
+  // window is the sign of g's error; eight windows of 24 cycles search g from the GAIN preset in
+  // steps of g/4, g/8 ... g/512 (a range of +-g/2, 0.2 % at the end). Each trial g is preset
+  // into dtc_lms at a window's start; its products count from the sixth fall, when the three
+  // codes come from edges whose DTC codes were launched with it. The guard and the gear shift
+  // wait for the search. At alpha = 0 the residue is 0 and g unused: no search. A word whose
+  // carries are rare (alpha under about 1/24 or over 23/24) leaves windows with no carry, and
+  // those keep g where it is.
+  localparam int GS_WIN = 24;
+  localparam int GS_FIRST = 6;
+  localparam int GS_STEPS = 8;
+
+  logic [4:0]         gs_w;
+  logic [3:0]         gs_n;
+  logic [15:0]        gs_step;
+  logic signed [ERROR_W-1:0] e1, e2;
+  logic               v1, v2, ok_now;
+  logic [11:0]        r1, r2;
+  logic signed [ERROR_W+2:0] d2e;
+  logic signed [14:0] d2r;
+  logic signed [ERROR_W+17:0] gs_product;
+  logic signed [ERROR_W+22:0] gs_acc;
+  logic               gs_run;
+
+  always_ff @(posedge refck or negedge rst_n) begin
+    if (!rst_n) begin
+      sat_q  <= 1'b0;
+      code_q <= '0;
+    end else begin
+      sat_q  <= saturated && code_valid;
+      code_q <= tdc_code;
+    end
+  end
+
+  assign ok_now     = code_in_q && !sat_q;
+  assign d2e        = (ERROR_W+3)'(error_q) - ((ERROR_W+3)'(e1) <<< 1) + (ERROR_W+3)'(e2);
+  assign d2r        = $signed({3'b000, residue_lag2[19:8]}) - $signed({2'b00, r1, 1'b0})
+                      + $signed({3'b000, r2});
+  assign gs_product = (ERROR_W+18)'(d2e) * (ERROR_W+18)'(d2r);
+  assign gs_run     = state == 4'd5 && acquire_armed && !gs_done;
+
+  always_ff @(negedge refck or negedge rst_n) begin
+    if (!rst_n) begin
+      e1 <= '0; e2 <= '0; v1 <= 1'b0; v2 <= 1'b0; r1 <= '0; r2 <= '0;
+      gs_w <= '0; gs_n <= '0; gs_step <= '0; gs_g <= '0; gs_acc <= '0;
+      gs_load <= 1'b0; gs_done <= 1'b0;
+    end else begin
+      e1 <= error_q;  e2 <= e1;
+      v1 <= ok_now;   v2 <= v1;
+      r1 <= residue_lag2[19:8];  r2 <= r1;
+      gs_load <= 1'b0;
+      if (state != 4'd5) begin
+        gs_done <= 1'b0;
+        gs_w    <= '0;
+        gs_n    <= '0;
+        gs_g    <= dtc_gain;
+        gs_step <= dtc_gain >> 2;
+        gs_acc  <= '0;
+      end else if (gs_run) begin
+        if (fcw_frac == '0) begin
+          gs_done <= 1'b1;
+        end else begin
+          if (gs_w == 5'd0) gs_load <= 1'b1;
+          if (gs_w >= 5'(GS_FIRST) && ok_now && v1 && v2)
+            gs_acc <= gs_acc + (ERROR_W+23)'(gs_product);
+          if (gs_w == 5'(GS_WIN - 1)) begin
+            gs_w   <= '0;
+            gs_acc <= '0;
+            gs_n   <= gs_n + 4'd1;
+            // q > 0: DIVD late for a larger residue, g too large
+            if (gs_acc > 0)
+              gs_g <= gs_g - gs_step;
+            else if (gs_acc < 0)
+              gs_g <= gs_g + gs_step;
+            gs_step <= gs_step >> 1;
+            if (gs_n == 4'(GS_STEPS - 1)) begin
+              gs_done <= 1'b1;
+              gs_load <= 1'b1;
+            end
+          end else
+            gs_w <= gs_w + 5'd1;
+        end
+      end
+    end
+  end
+
+  // Lock detection on its own window of 2^13 cycles (NORSHA architecture, section 4; C3 of the
+  // design review) and the monitor over 2^CTRL[11:8] cycles; both take the code of edge n at
+  // fall n+1, from the registers of rise n+1.
+  lock_detect #(.WIN_LOG2(13), .COUNT_W(16), .SAT_CYCLES(32), .FINE_MAX(FINE_MAX)) u_lock_detect (
+    .clk(refck), .rst_n, .arm(lock_arm), .div_count, .saturated(sat_q), .band, .fine,
+    .lol, .lol_cause, .lol_count, .locked, .window_error
+  );
+
+  monitor #(.COUNT_W(16), .ERROR_W(ERROR_W), .FRAC_W(20)) u_monitor (
+    .clk(refck), .rst_n, .enable(lock_arm), .win_log2(monitor_log2), .div_count,
+    .modulus, .error(code_q), .error_valid(code_in_q && !sat_q), .fcw_int, .fcw_frac,
+    .codes_per_tdco, .done(monitor_done), .div_edges(monitor_div_edges),
+    .mod_sum(monitor_mod_sum), .n_valid(monitor_n_valid), .mean(monitor_mean),
+    .spread(monitor_spread), .step_fs(monitor_step_fs), .mean_fs(monitor_mean_fs),
+    .spread_fs(monitor_spread_fs)
+  );
+
+  // monitor status words, 0x18 to 0x1F; fs figures in units of 64 fs, saturated
+  function automatic logic [15:0] fs64(input logic signed [31:0] fs);
+    logic signed [31:0] scaled;
+    scaled = fs >>> 6;
+    if (scaled > 32'sd32767) return 16'h7fff;
+    if (scaled < -32'sd32768) return 16'h8000;
+    return 16'(scaled);
+  endfunction
+
+  assign monitor_words[0] = monitor_div_edges;
+  assign monitor_words[1] = monitor_mod_sum[15:0];
+  assign monitor_words[2] = {monitor_mod_sum[17:16], monitor_n_valid};
+  assign monitor_words[3] = monitor_mean[19:4];
+  assign monitor_words[4] = 16'(monitor_spread);
+  assign monitor_words[5] = monitor_step_fs[23:8];
+  assign monitor_words[6] = fs64(monitor_mean_fs);
+  assign monitor_words[7] = fs64($signed(monitor_spread_fs));
 
   // Band: the preset while parked, the search's trial codes in BAND and FINE, its result after.
   // Re-centring in TRACK (NORSHA architecture, section 4, O3): when the fine code stays outside
@@ -285,6 +432,5 @@ module norsha_logic #(
   end
   assign mmd_mod = 3'(mod_pins - 5'd12);
 
-  // monitor_window and div_count are for the monitor and lock detection, not built yet
 
 endmodule
