@@ -108,7 +108,8 @@ module monitor #(
   // ---- accumulation
   logic signed [19:0]         mean_now;
 
-  assign mean_now = 20'((sum_acc <<< 8) >>> log2_in_use);
+  // the sum is widened before the shift: at W = 8192 a code of 143 sums to 2^20 and more
+  assign mean_now = 20'(((ERROR_W + 22)'(sum_acc) <<< 8) >>> log2_in_use);
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -2,8 +2,8 @@
 
 // monitor at FCW 14.3 (the C3 case): an ideal DCO at 14.3 * 50 MHz divided by the behavioural
 // MMD with mash1 stepping the modulus, so DIV keeps one edge a REF cycle. Codes are a known
-// pattern, 3 + (k mod 5) - 2 (mean 3, spread 4), with every 16th code invalid and set to 900 (it
-// must not count). Windows of 64 and 8192 cycles: DIV edges = W, sum of moduli within one of
+// pattern, base + (k mod 5) - 2 (mean base, spread 4), with every 16th code invalid and set to
+// 900 (it must not count); base is 3, then 150 and -150 (a sum past 2^20 at 8192 cycles). Windows of 64 and 8192 cycles: DIV edges = W, sum of moduli within one of
 // 14.3*W, valid codes counted, mean and spread exact, and in fs through codes per Tdco = 200
 // (step 6993.0 fs): within 0.1 %. Then codes per Tdco = 150.5 at FCW 12.05 for the divider.
 module monitor_tb;
@@ -56,11 +56,11 @@ module monitor_tb;
     .done, .div_edges, .mod_sum, .n_valid, .mean, .spread, .step_fs, .mean_fs, .spread_fs
   );
 
-  int k = 0;
+  int k = 0, base = 3;
   always @(posedge refck) begin
     k++;
     error_valid = (k % 16) != 0;
-    error = error_valid ? 12'(3 + (k % 5) - 2) : 12'sd900;
+    error = error_valid ? 12'(base + (k % 5) - 2) : 12'sd900;
   end
 
   int failures = 0;
@@ -89,7 +89,7 @@ module monitor_tb;
     for (i = k - w; i < k; i++)
       if (i % 16 != 0) begin
         valid_expected++;
-        sum_codes += 3 + (i % 5) - 2;
+        sum_codes += base + (i % 5) - 2;
       end
     mean_expect = sum_codes / w;
     $display("W = %0d: edges %0d, moduli %0d (expected %.1f), valid %0d, mean %.4f, spread %0d, step %.2f fs, mean %0d fs, spread %0d fs",
@@ -101,7 +101,7 @@ module monitor_tb;
     check($abs($itor(mean) / 256.0 - mean_expect) <= 1.0 / 256.0, $sformatf("W = %0d: mean", w));
     check(spread == 12'd4, $sformatf("W = %0d: spread", w));
     check($abs($itor(step_fs) / 256.0 - expect_step) <= 0.001 * expect_step, $sformatf("W = %0d: step in fs", w));
-    check($abs($itor(mean_fs) - mean_expect * expect_step) <= 0.001 * mean_expect * expect_step + 1.0,
+    check($abs($itor(mean_fs) - mean_expect * expect_step) <= 0.001 * $abs(mean_expect * expect_step) + 1.0,
           $sformatf("W = %0d: mean in fs", w));
     check($abs($itor(spread_fs) - 4.0 * expect_step) <= 0.001 * 4.0 * expect_step + 1.0,
           $sformatf("W = %0d: spread in fs", w));
@@ -116,6 +116,11 @@ module monitor_tb;
     window(6);
     window(13);
     window(6);
+    base = 150;
+    window(13);
+    window(6);
+    base = -150;
+    window(13);
     // the divider at another word and register value: FCW 12.05 is not used by the DCO here,
     // only by the step, so only the step is checked
     fcw_int = 5'd12; fcw_frac = 20'd52429; codes_per_tdco = 16'd38528;  // 150.5
