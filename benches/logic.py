@@ -33,20 +33,23 @@ F_REF_MHZ = 50.0
 REG = {
     "CTRL": 0x00, "FCW_LO": 0x01, "FCW_HI": 0x02, "GAIN": 0x03, "DTC_OFFSET": 0x04,
     "KP": 0x05, "KI": 0x06, "BAND": 0x07, "FINE": 0x08, "TDC_W0": 0x09, "TDC_W1": 0x0A,
-    "TDC_TRIM": 0x0B, "SETPOINT": 0x0C, "CAL": 0x0D, "PHASE_OFFSET": 0x0E, "MON_WINDOW": 0x0F,
+    "TDC_TRIM": 0x0B, "SETPOINT": 0x0C, "CAL": 0x0D, "PHASE_OFFSET": 0x0E,
+    "CODES_PER_TDCO": 0x0F,
     "STATE": 0x10, "CODES": 0x11, "GAIN_NOW": 0x12, "TRIM_NOW": 0x13, "GUARD_HITS": 0x14,
-    "FLAGS": 0x15,
-    # lock detection and monitor status: not in the register map yet
-    "LOCK": None, "LOL_COUNT": None, "MON_EDGES": None, "MON_MODSUM": None,
-    "MON_MEAN": None, "MON_SPREAD": None,
+    "FLAGS": 0x15, "LOL_COUNT": 0x16,
+    "MON_EDGES": 0x18, "MON_MODSUM": 0x19, "MON_VALID": 0x1A, "MON_MEAN": 0x1B,
+    "MON_SPREAD": 0x1C, "MON_STEP_FS": 0x1D, "MON_MEAN_FS": 0x1E, "MON_SPREAD_FS": 0x1F,
 }
 CTRL_RUN, CTRL_AUTO, CTRL_CAL = 1, 1 << 6, 1 << 7
-FLAG_CAL_FAIL, FLAG_LMS, FLAG_SATURATED = 1 << 1, 1 << 2, 1 << 3
+CTRL_WINDOW_SHIFT = 8            # monitor window 2^(11:8) cycles
+FLAG_CAL_FAIL, FLAG_LMS, FLAG_SATURATED, FLAG_LOCKED = 1 << 1, 1 << 2, 1 << 3, 1 << 4
 RESET, PRESET, BIAS, BAND, FINE, ACQUIRE, ALIGN, TRACK, LOCK = range(9)
 LOCKED_STATES = (TRACK, LOCK)
 
 # status registers logged every cycle, by name
-READS = ["STATE", "CODES", "GAIN_NOW", "TRIM_NOW", "FLAGS", "GUARD_HITS"]
+READS = ["STATE", "CODES", "GAIN_NOW", "TRIM_NOW", "FLAGS", "GUARD_HITS", "LOL_COUNT"]
+MONITOR_READS = READS + ["MON_EDGES", "MON_MODSUM", "MON_VALID", "MON_MEAN", "MON_SPREAD",
+                         "MON_STEP_FS", "MON_MEAN_FS", "MON_SPREAD_FS"]
 LOG_FIELDS = ["cycle", "t_ps", "dt_ps", "period_ps", "band", "fine", "dtc", "sync", "en", "mod"]
 
 RTL = ["rtl/mash1.sv", "rtl/dtc_ctrl.sv", "rtl/loop_filter.sv", "rtl/regs.sv", "rtl/seq.sv",
@@ -208,7 +211,7 @@ def gain_word(fcw, analog):
 
 
 def start_writes(script, cycle, fcw, analog, table, cal=False, kp=0.12, ki=0.004, mu_shift=5,
-                 dtc_offset=None, gain=None):
+                 dtc_offset=None, gain=None, ctrl_extra=0):
     """Registers of a cold start on the search path, from cycle on; returns the next cycle."""
     lo, hi, _ = fcw_words(fcw)
     band_step = band_step_units(table, fcw)
@@ -222,7 +225,7 @@ def start_writes(script, cycle, fcw, analog, table, cal=False, kp=0.12, ki=0.004
         ("GAIN", gain_word(fcw, analog) if gain is None else gain),
         ("CAL", (band_step << 8) | (0 << 4) | mu_shift),
         ("FCW_LO", lo), ("FCW_HI", hi),
-        ("CTRL", CTRL_RUN | CTRL_AUTO | (CTRL_CAL if cal else 0)),
+        ("CTRL", CTRL_RUN | CTRL_AUTO | (CTRL_CAL if cal else 0) | ctrl_extra),
     ]
     for name, value in writes:
         script.write(cycle, name, value)
@@ -335,17 +338,18 @@ def case_search_sweep(runner, corner, points):
 
 
 def lock_run(runner, name, fcw, cycles, corner="tt", cal=False, analog=None, events=(),
-             writes=(), gain=None, dtc_offset=None):
+             writes=(), gain=None, dtc_offset=None, ctrl_extra=0, reads=READS):
     analog = analog or Analog()
     table = runner.tables[corner]
     script = Script()
-    start_writes(script, 1, fcw, analog, table, cal=cal, gain=gain, dtc_offset=dtc_offset)
+    start_writes(script, 1, fcw, analog, table, cal=cal, gain=gain, dtc_offset=dtc_offset,
+                 ctrl_extra=ctrl_extra)
     for text in events:
         script.event(text)
     for cycle, reg, value in writes:
         script.write(cycle, reg, value)
     script.end = cycles
-    return runner.run(name, script, corner, analog)
+    return runner.run(name, script, corner, analog, reads=reads)
 
 
 def locked_from(rows, fcw, limit_ppm=50.0, start=0, stop=None):
@@ -483,18 +487,97 @@ def case_cal_fail(runner):
     last = rows[-1]
     failures = []
     if not (last["FLAGS"] or 0) & FLAG_CAL_FAIL:
-        failures.append("CAL_FAIL not set")
+        visits = sum(1 for a, b in zip(rows, rows[1:]) if b["STATE"] == BAND and a["STATE"] != BAND)
+        tracked = any(r["STATE"] in LOCKED_STATES for r in rows)
+        failures.append(f"CAL_FAIL not set ({'reached' if tracked else 'never reached'} TRACK, "
+                        f"{visits} searches, g in use {last['GAIN_NOW'] / 64:.2f})")
     if last["GAIN_NOW"] != preset:
         failures.append(f"g in use {last['GAIN_NOW'] / 64:.2f}, not the last good 1020")
     return failures, f"CAL_FAIL {bool((last['FLAGS'] or 0) & FLAG_CAL_FAIL)}, g {last['GAIN_NOW'] / 64:.2f}"
 
 
+MONITOR_FIELDS = ["MON_EDGES", "MON_MODSUM", "MON_VALID", "MON_MEAN", "MON_SPREAD",
+                  "MON_MEAN_FS", "MON_SPREAD_FS"]
+
+
+def last_close(rows, stop):
+    """Index of the last fall before stop at which the monitor's status changed (a window closed
+    there; a window that repeats its predecessor's figures exactly is taken for it)."""
+    for i in range(stop - 1, 0, -1):
+        if any(rows[i][f] != rows[i - 1][f] for f in MONITOR_FIELDS):
+            return i
+    return None
+
+
+def monitor_window(rows, start, stop):
+    """Monitor status at rows[stop], read at the fall after its window closed, with what the
+    bench saw over rows[start:stop]: the monitor's figures and the bench's own."""
+    row = rows[stop]
+    mod_sum = row["MON_MODSUM"] | ((row["MON_VALID"] >> 14) << 16)
+    dts = [r["dt_ps"] for r in rows[start:stop] if r["dt_ps"] >= 0]
+    if len(dts) < (stop - start) // 2:
+        raise LogError("DIVD edges missing in the monitor window")
+    return {"edges": row["MON_EDGES"], "mod_sum": mod_sum, "valid": row["MON_VALID"] & 0x3FFF,
+            "mean": _signed16(row["MON_MEAN"]) / 16.0, "spread": row["MON_SPREAD"],
+            "step_fs": row["MON_STEP_FS"], "mean_fs": _signed16(row["MON_MEAN_FS"]) * 64.0,
+            "spread_fs": row["MON_SPREAD_FS"] * 64.0,
+            "dt_mean": sum(dts) / len(dts), "dt_spread": max(dts) - min(dts)}
+
+
 def case_monitor(runner):
-    """C3: monitor windows of 64 and 8192 cycles at FCW 14.3; LOL must not drop a good lock."""
-    missing = needs("LOCK", "LOL_COUNT", "MON_EDGES", "MON_MODSUM")
-    if missing:
-        return missing, ""
-    raise NotImplementedError
+    """C3: locked at FCW 14.3 (LOCK after a clean 2^13-cycle window), monitor windows of 8192 and
+    then 64 cycles: DIV edges = W, sum of moduli within one of 14.3 W, every code valid, mean code
+    within one code of the DIVD time over the TDC step, spread within two codes of the DIVD
+    times', mean in fs within 2 % of the mean code times the step, step within 1 % of the model's
+    7 ps (codes per Tdco written as Tdco over 7 ps); and LOL never drops the lock."""
+    fcw = 14.3
+    analog = Analog()
+    t_dco = T_REF_PS / fcw
+    cpt = round(t_dco / analog.tdc_step_ps * 256)
+    ctrl = CTRL_RUN | CTRL_AUTO
+    switch = 17800
+    writes = [(20, "CODES_PER_TDCO", cpt), (switch, "CTRL", ctrl | (6 << CTRL_WINDOW_SHIFT))]
+    cycles = switch + 300
+    rows = lock_run(runner, "monitor_14.3", fcw, cycles, writes=writes,
+                    ctrl_extra=13 << CTRL_WINDOW_SHIFT, reads=MONITOR_READS)
+    failures = []
+    i_lock = first_index(rows, lambda r: r["STATE"] == LOCK)
+    if i_lock is None:
+        return [f"no LOCK in {cycles} cycles (state {rows[-1]['STATE']})"], ""
+    if rows[-1]["LOL_COUNT"] != 0 or any(r["STATE"] != LOCK for r in rows[i_lock:]):
+        failures.append(f"LOL dropped a good lock ({rows[-1]['LOL_COUNT']} losses, "
+                        f"left LOCK at {first_index(rows, lambda r: r['STATE'] != LOCK, i_lock)})")
+    texts = [f"LOCK at cycle {i_lock + 1}"]
+    for w, stop in ((8192, switch - 2), (64, len(rows))):
+        close = last_close(rows, stop)
+        if close is None or close - w < i_lock - 8192 or (w == 64 and close < switch + 64):
+            failures.append(f"window {w}: no window closed in lock before cycle {stop}")
+            continue
+        # the status read at fall `close` shows the window of the falls close - w .. close - 1
+        m = monitor_window(rows, close - w, close)
+        expect = w * fcw_words(fcw)[2]
+        step_ps = analog.tdc_step_ps
+        problems = []
+        if m["edges"] != w:
+            problems.append(f"{m['edges']} DIV edges")
+        if abs(m["mod_sum"] - expect) > 1.0:
+            problems.append(f"moduli {m['mod_sum']} against {expect:.1f}")
+        if m["valid"] != w:
+            problems.append(f"{m['valid']} valid codes")
+        if abs(m["mean"] - m["dt_mean"] / step_ps) > 1.0:
+            problems.append(f"mean {m['mean']:.2f} codes, DIVD at {m['dt_mean'] / step_ps:.2f} steps")
+        if abs(m["spread"] - m["dt_spread"] / step_ps) > 2.0:
+            problems.append(f"spread {m['spread']} codes, DIVD over {m['dt_spread'] / step_ps:.1f} steps")
+        if abs(m["step_fs"] - step_ps * 1000) > 0.01 * step_ps * 1000:
+            problems.append(f"step {m['step_fs']} fs")
+        mean_fs = m["mean"] * m["step_fs"]
+        if abs(m["mean_fs"] - mean_fs) > 0.02 * abs(mean_fs) + 64:
+            problems.append(f"mean {m['mean_fs']:.0f} fs against {mean_fs:.0f}")
+        if problems:
+            failures.append(f"window {w}: " + ", ".join(problems))
+        texts.append(f"W {w}: {m['edges']} edges, moduli {m['mod_sum']} ({expect:.1f}), mean "
+                     f"{m['mean']:.2f} codes ({m['dt_mean'] / step_ps:.2f}), step {m['step_fs']} fs")
+    return failures, "; ".join(texts)
 
 
 def case_word_change(runner):

@@ -226,3 +226,41 @@ def test_band_step_units_known_answer():
     # near 800 MHz the typed band step is 0.709 % over a 236.9 kHz fine LSB: 23.9 units
     assert 21 <= step <= 26
     assert math.isfinite(step)
+
+
+# ---- monitor status
+
+def monitor_rows(n, close, edges, mod_sum, mean_q4, dt=1001.0):
+    rows = rows_of([1398.6] * n, [dt] * n)
+    for k, row in enumerate(rows):
+        after = k >= close
+        row.update({"MON_EDGES": edges if after else 0,
+                    "MON_MODSUM": (mod_sum & 0xFFFF) if after else 0,
+                    "MON_VALID": ((mod_sum >> 16) << 14 | edges) if after else 0,
+                    "MON_MEAN": (mean_q4 & 0xFFFF) if after else 0,
+                    "MON_SPREAD": 2 if after else 0, "MON_STEP_FS": 7000,
+                    "MON_MEAN_FS": 0, "MON_SPREAD_FS": 0})
+    return rows
+
+
+def test_last_close_and_monitor_window_known_answer():
+    rows = monitor_rows(9000, 8300, 8192, 117146, 143 * 16 + 8)
+    assert logic.last_close(rows, 9000) == 8300
+    m = logic.monitor_window(rows, 8300 - 8192, 8300)
+    assert m["mod_sum"] == 117146          # bits 17:16 from MON_VALID
+    assert m["valid"] == 8192
+    assert m["mean"] == pytest.approx(143.5)
+    assert m["dt_mean"] == pytest.approx(1001.0)
+
+
+def test_monitor_window_negative_mean_and_missing_edges():
+    rows = monitor_rows(200, 100, 64, 915, -3 * 16)
+    assert logic.monitor_window(rows, 36, 100)["mean"] == pytest.approx(-3.0)
+    rows = monitor_rows(200, 100, 64, 915, 0, dt=-1.0)
+    with pytest.raises(logic.LogError):
+        logic.monitor_window(rows, 36, 100)
+
+
+def test_last_close_none_when_nothing_changed():
+    rows = monitor_rows(100, 1000, 64, 915, 0)
+    assert logic.last_close(rows, 100) is None
