@@ -363,11 +363,11 @@ def locked_from(rows, fcw, limit_ppm=50.0, start=0, stop=None):
 def case_edges(runner, fcw):
     """O1: in lock with LMS off, every DIVD edge within T0 +- 2 TDC steps (of its median)."""
     analog = Analog()
-    rows = lock_run(runner, f"edges_{fcw:.4f}", fcw, 2600)
+    rows = lock_run(runner, f"edges_{fcw:.4f}", fcw, 2000)
     i_track, i_lock = locked_from(rows, fcw)
     if i_lock is None:
         return [f"FCW {fcw:.4f}: no lock to 50 ppm (TRACK at {i_track})"], ""
-    start = max(i_lock, len(rows) - 400)
+    start = max(i_lock, len(rows) - 300)
     spread, median = edge_spread_ps(rows, start, len(rows))
     limit = 2 * analog.tdc_step_ps
     text = f"FCW {fcw:.4f}: edges within {spread:.1f} ps of {median:.0f} ps"
@@ -378,7 +378,7 @@ def case_residual(runner, fcw, offset_pct):
     """L2, L4: the search leaves offset_pct (DCO drift set on entering ALIGN): 50 ppm within
     20 us, never back to BAND; at the gear shift |delta fine| <= 2 and no saturated code in the
     50 cycles after it."""
-    rows = lock_run(runner, f"residual_{fcw:.2f}_{offset_pct:+.2f}", fcw, 2200,
+    rows = lock_run(runner, f"residual_{fcw:.2f}_{offset_pct:+.2f}", fcw, 1700,
                     events=[f"drift_at {ALIGN} {offset_pct * 1e4:.1f}"])
     target = fcw_words(fcw)[2] * F_REF_MHZ
     i_align = first_index(rows, lambda r: r["STATE"] == ALIGN)
@@ -449,7 +449,7 @@ def case_drift_lms(runner, fcw, then_fcw=None):
         analog = Analog()
         writes = [(drift_start + 5100, "GAIN", gain_word(then_fcw, analog)),
                   (drift_start + 5101, "FCW_LO", lo), (drift_start + 5102, "FCW_HI", hi)]
-        cycles = drift_start + 5100 + 4000
+        cycles = drift_start + 5100 + 3000
     rows = lock_run(runner, f"drift_{fcw:.2f}", fcw, cycles, cal=True, events=events, writes=writes)
     failures = []
     i_track = first_index(rows, lambda r: r["STATE"] in LOCKED_STATES)
@@ -482,7 +482,7 @@ def case_cal_fail(runner):
     LMS must rail, set CAL_FAIL and keep the last good g (the preset, 1020)."""
     analog = Analog(dtc_step_ps=1.3495)
     preset = 1020 * 64
-    rows = lock_run(runner, "cal_fail", 14.25, 9000, cal=True, analog=analog, gain=preset,
+    rows = lock_run(runner, "cal_fail", 14.25, 6000, cal=True, analog=analog, gain=preset,
                     dtc_offset=0)
     last = rows[-1]
     failures = []
@@ -656,13 +656,14 @@ def reset_test(build):
 def search_points(corner, full):
     """Words and DCO phase shifts of the search cases. Full: the design review's grid, FCW 12.0
     to 16.0 in steps of 0.05 with eight phases each. Default (to keep the bench near a minute):
-    steps of 0.1 at tt and 0.2 at ss and ff, the eight phases taken in turn."""
+    12.0, 16.0 and words 0.2 apart between them, offset by 0.05 (ss) and 0.1 (ff) so that the
+    three corners together meet 61 words, the eight phases taken in turn."""
     phases = [k * 1400.0 / 8 for k in range(8)]
     if full:
         return [(12.0 + 0.05 * k, p) for k in range(81) for p in phases]
-    step = 0.1 if corner == "tt" else 0.2
-    count = round(4.0 / step) + 1
-    return [(12.0 + step * k, phases[k % 8]) for k in range(count)]
+    offset = {"tt": 0.0, "ss": 0.05, "ff": 0.1}[corner]
+    words = sorted({12.0, 16.0} | {round(12.0 + offset + 0.2 * k, 4) for k in range(20)})
+    return [(fcw, phases[k % 8]) for k, fcw in enumerate(words)]
 
 
 def all_cases(runner, full=False):

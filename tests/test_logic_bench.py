@@ -165,9 +165,9 @@ class FakeRunner:
 
 
 def locked_rows(spread_ps):
-    periods = [1e6 / (14.25 * 50.0)] * 2600
-    dts = [1000.0 + (spread_ps if k % 7 == 0 else 0.0) for k in range(2600)]
-    states = [6] * 500 + [7] * 2100
+    periods = [1e6 / (14.25 * 50.0)] * 2000
+    dts = [1000.0 + (spread_ps if k % 7 == 0 else 0.0) for k in range(2000)]
+    states = [6] * 500 + [7] * 1500
     return rows_of(periods, dts, states)
 
 
