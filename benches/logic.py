@@ -211,7 +211,7 @@ def gain_word(fcw, analog):
 
 
 def start_writes(script, cycle, fcw, analog, table, cal=False, kp=0.12, ki=0.004, mu_shift=5,
-                 dtc_offset=None, gain=None, ctrl_extra=0):
+                 dtc_offset=None, gain=None, ctrl_extra=0, align_k=0):
     """Registers of a cold start on the search path, from cycle on; returns the next cycle."""
     lo, hi, _ = fcw_words(fcw)
     band_step = band_step_units(table, fcw)
@@ -223,7 +223,7 @@ def start_writes(script, cycle, fcw, analog, table, cal=False, kp=0.12, ki=0.004
         ("SETPOINT", round(1000.0 / analog.tdc_step_ps)),
         ("DTC_OFFSET", offset),
         ("GAIN", gain_word(fcw, analog) if gain is None else gain),
-        ("CAL", (band_step << 8) | (0 << 4) | mu_shift),
+        ("CAL", (band_step << 8) | ((align_k & 7) << 4) | mu_shift),
         ("FCW_LO", lo), ("FCW_HI", hi),
         ("CTRL", CTRL_RUN | CTRL_AUTO | (CTRL_CAL if cal else 0) | ctrl_extra),
     ]
@@ -423,7 +423,7 @@ def case_gain_writes(runner):
         jump = max(abs(rows[j + 1]["fine"] - rows[j]["fine"]) for j in range(i - 1, i + 3))
         saturated = sum(1 for r in rows[i:i + 50] if (r["FLAGS"] or 0) & FLAG_SATURATED)
         if jump > 2 or saturated:
-            failures.append(f"{reg} = {value} at {cycle}: fine moved {jump}, {saturated} saturated")
+            failures.append(f"{reg} written to {value} at {cycle}: fine moved {jump}, {saturated} saturated")
     target = fcw_words(fcw)[2] * F_REF_MHZ
     error = ppm(mean_frequency_mhz(rows, 2450, 2600), target)
     if abs(error) > 50:
