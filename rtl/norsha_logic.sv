@@ -36,7 +36,7 @@ module norsha_logic #(
   localparam int RECENTRE_CYCLES = 16;
 
   // registers
-  logic                 run, open_loop, hold, trim_request, keep_trim, trim_load;
+  logic                 run, open_loop, hold, trim_request, keep_trim, trim_load, tdco_request;
   logic                 capture_phase, setpoint_load, enter_track, auto_start, cal_on, fcw_load;
   logic                 refused;
   logic [15:0]          tdc_trim, trim_now;
@@ -102,6 +102,9 @@ module norsha_logic #(
   logic signed [24:0] integrator, integrator_d;
   logic [7:0]  band_now;
   logic        gs_load, gs_done;
+  logic        tdco_busy, tdco_valid;
+  logic [9:0]  tdco_offset;
+  logic [15:0] tdco_measured;
   logic [15:0] gs_g;
   logic [4:0]  off_centre;
   logic        hop_up, hop_down;
@@ -110,15 +113,16 @@ module norsha_logic #(
   regs #(.WEIGHTS_W(WEIGHTS_W)) u_regs (
     .clk(refck), .rst_n,
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
-    .run, .open_loop, .hold, .trim_request, .keep_trim, .tdc_trim, .trim_load,
+    .run, .open_loop, .hold, .trim_request, .tdco_request, .keep_trim, .tdc_trim, .trim_load,
     .capture_phase, .setpoint_load, .auto_start, .cal_on, .fcw_load, .mu_shift, .align_k,
     .band_step, .phase_offset, .monitor_log2, .codes_per_tdco, .refused,
     .fcw_int, .fcw_frac, .dtc_gain, .dtc_offset, .kp, .ki,
     .band_preset, .fine_preset, .tdc_weights, .setpoint,
     .status_state(state), .status_band(band), .status_fine(fine), .status_gain(dtc_g),
     .status_trim(trim_now), .status_guard(guard_hits),
-    .status_flags({8'd0, lol_cause, locked, sat_q, lms_running, cal_fail, 1'b0}),
-    .status_lol({8'd0, lol_count}), .status_monitor(monitor_words)
+    .status_flags({6'd0, tdco_busy, tdco_valid, lol_cause, locked, sat_q, lms_running, cal_fail,
+                   1'b0}),
+    .status_lol({8'd0, lol_count}), .status_tdco(tdco_measured), .status_monitor(monitor_words)
   );
 
   seq u_seq (
@@ -165,7 +169,7 @@ module norsha_logic #(
 
   loop_filter #(.ERROR_W(ERROR_W), .FRAC(16), .FINE_MAX(FINE_MAX)) u_loop_filter (
     .clk(refck), .rst_n,
-    .preset(loop_preset || open_loop), .enable(loop_enable), .hold,
+    .preset(loop_preset || open_loop), .enable(loop_enable), .hold(hold || tdco_busy),
     .fine_preset(fine_preset_use), .error(phase_error), .error_valid(code_in),
     .kp(kp_use), .ki(ki_use), .adjust(hop_adjust),
     .fine, .fine_t, .integrator, .fine_d, .integrator_d
@@ -183,7 +187,7 @@ module norsha_logic #(
 
   dtc_ctrl #(.FRAC_W(20), .CODE_W(10), .GAIN_W(16), .GAIN_FRAC(6)) u_dtc_ctrl (
     .clk(refck), .rst_n,
-    .offset(dtc_offset), .gain(dtc_g), .residue(residue_dtc),
+    .offset(dtc_offset + tdco_offset), .gain(dtc_g), .residue(residue_dtc),
     .code(dtc_code)
   );
 
@@ -233,7 +237,8 @@ module norsha_logic #(
   logic               near_setpoint, acquire_armed;
   assign error_size    = phase_error[ERROR_W-1] ? ERROR_W'(-phase_error) : ERROR_W'(phase_error);
   assign near_setpoint = ({error_size, 9'd0} <= (ERROR_W+9)'(tdc_weights[31:16]));
-  assign guard_en = (state == 4'd5 && acquire_armed && gs_done) || (state == 4'd7) || (state == 4'd8);
+  assign guard_en = (state == 4'd5 && acquire_armed && gs_done)
+                    || ((state == 4'd7 || state == 4'd8) && !tdco_busy);
   assign code_in  = code_valid && !held;
 
   always_ff @(posedge refck or negedge rst_n) begin
@@ -349,6 +354,67 @@ module norsha_logic #(
     end
   end
 
+  // Codes per DCO period (O5 of the design review; NORSHA architecture, section 4), on request
+  // (CTRL bit 12) in TRACK or LOCK: the filter and the guard hold while the DTC offset tiles one
+  // DCO period in eight steps of g/8, each in the order a, b, b, a (a = j*g/8, b = (j+1)*g/8),
+  // which takes a steady drift out; the increments b - a summed over the eight steps are the
+  // codes per g DTC steps, one DCO period with g calibrated. An offset set at fall t acts on edge
+  // t+2, whose code is read at fall t+3. Every code must be valid and unsaturated, else the
+  // result is not taken. It sets the monitor's fs scale in place of the CODES_PER_TDCO register
+  // and reads at 0x17 (Q8.8, saturated at 255.996 codes). D0 + g must stay within the
+  // DTC's 1023 codes.
+  localparam int TDCO_STEPS = 32;           // 8 tiles x 4 edges
+  logic [5:0]  tdco_t;
+  logic signed [ERROR_W+6:0] tdco_sum;
+  logic        tdco_ok;
+  logic [4:0]  tdco_read_t;
+  logic [2:0]  tdco_j;
+  logic [1:0]  tdco_p;
+  logic [18:0] tdco_tile;
+
+  assign tdco_read_t = 5'(tdco_t - 6'd3);
+  assign tdco_j = tdco_t[4:2];
+  assign tdco_p = tdco_t[1:0];
+  // j*g/8 or (j+1)*g/8 in whole DTC steps: g is Q10.6, so /8 and the 6 fraction bits are >> 9
+  assign tdco_tile = (19'(tdco_j) + ((tdco_p == 2'd1 || tdco_p == 2'd2) ? 19'd1 : 19'd0)) * 19'(dtc_g);
+
+  always_ff @(negedge refck or negedge rst_n) begin
+    if (!rst_n) begin
+      tdco_busy <= 1'b0; tdco_valid <= 1'b0; tdco_t <= '0; tdco_sum <= '0; tdco_ok <= 1'b0;
+      tdco_offset <= '0; tdco_measured <= '0;
+    end else if (!tdco_busy) begin
+      tdco_offset <= '0;
+      if (tdco_request && (state == 4'd7 || state == 4'd8)) begin
+        tdco_busy <= 1'b1;
+        tdco_t    <= '0;
+        tdco_sum  <= '0;
+        tdco_ok   <= 1'b1;
+      end
+    end else begin
+      tdco_t <= tdco_t + 6'd1;
+      tdco_offset <= (tdco_t < 6'(TDCO_STEPS)) ? 10'((tdco_tile + 19'd256) >> 9) : '0;
+      if (tdco_t >= 6'd3 && tdco_t < 6'(TDCO_STEPS + 3)) begin
+        if (!code_in_q || sat_q)
+          tdco_ok <= 1'b0;
+        // edges with b count +, with a count -
+        if (tdco_read_t[1:0] == 2'd1 || tdco_read_t[1:0] == 2'd2)
+          tdco_sum <= tdco_sum + (ERROR_W+7)'(code_q);
+        else
+          tdco_sum <= tdco_sum - (ERROR_W+7)'(code_q);
+      end
+      if (tdco_t == 6'(TDCO_STEPS + 3)) begin
+        tdco_busy <= 1'b0;
+        tdco_offset <= '0;
+        if (tdco_ok && state != 4'd0) begin
+          // sum of (b1 + b2 - a1 - a2) = 2 x codes per g steps; Q8.8 is x 128
+          tdco_measured <= (tdco_sum > (ERROR_W+7)'(511)) ? 16'hffff
+                           : (tdco_sum < 0) ? 16'd0 : 16'(tdco_sum <<< 7);
+          tdco_valid    <= 1'b1;
+        end
+      end
+    end
+  end
+
   // Lock detection on its own window of 2^13 cycles (NORSHA architecture, section 4; C3 of the
   // design review) and the monitor over 2^CTRL[11:8] cycles; both take the code of edge n at
   // fall n+1, from the registers of rise n+1.
@@ -360,7 +426,7 @@ module norsha_logic #(
   monitor #(.COUNT_W(16), .ERROR_W(ERROR_W), .FRAC_W(20)) u_monitor (
     .clk(refck), .rst_n, .enable(lock_arm), .win_log2(monitor_log2), .div_count,
     .modulus, .error(code_q), .error_valid(code_in_q && !sat_q), .fcw_int, .fcw_frac,
-    .codes_per_tdco, .done(monitor_done), .div_edges(monitor_div_edges),
+    .codes_per_tdco(tdco_valid ? tdco_measured : codes_per_tdco), .done(monitor_done), .div_edges(monitor_div_edges),
     .mod_sum(monitor_mod_sum), .n_valid(monitor_n_valid), .mean(monitor_mean),
     .spread(monitor_spread), .step_fs(monitor_step_fs), .mean_fs(monitor_mean_fs),
     .spread_fs(monitor_spread_fs)

@@ -21,6 +21,7 @@ module regs #(
   output logic                 open_loop,
   output logic                 hold,
   output logic                 trim_request,
+  output logic                 tdco_request,
   output logic                 keep_trim,
   output logic                 capture_phase,
   output logic                 auto_start,
@@ -55,6 +56,7 @@ module regs #(
   input  logic [15:0]          status_guard,
   input  logic [15:0]          status_flags,
   input  logic [15:0]          status_lol,
+  input  logic [15:0]          status_tdco,
   input  logic [15:0]          status_monitor [0:7]
 );
 
@@ -81,6 +83,7 @@ module regs #(
   localparam logic [4:0] ADDR_GUARD_HITS = 5'h14;
   localparam logic [4:0] ADDR_FLAGS      = 5'h15;
   localparam logic [4:0] ADDR_LOL        = 5'h16;
+  localparam logic [4:0] ADDR_TDCO_NOW   = 5'h17;
   localparam logic [4:0] ADDR_MONITOR    = 5'h18;   // 0x18 to 0x1F
 
   logic [15:0] fcw_lo_shadow;
@@ -101,6 +104,7 @@ module regs #(
       open_loop     <= 1'b0;
       hold          <= 1'b0;
       trim_request  <= 1'b0;
+      tdco_request  <= 1'b0;
       keep_trim     <= 1'b0;
       capture_phase <= 1'b0;
       setpoint_load <= 1'b0;
@@ -131,6 +135,7 @@ module regs #(
       refused       <= 1'b0;
     end else begin
       trim_request <= 1'b0;
+      tdco_request <= 1'b0;
       trim_load    <= 1'b0;
       setpoint_load <= 1'b0;
       fcw_load     <= 1'b0;
@@ -148,6 +153,7 @@ module regs #(
             auto_start   <= wdata[6];
             cal_on       <= wdata[7];
             monitor_log2 <= wdata[11:8];
+            tdco_request <= wdata[12];
           end
           ADDR_FCW_LO: fcw_lo_shadow <= wdata;
           ADDR_FCW_HI:
@@ -220,6 +226,7 @@ module regs #(
       ADDR_PHASE_OFFSET: rdata = phase_offset;
       ADDR_CODES_TDCO: rdata = codes_per_tdco;
       ADDR_LOL:        rdata = status_lol;
+      ADDR_TDCO_NOW:   rdata = status_tdco;
       default:         rdata = (addr >= ADDR_MONITOR) ? status_monitor[addr[2:0]] : 16'd0;
     endcase
   end

@@ -10,9 +10,10 @@
 //   preset path: band and fine written, zero trim, capture of the phase: TRACK by cycle 40 and
 //     the same error limits.
 // A long case at FCW 14.3 (9000 cycles) must reach LOCK (a clean 2^13-cycle window of
-// lock_detect) with no loss of lock, and the monitor, over 2^8 cycles with codes per Tdco
-// written as Tdco / 6.2 ps, must read 256 DIV edges, a modulus sum of 256 * 14.3 within one, a
-// mean code within one of the setpoint and a step of 6200 fs within 1 %.
+// lock_detect) with no loss of lock; then the measurement of codes per DCO period (CTRL bit 12)
+// must give Tdco / 6.2 ps within 1 %, and the monitor, over 2^8 cycles on that scale, must read
+// 256 DIV edges, a modulus sum of 256 * 14.3 within one, a mean code within one of the setpoint
+// and a step of 6200 fs within 1 %.
 // Cases with the DTC gain preset 10 % and 20 % low and 28 % high need the gain search of
 // ACQUIRE: without it |e| swings with the residue (+-11 codes at 10 %), ACQUIRE never shifts to
 // TRACK and times out to BAND; they also check the gain found, within 1 % of Tdco / 5 ps.
@@ -63,7 +64,7 @@ module norsha_logic_tb;
   int track_at, band_again, worst, sum, taken;
 
   task automatic lock_case();
-    real fcw, step_fs, mean;
+    real fcw, step_fs, mean, tdco;
     int lock_at, cyc;
     fcw = 14.3;
     // the search path as in run_case, then a longer run and the monitor
@@ -79,7 +80,6 @@ module norsha_logic_tb;
     wr(5'h02, (14 << 4) | (int'($floor(0.3 * 1048576.0 + 0.5)) >> 16));
     wr(5'h0a, int'(6 * 53.9 / STEP_PS * 256 + 0.5));
     wr(5'h0c, int'(1000 / STEP_PS + 0.5));
-    wr(5'h0f, int'(1e12 / (fcw * 50e6) / STEP_PS * 256 + 0.5));
     wr(5'h00, 16'h0841);   // run, auto, monitor window 2^8
     lock_at = -1;
     for (cyc = 0; cyc < 9000; cyc++) begin
@@ -87,12 +87,19 @@ module norsha_logic_tb;
       #1;
       if (u.state == 4'd8 && lock_at < 0) lock_at = cyc;
     end
+    wr(5'h00, 16'h1841);   // and measure codes per DCO period
+    repeat (60) @(posedge refck);
+    tdco = u.tdco_measured / 256.0;
+    repeat (600) @(posedge refck);
+    #1;
     step_fs = u.monitor_step_fs / 256.0;
     mean = u.monitor_mean / 256.0;
-    $display("lock: fcw %.4f: LOCK at cycle %0d, state %0d, LOL count %0d; monitor %0d edges, modulus sum %0d, %0d valid, mean %.2f codes, spread %0d, step %.1f fs",
-             fcw, lock_at, u.state, u.lol_count, u.monitor_div_edges, u.monitor_mod_sum,
-             u.monitor_n_valid, mean, u.monitor_spread, step_fs);
+    $display("lock: fcw %.4f: LOCK at cycle %0d, state %0d, LOL count %0d; codes per Tdco %.2f (%0d, Tdco / 6.2 ps %.2f); monitor %0d edges, modulus sum %0d, %0d valid, mean %.2f codes, spread %0d, step %.1f fs",
+             fcw, lock_at, u.state, u.lol_count, tdco, u.tdco_valid, 1e12 / (fcw * 50e6) / STEP_PS,
+             u.monitor_div_edges, u.monitor_mod_sum, u.monitor_n_valid, mean, u.monitor_spread,
+             step_fs);
     if (lock_at < 0 || u.state != 4'd8 || u.lol_count != 0 || u.monitor_div_edges != 256
+        || !u.tdco_valid || $abs(tdco - 1e12 / (fcw * 50e6) / STEP_PS) > 0.01 * 1e12 / (fcw * 50e6) / STEP_PS
         || $abs(real'(u.monitor_mod_sum) - 256 * fcw) > 1.0 || u.monitor_n_valid != 256
         || $abs(mean - real'(int'(1000 / STEP_PS + 0.5))) > 1.0
         || $abs(step_fs - 1000.0 * STEP_PS) > 0.01 * 1000.0 * STEP_PS) begin
