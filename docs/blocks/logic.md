@@ -23,7 +23,8 @@ The MMD `sync` release also acts on the rising edge.
 | `monitor` | rtl/monitor.sv | DIV count, sum of moduli, mean and spread of the codes, in fs |
 
 Not built yet: the forced one-cycle modulus change for g at words with rare carries, and the
-measurements of codes per lap and codes per DCO period in ALIGN (both are registers for now).
+measurement of codes per lap in ALIGN (a register for now). Codes per DCO period are measured on
+request in TRACK (below), not in ALIGN.
 
 ## Ports of `norsha_logic`
 
@@ -164,6 +165,16 @@ word: by the residue's own carries it finds nothing at a word whose carries are 
 about 1/24 or over 23/24), where g stays at its preset; the forced modulus change for those words
 is not built yet.
 
+Codes per DCO period (O5 of the project's design review), on request (CTRL bit 12) in TRACK or
+LOCK: the filter and the guard hold while the DTC offset tiles one DCO period in eight steps of
+g/8, each in the order a, b, b, a (a = j·g/8, b = (j+1)·g/8, whole DTC steps), which takes a
+steady drift out; the increments summed over the eight tiles are the codes per g DTC steps, one
+DCO period once g is calibrated. An offset set at fall t acts on edge t+2, whose code is read at
+fall t+3; 35 cycles in all. If any of the 32 codes is invalid or saturated the result is not
+taken. The result reads at 0x17 (Q8.8, saturated at 255.996 codes: a step under 6.5 ps at
+600 MHz overflows it) and sets the monitor's fs scale in place of the CODES_PER_TDCO register.
+D0 + g must stay within the DTC's 1023 codes.
+
 k is the signed 3-bit field of CAL (−4…3), 0 after reset. The MMD's first DIV edge after the
 release comes on its M-th DCO edge, up to one DCO period before M·Tdco, so the first DIVD lands up
 to one DCO period early of D0's position; k = −1 puts it late instead. Measuring k, g, codes per lap
@@ -175,7 +186,7 @@ All registers are 16 bits wide; writes are sampled at REF fall.
 
 | addr | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0x00 | CTRL | 0 run, 1 open_loop, 2 hold, 3 trim, 4 keep_trim, 5 capture_phase, 6 auto, 7 cal_on, 11:8 monitor window | 0 (window 6) | trim is a one-cycle request and reads back 0; keep_trim skips the zero trim in ALIGN and keeps the trim loaded through TDC_TRIM; capture_phase takes the code of the first TRACK cycle of the preset path as the setpoint; auto selects the search path; cal_on lets `dtc_lms` learn in TRACK; the monitor window is 2^(11:8) cycles, 6 to 13 |
+| 0x00 | CTRL | 0 run, 1 open_loop, 2 hold, 3 trim, 4 keep_trim, 5 capture_phase, 6 auto, 7 cal_on, 11:8 monitor window, 12 measure codes per DCO period | 0 (window 6) | trim and bit 12 are one-cycle requests and read back 0; keep_trim skips the zero trim in ALIGN and keeps the trim loaded through TDC_TRIM; capture_phase takes the code of the first TRACK cycle of the preset path as the setpoint; auto selects the search path; cal_on lets `dtc_lms` learn in TRACK; the monitor window is 2^(11:8) cycles, 6 to 13 |
 | 0x01 | FCW_LO | α[15:0] | 0 | shadow only |
 | 0x02 | FCW_HI | 8:4 N, 3:0 α[19:16] | 14, 0 | writing it moves N, α and the GAIN shadow into use at that fall and presets g; a word below 12.0 or above 16.0 (with the FCW_LO shadow) is refused |
 | 0x03 | GAIN | g, Q10.6 | 0 | shadow, taken with FCW_HI |
@@ -190,14 +201,15 @@ All registers are 16 bits wide; writes are sampled at REF fall.
 | 0x0C | SETPOINT | signed TDC codes | 0 | phase setpoint T0: the loop error is the trimmed code less this |
 | 0x0D | CAL | 3:0 mu_shift, 6:4 k (signed), 15:8 B | 10, 0, 0 | LMS step 2^−mu_shift; first modulus N − k after the ALIGN release; band step in fine LSBs for re-centring (0: off) |
 | 0x0E | PHASE_OFFSET | signed TDC codes | 0 | added to the setpoint: an injected phase offset |
-| 0x0F | CODES_PER_TDCO | Q8.8 | 0 | TDC codes in one DCO period, for the monitor's fs figures (to be measured in ALIGN; written by the host until then) |
+| 0x0F | CODES_PER_TDCO | Q8.8 | 0 | TDC codes in one DCO period, for the monitor's fs figures until a measurement (CTRL bit 12) has been taken |
 | 0x10 | STATE | 3:0 | | sequencer state (read only) |
 | 0x11 | CODES | 14:8 fine, 7:0 band | | codes in use (read only) |
 | 0x12 | GAIN_NOW | g | | DTC gain in use, from `dtc_lms` (read only) |
 | 0x13 | TRIM_NOW | | | trim in use (read only) |
 | 0x14 | GUARD_HITS | 15:0 | 0 | codes held out by the guard since reset, saturating (read only) |
-| 0x15 | FLAGS | 0 refused, 1 CAL_FAIL, 2 LMS running, 3 TDC saturated, 4 locked, 7:5 cause of the last loss of lock (bit 5 saturation, 6 count, 7 band rail) | 0 | refused: the last write was out of range and the old value was kept; it clears at the next write that is taken (read only) |
+| 0x15 | FLAGS | 0 refused, 1 CAL_FAIL, 2 LMS running, 3 TDC saturated, 4 locked, 7:5 cause of the last loss of lock (bit 5 saturation, 6 count, 7 band rail), 8 codes per DCO period measured, 9 measuring | 0 | refused: the last write was out of range and the old value was kept; it clears at the next write that is taken (read only) |
 | 0x16 | LOL | 7:0 | 0 | losses of lock since reset, saturating (read only) |
+| 0x17 | CODES_PER_TDCO_NOW | Q8.8 | 0 | codes per DCO period, measured (read only) |
 | 0x18 | MON_DIV_EDGES | 15:0 | 0 | monitor, last closed window: DIV edges (read only, as 0x19 to 0x1F) |
 | 0x19 | MON_MOD_SUM | 15:0 | 0 | sum of the moduli launched, bits 15:0 |
 | 0x1A | MON_VALID | 15:14 sum bits 17:16, 13:0 valid codes | 0 | |
@@ -208,7 +220,7 @@ All registers are 16 bits wide; writes are sampled at REF fall.
 | 0x1F | MON_SPREAD_FS | 64 fs units | 0 | spread in fs, saturated |
 
 The map is backward compatible: addresses 0x00 to 0x14 keep their meaning; 0x0D to 0x0F, 0x15 to
-0x1F and CTRL bits 6 to 11 are new; 0x17 reads 0. Two changes of behaviour: an FCW_HI write outside 12.0…16.0 is
+0x1F and CTRL bits 6 to 12 are new. Two changes of behaviour: an FCW_HI write outside 12.0…16.0 is
 refused (it was clamped), and a fine preset above 64, KP = 0 or TDC_W1 = 0 is refused.
 
 A frequency word is written as FCW_LO (and GAIN) first and FCW_HI last. Until FCW_HI is written
@@ -274,7 +286,7 @@ not (lock_detect_tb and monitor_tb, not built yet). Run here, all pass:
 | dtc_ctrl_tb | D0 + round(g·r) at r = 0, ¼, ½, ¾ and 1 − 2⁻²⁰, every 0x777th residue within one step of the full-width product (0 or −1), growth with r, saturation at 1023 |
 | regs_fcw_tb | word at 15.9 in use (90 carries in 100 cycles), spaced writes of GAIN and FCW_LO leave 15.9 and the gain in use for 60 cycles, FCW_HI moves to 16.0 and the new gain at one fall, then modulus 16 every cycle; 17.x, 16 + 2⁻²⁰·0x1234 and 10.x refused with the flag and 16.0 kept, 12.x taken and the flag cleared; fine preset 65 refused, 64 taken |
 | lock_detect_tb, monitor_tb, dtc_lms_tb, freq_search_tb | the module benches of rtl/lock_detect.sv, monitor.sv, dtc_lms.sv and freq_search.sv (their block's own benches, run by tests/rtl/run_modules.py) |
-| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from five DCO start phases, and at 14.3, 13.55 and 15.45 with the DTC gain preset 10 % low, 20 % low and 28 % high, reaches TRACK at cycles 564 to 724 (11.3 to 14.5 µs after the run write; the limit is 800) with no return to BAND and no guard hit, \|e\| ≤ 3 codes over the last 200 cycles, mean within 0.03 code, the gain in use within 1 % of Tdco / 5 ps (found within 0.3 %); preset path at 14.25 in TRACK at cycle 20; at 14.3 over 9000 cycles: LOCK at cycle 8911, no loss of lock, monitor over 2^8 cycles 256 DIV edges, modulus sum 3661 (256 · 14.3 = 3660.8), mean code 162.00 on a setpoint of 162, step 6200.0 fs |
+| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from five DCO start phases, and at 14.3, 13.55 and 15.45 with the DTC gain preset 10 % low, 20 % low and 28 % high, reaches TRACK at cycles 564 to 724 (11.3 to 14.5 µs after the run write; the limit is 800) with no return to BAND and no guard hit, \|e\| ≤ 3 codes over the last 200 cycles, mean within 0.03 code, the gain in use within 1 % of Tdco / 5 ps (found within 0.3 %); preset path at 14.25 in TRACK at cycle 20; at 14.3 over 9000 cycles: LOCK at cycle 8912, no loss of lock; then codes per DCO period measured 224.00 against Tdco / 6.2 ps = 225.58 (−0.7 %, limit 1 %), and the monitor over 2^8 cycles on that scale: 256 DIV edges, modulus sum 3661 (256 · 14.3 = 3660.8), mean code 162.00 on a setpoint of 162, step 6243.8 fs (+0.7 %) |
 
 The mash1 bench was also run once against a copy of `mash1` whose lag residue took the new value
 instead of the old one, and failed (2040 failed checks), as it should. norsha_logic_tb was run once
@@ -303,8 +315,7 @@ synthesises in 6 s, and the whole logic before the monitor and lock detection in
 cells; 7872 before the search, the LMS and the gain search, with the narrowed readout). The DTC path multiplies g by
 the top 12 residue bits (16 × 12), within a quarter step of the full product.
 
-Not built yet: lock and loss-of-lock detection (LOCK), the monitor, the forced modulus change for
-g at words with rare carries (C1), the measurements of codes per lap (C2) and codes per DCO
-period (O5), the refinement of the re-centring step B
+Not built yet: the forced modulus change for g at words with rare carries (C1), the measurement
+of codes per lap (C2), the refinement of the re-centring step B
 after a hop, and the reset test on unknown outputs. The closed loop around the model is described
 in the model's block note.
