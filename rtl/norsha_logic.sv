@@ -453,13 +453,50 @@ module norsha_logic #(
   // Band: the preset while parked, the search's trial codes in BAND and FINE, its result after.
   // Re-centring in TRACK (NORSHA architecture, section 4, O3): when the fine code stays outside
   // F/4...3F/4 for 16 cycles, the band steps toward the centre and the integrator moves by
-  // -+B fine LSBs at the same rise. B is the CAL register's band step; 0 turns re-centring off.
+  // -+B fine LSBs at the same rise. B starts from the CAL register's band step (0 turns
+  // re-centring off) and is refined after each hop: 64 cycles on, the loop has settled, and the
+  // integrator's move since the hop is what B missed by (an up hop that moved I by -B too much
+  // sees I creep back up); half of it is taken into B. A register write of B takes effect at once.
+  localparam int SETTLE_CYCLES = 64;
+  logic [7:0]  b_now, b_written;
+  logic        hop_was_up, refining;
+  logic [6:0]  since_hop;
+  logic signed [8:0]  i_at_hop, i_moved;
+  logic signed [9:0]  b_next;
+
+  assign i_moved = 9'(integrator >>> 16) - i_at_hop;
+  assign b_next  = $signed({2'b00, b_now}) + (hop_was_up ? -(10'(i_moved) >>> 1) : (10'(i_moved) >>> 1));
+
+  always_ff @(posedge refck or negedge rst_n) begin
+    if (!rst_n) begin
+      b_now <= '0; b_written <= '0; hop_was_up <= 1'b0; refining <= 1'b0; since_hop <= '0;
+      i_at_hop <= '0;
+    end else begin
+      b_written <= band_step;
+      if ((state != 4'd7 && state != 4'd8) || band_step != b_written) begin
+        b_now    <= band_step;
+        refining <= 1'b0;
+      end else if (hop_up || hop_down) begin
+        hop_was_up <= hop_up;
+        refining   <= 1'b1;
+        since_hop  <= '0;
+        i_at_hop   <= 9'(integrator_d >>> 16);
+      end else if (refining) begin
+        since_hop <= since_hop + 7'd1;
+        if (since_hop == 7'(SETTLE_CYCLES - 1)) begin
+          refining <= 1'b0;
+          b_now    <= (b_next < 10'sd1) ? 8'd1 : (b_next > 10'sd255) ? 8'd255 : 8'(b_next);
+        end
+      end
+    end
+  end
+
   assign hop_up   = off_centre == 5'(RECENTRE_CYCLES) && fine > 7'(3 * FINE_MAX / 4)
                     && band_now != 8'hff;
   assign hop_down = off_centre == 5'(RECENTRE_CYCLES) && fine < 7'(FINE_MAX / 4)
                     && band_now != 8'h00;
-  assign hop_adjust = hop_up ? -$signed({1'b0, band_step}) :
-                      hop_down ? $signed({1'b0, band_step}) : 9'sd0;
+  assign hop_adjust = hop_up ? -$signed({1'b0, b_now}) :
+                      hop_down ? $signed({1'b0, b_now}) : 9'sd0;
 
   always_ff @(posedge refck or negedge rst_n) begin
     if (!rst_n) begin
@@ -474,7 +511,7 @@ module norsha_logic #(
         band_now <= band_now + 8'd1;
       else if (hop_down)
         band_now <= band_now - 8'd1;
-      if ((state != 4'd7 && state != 4'd8) || band_step == '0 || hold || hop_up || hop_down
+      if ((state != 4'd7 && state != 4'd8) || b_now == '0 || hold || tdco_busy || hop_up || hop_down
           || (fine >= 7'(FINE_MAX / 4) && fine <= 7'(3 * FINE_MAX / 4)))
         off_centre <= '0;
       else if (off_centre != 5'(RECENTRE_CYCLES))

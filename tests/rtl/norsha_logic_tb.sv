@@ -14,6 +14,11 @@
 // must give Tdco / 6.2 ps within 1 %, and the monitor, over 2^8 cycles on that scale, must read
 // 256 DIV edges, a modulus sum of 256 * 14.3 within one, a mean code within one of the setpoint
 // and a step of 6200 fs within 1 %.
+// A drift case at FCW 14.25 with the band step B written 40 % large (34 fine LSBs): the DCO
+// drifts -3 ppm a cycle for 6000 cycles (-18000 ppm); band re-centring must hop at least twice,
+// the loop never leave TRACK or LOCK, |e| stay within 30 codes (under half a lap) outside the
+// 200 cycles after each hop, the peak after the second hop be smaller than after the first (B
+// refined in between), and B end within 15 % of the band step measured on the table.
 // Cases with the DTC gain preset 10 % and 20 % low and 28 % high need the gain search of
 // ACQUIRE: without it |e| swings with the residue (+-11 codes at 10 %), ACQUIRE never shifts to
 // TRACK and times out to BAND; they also check the gain found, within 1 % of Tdco / 5 ps.
@@ -62,6 +67,67 @@ module norsha_logic_tb;
 
   // one case; returns through the globals below
   int track_at, band_again, worst, sum, taken;
+
+  task automatic drift_case();
+    real fcw, drift, lsb, step_lsb;
+    int hops, cyc, worst_e, left, since, peak [0:7];
+    fcw = 14.25;
+    rst_n = 1'b0;
+    u_dco.set_drift(0.0);
+    u_dco.set_start(250.0);
+    repeat (3) @(posedge refck);
+    rst_n = 1'b1;
+    wr(5'h05, int'(0.09 * fcw * 50e6 * STEP_PS * 1e-12 / (185e3 * 20e-9) * 4096 + 0.5));
+    wr(5'h06, int'(0.09 * fcw * 50e6 * STEP_PS * 1e-12 / (185e3 * 20e-9) * 0.09 / 2.56 * 65536 + 0.5));
+    wr(5'h04, 150);
+    wr(5'h03, int'(1e12 / (fcw * 50e6) / 5.0 * 64 + 0.5));
+    wr(5'h01, 16'h0000);
+    wr(5'h02, (14 << 4) | 4'h4);
+    wr(5'h0a, int'(6 * 53.9 / STEP_PS * 256 + 0.5));
+    wr(5'h0c, int'(1000 / STEP_PS + 0.5));
+    wr(5'h0d, (34 << 8) | 10);
+    wr(5'h00, 16'h0041);
+    hops = 0;
+    since = 100000;
+    foreach (peak[i]) peak[i] = 0;
+    worst_e = 0;
+    left = 0;
+    drift = 0.0;
+    for (cyc = 0; cyc < 7000; cyc++) begin
+      @(posedge refck);
+      #1;
+      if (u.hop_up || u.hop_down) begin
+        hops++;
+        since = 0;
+      end else
+        since++;
+      if (hops > 0 && hops <= 8 && since < 200) begin
+        if (u.error_q > peak[hops - 1]) peak[hops - 1] = u.error_q;
+        if (-u.error_q > peak[hops - 1]) peak[hops - 1] = -u.error_q;
+      end
+      if (cyc >= 800 && since >= 200) begin
+        if (cyc < 6800) begin
+          drift = drift - 3.0;
+          u_dco.set_drift(drift);
+        end
+        if (u.error_q > worst_e) worst_e = u.error_q;
+        if (-u.error_q > worst_e) worst_e = -u.error_q;
+      end
+      if (cyc >= 800 && u.state != 4'd7 && u.state != 4'd8) left++;
+    end
+    // the band step at the last band, in fine LSBs, from the table at fine 32
+    lsb = (1e6 / u_dco.t_fine64[band] - 1e6 / u_dco.t_fine0[band]) / 64.0;
+    step_lsb = (1e6 / (u_dco.t_fine0[band] + (u_dco.t_fine64[band] - u_dco.t_fine0[band]) / 2.0)
+                - 1e6 / (u_dco.t_fine0[band - 1] + (u_dco.t_fine64[band - 1] - u_dco.t_fine0[band - 1]) / 2.0)) / lsb;
+    $display("drift: fcw %.4f: %0d hops, band %0d, cycles out of TRACK and LOCK %0d, |e| <= %0d away from hops, peak |e| in the 200 cycles after each hop %0d %0d %0d, B %0d against a band step of %.1f fine LSBs",
+             fcw, hops, band, left, worst_e, peak[0], peak[1], peak[2], u.b_now, step_lsb);
+    if (hops < 2 || left != 0 || worst_e > 30 || peak[1] >= peak[0]
+        || $abs(u.b_now - step_lsb) > 0.15 * step_lsb) begin
+      $display("FAIL drift");
+      failures++;
+    end
+    u_dco.set_drift(0.0);
+  endtask
 
   task automatic lock_case();
     real fcw, step_fs, mean, tdco;
@@ -192,6 +258,7 @@ module norsha_logic_tb;
     run_case("g_low_20pct", 13.55, 900.0, 1, 0.8, 0, 0, 0);
     run_case("g_high_28pct", 15.45, 200.0, 1, 1.28, 0, 0, 0);
     lock_case();
+    drift_case();
     $display("failures %0d, listed misses %0d", failures, misses);
     if (failures == 0) $display("PASS norsha_logic_tb");
     $finish;

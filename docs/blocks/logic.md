@@ -106,8 +106,11 @@ TRACK it updates once per code that entered (valid and not held out by the guard
 
 Band re-centring (NORSHA architecture, section 4): in TRACK, when the fine code stays below F/4
 (16) or above 3F/4 (48) for 16 cycles, the band steps one toward the centre and I moves by ∓B fine
-LSBs at the same rise. B is the band step of the CAL register; B = 0 turns re-centring off (its
-reset value, so the preset path is unchanged). Refining B after each hop is not built yet.
+LSBs at the same rise. B starts from the band step of the CAL register; B = 0 turns re-centring
+off (its reset value, so the preset path is unchanged unless the host writes it). After each hop
+B is refined: 64 cycles on, the integrator's move since the hop is what B missed by, and half of it
+is taken into B. A write of the register's B takes effect at once. Measuring B at the end of FINE
+is not built: B comes from the register.
 
 The default gains are those of the NORSHA architecture, section 1: KP = 0.12 (492) and KI = 0.004
 (262), for Kdco = 190 kHz per LSB and a TDC step of 7 ps at 712.5 MHz. With the loop delay of 2.0
@@ -286,7 +289,7 @@ not (lock_detect_tb and monitor_tb, not built yet). Run here, all pass:
 | dtc_ctrl_tb | D0 + round(g·r) at r = 0, ¼, ½, ¾ and 1 − 2⁻²⁰, every 0x777th residue within one step of the full-width product (0 or −1), growth with r, saturation at 1023 |
 | regs_fcw_tb | word at 15.9 in use (90 carries in 100 cycles), spaced writes of GAIN and FCW_LO leave 15.9 and the gain in use for 60 cycles, FCW_HI moves to 16.0 and the new gain at one fall, then modulus 16 every cycle; 17.x, 16 + 2⁻²⁰·0x1234 and 10.x refused with the flag and 16.0 kept, 12.x taken and the flag cleared; fine preset 65 refused, 64 taken |
 | lock_detect_tb, monitor_tb, dtc_lms_tb, freq_search_tb | the module benches of rtl/lock_detect.sv, monitor.sv, dtc_lms.sv and freq_search.sv (their block's own benches, run by tests/rtl/run_modules.py) |
-| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from five DCO start phases, and at 14.3, 13.55 and 15.45 with the DTC gain preset 10 % low, 20 % low and 28 % high, reaches TRACK at cycles 564 to 724 (11.3 to 14.5 µs after the run write; the limit is 800) with no return to BAND and no guard hit, \|e\| ≤ 3 codes over the last 200 cycles, mean within 0.03 code, the gain in use within 1 % of Tdco / 5 ps (found within 0.3 %); preset path at 14.25 in TRACK at cycle 20; at 14.3 over 9000 cycles: LOCK at cycle 8912, no loss of lock; then codes per DCO period measured 224.00 against Tdco / 6.2 ps = 225.58 (−0.7 %, limit 1 %), and the monitor over 2^8 cycles on that scale: 256 DIV edges, modulus sum 3661 (256 · 14.3 = 3660.8), mean code 162.00 on a setpoint of 162, step 6243.8 fs (+0.7 %) |
+| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from five DCO start phases, and at 14.3, 13.55 and 15.45 with the DTC gain preset 10 % low, 20 % low and 28 % high, reaches TRACK at cycles 564 to 724 (11.3 to 14.5 µs after the run write; the limit is 800) with no return to BAND and no guard hit, \|e\| ≤ 3 codes over the last 200 cycles, mean within 0.03 code, the gain in use within 1 % of Tdco / 5 ps (found within 0.3 %); preset path at 14.25 in TRACK at cycle 20; at 14.3 over 9000 cycles: LOCK at cycle 8912, no loss of lock; then codes per DCO period measured 224.00 against Tdco / 6.2 ps = 225.58 (−0.7 %, limit 1 %), and the monitor over 2^8 cycles on that scale: 256 DIV edges, modulus sum 3661 (256 · 14.3 = 3660.8), mean code 162.00 on a setpoint of 162, step 6243.8 fs (+0.7 %); a drift of −3 ppm a cycle over 6000 cycles at 14.25 with B written as 34 fine LSBs: 2 hops, never out of TRACK or LOCK, \|e\| ≤ 8 codes outside the 200 cycles after a hop, peak \|e\| 72 codes after the first hop and 37 after the second, B refined to 26 against a band step of 24.0 on the table |
 
 The mash1 bench was also run once against a copy of `mash1` whose lag residue took the new value
 instead of the old one, and failed (2040 failed checks), as it should. norsha_logic_tb was run once
@@ -316,6 +319,6 @@ cells; 7872 before the search, the LMS and the gain search, with the narrowed re
 the top 12 residue bits (16 × 12), within a quarter step of the full product.
 
 Not built yet: the forced modulus change for g at words with rare carries (C1), the measurement
-of codes per lap (C2), the refinement of the re-centring step B
-after a hop, and the reset test on unknown outputs. The closed loop around the model is described
+of codes per lap (C2), the measurement of the re-centring step B at the end of FINE, and the
+reset test on unknown outputs. The closed loop around the model is described
 in the model's block note.
