@@ -5,8 +5,8 @@
 // launched, so f = mod_sum/W * fref while div_edges = W; and it takes the mean (8 fraction bits)
 // and the spread (largest less smallest) of the valid trimmed TDC codes. Both are also given in
 // femtoseconds through the TDC step in fs, Tdco / (codes per Tdco) = 2e7 fs / (FCW * codes per
-// Tdco), which a serial divider works out again every 64 cycles from the word in use and the
-// codes-per-Tdco register. Windows follow each other without a gap while enable is high; a
+// Tdco), which a serial divider works out again every 78 cycles from the word in use and the
+// codes-per-Tdco register; the products into fs are serial too (24 cycles after each window). Windows follow each other without a gap while enable is high; a
 // change of win_log2 or enable low restarts the window.
 //
 // Ports (all at REF fall):
@@ -17,7 +17,9 @@
 //   error, error_valid  trimmed TDC code of this fall and whether it counts
 //   fcw_int, fcw_frac   word in use (for the DCO period)
 //   codes_per_tdco  TDC codes in one DCO period, unsigned Q8.8 (measured in ALIGN)
-//   done            one-cycle pulse: the outputs below hold the window just closed
+//   done            one-cycle pulse, 25 cycles after a window closed: the outputs below hold
+//                   that window (the counts, mean and spread from its close, the fs figures
+//                   from then on)
 //   div_edges       DIV edges in the window
 //   mod_sum         sum of the moduli launched in the window (DCO cycles)
 //   n_valid         valid codes in the window (complete when it equals W)
@@ -66,47 +68,84 @@ module monitor #(
   assign log2_now = (win_log2 < 4'd6) ? 4'd6 : (win_log2 > 4'd13) ? 4'd13 : win_log2;
   assign length   = 14'(1) << log2_in_use;
 
-  // ---- TDC step in fs: 2e7 * 2^36 / (fcw (Q5.20) * codes_per_tdco (Q8.8)), Q.8 fs
+  // ---- TDC step in fs: 2e7 * 2^36 / (fcw (Q5.20) * codes_per_tdco (Q8.8)), Q.8 fs.
+  // Serial, one bit a cycle, again and again: 16 cycles form the denominator by shift and add,
+  // 61 cycles divide (restoring), one stores the step: an update every 78 cycles.
   localparam int NUM_W = 61;
   localparam int DEN_W = 41;
+  localparam int Q_W = 24;
   localparam logic [NUM_W-1:0] NUMERATOR = NUM_W'(64'd20000000) << 36;
   logic [DEN_W-1:0] denominator;
-  logic [NUM_W-1:0] dividend, quotient;
+  logic [NUM_W-1:0] dividend;
+  logic [Q_W-1:0]   quotient;
+  logic             q_over;
   logic [DEN_W:0]   remainder, trial;
-  logic [5:0]       div_step;
+  logic [6:0]       div_step;
+  logic [24:0]      fcw_word;
+  logic [15:0]      cpt_shift;
 
-  assign denominator = DEN_W'({fcw_int, fcw_frac}) * DEN_W'(codes_per_tdco);
+  localparam int MUL_CYCLES = 16;
+  localparam int DIV_END = MUL_CYCLES + NUM_W;
+
   assign trial = {remainder[DEN_W-1:0], dividend[NUM_W-1]} - {1'b0, denominator};
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      dividend  <= NUMERATOR;
-      quotient  <= '0;
-      remainder <= '0;
-      div_step  <= '0;
-      step_fs   <= '0;
-    end else if (div_step == 6'(NUM_W)) begin
-      step_fs   <= (denominator == '0 || quotient > NUM_W'(24'hffffff)) ? 24'hffffff : 24'(quotient);
-      dividend  <= NUMERATOR;
-      quotient  <= '0;
-      remainder <= '0;
-      div_step  <= '0;
-    end else begin
-      // restoring division, one numerator bit a cycle
+      denominator <= '0;
+      fcw_word    <= '0;
+      cpt_shift   <= '0;
+      dividend    <= NUMERATOR;
+      quotient    <= '0;
+      q_over      <= 1'b0;
+      remainder   <= '0;
+      div_step    <= '0;
+      step_fs     <= '0;
+    end else if (div_step == 7'd0) begin
+      // take the word and the register, start the product
+      denominator <= '0;
+      fcw_word    <= {fcw_int, fcw_frac};
+      cpt_shift   <= codes_per_tdco;
+      dividend    <= NUMERATOR;
+      quotient    <= '0;
+      q_over      <= 1'b0;
+      remainder   <= '0;
+      div_step    <= 7'd1;
+    end else if (div_step <= 7'(MUL_CYCLES)) begin
+      // denominator = fcw * codes per Tdco, one bit of the register a cycle, MSB first
+      denominator <= (denominator << 1) + (cpt_shift[15] ? DEN_W'(fcw_word) : '0);
+      cpt_shift   <= cpt_shift << 1;
+      div_step    <= div_step + 1'b1;
+    end else if (div_step <= 7'(DIV_END)) begin
+      // restoring division, one numerator bit a cycle; a quotient past Q_W bits saturates
       dividend <= dividend << 1;
       if (!trial[DEN_W]) begin
         remainder <= trial;
-        quotient  <= (quotient << 1) | NUM_W'(1);
+        quotient  <= (quotient << 1) | Q_W'(1);
       end else begin
         remainder <= {remainder[DEN_W-1:0], dividend[NUM_W-1]};
         quotient  <= quotient << 1;
       end
+      if (quotient[Q_W-1])
+        q_over <= 1'b1;
       div_step <= div_step + 1'b1;
+    end else begin
+      step_fs  <= (denominator == '0 || q_over) ? '1 : quotient;
+      div_step <= '0;
     end
   end
 
   // ---- accumulation
   logic signed [19:0]         mean_now;
+
+  // ---- fs figures: products by shift and add over the step's 24 bits, MSB first, after each
+  // window (24 cycles, inside the shortest window); done rises when they are in
+  logic signed [ERROR_W+13:0] sum_held;
+  logic [ERROR_W-1:0]         spread_held;
+  logic [23:0]                step_held;
+  logic [3:0]                 log2_held;
+  logic signed [ERROR_W+37:0] mean_prod;
+  logic [ERROR_W+23:0]        spread_prod;
+  logic [4:0]                 mul_bit;      // 0 idle, 1..24 a bit of the step, 25 finish
 
   // the sum is widened before the shift: at W = 8192 a code of 143 sums to 2^20 and more
   assign mean_now = 20'(((ERROR_W + 22)'(sum_acc) <<< 8) >>> log2_in_use);
@@ -131,22 +170,46 @@ module monitor #(
       spread      <= '0;
       mean_fs     <= '0;
       spread_fs   <= '0;
+      sum_held    <= '0;
+      spread_held <= '0;
+      step_held   <= '0;
+      log2_held   <= 4'd6;
+      mean_prod   <= '0;
+      spread_prod <= '0;
+      mul_bit     <= '0;
     end else begin
       done <= 1'b0;
+      if (mul_bit != 5'd0 && mul_bit <= 5'd24) begin
+        mean_prod   <= (mean_prod <<< 1)
+                       + (step_held[5'd24 - mul_bit] ? (ERROR_W + 38)'(sum_held) : '0);
+        spread_prod <= (spread_prod << 1)
+                       + (step_held[5'd24 - mul_bit] ? (ERROR_W + 24)'(spread_held) : '0);
+        mul_bit     <= mul_bit + 5'd1;
+      end else if (mul_bit == 5'd25) begin
+        mean_fs   <= 32'(mean_prod >>> (8 + log2_held));
+        spread_fs <= 32'(spread_prod >> 8);
+        done      <= 1'b1;
+        mul_bit   <= '0;
+      end
       if (!enable || log2_now != log2_in_use) begin
         started     <= 1'b0;
         log2_in_use <= log2_now;
       end else begin
         if (!started || timer == length) begin
           if (started) begin
-            done      <= 1'b1;
-            div_edges <= div_count - base;
-            mod_sum   <= mod_acc;
-            n_valid   <= valid_acc;
-            mean      <= mean_now;
-            spread    <= any_valid ? ERROR_W'(max_acc - min_acc) : '0;
-            mean_fs   <= 32'((52'(sum_acc) * 52'($signed({1'b0, step_fs}))) >>> (8 + log2_in_use));
-            spread_fs <= any_valid ? 32'((40'(ERROR_W'(max_acc - min_acc)) * 40'(step_fs)) >> 8) : '0;
+            // the counts go out now; the fs figures follow from the serial products
+            div_edges   <= div_count - base;
+            mod_sum     <= mod_acc;
+            n_valid     <= valid_acc;
+            mean        <= mean_now;
+            spread      <= any_valid ? ERROR_W'(max_acc - min_acc) : '0;
+            sum_held    <= sum_acc;
+            spread_held <= any_valid ? ERROR_W'(max_acc - min_acc) : '0;
+            step_held   <= step_fs;
+            log2_held   <= log2_in_use;
+            mean_prod   <= '0;
+            spread_prod <= '0;
+            mul_bit     <= 5'd1;
           end
           // this fall opens the next window: div_count holds the count at the fall before
           started   <= 1'b1;

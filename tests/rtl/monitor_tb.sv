@@ -83,10 +83,11 @@ module monitor_tb;
     @(posedge done); #1;
     expect_sum = w * (14.0 + 314573.0 / 1048576.0);
     expect_step = 1e9 / (50.0 * (14.0 + 314573.0 / 1048576.0)) / (codes_per_tdco / 256.0);
-    // the window just closed holds the codes set before falls k - w .. k - 1
+    // done comes 25 cycles after the close; the window holds the codes set before falls
+    // k - 25 - w .. k - 26
     valid_expected = 0;
     sum_codes = 0.0;
-    for (i = k - w; i < k; i++)
+    for (i = k - 25 - w; i < k - 25; i++)
       if (i % 16 != 0) begin
         valid_expected++;
         sum_codes += base + (i % 5) - 2;
