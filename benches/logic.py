@@ -310,17 +310,17 @@ def case_search_sweep(runner, corner, points):
         script.write(base, "CTRL", 0)
         cycle = start_writes(script, base + 2, fcw, analog, table)
         script.event(f"dco_phase {base + 1} {phase:.1f}")
-        starts.append((fcw, cycle))
+        starts.append((fcw, phase, cycle))
     script.end = 1 + len(points) * slot
     rows = runner.run(f"search_{corner}", script, corner)
     failures = []
     worst = 0.0
-    for fcw, start in starts:
+    for fcw, phase, start in starts:
         target = fcw_words(fcw)[2] * F_REF_MHZ
         i_band = first_index(rows, lambda r: r["STATE"] == BAND, start)
         i_done = first_index(rows, lambda r: r["STATE"] == ALIGN, start)
         if i_band is None or i_done is None or i_done - start > slot - 20:
-            failures.append(f"FCW {fcw:.2f}: no search result (state reached "
+            failures.append(f"FCW {fcw:.2f} phase {phase:.0f} ps: no search result (state reached "
                             f"{max((r['STATE'] or 0) for r in rows[start:start + slot - 20])})")
             continue
         row = rows[i_done]
@@ -332,9 +332,12 @@ def case_search_sweep(runner, corner, points):
         worst = max(worst, abs(error))
         took_us = (rows[i_done]["t_ps"] - rows[i_band]["t_ps"]) * 1e-6
         if not (lo <= target <= hi) or abs(error) > 0.25 or took_us > 9.0:
-            failures.append(f"FCW {fcw:.2f}: band {band} fine {fine}, {error:+.3f} %, "
+            failures.append(f"FCW {fcw:.2f} phase {phase:.0f} ps: band {band} fine {fine}, {error:+.3f} %, "
                             f"fine range {lo:.1f}..{hi:.1f} MHz, {took_us:.2f} us")
-    return failures, f"{len(words)} searches, worst {worst:.3f} %"
+    text = f"{len(words)} searches, worst {worst:.3f} %"
+    if failures:
+        failures = [f"{len(failures)} of {len(words)} searches: " + "; ".join(failures)]
+    return failures, text
 
 
 def lock_run(runner, name, fcw, cycles, corner="tt", cal=False, analog=None, events=(),
@@ -671,6 +674,11 @@ def all_cases(runner, full=False):
     for corner in ("tt", "ss", "ff"):
         cases.append((f"search_{corner}",
                       lambda c=corner: case_search_sweep(runner, c, search_points(c, full))))
+    # FCW 12.50 at ff from all eight phases: two of them ended at the fine range's 10 % mark
+    # on the design review's whole grid with the fine code parked at 16
+    phases = [k * 1400.0 / 8 for k in range(8)]
+    cases.append(("search_ff_12.50",
+                  lambda: case_search_sweep(runner, "ff", [(12.5, p) for p in phases])))
     for fcw in (14.25, 14.5, 12 + 1 / 64):
         cases.append((f"edges_{fcw:.4f}", lambda f=fcw: case_edges(runner, f)))
     for fcw in (12.0, 16.0):

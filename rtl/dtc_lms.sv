@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// DTC gain calibration by sign-exact LMS: g <- g - mu*e*(r - rbar), with e the TDC code of a DIV
+// DTC gain calibration by LMS: g <- g - mu*e*(r - rbar), with e the TDC code of a DIV
 // edge (positive when DIVD is late), r the MASH residue that edge carried and rbar a running mean
 // of r over 2^10 cycles (first-order, time constant 2^10 cycles), so a steady phase error or a
 // drift in e moves g not at all on average. g is preset on every FCW write (preset pulse) and
