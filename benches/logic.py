@@ -696,11 +696,13 @@ def all_cases(runner, full=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="Logic bench: norsha_logic closed around behavioural analog blocks in Icarus.")
     parser.add_argument("--only", nargs="*", help="run only these cases")
     parser.add_argument("--full-search", action="store_true",
                         help="search cases on the design review's whole grid (several minutes)")
-    parser.add_argument("--build", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic" / "bench"))
+    parser.add_argument("--build", help="run folder (default: $SIGNOFF_DIR, else build/logic/bench)",
+                        default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic" / "bench"))
     args = parser.parse_args(argv)
     started = time.time()
     for tool in ("iverilog", "vvp"):
