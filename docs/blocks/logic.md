@@ -311,10 +311,12 @@ passes: DIV edges within 0.013 ps of the hand-worked phase integral, across a fi
 acts at the rise after the logged fall.
 
 `make logic-synth-check` reads the RTL with Yosys `read_slang` and synthesises `norsha_logic` with
-`synth` and `check -assert`: 24899 generic cells with every module, no problems, in about 27
-minutes, nearly all of it ABC on the monitor's product for the mean in fs (a 52 × 52-bit multiply
-followed by a shift by the window length): the monitor alone with that product removed
-synthesises in 6 s, and the whole logic before the monitor and lock detection in 10 s (13824
+`synth` and `check -assert`: 25801 generic cells with every module, no problems, in 15 min 45 s
+(ABC 921 s of it; an earlier run of the logic before the re-centring refinement and the codes
+per DCO period took about 27 minutes beside other jobs). Nearly all of that is ABC on the
+monitor's product for the mean in fs (a 52 × 52-bit multiply followed by a shift by the window
+length): the monitor alone with that product removed synthesises in 6 s, with it it had not
+finished in 4 minutes, and the whole logic before the monitor and lock detection in 10 s (13824
 cells; 7872 before the search, the LMS and the gain search, with the narrowed readout). The DTC path multiplies g by
 the top 12 residue bits (16 × 12), within a quarter step of the full product.
 
