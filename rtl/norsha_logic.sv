@@ -32,7 +32,9 @@ module norsha_logic #(
 );
 
   localparam int FINE_MAX = 64;
-  localparam int FINE_PARK = FINE_MAX / 4;   // the search's park code (freq_search)
+  // the search's park code: 20 of 64 leaves the target at least 9 fine units from either end of
+  // the range after a decision off by one DCO cycle (the reason is in freq_search's header)
+  localparam int FINE_PARK = 20;
   localparam int RECENTRE_CYCLES = 16;
 
   // registers
@@ -87,6 +89,7 @@ module norsha_logic #(
   logic signed [15:0]        setpoint, setpoint_now;
   logic signed [ERROR_W+1:0] offset_code;
   logic signed [15:0]        setpoint_use;
+  logic                      acq_slewed;
   logic                      code_valid, saturated, unshaped, trim_busy, held, guard_hit;
   logic                      guard_en, capture_now, track_first, code_in;
   logic                      code_in_q, code_small_q, sat_q;
@@ -216,15 +219,68 @@ module norsha_logic #(
       setpoint_now <= setpoint_use;
   end
 
-  assign offset_code = (ERROR_W+2)'(tdc_code) - (ERROR_W+2)'(setpoint_use)
-                       - (capture_now ? (ERROR_W+2)'(0) : (ERROR_W+2)'(phase_offset));
+  // ACQUIRE (search path) starts from where the first DIVD lands, not from T0. The MMD's first DIV
+  // edge after the release comes on its M-th DCO edge, and the first DCO edge after the REF rise
+  // comes a random fraction of a DCO period after it: the first DIVD lands up to one DCO period
+  // (238 codes at FCW 12.0) before the setpoint, more with a fast DCO. Taken against T0, that
+  // code kicked the fine code by 4 KP e (46 LSB for 96 codes) to a rail. So the first valid
+  // unsaturated code of ACQUIRE is taken as a working setpoint (its error is zero), which then
+  // steps toward T0 plus PHASE_OFFSET by ACQ_SLEW codes a cycle (a ramp of 28 ps a cycle that
+  // the loop follows with a lag of about 15 codes); the guard, the gain search and the gear
+  // shift wait until it has arrived.
+  localparam logic signed [15:0] ACQ_SLEW = 16'sd4;
+  localparam int E_SAT = 255;
+  logic signed [15:0] acq_point, acq_goal, acq_gap;
+  logic               acq_captured, acq_late, acq_capture_now, acq_sat_code;
+  logic signed [ERROR_W+1:0] acq_ref;
+  assign acq_goal        = setpoint_now + phase_offset;
+  assign acq_gap         = acq_goal - acq_point;
+  assign acq_capture_now = state == 4'd5 && !acq_captured && code_valid && !saturated;
+  assign acq_ref         = acq_capture_now ? (ERROR_W+2)'(tdc_code) : (ERROR_W+2)'(acq_point);
+  assign acq_slewed      = acq_captured && acq_gap == 16'sd0;
+
+  assign offset_code = (state == 4'd5) ? (ERROR_W+2)'(tdc_code) - acq_ref
+                       : (ERROR_W+2)'(tdc_code) - (ERROR_W+2)'(setpoint_use)
+                         - (capture_now ? (ERROR_W+2)'(0) : (ERROR_W+2)'(phase_offset));
+  // In ACQUIRE a saturated code (DIVD outside the TDC's window, from its floor to about 3 ns)
+  // enters as +-E_SAT with the sign of the side on which DIVD left the window: the last
+  // unsaturated code below T0 means early. A fast DCO walks DIVD past the floor, and on it
+  // goes until the conversions time out and read late (+max): taken by its own sign that
+  // timeout pushed the fine code the wrong way, to the other rail, and the cycles slipped (L2 of
+  // the design review). Kept by side, the loop acts like a phase-frequency detector: it pushes
+  // one way until DIVD re-enters the window from the side it left. Before any unsaturated code
+  // the side is the code's own (early: -max).
+  assign acq_sat_code = state == 4'd5 && saturated && code_valid;
   always_comb begin
-    if (offset_code > (ERROR_W+2)'(2 ** (ERROR_W - 1) - 1))
+    if (acq_sat_code)
+      phase_error = (acq_captured ? acq_late : !tdc_code[ERROR_W-1]) ? ERROR_W'(E_SAT)
+                                                                     : -ERROR_W'(E_SAT);
+    else if (offset_code > (ERROR_W+2)'(2 ** (ERROR_W - 1) - 1))
       phase_error = ERROR_W'(2 ** (ERROR_W - 1) - 1);
     else if (offset_code < -(ERROR_W+2)'(2 ** (ERROR_W - 1) - 1))
       phase_error = -ERROR_W'(2 ** (ERROR_W - 1) - 1);
     else
       phase_error = ERROR_W'(offset_code);
+  end
+
+  always_ff @(posedge refck or negedge rst_n) begin
+    if (!rst_n) begin
+      acq_captured <= 1'b0;
+      acq_point    <= '0;
+      acq_late     <= 1'b0;
+    end else if (state != 4'd5) begin
+      acq_captured <= 1'b0;
+      acq_late     <= 1'b0;
+    end else begin
+      if (acq_capture_now) begin
+        acq_captured <= 1'b1;
+        acq_point    <= 16'(tdc_code);
+      end else if (acq_captured && !hold)
+        acq_point <= (acq_gap > ACQ_SLEW) ? acq_point + ACQ_SLEW
+                     : (acq_gap < -ACQ_SLEW) ? acq_point - ACQ_SLEW : acq_goal;
+      if (code_valid && !saturated)
+        acq_late <= 16'(tdc_code) >= setpoint_now;
+    end
   end
 
   // Guard (NORSHA architecture, section 4): while the loop is closed, a code more than half a
@@ -246,7 +302,7 @@ module norsha_logic #(
       acquire_armed <= 1'b0;
     else if (state != 4'd5)
       acquire_armed <= 1'b0;
-    else if (code_in && !saturated && near_setpoint)
+    else if (code_in && !saturated && near_setpoint && acq_slewed)
       acquire_armed <= 1'b1;
   end
 
@@ -309,6 +365,21 @@ module norsha_logic #(
   assign gs_product = (ERROR_W+18)'(d2e) * (ERROR_W+18)'(d2r);
   assign gs_run     = state == 4'd5 && acquire_armed && !gs_done;
 
+  // Guards: the search decides only where it can. A window of 24 cycles holds floor or ceil of
+  // 24 min(alpha, 1 - alpha) carries; under two (alpha under 1/12 or over 11/12, and alpha = 0)
+  // a window's sum rests on one carry or none, the loop's own motion and the TDC's rounding
+  // decide its sign, and the search walked a correct preset off by 1.4 % at FCW 12 + 1/64. There
+  // g stays at its preset (the forced one-cycle modulus change for such words is not built).
+  localparam logic [19:0] GS_ALPHA_MIN = 20'd87382;    // 2^20 / 12, rounded up
+  logic                 gs_word_ok, gs_off_range;
+  logic [16:0]          gs_next;       // one bit over Q10.6: g + step past 1023 steps wrapped
+  logic [11:0]          gs_dtc_top;
+  assign gs_word_ok   = fcw_frac >= GS_ALPHA_MIN && fcw_frac <= 20'(2 ** 20) - GS_ALPHA_MIN;
+  assign gs_next      = (gs_acc > 0) ? 17'(gs_g) - 17'(gs_step)
+                        : (gs_acc < 0) ? 17'(gs_g) + 17'(gs_step) : 17'(gs_g);
+  assign gs_dtc_top   = 12'(dtc_offset) + 12'(gs_next >> 6);
+  assign gs_off_range = gs_dtc_top > 12'd1023 || gs_next < 17'(16 * 64);   // a wrap below 0 reads > 1023
+
   always_ff @(negedge refck or negedge rst_n) begin
     if (!rst_n) begin
       e1 <= '0; e2 <= '0; v1 <= 1'b0; v2 <= 1'b0; r1 <= '0; r2 <= '0;
@@ -327,7 +398,7 @@ module norsha_logic #(
         gs_step <= dtc_gain >> 2;
         gs_acc  <= '0;
       end else if (gs_run) begin
-        if (fcw_frac == '0) begin
+        if (!gs_word_ok) begin
           gs_done <= 1'b1;
         end else begin
           if (gs_w == 5'd0) gs_load <= 1'b1;
@@ -338,15 +409,17 @@ module norsha_logic #(
             gs_acc <= '0;
             gs_n   <= gs_n + 4'd1;
             // q > 0: DIVD late for a larger residue, g too large
-            if (gs_acc > 0)
-              gs_g <= gs_g - gs_step;
-            else if (gs_acc < 0)
-              gs_g <= gs_g + gs_step;
+            gs_g    <= 16'(gs_next);
             gs_step <= gs_step >> 1;
-            if (gs_n == 4'(GS_STEPS - 1)) begin
+            if (gs_n == 4'(GS_STEPS - 1) || gs_off_range) begin
               gs_done <= 1'b1;
               gs_load <= 1'b1;
             end
+            // a trial the DTC can't run linearly (D0 + g past its 1023 codes, or g under
+            // G_MIN) can't be decided: the search stops and the GAIN preset stands; LMS in TRACK
+            // then finds the same rail and raises CAL_FAIL with the preset as its last good g
+            if (gs_off_range)
+              gs_g <= dtc_gain;
           end else
             gs_w <= gs_w + 5'd1;
         end
@@ -491,6 +564,18 @@ module norsha_logic #(
     end
   end
 
+  // In ACQUIRE (search path) the band also steps, when the fine code and the integrator both sit
+  // at one end for 16 cycles: a residual the fine range can't hold (0.64 % against the 0.47 %
+  // that fine 25 has below it at FCW 12.0, tt) otherwise rails the fine code until the timeout
+  // sends the loop back to the search. B is the register's there; refinement runs in TRACK.
+  logic [6:0] i_fine;
+  logic       track_off, acquire_rail;
+  assign i_fine       = 7'(integrator >>> 16);
+  assign track_off    = (state == 4'd7 || state == 4'd8)
+                        && !(fine >= 7'(FINE_MAX / 4) && fine <= 7'(3 * FINE_MAX / 4));
+  assign acquire_rail = state == 4'd5 && ((fine == 7'd0 && i_fine < 7'(FINE_MAX / 4))
+                        || (fine == 7'(FINE_MAX) && i_fine > 7'(3 * FINE_MAX / 4)));
+
   assign hop_up   = off_centre == 5'(RECENTRE_CYCLES) && fine > 7'(3 * FINE_MAX / 4)
                     && band_now != 8'hff;
   assign hop_down = off_centre == 5'(RECENTRE_CYCLES) && fine < 7'(FINE_MAX / 4)
@@ -511,8 +596,7 @@ module norsha_logic #(
         band_now <= band_now + 8'd1;
       else if (hop_down)
         band_now <= band_now - 8'd1;
-      if ((state != 4'd7 && state != 4'd8) || b_now == '0 || hold || tdco_busy || hop_up || hop_down
-          || (fine >= 7'(FINE_MAX / 4) && fine <= 7'(3 * FINE_MAX / 4)))
+      if (b_now == '0 || hold || tdco_busy || hop_up || hop_down || !(track_off || acquire_rail))
         off_centre <= '0;
       else if (off_centre != 5'(RECENTRE_CYCLES))
         off_centre <= off_centre + 5'd1;

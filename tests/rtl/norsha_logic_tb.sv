@@ -160,8 +160,8 @@ module norsha_logic_tb;
     #1;
     step_fs = u.monitor_step_fs / 256.0;
     mean = u.monitor_mean / 256.0;
-    $display("lock: fcw %.4f: LOCK at cycle %0d, state %0d, LOL count %0d; codes per Tdco %.2f (%0d, Tdco / 6.2 ps %.2f); monitor %0d edges, modulus sum %0d, %0d valid, mean %.2f codes, spread %0d, step %.1f fs",
-             fcw, lock_at, u.state, u.lol_count, tdco, u.tdco_valid, 1e12 / (fcw * 50e6) / STEP_PS,
+    $display("lock: fcw %.4f: LOCK at cycle %0d, state %0d, LOL count %0d; codes per Tdco %.2f (%0d, Tdco / 6.2 ps %.2f, g %.2f); monitor %0d edges, modulus sum %0d, %0d valid, mean %.2f codes, spread %0d, step %.1f fs",
+             fcw, lock_at, u.state, u.lol_count, tdco, u.tdco_valid, 1e12 / (fcw * 50e6) / STEP_PS, u.dtc_g / 64.0,
              u.monitor_div_edges, u.monitor_mod_sum, u.monitor_n_valid, mean, u.monitor_spread,
              step_fs);
     if (lock_at < 0 || u.state != 4'd8 || u.lol_count != 0 || u.monitor_div_edges != 256
