@@ -429,27 +429,33 @@ module norsha_logic #(
 
   // Codes per DCO period (O5 of the design review; NORSHA architecture, section 4), on request
   // (CTRL bit 12) in TRACK or LOCK: the filter and the guard hold while the DTC offset tiles one
-  // DCO period in eight steps of g/8, each in the order a, b, b, a (a = j*g/8, b = (j+1)*g/8),
-  // which takes a steady drift out; the increments b - a summed over the eight steps are the
-  // codes per g DTC steps, one DCO period with g calibrated. An offset set at fall t acts on edge
+  // DCO period in eight steps of g/8, each read over eight edges in the order a a b b b b a a
+  // (a = j*g/8, b = (j+1)*g/8, whole DTC steps), which takes a steady drift out; the increments
+  // b - a summed over the eight steps are the codes per g DTC steps, one DCO period with g
+  // calibrated. The readout rounds each code with the last one's residue carried, so its
+  // rounding error is r(k-1) - r(k); a weight that changes sign between two edges picks that up
+  // twice. Each tile has two sign changes whatever its length, so eight edges a tile instead of
+  // four (a b b a) double the signal and halve the spread: 0.58 codes (0.26 %) against 1.17 at
+  // 225 codes per period, in a numpy model of the rounding. An offset set at fall t acts on edge
   // t+2, whose code is read at fall t+3. Every code must be valid and unsaturated, else the
   // result is not taken. It sets the monitor's fs scale in place of the CODES_PER_TDCO register
-  // and reads at 0x17 (Q8.8, saturated at 255.996 codes). D0 + g must stay within the
-  // DTC's 1023 codes.
-  localparam int TDCO_STEPS = 32;           // 8 tiles x 4 edges
-  logic [5:0]  tdco_t;
+  // and reads at 0x17 (Q8.8, saturated at 255.996 codes). D0 + g must stay within the DTC's
+  // 1023 codes. 67 cycles in all.
+  localparam int TDCO_STEPS = 64;           // 8 tiles x 8 edges
+  logic [6:0]  tdco_t;
   logic signed [ERROR_W+6:0] tdco_sum;
   logic        tdco_ok;
-  logic [4:0]  tdco_read_t;
+  logic [5:0]  tdco_read_t;
   logic [2:0]  tdco_j;
-  logic [1:0]  tdco_p;
+  logic [2:0]  tdco_p;
   logic [18:0] tdco_tile;
 
-  assign tdco_read_t = 5'(tdco_t - 6'd3);
-  assign tdco_j = tdco_t[4:2];
-  assign tdco_p = tdco_t[1:0];
+  assign tdco_read_t = 6'(tdco_t - 7'd3);
+  assign tdco_j = tdco_t[5:3];
+  assign tdco_p = tdco_t[2:0];
   // j*g/8 or (j+1)*g/8 in whole DTC steps: g is Q10.6, so /8 and the 6 fraction bits are >> 9
-  assign tdco_tile = (19'(tdco_j) + ((tdco_p == 2'd1 || tdco_p == 2'd2) ? 19'd1 : 19'd0)) * 19'(dtc_g);
+  assign tdco_tile = (19'(tdco_j) + ((tdco_p >= 3'd2 && tdco_p <= 3'd5) ? 19'd1 : 19'd0))
+                     * 19'(dtc_g);
 
   always_ff @(negedge refck or negedge rst_n) begin
     if (!rst_n) begin
@@ -464,24 +470,24 @@ module norsha_logic #(
         tdco_ok   <= 1'b1;
       end
     end else begin
-      tdco_t <= tdco_t + 6'd1;
-      tdco_offset <= (tdco_t < 6'(TDCO_STEPS)) ? 10'((tdco_tile + 19'd256) >> 9) : '0;
-      if (tdco_t >= 6'd3 && tdco_t < 6'(TDCO_STEPS + 3)) begin
+      tdco_t <= tdco_t + 7'd1;
+      tdco_offset <= (tdco_t < 7'(TDCO_STEPS)) ? 10'((tdco_tile + 19'd256) >> 9) : '0;
+      if (tdco_t >= 7'd3 && tdco_t < 7'(TDCO_STEPS + 3)) begin
         if (!code_in_q || sat_q)
           tdco_ok <= 1'b0;
         // edges with b count +, with a count -
-        if (tdco_read_t[1:0] == 2'd1 || tdco_read_t[1:0] == 2'd2)
+        if (tdco_read_t[2:0] >= 3'd2 && tdco_read_t[2:0] <= 3'd5)
           tdco_sum <= tdco_sum + (ERROR_W+7)'(code_q);
         else
           tdco_sum <= tdco_sum - (ERROR_W+7)'(code_q);
       end
-      if (tdco_t == 6'(TDCO_STEPS + 3)) begin
+      if (tdco_t == 7'(TDCO_STEPS + 3)) begin
         tdco_busy <= 1'b0;
         tdco_offset <= '0;
         if (tdco_ok && state != 4'd0) begin
-          // sum of (b1 + b2 - a1 - a2) = 2 x codes per g steps; Q8.8 is x 128
-          tdco_measured <= (tdco_sum > (ERROR_W+7)'(511)) ? 16'hffff
-                           : (tdco_sum < 0) ? 16'd0 : 16'(tdco_sum <<< 7);
+          // sum of (b1 + b2 + b3 + b4 - a1 - a2 - a3 - a4) = 4 x codes per g steps; Q8.8 is x 64
+          tdco_measured <= (tdco_sum > (ERROR_W+7)'(1023)) ? 16'hffff
+                           : (tdco_sum < 0) ? 16'd0 : 16'(tdco_sum <<< 6);
           tdco_valid    <= 1'b1;
         end
       end

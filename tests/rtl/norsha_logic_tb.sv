@@ -154,7 +154,7 @@ module norsha_logic_tb;
       if (u.state == 4'd8 && lock_at < 0) lock_at = cyc;
     end
     wr(5'h00, 16'h1841);   // and measure codes per DCO period
-    repeat (60) @(posedge refck);
+    repeat (100) @(posedge refck);
     tdco = u.tdco_measured / 256.0;
     repeat (600) @(posedge refck);
     #1;

@@ -22,7 +22,8 @@ The MMD `sync` release also acts on the rising edge.
 | `lock_detect` | rtl/lock_detect.sv | LOCK after a clean 2^13-cycle window; loss of lock |
 | `monitor` | rtl/monitor.sv | DIV count, sum of moduli, mean and spread of the codes, in fs |
 
-Not built yet: the forced one-cycle modulus change for g at words with rare carries, and the
+Not built yet: the forced one-cycle modulus change for g at words with rare carries (the gain
+search skips those words and keeps the preset), and the
 measurement of codes per lap in ALIGN (a register for now). Codes per DCO period are measured on
 request in TRACK (below), not in ALIGN.
 
@@ -33,7 +34,7 @@ request in TRACK (below), not in ALIGN.
 | refck | in | 1 | reference clock (REFCK) |
 | rst_n | in | 1 | asynchronous reset, active low |
 | tdc_raw | in | RAW_W | raw TDC outputs, read by `tdc_readout` |
-| div | in | 1 | MMD output, for the DIV-domain counter of the frequency search (not built yet) |
+| div | in | 1 | MMD output, for the DIV-domain counter of the frequency search, lock detection and the monitor |
 | reg_addr, reg_wdata, reg_we | in | 5, 16, 1 | register write port, sampled at REF fall |
 | reg_rdata | out | 16 | register read data, combinational from reg_addr |
 | dco_en | out | 1 | DCO enable |
@@ -134,9 +135,9 @@ edge carried (μ = 2^−mu_shift); GAIN_NOW reads it, FLAGS shows it running and
 | RESET | 0 | one cycle after reset; DCO off |
 | PRESET | 1 | DCO on, codes at their presets, MMD held in sync; waits for `run` |
 | BIAS | 2 | search path: 50 cycles (1 µs) for the bias |
-| BAND | 3 | `freq_search` finds the band, fine parked at 16 |
+| BAND | 3 | `freq_search` finds the band, fine parked at 20 |
 | FINE | 4 | `freq_search` finds the fine code |
-| ACQUIRE | 5 | search path: loop closed at 4× gains; gain search (below); to TRACK after 8 codes in a row with \|e\| ≤ 2 once the search is done, to BAND after 400 cycles (8 µs) |
+| ACQUIRE | 5 | search path: loop closed at 4× gains from a working setpoint slewed to T0; saturated codes by side; band steps at a rail; gain search (below); to TRACK after 8 codes in a row with \|e\| ≤ 2 once the search is done, to BAND after 400 cycles (8 µs) |
 | ALIGN | 6 | MMD restart and TDC zero trim (below) |
 | TRACK | 7 | loop closed at the register gains; DTC gain LMS with `cal_on`; band re-centring |
 | LOCK | 8 | TRACK with lock_detect's clean window seen; back to TRACK when it drops |
@@ -160,21 +161,60 @@ Gain search in ACQUIRE (for C1 of the project's design review). With the loop cl
 setpoint, the code of edge k is e(k) = c + (smooth loop motion) + q·r(k), with
 q = (g·step − Tdco)/Δ and r(k) the residue edge k carried. The second difference removes the
 smooth part, d²e(k) = q·d²r(k) + noise, and d²r is large at every carry of the MASH; so the sign
-of Σ d²e·d²r over a window is the sign of g's error. Eight windows of 24 cycles search g from the
-GAIN preset in steps of g/4, g/8 … g/512 (a range of ±g/2; 0.2 % at the end), each trial preset
-into `dtc_lms`; the guard and the gear shift wait for it (192 cycles, 3.8 µs). At α = 0 there is
-no search. It is not the one-cycle modulus change of the design review's fix, which works at any
-word: by the residue's own carries it finds nothing at a word whose carries are rare (α under
-about 1/24 or over 23/24), where g stays at its preset; the forced modulus change for those words
-is not built yet.
+of Σ d²e·d²r over a window is the sign of g's error. Nine windows of 24 cycles search g from the
+GAIN preset in steps of g/4, g/8 … g/1024 (a range of ±g/2; 0.1 % at the end), each trial preset
+into `dtc_lms`; the guard and the gear shift wait for it (216 cycles, 4.3 µs). The trial is worked
+out one bit wider than g's Q10.6 word: a step up from a g near 1023 DTC steps wrapped to a small
+g (1020 + 255 read as 251), and the search then climbed from there to 504. Two guards keep it to
+what it can decide:
+
+- the word: a window holds floor or ceil of 24·min(α, 1 − α) carries; under two (α under 1/12
+  or over 11/12, and α = 0) the window's sum rests on one carry or none and the loop's own motion
+  and the TDC's rounding set its sign. There the search is skipped and g stays at its preset: at
+  FCW 12 + 1/64 the search had walked a correct preset 1.4 % off (DIVD 26.7 ps from T0 in the
+  logic bench against 14 ps), and it now stays (7.7 ps).
+- the DTC: a trial with D0 + g past the DTC's 1023 codes, or g under 16 steps, can't be run
+  linearly; the search stops there and the GAIN preset stands. LMS in TRACK then meets the same
+  rail and raises CAL_FAIL with the preset as its last good g.
+
+It is not the one-cycle modulus change of the design review's fix, which works at any word; the
+forced modulus change for words with rare carries is not built yet, and at those words g is the
+host's preset.
+
+ACQUIRE (search path). Three things make it hold a residual that the fine code can't:
+
+- The first DIVD after the release lands up to one DCO period before T0 (the MMD's first DIV
+  edge comes on its M-th DCO edge, and the first DCO edge after the REF rise comes a random
+  fraction of a DCO period after it), more with a fast DCO: 96 to 119 codes early at FCW 12.0
+  with +0.64 %. Taken against T0 that code kicked the fine code by 4·KP·e (46 LSB) to a rail at
+  once. So the first valid unsaturated code of ACQUIRE is taken as a working setpoint (its error
+  is zero), which then steps to T0 plus PHASE_OFFSET by 4 codes a cycle; the guard, the gain
+  search and the gear shift wait until it has arrived.
+- A saturated code (DIVD outside the TDC's window, from its floor to about 3 ns) enters as ±255
+  with the sign of the side on which DIVD left the window (the last unsaturated code below T0:
+  early). A fast DCO walks DIVD past the floor until its conversions time out and read +max;
+  taken by its own sign, that timeout drove the fine code to the other rail and cycles slipped
+  (L2 of the design review). Kept by side, the loop pushes one way until DIVD comes back from
+  the side it left, as a phase-frequency detector does.
+- The band steps (as re-centring does in TRACK, with B from the CAL register) when the fine code
+  and the integrator both sit at one end (fine at 0 with I below 16, or at 64 with I above 48)
+  for 16 cycles. A +0.64 % residual at FCW 12.0 needs the fine code 42 LSB under the 25 the
+  search left (0.47 % of room at tt); without the band step fine sat at 0 until the 8 µs timeout
+  sent the loop back to the search.
 
 Codes per DCO period (O5 of the project's design review), on request (CTRL bit 12) in TRACK or
 LOCK: the filter and the guard hold while the DTC offset tiles one DCO period in eight steps of
-g/8, each in the order a, b, b, a (a = j·g/8, b = (j+1)·g/8, whole DTC steps), which takes a
-steady drift out; the increments summed over the eight tiles are the codes per g DTC steps, one
-DCO period once g is calibrated. An offset set at fall t acts on edge t+2, whose code is read at
-fall t+3; 35 cycles in all. If any of the 32 codes is invalid or saturated the result is not
-taken. The result reads at 0x17 (Q8.8, saturated at 255.996 codes: a step under 6.5 ps at
+g/8, each read over eight edges in the order a a b b b b a a (a = j·g/8, b = (j+1)·g/8, whole
+DTC steps), which takes a steady drift out; the increments summed over the eight tiles are the
+codes per g DTC steps, one DCO period once g is calibrated. An offset set at fall t acts on edge
+t+2, whose code is read at fall t+3; 67 cycles in all. If any of the 64 codes is invalid or
+saturated the result is not taken. The readout rounds each code with the last one's residue
+carried, so its rounding error is r(k−1) − r(k), and every change of the weight's sign between
+two edges picks it up twice; a tile has two such changes whatever its length. With four edges a
+tile (a b b a) the result spread by 1.17 codes (1σ, 0.52 % of 225 codes) in a numpy model of the
+rounding (2000 random phases and drifts), and the top bench read 223.00 against 225.0 codes per
+279 DTC steps (−0.9 %, against a 1 % check); eight edges a tile halve the spread (0.58 codes in
+the same model), and the top bench reads 225.25. The result reads at 0x17 (Q8.8, saturated at 255.996 codes: a step under 6.5 ps at
 600 MHz overflows it) and sets the monitor's fs scale in place of the CODES_PER_TDCO register.
 D0 + g must stay within the DTC's 1023 codes.
 
