@@ -582,10 +582,19 @@ module norsha_logic #(
   assign acquire_rail = state == 4'd5 && ((fine == 7'd0 && i_fine < 7'(FINE_MAX / 4))
                         || (fine == 7'(FINE_MAX) && i_fine > 7'(3 * FINE_MAX / 4)));
 
+  // A hop is taken only when it lands inside F/4...3F/4 (fine + B <= 3F/4 for a step down, fine -
+  // B >= F/4 for a step up), or from a rail: where a band step is wider than that window (40
+  // fine units at ss near 600 MHz against 32), a target at fine 12 of band b is fine 52 of band
+  // b - 1, and the band hopped between the two every 60 cycles without the landing condition.
+  logic [8:0] fine_plus_b, fine_minus_b;
+  assign fine_plus_b  = 9'(fine) + 9'(b_now);
+  assign fine_minus_b = 9'(fine) - 9'(b_now);
   assign hop_up   = off_centre == 5'(RECENTRE_CYCLES) && fine > 7'(3 * FINE_MAX / 4)
-                    && band_now != 8'hff;
+                    && band_now != 8'hff
+                    && (fine == 7'(FINE_MAX) || (fine_minus_b >= 9'(FINE_MAX / 4) && !fine_minus_b[8]));
   assign hop_down = off_centre == 5'(RECENTRE_CYCLES) && fine < 7'(FINE_MAX / 4)
-                    && band_now != 8'h00;
+                    && band_now != 8'h00
+                    && (fine == 7'd0 || fine_plus_b <= 9'(3 * FINE_MAX / 4));
   assign hop_adjust = hop_up ? -$signed({1'b0, b_now}) :
                       hop_down ? $signed({1'b0, b_now}) : 9'sd0;
 
@@ -602,7 +611,8 @@ module norsha_logic #(
         band_now <= band_now + 8'd1;
       else if (hop_down)
         band_now <= band_now - 8'd1;
-      if (b_now == '0 || hold || tdco_busy || hop_up || hop_down || !(track_off || acquire_rail))
+      if (b_now == '0 || hold || tdco_busy || hop_up || hop_down || !(track_off || acquire_rail)
+          || (refining && !(fine == 7'd0 || fine == 7'(FINE_MAX))))
         off_centre <= '0;
       else if (off_centre != 5'(RECENTRE_CYCLES))
         off_centre <= off_centre + 5'd1;
