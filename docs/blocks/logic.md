@@ -110,7 +110,14 @@ Band re-centring (NORSHA architecture, section 4): in TRACK, when the fine code 
 LSBs at the same rise. B starts from the band step of the CAL register; B = 0 turns re-centring
 off (its reset value, so the preset path is unchanged unless the host writes it). After each hop
 B is refined: 64 cycles on, the integrator's move since the hop is what B missed by, and half of it
-is taken into B. A write of the register's B takes effect at once. Measuring B at the end of FINE
+is taken into B. A write of the register's B takes effect at once. A hop is taken only when it
+lands inside F/4…3F/4 (fine + B ≤ 48 for a step down, fine − B ≥ 16 for a step up) or from a rail,
+and, off the rails, not while B is being refined after the last one. Without these, at ss near
+600 MHz (a band step of about 40 fine units against the 32 of the window, with B written as the
+table's step at mid-range) the target sat at fine 12 of one band and 52 of the next, the band
+hopped between the two every 60 cycles, and each hop cut the refinement short
+(model/logic/residual_grid.py, ss, FCW 12.0, +0.64 %: never within 50 ppm); with them it settles
+in two hops. Measuring B at the end of FINE
 is not built: B comes from the register.
 
 The default gains are those of the NORSHA architecture, section 1: KP = 0.12 (492) and KI = 0.004
@@ -320,7 +327,7 @@ fall n acts from rise n+1, half a cycle after `time_ps`.
 `make test-rtl` (tests/rtl/run.py) compiles each self-checking testbench with Icarus
 (`iverilog -g2012`) and fails on any nonzero exit or missing PASS line; it then runs the module
 benches of tests/rtl/run_modules.py whose bench file is present and names the listed ones that are
-not (lock_detect_tb and monitor_tb, not built yet). Run here, all pass:
+not (none are missing now). Run here, all pass (5 of 5 benches, 7 of 7 module benches, 39 s):
 
 | testbench | checks |
 |---|---|
@@ -329,7 +336,7 @@ not (lock_detect_tb and monitor_tb, not built yet). Run here, all pass:
 | dtc_ctrl_tb | D0 + round(g·r) at r = 0, ¼, ½, ¾ and 1 − 2⁻²⁰, every 0x777th residue within one step of the full-width product (0 or −1), growth with r, saturation at 1023 |
 | regs_fcw_tb | word at 15.9 in use (90 carries in 100 cycles), spaced writes of GAIN and FCW_LO leave 15.9 and the gain in use for 60 cycles, FCW_HI moves to 16.0 and the new gain at one fall, then modulus 16 every cycle; 17.x, 16 + 2⁻²⁰·0x1234 and 10.x refused with the flag and 16.0 kept, 12.x taken and the flag cleared; fine preset 65 refused, 64 taken |
 | lock_detect_tb, monitor_tb, dtc_lms_tb, freq_search_tb | the module benches of rtl/lock_detect.sv, monitor.sv, dtc_lms.sv and freq_search.sv (their block's own benches, run by tests/rtl/run_modules.py) |
-| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from five DCO start phases, and at 14.3, 13.55 and 15.45 with the DTC gain preset 10 % low, 20 % low and 28 % high, reaches TRACK at cycles 564 to 724 (11.3 to 14.5 µs after the run write; the limit is 800) with no return to BAND and no guard hit, \|e\| ≤ 3 codes over the last 200 cycles, mean within 0.03 code, the gain in use within 1 % of Tdco / 5 ps (found within 0.3 %); preset path at 14.25 in TRACK at cycle 20; at 14.3 over 9000 cycles: LOCK at cycle 8912, no loss of lock; then codes per DCO period measured 224.00 against Tdco / 6.2 ps = 225.58 (−0.7 %, limit 1 %), and the monitor over 2^8 cycles on that scale: 256 DIV edges, modulus sum 3661 (256 · 14.3 = 3660.8), mean code 162.00 on a setpoint of 162, step 6243.8 fs (+0.7 %); a drift of −3 ppm a cycle over 6000 cycles at 14.25 with B written as 34 fine LSBs: 2 hops, never out of TRACK or LOCK, \|e\| ≤ 8 codes outside the 200 cycles after a hop, peak \|e\| 72 codes after the first hop and 37 after the second, B refined to 26 against a band step of 24.0 on the table |
+| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from five DCO start phases, and at 14.3, 13.55 and 15.45 with the DTC gain preset 10 % low, 20 % low and 28 % high, reaches TRACK at cycles 573 to 739 (11.5 to 14.8 µs after the run write; the limit is 800) with no return to BAND and no guard hit, \|e\| ≤ 3 codes over the last 200 cycles, mean within 0.03 code, the gain in use within 1 % of Tdco / 5 ps (found within 0.3 %); preset path at 14.25 in TRACK at cycle 20; at 14.3 over 9000 cycles: LOCK at cycle 8929, no loss of lock; then codes per DCO period measured 225.25 against Tdco / 6.2 ps = 225.58 (−0.15 %, limit 1 %; g 279.11 from the gain search), and the monitor over 2^8 cycles on that scale: 256 DIV edges, modulus sum 3661 (256 · 14.3 = 3660.8), mean code 162.01 on a setpoint of 162, step 6209.1 fs (+0.15 %); a drift of −3 ppm a cycle over 6000 cycles at 14.25 with B written as 34 fine LSBs: 2 hops, never out of TRACK or LOCK, \|e\| ≤ 8 codes outside the 200 cycles after a hop, peak \|e\| 71 codes after the first hop and 36 after the second, B refined to 26 against a band step of 24.0 on the table |
 
 The mash1 bench was also run once against a copy of `mash1` whose lag residue took the new value
 instead of the old one, and failed (2040 failed checks), as it should. norsha_logic_tb was run once
@@ -351,16 +358,44 @@ passes: DIV edges within 0.013 ps of the hand-worked phase integral, across a fi
 acts at the rise after the logged fall.
 
 `make logic-synth-check` reads the RTL with Yosys `read_slang` and synthesises `norsha_logic` with
-`synth` and `check -assert`: 25801 generic cells with every module, no problems, in 15 min 45 s
-(ABC 921 s of it; an earlier run of the logic before the re-centring refinement and the codes
-per DCO period took about 27 minutes beside other jobs). Nearly all of that is ABC on the
-monitor's product for the mean in fs (a 52 × 52-bit multiply followed by a shift by the window
-length): the monitor alone with that product removed synthesises in 6 s, with it it had not
-finished in 4 minutes, and the whole logic before the monitor and lock detection in 10 s (13824
-cells; 7872 before the search, the LMS and the gain search, with the narrowed readout). The DTC path multiplies g by
-the top 12 residue bits (16 × 12), within a quarter step of the full product.
+`synth` and `check -assert`: 19629 generic cells with every module, no problems, in 41 s wall
+(40 s of CPU). The monitor's fs figures come from serial step
+division and serial products; with the earlier 52 × 52-bit product for the mean in fs the same
+check took 15 min 45 s, nearly all of it ABC on that product. The DTC path multiplies g by the
+top 12 residue bits (16 × 12), within a quarter step of the full product.
 
-Not built yet: the forced modulus change for g at words with rare carries (C1), the measurement
-of codes per lap (C2), the measurement of the re-centring step B at the end of FINE, and the
-reset test on unknown outputs. The closed loop around the model is described
-in the model's block note.
+## Logic bench
+
+`python3 benches/logic.py` (`make logic-bench`) closes `norsha_logic` around the behavioural DCO
+(band tables fitted at tt, ss and ff), MMD, DTC and TDC in Icarus and checks 22 cases: the search
+over a reduced grid at each corner and at FCW 12.50 at ff from eight phases (L1, B2), DIVD edges
+in lock with LMS off at 14.25, 14.5 and 12 + 1/64 (O1), residuals of ±0.64 % and ±0.86 % at FCW
+12.0 and 16.0 (L2, L4), gain writes in lock, drifts with LMS on, a calibration that can't succeed,
+the monitor, a word change to 16.0 and a relock; and the reset test. On this logic, run here:
+22 of 22 pass, `failures = 0`, `reset_unknown_bits = 0`, in 97 s (all figures of this section
+are from the behavioural model). Before the changes of this
+note 7 failed:
+
+| case | before | cause | now |
+|---|---|---|---|
+| search_ff_12.50 | 4 of 8 phases left the target at the fine range's 10 % mark | fine parked at 16 during the band search; a decision one DCO cycle off (about 11 fine units at ff) puts the target 16 − 11 units from the bottom | park code 20 (freq_search's header); worst 0.197 % |
+| edges_12.0156 | DIVD 26.7 ps from T0 (limit 14 ps) | the gain search decided on windows with one carry or none and walked a correct preset +1.4 % | search skipped where a window holds under two carries; 7.7 ps |
+| residual_12.0_+0.64, +0.86; residual_16.0_+0.64, +0.86 | back to BAND at cycle 928 (the 8 µs timeout) | the fine code can't hold the residual from where the search left it (25 of 64 at FCW 12.0: 0.47 % below it), and ACQUIRE had no band step | band step in ACQUIRE at a rail; 50 ppm after 3.0, 4.0, 2.0 and 1.0 µs |
+| cal_fail | CAL_FAIL never set, g in use 504 | the gain search's step up from g = 1020 wrapped the 16-bit Q10.6 word to 251, and it climbed from there | 17-bit trial; a trial past the DTC's range stops the search at the preset; CAL_FAIL set, g 1020 |
+
+Each fix was checked against its case on a copy without it: without the band step in ACQUIRE,
+residual_12.0_+0.64, +0.86 and residual_16.0_−0.86 go back to BAND at cycle 928. The working
+setpoint and the saturated codes taken by side (ACQUIRE, above) were each taken out on a copy,
+and both together, and the eight residual cases still passed; the grid below, before the
+re-centring change, missed the same one point (ss, FCW 12.0, +0.64 %) with and without the side
+rule, and was not run without the working setpoint. So the bench does not show that either is
+needed; they stay for the kick and the slips they remove, described above.
+
+`python3 model/logic/residual_grid.py` runs the residual case over tt, ss and ff, FCW 12.0,
+13.3, 14.7 and 16.0, and ±0.64 % and ±0.86 % (48 runs, about 75 s); it gates nothing. On this
+logic: 0 misses of 48, in 73 s.
+
+Not built yet: the forced modulus change for g at words with rare carries (C1; the gain search
+keeps the preset there), the measurement of codes per lap (C2), and the measurement of the
+re-centring step B at the end of FINE. The closed loop around the model is described in the
+model's block note.
