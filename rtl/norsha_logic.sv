@@ -286,9 +286,10 @@ module norsha_logic #(
   // Guard (NORSHA architecture, section 4): while the loop is closed, a code more than half a
   // lap from the last one taken is held out of the filter, counted here and clears the rings
   // (in tdc_readout). It replaces a fixed window, which a lap misread of 48 codes fell inside.
-  // In ACQUIRE the guard arms at the first code within half a lap of the setpoint: the first
-  // DIVD after the release lands up to one DCO period (over 200 codes) from T0, and at four
-  // times the gains the loop then moves the phase faster than half a lap a cycle.
+  // In ACQUIRE the guard arms at the first code within half a lap of the setpoint, once the
+  // working setpoint has reached T0: the first DIVD after the release lands up to one DCO period
+  // (over 200 codes) from T0, and at four times the gains the loop then moves the phase faster
+  // than half a lap a cycle.
   logic [ERROR_W-1:0] error_size;
   logic               near_setpoint, acquire_armed;
   assign error_size    = phase_error[ERROR_W-1] ? ERROR_W'(-phase_error) : ERROR_W'(phase_error);

@@ -86,7 +86,7 @@ becomes the reference. So a lap misread costs three codes, and so does a true ph
 than half a lap, which enters the filter on the fourth code: the behavioural loop's +250 ps step
 (36 codes against a half lap of 23) is held out three cycles. The guard replaces a fixed window of
 ±255 codes, inside which a lap misread of 48 codes fell. In ACQUIRE the guard arms at the first
-code within half a lap of the setpoint: the first DIVD after the release lands up to one DCO
+code within half a lap of the setpoint, once the working setpoint (below) has reached T0: the first DIVD after the release lands up to one DCO
 period (over 200 codes) from T0, and at four times the gains the loop then moves the phase by more
 than half a lap a cycle; armed from the start, the guard held those codes out and froze the
 filter (seen in the model below, FCW 14.25, before the arming was added).
@@ -168,9 +168,9 @@ Gain search in ACQUIRE (for C1 of the project's design review). With the loop cl
 setpoint, the code of edge k is e(k) = c + (smooth loop motion) + q·r(k), with
 q = (g·step − Tdco)/Δ and r(k) the residue edge k carried. The second difference removes the
 smooth part, d²e(k) = q·d²r(k) + noise, and d²r is large at every carry of the MASH; so the sign
-of Σ d²e·d²r over a window is the sign of g's error. Nine windows of 24 cycles search g from the
-GAIN preset in steps of g/4, g/8 … g/1024 (a range of ±g/2; 0.1 % at the end), each trial preset
-into `dtc_lms`; the guard and the gear shift wait for it (216 cycles, 4.3 µs). The trial is worked
+of Σ d²e·d²r over a window is the sign of g's error. Eight windows of 24 cycles search g from the
+GAIN preset in steps of g/4, g/8 … g/512 (a range of ±g/2; 0.2 % at the end), each trial preset
+into `dtc_lms`; the guard and the gear shift wait for it (192 cycles, 3.8 µs). The trial is worked
 out one bit wider than g's Q10.6 word: a step up from a g near 1023 DTC steps wrapped to a small
 g (1020 + 255 read as 251), and the search then climbed from there to 504. Two guards keep it to
 what it can decide:
