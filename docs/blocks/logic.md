@@ -391,6 +391,10 @@ re-centring change, missed the same one point (ss, FCW 12.0, +0.64 %) with and w
 rule, and was not run without the working setpoint. So the bench does not show that either is
 needed; they stay for the kick and the slips they remove, described above.
 
+`make logic-bench-full` (the search cases on the design review's whole grid: FCW 12.0 to 16.0 in
+0.05, eight DCO phases each, at tt, ss and ff; 1944 searches) on this logic, run here: all pass,
+worst 0.243 % (tt), 0.226 % (ss) and 0.220 % (ff), in 779 s.
+
 `python3 model/logic/residual_grid.py` runs the residual case over tt, ss and ff, FCW 12.0,
 13.3, 14.7 and 16.0, and ±0.64 % and ±0.86 % (48 runs, about 75 s); it gates nothing. On this
 logic: 0 misses of 48, in 73 s.
