@@ -112,7 +112,7 @@ module norsha_cosim #(
     end
     $fclose(handle);
     log_handle = $fopen(LOG_FILE, "w");
-    $fdisplay(log_handle, "cycle time_ps state code valid saturated fine integrator band modulus dtc gain trim_busy trim");
+    $fdisplay(log_handle, "cycle time_ps state code valid saturated fine integrator band modulus dtc gain trim_busy trim held guard_hits");
   end
 
   function blank_or_comment(input [8*256-1:0] text);
@@ -132,6 +132,22 @@ module norsha_cosim #(
     end
   endfunction
 
+  // The setpoint in use and the readout's trim are registers of the rising edge, which at the
+  // rise of the reset release still act as reset: they are preloaded at the fall after it.
+  reg [15:0] late_setpoint, late_trim;
+  reg        late_setpoint_set, late_trim_set;
+  initial begin
+    late_setpoint_set = 1'b0;
+    late_trim_set = 1'b0;
+  end
+
+  always @(negedge refck) begin
+    if (late_setpoint_set) u_logic.setpoint_now = late_setpoint;
+    if (late_trim_set) u_logic.u_tdc_readout.trim = late_trim;
+    late_setpoint_set = 1'b0;
+    late_trim_set = 1'b0;
+  end
+
   // Preload: writes listed at cycle 0 are placed straight into the register file as reset
   // is released, as if a host had written them long before. The transistor decks use it to
   // start in lock without spending simulated reference cycles on register writes.
@@ -144,15 +160,21 @@ module norsha_cosim #(
           u_logic.u_regs.hold = value[2];
           u_logic.u_regs.keep_trim = value[4];
           u_logic.u_regs.capture_phase = value[5];
+          u_logic.u_regs.auto_start = value[6];
+          u_logic.u_regs.cal_on = value[7];
+          u_logic.u_regs.monitor_log2 = value[11:8];
         end
         5'h01: u_logic.u_regs.fcw_lo_shadow = value;
         5'h02: begin
+          if (value[15:9] != 0 || value[8:4] < 5'd12 || value[8:4] > 5'd16
+              || (value[8:4] == 5'd16 && (value[3:0] != 0 || u_logic.u_regs.fcw_lo_shadow != 0))) begin
+            $display("norsha_cosim: preloaded FCW_HI %h is outside 12.0 to 16.0", value);
+            $finish_and_return(1);
+          end
           u_logic.u_regs.fcw_hi_shadow = value[8:0];
           u_logic.u_regs.dtc_gain = u_logic.u_regs.gain_shadow;
-          u_logic.u_regs.fcw_int = (value[8:4] >= 5'd16) ? 5'd16 :
-                                   (value[8:4] < 5'd12) ? 5'd12 : value[8:4];
-          u_logic.u_regs.fcw_frac = (value[8:4] >= 5'd16) ? 20'd0 :
-                                    {value[3:0], u_logic.u_regs.fcw_lo_shadow};
+          u_logic.u_regs.fcw_int = value[8:4];
+          u_logic.u_regs.fcw_frac = {value[3:0], u_logic.u_regs.fcw_lo_shadow};
         end
         5'h03: u_logic.u_regs.gain_shadow = value;
         5'h04: u_logic.u_regs.dtc_offset = value[9:0];
@@ -164,11 +186,20 @@ module norsha_cosim #(
         5'h0a: u_logic.u_regs.tdc_weights[RAW_WEIGHTS_W-1:16] = value[RAW_WEIGHTS_W-17:0];
         5'h0c: begin
           u_logic.u_regs.setpoint = value;
-          u_logic.setpoint_now = value;
+          late_setpoint = value;
+          late_setpoint_set = 1'b1;
         end
+        5'h0d: begin
+          u_logic.u_regs.mu_shift = value[3:0];
+          u_logic.u_regs.align_k = value[6:4];
+          u_logic.u_regs.band_step = value[15:8];
+        end
+        5'h0e: u_logic.u_regs.phase_offset = value;
+        5'h0f: u_logic.u_regs.codes_per_tdco = value;
         5'h0b: begin
           u_logic.u_regs.tdc_trim = value;
-          u_logic.u_regs.trim_load = 1'b1;
+          late_trim = value;
+          late_trim_set = 1'b1;
         end
         default: begin
           $display("norsha_cosim: register %0h can't be preloaded", address);
@@ -197,20 +228,21 @@ module norsha_cosim #(
     end
   end
 
-  // logger: the code captured at a fall, written at the next rise with the codes that fall
-  // launched. No delay inside Verilog: a delayed event can fall inside an analog step that
-  // ngspice later rejects, which the d_cosim shim reports as a time reversal.
-  reg signed [11:0] logged_code;
-  reg               logged_valid, logged_saturated, logged_pending;
-  real              logged_time;
+  // logger: one line a reference cycle, written at the rise n+1 after REF fall n, from the
+  // values just before that rise: the time of fall n, the state after it, the phase error of
+  // REF edge n worked out in the low half, whether it entered the filter (valid), saturated,
+  // the fine code and integrator that rise n+1 loads, the band, the modulus and DTC code
+  // launched at fall n, the gain, trim_busy, the trim, whether the guard held the code out
+  // (held) and the guard's count of hits so far. No delay inside Verilog: a delayed event can
+  // fall inside an analog step that ngspice later rejects, which the d_cosim shim reports as a
+  // time reversal.
+  real    logged_time;
+  reg     logged_pending;
   initial logged_pending = 1'b0;
 
   always @(negedge refck)
     if (rst_n) begin
       cycle = cycle + 1;
-      logged_code = u_logic.phase_error;
-      logged_valid = u_logic.code_valid && u_logic.plausible;
-      logged_saturated = u_logic.saturated;
       logged_time = $realtime;
       logged_pending = 1'b1;
     end
@@ -218,10 +250,12 @@ module norsha_cosim #(
   always @(posedge refck)
     if (logged_pending) begin
       logged_pending = 1'b0;
-      $fdisplay(log_handle, "%0d %0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
-                cycle, logged_time, u_logic.state, logged_code, logged_valid, logged_saturated,
-                u_logic.fine, u_logic.integrator, u_logic.band, u_logic.modulus,
-                u_logic.dtc_code, u_logic.dtc_gain, u_logic.trim_busy, $signed(u_logic.trim_now));
+      $fdisplay(log_handle, "%0d %0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                cycle, logged_time, u_logic.state, u_logic.phase_error,
+                u_logic.code_valid && !u_logic.held, u_logic.saturated,
+                u_logic.fine_d, u_logic.integrator_d, u_logic.band, u_logic.modulus,
+                u_logic.dtc_code, u_logic.dtc_g, u_logic.trim_busy, $signed(u_logic.trim_now),
+                u_logic.held, u_logic.guard_hits + u_logic.guard_hit);
       $fflush(log_handle);
     end
 

@@ -1,21 +1,31 @@
 # Loop logic
 
-The loop logic is synthesisable SystemVerilog clocked by REFCK. Every register acts on the falling
-edge of REFCK, 10 ns after the TDC starts, so the code of a conversion is captured at the same edge
-that launches the fine code, the next modulus and the next DTC code. This gives the loop its delay
-of 1.5 reference cycles: the new fine code runs for the second half of the cycle in which the
-error was measured and for the whole of the next one. The one action on the rising edge is the
-release of the MMD `sync`.
+The loop logic is synthesisable SystemVerilog clocked by REFCK, in the pipeline of the NORSHA
+architecture, section 3. At REF fall n, 10 ns after the TDC starts, the raw TDC word of REF edge n
+is registered, and the next modulus and DTC code are launched. In the low half that follows
+(10…20 ns) the readout works out the code, its flags and the guard from the registered word and
+the PI filter its next fine code; at REF rise n+1 the fine code is launched. The loop delay is 2.0
+reference cycles: the fine move at rise n+1 shows in the DIV edge that ends the cycle after it.
+The MMD `sync` release also acts on the rising edge.
 
 | module | file | role |
 |---|---|---|
-| `norsha_logic` | rtl/norsha_logic.sv | top; instantiates the others and `tdc_readout` |
-| `regs` | rtl/regs.sv | 16-bit register port, FCW shadow |
-| `seq` | rtl/seq.sv | RESET, PRESET, ALIGN, TRACK |
-| `mash1` | rtl/mash1.sv | first-order MASH with the two-deep residue pipeline |
-| `loop_filter` | rtl/loop_filter.sv | PI filter, fine thermometer word |
+| `norsha_logic` | rtl/norsha_logic.sv | top; setpoint, guard count, ACQUIRE gains, band and re-centring, mod pins |
+| `regs` | rtl/regs.sv | 16-bit register port, FCW shadow, refused writes |
+| `seq` | rtl/seq.sv | RESET, PRESET, BIAS, BAND, FINE, ALIGN, ACQUIRE, TRACK |
+| `freq_search` | rtl/freq_search.sv | band and fine search with one comparator, DIV-domain Gray counter |
+| `mash1` | rtl/mash1.sv | first-order MASH with the residue kept three deep |
+| `loop_filter` | rtl/loop_filter.sv | PI filter, fine thermometer word, re-centring adjust |
+| `dtc_lms` | rtl/dtc_lms.sv | DTC gain g by LMS on r − r̄ |
 | `dtc_ctrl` | rtl/dtc_ctrl.sv | DTC code D0 + g·r |
-| `tdc_readout` | rtl/tdc_readout.sv | TDC counts to a signed, trimmed code (TDC block) |
+| `tdc_readout` | rtl/tdc_readout.sv | TDC counts to a signed, trimmed code; guard (TDC block) |
+| `lock_detect` | rtl/lock_detect.sv | LOCK after a clean 2^13-cycle window; loss of lock |
+| `monitor` | rtl/monitor.sv | DIV count, sum of moduli, mean and spread of the codes, in fs |
+
+Not built yet: the forced one-cycle modulus change for g at words with rare carries (the gain
+search skips those words and keeps the preset), and the
+measurement of codes per lap in ALIGN (a register for now). Codes per DCO period are measured on
+request in TRACK (below), not in ALIGN.
 
 ## Ports of `norsha_logic`
 
@@ -24,7 +34,7 @@ release of the MMD `sync`.
 | refck | in | 1 | reference clock (REFCK) |
 | rst_n | in | 1 | asynchronous reset, active low |
 | tdc_raw | in | RAW_W | raw TDC outputs, read by `tdc_readout` |
-| div | in | 1 | MMD output, for the DIV-domain counter of the frequency search (not built yet) |
+| div | in | 1 | MMD output, for the DIV-domain counter of the frequency search, lock detection and the monitor |
 | reg_addr, reg_wdata, reg_we | in | 5, 16, 1 | register write port, sampled at REF fall |
 | reg_rdata | out | 16 | register read data, combinational from reg_addr |
 | dco_en | out | 1 | DCO enable |
@@ -45,6 +55,42 @@ the MASH is parked with r(n+1) = α and r(n) = 0, and the DTC gets a zero residu
 release acts as a DIV edge with r = 0 and the first real edge carries no offset. FCW = 16.0 is
 N = 16 with α = 0, and the MMD mod pins carry the modulus minus 12.
 
+### Timing of one cycle
+
+| edge or window | registers | what |
+|---|---|---|
+| fall n | `tdc_readout`: raw word, clear and zero launch, trim counter; `mash1`, `dtc_ctrl`, `regs`, `seq` | raw word of edge n registered; modulus N + c(n+2) and DTC code D0 + g·r(n+1) launched; register writes |
+| low half n | none (logic) | code, saturation, guard; phase error less the setpoint; PI sum and fine code |
+| rise n+1 | `tdc_readout`: previous counts, residue, trim, guard reference; `loop_filter`; band; setpoint; guard count; the code of edge n for the sequencer and `dtc_lms` | fine code (and band on a re-centring hop) launched; the readout's state moves on |
+| fall n+1 | `seq`, `dtc_lms` | gear shift count and the gain update take the code of edge n with r(n), kept by `mash1` three deep |
+
+Only two raw bits, early and caught, go straight from the TDC to a flop input other than the raw
+word's own register: a timeout or an early conversion launches the clear at fall n, so the
+rings are realigned in the low half before the next conversion. The clear pulse is the XOR of a
+flop that toggles at the fall and its copy taken at the rise, so one flop moves at each edge and
+the pulse has no glitch.
+
+The arithmetic is as wide as its ranges: ring positions and their differences 8 bits, laps 7
+bits signed (−32…+32), the lap weight a 7 × 17-bit product, the fixed-point code 25 bits, the
+rounding residue 9 bits, the trim 16 bits (saturated).
+
+## Guard
+
+While the loop is closed (TRACK; ACQUIRE when it is built) a code more than half a lap from the
+last code taken, |code − reference| · 512 > TDC_W1, is held out of the filter, counted
+(GUARD_HITS), and asks for a clear (NORSHA architecture, section 4). The clear is launched from a
+flop at the next fall, and the conversion of that next edge, which started from the misread phase,
+is dropped; the first code read from the cleared rings is a probe, held out, which becomes the
+reference for the code after it. A saturated code is held out while the guard is on and never
+becomes the reference. So a lap misread costs three codes, and so does a true phase step of more
+than half a lap, which enters the filter on the fourth code: the behavioural loop's +250 ps step
+(36 codes against a half lap of 23) is held out three cycles. The guard replaces a fixed window of
+±255 codes, inside which a lap misread of 48 codes fell. In ACQUIRE the guard arms at the first
+code within half a lap of the setpoint, once the working setpoint (below) has reached T0: the first DIVD after the release lands up to one DCO
+period (over 200 codes) from T0, and at four times the gains the loop then moves the phase by more
+than half a lap a cycle; armed from the start, the guard held those codes out and froze the
+filter (seen in the model below, FCW 14.25, before the arming was added).
+
 ## PI filter
 
 The filter computes y = KP·e + I and then I ← I + KI·e, with e the signed TDC code of the cycle
@@ -53,17 +99,41 @@ KI·e in fine LSBs with 16 fraction bits and is clamped to 0…65 LSB, so a gain
 what is added from then on and never moves the code by itself. The fine code is the integer part of
 y, saturated to 0…64, and it leaves as a registered 64-line thermometer word. A preset loads the
 integrator in the middle of the preset LSB (preset + ½), so a small KP·e leaves the code alone.
-In RESET and PRESET, and whenever `open_loop` is set, the filter follows the fine preset; in ALIGN
-and under `hold` it keeps its state; in TRACK it updates once per valid code.
+In RESET, PRESET and BIAS, and whenever `open_loop` is set, the filter follows the fine preset, in
+BAND and FINE the search's trial code; in ALIGN and under `hold` it keeps its state; in ACQUIRE and
+TRACK it updates once per code that entered (valid and not held out by the guard). ACQUIRE uses
+4·KP and 4·KI (saturated at 0xFFFF); the integrator holds KI·e, so the gear shift moves no code.
+`adjust` adds whole fine LSBs to I before the update, in the same rise as a band hop.
+
+Band re-centring (NORSHA architecture, section 4): in TRACK, when the fine code stays below F/4
+(16) or above 3F/4 (48) for 16 cycles, the band steps one toward the centre and I moves by ∓B fine
+LSBs at the same rise. B starts from the band step of the CAL register; B = 0 turns re-centring
+off (its reset value, so the preset path is unchanged unless the host writes it). After each hop
+B is refined: 64 cycles on, the integrator's move since the hop is what B missed by, and half of it
+is taken into B. A write of the register's B takes effect at once. A hop is taken only when it
+lands inside F/4…3F/4 (fine + B ≤ 48 for a step down, fine − B ≥ 16 for a step up) or from a rail,
+and, off the rails, not while B is being refined after the last one. Without these, at ss near
+600 MHz (a band step of about 40 fine units against the 32 of the window, with B written as the
+table's step at mid-range) the target sat at fine 12 of one band and 52 of the next, the band
+hopped between the two every 60 cycles, and each hop cut the refinement short
+(model/logic/residual_grid.py, ss, FCW 12.0, +0.64 %: never within 50 ppm); with them it settles
+in two hops. Measuring B at the end of FINE
+is not built: B comes from the register.
 
 The default gains are those of the NORSHA architecture, section 1: KP = 0.12 (492) and KI = 0.004
-(262), for Kdco = 190 kHz per LSB and a TDC step of 7 ps at 712.5 MHz.
+(262), for Kdco = 190 kHz per LSB and a TDC step of 7 ps at 712.5 MHz. With the loop delay of 2.0
+cycles the linear loop of section 1 (t[k+2] − t[k+1] = −G·y[k]) has its −3 dB bandwidth at
+1.145 MHz and 1.97 dB of peaking for G = 0.09 at ζ = 0.8; G = 0.080 gives 1.00 MHz (1.94 dB). It
+stays stable from 0.5× to 8× G (largest pole magnitude 0.951 at G = 0.09, 0.964 at 0.72). These
+come from the z-domain loop worked out with numpy, not from a simulation.
 
 ## DTC code
 
 `dtc_ctrl` launches code = D0 + round(g·r), saturated to 0…1023. g is unsigned Q10.6, in DTC steps
-per DCO period, so g ≈ Tdco/step (about 281 at 712.5 MHz with 5 ps steps). g is the preset taken
-with the frequency word; the gain calibration will drive this input later.
+per DCO period, so g ≈ Tdco/step (about 281 at 712.5 MHz with 5 ps steps). g comes from
+`dtc_lms`: preset from the GAIN register while the loop is parked (RESET to FINE) and on every
+FCW_HI write; with `cal_on` it learns in TRACK from the code of edge n and the residue r(n) that
+edge carried (μ = 2^−mu_shift); GAIN_NOW reads it, FLAGS shows it running and CAL_FAIL.
 
 ## Sequencer
 
@@ -71,11 +141,94 @@ with the frequency word; the gain calibration will drive this input later.
 |---|---|---|
 | RESET | 0 | one cycle after reset; DCO off |
 | PRESET | 1 | DCO on, codes at their presets, MMD held in sync; waits for `run` |
-| ALIGN | 6 | sync released on a REF rising edge; `trim_req` starts the 18-cycle zero trim in `tdc_readout`; leaves when `trim_busy` has risen and fallen |
-| TRACK | 7 | PI loop closed from the preset integrator |
+| BIAS | 2 | search path: 50 cycles (1 µs) for the bias |
+| BAND | 3 | `freq_search` finds the band, fine parked at 20 |
+| FINE | 4 | `freq_search` finds the fine code |
+| ACQUIRE | 5 | search path: loop closed at 4× gains from a working setpoint slewed to T0; saturated codes by side; band steps at a rail; gain search (below); to TRACK after 8 codes in a row with \|e\| ≤ 2 once the search is done, to BAND after 400 cycles (8 µs) |
+| ALIGN | 6 | MMD restart and TDC zero trim (below) |
+| TRACK | 7 | loop closed at the register gains; DTC gain LMS with `cal_on`; band re-centring |
+| LOCK | 8 | TRACK with lock_detect's clean window seen; back to TRACK when it drops |
 
-Codes 2 to 5 are kept for BIAS, BAND, FINE and ACQUIRE and code 8 for LOCK. Clearing `run` returns
-to PRESET. Writing the `trim` bit in TRACK runs a new zero trim in ALIGN with the filter held.
+Two ways to lock. The search path (CTRL `auto` set): PRESET → BIAS → BAND → FINE → ALIGN →
+ACQUIRE → TRACK; in its ALIGN the MMD stays in sync while the zero trim runs (zero mode takes
+STOP from START and needs no DIV edge), then sync is released on a REF rise with the first
+modulus N − k on the pins, and ACQUIRE starts at the fall after the first DIV edge. The preset path
+(`auto` clear), which the transistor benches use to start near lock: PRESET → ALIGN → TRACK, from
+the band, fine code, gain, trim and setpoint the host wrote; sync is released in PRESET with
+N − k on the pins, then the zero trim (or two cycles with keep_trim) runs in ALIGN, as before.
+Clearing `run` returns to PRESET from any state. Writing the `trim` bit in TRACK runs a new zero
+trim in ALIGN with the filter held. `lock_detect` is armed in TRACK and LOCK: LOCK follows its
+first whole 2^13-cycle window (fixed, independent of the monitor's) that counted exactly one DIV
+edge a cycle with no saturated code; loss of lock is 32 saturated codes running, a window's DIV
+count off by more than 200 ppm (2 edges), or the band at a rail with the fine code saturated for
+32 cycles. On the search path a loss of lock goes back to BAND; on the preset path the state
+drops to TRACK and the count (LOL) rises, and the host decides.
+
+Gain search in ACQUIRE (for C1 of the project's design review). With the loop closed near the
+setpoint, the code of edge k is e(k) = c + (smooth loop motion) + q·r(k), with
+q = (g·step − Tdco)/Δ and r(k) the residue edge k carried. The second difference removes the
+smooth part, d²e(k) = q·d²r(k) + noise, and d²r is large at every carry of the MASH; so the sign
+of Σ d²e·d²r over a window is the sign of g's error. Eight windows of 24 cycles search g from the
+GAIN preset in steps of g/4, g/8 … g/512 (a range of ±g/2; 0.2 % at the end), each trial preset
+into `dtc_lms`; the guard and the gear shift wait for it (192 cycles, 3.8 µs). The trial is worked
+out one bit wider than g's Q10.6 word: a step up from a g near 1023 DTC steps wrapped to a small
+g (1020 + 255 read as 251), and the search then climbed from there to 504. Two guards keep it to
+what it can decide:
+
+- the word: a window holds floor or ceil of 24·min(α, 1 − α) carries; under two (α under 1/12
+  or over 11/12, and α = 0) the window's sum rests on one carry or none and the loop's own motion
+  and the TDC's rounding set its sign. There the search is skipped and g stays at its preset: at
+  FCW 12 + 1/64 the search had walked a correct preset 1.4 % off (DIVD 26.7 ps from T0 in the
+  logic bench against 14 ps), and it now stays (7.7 ps).
+- the DTC: a trial with D0 + g past the DTC's 1023 codes, or g under 16 steps, can't be run
+  linearly; the search stops there and the GAIN preset stands. LMS in TRACK then meets the same
+  rail and raises CAL_FAIL with the preset as its last good g.
+
+It is not the one-cycle modulus change of the design review's fix, which works at any word; the
+forced modulus change for words with rare carries is not built yet, and at those words g is the
+host's preset.
+
+ACQUIRE (search path). Three things make it hold a residual that the fine code can't:
+
+- The first DIVD after the release lands up to one DCO period before T0 (the MMD's first DIV
+  edge comes on its M-th DCO edge, and the first DCO edge after the REF rise comes a random
+  fraction of a DCO period after it), more with a fast DCO: 96 to 119 codes early at FCW 12.0
+  with +0.64 %. Taken against T0 that code kicked the fine code by 4·KP·e (46 LSB) to a rail at
+  once. So the first valid unsaturated code of ACQUIRE is taken as a working setpoint (its error
+  is zero), which then steps to T0 plus PHASE_OFFSET by 4 codes a cycle; the guard, the gain
+  search and the gear shift wait until it has arrived.
+- A saturated code (DIVD outside the TDC's window, from its floor to about 3 ns) enters as ±255
+  with the sign of the side on which DIVD left the window (the last unsaturated code below T0:
+  early). A fast DCO walks DIVD past the floor until its conversions time out and read +max;
+  taken by its own sign, that timeout drove the fine code to the other rail and cycles slipped
+  (L2 of the design review). Kept by side, the loop pushes one way until DIVD comes back from
+  the side it left, as a phase-frequency detector does.
+- The band steps (as re-centring does in TRACK, with B from the CAL register) when the fine code
+  and the integrator both sit at one end (fine at 0 with I below 16, or at 64 with I above 48)
+  for 16 cycles. A +0.64 % residual at FCW 12.0 needs the fine code 42 LSB under the 25 the
+  search left (0.47 % of room at tt); without the band step fine sat at 0 until the 8 µs timeout
+  sent the loop back to the search.
+
+Codes per DCO period (O5 of the project's design review), on request (CTRL bit 12) in TRACK or
+LOCK: the filter and the guard hold while the DTC offset tiles one DCO period in eight steps of
+g/8, each read over eight edges in the order a a b b b b a a (a = j·g/8, b = (j+1)·g/8, whole
+DTC steps), which takes a steady drift out; the increments summed over the eight tiles are the
+codes per g DTC steps, one DCO period once g is calibrated. An offset set at fall t acts on edge
+t+2, whose code is read at fall t+3; 67 cycles in all. If any of the 64 codes is invalid or
+saturated the result is not taken. The readout rounds each code with the last one's residue
+carried, so its rounding error is r(k−1) − r(k), and every change of the weight's sign between
+two edges picks it up twice; a tile has two such changes whatever its length. With four edges a
+tile (a b b a) the result spread by 1.17 codes (1σ, 0.52 % of 225 codes) in a numpy model of the
+rounding (2000 random phases and drifts), and the top bench read 223.00 against 225.0 codes per
+279 DTC steps (−0.9 %, against a 1 % check); eight edges a tile halve the spread (0.58 codes in
+the same model), and the top bench reads 225.25. The result reads at 0x17 (Q8.8, saturated at 255.996 codes: a step under 6.5 ps at
+600 MHz overflows it) and sets the monitor's fs scale in place of the CODES_PER_TDCO register.
+D0 + g must stay within the DTC's 1023 codes.
+
+k is the signed 3-bit field of CAL (−4…3), 0 after reset. The MMD's first DIV edge after the
+release comes on its M-th DCO edge, up to one DCO period before M·Tdco, so the first DIVD lands up
+to one DCO period early of D0's position; k = −1 puts it late instead. Measuring k, g, codes per lap
+and codes per DCO period in ALIGN is not built yet: k and g come from the registers.
 
 ## Register map
 
@@ -83,23 +236,42 @@ All registers are 16 bits wide; writes are sampled at REF fall.
 
 | addr | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0x00 | CTRL | 0 run, 1 open_loop, 2 hold, 3 trim, 4 keep_trim, 5 capture_phase | 0 | trim is a one-cycle request and reads back 0; keep_trim skips the zero trim in ALIGN and keeps the trim loaded through TDC_TRIM; capture_phase takes the phase found on entering TRACK as the setpoint |
+| 0x00 | CTRL | 0 run, 1 open_loop, 2 hold, 3 trim, 4 keep_trim, 5 capture_phase, 6 auto, 7 cal_on, 11:8 monitor window, 12 measure codes per DCO period | 0 (window 6) | trim and bit 12 are one-cycle requests and read back 0; keep_trim skips the zero trim in ALIGN and keeps the trim loaded through TDC_TRIM; capture_phase takes the code of the first TRACK cycle of the preset path as the setpoint; auto selects the search path; cal_on lets `dtc_lms` learn in TRACK; the monitor window is 2^(11:8) cycles, 6 to 13 |
 | 0x01 | FCW_LO | α[15:0] | 0 | shadow only |
-| 0x02 | FCW_HI | 8:4 N, 3:0 α[19:16] | 14, 0 | writing it moves N, α and the GAIN shadow into use at that fall; N ≥ 16 is taken as 16.0, N < 12 as 12 |
+| 0x02 | FCW_HI | 8:4 N, 3:0 α[19:16] | 14, 0 | writing it moves N, α and the GAIN shadow into use at that fall and presets g; a word below 12.0 or above 16.0 (with the FCW_LO shadow) is refused |
 | 0x03 | GAIN | g, Q10.6 | 0 | shadow, taken with FCW_HI |
 | 0x04 | DTC_OFFSET | 9:0 D0 | 0 | |
-| 0x05 | KP | Q4.12 | 492 | takes effect at the next fall |
+| 0x05 | KP | Q4.12 | 492 | takes effect at the next fall; 0 is refused |
 | 0x06 | KI | Q0.16 | 262 | takes effect at the next fall |
-| 0x07 | BAND | 7:0 | 128 | band preset, drives the bank until the band search exists |
-| 0x08 | FINE | 6:0 | 32 | fine preset (0…64) |
-| 0x09 | TDC_W0 | weights[15:0] | 0 | TDC weights for `tdc_readout` |
-| 0x0A | TDC_W1 | weights[31:16] | 0 | |
-| 0x0B | TDC_TRIM | signed, 8 fraction bits | 0 | loaded into the readout's trim at the next fall |
+| 0x07 | BAND | 7:0 | 128 | band preset (preset path, and while parked) |
+| 0x08 | FINE | 6:0 | 32 | fine preset (0…64; above 64 refused) |
+| 0x09 | TDC_W0 | weights[15:0] | 0 | TDC weights for `tdc_readout`: offset of the first code after a clear |
+| 0x0A | TDC_W1 | weights[31:16] | 0 | codes per lap, 8 fraction bits; also sets the guard's half lap; 0 is refused |
+| 0x0B | TDC_TRIM | signed, 8 fraction bits | 0 | loaded into the readout's trim at the next rise |
 | 0x0C | SETPOINT | signed TDC codes | 0 | phase setpoint T0: the loop error is the trimmed code less this |
+| 0x0D | CAL | 3:0 mu_shift, 6:4 k (signed), 15:8 B | 10, 0, 0 | LMS step 2^−mu_shift; first modulus N − k after the ALIGN release; band step in fine LSBs for re-centring (0: off) |
+| 0x0E | PHASE_OFFSET | signed TDC codes | 0 | added to the setpoint: an injected phase offset |
+| 0x0F | CODES_PER_TDCO | Q8.8 | 0 | TDC codes in one DCO period, for the monitor's fs figures until a measurement (CTRL bit 12) has been taken |
 | 0x10 | STATE | 3:0 | | sequencer state (read only) |
 | 0x11 | CODES | 14:8 fine, 7:0 band | | codes in use (read only) |
-| 0x12 | GAIN_NOW | g | | DTC gain in use (read only) |
+| 0x12 | GAIN_NOW | g | | DTC gain in use, from `dtc_lms` (read only) |
 | 0x13 | TRIM_NOW | | | trim in use (read only) |
+| 0x14 | GUARD_HITS | 15:0 | 0 | codes held out by the guard since reset, saturating (read only) |
+| 0x15 | FLAGS | 0 refused, 1 CAL_FAIL, 2 LMS running, 3 TDC saturated, 4 locked, 7:5 cause of the last loss of lock (bit 5 saturation, 6 count, 7 band rail), 8 codes per DCO period measured, 9 measuring | 0 | refused: the last write was out of range and the old value was kept; it clears at the next write that is taken (read only) |
+| 0x16 | LOL | 7:0 | 0 | losses of lock since reset, saturating (read only) |
+| 0x17 | CODES_PER_TDCO_NOW | Q8.8 | 0 | codes per DCO period, measured (read only) |
+| 0x18 | MON_DIV_EDGES | 15:0 | 0 | monitor, last closed window: DIV edges (read only, as 0x19 to 0x1F) |
+| 0x19 | MON_MOD_SUM | 15:0 | 0 | sum of the moduli launched, bits 15:0 |
+| 0x1A | MON_VALID | 15:14 sum bits 17:16, 13:0 valid codes | 0 | |
+| 0x1B | MON_MEAN | signed, 4 fraction bits | 0 | mean trimmed code |
+| 0x1C | MON_SPREAD | 11:0 | 0 | largest less smallest trimmed code |
+| 0x1D | MON_STEP_FS | 15:0 | 0 | TDC step in fs, 2e7 / (FCW · codes per Tdco) |
+| 0x1E | MON_MEAN_FS | signed, 64 fs units | 0 | mean in fs, saturated |
+| 0x1F | MON_SPREAD_FS | 64 fs units | 0 | spread in fs, saturated |
+
+The map is backward compatible: addresses 0x00 to 0x14 keep their meaning; 0x0D to 0x0F, 0x15 to
+0x1F and CTRL bits 6 to 12 are new. Two changes of behaviour: an FCW_HI write outside 12.0…16.0 is
+refused (it was clamped), and a fine preset above 64, KP = 0 or TDC_W1 = 0 is refused.
 
 A frequency word is written as FCW_LO (and GAIN) first and FCW_HI last. Until FCW_HI is written
 the word in use does not change, however long the writes are spaced.
@@ -107,12 +279,17 @@ the word in use does not change, however long the writes are spaced.
 ## Interface of `tdc_readout`
 
 `norsha_logic` instantiates `tdc_readout #(RAW_W = 18, WEIGHTS_W = 32, CODE_W = 12)` with inputs
-clk, rst_n, raw, weights, trim_req, trim_load, trim_value and outputs tdc_zero, tdc_clear, code
-(signed), code_valid, saturated, unshaped, trim_busy, trim_now. The filter captures `code` at the same REF fall at which the raw
-outputs are sampled, so `code` must follow `raw` without a register of its own; the trim and the
-previous lap counts are the module's registered state. `code_valid` low makes the filter skip a
-cycle. The first behavioural runs used a stand-in of that interface; the figures of the model
-note now come from the TDC block's own readout.
+clk, rst_n, raw, weights, trim_req, trim_load, trim_value, guard_en and outputs tdc_zero,
+tdc_clear, code (signed), code_valid, saturated, unshaped, held, guard_hit, trim_busy, trim_now.
+The raw word is registered at REF fall; code and its flags are worked out in the low half after
+it and are read at the next rise, where the readout's own state moves on; so `code` is valid only
+in that low half. `code_valid` low (a dropped conversion or one of the zero trim) and `held` make
+the filter skip the cycle. `norsha.tdc.Readout` is the cycle model of the readout:
+`step(word, trim_req, guard)` once a cycle gives what the low half shows; tests/test_tdc.py holds
+the RTL to it on tests/cases/tdc_readout_vectors.txt (written by
+tests/cases/make_tdc_readout_vectors.py, 137 cycles: laps 0 to 9, timeout, early, zero trim,
+saturation, lap misreads of ±1 lap, a misread probe, a step of 36 codes, a timeout with the guard
+on).
 
 ## Cosimulation top
 
@@ -135,31 +312,94 @@ value`, with the cycle in decimal (REF falls after reset release) and address an
 `#` starts a comment, and any other unreadable line stops the simulation. Writes go out in file
 order, one a cycle, each at its cycle or the first free one after it. Reset is held for two REF
 rising edges. Writes listed at cycle 0 are preloaded into the register file as reset is released
-(the transistor decks start in lock that way). The logger writes `cycles.log`: cycle, time of the
-fall in ps, state, the phase error captured at the fall, code_valid, saturated, and the fine code,
-integrator, band, modulus, DTC code, gain, trim_busy and trim in use after it; it writes each
-line at the next rising edge, because an event delayed inside Verilog can fall in an analog step
-that ngspice later rejects.
+(the transistor decks start in lock that way; the setpoint in use and the readout's trim, which
+are registers of the rising edge, are preloaded at the fall after the release). The logger writes
+`cycles.log`, one line a reference cycle, at rise n+1 from the values just before it: `cycle`,
+`time_ps` (time of fall n), `state` (after fall n), `code` (phase error of REF edge n),
+`valid` (the code entered the filter), `saturated`, `fine` and `integrator` (what rise n+1
+loads), `band`, `modulus` and `dtc` (launched at fall n), `gain`, `trim_busy`, `trim`, `held`
+(the guard held the code out) and `guard_hits` (hits so far). No event is delayed inside Verilog,
+because one can fall in an analog step that ngspice later rejects. So a fine code in the line of
+fall n acts from rise n+1, half a cycle after `time_ps`.
 
 ## Verification
 
 `make test-rtl` (tests/rtl/run.py) compiles each self-checking testbench with Icarus
-(`iverilog -g2012`) and fails on any nonzero exit or missing PASS line. Run here, all four pass:
+(`iverilog -g2012`) and fails on any nonzero exit or missing PASS line; it then runs the module
+benches of tests/rtl/run_modules.py whose bench file is present and names the listed ones that are
+not (none are missing now). Run here, all pass (5 of 5 benches, 7 of 7 module benches, 39 s):
 
 | testbench | checks |
 |---|---|
-| mash1_tb | restart parking, lead and lag residues against a reference accumulator every cycle, carries at 14.25 (100 in 400), 12 + 1/64 (10 in 640), 15.9 and 16.0 (modulus 16 every cycle) |
-| loop_filter_tb | preset value, sign (e > 0 raises the code), 200 random codes against a reference in reals, KI ×2 and ×½ and KP ×2 written while locked move neither code nor integrator, a gain write at e = 2 moves the code by at most 1 + KP·e, hold, saturation at 0 and 64 with a full thermometer word |
-| dtc_ctrl_tb | D0 + round(g·r) at r = 0, ¼, ½, ¾ and 1 − 2⁻²⁰, growth with r, saturation at 1023 |
-| regs_fcw_tb | word at 15.9 in use (90 carries in 100 cycles), spaced writes of GAIN and FCW_LO leave 15.9 and the gain in use for 60 cycles, FCW_HI moves to 16.0 and the new gain at one fall, then modulus 16 every cycle; words above 16 and below 12 |
+| mash1_tb | restart parking, lead, lag and second-lag residues against a reference accumulator every cycle, carries at 14.25 (100 in 400), 12 + 1/64 (10 in 640), 15.9 and 16.0 (modulus 16 every cycle) |
+| loop_filter_tb | preset value, sign (e > 0 raises the code), 200 random codes against a reference in reals, KI ×2 and ×½ and KP ×2 written while locked move neither code nor integrator, a gain write at e = 2 moves the code by at most 1 + KP·e, hold, saturation at 0 and 64 with a full thermometer word; all at the rising edge |
+| dtc_ctrl_tb | D0 + round(g·r) at r = 0, ¼, ½, ¾ and 1 − 2⁻²⁰, every 0x777th residue within one step of the full-width product (0 or −1), growth with r, saturation at 1023 |
+| regs_fcw_tb | word at 15.9 in use (90 carries in 100 cycles), spaced writes of GAIN and FCW_LO leave 15.9 and the gain in use for 60 cycles, FCW_HI moves to 16.0 and the new gain at one fall, then modulus 16 every cycle; 17.x, 16 + 2⁻²⁰·0x1234 and 10.x refused with the flag and 16.0 kept, 12.x taken and the flag cleared; fine preset 65 refused, 64 taken |
+| lock_detect_tb, monitor_tb, dtc_lms_tb, freq_search_tb | the module benches of rtl/lock_detect.sv, monitor.sv, dtc_lms.sv and freq_search.sv (their block's own benches, run by tests/rtl/run_modules.py) |
+| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from five DCO start phases, and at 14.3, 13.55 and 15.45 with the DTC gain preset 10 % low, 20 % low and 28 % high, reaches TRACK at cycles 573 to 739 (11.5 to 14.8 µs after the run write; the limit is 800) with no return to BAND and no guard hit, \|e\| ≤ 3 codes over the last 200 cycles, mean within 0.03 code, the gain in use within 1 % of Tdco / 5 ps (found within 0.3 %); preset path at 14.25 in TRACK at cycle 20; at 14.3 over 9000 cycles: LOCK at cycle 8929, no loss of lock; then codes per DCO period measured 225.25 against Tdco / 6.2 ps = 225.58 (−0.15 %, limit 1 %; g 279.11 from the gain search), and the monitor over 2^8 cycles on that scale: 256 DIV edges, modulus sum 3661 (256 · 14.3 = 3660.8), mean code 162.01 on a setpoint of 162, step 6209.1 fs (+0.15 %); a drift of −3 ppm a cycle over 6000 cycles at 14.25 with B written as 34 fine LSBs: 2 hops, never out of TRACK or LOCK, \|e\| ≤ 8 codes outside the 200 cycles after a hop, peak \|e\| 71 codes after the first hop and 36 after the second, B refined to 26 against a band step of 24.0 on the table |
 
 The mash1 bench was also run once against a copy of `mash1` whose lag residue took the new value
-instead of the old one, and failed (2040 failed checks), as it should.
+instead of the old one, and failed (2040 failed checks), as it should. norsha_logic_tb was run once
+against a copy of the top with the sign of the phase error flipped (6 of the 6 cases it then had
+failed) and once against a copy with the gain search's decision reversed (the 6 cases at
+fractional words failed); against a copy whose filter also took the codes the guard holds out it passed, because
+the behavioural TDC never misreads a lap: the guard itself is covered by the readout's vectors.
+
+`tests/test_tdc.py` holds tdc_readout to `norsha.tdc.Readout` on the vector file, and runs the
+behavioural TDC through the readout (32 codes at 1.00 ns and 32 at 1.15 ns, sums within 2 steps).
+
+`make loop-behav` (the behavioural loop in ngspice: Verilog-A oscillator-divider, this logic in
+d_cosim with the behavioural MMD, DTC and TDC; FCW 14.25, 7 ps step, Kdco 190 kHz) on this logic:
+loop delay 2.001 cycles, timed from the REF edge of the first code after the +250 ps step that
+entered the filter to the model's frequency move, plus one; the step's code (36 codes, more than
+the half lap of 23) is held out by the guard for 3 cycles; settling to ±2 steps in 79 cycles;
+overshoot 21 %; 6.7 ppm over the last ten cycles; wall time 17 to 33 s. `make dco-div-check`
+passes: DIV edges within 0.013 ps of the hand-worked phase integral, across a fine step that now
+acts at the rise after the logged fall.
 
 `make logic-synth-check` reads the RTL with Yosys `read_slang` and synthesises `norsha_logic` with
-`synth` and `check -assert`; with the TDC block's readout it gives 8856 generic cells and no problems.
-The 16 × 20 multiplier of the DTC path is the largest part.
+`synth` and `check -assert`: 19629 generic cells with every module, no problems, in 41 s wall
+(40 s of CPU). The monitor's fs figures come from serial step
+division and serial products; with the earlier 52 × 52-bit product for the mean in fs the same
+check took 15 min 45 s, nearly all of it ABC on that product. The DTC path multiplies g by the
+top 12 residue bits (16 × 12), within a quarter step of the full product.
 
-Not built yet: band and fine search, ACQUIRE gear shift, LMS gain calibration, lock and
-loss-of-lock detection, the monitor, and the reset test on unknown outputs (which needs the TDC
-block's readout). The closed loop around the model is described in the model's block note.
+## Logic bench
+
+`python3 benches/logic.py` (`make logic-bench`) closes `norsha_logic` around the behavioural DCO
+(band tables fitted at tt, ss and ff), MMD, DTC and TDC in Icarus and checks 22 cases: the search
+over a reduced grid at each corner and at FCW 12.50 at ff from eight phases (L1, B2), DIVD edges
+in lock with LMS off at 14.25, 14.5 and 12 + 1/64 (O1), residuals of ±0.64 % and ±0.86 % at FCW
+12.0 and 16.0 (L2, L4), gain writes in lock, drifts with LMS on, a calibration that can't succeed,
+the monitor, a word change to 16.0 and a relock; and the reset test. On this logic, run here:
+22 of 22 pass, `failures = 0`, `reset_unknown_bits = 0`, in 97 s (all figures of this section
+are from the behavioural model). Before the changes of this
+note 7 failed:
+
+| case | before | cause | now |
+|---|---|---|---|
+| search_ff_12.50 | 4 of 8 phases left the target at the fine range's 10 % mark | fine parked at 16 during the band search; a decision one DCO cycle off (about 11 fine units at ff) puts the target 16 − 11 units from the bottom | park code 20 (freq_search's header); worst 0.197 % |
+| edges_12.0156 | DIVD 26.7 ps from T0 (limit 14 ps) | the gain search decided on windows with one carry or none and walked a correct preset +1.4 % | search skipped where a window holds under two carries; 7.7 ps |
+| residual_12.0_+0.64, +0.86; residual_16.0_+0.64, +0.86 | back to BAND at cycle 928 (the 8 µs timeout) | the fine code can't hold the residual from where the search left it (25 of 64 at FCW 12.0: 0.47 % below it), and ACQUIRE had no band step | band step in ACQUIRE at a rail; 50 ppm after 3.0, 4.0, 2.0 and 1.0 µs |
+| cal_fail | CAL_FAIL never set, g in use 504 | the gain search's step up from g = 1020 wrapped the 16-bit Q10.6 word to 251, and it climbed from there | 17-bit trial; a trial past the DTC's range stops the search at the preset; CAL_FAIL set, g 1020 |
+
+Each fix was checked against its case on a copy without it: without the band step in ACQUIRE,
+residual_12.0_+0.64, +0.86 and residual_16.0_−0.86 go back to BAND at cycle 928. The working
+setpoint and the saturated codes taken by side (ACQUIRE, above) were each taken out on a copy,
+and both together, and the eight residual cases still passed; the grid below, before the
+re-centring change, missed the same one point (ss, FCW 12.0, +0.64 %) with and without the side
+rule, and was not run without the working setpoint. So the bench does not show that either is
+needed; they stay for the kick and the slips they remove, described above.
+
+`make logic-bench-full` (the search cases on the design review's whole grid: FCW 12.0 to 16.0 in
+0.05, eight DCO phases each, at tt, ss and ff; 1944 searches) on this logic, run here: all pass,
+worst 0.243 % (tt), 0.226 % (ss) and 0.220 % (ff), in 779 s.
+
+`python3 model/logic/residual_grid.py` runs the residual case over tt, ss and ff, FCW 12.0,
+13.3, 14.7 and 16.0, and ±0.64 % and ±0.86 % (48 runs, about 75 s); it gates nothing. On this
+logic: 0 misses of 48, in 73 s.
+
+Not built yet: the forced modulus change for g at words with rare carries (C1; the gain search
+keeps the preset there), the measurement of codes per lap (C2), and the measurement of the
+re-centring step B at the end of FINE. The closed loop around the model is described in the
+model's block note.
