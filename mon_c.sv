@@ -1,0 +1,175 @@
+`timescale 1ns / 1ps
+
+// Frequency and phase monitor over a window of W = 2^win_log2 REF cycles (64 to 8192). Over each
+// window it counts the DIV edges (from the DIV count captured at REF fall) and sums the moduli
+// launched, so f = mod_sum/W * fref while div_edges = W; and it takes the mean (8 fraction bits)
+// and the spread (largest less smallest) of the valid trimmed TDC codes. Both are also given in
+// femtoseconds through the TDC step in fs, Tdco / (codes per Tdco) = 2e7 fs / (FCW * codes per
+// Tdco), which a serial divider works out again every 64 cycles from the word in use and the
+// codes-per-Tdco register. Windows follow each other without a gap while enable is high; a
+// change of win_log2 or enable low restarts the window.
+//
+// Ports (all at REF fall):
+//   enable          run the windows
+//   win_log2        window length, log2 cycles, clamped to 6..13
+//   div_count       DIV rising edges, binary, as captured at the previous REF fall (freq_search)
+//   modulus         modulus launched at this fall (12..16)
+//   error, error_valid  trimmed TDC code of this fall and whether it counts
+//   fcw_int, fcw_frac   word in use (for the DCO period)
+//   codes_per_tdco  TDC codes in one DCO period, unsigned Q8.8 (measured in ALIGN)
+//   done            one-cycle pulse: the outputs below hold the window just closed
+//   div_edges       DIV edges in the window
+//   mod_sum         sum of the moduli launched in the window (DCO cycles)
+//   n_valid         valid codes in the window (complete when it equals W)
+//   mean            mean of the valid codes over W, signed codes with 8 fraction bits
+//   spread          largest less smallest valid code
+//   step_fs         TDC step, fs with 8 fraction bits
+//   mean_fs, spread_fs  mean and spread in fs (whole fs)
+module monitor #(
+  parameter int COUNT_W = 16,
+  parameter int ERROR_W = 12,
+  parameter int FRAC_W = 20
+) (
+  input  logic                      clk,
+  input  logic                      rst_n,
+  input  logic                      enable,
+  input  logic [3:0]                win_log2,
+  input  logic [COUNT_W-1:0]        div_count,
+  input  logic [4:0]                modulus,
+  input  logic signed [ERROR_W-1:0] error,
+  input  logic                      error_valid,
+  input  logic [4:0]                fcw_int,
+  input  logic [FRAC_W-1:0]         fcw_frac,
+  input  logic [15:0]               codes_per_tdco,
+  output logic                      done,
+  output logic [COUNT_W-1:0]        div_edges,
+  output logic [17:0]               mod_sum,
+  output logic [13:0]               n_valid,
+  output logic signed [19:0]        mean,
+  output logic [ERROR_W-1:0]        spread,
+  output logic [23:0]               step_fs,
+  output logic signed [31:0]        mean_fs,
+  output logic [31:0]               spread_fs
+);
+
+  // ---- window
+  logic [3:0]  log2_now, log2_in_use;
+  logic [13:0] timer, length;
+  logic        started;
+  logic [COUNT_W-1:0] base;
+  logic [17:0] mod_acc;
+  logic [13:0] valid_acc;
+  logic signed [ERROR_W+13:0] sum_acc;
+  logic signed [ERROR_W-1:0]  max_acc, min_acc;
+  logic        any_valid;
+
+  assign log2_now = (win_log2 < 4'd6) ? 4'd6 : (win_log2 > 4'd13) ? 4'd13 : win_log2;
+  assign length   = 14'(1) << log2_in_use;
+
+  // ---- TDC step in fs: 2e7 * 2^36 / (fcw (Q5.20) * codes_per_tdco (Q8.8)), Q.8 fs
+  localparam int NUM_W = 61;
+  localparam int DEN_W = 41;
+  localparam logic [NUM_W-1:0] NUMERATOR = NUM_W'(64'd20000000) << 36;
+  logic [DEN_W-1:0] denominator;
+  logic [NUM_W-1:0] dividend, quotient;
+  logic [DEN_W:0]   remainder, trial;
+  logic [5:0]       div_step;
+
+  assign denominator = DEN_W'({fcw_int, fcw_frac}) * DEN_W'(codes_per_tdco);
+  assign trial = {remainder[DEN_W-1:0], dividend[NUM_W-1]} - {1'b0, denominator};
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dividend  <= NUMERATOR;
+      quotient  <= '0;
+      remainder <= '0;
+      div_step  <= '0;
+      step_fs   <= '0;
+    end else if (div_step == 6'(NUM_W)) begin
+      step_fs   <= (denominator == '0 || quotient > NUM_W'(24'hffffff)) ? 24'hffffff : 24'(quotient);
+      dividend  <= NUMERATOR;
+      quotient  <= '0;
+      remainder <= '0;
+      div_step  <= '0;
+    end else begin
+      // restoring division, one numerator bit a cycle
+      dividend <= dividend << 1;
+      if (!trial[DEN_W]) begin
+        remainder <= trial;
+        quotient  <= (quotient << 1) | NUM_W'(1);
+      end else begin
+        remainder <= {remainder[DEN_W-1:0], dividend[NUM_W-1]};
+        quotient  <= quotient << 1;
+      end
+      div_step <= div_step + 1'b1;
+    end
+  end
+
+  // ---- accumulation
+  logic signed [19:0]         mean_now;
+
+  assign mean_now = 20'((sum_acc <<< 8) >>> log2_in_use);
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      log2_in_use <= 4'd6;
+      timer       <= '0;
+      started     <= 1'b0;
+      base        <= '0;
+      mod_acc     <= '0;
+      valid_acc   <= '0;
+      sum_acc     <= '0;
+      max_acc     <= '0;
+      min_acc     <= '0;
+      any_valid   <= 1'b0;
+      done        <= 1'b0;
+      div_edges   <= '0;
+      mod_sum     <= '0;
+      n_valid     <= '0;
+      mean        <= '0;
+      spread      <= '0;
+      mean_fs     <= '0;
+      spread_fs   <= '0;
+    end else begin
+      done <= 1'b0;
+      if (!enable || log2_now != log2_in_use) begin
+        started     <= 1'b0;
+        log2_in_use <= log2_now;
+      end else begin
+        if (!started || timer == length) begin
+          if (started) begin
+            done      <= 1'b1;
+            div_edges <= div_count - base;
+            mod_sum   <= mod_acc;
+            n_valid   <= valid_acc;
+            mean      <= mean_now;
+            spread    <= any_valid ? ERROR_W'(max_acc - min_acc) : '0;
+            mean_fs   <= '0;
+            spread_fs <= any_valid ? 32'((40'(ERROR_W'(max_acc - min_acc)) * 40'(step_fs)) >> 8) : '0;
+          end
+          // this fall opens the next window: div_count holds the count at the fall before
+          started   <= 1'b1;
+          base      <= div_count;
+          timer     <= 14'd1;
+          mod_acc   <= 18'(modulus);
+          valid_acc <= error_valid ? 14'd1 : 14'd0;
+          sum_acc   <= error_valid ? (ERROR_W + 14)'(error) : '0;
+          max_acc   <= error;
+          min_acc   <= error;
+          any_valid <= error_valid;
+        end else begin
+          timer   <= timer + 1'b1;
+          mod_acc <= mod_acc + 18'(modulus);
+          if (error_valid) begin
+            valid_acc <= valid_acc + 1'b1;
+            sum_acc   <= sum_acc + (ERROR_W + 14)'(error);
+            if (!any_valid || error > max_acc) max_acc <= error;
+            if (!any_valid || error < min_acc) min_acc <= error;
+            any_valid <= 1'b1;
+          end
+        end
+      end
+    end
+  end
+
+endmodule
