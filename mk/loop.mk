@@ -1,19 +1,32 @@
-# Closed loop: the signoff loop bench at one corner, the swap runs, and the test suite
-.PHONY: loop-tt loop-corner loop-swap check
-# the main job: fits, settling run and ten transistor cycles at tt, with the lock transient PNG
+# Closed loop: the signoff loop and cycles benches at one corner, the swap and cost runs, and the
+# test suite
+.PHONY: loop-tt cycles-tt loop-corner cycles-corner loop-swap loop-profile check
+# the settling run at tt, with the lock transient PNG
 loop-tt:
-	signoff sim signoff/norsha.toml loop --corner tt
-	cp build/signoff/norsha.sim.loop/spec/loop/tt/lock.png $(BUILD)/loop_lock_tt.png
+	signoff sim signoff/norsha.toml loop --corner tt --out $(BUILD)/loop-tt
+	cp $(BUILD)/loop-tt/spec/loop/tt/lock.png $(BUILD)/loop_lock_tt.png
+
+# ten locked cycles with every analog block on transistors, and the power, at tt
+cycles-tt:
+	signoff sim signoff/norsha.toml cycles --corner tt --out $(BUILD)/cycles-tt
 
 loop-corner:
-	signoff sim signoff/norsha.toml loop --corner $(CORNER)
+	signoff sim signoff/norsha.toml loop --corner $(CORNER) --out $(BUILD)/loop-$(CORNER)
+
+cycles-corner:
+	signoff sim signoff/norsha.toml cycles --corner $(CORNER) --out $(BUILD)/cycles-$(CORNER)
 
 # One swap run: the settling run with SWAP's blocks as transistors (refbuf always), the rest
 # behavioural. SWAP=refbuf, refbuf,dtc, refbuf,dtc,tdc or refbuf,dtc,tdc,mmd; recorded in
 # docs/blocks/loop.md.
 SWAP ?= refbuf,dtc,tdc
 loop-swap:
-	LOOP_SWAP=$(SWAP) signoff sim signoff/norsha.toml loop --corner $(CORNER)
+	LOOP_SWAP=$(SWAP) signoff sim signoff/norsha.toml loop --corner $(CORNER) --out $(BUILD)/loop-swap-$(CORNER)
+
+# Where the settling run's time points go: short runs per block, with and without the logic's
+# d_cosim bridges, at the bench's largest step and at 10 ps; recorded in docs/blocks/loop.md.
+loop-profile:
+	LOOP_PROFILE=1 signoff sim signoff/norsha.toml loop --corner $(CORNER) --out $(BUILD)/loop-profile-$(CORNER)
 
 # the README's test command
 check: model-osdi

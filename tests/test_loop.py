@@ -83,3 +83,63 @@ def test_ref_source_preset_shift_moves_edges_later():
     assert rising[2] - rising[1] == pytest.approx(20e-9)
     with pytest.raises(ValueError):
         loop.ref_source(3, steps=[(1, 30000.0)])
+
+
+def test_points_by_phase_counts_each_part_a_cycle():
+    ref = np.array([0.0, 20e-9, 40e-9])
+    # cycle 1: 3 points in 0-3 ns, 1 at 10 ns; cycle 2: 1 at 1 ns, 2 at 15 ns; one point after
+    times = np.array([0.5e-9, 1e-9, 2e-9, 10e-9, 21e-9, 35e-9, 36e-9, 45e-9])
+    parts = loop.points_by_phase(times, ref, [3e-9, 9.5e-9, 13e-9])
+    assert parts == pytest.approx([2.0, 0.0, 0.5, 1.0])
+    with pytest.raises(SimulationError):
+        loop.points_by_phase(times, ref[:1], [3e-9])
+    with pytest.raises(SimulationError):
+        loop.points_by_phase(times, ref, [9e-9, 3e-9])
+
+
+def test_run_cost_reads_rusage_and_refuses_a_missing_line():
+    log = ("Total iterations = 1137\nTransient iterations = 1134\n\nTransient timepoints = 568\n"
+           "Transient analysis time = 12.5\n")
+    cost = loop.run_cost(log)
+    assert cost == {"points": 568, "iterations": 1134, "seconds": 12.5}
+    with pytest.raises(SimulationError):
+        loop.run_cost(log.replace("Transient timepoints = 568", ""))
+
+
+def test_presets_load_trim_and_capture_apart():
+    fit = loop.Fit(150, 712.5e6, 280e3, 2.9e-12, 0.5e-9,
+                   loop.TdcFit(6.7e-12, 60e-12, 53e-12, (0x10, 0x2000)))
+    writes = loop.presets_for(fit, 30.6, trim=0, capture=True).writes(preload=True)
+    control = [value for cycle, address, value in writes if address == loop.CTRL]
+    assert control == [loop.RUN | loop.KEEP_TRIM | loop.CAPTURE_PHASE]
+    assert (0, loop.FINE, 31) in writes and (0, loop.TDC_TRIM, 0) in writes
+    writes = loop.presets_for(fit, 30.4).writes(preload=False)
+    assert writes[-1][1:] == (loop.CTRL, loop.RUN)
+    assert all(address != loop.TDC_TRIM for _, address, _ in writes)
+    # the proportional gain a cycle is G_LOOP: KP * Kdco * T_REF / (f * step)
+    kp, ki = loop.gains(fit)
+    assert kp * 280e3 * loop.T_REF / (loop.FCW / loop.T_REF * 6.7e-12) == pytest.approx(loop.G_LOOP)
+    assert ki == pytest.approx(kp * loop.G_LOOP / (4 * loop.DAMPING ** 2))
+
+
+def test_open_loop_frequency_from_the_window_only():
+    period = 1 / 712.5e6
+    t = np.arange(0, 40e-9, period / 40)
+    # a slower clock before the window must not count
+    phase = np.where(t < 6e-9, t / (1.1 * period), 6e-9 / (1.1 * period) + (t - 6e-9) / period)
+    table = {"time": t, "v(xtop.dcop)": np.where(phase % 1.0 < 0.5, 1.8, 0.0)}
+    assert loop.open_loop_frequency(table, 1.8) == pytest.approx(712.5e6, rel=2e-4)
+    table["v(xtop.dcop)"] = np.zeros_like(t)
+    with pytest.raises(SimulationError):
+        loop.open_loop_frequency(table, 1.8)
+
+
+def test_held_lines_drive_the_preset_codes_complemented():
+    fit = loop.Fit(0b10010110, 712.5e6, 280e3, 2.9e-12, 0.5e-9,
+                   loop.TdcFit(6.7e-12, 60e-12, 53e-12, (0x10, 0x2000)))
+    lines = {line.split()[0]: line.split()[3] for line in loop.held_lines(fit, 1.8, 14, fine=5)}
+    assert lines["vh_band1_l"] == "0.0" and lines["vh_band0_l"] == "1.8"
+    assert lines["vh_fine4_l"] == "0.0" and lines["vh_fine5_l"] == "1.8"
+    assert [lines[f"vh_mod{i}_l"] for i in (2, 1, 0)] == ["1.8", "0.0", "1.8"]
+    assert lines["vh_code6_l"] == "0.0" and lines["vh_code5_l"] == "1.8"
+    assert lines["vh_sync_l"] == "1.8" and lines["vh_en_l"] == "0.0"
