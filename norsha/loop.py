@@ -206,9 +206,13 @@ class Fit:
                 f"weights {self.tdc.weight_words[0]:#06x} {self.tdc.weight_words[1]:#06x}")
 
 
-# The loop's TDC calibration: two warm-up conversions, seven over about ten laps (the last
-# clears the rings after it) and one in zero mode from cleared rings: ten REF cycles.
-TDC_CALIBRATION_NS = [0.15, 0.60, 1.00, 1.50, 2.00, 2.50, 3.00]
+# The loop's TDC calibration, as norsha.tdc.measure_for_loop makes it: two warm-up conversions,
+# twelve over about ten laps (the last clears the rings after it) and one in zero mode from
+# cleared rings. Seven of these intervals alone (0.15 ns to 3 ns in even steps, 50 ps steps)
+# gave 11.7 ps and 21.7 codes a lap at tt; all twelve gave 7.18 ps and 46.0 (50 ps steps) and
+# 7.40 ps and 42.6 (10 ps steps). The loop runs use the same largest step as their fit, so the
+# weights match the TDC as those runs simulate it.
+TDC_CALIBRATION_NS = [0.05, 0.15, 0.30, 0.60, 1.00, 1.50, 2.00, 2.50, 3.00, 0.45, 1.25, 2.25]
 
 
 def tdc_fit(header, netlist, folder, max_step_s=MAX_STEP_S):
@@ -480,8 +484,9 @@ def held_lines(fit, vdd, modulus, counting=False, fine=None):
     released and the fine code FINE (default: the fitted code for MODULUS DCO cycles a REF
     cycle). With COUNTING (the cost runs of the settling deck without the logic) they also
     drive the model divider: sync released so that the
-    first DIV comes 0.2 ns after the third REF edge, and the count stepped by MODULUS at each REF
-    fall after it, as the behavioural MMD does."""
+    first DIV comes 0.2 ns after the second REF edge, and the count stepped by MODULUS at each REF
+    fall after it, as the behavioural MMD does; clear pulses before the first REF edge and after
+    its conversion, which has no STOP and times out, as the logic gives them."""
     if fine is None:
         fine = fit.fine_for(modulus / T_REF)
     fine = int(np.clip(round(fine), 0, 64))
@@ -494,11 +499,15 @@ def held_lines(fit, vdd, modulus, counting=False, fine=None):
     if not counting:
         return lines
     f_model = fit.f_ref_hz + fit.kdco_hz * (fine - fit.fine_ref)
-    first_div = FIRST_REF + 2 * T_REF + 0.2e-9
+    first_div = FIRST_REF + T_REF + 0.2e-9
     release = first_div - modulus / f_model
     # the rings cleared before the first REF edge, as the logic does after reset
     lines = [line for line in lines if not line.startswith("vh_clear_l ")]
-    lines.append(f"vh_clear_l clear_l 0 pwl(0 {vdd} 1e-9 {vdd} 1.05e-9 0 3e-9 0 3.05e-9 {vdd})")
+    pulses = [(1e-9, 3e-9), (FIRST_REF + T_REF / 2 + 0.1e-9, FIRST_REF + T_REF - 0.3e-9)]
+    clear = [(0.0, vdd)]
+    for begin, end in pulses:
+        clear += [(begin, vdd), (begin + 50e-12, 0.0), (end, 0.0), (end + 50e-12, vdd)]
+    lines.append("vh_clear_l clear_l 0 pwl(" + " ".join(f"{t:.5e} {v:g}" for t, v in clear) + ")")
     lines += [f"vm_en en 0 {vdd}",
               f"vm_sync sync 0 pwl(0 {vdd} {release - 25e-12:.6e} {vdd} {release + 25e-12:.6e} 0)"]
     lines += [f"vm_band{i} band{i} 0 {vdd * ((fit.band >> i) & 1)}" for i in range(8)]
@@ -581,6 +590,9 @@ def analyse_settling(table, cycles, fit, vdd, step_cycle):
         raise SimulationError("the logic never reached TRACK")
     if len(ref) < step_cycle + 20:
         raise SimulationError(f"only {len(ref)} REF edges in the settling run")
+    # log line n is written for the REF edge n; the setpoint is the phase at the TRACK entry
+    if cycles["cycle"][tracking[0]] >= step_cycle:
+        raise SimulationError("the loop entered TRACK after the step: its setpoint holds the step")
     if np.isnan(errors[step_cycle - 2:]).any():
         raise SimulationError("a REF edge after the trim has no DIVD edge near it")
     t0 = float(np.mean(errors[-10:]))
