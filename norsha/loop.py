@@ -404,14 +404,19 @@ def ref_lines(cycles, step_cycle, step_ps, vdd):
             "cw_refck refck 0 20f  $ estimate, REFCK to the TDC and the logic"]
 
 
-def tran_lines(stop, max_step_s, saved, table):
-    """The transient (10 ps print step, MAX_STEP_S largest step), its table and its cost."""
+def tran_lines(stop, max_step_s, saved, table, uic=False):
+    """The transient (10 ps print step, MAX_STEP_S largest step), its table and its cost. With
+    UIC it starts from zero node voltages with the supplies on, in place of an operating point:
+    the decks with the logic's bridges have lines at mid-rail at time zero, and with signoff's
+    ngspice settings (ngbehavior=hsa) their operating point fails gmin and source stepping and
+    falls to a transient operating point that ran past 15 minutes (settling deck at tt). The
+    logic holds reset for two REF cycles, so the circuits have settled before it acts."""
     return [".control",
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
             f"save {saved}",
-            f"tran 10e-12 {stop:.6e} 0 {max_step_s:.3e}",
+            f"tran 10e-12 {stop:.6e} 0 {max_step_s:.3e}" + (" uic" if uic else ""),
             RUSAGE,
             f"wrdata {table} {saved}",
             ".endc",
@@ -474,7 +479,7 @@ def settling_deck(header, netlist, fit, vvp, osdi, cycles, step_cycle, step_ps, 
         # point after it: keep the steps at the edges short
         lines.append(".options chgtol=1e-20 reltol=1e-4")
     saved = "v(refck) v(divd) v(div) v(freq)"
-    lines += [line for line in tran_lines(stop, max_step_s, saved, "settle.txt")]
+    lines += tran_lines(stop, max_step_s, saved, "settle.txt", uic=logic)
     lines.insert(lines.index(".control") + 1, f"pre_osdi {osdi}")
     return "\n".join(lines) + "\n"
 
@@ -535,9 +540,14 @@ def top_lines(header, netlist, title):
     return vdd, lines
 
 
-# the open-loop run of the top: DCO enabled at 1 ns, its frequency measured from 8 to 32 ns
+# the open-loop run of the top: DCO enabled at 1 ns, its frequency measured from 7 to 23 ns
+# (about 11 periods: edges interpolated to well under 0.1 ps give the frequency to 10 ppm)
 OPEN_ENABLE_S = 1e-9
-OPEN_WINDOW_S = (8e-9, 32e-9)
+OPEN_WINDOW_S = (7e-9, 23e-9)
+# The operating point of the open-loop run (no bridges): the direct iteration and gmin stepping
+# fail on it at tt and source stepping finds it; going straight to source stepping saves their
+# time. The decks with the logic start with uic instead (tran_lines).
+TOP_OPTIONS = ".options noopiter gminsteps=0"
 
 
 def open_loop_deck(header, netlist, fit, fine):
@@ -551,7 +561,8 @@ def open_loop_deck(header, netlist, fit, fine):
             line = f"vh_en_l en_l 0 pwl(0 {vdd} {OPEN_ENABLE_S:.3e} {vdd} {OPEN_ENABLE_S + 50e-12:.4e} 0)"
         lines.append(line)
     saved = "v(xtop.dcop) v(div)"
-    lines += tran_lines(OPEN_WINDOW_S[1] + 1e-9, 10e-12, saved, "open.txt")
+    lines.append(TOP_OPTIONS)
+    lines += tran_lines(OPEN_WINDOW_S[1] + 0.5e-9, MAX_STEP_S, saved, "open.txt")
     return "\n".join(lines) + "\n"
 
 
@@ -572,7 +583,7 @@ def cycles_deck(header, netlist, vvp, cycles, max_step_s=MAX_STEP_S):
     stop = FIRST_REF + (cycles - 0.5) * T_REF
     currents = " ".join(f"i(v{name})" for name in SUPPLIES + ["vddl"])
     saved = f"v(refck) v(divd) v(div) v(xtop.dcop) v(xtop.mod2) v(xtop.mod1) v(xtop.mod0) {currents}"
-    lines += tran_lines(stop, max_step_s, saved, "cycles.txt")
+    lines += tran_lines(stop, max_step_s, saved, "cycles.txt", uic=True)
     return "\n".join(lines) + "\n"
 
 
