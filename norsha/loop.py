@@ -15,11 +15,22 @@ from norsha.spice import SimulationError, read_table
 
 T_REF = 20e-9
 
-# register map of the loop logic
-CTRL, FCW_LO, FCW_HI, GAIN, DTC_OFFSET, KP, KI, BAND, FINE, TDC_W0, TDC_W1, TDC_TRIM, SETPOINT = range(13)
+# register map of the loop logic (the logic's block note); read-only status from 0x10
+(CTRL, FCW_LO, FCW_HI, GAIN, DTC_OFFSET, KP, KI, BAND, FINE, TDC_W0, TDC_W1, TDC_TRIM, SETPOINT,
+ CAL, PHASE_OFFSET, CODES_PER_TDCO) = range(16)
+STATE, CODES, GAIN_NOW, TRIM_NOW, GUARD_HITS, FLAGS, LOL = range(0x10, 0x17)
+(MON_DIV_EDGES, MON_MOD_SUM, MON_VALID, MON_MEAN, MON_SPREAD, MON_STEP_FS, MON_MEAN_FS,
+ MON_SPREAD_FS) = range(0x18, 0x20)
+STATE_TRACK = 7
 RUN = 1
+# the loop logic's sources in rtl/, in compile order, norsha_logic last
+LOGIC_RTL = ["mash1.sv", "dtc_ctrl.sv", "loop_filter.sv", "regs.sv", "seq.sv", "freq_search.sv",
+             "dtc_lms.sv", "lock_detect.sv", "monitor.sv", "tdc_readout.sv", "norsha_logic.sv"]
 KEEP_TRIM = 1 << 4
 CAPTURE_PHASE = 1 << 5
+AUTO_START = 1 << 6     # lock from a cold start: bias wait, band and fine search, ALIGN, ACQUIRE
+CAL_ON = 1 << 7         # DTC gain LMS in TRACK
+MONITOR_LOG2_SHIFT = 8  # CTRL[11:8]: monitor window, log2 of its cycles (6 to 13)
 
 
 def fcw_words(fcw):
@@ -146,13 +157,10 @@ def run_cost(log_text):
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-RTL = ["mash1.sv", "dtc_ctrl.sv", "loop_filter.sv", "regs.sv", "seq.sv", "tdc_readout.sv",
-       "norsha_logic.sv"]
 COSIM = ["norsha_cosim.v", "mmd_behav.v", "dtc_behav.v", "loop_top.v"]
 SUPPLIES = ["vdd_ref", "vdd_bias", "vdd_dco", "vdd_mmd", "vdd_dtc", "vdd_tdc", "vdd_out"]
 FIRST_REF = 5e-9
 FCW = 14.25
-STATE_TRACK = 7
 # DTC code offset: keeps D0 + g*r inside the 10-bit code for g up to about 900
 OFFSET_CODE = 64
 # phase setpoint T0: DIVD this long after REFCK in lock
@@ -263,6 +271,7 @@ class Presets:
     setpoint: int            # TDC codes that the loop holds DIVD after REFCK
     trim: int = None         # TDC trim to load; None runs the zero trim
     capture: bool = False    # take the phase found on entering TRACK as the setpoint
+    align_k: int = 0         # first modulus N - k after the sync release
     extra: list = field(default_factory=list)
 
     def writes(self, preload):
@@ -272,7 +281,8 @@ class Presets:
                   (FINE, self.fine), (DTC_OFFSET, self.offset),
                   (GAIN, self.gain), (FCW_LO, low), (FCW_HI, high),
                   (TDC_W0, self.weights[0]), (TDC_W1, self.weights[1]),
-                  (SETPOINT, self.setpoint)]
+                  (SETPOINT, self.setpoint),
+                  (CAL, ((self.align_k & 0x7) << 4) | MU_SHIFT)]
         control = RUN
         if self.trim is not None:
             writes.append((TDC_TRIM, self.trim & 0xFFFF))
@@ -287,9 +297,15 @@ class Presets:
 
 
 # proportional gain of the loop a reference cycle, KP*Kdco*T_REF/(f*step): with the integral
-# gain below, a closed-loop -3 dB bandwidth of 1.36*G_LOOP/(2*pi*T_REF) = 1.0 MHz at damping 0.8
-G_LOOP = 0.09
+# gain below and the logic's 2.0-cycle loop delay, G = 0.080 puts the closed loop's -3 dB
+# bandwidth at 1.00 MHz with 1.94 dB of peaking at damping 0.8 (z-domain figures of the logic's
+# block note)
+G_LOOP = 0.080
 DAMPING = 0.8
+# LMS step of the CAL register, its reset value (the DTC gain LMS stays off: CTRL cal_on clear)
+MU_SHIFT = 10
+# the MMD's retiming and the wire from DIV to the DTC, an estimate for the ALIGN release
+DIV_PATH_S = 50e-12
 
 
 def gains(fit):
@@ -309,13 +325,27 @@ def presets_for(fit, fine, trim=None, capture=False):
     return Presets(band=fit.band, fine=int(np.clip(round(fine), 0, 64)), gain=gain,
                    offset=OFFSET_CODE, kp=round(kp * 4096), ki=round(ki * 65536),
                    weights=fit.tdc.weight_words, setpoint=round(SETPOINT_S / fit.tdc.step_s),
-                   trim=trim, capture=capture)
+                   trim=trim, capture=capture, align_k=align_k(fit))
+
+
+def align_k(fit):
+    """k of the first modulus N - k after the sync release, so that the first DIVD lands within
+    half a DCO period of the setpoint. The first DIV edge comes on the MMD's M-th DCO edge, up to
+    one DCO period before M*Tdco after the release on a REF edge; DIVD follows it by the DTC's
+    delay at OFFSET_CODE and the DIV path. The time error of that edge is then between
+    e - Tdco and e, with e = (N - k - FCW)*Tdco + delay - T0; k centres it."""
+    t_dco = T_REF / FCW
+    delay = fit.dtc_d0_s + OFFSET_CODE * fit.dtc_step_s + DIV_PATH_S
+    k = round(int(FCW) - FCW - 0.5 + (delay - SETPOINT_S) / t_dco)
+    if not -4 <= k <= 3:
+        raise SimulationError(f"the ALIGN release needs k = {k}, outside the CAL field's -4..3")
+    return k
 
 
 def build_logic(folder, fit, ext_divd, ext_raw):
     """Compile the logic and the loop's Verilog side for d_cosim into FOLDER."""
     vvp = Path(folder) / "loop_top.vvp"
-    sources = [str(ROOT / "rtl" / name) for name in RTL]
+    sources = [str(ROOT / "rtl" / name) for name in LOGIC_RTL]
     sources += [str(ROOT / "model" / "cosim" / name) for name in COSIM]
     sources.append(str(ROOT / "model" / "tdc_behav.v"))
     parameters = [f"-Ploop_top.RAW_W={len(raw_pins())}", f"-Ploop_top.EXT_DIVD={int(ext_divd)}",
@@ -596,7 +626,7 @@ def analyse_settling(table, cycles, fit, vdd, step_cycle):
     ref = rising(table, "v(refck)", vdd)
     divd = rising(table, "v(divd)", vdd)
     errors = time_errors(ref, divd)
-    tracking = np.nonzero(cycles["state"] == STATE_TRACK)[0]
+    tracking = np.nonzero(cycles["state"] >= STATE_TRACK)[0]
     if len(tracking) == 0:
         raise SimulationError("the logic never reached TRACK")
     if len(ref) < step_cycle + 20:
@@ -612,7 +642,8 @@ def analyse_settling(table, cycles, fit, vdd, step_cycle):
     f_target = FCW / T_REF
     # the model's own frequency, averaged from the settled cycle to the end
     mean_f = mean_between(table["time"], table["v(freq)"], ref[settled], ref[-1]) * 1e9
-    held_out = int(np.count_nonzero(cycles["valid"][tracking[0]:] == 0))
+    # codes the logic's guard held out of the filter from TRACK on
+    held_out = int(np.count_nonzero(cycles["held"][tracking[0]:]))
     return {
         "t0_ps": t0 * 1e12,
         "error_before_step_ps": (before - t0) * 1e12,
@@ -661,7 +692,7 @@ def analyse_cycles(table, cycles, vdd, step_s, measured=10):
     div, counts, moduli = dco_counts(table, vdd)
     clk = rising(table, "v(xtop.dcop)", vdd)
     errors = time_errors(ref, divd)
-    tracking = np.nonzero(cycles["state"] == STATE_TRACK)[0]
+    tracking = np.nonzero(cycles["state"] >= STATE_TRACK)[0]
     if len(tracking) == 0:
         raise SimulationError("the logic never reached TRACK in the cycles run")
     captured = int(np.searchsorted(ref, cycles["time_ps"][tracking[0]] * 1e-12)) - 1
@@ -686,11 +717,14 @@ def analyse_cycles(table, cycles, vdd, step_s, measured=10):
             raise SimulationError("a measured cycle has no log line or no DIVD edge")
         error = errors[index] - t0
         code = cycles["code"][line]
-        if not cycles["valid"][line]:
+        if cycles["held"][line]:
             held_out.append((edge, code))
+        if not cycles["valid"][line]:
+            pass
         elif abs(error) > 2 * step_s and np.sign(code) != np.sign(error):
             wrong_sign.append((edge, "code", error, code))
-        f_now = window_frequency(clk, fall_times[line] + 1e-9, fall_times[line] + T_REF - 1e-9)
+        # the fine code of this line is launched at the REF rise after its fall
+        f_now = window_frequency(clk, fall_times[line] + T_REF / 2 + 1e-9, fall_times[line] + T_REF - 1e-9)
         if previous_f is not None:
             moved = cycles["fine"][line] - cycles["fine"][line - 1]
             if abs(moved) >= 2 and np.sign(f_now - previous_f) != np.sign(moved):

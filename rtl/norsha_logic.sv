@@ -1,8 +1,13 @@
 `timescale 1ns / 1ps
 
-// NORSHA loop logic, clocked by REFCK. The TDC code of each reference cycle is captured at REF
-// fall together with the launch of the fine code, the next modulus and the DTC code, which gives
-// the loop its 1.5-cycle delay; only the MMD sync release acts on the rising edge.
+// NORSHA loop logic, clocked by REFCK (NORSHA architecture, sections 3 and 4). At REF fall n the
+// raw TDC word of REF edge n is registered and the modulus and DTC code are launched; in the
+// low half the readout works out the code, the guard and the PI filter's next fine code from the
+// registered word; at rise n+1 the fine code (and the band on a re-centring hop) is launched. The
+// loop delay is 2.0 cycles: TDC edge n, fine move at rise n+1, and that move shows in the DIV edge
+// of the cycle after. The MMD sync release also acts on a rising edge. The code of edge n is
+// registered at rise n+1 for what runs at fall n+1: the sequencer's gear shift and the DTC gain
+// calibration (with the residue r(n) that edge carried, kept three deep by mash1).
 module norsha_logic #(
   parameter int RAW_W = 18,
   parameter int WEIGHTS_W = 32,
@@ -26,117 +31,509 @@ module norsha_logic #(
   output logic             tdc_clear
 );
 
+  localparam int FINE_MAX = 64;
+  localparam int FINE_PARK = FINE_MAX / 4;   // the search's park code (freq_search)
+  localparam int RECENTRE_CYCLES = 16;
+
   // registers
-  logic                 run, open_loop, hold, trim_request, keep_trim, trim_load;
-  logic                 capture_phase, setpoint_load, enter_track;
+  logic                 run, open_loop, hold, trim_request, keep_trim, trim_load, tdco_request;
+  logic                 capture_phase, setpoint_load, enter_track, auto_start, cal_on, fcw_load;
+  logic                 refused;
   logic [15:0]          tdc_trim, trim_now;
   logic [4:0]           fcw_int;
   logic [19:0]          fcw_frac;
-  logic [15:0]          dtc_gain, kp, ki;
+  logic [15:0]          dtc_gain, kp, ki, codes_per_tdco;
+  logic [3:0]           monitor_log2;
   logic [9:0]           dtc_offset;
-  logic [7:0]           band_preset;
+  logic [7:0]           band_preset, band_step;
   logic [6:0]           fine_preset;
+  logic [3:0]           mu_shift;
+  logic [2:0]           align_k;
+  logic signed [15:0]   phase_offset;
   logic [WEIGHTS_W-1:0] tdc_weights;
 
   // sequencer
   logic [3:0] state;
-  logic       mash_restart, trim_req, loop_preset, loop_enable;
+  logic       mash_restart, trim_req, loop_preset, loop_enable, gain_boost, align_sync;
+  logic       search_start, search_abort, lock_arm;
+
+  // lock detection and monitor
+  logic        lol, locked;
+  logic [2:0]  lol_cause;
+  logic [7:0]  lol_count;
+  logic signed [15:0] window_error;
+  logic        monitor_done;
+  logic [15:0] monitor_div_edges;
+  logic [17:0] monitor_mod_sum;
+  logic [13:0] monitor_n_valid;
+  logic signed [19:0] monitor_mean;
+  logic [ERROR_W-1:0] monitor_spread;
+  logic [23:0] monitor_step_fs;
+  logic signed [31:0] monitor_mean_fs;
+  logic [31:0] monitor_spread_fs;
+  logic [15:0] monitor_words [0:7];
+  logic signed [ERROR_W-1:0] code_q;
+  logic       searching;
+
+  // frequency search
+  logic       search_busy, search_fine, search_done, search_sync, mod_extra;
+  logic [7:0] search_band;
+  logic [6:0] search_fine_code;
+  logic [3:0] search_steps;
+  logic [15:0] div_count;
 
   // TDC readout
-  logic signed [ERROR_W-1:0] tdc_code, phase_error;
+  logic signed [ERROR_W-1:0] tdc_code, phase_error, error_q;
   logic signed [15:0]        setpoint, setpoint_now;
-  logic signed [ERROR_W:0]   offset_code;
-  logic                      plausible;
-  logic                      code_valid, saturated, unshaped, trim_busy;
+  logic signed [ERROR_W+1:0] offset_code;
+  logic signed [15:0]        setpoint_use;
+  logic                      code_valid, saturated, unshaped, trim_busy, held, guard_hit;
+  logic                      guard_en, capture_now, track_first, code_in;
+  logic                      code_in_q, code_small_q, sat_q;
+  logic [15:0]               guard_hits;
 
-  // MASH and filter
-  logic [4:0]  modulus;
-  logic [19:0] residue_dtc, residue_lead, residue_lag;
-  logic [6:0]  fine;
-  logic signed [24:0] integrator;
+  // MASH, DTC gain and filter
+  logic [4:0]  modulus, mod_pins;
+  logic [19:0] residue_dtc, residue_lead, residue_lag, residue_lag2;
+  logic [15:0] dtc_g;
+  logic        lms_running, cal_fail;
+  logic [15:0] kp_use, ki_use;
+  logic [6:0]  fine, fine_d, fine_preset_use;
+  logic signed [24:0] integrator, integrator_d;
+  logic [7:0]  band_now;
+  logic        gs_load, gs_done;
+  logic        tdco_busy, tdco_valid;
+  logic [9:0]  tdco_offset;
+  logic [15:0] tdco_measured;
+  logic [15:0] gs_g;
+  logic [4:0]  off_centre;
+  logic        hop_up, hop_down;
+  logic signed [8:0] hop_adjust;
 
   regs #(.WEIGHTS_W(WEIGHTS_W)) u_regs (
     .clk(refck), .rst_n,
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
-    .run, .open_loop, .hold, .trim_request, .keep_trim, .tdc_trim, .trim_load,
-    .capture_phase, .setpoint_load,
+    .run, .open_loop, .hold, .trim_request, .tdco_request, .keep_trim, .tdc_trim, .trim_load,
+    .capture_phase, .setpoint_load, .auto_start, .cal_on, .fcw_load, .mu_shift, .align_k,
+    .band_step, .phase_offset, .monitor_log2, .codes_per_tdco, .refused,
     .fcw_int, .fcw_frac, .dtc_gain, .dtc_offset, .kp, .ki,
     .band_preset, .fine_preset, .tdc_weights, .setpoint,
-    .status_state(state), .status_band(band), .status_fine(fine), .status_gain(dtc_gain),
-    .status_trim(trim_now)
+    .status_state(state), .status_band(band), .status_fine(fine), .status_gain(dtc_g),
+    .status_trim(trim_now), .status_guard(guard_hits),
+    .status_flags({6'd0, tdco_busy, tdco_valid, lol_cause, locked, sat_q, lms_running, cal_fail,
+                   1'b0}),
+    .status_lol({8'd0, lol_count}), .status_tdco(tdco_measured), .status_monitor(monitor_words)
   );
 
   seq u_seq (
     .clk(refck), .rst_n,
-    .run, .trim_request, .keep_trim, .trim_busy,
-    .state, .dco_en, .mmd_sync, .mash_restart, .trim_req, .loop_preset, .loop_enable,
+    .run, .auto_start, .trim_request, .keep_trim, .trim_busy,
+    .search_fine, .search_done, .search_sync,
+    .code_in(code_in_q), .code_small(code_small_q && gs_done),
+    .state, .dco_en, .mmd_sync, .align_sync, .mash_restart, .trim_req,
+    .locked, .lol,
+    .search_start, .search_abort, .loop_preset, .loop_enable, .gain_boost, .lock_arm,
     .enter_track
+  );
+
+  assign searching = (state == 4'd3) || (state == 4'd4);   // BAND, FINE
+
+  freq_search #(.W_LOG2(5), .COUNT_W(16), .BAND_W(8), .FINE_BITS(6)) u_freq_search (
+    .clk(refck), .rst_n, .div,
+    .start(search_start), .abort(search_abort), .fine_park(7'(FINE_PARK)), .fcw_int,
+    .busy(search_busy), .fine_phase(search_fine), .done(search_done),
+    .band(search_band), .fine(search_fine_code), .sync(search_sync), .mod_extra,
+    .steps(search_steps), .div_count
   );
 
   tdc_readout #(.RAW_W(RAW_W), .WEIGHTS_W(WEIGHTS_W), .CODE_W(ERROR_W)) u_tdc_readout (
     .clk(refck), .rst_n,
     .raw(tdc_raw), .weights(tdc_weights), .trim_req,
-    .trim_load, .trim_value(tdc_trim), .trim_now,
+    .trim_load, .trim_value(tdc_trim), .guard_en, .trim_now,
     .tdc_zero, .tdc_clear,
-    .code(tdc_code), .code_valid, .saturated, .unshaped, .trim_busy
+    .code(tdc_code), .code_valid, .saturated, .unshaped, .held, .guard_hit, .trim_busy
   );
 
   mash1 #(.FRAC_W(20)) u_mash1 (
     .clk(refck), .rst_n,
     .restart(mash_restart), .fcw_int, .fcw_frac,
-    .modulus, .residue_dtc, .residue_lead, .residue_lag
+    .modulus, .residue_dtc, .residue_lead, .residue_lag, .residue_lag2
   );
 
-  loop_filter #(.ERROR_W(ERROR_W), .FRAC(16), .FINE_MAX(64)) u_loop_filter (
+  // ACQUIRE runs at four times the gains; the integrator holds KI*e, so the gear shift moves
+  // no code (NORSHA architecture, section 1)
+  assign kp_use = gain_boost ? ((kp > 16'h3fff) ? 16'hffff : {kp[13:0], 2'b00}) : kp;
+  assign ki_use = gain_boost ? ((ki > 16'h3fff) ? 16'hffff : {ki[13:0], 2'b00}) : ki;
+
+  assign fine_preset_use = searching ? search_fine_code : fine_preset;
+
+  loop_filter #(.ERROR_W(ERROR_W), .FRAC(16), .FINE_MAX(FINE_MAX)) u_loop_filter (
     .clk(refck), .rst_n,
-    .preset(loop_preset || open_loop), .enable(loop_enable), .hold,
-    .fine_preset, .error(phase_error), .error_valid(code_valid && plausible),
-    .kp, .ki,
-    .fine, .fine_t, .integrator
+    .preset(loop_preset || open_loop), .enable(loop_enable), .hold(hold || tdco_busy),
+    .fine_preset(fine_preset_use), .error(phase_error), .error_valid(code_in),
+    .kp(kp_use), .ki(ki_use), .adjust(hop_adjust),
+    .fine, .fine_t, .integrator, .fine_d, .integrator_d
+  );
+
+  // DTC gain: LMS in TRACK with cal on; preset from the GAIN register while the loop is parked
+  // and on every FCW write, and from the gain search in ACQUIRE (below)
+  dtc_lms #(.ERROR_W(ERROR_W), .FRAC_W(20)) u_dtc_lms (
+    .clk(refck), .rst_n,
+    .preset(fcw_load || loop_preset || gs_load), .g_preset(gs_load ? gs_g : dtc_gain),
+    .enable(cal_on && (state == 4'd7 || state == 4'd8)), .alpha_zero(fcw_frac == '0),
+    .mu_shift, .error(error_q), .error_valid(code_in_q), .residue(residue_lag2),
+    .g(dtc_g), .running(lms_running), .cal_fail
   );
 
   dtc_ctrl #(.FRAC_W(20), .CODE_W(10), .GAIN_W(16), .GAIN_FRAC(6)) u_dtc_ctrl (
     .clk(refck), .rst_n,
-    .offset(dtc_offset), .gain(dtc_gain), .residue(residue_dtc),
+    .offset(dtc_offset + tdco_offset), .gain(dtc_g), .residue(residue_dtc),
     .code(dtc_code)
   );
 
   // The loop holds DIVD one setpoint after REFCK (about 1 ns, inside the TDC's linear range),
   // not on it: the trimmed code reads the true interval, and an interval near zero would turn
-  // into early conversions.
-  // With capture_phase the loop takes the phase it finds on entering TRACK as its setpoint,
-  // so a start from preset codes begins with no phase step, whatever the MMD's sync latency.
+  // into early conversions. PHASE_OFFSET adds to the setpoint (an injected phase step).
+  // With capture_phase the preset path takes the code of its first cycle in TRACK as its
+  // setpoint (that cycle's error is then zero), so a start from preset codes begins with no
+  // phase step, whatever the MMD's sync latency.
   always_ff @(negedge refck or negedge rst_n) begin
+    if (!rst_n)
+      track_first <= 1'b0;
+    else
+      track_first <= enter_track;
+  end
+
+  assign capture_now  = track_first && capture_phase && code_valid;
+  assign setpoint_use = capture_now ? 16'(tdc_code) : setpoint_now;
+
+  always_ff @(posedge refck or negedge rst_n) begin
     if (!rst_n)
       setpoint_now <= '0;
     else if (setpoint_load)
       setpoint_now <= setpoint;
-    else if (enter_track && capture_phase && code_valid)
-      setpoint_now <= 16'(tdc_code);
+    else if (capture_now)
+      setpoint_now <= setpoint_use;
   end
 
-  assign offset_code = (ERROR_W+1)'(tdc_code) - (ERROR_W+1)'(setpoint_now);
+  assign offset_code = (ERROR_W+2)'(tdc_code) - (ERROR_W+2)'(setpoint_use)
+                       - (capture_now ? (ERROR_W+2)'(0) : (ERROR_W+2)'(phase_offset));
   always_comb begin
-    if (offset_code > (ERROR_W+1)'(2 ** (ERROR_W - 1) - 1))
+    if (offset_code > (ERROR_W+2)'(2 ** (ERROR_W - 1) - 1))
       phase_error = ERROR_W'(2 ** (ERROR_W - 1) - 1);
-    else if (offset_code < -(ERROR_W+1)'(2 ** (ERROR_W - 1) - 1))
+    else if (offset_code < -(ERROR_W+2)'(2 ** (ERROR_W - 1) - 1))
       phase_error = -ERROR_W'(2 ** (ERROR_W - 1) - 1);
     else
       phase_error = ERROR_W'(offset_code);
   end
 
-  // A reading beyond the tracking window (about 1.7 ns at a 7 ps step) can't come from a loop in
-  // lock, where the phase moves at most a few tens of codes a cycle; the TDC's rare misread of a
-  // lap is held out of the filter instead of kicking the fine code to a rail.
-  localparam int TRACK_WINDOW = 255;
-  assign plausible = (phase_error <= ERROR_W'(TRACK_WINDOW)) && (phase_error >= -ERROR_W'(TRACK_WINDOW));
+  // Guard (NORSHA architecture, section 4): while the loop is closed, a code more than half a
+  // lap from the last one taken is held out of the filter, counted here and clears the rings
+  // (in tdc_readout). It replaces a fixed window, which a lap misread of 48 codes fell inside.
+  // In ACQUIRE the guard arms at the first code within half a lap of the setpoint: the first
+  // DIVD after the release lands up to one DCO period (over 200 codes) from T0, and at four
+  // times the gains the loop then moves the phase faster than half a lap a cycle.
+  logic [ERROR_W-1:0] error_size;
+  logic               near_setpoint, acquire_armed;
+  assign error_size    = phase_error[ERROR_W-1] ? ERROR_W'(-phase_error) : ERROR_W'(phase_error);
+  assign near_setpoint = ({error_size, 9'd0} <= (ERROR_W+9)'(tdc_weights[31:16]));
+  assign guard_en = (state == 4'd5 && acquire_armed && gs_done)
+                    || ((state == 4'd7 || state == 4'd8) && !tdco_busy);
+  assign code_in  = code_valid && !held;
 
-  // band search comes here; until then the preset drives the bank
-  assign band = band_preset;
+  always_ff @(posedge refck or negedge rst_n) begin
+    if (!rst_n)
+      acquire_armed <= 1'b0;
+    else if (state != 4'd5)
+      acquire_armed <= 1'b0;
+    else if (code_in && !saturated && near_setpoint)
+      acquire_armed <= 1'b1;
+  end
 
-  assign mmd_mod = 3'(modulus - 5'd12);
+  always_ff @(posedge refck or negedge rst_n) begin
+    if (!rst_n) begin
+      guard_hits   <= '0;
+      error_q      <= '0;
+      code_in_q    <= 1'b0;
+      code_small_q <= 1'b0;
+    end else begin
+      if (guard_hit && guard_hits != 16'hffff)
+        guard_hits <= guard_hits + 16'd1;
+      error_q      <= phase_error;
+      code_in_q    <= code_in;
+      code_small_q <= code_in && phase_error <= ERROR_W'(2) && phase_error >= -ERROR_W'(2);
+    end
+  end
 
-  // div, saturated, unshaped and residue_lag are for the frequency search, lock detection
-  // and gain calibration, which are not built yet
+  // Gain search in ACQUIRE (C1 of the design review, by the residue's own carries): with the loop
+  // closed near the setpoint, e(k) = c + (smooth loop motion) + q*r(k), q = (g*step - Tdco)/Delta
+  // codes, r(k) the residue edge k carried. The second difference takes the smooth part out:
+  // d2e(k) = q*d2r(k) + noise, and d2r is large at every carry. The sign of sum(d2e*d2r) over a
+  // window is the sign of g's error; eight windows of 24 cycles search g from the GAIN preset in
+  // steps of g/4, g/8 ... g/512 (a range of +-g/2, 0.2 % at the end). Each trial g is preset
+  // into dtc_lms at a window's start; its products count from the sixth fall, when the three
+  // codes come from edges whose DTC codes were launched with it. The guard and the gear shift
+  // wait for the search. At alpha = 0 the residue is 0 and g unused: no search. A word whose
+  // carries are rare (alpha under about 1/24 or over 23/24) leaves windows with no carry, and
+  // those keep g where it is.
+  localparam int GS_WIN = 24;
+  localparam int GS_FIRST = 6;
+  localparam int GS_STEPS = 8;
+
+  logic [4:0]         gs_w;
+  logic [3:0]         gs_n;
+  logic [15:0]        gs_step;
+  logic signed [ERROR_W-1:0] e1, e2;
+  logic               v1, v2, ok_now;
+  logic [11:0]        r1, r2;
+  logic signed [ERROR_W+2:0] d2e;
+  logic signed [14:0] d2r;
+  logic signed [ERROR_W+17:0] gs_product;
+  logic signed [ERROR_W+22:0] gs_acc;
+  logic               gs_run;
+
+  always_ff @(posedge refck or negedge rst_n) begin
+    if (!rst_n) begin
+      sat_q  <= 1'b0;
+      code_q <= '0;
+    end else begin
+      sat_q  <= saturated && code_valid;
+      code_q <= tdc_code;
+    end
+  end
+
+  assign ok_now     = code_in_q && !sat_q;
+  assign d2e        = (ERROR_W+3)'(error_q) - ((ERROR_W+3)'(e1) <<< 1) + (ERROR_W+3)'(e2);
+  assign d2r        = $signed({3'b000, residue_lag2[19:8]}) - $signed({2'b00, r1, 1'b0})
+                      + $signed({3'b000, r2});
+  assign gs_product = (ERROR_W+18)'(d2e) * (ERROR_W+18)'(d2r);
+  assign gs_run     = state == 4'd5 && acquire_armed && !gs_done;
+
+  always_ff @(negedge refck or negedge rst_n) begin
+    if (!rst_n) begin
+      e1 <= '0; e2 <= '0; v1 <= 1'b0; v2 <= 1'b0; r1 <= '0; r2 <= '0;
+      gs_w <= '0; gs_n <= '0; gs_step <= '0; gs_g <= '0; gs_acc <= '0;
+      gs_load <= 1'b0; gs_done <= 1'b0;
+    end else begin
+      e1 <= error_q;  e2 <= e1;
+      v1 <= ok_now;   v2 <= v1;
+      r1 <= residue_lag2[19:8];  r2 <= r1;
+      gs_load <= 1'b0;
+      if (state != 4'd5) begin
+        gs_done <= 1'b0;
+        gs_w    <= '0;
+        gs_n    <= '0;
+        gs_g    <= dtc_gain;
+        gs_step <= dtc_gain >> 2;
+        gs_acc  <= '0;
+      end else if (gs_run) begin
+        if (fcw_frac == '0) begin
+          gs_done <= 1'b1;
+        end else begin
+          if (gs_w == 5'd0) gs_load <= 1'b1;
+          if (gs_w >= 5'(GS_FIRST) && ok_now && v1 && v2)
+            gs_acc <= gs_acc + (ERROR_W+23)'(gs_product);
+          if (gs_w == 5'(GS_WIN - 1)) begin
+            gs_w   <= '0;
+            gs_acc <= '0;
+            gs_n   <= gs_n + 4'd1;
+            // q > 0: DIVD late for a larger residue, g too large
+            if (gs_acc > 0)
+              gs_g <= gs_g - gs_step;
+            else if (gs_acc < 0)
+              gs_g <= gs_g + gs_step;
+            gs_step <= gs_step >> 1;
+            if (gs_n == 4'(GS_STEPS - 1)) begin
+              gs_done <= 1'b1;
+              gs_load <= 1'b1;
+            end
+          end else
+            gs_w <= gs_w + 5'd1;
+        end
+      end
+    end
+  end
+
+  // Codes per DCO period (O5 of the design review; NORSHA architecture, section 4), on request
+  // (CTRL bit 12) in TRACK or LOCK: the filter and the guard hold while the DTC offset tiles one
+  // DCO period in eight steps of g/8, each in the order a, b, b, a (a = j*g/8, b = (j+1)*g/8),
+  // which takes a steady drift out; the increments b - a summed over the eight steps are the
+  // codes per g DTC steps, one DCO period with g calibrated. An offset set at fall t acts on edge
+  // t+2, whose code is read at fall t+3. Every code must be valid and unsaturated, else the
+  // result is not taken. It sets the monitor's fs scale in place of the CODES_PER_TDCO register
+  // and reads at 0x17 (Q8.8, saturated at 255.996 codes). D0 + g must stay within the
+  // DTC's 1023 codes.
+  localparam int TDCO_STEPS = 32;           // 8 tiles x 4 edges
+  logic [5:0]  tdco_t;
+  logic signed [ERROR_W+6:0] tdco_sum;
+  logic        tdco_ok;
+  logic [4:0]  tdco_read_t;
+  logic [2:0]  tdco_j;
+  logic [1:0]  tdco_p;
+  logic [18:0] tdco_tile;
+
+  assign tdco_read_t = 5'(tdco_t - 6'd3);
+  assign tdco_j = tdco_t[4:2];
+  assign tdco_p = tdco_t[1:0];
+  // j*g/8 or (j+1)*g/8 in whole DTC steps: g is Q10.6, so /8 and the 6 fraction bits are >> 9
+  assign tdco_tile = (19'(tdco_j) + ((tdco_p == 2'd1 || tdco_p == 2'd2) ? 19'd1 : 19'd0)) * 19'(dtc_g);
+
+  always_ff @(negedge refck or negedge rst_n) begin
+    if (!rst_n) begin
+      tdco_busy <= 1'b0; tdco_valid <= 1'b0; tdco_t <= '0; tdco_sum <= '0; tdco_ok <= 1'b0;
+      tdco_offset <= '0; tdco_measured <= '0;
+    end else if (!tdco_busy) begin
+      tdco_offset <= '0;
+      if (tdco_request && (state == 4'd7 || state == 4'd8)) begin
+        tdco_busy <= 1'b1;
+        tdco_t    <= '0;
+        tdco_sum  <= '0;
+        tdco_ok   <= 1'b1;
+      end
+    end else begin
+      tdco_t <= tdco_t + 6'd1;
+      tdco_offset <= (tdco_t < 6'(TDCO_STEPS)) ? 10'((tdco_tile + 19'd256) >> 9) : '0;
+      if (tdco_t >= 6'd3 && tdco_t < 6'(TDCO_STEPS + 3)) begin
+        if (!code_in_q || sat_q)
+          tdco_ok <= 1'b0;
+        // edges with b count +, with a count -
+        if (tdco_read_t[1:0] == 2'd1 || tdco_read_t[1:0] == 2'd2)
+          tdco_sum <= tdco_sum + (ERROR_W+7)'(code_q);
+        else
+          tdco_sum <= tdco_sum - (ERROR_W+7)'(code_q);
+      end
+      if (tdco_t == 6'(TDCO_STEPS + 3)) begin
+        tdco_busy <= 1'b0;
+        tdco_offset <= '0;
+        if (tdco_ok && state != 4'd0) begin
+          // sum of (b1 + b2 - a1 - a2) = 2 x codes per g steps; Q8.8 is x 128
+          tdco_measured <= (tdco_sum > (ERROR_W+7)'(511)) ? 16'hffff
+                           : (tdco_sum < 0) ? 16'd0 : 16'(tdco_sum <<< 7);
+          tdco_valid    <= 1'b1;
+        end
+      end
+    end
+  end
+
+  // Lock detection on its own window of 2^13 cycles (NORSHA architecture, section 4; C3 of the
+  // design review) and the monitor over 2^CTRL[11:8] cycles; both take the code of edge n at
+  // fall n+1, from the registers of rise n+1.
+  lock_detect #(.WIN_LOG2(13), .COUNT_W(16), .SAT_CYCLES(32), .FINE_MAX(FINE_MAX)) u_lock_detect (
+    .clk(refck), .rst_n, .arm(lock_arm), .div_count, .saturated(sat_q), .band, .fine,
+    .lol, .lol_cause, .lol_count, .locked, .window_error
+  );
+
+  monitor #(.COUNT_W(16), .ERROR_W(ERROR_W), .FRAC_W(20)) u_monitor (
+    .clk(refck), .rst_n, .enable(lock_arm), .win_log2(monitor_log2), .div_count,
+    .modulus, .error(code_q), .error_valid(code_in_q && !sat_q), .fcw_int, .fcw_frac,
+    .codes_per_tdco(tdco_valid ? tdco_measured : codes_per_tdco), .done(monitor_done), .div_edges(monitor_div_edges),
+    .mod_sum(monitor_mod_sum), .n_valid(monitor_n_valid), .mean(monitor_mean),
+    .spread(monitor_spread), .step_fs(monitor_step_fs), .mean_fs(monitor_mean_fs),
+    .spread_fs(monitor_spread_fs)
+  );
+
+  // monitor status words, 0x18 to 0x1F; fs figures in units of 64 fs, saturated
+  function automatic logic [15:0] fs64(input logic signed [31:0] fs);
+    logic signed [31:0] scaled;
+    scaled = fs >>> 6;
+    if (scaled > 32'sd32767) return 16'h7fff;
+    if (scaled < -32'sd32768) return 16'h8000;
+    return 16'(scaled);
+  endfunction
+
+  assign monitor_words[0] = monitor_div_edges;
+  assign monitor_words[1] = monitor_mod_sum[15:0];
+  assign monitor_words[2] = {monitor_mod_sum[17:16], monitor_n_valid};
+  assign monitor_words[3] = monitor_mean[19:4];
+  assign monitor_words[4] = 16'(monitor_spread);
+  assign monitor_words[5] = monitor_step_fs[23:8];
+  assign monitor_words[6] = fs64(monitor_mean_fs);
+  assign monitor_words[7] = fs64($signed(monitor_spread_fs));
+
+  // Band: the preset while parked, the search's trial codes in BAND and FINE, its result after.
+  // Re-centring in TRACK (NORSHA architecture, section 4, O3): when the fine code stays outside
+  // F/4...3F/4 for 16 cycles, the band steps toward the centre and the integrator moves by
+  // -+B fine LSBs at the same rise. B starts from the CAL register's band step (0 turns
+  // re-centring off) and is refined after each hop: 64 cycles on, the loop has settled, and the
+  // integrator's move since the hop is what B missed by (an up hop that moved I by -B too much
+  // sees I creep back up); half of it is taken into B. A register write of B takes effect at once.
+  localparam int SETTLE_CYCLES = 64;
+  logic [7:0]  b_now, b_written;
+  logic        hop_was_up, refining;
+  logic [6:0]  since_hop;
+  logic signed [8:0]  i_at_hop, i_moved;
+  logic signed [9:0]  b_next;
+
+  assign i_moved = 9'(integrator >>> 16) - i_at_hop;
+  assign b_next  = $signed({2'b00, b_now}) + (hop_was_up ? -(10'(i_moved) >>> 1) : (10'(i_moved) >>> 1));
+
+  always_ff @(posedge refck or negedge rst_n) begin
+    if (!rst_n) begin
+      b_now <= '0; b_written <= '0; hop_was_up <= 1'b0; refining <= 1'b0; since_hop <= '0;
+      i_at_hop <= '0;
+    end else begin
+      b_written <= band_step;
+      if ((state != 4'd7 && state != 4'd8) || band_step != b_written) begin
+        b_now    <= band_step;
+        refining <= 1'b0;
+      end else if (hop_up || hop_down) begin
+        hop_was_up <= hop_up;
+        refining   <= 1'b1;
+        since_hop  <= '0;
+        i_at_hop   <= 9'(integrator_d >>> 16);
+      end else if (refining) begin
+        since_hop <= since_hop + 7'd1;
+        if (since_hop == 7'(SETTLE_CYCLES - 1)) begin
+          refining <= 1'b0;
+          b_now    <= (b_next < 10'sd1) ? 8'd1 : (b_next > 10'sd255) ? 8'd255 : 8'(b_next);
+        end
+      end
+    end
+  end
+
+  assign hop_up   = off_centre == 5'(RECENTRE_CYCLES) && fine > 7'(3 * FINE_MAX / 4)
+                    && band_now != 8'hff;
+  assign hop_down = off_centre == 5'(RECENTRE_CYCLES) && fine < 7'(FINE_MAX / 4)
+                    && band_now != 8'h00;
+  assign hop_adjust = hop_up ? -$signed({1'b0, b_now}) :
+                      hop_down ? $signed({1'b0, b_now}) : 9'sd0;
+
+  always_ff @(posedge refck or negedge rst_n) begin
+    if (!rst_n) begin
+      band_now   <= 8'd128;
+      off_centre <= '0;
+    end else begin
+      if (searching)
+        band_now <= search_band;
+      else if (loop_preset)
+        band_now <= band_preset;
+      else if (hop_up)
+        band_now <= band_now + 8'd1;
+      else if (hop_down)
+        band_now <= band_now - 8'd1;
+      if ((state != 4'd7 && state != 4'd8) || b_now == '0 || hold || tdco_busy || hop_up || hop_down
+          || (fine >= 7'(FINE_MAX / 4) && fine <= 7'(3 * FINE_MAX / 4)))
+        off_centre <= '0;
+      else if (off_centre != 5'(RECENTRE_CYCLES))
+        off_centre <= off_centre + 5'd1;
+    end
+  end
+
+  assign band = searching ? search_band : band_now;
+
+  // mod pins: modulus - 12, one more in a search window's first cycle, N - k for the first
+  // cycle after the ALIGN release (k from the CAL register, -4...3: the MMD's first edge comes
+  // up to one DCO cycle early, so a T0 under one DCO period needs k = -1); 12...16
+  logic signed [6:0] aligned;
+  always_comb begin
+    aligned  = $signed({2'b00, modulus}) - 7'(signed'(align_k));
+    mod_pins = modulus + (mod_extra ? 5'd1 : 5'd0);
+    if (align_sync)
+      mod_pins = (aligned < 7'sd12) ? 5'd12 : (aligned > 7'sd16) ? 5'd16 : 5'(aligned);
+    if (mod_pins > 5'd16)
+      mod_pins = 5'd16;
+  end
+  assign mmd_mod = 3'(mod_pins - 5'd12);
+
 
 endmodule
