@@ -143,3 +143,94 @@ def test_held_lines_drive_the_preset_codes_complemented():
     assert [lines[f"vh_mod{i}_l"] for i in (2, 1, 0)] == ["1.8", "0.0", "1.8"]
     assert lines["vh_code6_l"] == "0.0" and lines["vh_code5_l"] == "1.8"
     assert lines["vh_sync_l"] == "1.8" and lines["vh_en_l"] == "0.0"
+
+
+def test_align_k_centres_the_first_divd_on_the_setpoint():
+    tdc_fit = loop.TdcFit(7.3e-12, 60e-12, 53e-12, (0x10, 0x2000))
+    t_dco = loop.T_REF / loop.FCW
+    # delay 1.93 ns (tt): the window [e - Tdco, e] with k = 0 is centred best
+    fit = loop.Fit(159, 712.5e6, 190e3, 2.916e-12, 1.696e-9, tdc_fit)
+    assert loop.align_k(fit) == 0
+    # one DCO period more of delay asks for one cycle less: k = 1
+    later = loop.Fit(159, 712.5e6, 190e3, 2.916e-12, 1.696e-9 + t_dco, tdc_fit)
+    assert loop.align_k(later) == 1
+    earlier = loop.Fit(159, 712.5e6, 190e3, 2.916e-12, 1.696e-9 - t_dco, tdc_fit)
+    assert loop.align_k(earlier) == -1
+    with pytest.raises(SimulationError):
+        loop.align_k(loop.Fit(159, 712.5e6, 190e3, 2.916e-12, 1.696e-9 + 5 * t_dco, tdc_fit))
+    writes = loop.presets_for(later, 30).writes(preload=True)
+    assert (0, loop.CAL, (1 << 4) | loop.MU_SHIFT) in writes
+    writes = loop.presets_for(earlier, 30).writes(preload=True)
+    assert (0, loop.CAL, (0x7 << 4) | loop.MU_SHIFT) in writes
+
+
+def square(t, rises, high, vdd=1.8, edge=4e-12):
+    """A signal at VDD for HIGH after each of RISES, with EDGE ramps (crossings at the rises)."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        v += np.clip((t - rise) / edge + 0.5, 0, 1) - np.clip((t - rise - high) / edge + 0.5, 0, 1)
+    return v * vdd
+
+
+def locked_run(cycles=14, skew=None, codes=None, drop=None):
+    """A cycles run's table and log in lock at FCW 14 (modulus 14, mod pins 010): REF edges
+    every 20 ns from 5 ns, DIVD 1 ns after each plus SKEW[n], DCO edges every 20/14 ns with the
+    DCO edge DROP left out, 1 mA from each analog supply and 0.5 mA from the drivers."""
+    t = np.arange(0, 5e-9 + (cycles - 0.5) * loop.T_REF, 2e-12)
+    ref = 5e-9 + loop.T_REF * np.arange(cycles)
+    skew = np.zeros(cycles) if skew is None else np.asarray(skew)
+    t_dco = loop.T_REF / 14
+    clk = 0.2e-9 + t_dco * np.arange(int(t[-1] / t_dco))
+    div = clk[::14] + 0.3e-9
+    if drop is not None:
+        clk = np.delete(clk, drop)
+    divd = ref + 1e-9 + skew
+    table = {"time": t, "v(refck)": square(t, ref, loop.T_REF / 2),
+             "v(divd)": square(t, divd, 3e-9), "v(div)": square(t, div, 2e-9),
+             "v(xtop.dcop)": square(t, clk, t_dco / 2),
+             "v(xtop.mod2)": np.zeros_like(t), "v(xtop.mod1)": np.full_like(t, 1.8),
+             "v(xtop.mod0)": np.zeros_like(t)}
+    for name in loop.SUPPLIES:
+        table[f"i(v{name})"] = np.full_like(t, -1e-3)
+    table["i(vvddl)"] = np.full_like(t, -0.5e-3)
+    lines = cycles - 2
+    log = {"cycle": np.arange(1, lines + 1), "time_ps": (ref[1:lines + 1] + loop.T_REF / 2) * 1e12,
+           "state": np.where(np.arange(1, lines + 1) >= 3, loop.STATE_TRACK, 6),
+           "code": np.zeros(lines) if codes is None else np.asarray(codes)[1:lines + 1],
+           "valid": np.ones(lines), "held": np.zeros(lines), "fine": np.full(lines, 40.0)}
+    return table, log
+
+
+def test_analyse_cycles_in_lock_counts_nothing_and_reads_the_power():
+    table, log = locked_run()
+    result = loop.analyse_cycles(table, log, 1.8, 7e-12)
+    assert result["cycle_errors"] == 0 and result["codes_held_out"] == 0
+    assert result["power_mw"] == pytest.approx(7 * 1.8, rel=1e-6)
+    assert result["driver_power_mw"] == pytest.approx(0.9, rel=1e-6)
+    assert result["cycle_spread_ps"] == pytest.approx(0, abs=0.1)
+    assert result["cycles_freq_error_ppm"] == pytest.approx(1e6 / 57, rel=1e-3)  # 14 against 14.25
+
+
+def test_analyse_cycles_counts_a_wrong_sign_and_a_missing_dco_edge():
+    cycles = 14
+    skew = np.zeros(cycles)
+    skew[9], skew[11] = 30e-12, -30e-12
+    codes = np.zeros(cycles)
+    codes[9], codes[11] = -4, 4          # both read against the time error at the pins
+    table, log = locked_run(cycles, skew=skew, codes=codes)
+    result = loop.analyse_cycles(table, log, 1.8, 7e-12)
+    assert result["sign_errors"] == 2 and result["count_errors"] == 0
+    assert result["cycle_spread_ps"] == pytest.approx(30, abs=0.1)
+    codes[9], codes[11] = 4, -4          # the right signs
+    table, log = locked_run(cycles, skew=skew, codes=codes)
+    assert loop.analyse_cycles(table, log, 1.8, 7e-12)["sign_errors"] == 0
+    table, log = locked_run(cycles, drop=14 * 8 + 5)
+    result = loop.analyse_cycles(table, log, 1.8, 7e-12)
+    assert result["count_errors"] == 1 and result["cycle_errors"] == 1
+
+
+def test_analyse_cycles_refuses_a_run_that_never_tracks():
+    table, log = locked_run()
+    log["state"] = np.full(len(log["state"]), 6)
+    with pytest.raises(SimulationError):
+        loop.analyse_cycles(table, log, 1.8, 7e-12)
