@@ -29,7 +29,7 @@ CYCLES_RUN = 15
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--cycles", type=int, default=CYCLES_RUN)
-    parser.add_argument("--max-step-ps", type=float, default=loop.MAX_STEP_S * 1e12)
+    parser.add_argument("--max-step-ps", type=float, default=loop.TOP_MAX_STEP_S * 1e12)
     args = parser.parse_args()
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -41,7 +41,8 @@ def main():
     started = time.monotonic()
     try:
         vdd = dco.header_vdd(header)
-        fit = loop.fit_blocks(header, netlist, folder)
+        max_step_s = args.max_step_ps * 1e-12
+        fit = loop.fit_blocks(header, netlist, folder, max_step_s)
         fitted = time.monotonic()
         print(f"# fit: {fit.describe()} ({fitted - started:.0f} s)")
 
@@ -49,7 +50,7 @@ def main():
         target = loop.FCW / loop.T_REF
         fine_fit = int(round(fit.fine_for(target)))
         run = folder / "open"
-        log = spice.run_ngspice(loop.open_loop_deck(header, netlist, fit, fine_fit), run, "open")
+        log = spice.run_ngspice(loop.open_loop_deck(header, netlist, fit, fine_fit, max_step_s), run, "open")
         f_top = loop.open_loop_frequency(spice.read_table(run / "open.txt"), vdd)
         fine = fine_fit + (target - f_top) / fit.kdco_hz
         opened = time.monotonic()
@@ -66,7 +67,7 @@ def main():
         presets = loop.presets_for(fit, fine, trim=0, capture=True)
         (run / "presets.txt").write_text(loop.preset_file(presets.writes(preload=True), "benches/cycles.py"))
         vvp = loop.build_logic(run, fit, True, True)
-        log = spice.run_ngspice(loop.cycles_deck(header, netlist, vvp, args.cycles, args.max_step_ps * 1e-12),
+        log = spice.run_ngspice(loop.cycles_deck(header, netlist, vvp, args.cycles, max_step_s),
                                 run, "transistor", allow_shim=True)
         done = time.monotonic()
         cost = loop.run_cost(log)

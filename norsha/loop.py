@@ -165,8 +165,13 @@ FCW = 14.25
 OFFSET_CODE = 64
 # phase setpoint T0: DIVD this long after REFCK in lock
 SETPOINT_S = 1e-9
-# largest time step of the loop runs; checked against a 10 ps run (docs/blocks/loop.md)
+# largest time step of the settling run, whose oscillator is the model; checked against a 10 ps
+# run (docs/blocks/loop.md)
 MAX_STEP_S = 50e-12
+# largest time step of the runs with the DCO on transistors (the cycles bench): a ring reads slow
+# by about 2 ppm/ps^2 of the cap (the DCO's block note: -0.44 % at 50 ps, -0.11 % at 25 ps), so
+# 20 ps reads about 0.08 % slow; the open-loop run that sets the start code uses the same cap
+TOP_MAX_STEP_S = 20e-12
 RUSAGE = "rusage traniter tranpoints trantime"
 
 
@@ -245,15 +250,16 @@ def tdc_fit(header, netlist, folder, max_step_s=MAX_STEP_S):
     return TdcFit(step, fast + step, fast, (readout.clear_weight & 0xFFFF, readout.lap_weight))
 
 
-def fit_blocks(header, netlist, folder):
+def fit_blocks(header, netlist, folder, max_step_s=MAX_STEP_S):
     """Measure what the loop needs of its blocks at this corner: the band for FCW, Kdco there,
-    the DTC over the codes used, and the TDC step and readout weights."""
+    the DTC over the codes used, and the TDC step and readout weights with the largest step of
+    the loop run that uses them."""
     target = FCW / T_REF
     point = dco.band_point(header, netlist, Path(folder) / "fit_dco", target)
     codes = [OFFSET_CODE, OFFSET_CODE + 256, OFFSET_CODE + 512]
     runs = dtc.measure_codes(header, netlist, Path(folder) / "fit_dtc", codes)
     step, intercept, _ = measure.linear_fit([run.code for run in runs], [run.rise_s for run in runs])
-    tdc_found = tdc_fit(header, netlist, Path(folder) / "fit_tdc")
+    tdc_found = tdc_fit(header, netlist, Path(folder) / "fit_tdc", max_step_s)
     f_ref = point.f0_hz + point.kdco_hz * 32
     return Fit(band=point.band, f_ref_hz=f_ref, kdco_hz=point.kdco_hz, dtc_step_s=step,
                dtc_d0_s=intercept, tdc=tdc_found)
@@ -580,7 +586,7 @@ OPEN_WINDOW_S = (7e-9, 23e-9)
 TOP_OPTIONS = ".options noopiter gminsteps=0"
 
 
-def open_loop_deck(header, netlist, fit, fine):
+def open_loop_deck(header, netlist, fit, fine, max_step_s=TOP_MAX_STEP_S):
     """Open-loop run of the analog top at the fitted band and fine code FINE: every block on
     transistors, the logic's lines held by sources (sync released, modulus FCW's integer part,
     DTC code OFFSET_CODE), REF held low. It gives the DCO frequency in the assembled top."""
@@ -592,7 +598,7 @@ def open_loop_deck(header, netlist, fit, fine):
         lines.append(line)
     saved = "v(xtop.dcop) v(div)"
     lines.append(TOP_OPTIONS)
-    lines += tran_lines(OPEN_WINDOW_S[1] + 0.5e-9, MAX_STEP_S, saved, "open.txt")
+    lines += tran_lines(OPEN_WINDOW_S[1] + 0.5e-9, max_step_s, saved, "open.txt")
     return "\n".join(lines) + "\n"
 
 
@@ -605,7 +611,7 @@ def open_loop_frequency(table, vdd):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def cycles_deck(header, netlist, vvp, cycles, max_step_s=MAX_STEP_S):
+def cycles_deck(header, netlist, vvp, cycles, max_step_s=TOP_MAX_STEP_S):
     """Cycles run: every analog block as transistors in the NORSHA top, CKOUT into 250 fF."""
     vdd, lines = top_lines(header, netlist, "NORSHA cycles bench, transistor cycles run")
     lines += [line for line in ref_lines(cycles, None, 0.0, vdd) if not line.startswith(("xref", "cw_"))]
