@@ -2,9 +2,10 @@
 
 The specification's two-run form, first run: the oscillator and divider behavioural (fitted here
 to the DCO at the corner), the reference buffer, DTC and TDC as transistors, the logic acting in
-d_cosim. The loop starts from the sync release with REF on its 50 MHz grid, runs the TDC's zero
-trim, takes the phase it finds on entering TRACK as its setpoint (CTRL bit capture_phase), and
-takes a +250 ps step of the time error at the TDC pins as it enters TRACK. The ten
+d_cosim. The loop starts from the sync release with REF on its 50 MHz grid and a loaded zero
+trim, takes the phase it finds on entering TRACK as its setpoint (CTRL bit capture_phase), so
+that the trim cancels, and takes a +250 ps step of the time error at the TDC pins a few cycles
+later. The ten
 transistor cycles and the power are the cycles bench (benches/cycles.py).
 """
 import argparse
@@ -18,11 +19,12 @@ sys.path.insert(0, str(ROOT))
 
 from norsha import dco, loop, measure, spice  # noqa: E402
 
-# REF cycles of the settling run: sync release at the third REF edge, 18 zero-trim cycles, the
-# step at REF edge STEP_CYCLE as the loop enters TRACK, then settling at the 1 MHz bandwidth
-# (to two TDC steps in about 76 cycles, as the model settles) and ten settled cycles
-SETTLE_CYCLES = 110
-STEP_CYCLE = 24
+# REF cycles of the settling run: reset for two, the sync release, two cycles in ALIGN with the
+# loaded trim, TRACK from about the fifth, the step at REF edge STEP_CYCLE, then settling at the
+# 1 MHz bandwidth (within two TDC steps about 80 cycles after the step, from the z-domain loop
+# with the 2.0-cycle delay) and ten settled cycles
+SETTLE_CYCLES = 100
+STEP_CYCLE = 8
 STEP_PS = 250.0
 # the cost runs (--profile): short settling runs, per block and without the logic
 PROFILE_CYCLES = 8
@@ -39,7 +41,8 @@ def settling_run(header, netlist, fit, folder, swap, cycles, step_cycle, max_ste
     """One settling run in FOLDER; returns its table, its cycle log (None without the logic),
     the run's cost and its wall time."""
     folder.mkdir(exist_ok=True)
-    presets = loop.presets_for(fit, fit.fine_for(loop.FCW / loop.T_REF), capture=True)
+    # a zero trim loaded in place of the 18-cycle zero trim: the captured setpoint cancels it
+    presets = loop.presets_for(fit, fit.fine_for(loop.FCW / loop.T_REF), trim=0, capture=True)
     (folder / "presets.txt").write_text(loop.preset_file(presets.writes(preload=True), "benches/loop.py"))
     vvp = loop.build_logic(folder, fit, "dtc" in swap, "tdc" in swap)
     osdi = loop.build_model(folder, "dco" if "mmd" in swap else "dco_div")

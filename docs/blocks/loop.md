@@ -7,39 +7,95 @@ zero and clear, and the estimated wire loads between blocks. It is written by
 `scripts/make_top.py` from the blocks' port lists. Each block has its own supply pin, so the
 benches read the power of each.
 
-## Why the loop bench uses two runs
+## Two benches, two runs
 
-Before any loop run, a 0.2 µs transient of the whole top at tt, every analog block on
-transistors, REF running and the logic's pins held at preset codes, was timed: 20,128 time
-points in 170 s (118 points a second, one core, ngspice's default largest step); with the
-largest step held at 2 ps the same run took 100,128 points in 464 s. Settling a +250 ps step
-needs about 3 µs, so the whole-transistor settling run projects to about 42 minutes at tt, past
-the 30 minutes a corner that the NORSHA specification (section 12) allows. The loop bench
-therefore uses the specification's two-run form:
+A whole-transistor settling run does not fit the 30 minutes a corner that the NORSHA
+specification (section 12) allows on these machines: the whole top takes about 3.5 minutes a
+reference cycle at tt with other jobs running (a cycles run at a 50 ps largest step, stopped
+after its third cycle), and settling the +250 ps step takes about 80 cycles after the 24 that the
+release and the zero trim need. So the loop is checked in the specification's two-run form, by
+two benches that run side by side and share nothing (each fits the blocks itself and writes no
+cache):
 
-1. **Fits at the corner** (about 2 minutes): the DCO band nearest 712.5 MHz and its frequency
-   at fine codes 16 and 48 (`norsha.dco.band_point`), the DTC delay at the codes the loop uses
-   (`norsha.dtc.measure_codes`), and the TDC step with the readout's weights
-   (`norsha.tdc.measure_for_loop`).
-2. **Settling run**: the oscillator and divider are the fitted Verilog-A model
-   (`model/dco_div.va`, phase by `idt`, DIV when the phase reaches the count that the
-   behavioural MMD supplies); the reference buffer, the DTC and the TDC are transistors, with
-   the logic acting. Presets, 18 zero-trim cycles, a +250 ps step of the time error at the TDC
-   pins (REF moved earlier at the source), settling, and the cycles after it. During the trim REF
-   is also moved later by the DTC's delay beyond the setpoint, so that the loop closes near its
-   setpoint and the run is spent on the step. `freq_error_ppm` is the model's frequency,
-   averaged from the cycle at which the time error has settled within two TDC steps to the end.
-3. **Cycles run**: every analog block on transistors (the top above, CKOUT into 250 fF),
-   started in lock: the band, fine code, trim and gains come from the fits and the settling run
-   and are preloaded into the register file at reset release; the loop takes the phase it finds
-   on entering TRACK as its setpoint (CTRL bit capture_phase), because the MMD's sync
-   synchroniser leaves the first DIV edge anywhere within one DCO period. Ten reference cycles
-   are measured after the start. `cycle_errors` counts cycles in which the DCO edges between
-   two DIV edges differ from the modulus on the MMD's pins, cycles in which the TDC code has not
-   the sign of the time error measured at the TDC pins (where that error exceeds two steps),
-   and cycles in which the DCO frequency moved against a fine-code move of two or more LSB.
-   `power_mw` is the analog blocks' supply power over the ten cycles; the logic's output
-   inverters are reported apart (`driver_power_mw`).
+- **loop** (`benches/loop.py`): the settling run. Fits at the corner, then the closed loop with
+  the reference buffer, DTC and TDC on transistors and the oscillator and divider as the fitted
+  Verilog-A model. Figure `freq_error_ppm`.
+- **cycles** (`benches/cycles.py`): ten reference cycles in lock with every analog block on
+  transistors (`circuits/norsha.spice`, CKOUT into 250 fF). Figures `cycle_errors`, `power_mw`.
+
+Both close the loop through the logic (rtl/) in d_cosim on Icarus, on its preset path: band,
+fine, gains, weights, setpoint and CAL are preloaded into the register file at reset release,
+and the logic releases the MMD's sync on a REF edge with the first modulus N − k on the pins
+(REF stays on its 50 MHz grid; nothing moves it). k is chosen from the fitted DTC delay so that
+the first DIVD lands within half a DCO period of the 1 ns setpoint (`norsha.loop.align_k`; k = 0
+at tt). The loop takes the phase it finds on entering TRACK as its setpoint (CTRL bit
+capture_phase), because the MMD's sync synchroniser leaves the first DIV edge anywhere within one
+DCO period. The gains are set for the 1 MHz design bandwidth with the logic's 2.0-cycle loop
+delay: G = KP·Kdco·T_REF/(f·step) = 0.080 at damping 0.8, from the measured Kdco and TDC step.
+
+**Fits** (both benches, `norsha.loop.fit_blocks`): the DCO band nearest 712.5 MHz and its
+frequency at fine codes 16 and 48 (`norsha.dco.band_point`), the DTC delay at the codes the loop
+uses (`norsha.dtc.measure_codes`), and the TDC step and readout weights from one run of the TDC
+deck of `norsha.tdc` over fifteen conversions, at the largest step of the loop run that uses them.
+
+**Settling run**: presets, the sync release, 18 zero-trim cycles, the loop entering TRACK at the
+22nd REF edge, a +250 ps step of the time error at the TDC pins at the 24th (REF moved earlier at
+the source from there on), settling, and ten cycles after it: 110 reference cycles.
+`freq_error_ppm` is the model's frequency averaged from the cycle at which the time error has
+settled within two TDC steps to the end; the bench also prints the time error before the step,
+the step as seen, the settling in cycles, and `codes_held_out`, the codes that the logic's guard
+held out of the filter from TRACK on.
+
+**Cycles run**: the start codes come from the assembled top (the design review's R5): after the
+fits, an open-loop run of the top, every block on transistors with the logic's lines held at the
+fitted band and fine code, sync released and REF still, measures the DCO's frequency in the top
+from 7 to 23 ns; the fine code for 712.5 MHz follows with the fitted Kdco, and the closed loop
+starts there with a loaded zero trim (its setpoint is captured, so the trim cancels). The last
+ten of its fifteen reference cycles are measured. `cycle_errors` counts cycles in which the DCO
+edges between two DIV edges differ from the modulus on the MMD's pins, cycles in which the TDC
+code has not the sign of the time error at the TDC pins (where that error exceeds two steps), and
+cycles in which the DCO frequency, measured between the REF rise that launches a fine code and
+the next fall, moved against a fine-code move of two or more LSB. `power_mw` is the analog
+blocks' supply power over the ten cycles; the logic's output inverters are printed apart
+(`driver_power_mw`). The bench prints whether the ten cycles stay within T0 ± 30 ps at the TDC
+pins (the design review's O1) and their frequency error.
+
+## Cost of the runs
+
+Each run prints its time points, iterations, transient seconds and wall time; the settling run
+also its points a reference cycle in four parts of the cycle (0–3 ns after REF rise: the TDC's
+conversion starts; 3–9.5 ns; 9.5–13 ns: REF fall, codes launched; 13–20 ns: DIV and the DTC).
+`make loop-profile CORNER=tt` runs short settling runs per configuration. Measured at tt on the
+8-core 2.0 GHz machine with other jobs running (figures of the settling deck from 8-cycle runs
+outside signoff, with ngspice's default settings):
+
+| run | largest step | points a cycle (0–3 / 3–9.5 / 9.5–13 / 13–20 ns) | s a cycle |
+|---|---|---|---|
+| settling deck, refbuf, DTC, TDC on transistors, logic in d_cosim | 50 ps | 713 (177 / 230 / 124 / 183) | 20.5 |
+| the same | 10 ps | 2,053 (316 / 653 / 365 / 719) | 55.5 |
+| the same without the logic (codes held by sources) | 50 ps | did not finish: over 9 minutes for 8 cycles; not understood | |
+| TDC calibration deck, 15 conversions | 10 ps | 2,039 | 27.5 |
+| TDC calibration deck, 15 conversions | 50 ps | | 5.3 |
+| open-loop run of the whole top, REF still | 50 ps | 676 points in 23.5 ns | 120 s with its operating point |
+| open-loop run of the whole top, REF still | 10 ps | 3,314 points in 34 ns | 253 s, and about 180 s of operating point |
+
+The points go where the circuits move: the TDC's rings run from START until the fast ring has
+caught up, about 7 ns for each ns of interval, so a 2 ns phase keeps them busy for most of the
+cycle; the quiet parts are not held by the cap. Between the 50 ps and the 10 ps runs DIVD − REF
+differed by 8–10 ps (a constant 0.5 % of the DTC's 1.9 ns delay) and the zero-trim codes within
+the TDC's own dither; the loop figures take the phase against its own setpoint and the frequency
+from the model, which the cap does not move. The TDC's fit moves with the cap (7.18 ps and 46.0
+codes a lap at 50 ps against 7.40 ps and 42.6 at 10 ps, outside signoff), so each bench fits the
+TDC at the largest step of its own loop run. A ring oscillator reads slow as the square of the
+cap (the DCO's block note: −0.44 % at 50 ps), which the open-loop run of the top showed as
+−5,218 ppm at 50 ps against −215 ppm at 10 ps: the cycles bench runs the top at 20 ps (about
+−0.08 %), its open-loop run at the same step.
+
+Under signoff's ngspice settings the operating point of the settling deck fails gmin and source
+stepping (the logic's lines are at mid-rail at time zero) and falls to a transient operating
+point, which ran past 15 minutes; the decks with the logic therefore start from zero node
+voltages with the supplies on (`uic`), and the two reset cycles let the circuits settle before
+the logic acts. The open-loop run keeps its operating point, found by source stepping.
 
 ## Swap runs
 
