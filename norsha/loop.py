@@ -170,8 +170,9 @@ SETPOINT_S = 1e-9
 MAX_STEP_S = 50e-12
 # largest time step of the runs with the DCO on transistors (the cycles bench): a ring reads slow
 # by about 2 ppm/ps^2 of the cap (the DCO's block note: -0.44 % at 50 ps, -0.11 % at 25 ps), so
-# 20 ps reads about 0.08 % slow; the open-loop run that sets the start code uses the same cap
-TOP_MAX_STEP_S = 20e-12
+# 10 ps reads about 0.02 % slow; the open-loop run that sets the start code and the TDC fit use
+# the same cap. At 20 ps the TDC deck stopped at tt with "timestep too small" (clear's source).
+TOP_MAX_STEP_S = 10e-12
 RUSAGE = "rusage traniter tranpoints trantime"
 
 

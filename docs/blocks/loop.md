@@ -10,10 +10,10 @@ benches read the power of each.
 ## Two benches, two runs
 
 A whole-transistor settling run does not fit the 30 minutes a corner that the NORSHA
-specification (section 12) allows on these machines: the whole top takes about 3.5 minutes a
-reference cycle at tt with other jobs running (a cycles run at a 50 ps largest step, stopped
-after its third cycle), and settling the +250 ps step takes about 80 cycles after the 24 that the
-release and the zero trim need. So the loop is checked in the specification's two-run form, by
+specification (section 12) allows on these machines: the whole top takes 2 to 3 minutes a
+reference cycle at tt with other jobs running (two cycles runs at a 50 ps largest step, stopped
+after their first cycles), and settling the +250 ps step takes about 80 cycles after the few that the
+release needs. So the loop is checked in the specification's two-run form, by
 two benches that run side by side and share nothing (each fits the blocks itself and writes no
 cache):
 
@@ -38,13 +38,17 @@ frequency at fine codes 16 and 48 (`norsha.dco.band_point`), the DTC delay at th
 uses (`norsha.dtc.measure_codes`), and the TDC step and readout weights from one run of the TDC
 deck of `norsha.tdc` over fifteen conversions, at the largest step of the loop run that uses them.
 
-**Settling run**: presets, the sync release, 18 zero-trim cycles, the loop entering TRACK at the
-22nd REF edge, a +250 ps step of the time error at the TDC pins at the 24th (REF moved earlier at
-the source from there on), settling, and ten cycles after it: 110 reference cycles.
-`freq_error_ppm` is the model's frequency averaged from the cycle at which the time error has
-settled within two TDC steps to the end; the bench also prints the time error before the step,
-the step as seen, the settling in cycles, and `codes_held_out`, the codes that the logic's guard
-held out of the filter from TRACK on.
+**Settling run**: presets with a loaded zero trim, the sync release, two cycles in ALIGN, the
+loop entering TRACK at about the fifth REF edge with its setpoint captured (so the trim cancels
+from the phase error), a +250 ps step of the time error at the TDC pins at the eighth (REF moved
+earlier at the source from there on), settling, and ten cycles after it: 100 reference cycles.
+The z-domain loop with the 2.0-cycle delay at G = 0.080 settles a 250 ps step within two TDC
+steps in 80 cycles, so the run leaves about ten settled cycles. The 18-cycle zero trim is not run:
+with the setpoint captured it changes no phase error, and the cycles it took are spent on the
+settling. `freq_error_ppm` is the model's frequency averaged from the cycle at which the time
+error has settled within two TDC steps to the end; the bench also prints the time error before
+the step, the step as seen, the settling in cycles, and `codes_held_out`, the codes that the
+logic's guard held out of the filter from TRACK on.
 
 **Cycles run**: the start codes come from the assembled top (the design review's R5): after the
 fits, an open-loop run of the top, every block on transistors with the logic's lines held at the
