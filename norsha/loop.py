@@ -649,8 +649,11 @@ def analyse_settling(table, cycles, fit, vdd, step_cycle):
     f_target = FCW / T_REF
     # the model's own frequency, averaged from the settled cycle to the end
     mean_f = mean_between(table["time"], table["v(freq)"], ref[settled], ref[-1]) * 1e9
-    # codes the logic's guard held out of the filter from TRACK on
-    held_out = int(np.count_nonzero(cycles["held"][tracking[0]:]))
+    # the logic's guard count (GUARD_HITS) from TRACK on, and the codes that did not enter the
+    # filter (each hit costs three: the code, the dropped conversion after its clear, the probe)
+    hits = cycles["guard_hits"]
+    held_out = int(hits[-1] - (hits[tracking[0] - 1] if tracking[0] > 0 else 0))
+    not_taken = int(np.count_nonzero(cycles["valid"][tracking[0]:] == 0))
     return {
         "t0_ps": t0 * 1e12,
         "error_before_step_ps": (before - t0) * 1e12,
@@ -660,6 +663,7 @@ def analyse_settling(table, cycles, fit, vdd, step_cycle):
         "freq_error_ppm": abs(mean_f / f_target - 1) * 1e6,
         "track_cycle": int(cycles["cycle"][tracking[0]]),
         "codes_held_out": held_out,
+        "codes_not_taken": not_taken,
         "final_fine": float(np.mean(cycles["fine"][-10:])),
         "errors": errors,
         "ref": ref,
@@ -715,7 +719,7 @@ def analyse_cycles(table, cycles, vdd, step_s, measured=10):
 
     # code and correction of each measured cycle, from the log line of the fall after its edge
     fall_times = cycles["time_ps"] * 1e-12
-    wrong_sign, held_out = [], []
+    wrong_sign, not_taken, lines = [], [], []
     previous_f = None
     for index in range(len(ref) - measured - 1, len(ref) - 1):
         edge = ref[index]
@@ -724,10 +728,9 @@ def analyse_cycles(table, cycles, vdd, step_s, measured=10):
             raise SimulationError("a measured cycle has no log line or no DIVD edge")
         error = errors[index] - t0
         code = cycles["code"][line]
-        if cycles["held"][line]:
-            held_out.append((edge, code))
+        lines.append(line)
         if not cycles["valid"][line]:
-            pass
+            not_taken.append((edge, code))
         elif abs(error) > 2 * step_s and np.sign(code) != np.sign(error):
             wrong_sign.append((edge, "code", error, code))
         # the fine code of this line is launched at the REF rise after its fall
@@ -746,7 +749,10 @@ def analyse_cycles(table, cycles, vdd, step_s, measured=10):
         "cycle_errors": len(wrong_count) + len(wrong_sign),
         "count_errors": len(wrong_count),
         "sign_errors": len(wrong_sign),
-        "codes_held_out": len(held_out),
+        # the logic's guard count over the measured cycles, and their codes that did not enter
+        "codes_held_out": int(cycles["guard_hits"][lines[-1]]
+                              - (cycles["guard_hits"][lines[0] - 1] if lines[0] > 0 else 0)),
+        "codes_not_taken": len(not_taken),
         "power_mw": mean_between(table["time"], analog, start, stop) * 1e3,
         "driver_power_mw": mean_between(table["time"], logic_drivers, start, stop) * 1e3,
         "cycle_spread_ps": float(np.max(np.abs(in_window - t0))) * 1e12,

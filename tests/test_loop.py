@@ -197,7 +197,8 @@ def locked_run(cycles=14, skew=None, codes=None, drop=None):
     log = {"cycle": np.arange(1, lines + 1), "time_ps": (ref[1:lines + 1] + loop.T_REF / 2) * 1e12,
            "state": np.where(np.arange(1, lines + 1) >= 3, loop.STATE_TRACK, 6),
            "code": np.zeros(lines) if codes is None else np.asarray(codes)[1:lines + 1],
-           "valid": np.ones(lines), "held": np.zeros(lines), "fine": np.full(lines, 40.0)}
+           "valid": np.ones(lines), "held": np.zeros(lines), "guard_hits": np.zeros(lines),
+           "fine": np.full(lines, 40.0)}
     return table, log
 
 
@@ -205,6 +206,7 @@ def test_analyse_cycles_in_lock_counts_nothing_and_reads_the_power():
     table, log = locked_run()
     result = loop.analyse_cycles(table, log, 1.8, 7e-12)
     assert result["cycle_errors"] == 0 and result["codes_held_out"] == 0
+    assert result["codes_not_taken"] == 0
     assert result["power_mw"] == pytest.approx(7 * 1.8, rel=1e-6)
     assert result["driver_power_mw"] == pytest.approx(0.9, rel=1e-6)
     assert result["cycle_spread_ps"] == pytest.approx(0, abs=0.1)
@@ -234,3 +236,13 @@ def test_analyse_cycles_refuses_a_run_that_never_tracks():
     log["state"] = np.full(len(log["state"]), 6)
     with pytest.raises(SimulationError):
         loop.analyse_cycles(table, log, 1.8, 7e-12)
+
+
+def test_analyse_cycles_counts_guard_hits_inside_the_window_only():
+    table, log = locked_run()
+    # a hit before the measured cycles, then one in them whose code and the next two are not taken
+    log["guard_hits"] = np.array([0, 1, 1, 1, 1, 1, 1, 1, 2, 2, 2, 2], dtype=float)
+    log["valid"][8:11] = 0
+    result = loop.analyse_cycles(table, log, 1.8, 7e-12)
+    assert result["codes_held_out"] == 1 and result["codes_not_taken"] == 3
+    assert result["cycle_errors"] == 0

@@ -92,8 +92,9 @@ from the model, which the cap does not move. The TDC's fit moves with the cap (7
 codes a lap at 50 ps against 7.40 ps and 42.6 at 10 ps, outside signoff), so each bench fits the
 TDC at the largest step of its own loop run. A ring oscillator reads slow as the square of the
 cap (the DCO's block note: −0.44 % at 50 ps), which the open-loop run of the top showed as
-−5,218 ppm at 50 ps against −215 ppm at 10 ps: the cycles bench runs the top at 20 ps (about
-−0.08 %), its open-loop run at the same step.
+−5,218 ppm at 50 ps against −215 ppm at 10 ps (708.78 and 712.35 MHz at fine 41): the cycles
+bench runs the top, its open-loop run and its TDC fit at 10 ps (about −0.02 %). At 20 ps its TDC
+fit stopped at tt with "timestep too small" at the clear input's source.
 
 Under signoff's ngspice settings the operating point of the settling deck fails gmin and source
 stepping (the logic's lines are at mid-rail at time zero) and falls to a transient operating
