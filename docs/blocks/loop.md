@@ -70,8 +70,9 @@ Each run prints its time points, iterations, transient seconds and wall time; th
 also its points a reference cycle in four parts of the cycle (0–3 ns after REF rise: the TDC's
 conversion starts; 3–9.5 ns; 9.5–13 ns: REF fall, codes launched; 13–20 ns: DIV and the DTC).
 `make loop-profile CORNER=tt` runs short settling runs per configuration. Measured at tt on the
-8-core 2.0 GHz machine with other jobs running (figures of the settling deck from 8-cycle runs
-outside signoff, with ngspice's default settings):
+8-core 2.0 GHz machine with six to nine other ngspice jobs running; the 8-cycle settling-deck
+runs and the first two TDC rows ran outside signoff with ngspice's default settings, the rest
+under signoff's:
 
 | run | largest step | points a cycle (0–3 / 3–9.5 / 9.5–13 / 13–20 ns) | s a cycle |
 |---|---|---|---|
@@ -80,6 +81,7 @@ outside signoff, with ngspice's default settings):
 | the same without the logic (codes held by sources) | 50 ps | did not finish: over 9 minutes for 8 cycles; not understood | |
 | TDC calibration deck, 15 conversions | 10 ps | 2,039 | 27.5 |
 | TDC calibration deck, 15 conversions | 50 ps | | 5.3 |
+| TDC calibration deck, 15 conversions (cycles bench's fit) | 10 ps | | 59 (891 s) |
 | open-loop run of the whole top, REF still | 50 ps | 676 points in 23.5 ns | 120 s with its operating point |
 | open-loop run of the whole top, REF still | 10 ps | 3,314 points in 34 ns | 253 s, and about 180 s of operating point |
 
