@@ -21,6 +21,10 @@ sys.path.insert(0, str(ROOT))
 
 from norsha import dco, loop, measure, spice  # noqa: E402
 
+# ngspice's own limit for the long runs: beyond the bench's minutes in the sign-off
+# configuration, which bound the run; run_ngspice's default of an hour stopped a 100-cycle
+# settling run at tt at its 86th cycle
+RUN_TIMEOUT_S = 4 * 3600
 # reference cycles of the transistor run: two in reset, the sync release, two for the first DIV
 # edge with the loaded trim, then the ten measured
 CYCLES_RUN = 15
@@ -68,7 +72,7 @@ def main():
         (run / "presets.txt").write_text(loop.preset_file(presets.writes(preload=True), "benches/cycles.py"))
         vvp = loop.build_logic(run, fit, True, True)
         log = spice.run_ngspice(loop.cycles_deck(header, netlist, vvp, args.cycles, max_step_s),
-                                run, "transistor", allow_shim=True)
+                                run, "transistor", timeout_s=RUN_TIMEOUT_S, allow_shim=True)
         done = time.monotonic()
         cost = loop.run_cost(log)
         table = spice.read_table(run / "cycles.txt")

@@ -19,6 +19,10 @@ sys.path.insert(0, str(ROOT))
 
 from norsha import dco, loop, measure, spice  # noqa: E402
 
+# ngspice's own limit for the long runs: beyond the bench's minutes in the sign-off
+# configuration, which bound the run; run_ngspice's default of an hour stopped a 100-cycle
+# settling run at tt at its 86th cycle
+RUN_TIMEOUT_S = 4 * 3600
 # REF cycles of the settling run: reset for two, the sync release, two cycles in ALIGN with the
 # loaded trim, TRACK from about the fifth, the step at REF edge STEP_CYCLE, then settling at the
 # 1 MHz bandwidth (within two TDC steps about 80 cycles after the step, from the z-domain loop
@@ -49,7 +53,7 @@ def settling_run(header, netlist, fit, folder, swap, cycles, step_cycle, max_ste
     deck = loop.settling_deck(header, netlist, fit, vvp, osdi, cycles, step_cycle, STEP_PS, swap,
                               max_step_s=max_step_s, logic=logic)
     started = time.monotonic()
-    log = spice.run_ngspice(deck, folder, "settle", allow_shim=True)
+    log = spice.run_ngspice(deck, folder, "settle", timeout_s=RUN_TIMEOUT_S, allow_shim=True)
     wall = time.monotonic() - started
     cost = loop.run_cost(log)
     cost["reversals"] = spice.shim_reversals(log)

@@ -104,6 +104,10 @@ point, which ran past 15 minutes; the decks with the logic therefore start from 
 voltages with the supplies on (`uic`), and the two reset cycles let the circuits settle before
 the logic acts. The open-loop run keeps its operating point, found by source stepping.
 
+## Results at tt
+
+RESULTS_PLACEHOLDER
+
 ## Swap runs
 
 The loop was closed first on behavioural blocks (`make loop-behav`, the logic with
@@ -115,11 +119,12 @@ behavioural MMD, DTC and TDC) and then with one block after another on transisto
 | `make loop-behav` | none (model MMD, DTC, TDC; Verilog-A DCO and divider) | locks; the +250 ps step reads 254 ps at the TDC, settles within ±2 steps in 76 cycles, 20 % undershoot; loop delay 1.501 cycles; last ten cycles −20 ppm (model) | 3.7 s |
 | SWAP=refbuf | refbuf | not run as a stage of its own | |
 | SWAP=refbuf,dtc | refbuf, DTC | T0 read 994 ps against the 1 ns setpoint; the step read 241 ps; settled within ±2 TDC steps in 82 cycles; 19.2 ppm from the settled cycle to the end (schematic DTC and refbuf, model TDC, DCO and divider). The d_cosim shim reported 25 time reversals, from the model TDC's internal delays, so this run is recorded from its waveforms with that noted; it used the tight tolerances the model TDC needs, about 10 s a cycle | about 25 min |
-| SWAP=refbuf,dtc,tdc | refbuf, DTC, TDC | the loop bench's settling run: see the datasheet | |
+| SWAP=refbuf,dtc,tdc | refbuf, DTC, TDC | the loop bench's settling run: see Results | |
 | SWAP=refbuf,dtc,tdc,mmd | refbuf, DTC, TDC, MMD (Verilog-A DCO with a clock output, `model/dco.va`) | not run yet | |
-| cycles run | every analog block | the loop bench's cycles run: see the datasheet | |
+| cycles run | every analog block | the cycles bench: see Results | |
 
 A trial of the cycles run before the settling run's codes were wired in (band 159, fine 40.6,
 trim 0, TDC weights from the model's stage delays) ran 15 cycles in 472 s at tt with no count
-or sign error and 5.47 mW of analog power; it was not yet in lock (1,278 ppm, 246 ps spread),
-which is why the bench now starts it from the settling run's fine code and trim.
+or sign error and 5.47 mW of analog power; it was not yet in lock (1,278 ppm, 246 ps spread).
+Started from the settling run's fine code, the next one ran 1,405 ppm from lock, which is why the
+cycles bench now takes its start code from an open-loop run of the top itself.
