@@ -106,7 +106,35 @@ the logic acts. The open-loop run keeps its operating point, found by source ste
 
 ## Results at tt
 
-RESULTS_PLACEHOLDER
+No figure of the present benches is recorded yet: neither run at tt with the present logic
+(2.0-cycle loop delay, ALIGN release with N − k, half-lap guard) reached its end.
+
+- **Settling run** (the loop bench's deck at tt with the fits its signoff run had printed: band
+  159, f(32) 710.850 MHz, Kdco 190.0 kHz, DTC step 2.916 ps, D0 1.696 ns, TDC step 7.313 ps at
+  50 ps steps, weights 0xf14a 0x2cd2; run outside signoff's time limit with its ngspice settings;
+  refbuf, DTC and TDC schematic, DCO and divider model). ngspice's default limit of an hour in
+  the run helper stopped it at its 86th of 100 cycles, about 40 s a cycle, before the waveforms
+  were written; the bench now sets a longer limit. Its cycle log: TRACK from the fourth cycle with
+  the captured setpoint; the +250 ps step read 29 codes at the eighth, was held out by the guard
+  for three codes and entered at the eleventh (33 codes); the phase error crossed zero by cycle 27
+  with the fine code from 41 to 45 and back, undershot to −14 codes (about −100 ps) at cycle 40,
+  stayed between −5 and −11 codes to cycle 72 and between −5 and +5 codes from cycle 73 to 86.
+  One guard hit, none after the step. It had not settled within two TDC steps by cycle 86, so a
+  100-cycle run would have failed the bench's settling check: the undershoot is about twice the
+  z-domain loop's −50 ps, and its recovery slower. The lock figure from the earlier form (180
+  cycles, 1.5-cycle loop delay, zero trim, moved REF) stands at 14.6 ppm; `docs/plots/
+  loop_lock_tt.png` is that run's plot.
+- **Cycles run** (the cycles bench at tt, run outside signoff's time limit with its header,
+  netlist and ngspice settings; every block schematic). Fits at 10 ps steps: TDC weights 0xf4dc
+  0x2bae; the open-loop run of the top put fine 41 at 712.2843 MHz (−303 ppm from FCW, −387 ppm
+  from the DCO bench's fit there), so the loop started at fine 42. Started from zero node
+  voltages (uic), the closed loop then ran about 2000 ppm fast: DIVD came 3 to 9 codes earlier
+  each cycle from TRACK (codes 0, −3, −4, −12, −21, −24, −31 in cycles 4 to 10, the fine code
+  pulled from 42 to 38, each correction of the right sign). The uic start leaves the DCO's
+  switched-off band plates and the bias far from their DC state, which the open-loop run, started
+  from its operating point, does not see; the cycles run now starts from its operating point
+  again. It was stopped at its tenth cycle (3.4 minutes a cycle at 10 ps steps): no count, power
+  or spread figure.
 
 ## Swap runs
 
