@@ -119,7 +119,7 @@ No figure of the present benches is recorded yet: neither run at tt with the pre
   for three codes and entered at the eleventh (33 codes); the phase error crossed zero by cycle 27
   with the fine code from 41 to 45 and back, undershot to −14 codes (about −100 ps) at cycle 40,
   stayed between −5 and −11 codes to cycle 72 and between −5 and +5 codes from cycle 73 to 86.
-  One guard hit, none after the step. It had not settled within two TDC steps by cycle 86, so a
+  The guard's one hit was the step itself. It had not settled within two TDC steps by cycle 86, so a
   100-cycle run would have failed the bench's settling check: the undershoot is about twice the
   z-domain loop's −50 ps, and its recovery slower. The lock figure from the earlier form (180
   cycles, 1.5-cycle loop delay, zero trim, moved REF) stands at 14.6 ppm; `docs/plots/
@@ -130,10 +130,10 @@ No figure of the present benches is recorded yet: neither run at tt with the pre
   from the DCO bench's fit there), so the loop started at fine 42. Started from zero node
   voltages (uic), the closed loop then ran about 2000 ppm fast: DIVD came 3 to 9 codes earlier
   each cycle from TRACK (codes 0, −3, −4, −12, −21, −24, −31 in cycles 4 to 10, the fine code
-  pulled from 42 to 38, each correction of the right sign). The uic start leaves the DCO's
-  switched-off band plates and the bias far from their DC state, which the open-loop run, started
-  from its operating point, does not see; the cycles run now starts from its operating point
-  again. It was stopped at its tenth cycle (3.4 minutes a cycle at 10 ps steps): no count, power
+  pulled from 42 to 38, each correction of the right sign). The likely cause, not yet checked
+  by a run: from zero node voltages the DCO's switched-off band plates and the bias start far
+  from their DC state, which the open-loop run, started from its operating point, does not share;
+  the cycles run now starts from its operating point again. It was stopped at its tenth cycle (3.4 minutes a cycle at 10 ps steps): no count, power
   or spread figure.
 
 ## Swap runs
