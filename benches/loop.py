@@ -25,9 +25,10 @@ from norsha import dco, loop, measure, spice  # noqa: E402
 RUN_TIMEOUT_S = 4 * 3600
 # REF cycles of the settling run: reset for two, the sync release, two cycles in ALIGN with the
 # loaded trim, TRACK from about the fifth, the step at REF edge STEP_CYCLE, then settling at the
-# 1 MHz bandwidth (within two TDC steps about 80 cycles after the step, from the z-domain loop
-# with the 2.0-cycle delay) and ten settled cycles
-SETTLE_CYCLES = 100
+# 1 MHz bandwidth and ten settled cycles. The z-domain loop with the 2.0-cycle delay settles
+# within two TDC steps 80 cycles after the step; the run at tt undershot twice as far and was
+# still 3 to 5 codes off at its 86th cycle, so the run is 130 cycles (not yet run at that length)
+SETTLE_CYCLES = 130
 STEP_CYCLE = 8
 STEP_PS = 250.0
 # the cost runs (--profile): short settling runs, per block and without the logic

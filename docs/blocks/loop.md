@@ -41,9 +41,10 @@ deck of `norsha.tdc` over fifteen conversions, at the largest step of the loop r
 **Settling run**: presets with a loaded zero trim, the sync release, two cycles in ALIGN, the
 loop entering TRACK at about the fifth REF edge with its setpoint captured (so the trim cancels
 from the phase error), a +250 ps step of the time error at the TDC pins at the eighth (REF moved
-earlier at the source from there on), settling, and ten cycles after it: 100 reference cycles.
+earlier at the source from there on), settling, and ten cycles after it: 130 reference cycles.
 The z-domain loop with the 2.0-cycle delay at G = 0.080 settles a 250 ps step within two TDC
-steps in 80 cycles, so the run leaves about ten settled cycles. The 18-cycle zero trim is not run:
+steps in 80 cycles; the run at tt (Results) undershot about twice as far and was still 3 to 5
+codes off at its 86th cycle, so the bench runs 130 cycles (not yet run at that length). The 18-cycle zero trim is not run:
 with the setpoint captured it changes no phase error, and the cycles it took are spent on the
 settling. `freq_error_ppm` is the model's frequency averaged from the cycle at which the time
 error has settled within two TDC steps to the end; the bench also prints the time error before
