@@ -83,3 +83,166 @@ def test_ref_source_preset_shift_moves_edges_later():
     assert rising[2] - rising[1] == pytest.approx(20e-9)
     with pytest.raises(ValueError):
         loop.ref_source(3, steps=[(1, 30000.0)])
+
+
+def test_points_by_phase_counts_each_part_a_cycle():
+    ref = np.array([0.0, 20e-9, 40e-9])
+    # cycle 1: 3 points in 0-3 ns, 1 at 10 ns; cycle 2: 1 at 1 ns, 2 at 15 ns; one point after
+    times = np.array([0.5e-9, 1e-9, 2e-9, 10e-9, 21e-9, 35e-9, 36e-9, 45e-9])
+    parts = loop.points_by_phase(times, ref, [3e-9, 9.5e-9, 13e-9])
+    assert parts == pytest.approx([2.0, 0.0, 0.5, 1.0])
+    with pytest.raises(SimulationError):
+        loop.points_by_phase(times, ref[:1], [3e-9])
+    with pytest.raises(SimulationError):
+        loop.points_by_phase(times, ref, [9e-9, 3e-9])
+
+
+def test_run_cost_reads_rusage_and_refuses_a_missing_line():
+    log = ("Total iterations = 1137\nTransient iterations = 1134\n\nTransient timepoints = 568\n"
+           "Transient analysis time = 12.5\n")
+    cost = loop.run_cost(log)
+    assert cost == {"points": 568, "iterations": 1134, "seconds": 12.5}
+    with pytest.raises(SimulationError):
+        loop.run_cost(log.replace("Transient timepoints = 568", ""))
+
+
+def test_presets_load_trim_and_capture_apart():
+    fit = loop.Fit(150, 712.5e6, 280e3, 2.9e-12, 0.5e-9,
+                   loop.TdcFit(6.7e-12, 60e-12, 53e-12, (0x10, 0x2000)))
+    writes = loop.presets_for(fit, 30.6, trim=0, capture=True).writes(preload=True)
+    control = [value for cycle, address, value in writes if address == loop.CTRL]
+    assert control == [loop.RUN | loop.KEEP_TRIM | loop.CAPTURE_PHASE]
+    assert (0, loop.FINE, 31) in writes and (0, loop.TDC_TRIM, 0) in writes
+    writes = loop.presets_for(fit, 30.4).writes(preload=False)
+    assert writes[-1][1:] == (loop.CTRL, loop.RUN)
+    assert all(address != loop.TDC_TRIM for _, address, _ in writes)
+    # the proportional gain a cycle is G_LOOP: KP * Kdco * T_REF / (f * step)
+    kp, ki = loop.gains(fit)
+    assert kp * 280e3 * loop.T_REF / (loop.FCW / loop.T_REF * 6.7e-12) == pytest.approx(loop.G_LOOP)
+    assert ki == pytest.approx(kp * loop.G_LOOP / (4 * loop.DAMPING ** 2))
+
+
+def test_open_loop_frequency_from_the_window_only():
+    period = 1 / 712.5e6
+    t = np.arange(0, 40e-9, period / 40)
+    # a slower clock before the window must not count
+    phase = np.where(t < 6e-9, t / (1.1 * period), 6e-9 / (1.1 * period) + (t - 6e-9) / period)
+    table = {"time": t, "v(xtop.dcop)": np.where(phase % 1.0 < 0.5, 1.8, 0.0)}
+    assert loop.open_loop_frequency(table, 1.8) == pytest.approx(712.5e6, rel=2e-4)
+    table["v(xtop.dcop)"] = np.zeros_like(t)
+    with pytest.raises(SimulationError):
+        loop.open_loop_frequency(table, 1.8)
+
+
+def test_held_lines_drive_the_preset_codes_complemented():
+    fit = loop.Fit(0b10010110, 712.5e6, 280e3, 2.9e-12, 0.5e-9,
+                   loop.TdcFit(6.7e-12, 60e-12, 53e-12, (0x10, 0x2000)))
+    lines = {line.split()[0]: line.split()[3] for line in loop.held_lines(fit, 1.8, 14, fine=5)}
+    assert lines["vh_band1_l"] == "0.0" and lines["vh_band0_l"] == "1.8"
+    assert lines["vh_fine4_l"] == "0.0" and lines["vh_fine5_l"] == "1.8"
+    assert [lines[f"vh_mod{i}_l"] for i in (2, 1, 0)] == ["1.8", "0.0", "1.8"]
+    assert lines["vh_code6_l"] == "0.0" and lines["vh_code5_l"] == "1.8"
+    assert lines["vh_sync_l"] == "1.8" and lines["vh_en_l"] == "0.0"
+
+
+def test_align_k_centres_the_first_divd_on_the_setpoint():
+    tdc_fit = loop.TdcFit(7.3e-12, 60e-12, 53e-12, (0x10, 0x2000))
+    t_dco = loop.T_REF / loop.FCW
+    # delay 1.93 ns (tt): the window [e - Tdco, e] with k = 0 is centred best
+    fit = loop.Fit(159, 712.5e6, 190e3, 2.916e-12, 1.696e-9, tdc_fit)
+    assert loop.align_k(fit) == 0
+    # one DCO period more of delay asks for one cycle less: k = 1
+    later = loop.Fit(159, 712.5e6, 190e3, 2.916e-12, 1.696e-9 + t_dco, tdc_fit)
+    assert loop.align_k(later) == 1
+    earlier = loop.Fit(159, 712.5e6, 190e3, 2.916e-12, 1.696e-9 - t_dco, tdc_fit)
+    assert loop.align_k(earlier) == -1
+    with pytest.raises(SimulationError):
+        loop.align_k(loop.Fit(159, 712.5e6, 190e3, 2.916e-12, 1.696e-9 + 5 * t_dco, tdc_fit))
+    writes = loop.presets_for(later, 30).writes(preload=True)
+    assert (0, loop.CAL, (1 << 4) | loop.MU_SHIFT) in writes
+    writes = loop.presets_for(earlier, 30).writes(preload=True)
+    assert (0, loop.CAL, (0x7 << 4) | loop.MU_SHIFT) in writes
+
+
+def square(t, rises, high, vdd=1.8, edge=4e-12):
+    """A signal at VDD for HIGH after each of RISES, with EDGE ramps (crossings at the rises)."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        v += np.clip((t - rise) / edge + 0.5, 0, 1) - np.clip((t - rise - high) / edge + 0.5, 0, 1)
+    return v * vdd
+
+
+def locked_run(cycles=14, skew=None, codes=None, drop=None):
+    """A cycles run's table and log in lock at FCW 14 (modulus 14, mod pins 010): REF edges
+    every 20 ns from 5 ns, DIVD 1 ns after each plus SKEW[n], DCO edges every 20/14 ns with the
+    DCO edge DROP left out, 1 mA from each analog supply and 0.5 mA from the drivers."""
+    t = np.arange(0, 5e-9 + (cycles - 0.5) * loop.T_REF, 2e-12)
+    ref = 5e-9 + loop.T_REF * np.arange(cycles)
+    skew = np.zeros(cycles) if skew is None else np.asarray(skew)
+    t_dco = loop.T_REF / 14
+    clk = 0.2e-9 + t_dco * np.arange(int(t[-1] / t_dco))
+    div = clk[::14] + 0.3e-9
+    if drop is not None:
+        clk = np.delete(clk, drop)
+    divd = ref + 1e-9 + skew
+    table = {"time": t, "v(refck)": square(t, ref, loop.T_REF / 2),
+             "v(divd)": square(t, divd, 3e-9), "v(div)": square(t, div, 2e-9),
+             "v(xtop.dcop)": square(t, clk, t_dco / 2),
+             "v(xtop.mod2)": np.zeros_like(t), "v(xtop.mod1)": np.full_like(t, 1.8),
+             "v(xtop.mod0)": np.zeros_like(t)}
+    for name in loop.SUPPLIES:
+        table[f"i(v{name})"] = np.full_like(t, -1e-3)
+    table["i(vvddl)"] = np.full_like(t, -0.5e-3)
+    lines = cycles - 2
+    log = {"cycle": np.arange(1, lines + 1), "time_ps": (ref[1:lines + 1] + loop.T_REF / 2) * 1e12,
+           "state": np.where(np.arange(1, lines + 1) >= 3, loop.STATE_TRACK, 6),
+           "code": np.zeros(lines) if codes is None else np.asarray(codes)[1:lines + 1],
+           "valid": np.ones(lines), "held": np.zeros(lines), "guard_hits": np.zeros(lines),
+           "fine": np.full(lines, 40.0)}
+    return table, log
+
+
+def test_analyse_cycles_in_lock_counts_nothing_and_reads_the_power():
+    table, log = locked_run()
+    result = loop.analyse_cycles(table, log, 1.8, 7e-12)
+    assert result["cycle_errors"] == 0 and result["codes_held_out"] == 0
+    assert result["codes_not_taken"] == 0
+    assert result["power_mw"] == pytest.approx(7 * 1.8, rel=1e-6)
+    assert result["driver_power_mw"] == pytest.approx(0.9, rel=1e-6)
+    assert result["cycle_spread_ps"] == pytest.approx(0, abs=0.1)
+    assert result["cycles_freq_error_ppm"] == pytest.approx(1e6 / 57, rel=1e-3)  # 14 against 14.25
+
+
+def test_analyse_cycles_counts_a_wrong_sign_and_a_missing_dco_edge():
+    cycles = 14
+    skew = np.zeros(cycles)
+    skew[9], skew[11] = 30e-12, -30e-12
+    codes = np.zeros(cycles)
+    codes[9], codes[11] = -4, 4          # both read against the time error at the pins
+    table, log = locked_run(cycles, skew=skew, codes=codes)
+    result = loop.analyse_cycles(table, log, 1.8, 7e-12)
+    assert result["sign_errors"] == 2 and result["count_errors"] == 0
+    assert result["cycle_spread_ps"] == pytest.approx(30, abs=0.1)
+    codes[9], codes[11] = 4, -4          # the right signs
+    table, log = locked_run(cycles, skew=skew, codes=codes)
+    assert loop.analyse_cycles(table, log, 1.8, 7e-12)["sign_errors"] == 0
+    table, log = locked_run(cycles, drop=14 * 8 + 5)
+    result = loop.analyse_cycles(table, log, 1.8, 7e-12)
+    assert result["count_errors"] == 1 and result["cycle_errors"] == 1
+
+
+def test_analyse_cycles_refuses_a_run_that_never_tracks():
+    table, log = locked_run()
+    log["state"] = np.full(len(log["state"]), 6)
+    with pytest.raises(SimulationError):
+        loop.analyse_cycles(table, log, 1.8, 7e-12)
+
+
+def test_analyse_cycles_counts_guard_hits_inside_the_window_only():
+    table, log = locked_run()
+    # a hit before the measured cycles, then one in them whose code and the next two are not taken
+    log["guard_hits"] = np.array([0, 1, 1, 1, 1, 1, 1, 1, 2, 2, 2, 2], dtype=float)
+    log["valid"][8:11] = 0
+    result = loop.analyse_cycles(table, log, 1.8, 7e-12)
+    assert result["codes_held_out"] == 1 and result["codes_not_taken"] == 3
+    assert result["cycle_errors"] == 0
