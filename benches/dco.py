@@ -17,7 +17,10 @@ WINDOW_HIGH_HZ = 800e6
 POWER_TARGET_HZ = 800e6
 REFERENCE_HZ = 700e6
 WIDEN = 0.03
-SEGMENT_S = 24e-9
+SETTLE_S = 4e-9
+SEGMENT_S = 16e-9
+# against a 10 ps cap the periods read about 0.1 % longer at 25 ps and every step within 0.1 %
+MAX_STEP_S = 25e-12
 ENABLE_S = 1e-9
 
 
@@ -73,16 +76,20 @@ def main():
     if scale != 1:
         netlist = scaled_wires(netlist, scale, folder)
     vdd = dco.header_vdd(header)
+    points = {}
 
     # scan: band 0, each band bit, the fine bank at both ends of the range
     schedule, table, periods = dco.run_schedule(header, netlist, folder, "scan", dco.SCAN_CODES,
-                                                window=SEGMENT_S)
+                                                settle=SETTLE_S, window=SEGMENT_S,
+                                                max_step=MAX_STEP_S)
+    points["scan"] = table["time"].size
     bands = dco.band_table(periods)
     fmin = 1 / periods[0]
     fmax = 1 / periods[-1]
     edges = measure.crossings(table["time"], table["v(outp)"], vdd / 2, "rise")
     ring_start = edges[edges > ENABLE_S][0] - ENABLE_S
     bias_start_s = bias_start(table["time"], table["v(vbn_start)"], ENABLE_S)
+    scanned = time.time()
 
     # pairs reaching into the window, which is widened for the error of the scan's prediction
     pairs = dco.pairs_in_window(bands.f_low, bands.f_high, WINDOW_LOW_HZ * (1 - WIDEN),
@@ -92,51 +99,66 @@ def main():
     major = [band for band in pairs if dco.major_carry(band)]
     minor = [band for band in pairs if not dco.major_carry(band)]
 
-    # low bits' steps and the fine bank around the middle of the window predict the minor pairs
+    # one run holds the rest: the low bits' steps and the fine bank around the middle of the
+    # window (they predict the minor pairs), every major pair, the band nearest 800 MHz at two
+    # fine codes, and last a change of DRIFT_BANDS bands onto the reference, held for the drift
     reference = dco.nearest_band(bands.f_low, bands.f_high, REFERENCE_HZ)
-    _, _, local = dco.run_schedule(header, netlist, folder, "local", dco.local_codes(reference),
-                                   window=SEGMENT_S)
-    steps = dco.local_steps(reference, local)
-    overlap = {band: dco.minor_overlap(1 / bands.f_low[band], steps, band) for band in minor}
-
-    # every major pair simulated directly, and the band nearest 800 MHz at two fine codes
     band_800 = dco.nearest_band(bands.f_low, bands.f_high, POWER_TARGET_HZ)
-    codes = []
+    local = dco.local_codes(reference)
+    codes = list(local)
     for band in major:
         codes += [(band, 0), (band + 1, 0), (band, dco.FINE_UNITS)]
+    power_index = len(codes)
     codes += [(band_800, 16), (band_800, 48)]
-    schedule2, table2, periods2 = dco.run_schedule(header, netlist, folder, "direct", codes,
-                                                   window=SEGMENT_S)
-    for index, band in enumerate(major):
-        low, next_low, high = 1 / periods2[3 * index:3 * index + 3]
-        overlap[band] = dco.pair_overlap(low, high, next_low)
-    overlap_min = measure.worst(overlap.values(), "min")
-    worst_band = min(overlap, key=overlap.get)
-
-    point = dco.BandPoint(band_800, 16, 48, 1 / periods2[-2], 1 / periods2[-1])
+    drift_from = reference - dco.DRIFT_BANDS if reference >= dco.DRIFT_BANDS else reference + dco.DRIFT_BANDS
+    codes += [(drift_from, 0), (reference, 0)]
+    hold = dco.DRIFT_LATE_S + 5e-9 - (SETTLE_S + SEGMENT_S)
+    schedule2, table2, periods2 = dco.run_schedule(header, netlist, folder, "window", codes,
+                                                   settle=SETTLE_S, window=SEGMENT_S, hold=hold,
+                                                   max_step=MAX_STEP_S)
+    points["window"] = table2["time"].size
     t2 = table2["time"]
-    power_windows = [schedule2.window(len(codes) - 2), schedule2.window(len(codes) - 1)]
+
+    steps = dco.local_steps(reference, periods2[:len(local)])
+    triples = {band: dco.minor_pair(1 / bands.f_low[band], steps, band) for band in minor}
+    for index, band in enumerate(major):
+        low, next_low, high = 1 / periods2[len(local) + 3 * index:len(local) + 3 * index + 3]
+        triples[band] = (low, high, next_low)
+    overlap = {band: dco.pair_overlap(*triple) for band, triple in triples.items()}
+    reach = {band: dco.fine_range_steps(*triple) for band, triple in triples.items()}
+    overlap_min = measure.worst(overlap.values(), "min")
+    reach_min = measure.worst(reach.values(), "min")
+    worst_band = min(overlap, key=overlap.get)
+    least_reach_band = min(reach, key=reach.get)
+
+    point = dco.BandPoint(band_800, 16, 48, 1 / periods2[power_index],
+                          1 / periods2[power_index + 1])
+    power_windows = [schedule2.window(power_index), schedule2.window(power_index + 1)]
     supplies = {name: np.mean([-window_mean(t2, table2[f"i({name})"], *span) * vdd
                                for span in power_windows])
                 for name in ("vdd", "vbuf", "vstart")}
     power = supplies["vdd"] + supplies["vbuf"]
-    duty = dco.duty(t2, table2["v(ckout)"], vdd / 2, settle=power_windows[0][0])
+    duty = dco.duty(t2[t2 <= power_windows[-1][1]], table2["v(ckout)"][t2 <= power_windows[-1][1]],
+                    vdd / 2, settle=power_windows[0][0])
     step = bands.f_low[band_800 + 1] - bands.f_low[band_800]
-    # overlap = 1 - step / range, so the fine range in band steps is 1 / (1 - overlap)
-    fine_over_step = 100 / (100 - overlap_min) if overlap_min > 0 else 0.0
+    drift = dco.drift_ppm(t2, table2["v(outp)"], vdd / 2, schedule2.change(len(codes) - 1))
 
     print(f"low bits measured around band {reference}; {len(minor)} pairs predicted, "
           f"{len(major)} simulated: " + ", ".join(f"{band}/{band + 1} {overlap[band]:.1f} %"
                                                    for band in major))
-    print(f"least overlap at {worst_band}/{worst_band + 1}")
+    print(f"least overlap at {worst_band}/{worst_band + 1}; least fine range at "
+          f"{least_reach_band}/{least_reach_band + 1}")
     print(f"band nearest {POWER_TARGET_HZ / 1e6:g} MHz: {band_800}, "
           f"f0 {point.f0_hz / 1e6:.3f} MHz, Kdco {point.kdco_hz / 1e3:.1f} kHz per fine LSB")
+    print(f"drift: band {drift_from} to {reference}, {drift:+.1f} ppm from "
+          f"{dco.DRIFT_EARLY_S * 1e9:.0f} ns to {dco.DRIFT_LATE_S * 1e6:g} us after the change")
     print(f"fmin_mhz = {fmin / 1e6:.2f}")
     print(f"fmax_mhz = {fmax / 1e6:.2f}")
     print(f"overlap_min_pct = {overlap_min:.2f}")
     print(f"fine_lsb_khz = {point.kdco_hz / 1e3:.2f}")
     print(f"band_step_pct = {100 * step / bands.f_low[band_800]:.3f}")
-    print(f"fine_range_steps_min = {fine_over_step:.2f}")
+    print(f"fine_range_steps_min = {reach_min:.2f}")
+    print(f"drift_ppm = {abs(drift):.1f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"outbuf_power_mw = {supplies['vbuf'] * 1e3:.3f}")
     print(f"bias_power_mw = {supplies['vstart'] * 1e3:.4f}")
@@ -152,8 +174,12 @@ def main():
         "predicted_high_hz": list(bands.f_high),
         "simulated": simulated,
         "overlap_pct": {str(band): value for band, value in overlap.items()},
+        "fine_range_steps": {str(band): value for band, value in reach.items()},
+        "drift_ppm": drift,
     }, indent=1))
-    print(f"wall time: {time.time() - started:.0f} s")
+    print(f"# ngspice calls: 2; time points: scan {points['scan']}, window {points['window']}; "
+          f"scan {scanned - started:.0f} s, window {time.time() - scanned:.0f} s")
+    print(f"wall_time_s = {time.time() - started:.0f}")
 
 
 if __name__ == "__main__":

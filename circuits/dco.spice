@@ -43,31 +43,38 @@ xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58  $ unit
 .ends dco_cap4
 
 * band cap on one ring node: a unit MIM to a switch that grounds it while its line is high
-* (the line is the inverted band bit, so a one removes the cap and the ring speeds up); the
-* switched-off plate floats, and its junction settles over hundreds of ns after a band change
-.subckt dco_band_1 node line vss
+* (the line is the inverted band bit, so a one removes the cap and the ring speeds up); while
+* the switch is off, a keeper ties the plate to its ring node, so the plate has a DC path and the
+* cap is shorted instead of floating
+.subckt dco_band_1 node line keep vss
 xc node x sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58  $ unit
 xs x line vss vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.16 as=0.16 pd=1.66 ps=1.66  $ smallest switch, 10 ps with its unit, least off-state residue
+xk x keep node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.0609 pd=1.42 ps=0.42  $ unit keeper: conducts while the node is low, so the plate settles within a cycle; node side shared with a neighbour
 .ends dco_band_1
 
-* band bits 7..3 on one ring node; a bit's switch is its units' switches side by side, with
-* their own diffusions, so that its off-state residue scales with the units too
-.subckt dco_band_node node line7 line6 line5 line4 line3 vss
+* band bits 7..3 on one ring node; a bit's switch and keeper are its units' devices side by
+* side, with their own diffusions, so that its off-state residue scales with the units too
+.subckt dco_band_node node line7 line6 line5 line4 line3 keep7 keep6 keep5 keep4 keep3 vss
 xc7a node x7 dco_cap4
 xc7b node x7 dco_cap4
 xc7c node x7 dco_cap4
 xc7d node x7 dco_cap4
 xs7 x7 line7 vss vss sky130_fd_pr__nfet_01v8 w=8.56 l=0.15 ad=2.56 as=2.56 pd=26.56 ps=26.56  $ 16 unit switches, drawn apart
+xk7 x7 keep7 node vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.92 as=0.974 pd=22.72 ps=6.72  $ 16 unit keepers: plate sides apart as the switches', node sides shared in pairs
 xc6a node x6 dco_cap4
 xc6b node x6 dco_cap4
 xs6 x6 line6 vss vss sky130_fd_pr__nfet_01v8 w=4.28 l=0.15 ad=1.28 as=1.28 pd=13.28 ps=13.28  $ 8 unit switches, drawn apart
+xk6 x6 keep6 node vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.96 as=0.487 pd=11.36 ps=3.36  $ 8 unit keepers, as xk7
 xc5a node x5 dco_cap4
 xs5 x5 line5 vss vss sky130_fd_pr__nfet_01v8 w=2.14 l=0.15 ad=0.64 as=0.64 pd=6.64 ps=6.64  $ 4 unit switches, drawn apart
+xk5 x5 keep5 node vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.48 as=0.244 pd=5.68 ps=1.68  $ 4 unit keepers, as xk7
 xc4a node x4 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58  $ unit
 xc4b node x4 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58  $ unit
 xs4 x4 line4 vss vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.15 ad=0.32 as=0.32 pd=3.32 ps=3.32  $ 2 unit switches, drawn apart
+xk4 x4 keep4 node vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.122 pd=2.84 ps=0.84  $ 2 unit keepers, as xk7
 xc3 node x3 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58  $ unit
 xs3 x3 line3 vss vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.16 as=0.16 pd=1.66 ps=1.66  $ 1 unit switch
+xk3 x3 keep3 node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.0609 pd=1.42 ps=0.42  $ 1 unit keeper
 .ends dco_band_node
 
 * eight fine units, one on each ring node, p and n sides alternating: nfet gate caps with
@@ -83,10 +90,12 @@ xf6 f6 p4 f6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.12 as=0.12 pd=1.42 
 xf7 f7 n4 f7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ one fine LSB
 .ends dco_fine_row
 
-* band line driver: inverts the band bit onto the switch gates
-.subckt dco_band_drv in line vdd vss
+* band line driver: inverts the band bit onto the switch gates, and again onto the keepers
+.subckt dco_band_drv in line keep vdd vss
 xmp line in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ up to 70 fF of switch gates within 0.2 ns
 xmn line in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ up to 70 fF of switch gates within 0.2 ns
+xkp keep line vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ up to 55 fF of keeper gates; keeps ring coupling off the band pin
+xkn keep line vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xkp
 .ends dco_band_drv
 
 * output buffer: small sense inverter, then a driver
@@ -125,31 +134,31 @@ xs3 p2 n2 p3 n3 vr vss dco_stage
 xs4 p3 n3 p4 n4 vr vss dco_stage
 
 * band lines
-xd7 band7 line7 vdd vss dco_band_drv
-xd6 band6 line6 vdd vss dco_band_drv
-xd5 band5 line5 vdd vss dco_band_drv
-xd4 band4 line4 vdd vss dco_band_drv
-xd3 band3 line3 vdd vss dco_band_drv
-xd2 band2 line2 vdd vss dco_band_drv
-xd1 band1 line1 vdd vss dco_band_drv
-xd0 band0 line0 vdd vss dco_band_drv
+xd7 band7 line7 keep7 vdd vss dco_band_drv
+xd6 band6 line6 keep6 vdd vss dco_band_drv
+xd5 band5 line5 keep5 vdd vss dco_band_drv
+xd4 band4 line4 keep4 vdd vss dco_band_drv
+xd3 band3 line3 keep3 vdd vss dco_band_drv
+xd2 band2 line2 keep2 vdd vss dco_band_drv
+xd1 band1 line1 keep1 vdd vss dco_band_drv
+xd0 band0 line0 keep0 vdd vss dco_band_drv
 
 * band bit 0 on one node, bits 2..1 on ring node pairs, bits 7..3 on every node
-xb2a p1 line2 vss dco_band_1
-xb2b n1 line2 vss dco_band_1
-xb2c p3 line2 vss dco_band_1
-xb2d n3 line2 vss dco_band_1
-xb1a p2 line1 vss dco_band_1
-xb1b n2 line1 vss dco_band_1
-xb0a p4 line0 vss dco_band_1
-xbn1 p1 line7 line6 line5 line4 line3 vss dco_band_node
-xbn2 n1 line7 line6 line5 line4 line3 vss dco_band_node
-xbn3 p2 line7 line6 line5 line4 line3 vss dco_band_node
-xbn4 n2 line7 line6 line5 line4 line3 vss dco_band_node
-xbn5 p3 line7 line6 line5 line4 line3 vss dco_band_node
-xbn6 n3 line7 line6 line5 line4 line3 vss dco_band_node
-xbn7 p4 line7 line6 line5 line4 line3 vss dco_band_node
-xbn8 n4 line7 line6 line5 line4 line3 vss dco_band_node
+xb2a p1 line2 keep2 vss dco_band_1
+xb2b n1 line2 keep2 vss dco_band_1
+xb2c p3 line2 keep2 vss dco_band_1
+xb2d n3 line2 keep2 vss dco_band_1
+xb1a p2 line1 keep1 vss dco_band_1
+xb1b n2 line1 keep1 vss dco_band_1
+xb0a p4 line0 keep0 vss dco_band_1
+xbn1 p1 line7 line6 line5 line4 line3 keep7 keep6 keep5 keep4 keep3 vss dco_band_node
+xbn2 n1 line7 line6 line5 line4 line3 keep7 keep6 keep5 keep4 keep3 vss dco_band_node
+xbn3 p2 line7 line6 line5 line4 line3 keep7 keep6 keep5 keep4 keep3 vss dco_band_node
+xbn4 n2 line7 line6 line5 line4 line3 keep7 keep6 keep5 keep4 keep3 vss dco_band_node
+xbn5 p3 line7 line6 line5 line4 line3 keep7 keep6 keep5 keep4 keep3 vss dco_band_node
+xbn6 n3 line7 line6 line5 line4 line3 keep7 keep6 keep5 keep4 keep3 vss dco_band_node
+xbn7 p4 line7 line6 line5 line4 line3 keep7 keep6 keep5 keep4 keep3 vss dco_band_node
+xbn8 n4 line7 line6 line5 line4 line3 keep7 keep6 keep5 keep4 keep3 vss dco_band_node
 
 * fine bank, eight units a row
 xfr0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 p1 n1 p2 n2 p3 n3 p4 n4 vss dco_fine_row

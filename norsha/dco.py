@@ -38,12 +38,14 @@ def code_levels(band, fine):
 
 @dataclass(frozen=True)
 class Schedule:
-    """Codes held one after another, each for SETTLE then MEASURE seconds, from START."""
+    """Codes held one after another, each for SETTLE then MEASURE seconds, from START; the
+    last code is held HOLD seconds longer."""
     codes: tuple
     start: float
     settle: float
     measure: float
     edge: float = 50e-12
+    hold: float = 0.0
 
     @property
     def length(self):
@@ -51,7 +53,11 @@ class Schedule:
 
     @property
     def stop(self):
-        return self.start + len(self.codes) * self.length
+        return self.start + len(self.codes) * self.length + self.hold
+
+    def change(self, index):
+        """Time at which code INDEX is applied."""
+        return self.start + index * self.length
 
     def window(self, index):
         begin = self.start + index * self.length
@@ -110,6 +116,23 @@ def predict_periods(base, bit_steps, fine_step):
     bits = (bands[:, None] >> np.arange(BAND_BITS)[None, :]) & 1
     low = base + bits @ bit_steps
     return low, low + fine_step
+
+
+def fine_range_steps(low, high, next_low):
+    """This band's fine range in band steps: (HIGH - LOW) over (NEXT_LOW - LOW).
+
+    A step that doesn't go up gives 0, the worst case, since no fine range can bridge it.
+    """
+    values = np.array([low, high, next_low], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a band frequency is not finite")
+    span = high - low
+    if span <= 0:
+        raise measure.MeasureError("a band's fine range doesn't rise with the fine code")
+    step = next_low - low
+    if step <= 0:
+        return 0.0
+    return float(span / step)
 
 
 def pair_overlap(low, high, next_low):
@@ -247,10 +270,13 @@ def bench_deck(header, netlist, schedule, vdd, table, enable_at=1e-9, max_step=1
 
 
 def run_schedule(header, netlist, folder, name, codes, settle=6e-9, window=16e-9, start=12e-9,
-                 max_step=10e-12):
-    """Simulate CODES one after another; return the schedule, the table and the period of each."""
+                 max_step=10e-12, hold=0.0):
+    """Simulate CODES one after another; return the schedule, the table and the period of each.
+
+    The number of time points is the table's length (wrdata writes every accepted point).
+    """
     vdd = header_vdd(header)
-    schedule = Schedule(tuple(codes), start, settle, window)
+    schedule = Schedule(tuple(codes), start, settle, window, hold=hold)
     folder = Path(folder)
     table_path = folder / f"{name}.txt"
     if table_path.exists():
@@ -347,11 +373,45 @@ def minor_overlap(period, steps, band):
     """
     if major_carry(band):
         raise measure.MeasureError(f"band {band} to {band + 1} is not a carry of the low bits")
+    return pair_overlap(*minor_pair(period, steps, band))
+
+
+def minor_pair(period, steps, band):
+    """BAND's frequencies at fine 0 and full fine and BAND + 1's at fine 0, for a carry within
+    the local bits, from BAND's period at fine 0 and LocalSteps."""
+    if major_carry(band):
+        raise measure.MeasureError(f"band {band} to {band + 1} is not a carry of the low bits")
     trailing = 0
     while (band >> trailing) & 1:
         trailing += 1
     step = steps.bits[trailing] - np.sum(steps.bits[:trailing])
-    return pair_overlap(1 / period, 1 / (period + steps.fine), 1 / (period + step))
+    return 1 / period, 1 / (period + steps.fine), 1 / (period + step)
+
+
+# the band change and the two windows of the drift measurement
+DRIFT_BANDS = 20
+DRIFT_EARLY_S = 100e-9
+DRIFT_LATE_S = 1e-6
+DRIFT_WINDOW_S = 40e-9
+
+
+def drift_ppm(t, v, level, change, early=DRIFT_EARLY_S, late=DRIFT_LATE_S,
+              window=DRIFT_WINDOW_S, least_cycles=10):
+    """Frequency change of V, in ppm, from the window that starts EARLY after CHANGE to the
+    window that ends LATE after it; positive where the late frequency is higher."""
+    if not 0 < early + window <= late - window:
+        raise measure.MeasureError("the drift windows overlap or are out of order")
+    t = np.asarray(t, dtype=float)
+    if t.size < 2 or t[-1] < change + late:
+        raise measure.MeasureError("the run ends before the late drift window")
+    edges = measure.crossings(t, v, level, "rise")
+    periods = []
+    for begin in (change + early, change + late - window):
+        inside = edges[(edges >= begin) & (edges <= begin + window)]
+        if inside.size < least_cycles + 1:
+            raise measure.MeasureError(f"{inside.size} rising edges in a drift window")
+        periods.append((inside[-1] - inside[0]) / (inside.size - 1))
+    return float(1e6 * (periods[0] / periods[1] - 1))
 
 
 def band_point(header, netlist, folder, target_hz, fine_low=16, fine_high=48, window=24e-9,

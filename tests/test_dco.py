@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from norsha import dco
+from norsha import dco, measure
 from norsha.measure import MeasureError
 
 
@@ -194,3 +194,82 @@ def test_header_vdd(tmp_path):
         dco.header_vdd(header)
     with pytest.raises(MeasureError):
         dco.header_vdd(tmp_path / "missing.spice")
+
+
+def test_schedule_hold_extends_only_the_last_code():
+    schedule = dco.Schedule(((0, 0), (5, 0)), start=10e-9, settle=5e-9, measure=20e-9, hold=1e-6)
+    assert schedule.stop == pytest.approx(10e-9 + 2 * 25e-9 + 1e-6)
+    assert schedule.change(1) == pytest.approx(35e-9)
+    assert schedule.window(1) == pytest.approx((40e-9, 60e-9))
+    lines = dco.code_sources(schedule, 1.8)
+    band0 = next(line for line in lines if line.startswith("vc_band0 "))
+    assert band0.endswith("3.500000e-08 0 3.505000e-08 1.8)")
+
+
+def test_fine_range_steps_of_known_ranges():
+    # fine range 10 MHz, next band 4 MHz up: 2.5 steps
+    assert dco.fine_range_steps(700e6, 710e6, 704e6) == pytest.approx(2.5)
+    # a step larger than the fine range is below one step
+    assert dco.fine_range_steps(700e6, 710e6, 720e6) == pytest.approx(0.5)
+    # a step that goes down is the worst case
+    assert dco.fine_range_steps(700e6, 710e6, 699e6) == 0.0
+
+
+def test_fine_range_steps_refuse_bad_input():
+    with pytest.raises(MeasureError):
+        dco.fine_range_steps(710e6, 700e6, 712e6)
+    with pytest.raises(MeasureError):
+        dco.fine_range_steps(700e6, float("nan"), 704e6)
+
+
+def test_least_fine_range_in_both_orders():
+    pairs = [(700e6, 710e6, 704e6), (704e6, 714e6, 706e6)]
+    reach = [dco.fine_range_steps(*pair) for pair in pairs]
+    assert reach == pytest.approx([2.5, 5.0])
+    assert measure.worst(reach, "min") == pytest.approx(2.5)
+    assert measure.worst(reach[::-1], "min") == pytest.approx(2.5)
+
+
+def test_minor_pair_agrees_with_minor_overlap():
+    steps = dco.LocalSteps(np.array([-6e-12, -12e-12, -24e-12, -48e-12]), -24e-12)
+    low, high, following = dco.minor_pair(1.25e-9, steps, 3)
+    assert (low, high, following) == pytest.approx((1 / 1.25e-9, 1 / 1.226e-9, 1 / 1.244e-9))
+    assert dco.pair_overlap(low, high, following) == pytest.approx(dco.minor_overlap(1.25e-9, steps, 3))
+    # 6 ps step against a 24 ps fine range: about 4 steps
+    assert 3.9 < dco.fine_range_steps(low, high, following) < 4.1
+    with pytest.raises(MeasureError):
+        dco.minor_pair(1.25e-9, steps, 15)
+
+
+def drifting_clock(change, early_period, late_period, switch_after, stop, step=2e-12):
+    """A sine of EARLY_PERIOD, continuous in phase, that becomes LATE_PERIOD at CHANGE +
+    SWITCH_AFTER; sampled finely so that interpolated crossings are exact to a few fs."""
+    t = np.arange(0, stop, step)
+    period = np.where(t < change + switch_after, early_period, late_period)
+    phase = np.concatenate([[0.0], np.cumsum(step / period[:-1])])
+    return t, 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+
+
+def test_drift_of_a_known_step():
+    # the period falls by 200 ppm between the two windows: the frequency rises 200 ppm
+    t, v = drifting_clock(50e-9, 1.4e-9, 1.4e-9 / 1.0002, 500e-9, 1.1e-6)
+    assert dco.drift_ppm(t, v, 0.9, 50e-9) == pytest.approx(200, abs=2)
+    t, v = drifting_clock(50e-9, 1.4e-9, 1.4e-9 * 1.0002, 500e-9, 1.1e-6)
+    assert dco.drift_ppm(t, v, 0.9, 50e-9) == pytest.approx(-200, abs=2)
+
+
+def test_drift_of_a_steady_clock_is_zero():
+    t, v = drifting_clock(50e-9, 1.4e-9, 1.4e-9, 500e-9, 1.1e-6)
+    assert abs(dco.drift_ppm(t, v, 0.9, 50e-9)) < 1
+
+
+def test_drift_refuses_a_short_run_or_a_stopped_ring():
+    t, v = clock([(1.4e-9, 0.8e-6)])
+    with pytest.raises(MeasureError):
+        dco.drift_ppm(t, v, 0.9, 50e-9)
+    t = np.linspace(0, 1.2e-6, 5000)
+    with pytest.raises(MeasureError):
+        dco.drift_ppm(t, np.zeros_like(t), 0.9, 50e-9)
+    t, v = clock([(1.4e-9, 1.2e-6)])
+    with pytest.raises(MeasureError):
+        dco.drift_ppm(t, v, 0.9, 50e-9, early=100e-9, late=150e-9, window=40e-9)
