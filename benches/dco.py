@@ -19,6 +19,8 @@ REFERENCE_HZ = 700e6
 WIDEN = 0.03
 SETTLE_S = 4e-9
 SEGMENT_S = 16e-9
+# band 0 runs near 230 MHz at ss: the scan's windows hold five of its periods
+SCAN_WINDOW_S = 24e-9
 # against a 10 ps cap the periods read about 0.1 % longer at 25 ps and every step within 0.1 %
 MAX_STEP_S = 25e-12
 ENABLE_S = 1e-9
@@ -80,7 +82,7 @@ def main():
 
     # scan: band 0, each band bit, the fine bank at both ends of the range
     schedule, table, periods = dco.run_schedule(header, netlist, folder, "scan", dco.SCAN_CODES,
-                                                settle=SETTLE_S, window=SEGMENT_S,
+                                                settle=SETTLE_S, window=SCAN_WINDOW_S,
                                                 max_step=MAX_STEP_S)
     points["scan"] = table["time"].size
     bands = dco.band_table(periods)
@@ -140,7 +142,8 @@ def main():
     power = supplies["vdd"] + supplies["vbuf"]
     duty = dco.duty(t2[t2 <= power_windows[-1][1]], table2["v(ckout)"][t2 <= power_windows[-1][1]],
                     vdd / 2, settle=power_windows[0][0])
-    step = bands.f_low[band_800 + 1] - bands.f_low[band_800]
+    upper = min(band_800 + 1, dco.BANDS - 1)
+    step = bands.f_low[upper] - bands.f_low[upper - 1]
     drift = dco.drift_ppm(t2, table2["v(outp)"], vdd / 2, schedule2.change(len(codes) - 1))
 
     print(f"low bits measured around band {reference}; {len(minor)} pairs predicted, "

@@ -49,7 +49,7 @@ xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58  $ unit
 .subckt dco_band_1 node line keep vss
 xc node x sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58  $ unit
 xs x line vss vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.16 as=0.16 pd=1.66 ps=1.66  $ smallest switch, 10 ps with its unit, least off-state residue
-xk x keep node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.0609 pd=1.42 ps=0.42  $ unit keeper: conducts while the node is low, so the plate settles within a cycle; node side shared with a neighbour
+xk x keep node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0 as=0.0609 pd=0 ps=0.42  $ unit keeper: its plate side is the switch's drain, drawn as one strip; node side shared with a neighbour
 .ends dco_band_1
 
 * band bits 7..3 on one ring node; a bit's switch and keeper are its units' devices side by
@@ -60,42 +60,43 @@ xc7b node x7 dco_cap4
 xc7c node x7 dco_cap4
 xc7d node x7 dco_cap4
 xs7 x7 line7 vss vss sky130_fd_pr__nfet_01v8 w=8.56 l=0.15 ad=2.56 as=2.56 pd=26.56 ps=26.56  $ 16 unit switches, drawn apart
-xk7 x7 keep7 node vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.92 as=0.974 pd=22.72 ps=6.72  $ 16 unit keepers: plate sides apart as the switches', node sides shared in pairs
+xk7 x7 keep7 node vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=0 as=0.974 pd=0 ps=6.72  $ 16 unit keepers: plate sides are the switches' drains, node sides shared in pairs
 xc6a node x6 dco_cap4
 xc6b node x6 dco_cap4
 xs6 x6 line6 vss vss sky130_fd_pr__nfet_01v8 w=4.28 l=0.15 ad=1.28 as=1.28 pd=13.28 ps=13.28  $ 8 unit switches, drawn apart
-xk6 x6 keep6 node vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.96 as=0.487 pd=11.36 ps=3.36  $ 8 unit keepers, as xk7
+xk6 x6 keep6 node vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0 as=0.487 pd=0 ps=3.36  $ 8 unit keepers, as xk7
 xc5a node x5 dco_cap4
 xs5 x5 line5 vss vss sky130_fd_pr__nfet_01v8 w=2.14 l=0.15 ad=0.64 as=0.64 pd=6.64 ps=6.64  $ 4 unit switches, drawn apart
-xk5 x5 keep5 node vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.48 as=0.244 pd=5.68 ps=1.68  $ 4 unit keepers, as xk7
+xk5 x5 keep5 node vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0 as=0.244 pd=0 ps=1.68  $ 4 unit keepers, as xk7
 xc4a node x4 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58  $ unit
 xc4b node x4 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58  $ unit
 xs4 x4 line4 vss vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.15 ad=0.32 as=0.32 pd=3.32 ps=3.32  $ 2 unit switches, drawn apart
-xk4 x4 keep4 node vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.122 pd=2.84 ps=0.84  $ 2 unit keepers, as xk7
+xk4 x4 keep4 node vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0 as=0.122 pd=0 ps=0.84  $ 2 unit keepers, as xk7
 xc3 node x3 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58  $ unit
 xs3 x3 line3 vss vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.16 as=0.16 pd=1.66 ps=1.66  $ 1 unit switch
-xk3 x3 keep3 node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.0609 pd=1.42 ps=0.42  $ 1 unit keeper
+xk3 x3 keep3 node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0 as=0.0609 pd=0 ps=0.42  $ 1 unit keeper, as xk7
 .ends dco_band_node
 
 * eight fine units, one on each ring node, p and n sides alternating: nfet gate caps with
 * the channel on the code pin (a one keeps the channel off and speeds the ring up)
 .subckt dco_fine_row f7 f6 f5 f4 f3 f2 f1 f0 p1 n1 p2 n2 p3 n3 p4 n4 vss
-xf0 f0 p1 f0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ near the smallest device: 0.37 ps, about 237 kHz at 800 MHz
-xf1 f1 n1 f1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ one fine LSB
-xf2 f2 p2 f2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ one fine LSB
-xf3 f3 n2 f3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ one fine LSB
-xf4 f4 p3 f4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ one fine LSB
-xf5 f5 n3 f5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ one fine LSB
-xf6 f6 p4 f6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ one fine LSB
-xf7 f7 n4 f7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ one fine LSB
+xf0 f0 p1 f0 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.175 ad=0.126 as=0.126 pd=1.45 ps=1.45  $ near the smallest device: about 0.39 ps, 245 kHz at 800 MHz, a little under the 250 kHz budget
+xf1 f1 n1 f1 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.175 ad=0.126 as=0.126 pd=1.45 ps=1.45  $ one fine LSB
+xf2 f2 p2 f2 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.175 ad=0.126 as=0.126 pd=1.45 ps=1.45  $ one fine LSB
+xf3 f3 n2 f3 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.175 ad=0.126 as=0.126 pd=1.45 ps=1.45  $ one fine LSB
+xf4 f4 p3 f4 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.175 ad=0.126 as=0.126 pd=1.45 ps=1.45  $ one fine LSB
+xf5 f5 n3 f5 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.175 ad=0.126 as=0.126 pd=1.45 ps=1.45  $ one fine LSB
+xf6 f6 p4 f6 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.175 ad=0.126 as=0.126 pd=1.45 ps=1.45  $ one fine LSB
+xf7 f7 n4 f7 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.175 ad=0.126 as=0.126 pd=1.45 ps=1.45  $ one fine LSB
 .ends dco_fine_row
 
-* band line driver: inverts the band bit onto the switch gates, and again onto the keepers
-.subckt dco_band_drv in line keep vdd vss
+* band line driver: inverts the band bit onto the switch gates; the keeper gates get vbk while
+* the bit is high
+.subckt dco_band_drv in line keep vbk vdd vss
 xmp line in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ up to 70 fF of switch gates within 0.2 ns
 xmn line in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ up to 70 fF of switch gates within 0.2 ns
-xkp keep line vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ up to 55 fF of keeper gates; keeps ring coupling off the band pin
-xkn keep line vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xkp
+xka keep in vbk vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ passes vbk to up to 70 fF of keeper gates
+xkb keep line vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ keepers off while the switch is on
 .ends dco_band_drv
 
 * output buffer: small sense inverter, then a driver
@@ -133,15 +134,22 @@ xs2 p1 n1 p2 n2 vr vss dco_stage
 xs3 p2 n2 p3 n3 vr vss dco_stage
 xs4 p3 n3 p4 n4 vr vss dco_stage
 
+* keeper gate level: vbk sits one keeper threshold and about 0.1 V above ground, from a
+* diode-connected copy of the keeper fed from the bias, so a keeper turns on only near the bottom
+* of the ring swing in every corner; its channel then adds little load to the node
+xmkp vbk vg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ mirrors the bias core, about 20 uA
+xmkn vbk vbk vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78  $ keeper device, 5 units wide: about 0.1 V over threshold at 20 uA
+xck vdd vbk vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 1 pF: keeper gates switched at a band change move vbk little, back within a few ns
+
 * band lines
-xd7 band7 line7 keep7 vdd vss dco_band_drv
-xd6 band6 line6 keep6 vdd vss dco_band_drv
-xd5 band5 line5 keep5 vdd vss dco_band_drv
-xd4 band4 line4 keep4 vdd vss dco_band_drv
-xd3 band3 line3 keep3 vdd vss dco_band_drv
-xd2 band2 line2 keep2 vdd vss dco_band_drv
-xd1 band1 line1 keep1 vdd vss dco_band_drv
-xd0 band0 line0 keep0 vdd vss dco_band_drv
+xd7 band7 line7 keep7 vbk vdd vss dco_band_drv
+xd6 band6 line6 keep6 vbk vdd vss dco_band_drv
+xd5 band5 line5 keep5 vbk vdd vss dco_band_drv
+xd4 band4 line4 keep4 vbk vdd vss dco_band_drv
+xd3 band3 line3 keep3 vbk vdd vss dco_band_drv
+xd2 band2 line2 keep2 vbk vdd vss dco_band_drv
+xd1 band1 line1 keep1 vbk vdd vss dco_band_drv
+xd0 band0 line0 keep0 vbk vdd vss dco_band_drv
 
 * band bit 0 on one node, bits 2..1 on ring node pairs, bits 7..3 on every node
 xb2a p1 line2 keep2 vss dco_band_1

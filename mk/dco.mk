@@ -17,5 +17,7 @@ mismatch-dco:
 stress-dco:
 	DCO_WIRE_SCALE=1.25 $(DCO_SIM) --corner ss --samples 0 --out $(DCO_RUNS)/stress_ss
 
+# the title names the runs: the DCO bench at tt, ss and ff from the commit checked out
 plot-dco:
-	python3 scripts/plot_dco.py $(DCO_RUNS) docs/plots/dco_tuning.png
+	python3 scripts/plot_dco.py $(DCO_RUNS) docs/plots/dco_tuning.png \
+	  "DCO bench (make bench-dco) at $$(git rev-parse --short HEAD)"

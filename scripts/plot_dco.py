@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
 
 
-def main(runs, output):
+def main(runs, output, label):
     found = sorted(Path(runs).glob("*/spec/dco/*/dco_results.json"))
     results = [json.loads(path.read_text()) for path in found]
     results = [result for result in results if result["wire_scale"] == 1]
@@ -35,7 +35,7 @@ def main(runs, output):
     axis.set_xlabel("band code (fine 0 to 64 shaded)")
     axis.set_ylabel("frequency (MHz)")
     axis.set_xlim(0, 255)
-    axis.set_title("DCO tuning: schematic, DCO bench (make bench-dco)")
+    axis.set_title(f"DCO tuning, schematic: {label}", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8, loc="upper left")
     figure.tight_layout()
@@ -44,6 +44,6 @@ def main(runs, output):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_dco.py RUNS_FOLDER OUTPUT_PNG")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: plot_dco.py RUNS_FOLDER OUTPUT_PNG RUN_LABEL")
+    main(sys.argv[1], sys.argv[2], sys.argv[3])
