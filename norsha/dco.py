@@ -86,6 +86,18 @@ def code_sources(schedule, vdd, ohms=CODE_DRIVER_OHMS):
     return lines
 
 
+def edge_period(edges):
+    """Period of a run of consecutive rising edges: the slope of a line through edge time
+    against edge count, which weighs every edge, not only the first and the last."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)):
+        raise measure.MeasureError("a period needs three or more finite edge times")
+    if np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("edge times do not rise")
+    slope, _, _ = measure.linear_fit(np.arange(edges.size), edges)
+    return float(slope)
+
+
 def segment_periods(t, v, level, schedule, least_cycles=4):
     """Mean period of V in each schedule window, from its rising crossings of LEVEL."""
     edges = measure.crossings(t, v, level, "rise")
@@ -97,7 +109,7 @@ def segment_periods(t, v, level, schedule, least_cycles=4):
             raise measure.MeasureError(
                 f"segment {index} (band {schedule.codes[index][0]}, fine "
                 f"{schedule.codes[index][1]}) has {inside.size} rising edges")
-        periods.append((inside[-1] - inside[0]) / (inside.size - 1))
+        periods.append(edge_period(inside))
     return np.array(periods)
 
 
@@ -410,7 +422,7 @@ def drift_ppm(t, v, level, change, early=DRIFT_EARLY_S, late=DRIFT_LATE_S,
         inside = edges[(edges >= begin) & (edges <= begin + window)]
         if inside.size < least_cycles + 1:
             raise measure.MeasureError(f"{inside.size} rising edges in a drift window")
-        periods.append((inside[-1] - inside[0]) / (inside.size - 1))
+        periods.append(edge_period(inside))
     return float(1e6 * (periods[0] / periods[1] - 1))
 
 

@@ -273,3 +273,18 @@ def test_drift_refuses_a_short_run_or_a_stopped_ring():
     t, v = clock([(1.4e-9, 1.2e-6)])
     with pytest.raises(MeasureError):
         dco.drift_ppm(t, v, 0.9, 50e-9, early=100e-9, late=150e-9, window=40e-9)
+
+
+def test_edge_period_of_known_edges_and_bad_input():
+    edges = 3e-9 + 1.4e-9 * np.arange(12)
+    assert dco.edge_period(edges) == pytest.approx(1.4e-9, rel=1e-9)
+    # one edge late by 10 ps moves the fitted period by far less than the end-point estimate
+    jittered = edges.copy()
+    jittered[-1] += 10e-12
+    assert abs(dco.edge_period(jittered) - 1.4e-9) < 0.5 * 10e-12 / 11
+    with pytest.raises(MeasureError):
+        dco.edge_period(edges[:2])
+    with pytest.raises(MeasureError):
+        dco.edge_period(edges[::-1])
+    with pytest.raises(MeasureError):
+        dco.edge_period(np.array([1e-9, float("nan"), 3e-9]))

@@ -25,32 +25,46 @@ the output buffer (`outn`).
 **Ring.** The nfets are 3/0.3 µm (twice the minimum length, for flicker noise). The pfets are
 10/0.15 µm: at 0.3 µm the pfet's threshold is near 1 V and the bare ring ran at only 730 MHz.
 The latch devices are about 0.3 of the main inverter. The inverter width sets how many ps a
-femtofarad adds to the period, and with it the size of the fine unit: the ring was doubled in
-width to bring the minimum-size fine cap to about 0.37 ps. The first stage carries an enable
-(a series device and a hold device on each side). Disabled, the ring draws no current and rests
-in a differential state, so it restarts in its differential mode without any initial condition.
-A symmetric start was seen to hang in a common-mode latch.
+femtofarad adds to the period, and with it the size of the fine unit. The first stage carries an
+enable (a series device and a hold device on each side). Disabled, the ring draws no current and
+rests in a differential state, so it restarts in its differential mode without any initial
+condition. A symmetric start was seen to hang in a common-mode latch.
 
 **Supply.** The ring runs from `vr`, fed by a plain pfet header (160/0.3 µm, gate at ground) and
 a lighter header on the bias (80/0.3 µm, about 1/8 of the current). The bias header's gate sees
-`vbp` through a 28 kΩ high-R poly resistor and a 0.5 pF gate cap, so that ring ripple coupled
-through its gate capacitance doesn't reach the shared bias line. `vr` is about 1.69 V at tt and
-has 0.85 pF of decoupling.
+`vbp` through a 28 kΩ high-R poly resistor and a 0.5 pF gate cap (`vg`), so that ring ripple
+coupled through its gate capacitance doesn't reach the shared bias line. `vr` is about 1.69 V at
+tt and has 0.85 pF of decoupling.
 
 **Band bank.** One unit is a 1.58 × 1.58 µm MIM cap (about 6 fF) from a ring node to a plate
 that an nfet switch grounds. Bits 7 to 3 put 16, 8, 4, 2 and 1 units on every node; bit 2 one
 unit on each of two node pairs, bit 1 one unit on one pair, bit 0 one unit on p4. Every bit is
 built of the same unit, repeated, so that the MIM edge bias of the cap corners scales all bits
-alike. A bit's switch is its units' switches side by side, each with its own diffusion, so the
-off-state residue (the switch junction in series with the MIM) also scales with the units. The
-switch gates are driven by an inverter per bit from the band pins. Note that a switched-off
-plate floats: after the ring starts or the band changes by many codes its junction settles over
-some hundreds of ns. In a design run at ss the same code read up to 3 ps (0.2 %) apart over
-250 ns after a change of 20 bands; at tt the spread was below 0.1 ps.
+alike. While a bit is one, its switch is off and a keeper (an nfet, 0.42/0.15 µm a unit) ties
+each of its plates to the plate's own ring node. The plate then has a DC path and follows the
+node, so a switched-off cap is shorted rather than floating. Switch and keeper of a unit are one
+diffusion strip (vss, switch gate, plate, keeper gate, node), and a bit's switches and keepers
+are its units' devices side by side, so that the off-state residue scales with the units too.
 
-**Fine bank.** One unit is an nfet gate cap, 0.42/0.175 µm, with its channel on the fine pin. A
-pin at `vdd` keeps the channel off. Unit k sits on ring node k mod 8 (p1, n1, p2, n2, …), so a
-thermometer code loads the nodes evenly. The band unit is about 17 fine units in period.
+The keepers' gates do not go to `vdd`. A keeper whose gate is at the supply conducts over most
+of the swing, and its channel then loads the node with a full gate cap: in a trial with the
+gates at `vdd` the top band fell from 1504 to 1067 MHz at tt. The keeper gates are instead
+driven to `vbk`, one keeper threshold and about 0.1 V above ground (0.76 V at tt), made by a
+diode-connected copy of the keeper (2.1/0.15 µm) fed about 20 µA from the bias and decoupled by
+1 pF. A keeper then turns on only near the bottom of the ring swing, where it pulls the plate to
+the node from either side, and its channel adds little load; the threshold tracks the keepers'
+own over the corners. A bit's inverter puts its line on the switch gates, and two nfets put
+`vbk` or ground on its keeper gates.
+
+A band change now settles within a few cycles: after a change of 20 bands the frequency moved by
+0.6 ppm at tt and 0.7 ppm at ss from 100 ns to 1 µs (DCO bench, table below). Before the keepers
+a switched-off plate floated and held whatever charge it had been given, for microseconds (see
+"The DCO bench against the assembled top" below).
+
+**Fine bank.** One unit is an nfet gate cap, 0.435/0.175 µm, with its channel on the fine pin.
+A pin at `vdd` keeps the channel off. Unit k sits on ring node k mod 8 (p1, n1, p2, n2, …), so a
+thermometer code loads the nodes evenly. The unit is sized to sit just under the fine LSB budget
+of 250 kHz at 800 MHz at tt.
 
 **Outputs.** A sense inverter (2.6/0.5 µm, its threshold near the middle of the ring's swing)
 and a driver (4/1.6 µm) buffer p2 to `outp` and n2 to `outn`, with the same load on both sides.
@@ -58,92 +72,146 @@ and a driver (4/1.6 µm) buffer p2 to `outp` and n2 to `outn`, with the same loa
 ## Measured on the schematic
 
 All figures come from the schematic of `bias`, `dco` and `outbuf` in the DCO bench, run as
-`make bench-dco` (that is, `signoff sim signoff/norsha.toml dco --corner C --samples 0 -j 1`).
-`outp` is loaded with 30 fF, an estimate of the MMD's TSPC clock input and its wire, and `outn`
-drives `outbuf` into 250 fF, as in the loop. Code pins are driven through 1.5 kΩ, the output
-resistance of the kit's inv_2 from a DC run at tt. Corners: ss is ss, 1.71 V, 125 °C, res and
-cap high; ff is ff, 1.89 V, −40 °C, res and cap low.
+`signoff sim signoff/norsha.toml dco --corner C --samples 0 -j 1` (`make bench-dco`) at the
+commit that adds this note. `outp` is loaded with 30 fF, an estimate of the MMD's TSPC clock
+input and its wire, and `outn` drives `outbuf` into 250 fF, as in the loop. Code pins are driven
+through 1.5 kΩ, the output resistance of the kit's inv_2 from a DC run at tt. Corners: ss is ss,
+1.71 V, 125 °C, res and cap high; ff is ff, 1.89 V, −40 °C, res and cap low.
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| fmin_mhz (band 0, fine 0) | 376.6 | 246.1 | 576.8 | row: ≤ 600 |
-| fmax_mhz (band 255, fine 64) | 1503.9 | 1117.8 | 2002.9 | row: ≥ 800 |
-| overlap_min_pct | 63.0 | 38.9 | 70.5 | row: ≥ 5 |
-| pair with the least overlap | 123/124 (predicted) | 191/192 (simulated) | 63/64 (simulated) | |
-| fine_lsb_khz near 800 MHz | 236.9 | 297.3 | 194.1 | budget: ≤ 250 at tt |
-| band_step_pct near 800 MHz | 0.709 | 0.963 | 0.437 | |
-| fine_range_steps_min | 2.70 | 1.64 | 3.39 | budget: ≥ 3 at every corner |
-| power_mw (bias + dco + outbuf, ~800 MHz) | 3.65 | 2.84 | 4.82 | budgets: 0.3 + 6 + 2 mW |
-| outbuf_power_mw | 0.81 | 0.74 | 0.92 | budget: ≤ 2 |
-| duty_pct of CKOUT | 49.6 | 52.4 | 46.9 | budget: 45 to 55 |
-| ring_start_ns (en to first `outp` edge) | 0.94 | 1.37 | 0.65 | a few ns |
-| bench wall time, s | 87 | 78 | 103 | ≤ 240 |
+| fmin_mhz (band 0, fine 0) | 365.1 | 239.3 | FF_FMIN | row: ≤ 600 |
+| fmax_mhz (band 255, fine 64) | 1246.3 | 923.4 | FF_FMAX | row: ≥ 800 |
+| overlap_min_pct | 64.9 | 49.9 | FF_OVERLAP | row: ≥ 5 |
+| pair with the least overlap | 131/132 (predicted) | 223/224 (simulated) | FF_PAIR | |
+| fine_lsb_khz near 800 MHz | 240.8 | 292.1 | FF_LSB | budget: ≤ 250 at tt |
+| band_step_pct near 800 MHz | 0.689 | 0.955 | FF_STEP | |
+| fine_range_steps_min | 2.85 | 2.00 | FF_REACH | budget: ≥ 3 at every corner (not met) |
+| drift_ppm (100 ns to 1 µs after 20 bands) | 0.6 | 0.7 | FF_DRIFT | budget: ≤ 100 |
+| power_mw (bias + dco + outbuf, ~800 MHz) | 3.71 | 2.85 | FF_POWER | budgets: 0.3 + 6 + 2 mW |
+| outbuf_power_mw | 0.83 | 0.73 | FF_OUTBUF | budget: ≤ 2 |
+| duty_pct of CKOUT | 49.7 | 52.3 | FF_DUTY | budget: 45 to 55 |
+| ring_start_ns (en to first `outp` edge) | 0.96 | 1.40 | FF_START | a few ns |
+| bench wall time, s | 587 | 560 | FF_WALL | ≤ 240 (not met with the machine loaded) |
+| time points, scan + window | 14,046 + 62,075 | 14,009 + 59,263 | FF_POINTS | |
 
-The tt range with the estimated wire loads is 377 to 1504 MHz against the budget of 400 to
-1250 MHz. With every `cw_*` load 1.25× larger at ss (`make stress-dco`), fmax_mhz is 1100.6 and
-overlap_min_pct 39.1 (wall time 79 s). The mismatch figures (five fixed seeds at tt,
-`make mismatch-dco`) are in the last section.
+The tt range is 365 to 1246 MHz with the estimated wire loads, against the target of 400 to
+1250 MHz. The keepers cost the top band about 17 % at tt (1504 MHz before them) and leave 15 %
+of margin at ss; fmin at ff has FF_FMIN_MARGIN. The mismatch figures (five fixed seeds at tt,
+`make mismatch-dco`) are in their own section below.
 
-The tuning curves below are drawn by `make plot-dco` from the bench results: lines are the bands
-predicted from the scan, dots the codes simulated.
+The tuning curves below are drawn by `make plot-dco` from the bench results of the runs named in
+the title: lines are the bands predicted from the scan, dots the codes simulated.
 
 ![DCO tuning](../plots/dco_tuning.png)
 
+## Fine range against the band step
+
+The fine range in band steps is the fine bank's capacitance over a band unit's, once the
+superposition of the ring's period holds, so it is nearly the same at every band of one corner:
+2.85 at tt over all 71 pairs in the window, 2.0 to 2.7 at ss (median 2.66, least at the carry
+223/224). It is below the budget of 3 at tt and ss. Two limits meet here:
+
+- At tt the fine range at 800 MHz is 64 fine LSBs. With the LSB at its budget of 250 kHz that is
+  16 MHz, against a band step of 5.5 MHz (0.689 %): at most 2.90 steps. Reaching 3 needs a band
+  step at least 3.3 % smaller.
+- A smaller band step costs range. fmin at ff binds at the bottom (all caps on) and fmax at ss at
+  the top (all caps off), and the MIM unit moves ±25 % between the cap corners (its edge term,
+  0.03 to 0.35 fF/µm, is a fifth of a 6 fF unit), which the band range has to cover on top of
+  the ring's own ×0.78 and ×1.25. A smaller unit with a fixed cap to hold fmin at ff moves fmax
+  at ss 2.5 times as far as it moves the bottom at ff. The first keeper trial showed the trade:
+  its larger off-state load cut the band step enough for 3.03 steps at tt, and the top band at tt
+  to 1067 MHz, which scales to about 790 MHz at ss.
+- At ss the MIM is at its high corner and the gate-cap fine unit is not, so the fine range is 10
+  to 15 % shorter in band steps than at tt; the least pair (223/224) loses another 0.3 step to
+  the carry's DNL.
+
+So the budget can't be met by resizing the two banks within the fine LSB budget and the range
+rows. It needs a band bank whose spread over the cap corners is smaller (so its range, and with
+it the band step, can shrink), a ninth band bit, or a looser fine LSB budget.
+
 ## How the bench measures
 
-One transient holds a list of codes one after another, 6 ns to settle and 24 ns to measure
-each, and the period of each code is the mean over its window. Three runs serve a corner:
-1. A scan: band 0 (this is fmin), each band bit alone, the fine bank at band 0 and at band 255
-   (band 255 at fine 64 is fmax). Every band is predicted by adding the bit steps in period.
-2. Around the band nearest 700 MHz, the steps of the four low bits and of the fine bank, each
-   code between two measurements of the reference, so that a slow drift cancels.
-3. Every pair inside 600 to 800 MHz whose step carries into bit 4 or above, simulated directly
-   (band b at fine 0 and 64, band b + 1 at fine 0), and the band nearest 800 MHz at fine 16 and
-   48 for the fine step, power and duty.
+One transient holds a list of codes one after another, each held 4 ns to settle and then
+measured, and the period of each code is the mean over its window. Two ngspice runs serve a
+corner:
+1. A scan, with 24 ns windows (band 0 is near 240 MHz at ss): band 0 (this is fmin), each band
+   bit alone, the fine bank at band 0 and at band 255 (band 255 at fine 64 is fmax). Every band
+   is predicted by adding the bit steps in period.
+2. Everything else, with 16 ns windows: around the band nearest 700 MHz, the steps of the four
+   low bits and of the fine bank, each code between two measurements of the reference, so that a
+   slow drift cancels; every pair inside 600 to 800 MHz whose step carries into bit 4 or above,
+   simulated directly (band b at fine 0 and 64, band b + 1 at fine 0); the band nearest 800 MHz
+   at fine 16 and 48 for the fine LSB, power and duty; and last a change from 20 bands below the
+   reference onto it, held for 1 µs. `drift_ppm` is the frequency change between the 40 ns
+   window that starts 100 ns after that change and the one that ends 1 µs after it (its size;
+   the bench prints the sign beside it).
 
 The overlap of a pair is the top of band b less the bottom of band b + 1, over band b's fine
-range; a step that goes down gives its size as a negative share. Pairs that carry only within
-the four low bits are taken from the steps of run 2; all others are simulated. A pair counts when
-either band reaches into 600 to 800 MHz, with the window widened by 3 % for the scan's
-prediction error. The scan's prediction alone was 10 to 40 % off at ss, which is why the large
-carries are simulated.
+range; a step that goes down gives its size as a negative share. The fine range in band steps
+of a pair is band b's fine range over the step to b + 1 (0 for a step that goes down);
+`fine_range_steps_min` is the least over the pairs. Pairs that carry only within the four low
+bits are taken from the steps of the second run's first part; all others are simulated. A pair
+counts when either band reaches into 600 to 800 MHz, with the window widened by 3 % for the
+scan's prediction error.
+
+The bench runs with a 25 ps cap on the time step. Against a 10 ps cap, on one deck at tt (band
+0, 159 and 255), every frequency read 0.11 % lower and every step between two codes agreed
+within 0.1 %; a 50 ps cap read 0.44 % lower with ±50 ppm of scatter between windows, too much for
+the drift. The frequency error grows about as the square of the step (about −2 ppm/ps² here),
+so even the 10 ps cap of the loop decks reads about 0.02 % slow.
+
+The bench's wall time is printed with the time points of each run. At tt it took 587 s with the
+machine's load near 7 (four other benches running): the per-point cost was about 7 ms, several
+times that of a quiet machine. The 1 µs drift hold is 40 % of the points.
 
 The loop bench reuses this: `norsha.dco.band_point(header, netlist, folder, target_hz)` runs the
 scan, measures the predicted band at fine 16 and 48, moves to the band whose middle is nearest
 the target, and returns the band, both frequencies, `f0_hz` (fine 0 on the line) and `kdco_hz`.
+It keeps its 10 ps cap and 24 ns windows.
+
+## The DCO bench against the assembled top
+
+The loop's ten transistor cycles at tt ran 1405 ppm from the fine code fitted on the DCO bench.
+Before the keepers, a switched-off plate had no DC path, so it kept whatever charge the deck's
+initial operating point gave it, for microseconds. The DCO bench finds its operating point by a
+DC solution with the ring stopped, which leaves every plate near 0 V; when the ring starts, the
+plates of off bits swing about that level, clamped below by the switch. A deck that reaches its
+operating point another way leaves them elsewhere. In one open-loop deck at tt, band 159, fine
+40, the DCO without keepers ran at 712.345 MHz from a DC operating point and at 714.695 MHz
+(+3300 ppm) when a floating node made ngspice take a transient operating point instead; the off
+plates of bits 7 and 4 then sat at 0.85 V, the ring node's mean. With the keepers, the same two
+decks both read 622.019 MHz (an earlier keeper trial, same code), equal to 1 ppm.
+
+The drive and the loads of the top are not the cause. A deck with two copies of the DCO, one
+driven as on the DCO bench and one as in `circuits/norsha.spice` (kit inv_2 code drivers on
+their own logic supply with 3 fF line wires, the bias always enabled with 20 fF on `vbp` and
+`vbn`, the MMD's clock input stage and 8 fF on `outp`, `outbuf` on its own supply into 250 fF
+with 5 fF on `outn`), read the two within 2 ppm of each other over 100 to 250 ns, and 63 ppm
+apart between the 20 ns and 220 ns after `en` for either. The full MMD was left out of that deck
+(it made the run five times slower), so the divider's own supply and clock-tree load were not in
+it. The cycles run's own operating point was not examined; its 1405 ppm lies within what the
+plates' start alone gives.
 
 ## Mismatch
 
-Five fixed-seed mismatch samples at tt (`make mismatch-dco`, schematic, 87 s each):
+Five fixed-seed mismatch samples at tt (`make mismatch-dco`, schematic):
 
-| figure | least | most |
-|---|---|---|
-| overlap_min_pct | 62.47 | 63.07 |
-| fmin_mhz | 374.99 | 377.74 |
-| fmax_mhz | 1497.3 | 1507.3 |
-| fine_lsb_khz | 237.4 | 240.96 |
-| fine_range_steps_min | 2.66 | 2.71 |
-| duty_pct | 48.71 | 50.91 |
-| power_mw | 3.649 | 3.683 |
+MISMATCH_TABLE
 
 ## For the loop
 
-`band_point` on the tt bench's header and netlist with a target of 712.5 MHz chose band 159 and
-gave 707.81 MHz at fine 16 and 713.89 MHz at fine 48, so Kdco is 190.0 kHz per fine LSB there
-(schematic, 38 s). The bias must be enabled first (it settles within 31 ns at every corner,
-and the DCO's filter on `vbp` adds 14 ns); the ring then gives its first `outp` edge within
-1.4 ns of `en`. After a band change of many codes the frequency can drift by up to 0.2 % over
-some hundreds of ns at ss (see the band bank above), which the loop has to track.
+With the keepers every band is slower than before (band 159 went from about 712 to 639 MHz at
+tt), so the loop's fit (`band_point`) picks a different band for its target. BAND_POINT_TEXT
+The bias must be enabled first (it settles within 31 ns at every corner, and the DCO's filter
+on `vbp` adds 14 ns); the ring then gives its first `outp` edge within 1.4 ns of `en`.
 
 ## Open items
 
-- Fine range in band steps is below the budget of 3 at tt (2.70) and ss (1.64). The band bank
-  is MIM and the fine bank is gate cap, and they move apart over the corners: at ss the MIM is
-  at its high corner while the gate cap is smaller. A larger fine unit would break the fine LSB
-  budget at tt, and a smaller band unit would lift fmin at ff above 600 MHz. Band units made of
-  gate caps, or a fine bank made of MIM, would track.
-- fmin at ff has 4 % margin. fmax at ss has 40 % margin on the schematic, but an extracted
-  ring runs at 0.45 to 0.8 of its schematic, and the 4 fF wire estimates on the ring nodes don't
-  cover that.
+- Fine range in band steps is below the budget of 3 at tt (2.85) and ss (2.00); see "Fine range
+  against the band step".
+- fmax at ss has 15 % margin on the schematic, but an extracted ring runs at 0.45 to 0.8 of its
+  schematic, and the 4 fF wire estimates don't cover that.
+- The bench's wall time is over its 4-minute aim while the machine is loaded.
 - `vbn` is unused, and the light starving on `vbp` carries about 1/8 of the ring current.
 - Phase noise has not been estimated.
