@@ -115,7 +115,9 @@ def main():
         codes += [(band, 0), (band + 1, 0), (band, dco.FINE_UNITS)]
     power_index = len(codes)
     codes += [(band_800, 16), (band_800, 48)]
-    drift_from = reference - dco.DRIFT_BANDS if reference >= dco.DRIFT_BANDS else reference + dco.DRIFT_BANDS
+    drift_from = reference - dco.DRIFT_BANDS
+    if drift_from < 0:
+        drift_from = reference + dco.DRIFT_BANDS
     codes += [(drift_from, 0), (reference, 0)]
     hold = dco.DRIFT_LATE_S + 5e-9 - (SETTLE_S + SEGMENT_S)
     schedule2, table2, periods2 = dco.run_schedule(header, netlist, folder, "window", codes,

@@ -234,7 +234,8 @@ def test_minor_pair_agrees_with_minor_overlap():
     steps = dco.LocalSteps(np.array([-6e-12, -12e-12, -24e-12, -48e-12]), -24e-12)
     low, high, following = dco.minor_pair(1.25e-9, steps, 3)
     assert (low, high, following) == pytest.approx((1 / 1.25e-9, 1 / 1.226e-9, 1 / 1.244e-9))
-    assert dco.pair_overlap(low, high, following) == pytest.approx(dco.minor_overlap(1.25e-9, steps, 3))
+    overlap = dco.minor_overlap(1.25e-9, steps, 3)
+    assert dco.pair_overlap(low, high, following) == pytest.approx(overlap)
     # 6 ps step against a 24 ps fine range: about 4 steps
     assert 3.9 < dco.fine_range_steps(low, high, following) < 4.1
     with pytest.raises(MeasureError):
