@@ -151,13 +151,15 @@ xd2 band2 line2 keep2 vbk vdd vss dco_band_drv
 xd1 band1 line1 keep1 vbk vdd vss dco_band_drv
 xd0 band0 line0 keep0 vbk vdd vss dco_band_drv
 
-* band bit 0 on one node, bits 2..1 on ring node pairs, bits 7..3 on every node
+* band bits 7..3 on every node, bit 2 on four nodes, bit 1 on two, bit 0 on one. p1 and n1 come
+* from the enabled first stage, whose series devices make a femtofarad there count more, so
+* bit 2 has both of them and bit 1 one: the carries into bits 1 and 2 then come out equal
 xb2a p1 line2 keep2 vss dco_band_1
 xb2b n1 line2 keep2 vss dco_band_1
 xb2c p3 line2 keep2 vss dco_band_1
 xb2d n3 line2 keep2 vss dco_band_1
 xb1a p2 line1 keep1 vss dco_band_1
-xb1b n2 line1 keep1 vss dco_band_1
+xb1b n1 line1 keep1 vss dco_band_1
 xb0a p4 line0 keep0 vss dco_band_1
 xbn1 p1 line7 line6 line5 line4 line3 keep7 keep6 keep5 keep4 keep3 vss dco_band_node
 xbn2 n1 line7 line6 line5 line4 line3 keep7 keep6 keep5 keep4 keep3 vss dco_band_node

@@ -72,32 +72,35 @@ and a driver (4/1.6 µm) buffer p2 to `outp` and n2 to `outn`, with the same loa
 ## Measured on the schematic
 
 All figures come from the schematic of `bias`, `dco` and `outbuf` in the DCO bench, run as
-`signoff sim signoff/norsha.toml dco --corner C --samples 0 -j 1` (`make bench-dco`) at the
-commit that adds this note. `outp` is loaded with 30 fF, an estimate of the MMD's TSPC clock
-input and its wire, and `outn` drives `outbuf` into 250 fF, as in the loop. Code pins are driven
-through 1.5 kΩ, the output resistance of the kit's inv_2 from a DC run at tt. Corners: ss is ss,
-1.71 V, 125 °C, res and cap high; ff is ff, 1.89 V, −40 °C, res and cap low.
+`signoff sim signoff/norsha.toml dco --corner C --samples 0 -j 1` (`make bench-dco`), tt at
+commit 33e7c03 and ss and ff at 2f37bc4 (the same circuits and bench). `outp` is loaded with
+30 fF, an estimate of the MMD's TSPC clock input and its wire, and `outn` drives `outbuf` into
+250 fF, as in the loop. Code pins are driven through 1.5 kΩ, the output resistance of the kit's
+inv_2 from a DC run at tt. Corners: ss is ss, 1.71 V, 125 °C, res and cap high; ff is ff,
+1.89 V, −40 °C, res and cap low.
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| fmin_mhz (band 0, fine 0) | 365.1 | 239.3 | FF_FMIN | row: ≤ 600 |
-| fmax_mhz (band 255, fine 64) | 1246.3 | 923.4 | FF_FMAX | row: ≥ 800 |
-| overlap_min_pct | 64.9 | 49.9 | FF_OVERLAP | row: ≥ 5 |
-| pair with the least overlap | 131/132 (predicted) | 223/224 (simulated) | FF_PAIR | |
-| fine_lsb_khz near 800 MHz | 240.8 | 292.1 | FF_LSB | budget: ≤ 250 at tt |
-| band_step_pct near 800 MHz | 0.689 | 0.955 | FF_STEP | |
-| fine_range_steps_min | 2.85 | 2.00 | FF_REACH | budget: ≥ 3 at every corner (not met) |
-| drift_ppm (100 ns to 1 µs after 20 bands) | 0.6 | 0.7 | FF_DRIFT | budget: ≤ 100 |
-| power_mw (bias + dco + outbuf, ~800 MHz) | 3.71 | 2.85 | FF_POWER | budgets: 0.3 + 6 + 2 mW |
-| outbuf_power_mw | 0.83 | 0.73 | FF_OUTBUF | budget: ≤ 2 |
-| duty_pct of CKOUT | 49.7 | 52.3 | FF_DUTY | budget: 45 to 55 |
-| ring_start_ns (en to first `outp` edge) | 0.96 | 1.40 | FF_START | a few ns |
-| bench wall time, s | 587 | 560 | FF_WALL | ≤ 240 (not met with the machine loaded) |
-| time points, scan + window | 14,046 + 62,075 | 14,009 + 59,263 | FF_POINTS | |
+| fmin_mhz (band 0, fine 0) | 365.1 | 239.3 | 557.2 | row: ≤ 600 |
+| fmax_mhz (band 255, fine 64) | 1246.3 | 923.4 | 1664.0 | row: ≥ 800 |
+| overlap_min_pct | 64.9 | 49.7 | 72.2 | row: ≥ 5 |
+| pair with the least overlap | 131/132 (predicted) | 223/224 (simulated) | 63/64 (simulated) | |
+| fine_lsb_khz near 800 MHz | 242.2 | 299.6 | 203.7 | budget: ≤ 250 at tt |
+| band_step_pct near 800 MHz | 0.690 | 0.955 | 0.426 | |
+| fine_range_steps_min | 2.85 | 1.99 | 3.60 | budget: ≥ 3 at every corner (not met at tt and ss) |
+| drift_ppm, 100 ns to 1 µs after 20 bands | 6.4 | 2.2 | 22.5 | budget: ≤ 100 |
+| power_mw (bias + dco + outbuf, ~800 MHz) | 3.70 | 2.87 | 4.83 | budgets: 0.3 + 6 + 2 mW |
+| outbuf_power_mw | 0.82 | 0.75 | 0.90 | budget: ≤ 2 |
+| duty_pct of CKOUT | 50.1 | 52.5 | 47.2 | budget: 45 to 55 |
+| ring_start_ns (en to first `outp` edge) | 0.96 | 1.40 | 0.66 | a few ns |
+| bench wall time, s (load average near 7) | 450 | 477 | 688 | aim: ≤ 240 (not met) |
+| time points, scan + second run | 14,046 + 35,855 | 14,009 + 31,523 | 14,626 + 41,980 | |
 
 The tt range is 365 to 1246 MHz with the estimated wire loads, against the target of 400 to
 1250 MHz. The keepers cost the top band about 17 % at tt (1504 MHz before them) and leave 15 %
-of margin at ss; fmin at ff has FF_FMIN_MARGIN. The mismatch figures (five fixed seeds at tt,
+of margin at ss; fmin at ff has 7 % (4 % before them). The drift figures at 6 to 23 ppm are the
+scatter of the 50 ps time step (see "How the bench measures"): the same design read 0.6, 0.7
+and 0.9 ppm at tt, ss and ff with a 25 ps step. The mismatch figures (five fixed seeds at tt,
 `make mismatch-dco`) are in their own section below.
 
 The tuning curves below are drawn by `make plot-dco` from the bench results of the runs named in
@@ -107,28 +110,35 @@ the title: lines are the bands predicted from the scan, dots the codes simulated
 
 ## Fine range against the band step
 
-The fine range in band steps is the fine bank's capacitance over a band unit's, once the
-superposition of the ring's period holds, so it is nearly the same at every band of one corner:
-2.85 at tt over all 71 pairs in the window, 2.0 to 2.7 at ss (median 2.66, least at the carry
-223/224). It is below the budget of 3 at tt and ss. Two limits meet here:
+The fine range in band steps is set by the fine bank's capacitance against a band unit's, so it
+would be the same at every pair of one corner if every step were one unit. At tt the median over
+the 71 pairs in the window is 3.38 steps, but the carries into bit 2 (131/132, 139/140, …) have
+only 2.85: their step is 1.19 typical steps. Bit 2 sits on p1, n1, p3 and n3, and p1 and n1
+are driven by the first stage, whose series enable devices make it weaker, so a femtofarad
+there adds more to the period than on the other nodes. The carry into bit 2 removes bit 2's
+units and restores those of bits 1 and 0, which sit on normal nodes, so it is too large by
+about 1.75 times the difference. The band step printed near 800 MHz (band 195 to 196) is such a
+carry too. `PLACEMENT_TRIAL`
 
-- At tt the fine range at 800 MHz is 64 fine LSBs. With the LSB at its budget of 250 kHz that is
-  16 MHz, against a band step of 5.5 MHz (0.689 %): at most 2.90 steps. Reaching 3 needs a band
-  step at least 3.3 % smaller.
-- A smaller band step costs range. fmin at ff binds at the bottom (all caps on) and fmax at ss at
-  the top (all caps off), and the MIM unit moves ±25 % between the cap corners (its edge term,
-  0.03 to 0.35 fF/µm, is a fifth of a 6 fF unit), which the band range has to cover on top of
-  the ring's own ×0.78 and ×1.25. A smaller unit with a fixed cap to hold fmin at ff moves fmax
-  at ss 2.5 times as far as it moves the bottom at ff. The first keeper trial showed the trade:
-  its larger off-state load cut the band step enough for 3.03 steps at tt, and the top band at tt
-  to 1067 MHz, which scales to about 790 MHz at ss.
-- At ss the MIM is at its high corner and the gate-cap fine unit is not, so the fine range is 10
-  to 15 % shorter in band steps than at tt; the least pair (223/224) loses another 0.3 step to
-  the carry's DNL.
+At ss the median is 2.65 and the least 1.99, at the carry 223/224. The MIM is at its high
+corner there and the gate-cap fine unit is not, so the ratio of the two banks falls by about a
+fifth from tt, and the carries into bit 4 and above are 15 to 35 % larger than the low bits'
+steps. Reaching 3 at ss needs the band steps there about a third smaller against the fine range
+(13 % for the typical pair, the rest at those carries), and that costs range:
 
-So the budget can't be met by resizing the two banks within the fine LSB budget and the range
-rows. It needs a band bank whose spread over the cap corners is smaller (so its range, and with
-it the band step, can shrink), a ninth band bit, or a looser fine LSB budget.
+- The fine LSB can grow by only 3 % before its budget of 250 kHz at 800 MHz at tt.
+- fmin at ff binds at the bottom of the range (all caps on) and fmax at ss at the top (all caps
+  off), and the MIM unit moves ±25 % between the cap corners (its edge term, 0.03 to
+  0.35 fF/µm, is a fifth of a 6 fF unit), which the band range has to cover on top of the ring's
+  own ×0.78 and ×1.25. A smaller unit with a fixed cap to hold fmin at ff moves fmax at ss about
+  2.5 times as far as it moves the bottom at ff. The first keeper trial showed the trade: its
+  larger off-state load cut the band steps, and its least fine range was 3.03 at tt, but its top
+  band fell to 1067 MHz at tt, which scales to about 790 MHz at ss (that ss run was not
+  completed).
+
+So the budget at ss can't be met by resizing the two banks within the fine LSB budget and the
+range rows. It needs a band bank whose spread over the cap corners is smaller (so its range, and
+with it the band step, can shrink), a ninth band bit, or a looser fine LSB budget.
 
 ## How the bench measures
 
@@ -155,15 +165,21 @@ bits are taken from the steps of the second run's first part; all others are sim
 counts when either band reaches into 600 to 800 MHz, with the window widened by 3 % for the
 scan's prediction error.
 
-The bench runs with a 25 ps cap on the time step. Against a 10 ps cap, on one deck at tt (band
-0, 159 and 255), every frequency read 0.11 % lower and every step between two codes agreed
-within 0.1 %; a 50 ps cap read 0.44 % lower with ±50 ppm of scatter between windows, too much for
-the drift. The frequency error grows about as the square of the step (about −2 ppm/ps² here),
-so even the 10 ps cap of the loop decks reads about 0.02 % slow.
+Every period is the slope of a line through the edge times of its window against their count.
+The scan runs with a 25 ps cap on the time step, the second run with 50 ps. On one deck at tt
+(band 0, 159 and 255) against a 10 ps cap, frequencies read 0.11 % low at 25 ps and 0.44 % low
+at 50 ps, and steps between two codes agreed within 0.1 % and about 1 %; the error grows about
+as the square of the step (about −2 ppm/ps² here), so even the 10 ps cap of the loop decks reads
+about 0.02 % slow. The absolute figures (fmin, fmax) come from the scan. The same design run
+with the second run at 25 ps read, at tt and ff: overlap_min_pct 64.92 and 73.64,
+fine_range_steps_min 2.85 and 3.79, fine_lsb_khz 240.8 and 196.8, drift_ppm 0.6 and 0.9. At
+50 ps the ff figures move most (fine LSB +3.5 %, fine range −5 %), and the drift's 6 to 23 ppm is
+the step's scatter.
 
-The bench's wall time is printed with the time points of each run. At tt it took 587 s with the
-machine's load near 7 (four other benches running): the per-point cost was about 7 ms, several
-times that of a quiet machine. The 1 µs drift hold is 40 % of the points.
+The bench's wall time is printed with the time points of each run. With the machine's load
+average near 7 (other benches running), a corner took 450 to 690 s, about 9 ms a time point,
+against the aim of 4 minutes; with the second run at 25 ps it took 560 to 730 s. The 1 µs drift
+hold is about 60 % of the second run's simulated time.
 
 The loop bench reuses this: `norsha.dco.band_point(header, netlist, folder, target_hz)` runs the
 scan, measures the predicted band at fine 16 and 48, moves to the band whose middle is nearest
@@ -180,8 +196,8 @@ plates of off bits swing about that level, clamped below by the switch. A deck t
 operating point another way leaves them elsewhere. In one open-loop deck at tt, band 159, fine
 40, the DCO without keepers ran at 712.345 MHz from a DC operating point and at 714.695 MHz
 (+3300 ppm) when a floating node made ngspice take a transient operating point instead; the off
-plates of bits 7 and 4 then sat at 0.85 V, the ring node's mean. With the keepers, the same two
-decks both read 622.019 MHz (an earlier keeper trial, same code), equal to 1 ppm.
+plates of bits 7 and 4 then sat at 0.85 V, the ring node's mean. With the keepers of this design
+the same two decks read 657.6284 and 657.6275 MHz, 1.4 ppm apart.
 
 The drive and the loads of the top are not the cause. A deck with two copies of the DCO, one
 driven as on the DCO bench and one as in `circuits/norsha.spice` (kit inv_2 code drivers on
