@@ -38,7 +38,8 @@ tt and has 0.85 pF of decoupling.
 
 **Band bank.** One unit is a 1.58 × 1.58 µm MIM cap (about 6 fF) from a ring node to a plate
 that an nfet switch grounds. Bits 7 to 3 put 16, 8, 4, 2 and 1 units on every node; bit 2 one
-unit on each of two node pairs, bit 1 one unit on one pair, bit 0 one unit on p4. Every bit is
+unit on p1, n1, p3 and n3, bit 1 one unit on p2 and n1, bit 0 one unit on p4 (the placement of
+the low bits is explained under "Fine range against the band step"). Every bit is
 built of the same unit, repeated, so that the MIM edge bias of the cap corners scales all bits
 alike. While a bit is one, its switch is off and a keeper (an nfet, 0.42/0.15 µm a unit) ties
 each of its plates to the plate's own ring node. The plate then has a DC path and follows the
@@ -56,10 +57,11 @@ the node from either side, and its channel adds little load; the threshold track
 own over the corners. A bit's inverter puts its line on the switch gates, and two nfets put
 `vbk` or ground on its keeper gates.
 
-A band change now settles within a few cycles: after a change of 20 bands the frequency moved by
-0.6 ppm at tt and 0.7 ppm at ss from 100 ns to 1 µs (DCO bench, table below). Before the keepers
-a switched-off plate floated and held whatever charge it had been given, for microseconds (see
-"The DCO bench against the assembled top" below).
+A band change now settles within tens of ns: after a change of 20 bands the frequency moved by
+0.6, 0.7 and 0.9 ppm at tt, ss and ff from 100 ns to 1 µs (DCO bench with a 25 ps step, runs
+k2_tt, k2_ss and k2_ff, before the last move of a bit-1 unit). Before the keepers a switched-off
+plate floated and held whatever charge it had been given, for microseconds (see "The DCO bench
+against the assembled top" below).
 
 **Fine bank.** One unit is an nfet gate cap, 0.435/0.175 µm, with its channel on the fine pin.
 A pin at `vdd` keeps the channel off. Unit k sits on ring node k mod 8 (p1, n1, p2, n2, …), so a
@@ -72,35 +74,37 @@ and a driver (4/1.6 µm) buffer p2 to `outp` and n2 to `outn`, with the same loa
 ## Measured on the schematic
 
 All figures come from the schematic of `bias`, `dco` and `outbuf` in the DCO bench, run as
-`signoff sim signoff/norsha.toml dco --corner C --samples 0 -j 1` (`make bench-dco`), tt at
-commit 33e7c03 and ss and ff at 2f37bc4 (the same circuits and bench). `outp` is loaded with
-30 fF, an estimate of the MMD's TSPC clock input and its wire, and `outn` drives `outbuf` into
-250 fF, as in the loop. Code pins are driven through 1.5 kΩ, the output resistance of the kit's
-inv_2 from a DC run at tt. Corners: ss is ss, 1.71 V, 125 °C, res and cap high; ff is ff,
-1.89 V, −40 °C, res and cap low.
+`signoff sim signoff/norsha.toml dco --corner C --samples 0 -j 1` (`make bench-dco`): ss and ff
+at commit bd15f11 (runs f_ss, f_ff), tt from a copy of the previous commit with the same one-line
+change to the bit-1 placement (run t4_tt; the circuits differ from bd15f11 by a comment). `outp`
+is loaded with 30 fF, an estimate of the MMD's TSPC clock input and its wire, and `outn` drives
+`outbuf` into 250 fF, as in the loop. Code pins are driven through 1.5 kΩ, the output resistance
+of the kit's inv_2 from a DC run at tt. Corners: ss is ss, 1.71 V, 125 °C, res and cap high; ff
+is ff, 1.89 V, −40 °C, res and cap low.
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| fmin_mhz (band 0, fine 0) | 365.1 | 239.3 | 557.2 | row: ≤ 600 |
-| fmax_mhz (band 255, fine 64) | 1246.3 | 923.4 | 1664.0 | row: ≥ 800 |
-| overlap_min_pct | 64.9 | 49.7 | 72.2 | row: ≥ 5 |
-| pair with the least overlap | 131/132 (predicted) | 223/224 (simulated) | 63/64 (simulated) | |
-| fine_lsb_khz near 800 MHz | 242.2 | 299.6 | 203.7 | budget: ≤ 250 at tt |
-| band_step_pct near 800 MHz | 0.690 | 0.955 | 0.426 | |
-| fine_range_steps_min | 2.85 | 1.99 | 3.60 | budget: ≥ 3 at every corner (not met at tt and ss) |
-| drift_ppm, 100 ns to 1 µs after 20 bands | 6.4 | 2.2 | 22.5 | budget: ≤ 100 |
-| power_mw (bias + dco + outbuf, ~800 MHz) | 3.70 | 2.87 | 4.83 | budgets: 0.3 + 6 + 2 mW |
-| outbuf_power_mw | 0.82 | 0.75 | 0.90 | budget: ≤ 2 |
-| duty_pct of CKOUT | 50.1 | 52.5 | 47.2 | budget: 45 to 55 |
-| ring_start_ns (en to first `outp` edge) | 0.96 | 1.40 | 0.66 | a few ns |
-| bench wall time, s (load average near 7) | 450 | 477 | 688 | aim: ≤ 240 (not met) |
-| time points, scan + second run | 14,046 + 35,855 | 14,009 + 31,523 | 14,626 + 41,980 | |
+| fmin_mhz (band 0, fine 0) | 365.0 | 239.3 | FF_FMIN | row: ≤ 600 |
+| fmax_mhz (band 255, fine 64) | 1246.1 | 923.3 | FF_FMAX | row: ≥ 800 |
+| overlap_min_pct | 67.8 | 53.1 | FF_OVERLAP | row: ≥ 5 |
+| pair with the least overlap | 133/134 (predicted) | 223/224 (simulated) | FF_PAIR | |
+| fine_lsb_khz near 800 MHz | 238.1 | 292.1 | FF_LSB | budget: ≤ 250 at tt |
+| band_step_pct near 800 MHz | 0.634 | 0.958 | FF_STEP | |
+| fine_range_steps_min | 3.10 | 2.13 | FF_REACH | budget: ≥ 3 at every corner (not met at ss) |
+| fine range in band steps, median of the pairs | 3.34 | 2.62 | FF_MEDIAN | |
+| drift_ppm, 100 ns to 1 µs after 20 bands | 24.2 | 10.3 | FF_DRIFT | limit: ≤ 100 |
+| power_mw (bias + dco + outbuf, ~800 MHz) | 3.67 | 2.87 | FF_POWER | budgets: 0.3 + 6 + 2 mW |
+| outbuf_power_mw | 0.80 | 0.75 | FF_OUTBUF | budget: ≤ 2 |
+| duty_pct of CKOUT | 50.3 | 52.8 | FF_DUTY | budget: 45 to 55 |
+| ring_start_ns (en to first `outp` edge) | 0.97 | 1.40 | FF_START | a few ns |
+| bench wall time, s (load average near 7) | 563 | 652 | FF_WALL | aim: ≤ 240 (not met) |
+| time points, scan + second run | 14,046 + 35,899 | 14,008 + 31,519 | FF_POINTS | |
 
 The tt range is 365 to 1246 MHz with the estimated wire loads, against the target of 400 to
 1250 MHz. The keepers cost the top band about 17 % at tt (1504 MHz before them) and leave 15 %
-of margin at ss; fmin at ff has 7 % (4 % before them). The drift figures at 6 to 23 ppm are the
-scatter of the 50 ps time step (see "How the bench measures"): the same design read 0.6, 0.7
-and 0.9 ppm at tt, ss and ff with a 25 ps step. The mismatch figures (five fixed seeds at tt,
+of margin at ss; fmin at ff has FF_FMIN_MARGIN (4 % before them). The drift figures of 10 to
+25 ppm are the scatter of the 50 ps time step (see "How the bench measures"): an earlier cut of
+this design read 0.6, 0.7 and 0.9 ppm at tt, ss and ff with a 25 ps step. The mismatch figures (five fixed seeds at tt,
 `make mismatch-dco`) are in their own section below.
 
 The tuning curves below are drawn by `make plot-dco` from the bench results of the runs named in
@@ -111,20 +115,22 @@ the title: lines are the bands predicted from the scan, dots the codes simulated
 ## Fine range against the band step
 
 The fine range in band steps is set by the fine bank's capacitance against a band unit's, so it
-would be the same at every pair of one corner if every step were one unit. At tt the median over
-the 71 pairs in the window is 3.38 steps, but the carries into bit 2 (131/132, 139/140, …) have
-only 2.85: their step is 1.19 typical steps. Bit 2 sits on p1, n1, p3 and n3, and p1 and n1
-are driven by the first stage, whose series enable devices make it weaker, so a femtofarad
-there adds more to the period than on the other nodes. The carry into bit 2 removes bit 2's
-units and restores those of bits 1 and 0, which sit on normal nodes, so it is too large by
-about 1.75 times the difference. The band step printed near 800 MHz (band 195 to 196) is such a
-carry too. `PLACEMENT_TRIAL`
+would be the same at every pair of one corner if every step were one unit. It isn't, because the
+nodes differ: p1 and n1 are driven by the first stage, whose series enable devices make it
+weaker, so a femtofarad there adds more to the period than on the other nodes. With bit 2 on p1,
+n1, p3 and n3 and bit 1 on p2 and n2, the carries into bit 2 (131/132, 139/140, …) were 1.19
+typical steps at tt, and the least fine range 2.85 steps against a median of 3.38 over the 71
+pairs in the window (run k3_tt). If a unit on p1 or n1 counts d more than one elsewhere and m
+is the mean unit, the carry into bit 2 was m + 1.75d. With one of bit 1's units moved to n1,
+the carries into bits 1 and 2 are both m + 0.75d and those into bit 3 and above m − 1.25d (they
+were m − 0.25d), so the least fine range at tt rose to 3.10 (run t4_tt), as the first run's
+steps predicted (3.09).
 
-At ss the median is 2.65 and the least 1.99, at the carry 223/224. The MIM is at its high
-corner there and the gate-cap fine unit is not, so the ratio of the two banks falls by about a
-fifth from tt, and the carries into bit 4 and above are 15 to 35 % larger than the low bits'
-steps. Reaching 3 at ss needs the band steps there about a third smaller against the fine range
-(13 % for the typical pair, the rest at those carries), and that costs range:
+At ss the median is 2.62 and the least 2.13, at the carry 223/224 (run f_ss). The MIM is at its
+high corner there and the gate-cap fine unit is not, so the ratio of the two banks falls by
+about a fifth from tt, and the carries into bit 4 and above are 5 to 25 % larger than the low
+bits' steps. Reaching 3 at ss needs the band steps there about 30 % smaller against the fine
+range (13 % for the typical pair, the rest at those carries), and that costs range:
 
 - The fine LSB can grow by only 3 % before its budget of 250 kHz at 800 MHz at tt.
 - fmin at ff binds at the bottom of the range (all caps on) and fmax at ss at the top (all caps
@@ -170,11 +176,13 @@ The scan runs with a 25 ps cap on the time step, the second run with 50 ps. On o
 (band 0, 159 and 255) against a 10 ps cap, frequencies read 0.11 % low at 25 ps and 0.44 % low
 at 50 ps, and steps between two codes agreed within 0.1 % and about 1 %; the error grows about
 as the square of the step (about −2 ppm/ps² here), so even the 10 ps cap of the loop decks reads
-about 0.02 % slow. The absolute figures (fmin, fmax) come from the scan. The same design run
-with the second run at 25 ps read, at tt and ff: overlap_min_pct 64.92 and 73.64,
-fine_range_steps_min 2.85 and 3.79, fine_lsb_khz 240.8 and 196.8, drift_ppm 0.6 and 0.9. At
-50 ps the ff figures move most (fine LSB +3.5 %, fine range −5 %), and the drift's 6 to 23 ppm is
-the step's scatter.
+about 0.02 % slow. The absolute figures (fmin, fmax) come from the scan. An earlier cut of
+this design (before the bit-1 move) was run with the second run at 25 ps (runs k2_tt, k2_ff) and
+at 50 ps (k3_tt, k3_ff). At tt they agreed: overlap_min_pct 64.92 and 64.94,
+fine_range_steps_min 2.85 and 2.85, fine_lsb_khz 240.8 and 242.2. At ff the 50 ps run moved
+more: overlap_min_pct 73.64 and 72.24, fine_range_steps_min 3.79 and 3.60, fine_lsb_khz 196.8
+and 203.7. drift_ppm read 0.6 and 0.9 at 25 ps and 6.4 and 22.5 at 50 ps, which is the coarser
+step's scatter.
 
 The bench's wall time is printed with the time points of each run. With the machine's load
 average near 7 (other benches running), a corner took 450 to 690 s, about 9 ms a time point,
@@ -184,7 +192,7 @@ hold is about 60 % of the second run's simulated time.
 The loop bench reuses this: `norsha.dco.band_point(header, netlist, folder, target_hz)` runs the
 scan, measures the predicted band at fine 16 and 48, moves to the band whose middle is nearest
 the target, and returns the band, both frequencies, `f0_hz` (fine 0 on the line) and `kdco_hz`.
-It keeps its 10 ps cap and 24 ns windows.
+It keeps its 10 ps cap and 24 ns windows, and takes its periods from the same line fit.
 
 ## The DCO bench against the assembled top
 
@@ -217,15 +225,21 @@ MISMATCH_TABLE
 
 ## For the loop
 
-With the keepers every band is slower than before (band 159 went from about 712 to 639 MHz at
-tt), so the loop's fit (`band_point`) picks a different band for its target. BAND_POINT_TEXT
+With the keepers every band is slower than before (band 159 at fine 40 read 712.3 MHz before
+them and 657.6 MHz with them, at tt), so the loop's fit (`band_point`) picks a different band for its target; `band_point` has
+not been run on this design.
 The bias must be enabled first (it settles within 31 ns at every corner, and the DCO's filter
-on `vbp` adds 14 ns); the ring then gives its first `outp` edge within 1.4 ns of `en`.
+on `vbp` adds 14 ns), since the keepers' gate level `vbk` comes from it too; the ring then
+gives its first `outp` edge within 1.4 ns of `en`. After a change of 20 bands the frequency in
+the window from 5 to 45 ns read within 4 ppm of its value 300 ns later (a test deck at tt with
+an earlier cut of the keepers' gate level), so a band change needs no wait beyond a reference
+cycle or two.
 
 ## Open items
 
-- Fine range in band steps is below the budget of 3 at tt (2.85) and ss (2.00); see "Fine range
+- Fine range in band steps is below the budget of 3 at ss (2.13; 3.10 at tt); see "Fine range
   against the band step".
+- The second run's 50 ps step moves the ff figures by up to 5 % against a 25 ps step.
 - fmax at ss has 15 % margin on the schematic, but an extracted ring runs at 0.45 to 0.8 of its
   schematic, and the 4 fF wire estimates don't cover that.
 - The bench's wall time is over its 4-minute aim while the machine is loaded.
