@@ -52,8 +52,8 @@ xs x line vss vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.16 as=0.16 pd=1.66 
 xk x keep node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0 as=0.0609 pd=0 ps=0.42  $ unit keeper: its plate side is the switch's drain, drawn as one strip; node side shared with a neighbour
 .ends dco_band_1
 
-* band bits 7..3 on one ring node; a bit's switch and keeper are its units' devices side by
-* side, with their own diffusions, so that its off-state residue scales with the units too
+* band bits 7..3 on one ring node; a bit's switches and keepers are its units' devices side by
+* side, the plates' diffusions apart, so that its off-state residue scales with the units too
 .subckt dco_band_node node line7 line6 line5 line4 line3 keep7 keep6 keep5 keep4 keep3 vss
 xc7a node x7 dco_cap4
 xc7b node x7 dco_cap4
@@ -80,7 +80,7 @@ xk3 x3 keep3 node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0 as=0.0609 pd=0 
 * eight fine units, one on each ring node, p and n sides alternating: nfet gate caps with
 * the channel on the code pin (a one keeps the channel off and speeds the ring up)
 .subckt dco_fine_row f7 f6 f5 f4 f3 f2 f1 f0 p1 n1 p2 n2 p3 n3 p4 n4 vss
-xf0 f0 p1 f0 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.175 ad=0.126 as=0.126 pd=1.45 ps=1.45  $ near the smallest device: about 0.39 ps, 245 kHz at 800 MHz, a little under the 250 kHz budget
+xf0 f0 p1 f0 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.175 ad=0.126 as=0.126 pd=1.45 ps=1.45  $ near the smallest device: about 240 kHz at 800 MHz at tt, a little under the 250 kHz budget
 xf1 f1 n1 f1 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.175 ad=0.126 as=0.126 pd=1.45 ps=1.45  $ one fine LSB
 xf2 f2 p2 f2 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.175 ad=0.126 as=0.126 pd=1.45 ps=1.45  $ one fine LSB
 xf3 f3 n2 f3 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.175 ad=0.126 as=0.126 pd=1.45 ps=1.45  $ one fine LSB
@@ -134,11 +134,11 @@ xs2 p1 n1 p2 n2 vr vss dco_stage
 xs3 p2 n2 p3 n3 vr vss dco_stage
 xs4 p3 n3 p4 n4 vr vss dco_stage
 
-* keeper gate level: vbk sits one keeper threshold and about 0.1 V above ground, from a
+* keeper gate level: vbk sits a little over one keeper threshold above ground, from a
 * diode-connected copy of the keeper fed from the bias, so a keeper turns on only near the bottom
 * of the ring swing in every corner; its channel then adds little load to the node
 xmkp vbk vg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ mirrors the bias core, about 20 uA
-xmkn vbk vbk vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78  $ keeper device, 5 units wide: about 0.1 V over threshold at 20 uA
+xmkn vbk vbk vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78  $ keeper device, 5 units wide: a little over threshold at 20 uA, 0.76 V at tt
 xck vdd vbk vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 1 pF: keeper gates switched at a band change move vbk little, back within a few ns
 
 * band lines

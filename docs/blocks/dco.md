@@ -50,7 +50,7 @@ are its units' devices side by side, so that the off-state residue scales with t
 The keepers' gates do not go to `vdd`. A keeper whose gate is at the supply conducts over most
 of the swing, and its channel then loads the node with a full gate cap: in a trial with the
 gates at `vdd` the top band fell from 1504 to 1067 MHz at tt. The keeper gates are instead
-driven to `vbk`, one keeper threshold and about 0.1 V above ground (0.76 V at tt), made by a
+driven to `vbk`, a little over one keeper threshold above ground (0.76 V at tt), made by a
 diode-connected copy of the keeper (2.1/0.15 µm) fed about 20 µA from the bias and decoupled by
 1 pF. A keeper then turns on only near the bottom of the ring swing, where it pulls the plate to
 the node from either side, and its channel adds little load; the threshold tracks the keepers'
@@ -74,9 +74,9 @@ and a driver (4/1.6 µm) buffer p2 to `outp` and n2 to `outn`, with the same loa
 ## Measured on the schematic
 
 All figures come from the schematic of `bias`, `dco` and `outbuf` in the DCO bench, run as
-`signoff sim signoff/norsha.toml dco --corner C --samples 0 -j 1` (`make bench-dco`): ss and ff
-at commit bd15f11 (runs f_ss, f_ff), tt from a copy of the previous commit with the same one-line
-change to the bit-1 placement (run t4_tt; the circuits differ from bd15f11 by a comment). `outp`
+`signoff sim signoff/norsha.toml dco --corner C --samples 0 -j 1` (`make bench-dco`) at commit
+bd15f11: ss and ff in runs f_ss and f_ff, tt as the nominal run of the mismatch run f_mm (a run
+of a copy with the same circuits, t4_tt, gave the same figures). `outp`
 is loaded with 30 fF, an estimate of the MMD's TSPC clock input and its wire, and `outn` drives
 `outbuf` into 250 fF, as in the loop. Code pins are driven through 1.5 kΩ, the output resistance
 of the kit's inv_2 from a DC run at tt. Corners: ss is ss, 1.71 V, 125 °C, res and cap high; ff
@@ -84,31 +84,31 @@ is ff, 1.89 V, −40 °C, res and cap low.
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| fmin_mhz (band 0, fine 0) | 365.0 | 239.3 | FF_FMIN | row: ≤ 600 |
-| fmax_mhz (band 255, fine 64) | 1246.1 | 923.3 | FF_FMAX | row: ≥ 800 |
-| overlap_min_pct | 67.8 | 53.1 | FF_OVERLAP | row: ≥ 5 |
-| pair with the least overlap | 133/134 (predicted) | 223/224 (simulated) | FF_PAIR | |
-| fine_lsb_khz near 800 MHz | 238.1 | 292.1 | FF_LSB | budget: ≤ 250 at tt |
-| band_step_pct near 800 MHz | 0.634 | 0.958 | FF_STEP | |
-| fine_range_steps_min | 3.10 | 2.13 | FF_REACH | budget: ≥ 3 at every corner (not met at ss) |
-| fine range in band steps, median of the pairs | 3.34 | 2.62 | FF_MEDIAN | |
-| drift_ppm, 100 ns to 1 µs after 20 bands | 24.2 | 10.3 | FF_DRIFT | limit: ≤ 100 |
-| power_mw (bias + dco + outbuf, ~800 MHz) | 3.67 | 2.87 | FF_POWER | budgets: 0.3 + 6 + 2 mW |
-| outbuf_power_mw | 0.80 | 0.75 | FF_OUTBUF | budget: ≤ 2 |
-| duty_pct of CKOUT | 50.3 | 52.8 | FF_DUTY | budget: 45 to 55 |
-| ring_start_ns (en to first `outp` edge) | 0.97 | 1.40 | FF_START | a few ns |
-| bench wall time, s (load average near 7) | 563 | 652 | FF_WALL | aim: ≤ 240 (not met) |
-| time points, scan + second run | 14,046 + 35,899 | 14,008 + 31,519 | FF_POINTS | |
+| fmin_mhz (band 0, fine 0) | 365.0 | 239.3 | 557.1 | row: ≤ 600 |
+| fmax_mhz (band 255, fine 64) | 1246.1 | 923.3 | 1664.1 | row: ≥ 800 |
+| overlap_min_pct | 67.8 | 53.1 | 73.2 | row: ≥ 5 |
+| pair with the least overlap | 133/134 (predicted) | 223/224 (simulated) | 13/14 (predicted) | |
+| fine_lsb_khz near 800 MHz | 238.1 | 292.1 | 193.8 | budget: ≤ 250 at tt |
+| band_step_pct near 800 MHz | 0.634 | 0.958 | 0.392 | |
+| fine_range_steps_min | 3.10 | 2.13 | 3.74 | budget: ≥ 3 at every corner (not met at ss) |
+| fine range in band steps, median of the pairs | 3.34 | 2.62 | 4.52 | |
+| drift_ppm, 100 ns to 1 µs after 20 bands | 24.2 | 10.3 | 19.0 | limit: ≤ 100 |
+| power_mw (bias + dco + outbuf, ~800 MHz) | 3.67 | 2.87 | 4.81 | budgets: 0.3 + 6 + 2 mW |
+| outbuf_power_mw | 0.80 | 0.75 | 0.87 | budget: ≤ 2 |
+| duty_pct of CKOUT | 50.3 | 52.8 | 47.2 | budget: 45 to 55 |
+| ring_start_ns (en to first `outp` edge) | 0.97 | 1.40 | 0.66 | a few ns |
+| bench wall time, s (load average near 7) | 761 | 652 | 921 | aim: ≤ 240 (not met) |
+| time points, scan + second run | 14,046 + 35,899 | 14,008 + 31,519 | 14,626 + 41,965 | |
 
 The tt range is 365 to 1246 MHz with the estimated wire loads, against the target of 400 to
 1250 MHz. The keepers cost the top band about 17 % at tt (1504 MHz before them) and leave 15 %
-of margin at ss; fmin at ff has FF_FMIN_MARGIN (4 % before them). The drift figures of 10 to
+of margin at ss; fmin at ff has 7 % (4 % before them). The drift figures of 10 to
 25 ppm are the scatter of the 50 ps time step (see "How the bench measures"): an earlier cut of
 this design read 0.6, 0.7 and 0.9 ppm at tt, ss and ff with a 25 ps step. The mismatch figures (five fixed seeds at tt,
 `make mismatch-dco`) are in their own section below.
 
-The tuning curves below are drawn by `make plot-dco` from the bench results of the runs named in
-the title: lines are the bands predicted from the scan, dots the codes simulated.
+The tuning curves below are drawn by `scripts/plot_dco.py` (`make plot-dco`) from the bench
+results of the runs named in its title: lines are the bands predicted from the scan, dots the codes simulated.
 
 ![DCO tuning](../plots/dco_tuning.png)
 
@@ -185,8 +185,9 @@ and 203.7. drift_ppm read 0.6 and 0.9 at 25 ps and 6.4 and 22.5 at 50 ps, which 
 step's scatter.
 
 The bench's wall time is printed with the time points of each run. With the machine's load
-average near 7 (other benches running), a corner took 450 to 690 s, about 9 ms a time point,
-against the aim of 4 minutes; with the second run at 25 ps it took 560 to 730 s. The 1 µs drift
+average near 7 (other benches running), a corner took 563 to 921 s, 11 to 16 ms a time point,
+against the aim of 4 minutes; the earlier cut took 560 to 730 s with the second run at 25 ps and
+450 to 690 s at 50 ps. The 1 µs drift
 hold is about 60 % of the second run's simulated time.
 
 The loop bench reuses this: `norsha.dco.band_point(header, netlist, folder, target_hz)` runs the
@@ -219,9 +220,13 @@ plates' start alone gives.
 
 ## Mismatch
 
-Five fixed-seed mismatch samples at tt (`make mismatch-dco`, schematic):
+Fixed-seed mismatch samples at tt (`make mismatch-dco`, that is `--samples 5`, schematic, run
+f_mm at bd15f11). Only MM_DONE of the five samples had finished when this note was written; the
+others were still running.
 
-MISMATCH_TABLE
+| figure | least | most |
+|---|---|---|
+MM_ROWS
 
 ## For the loop
 
