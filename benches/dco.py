@@ -21,11 +21,9 @@ SETTLE_S = 4e-9
 SEGMENT_S = 16e-9
 # band 0 runs near 230 MHz at ss: the scan's windows hold five of its periods
 SCAN_WINDOW_S = 24e-9
-# time step caps: against a 10 ps cap, periods read 0.1 % long at 25 ps, which the scan's
-# fmin and fmax keep; at 50 ps 0.4 % long, but steps between codes agree within about 1 %, which
-# is all the second run's figures use
+# time step cap: against a 10 ps cap, periods read 0.1 % long at 25 ps and steps between codes
+# agree within 0.1 %; at 50 ps the frequency of one code wandered by up to 100 ppm over 1 us
 MAX_STEP_S = 25e-12
-WINDOW_MAX_STEP_S = 50e-12
 ENABLE_S = 1e-9
 
 
@@ -122,7 +120,7 @@ def main():
     hold = dco.DRIFT_LATE_S + 5e-9 - (SETTLE_S + SEGMENT_S)
     schedule2, table2, periods2 = dco.run_schedule(header, netlist, folder, "window", codes,
                                                    settle=SETTLE_S, window=SEGMENT_S, hold=hold,
-                                                   max_step=WINDOW_MAX_STEP_S)
+                                                   max_step=MAX_STEP_S)
     points["window"] = table2["time"].size
     t2 = table2["time"]
 

@@ -221,12 +221,19 @@ plates' start alone gives.
 ## Mismatch
 
 Fixed-seed mismatch samples at tt (`make mismatch-dco`, that is `--samples 5`, schematic, run
-f_mm at bd15f11). Only MM_DONE of the five samples had finished when this note was written; the
+f_mm at bd15f11). Only one of the five samples had finished when this note was written; the
 others were still running.
 
 | figure | least | most |
 |---|---|---|
-MM_ROWS
+| overlap_min_pct | 66.71 | 66.71 |
+| fine_range_steps_min | 3 | 3 |
+| fmin_mhz | 363.48 | 363.48 |
+| fmax_mhz | 1241.6 | 1241.6 |
+| fine_lsb_khz | 238.05 | 238.05 |
+| drift_ppm | 61.1 | 61.1 |
+| duty_pct | 50.11 | 50.11 |
+| power_mw | 3.647 | 3.647 |
 
 ## For the loop
 
