@@ -75,8 +75,7 @@ and a driver (4/1.6 µm) buffer p2 to `outp` and n2 to `outn`, with the same loa
 
 All figures come from the schematic of `bias`, `dco` and `outbuf` in the DCO bench, run as
 `signoff sim signoff/norsha.toml dco --corner C --samples 0 -j 1` (`make bench-dco`) at commit
-bd15f11: ss and ff in runs f_ss and f_ff, tt as the nominal run of the mismatch run f_mm (a run
-of a copy with the same circuits, t4_tt, gave the same figures). `outp`
+a336d85 (runs g_tt, g_ss and g_ff). `outp`
 is loaded with 30 fF, an estimate of the MMD's TSPC clock input and its wire, and `outn` drives
 `outbuf` into 250 fF, as in the loop. Code pins are driven through 1.5 kΩ, the output resistance
 of the kit's inv_2 from a DC run at tt. Corners: ss is ss, 1.71 V, 125 °C, res and cap high; ff
@@ -101,11 +100,9 @@ is ff, 1.89 V, −40 °C, res and cap low.
 | time points, scan + second run | 14,046 + 35,899 | 14,008 + 31,519 | 14,626 + 41,965 | |
 
 The tt range is 365 to 1246 MHz with the estimated wire loads, against the target of 400 to
-1250 MHz. The keepers cost the top band about 17 % at tt (1504 MHz before them) and leave 15 %
-of margin at ss; fmin at ff has 7 % (4 % before them). The drift figures of 10 to
-25 ppm are the scatter of the 50 ps time step (see "How the bench measures"): an earlier cut of
-this design read 0.6, 0.7 and 0.9 ppm at tt, ss and ff with a 25 ps step. The mismatch figures (five fixed seeds at tt,
-`make mismatch-dco`) are in their own section below.
+1250 MHz. The keepers cost the top band about 17 % at tt (1504 MHz before them) and leave
+15 % of margin on fmax at ss; fmin at ff has G_FF_MARGIN (4 % before them). The mismatch
+figures are in their own section below.
 
 The tuning curves below are drawn by `scripts/plot_dco.py` (`make plot-dco`) from the bench
 results of the runs named in its title: lines are the bands predicted from the scan, dots the codes simulated.
@@ -120,13 +117,13 @@ nodes differ: p1 and n1 are driven by the first stage, whose series enable devic
 weaker, so a femtofarad there adds more to the period than on the other nodes. With bit 2 on p1,
 n1, p3 and n3 and bit 1 on p2 and n2, the carries into bit 2 (131/132, 139/140, …) were 1.19
 typical steps at tt, and the least fine range 2.85 steps against a median of 3.38 over the 71
-pairs in the window (run k3_tt). If a unit on p1 or n1 counts d more than one elsewhere and m
+pairs in the window (run k3_tt, with the second run at 50 ps). If a unit on p1 or n1 counts d more than one elsewhere and m
 is the mean unit, the carry into bit 2 was m + 1.75d. With one of bit 1's units moved to n1,
 the carries into bits 1 and 2 are both m + 0.75d and those into bit 3 and above m − 1.25d (they
-were m − 0.25d), so the least fine range at tt rose to 3.10 (run t4_tt), as the first run's
-steps predicted (3.09).
+were m − 0.25d), so the least fine range at tt rose to 3.10 (run t4_tt, also at 50 ps), as the
+first run's steps predicted (3.09); 3.10 again with the bench as it stands (run g_tt).
 
-At ss the median is 2.62 and the least 2.13, at the carry 223/224 (run f_ss). The MIM is at its
+At ss the median is 2.63 and the least 2.13, at the carry 223/224 (run g_ss). The MIM is at its
 high corner there and the gate-cap fine unit is not, so the ratio of the two banks falls by
 about a fifth from tt, and the carries into bit 4 and above are 5 to 25 % larger than the low
 bits' steps. Reaching 3 at ss needs the band steps there about 30 % smaller against the fine
@@ -172,23 +169,18 @@ counts when either band reaches into 600 to 800 MHz, with the window widened by 
 scan's prediction error.
 
 Every period is the slope of a line through the edge times of its window against their count.
-The scan runs with a 25 ps cap on the time step, the second run with 50 ps. On one deck at tt
-(band 0, 159 and 255) against a 10 ps cap, frequencies read 0.11 % low at 25 ps and 0.44 % low
-at 50 ps, and steps between two codes agreed within 0.1 % and about 1 %; the error grows about
-as the square of the step (about −2 ppm/ps² here), so even the 10 ps cap of the loop decks reads
-about 0.02 % slow. The absolute figures (fmin, fmax) come from the scan. An earlier cut of
-this design (before the bit-1 move) was run with the second run at 25 ps (runs k2_tt, k2_ff) and
-at 50 ps (k3_tt, k3_ff). At tt they agreed: overlap_min_pct 64.92 and 64.94,
-fine_range_steps_min 2.85 and 2.85, fine_lsb_khz 240.8 and 242.2. At ff the 50 ps run moved
-more: overlap_min_pct 73.64 and 72.24, fine_range_steps_min 3.79 and 3.60, fine_lsb_khz 196.8
-and 203.7. drift_ppm read 0.6 and 0.9 at 25 ps and 6.4 and 22.5 at 50 ps, which is the coarser
-step's scatter.
+Both runs have a 25 ps cap on the time step. On one deck at tt (band 0, 159 and 255) against a
+10 ps cap, frequencies read 0.11 % low at 25 ps and steps between two codes agreed within 0.1 %;
+the error grows about as the square of the step (about −2 ppm/ps² here), so even the 10 ps cap
+of the loop decks reads about 0.02 % slow. A 50 ps cap on the second run was tried to save
+time (runs k3_tt and k3_ff against k2_tt and k2_ff at 25 ps, an earlier cut of this design): at
+tt the overlap, fine range and fine LSB agreed within 0.6 %, at ff the fine LSB read 3.5 % high,
+and the drift read up to 97 ppm where the 25 ps runs read under 1 ppm, because one code's
+frequency wandered over the hold at the coarser step. So the cap stayed at 25 ps.
 
 The bench's wall time is printed with the time points of each run. With the machine's load
-average near 7 (other benches running), a corner took 563 to 921 s, 11 to 16 ms a time point,
-against the aim of 4 minutes; the earlier cut took 560 to 730 s with the second run at 25 ps and
-450 to 690 s at 50 ps. The 1 µs drift
-hold is about 60 % of the second run's simulated time.
+average near 7 (other benches running), a corner took WALL_RANGE s, against the aim of 4 minutes.
+The 1 µs drift hold is about 60 % of the second run's simulated time.
 
 The loop bench reuses this: `norsha.dco.band_point(header, netlist, folder, target_hz)` runs the
 scan, measures the predicted band at fine 16 and 48, moves to the band whose middle is nearest
@@ -220,20 +212,14 @@ plates' start alone gives.
 
 ## Mismatch
 
-Fixed-seed mismatch samples at tt (`make mismatch-dco`, that is `--samples 5`, schematic, run
-f_mm at bd15f11). Only one of the five samples had finished when this note was written; the
-others were still running.
-
-| figure | least | most |
-|---|---|---|
-| overlap_min_pct | 66.71 | 66.71 |
-| fine_range_steps_min | 3 | 3 |
-| fmin_mhz | 363.48 | 363.48 |
-| fmax_mhz | 1241.6 | 1241.6 |
-| fine_lsb_khz | 238.05 | 238.05 |
-| drift_ppm | 61.1 | 61.1 |
-| duty_pct | 50.11 | 50.11 |
-| power_mw | 3.647 | 3.647 |
+`make mismatch-dco` (`--samples 5` at tt, fixed seeds) was started on these circuits with the
+second run still at 50 ps (commit bd15f11, run f_mm) and stopped after its first sample, for want
+of time, when that step was found to make the drift wander. The one sample read
+overlap_min_pct 66.71, fine_range_steps_min 3.00, fmin_mhz 363.48, fmax_mhz 1241.6,
+fine_lsb_khz 238.05, duty_pct 50.11 and power_mw 3.647 (its drift reading, 61 ppm, is the
+50 ps step's wander). The five samples have to be run again with the bench as it stands. On
+the circuits before the bit-1 move, two samples (run k3_mm) read overlap_min_pct 64.97 and 64.52
+and fine_range_steps_min 2.85 and 2.82, against 64.94 and 2.85 in the nominal run.
 
 ## For the loop
 
@@ -251,9 +237,10 @@ cycle or two.
 
 - Fine range in band steps is below the budget of 3 at ss (2.13; 3.10 at tt); see "Fine range
   against the band step".
-- The second run's 50 ps step moves the ff figures by up to 5 % against a 25 ps step.
-- fmax at ss has 15 % margin on the schematic, but an extracted ring runs at 0.45 to 0.8 of its
-  schematic, and the 4 fF wire estimates don't cover that.
+- The five mismatch samples have not been run with the bench as it stands (see "Mismatch").
+- fmax at ss has 15 % of margin on the schematic, but an extracted ring runs at 0.45 to 0.8
+  of its schematic, and the 4 fF wire estimates don't cover that.
 - The bench's wall time is over its 4-minute aim while the machine is loaded.
+- `band_point` has not been run on this design, so the loop's fit is out of date.
 - `vbn` is unused, and the light starving on `vbp` carries about 1/8 of the ring current.
 - Phase noise has not been estimated.
