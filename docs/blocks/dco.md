@@ -58,8 +58,8 @@ own over the corners. A bit's inverter puts its line on the switch gates, and tw
 `vbk` or ground on its keeper gates.
 
 A band change now settles within tens of ns: after a change of 20 bands the frequency moved by
-0.6, 0.7 and 0.9 ppm at tt, ss and ff from 100 ns to 1 µs (DCO bench with a 25 ps step, runs
-k2_tt, k2_ss and k2_ff, before the last move of a bit-1 unit). Before the keepers a switched-off
+0.1, 1.1 and 1.6 ppm at tt, ss and ff from 100 ns to 1 µs (DCO bench, runs g_tt, g_ss and
+g_ff). Before the keepers a switched-off
 plate floated and held whatever charge it had been given, for microseconds (see "The DCO bench
 against the assembled top" below).
 
@@ -85,24 +85,25 @@ is ff, 1.89 V, −40 °C, res and cap low.
 |---|---|---|---|---|
 | fmin_mhz (band 0, fine 0) | 365.0 | 239.3 | 557.1 | row: ≤ 600 |
 | fmax_mhz (band 255, fine 64) | 1246.1 | 923.3 | 1664.1 | row: ≥ 800 |
-| overlap_min_pct | 67.8 | 53.1 | 73.2 | row: ≥ 5 |
+| overlap_min_pct | 67.7 | 53.1 | 75.2 | row: ≥ 5 |
 | pair with the least overlap | 133/134 (predicted) | 223/224 (simulated) | 13/14 (predicted) | |
-| fine_lsb_khz near 800 MHz | 238.1 | 292.1 | 193.8 | budget: ≤ 250 at tt |
-| band_step_pct near 800 MHz | 0.634 | 0.958 | 0.392 | |
-| fine_range_steps_min | 3.10 | 2.13 | 3.74 | budget: ≥ 3 at every corner (not met at ss) |
-| fine range in band steps, median of the pairs | 3.34 | 2.62 | 4.52 | |
-| drift_ppm, 100 ns to 1 µs after 20 bands | 24.2 | 10.3 | 19.0 | limit: ≤ 100 |
-| power_mw (bias + dco + outbuf, ~800 MHz) | 3.67 | 2.87 | 4.81 | budgets: 0.3 + 6 + 2 mW |
-| outbuf_power_mw | 0.80 | 0.75 | 0.87 | budget: ≤ 2 |
-| duty_pct of CKOUT | 50.3 | 52.8 | 47.2 | budget: 45 to 55 |
+| fine_lsb_khz near 800 MHz | 241.2 | 292.9 | 196.7 | budget: ≤ 250 at tt |
+| band_step_pct near 800 MHz | 0.634 | 0.958 | 0.392 |  |
+| fine_range_steps_min | 3.10 | 2.13 | 4.03 | budget: ≥ 3 at every corner (not met at ss) |
+| fine range in band steps, median of the pairs | 3.39 | 2.63 | 4.55 | |
+| drift_ppm, 100 ns to 1 µs after 20 bands | 0.1 | 1.1 | 1.6 | limit: ≤ 100 |
+| power_mw (bias + dco + outbuf, ~800 MHz) | 3.71 | 2.86 | 4.82 | budgets: 0.3 + 6 + 2 mW |
+| outbuf_power_mw | 0.83 | 0.74 | 0.89 | budget: ≤ 2 |
+| duty_pct of CKOUT | 49.7 | 52.6 | 47.0 | budget: 45 to 55 |
 | ring_start_ns (en to first `outp` edge) | 0.97 | 1.40 | 0.66 | a few ns |
-| bench wall time, s (load average near 7) | 761 | 652 | 921 | aim: ≤ 240 (not met) |
-| time points, scan + second run | 14,046 + 35,899 | 14,008 + 31,519 | 14,626 + 41,965 | |
+| bench wall time, s (load average near 7) | 536 | 509 | 771 | aim: ≤ 240 (not met) |
+| time points, scan + second run | 14,046 + 62,051 | 14,008 + 59,257 | 14,626 + 70,979 | |
 
 The tt range is 365 to 1246 MHz with the estimated wire loads, against the target of 400 to
 1250 MHz. The keepers cost the top band about 17 % at tt (1504 MHz before them) and leave
-15 % of margin on fmax at ss; fmin at ff has G_FF_MARGIN (4 % before them). The mismatch
-figures are in their own section below.
+15 % of margin on fmax at ss; fmin at ff has 7 % (4 % before them). With every
+`cw_*` load 1.25 times larger at ss (`make stress-dco`, run g_stress_ss), fmax_mhz is 911.2 and
+overlap_min_pct 53.3. The mismatch figures are in their own section below.
 
 The tuning curves below are drawn by `scripts/plot_dco.py` (`make plot-dco`) from the bench
 results of the runs named in its title: lines are the bands predicted from the scan, dots the codes simulated.
@@ -179,7 +180,7 @@ and the drift read up to 97 ppm where the 25 ps runs read under 1 ppm, because o
 frequency wandered over the hold at the coarser step. So the cap stayed at 25 ps.
 
 The bench's wall time is printed with the time points of each run. With the machine's load
-average near 7 (other benches running), a corner took WALL_RANGE s, against the aim of 4 minutes.
+average near 7 (other benches running), a corner took 509 to 771 s, against the aim of 4 minutes.
 The 1 µs drift hold is about 60 % of the second run's simulated time.
 
 The loop bench reuses this: `norsha.dco.band_point(header, netlist, folder, target_hz)` runs the
