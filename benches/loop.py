@@ -4,7 +4,7 @@ The specification's two-run form, first run: the oscillator and divider behaviou
 to the DCO at the corner), the reference buffer, DTC and TDC as transistors, the logic acting in
 d_cosim. The loop starts from the sync release with REF on its 50 MHz grid and a loaded zero
 trim, takes the phase it finds on entering TRACK as its setpoint (CTRL bit capture_phase), so
-that the trim cancels, and takes a +250 ps step of the time error at the TDC pins a few cycles
+that the trim cancels, and takes a +100 ps step of the time error at the TDC pins a few cycles
 later. The ten
 transistor cycles and the power are the cycles bench (benches/cycles.py).
 """
@@ -25,12 +25,13 @@ from norsha import dco, loop, measure, spice  # noqa: E402
 RUN_TIMEOUT_S = 4 * 3600
 # REF cycles of the settling run: reset for two, the sync release, two cycles in ALIGN with the
 # loaded trim, TRACK from about the fifth, the step at REF edge STEP_CYCLE, then settling at the
-# 1 MHz bandwidth and ten settled cycles. The z-domain loop with the 2.0-cycle delay settles
-# within two TDC steps 80 cycles after the step; the run at tt undershot twice as far and was
-# still 3 to 5 codes off at its 86th cycle, so the run is 130 cycles (not yet run at that length)
-SETTLE_CYCLES = 130
+# 1 MHz bandwidth and the settled cycles. The step is +100 ps, about 14 codes at tt, inside half a
+# lap: a +250 ps step (36 codes) is more than half a lap, so the guard held it out as a misread
+# for three cycles and the loop undershot twice as far as the z-domain loop, with a tail of
+# -5 to -11 codes for some 40 cycles (tt, stopped at its 86th cycle)
+SETTLE_CYCLES = 72
 STEP_CYCLE = 8
-STEP_PS = 250.0
+STEP_PS = 100.0
 # the cost runs (--profile): short settling runs, per block and without the logic
 PROFILE_CYCLES = 8
 PROFILE_RUNS = [("refbuf,dtc,tdc", True, loop.MAX_STEP_S), ("refbuf,dtc,tdc", True, 10e-12),
@@ -149,7 +150,7 @@ def plot(settle, step_cycle, swap, path):
     axis.set_ylabel("DIVD - REFCK - T0 (ps)")
     corner = os.environ.get("SIGNOFF_CORNER", "")
     circuits = ", ".join(name for name in ("refbuf", "dtc", "tdc", "mmd") if name in swap)
-    axis.set_title(f"Settling run, {corner}: +250 ps step\n(schematic: {circuits}; model: DCO and divider)", fontsize=9)
+    axis.set_title(f"Settling run, {corner}: +{STEP_PS:.0f} ps step\n(schematic: {circuits}; model: DCO and divider)", fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)

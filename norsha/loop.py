@@ -169,10 +169,11 @@ SETPOINT_S = 1e-9
 # run (docs/blocks/loop.md)
 MAX_STEP_S = 50e-12
 # largest time step of the runs with the DCO on transistors (the cycles bench): a ring reads slow
-# by about 2 ppm/ps^2 of the cap (the DCO's block note: -0.44 % at 50 ps, -0.11 % at 25 ps), so
-# 10 ps reads about 0.02 % slow; the open-loop run that sets the start code and the TDC fit use
-# the same cap. At 20 ps the TDC deck stopped at tt with "timestep too small" (clear's source).
-TOP_MAX_STEP_S = 10e-12
+# by about 2 ppm/ps^2 of the cap (the DCO's block note: -0.44 % at 50 ps, -0.11 % at 25 ps); the
+# open-loop run that sets the start code and the TDC fit use the same cap, so the loop starts on
+# the frequency that the run itself simulates. 10 ps cost 3.4 minutes a reference cycle at tt on
+# the slower machines of this kind
+TOP_MAX_STEP_S = 25e-12
 RUSAGE = "rusage traniter tranpoints trantime"
 
 

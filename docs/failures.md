@@ -157,6 +157,26 @@ the DCO note.
   periods; removed. A keeper on only while the ring is held counted right in a short deck but
   slowed the simulation past the bench's 8 minutes; removed. Fix not yet found.
 
+- **Schmitt stages on the raw taps: an attempt at the held node, not taken.** Each ring node
+  got its own minimum inverter, Schmitt inverter and driver, whose output was both the raw tap
+  and, for node 0, the counter clock, so counter and readout took one decision of a held node;
+  `caught` became a set-reset latch reset 0.34 ns after the next START rise (it held through
+  REF's low half), the clear pulse started four long inverters after its request, and the early
+  flag took the delayed STOP. In a 20-conversion run at tt count and tap agreed in 36 of 36
+  ring-conversions, and a 40 ns hold at ss, 125 °C kept the raw word. But single conversions
+  read up to 15 steps off the fitted line (some stopped one to three stages off the usual
+  phase, cause not traced), the step read 10.4 ps at ss against the 9 ps aim (15-conversion
+  calibration, schematic), and the settling run of the loop bench ran about 55 s a reference
+  cycle at tt against 20.5 s with the TDC as it was. The TDC was kept as it was; the lap misread
+  stays open. Along the way: a Schmitt stage fed from the buffered node missed periods (that node
+  swung only 0.03 to 1.46 V at speed), Schmitt feedback devices with their bulk on the wrong rail
+  stuck the output at mid level, a 0.42/1 µm keeper on the counters stopped the count (51 µA
+  against the 122 µA pull-up), and the deck's operating point failed gmin and source stepping
+  (decks now start with `uic` and a power-on clear).
+- **A 100 ps largest time step misreads laps.** The Vernier reads differences of a few
+  picoseconds between two rings that run for up to 8 ns, and with a 100 ps cap the residuals
+  reached 21 steps. The TDC's decks keep a 10 ps cap, which is what makes the TDC bench long.
+
 ## Logic and model
 
 - **DIV edges reached the logic up to 14 ps late.** The adc_bridge reports a crossing at the
@@ -171,6 +191,58 @@ the DCO note.
 - **Fine code on the wrong lines.** With one 64-bit thermometer port, the shim swapped the two
   32-bit halves on the output nodes (fine code 10 set fine41…fine32). Fix: the cosimulation top
   exports the word as two 32-bit ports; a port test in ngspice now shows fine9…fine0 set.
+
+- **A glitch on the TDC clear.** `tdc_clear = clear_q & ~clk` was high for an instant at every
+  fall where `clear_q` dropped. The behavioural TDC took it as a second clear, and the code
+  after a guard probe read garbage (1469 and −1679 codes in `make loop-behav`). Clears had come
+  only at reset and at the start of a trim, where the next conversions are dropped, so it stayed
+  hidden. Fix: the pulse is the XOR of a toggle flop at the fall and its copy at the rise, so
+  one flop moves at each edge.
+- **The search's sync registered twice.** The search's sync is already a rising-edge flop, and
+  `seq` registered it again. The MMD released one cycle late, every window counted W − 1 cycles,
+  and the search ended at band 255. Fix: the MMD's sync is the sequencer's flop or the search's.
+- **The search decided one DIV edge short.** The first cut read the DIV count through two REFCK
+  flops, so every search ended 1/W (3 %) high. Fix: a single capture flop, read a whole REF
+  cycle later.
+- **The search biased low at fractional words.** Releasing sync at a REF fall put DIV edges on
+  the falls where the MASH launches its modulus (−0.3 to −0.7 %), and the MMD's first cycle
+  counts M − 1 + φ DCO cycles. Fix: release and capture at REF rise, and one extra DCO cycle
+  asked for in each window's first MMD cycle.
+- **The first DIVD landed before REF.** At FCW 13.0, from one start phase, the first DIVD after
+  the release landed early (early conversions): the MMD's first edge comes up to a DCO period
+  early, and the 18-cycle trim let the phase walk 0.74 ns. Fix: on the search path the trim runs
+  while the MMD is held, and ACQUIRE starts at the first DIV edge.
+- **The guard froze ACQUIRE.** At 4× gains the phase moved more than half a lap a cycle after
+  landing, so the guard held the codes and froze the filter (14.25 with k = −1, and 16.0, timed
+  out to BAND). Fix: the guard arms at the first code within half a lap of the setpoint.
+- **A wrong g at cold start.** FCW 14.3 with g 10 % low never left ACQUIRE (|e| swung ±11 codes)
+  and went back to BAND four times in 90 µs. Fix: a gain search in ACQUIRE from the sign of the
+  residue's second differences against the code's.
+- **The monitor's mean overflowed at 2¹³-cycle windows.** `sum << 8` was taken in the sum's own
+  26 bits, so the mean read 14.94 codes for 143. The logic bench's monitor case caught it. Fix:
+  widen before the shift; the unit bench now uses means of ±150 codes.
+- **LMS never learned in its first cut.** The variance came from a 22-bit self-determined
+  product and was always 0; the unit bench caught it. Fix: square 9-bit values.
+- **The search's park code at ff.** With fine parked at 16 during the band search, a decision
+  one DCO cycle off (about 11 fine units at ff) left the target at the fine range's 10 % mark
+  (FCW 12.50, 4 of 8 start phases). Fix: park at 20 of 64 (logic bench, model).
+- **The gain search at words with rare carries.** Windows of 24 cycles with one carry or none
+  were decided by noise, and moved a correct g by +1.4 % at FCW 12 + 1/64 (DIVD 26.7 ps from T0
+  against 14 ps). Fix: no search when a window holds fewer than two carries (logic bench,
+  model).
+- **A residual beyond the fine range in ACQUIRE.** A +0.64 % residual needs 42 LSB below fine 25
+  at FCW 12.0, and ACQUIRE could not step the band, so it timed out to BAND. Fix: the band steps
+  by B when fine and the integrator sit at a rail for 16 cycles in ACQUIRE (logic bench, model).
+- **The gain search overflowed.** g + g/4 from 1020 DTC steps wrapped the Q10.6 word to 251, and
+  the search ended at 504, so CAL_FAIL never rose. Fix: trials one bit wider, and a trial past
+  the DTC's range keeps the preset (logic bench, model).
+- **The spread of the codes per DCO period.** Tiles in the order a b b a picked up the readout's
+  carried rounding twice a tile, a spread of 0.52 %, and read −1.1 % in the top bench. Fix:
+  eight edges a tile (a a b b b b a a), 0.26 % in a numpy model of the rounding (top bench,
+  model).
+- **Band hunting at ss.** A band step of about 40 fine units, wider than the 32-unit re-centring
+  window, made the band hop every 60 cycles and cut B's refinement short. Fix: a hop must land
+  inside the window and waits for the refinement (residual grid, model).
 
 ## Loop integration
 
