@@ -621,11 +621,13 @@ def cycles_deck(header, netlist, vvp, cycles, max_step_s=TOP_MAX_STEP_S):
     stop = FIRST_REF + (cycles - 0.5) * T_REF
     currents = " ".join(f"i(v{name})" for name in SUPPLIES + ["vddl"])
     saved = f"v(refck) v(divd) v(div) v(xtop.dcop) v(xtop.mod2) v(xtop.mod1) v(xtop.mod0) {currents}"
-    # an operating point, not uic: started with uic at tt the closed loop ran about 2000 ppm fast
-    # from its start code (DIVD 3 to 9 codes earlier each cycle) against the open-loop run of the
-    # top, which starts from its operating point; the DCO's switched-off band plates and the bias
-    # starting far from their DC state are the likely cause, not yet checked by a run
-    lines += tran_lines(stop, max_step_s, saved, "cycles.txt")
+    # uic, as the settling deck: from an operating point the whole top with the logic's lines at
+    # mid-rail fell to a transient operating point that ran past 15 minutes at tt. Started with
+    # uic before the DCO's plate keepers, the closed loop ran about 2000 ppm fast from its start
+    # code; floating plates move the frequency by that much with their starting charge (the
+    # DCO's block note), and the keepers now settle them within tens of ns, inside the five
+    # cycles before the measured ten
+    lines += tran_lines(stop, max_step_s, saved, "cycles.txt", uic=True)
     return "\n".join(lines) + "\n"
 
 

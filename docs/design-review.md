@@ -3,37 +3,55 @@
 The plan of NORSHA was reviewed by reading, before any design work, by three reviewers who each
 looked for one kind of fault: in ordinary operation (O), at limits, errors and mode changes (L),
 and against the budgets (B). A second reading of the plan against the NORSHA specification added
-four cases (C1 to C4). Each finding below names its failing case, the fix in the plan, the test or
-run that shows it, and its status: passing, failing (listed in signoff/pending), or not built
-yet, with the part of the work it waits for.
+four cases (C1 to C4), and a review of the first closed loop, by reading the circuits, logic and
+benches and by a clean-clone CI run on a slower machine of the same kind, added nine (R1 to R9).
+Each finding below names its failing case, the fix, the test or run that shows it, and its
+status: passing, failing (listed in signoff/pending), or not built yet, with the part of the work
+it waits for.
 
-Figures name their run and say whether they come from the schematic or the model.
+Figures name their run and say whether they come from the schematic or the model. "Logic bench"
+is `python3 benches/logic.py` (the logic around behavioural blocks in Icarus, model); "DCO bench"
+and the others are the sign-off benches on the schematic.
 
 ## First review
 
 | id | failing case | fix | test or run | status |
 |---|---|---|---|---|
-| O1 | At FCW 14.25 the modulus and the DTC code launched together act on DIV edges one cycle apart, so each edge carries (α − c)·Tdco. | Two-deep residue pipeline: at REF fall n the modulus N + c(n+2) and the DTC code g·r(n+1). | Behavioural loop at FCW 14.25 (`make loop-behav`); the loop bench's cycles run at 14.25, every analog block on transistors: ten cycles within T0 ± 30 ps at the TDC pins. The logic bench at 14.5 and 12 + 1/64 and the LMS case are not built yet (logic). | Model: passing (the step settles, loop delay 1.501 cycles). Transistors at tt: no count or sign error in ten cycles, but the spread is 270 ps, not within T0 ± 30 ps, because the cycles ran 1405 ppm from lock after the transistor DCO's start-up drift (loop bench, schematic): failing, listed under cycles_transistors. The planted logic fault that drops the one-cycle delay is not built yet (faults). |
-| O2 | Zero trim with START = STOP reads the catch-up latency, not zero. | Fixed delay in STOP after the zero-mode selector; trim = mean of 16 codes after 2 discarded. | TDC bench at tt, ss, ff: the floor and the zero-mode mean against the fitted line; loop bench monitor at −5, 0, +5 steps. | Failing (listed): the TDC bench does not complete, because one conversion in 84 reads a counter clock held at mid level, so neither the floor nor the zero-mode mean is printed; the fixed STOP delay is built and the zero trim runs in every loop bench run. The monitor is not built yet (logic). |
-| O3 | A 20 °C warm-up drives the fine code to its rail, LOL restarts the search. | Band re-centring in TRACK; fine range ≥ 3 band steps. | Model temperature ramp at tt and ss. | Not built yet (logic: band re-centring; model: temperature term). The fine range is 2.70 band steps at tt and 1.64 at ss on the schematic (DCO bench), short of the 3 the fix needs. |
-| O4 | A 15-step phase step compared over 140 cycles gives 20 % disagreement from quantisation alone. | +250 ps step, 55 cycles, model preset from the transistor state. | Model against itself with the residue half a step apart. | Not built yet (model bench). The loop bench applies the +250 ps step. |
-| O5 | Codes per Tdco from one extra DCO cycle put 1.5 ns into the TDC window. | Tile one Tdco with eight DTC steps of g/8. | Loop bench monitor step against the TDC bench's. | Not built yet (logic: ALIGN calibration, monitor). |
-| L1 | Doubling search windows resolve 12.5 % against a 1.5 % band step. | One comparator, W = 32, band then fine search. | Logic bench over FCW 12.0…16.0. | Not built yet (logic: band and fine search). |
-| L2 | ACQUIRE with 0.64 % residual walks out of the TDC window. | Fine search to 0.25 %, TDC linear to 3 ns, LOL not armed in ACQUIRE. | Model lock time at every corner. | Not built yet (logic, model). |
-| L3 | After a timeout or early conversion the rings hold a misaligned phase. | `clear` realigns both rings; the next code is unshaped. | TDC bench excursion sequence at ss and ff. | Failing (listed): the excursion sequence is in the TDC bench, which does not complete yet (see O2); `clear` is built and the readout requests it after a timeout or an early conversion and before the zero trim. The relock trim case is not built yet (logic: LOL). |
-| L4 | ACQUIRE→TRACK divides KI by 4 and the integrator output drops 21 LSB at once. | The integrator accumulates KI·e; gain writes at a REF edge. | `tests/rtl/loop_filter_tb.sv`: KI ×2 and ×½ written while locked move no code. | Passing (`make test-rtl`). The gear shift itself is not built yet (logic: ACQUIRE). |
-| L5 | FCW 12.0 in TRACK: LMS copies the PI integrator into g. | Regressor r − r̄, g frozen at α = 0. | Logic bench with a drift at FCW 12.0 and 16.0. | Not built yet (logic: LMS). g is a preset register for now. |
-| B1 | Range margins at ss and ff before the passives' corners and layout. | tt target 400–1250 MHz; MMD ≥ 1.6 GHz at ff. | DCO bench at tt, ss, ff with the res and cap corners; stress run at ss with every cw_* ×1.25. | Passing on the schematic: fmin 376.6/246.1/576.8 MHz and fmax 1503.9/1117.8/2002.9 MHz at tt/ss/ff; stress run fmax 1100.6 MHz (DCO bench, `make stress-dco`). MMD counts right at 1.6 GHz at ff and at 3.2 GHz (`make bench-mmd-margin`). |
-| B2 | FCW 12.0 at ff: a search ending a band low can't be reached by fine. | Equal windows, fine range ≥ 3 band steps. | Model lock time at ff for FCW 12.0. | Not built yet (logic, model). |
-| B3 | A 2.5 % g error and a ±10 ps DTC bow give −28 dBc at 15 + 1 − 2⁻⁷. | \|Δg/g\| ≤ 1 %, INL ≤ ±5 ps. | spur.py at tt, ss, ff. | Not built yet (model). DTC INL after the gain fit: 3.20/2.68/6.98 ps at tt/ff/ss (DTC bench, schematic), so ss misses ±5 ps. |
-| B4 | TDC step 10 ps at tt became 13 ps at ss; extraction slows stages more. | Δ ≤ 7 ps at tt on schematic (≤ 9 at ss). | TDC bench at tt and ss; extracted core with five seeds. | Partly shown: Δ from the ring periods is 6.79 ps at tt, and the loop bench's TDC calibration reads 6.68 ps at tt and 6.82 ps at ss (schematic), inside the 7 and 9 ps aims; the TDC bench's fitted step is not printed (see O2), and the extracted core with five seeds is not built yet (layout). |
-| B5 | The loop bench redoes the model fit and 3 µs of transistors: it times out. | Fit only what is compared; time a 0.2 µs transistor run first; two-run form. | Timed 0.2 µs run and each bench's wall time. | Done: the 0.2 µs run of the whole top at tt took 20,128 points in 170 s (118 points/s; 3 µs projects to 42 minutes), so the loop bench uses the two-run form. Wall times at tt on the schematic: DCO bench 87 s, DTC bench 49 s, MMD bench 86 s, TDC bench about 7 minutes (over its 4-minute budget), loop bench 36 minutes (over its 20-minute budget: the settling run with the TDC on transistors takes about 10 s a reference cycle). |
+| O1 | At FCW 14.25 the modulus and the DTC code launched together act on DIV edges one cycle apart, so each edge carries (α − c)·Tdco. | Residue pipeline: at REF fall n the modulus N + c(n+2) and the DTC code g·r(n+1); the residue is kept three deep now that the code is registered at the fall after its edge. | Logic bench at 14.25, 14.5 and 12 + 1/64 with LMS off; ten transistor cycles at 14.25 within T0 ± 30 ps (cycles bench); a planted logic fault. | Logic bench: passing (edges within 11.8, 7.5 and 7.7 ps of T0 against 14 ps). Transistors: CYCLES_O1. The planted fault is not built yet (faults). |
+| O2 | Zero trim with START = STOP reads the catch-up latency, not zero. | Fixed delay in STOP after the zero-mode selector; trim = mean of 16 codes after 2 discarded. | TDC bench: floor and zero-mode mean against the line; loop bench monitor at −5, 0, +5 steps. | Failing (listed): the TDC bench does not complete (see R3), so neither figure is measured. The monitor is built; its transistor run is not (monitor_offset). |
+| O3 | A 20 °C warm-up drives the fine code to its rail and LOL restarts the search. | Band re-centring in TRACK; fine range ≥ 3 band steps. | Model temperature ramp at tt and ss. | Re-centring built: the logic's top RTL bench with B written 40 % large hopped twice and never left TRACK or LOCK (model). The model's temperature ramp is not built yet (model bench). Fine range: see R8. |
+| O4 | A 15-step phase step compared over 140 cycles gives 20 % disagreement from quantisation alone. | +250 ps step, 55 cycles, model preset from the transistor state. | Model against itself with the residue half a step apart. | Not built yet (model bench). The settling run now takes a +100 ps step (see R6). |
+| O5 | Codes per Tdco from one extra DCO cycle put 1.5 ns into the TDC window. | Tile one Tdco with eight DTC steps of g/8. | Loop bench monitor step against the TDC bench's. | Built in TRACK on request (eight edges a tile, a a b b b b a a): the logic's top RTL bench read 225.25 codes against 225.58 (−0.15 %, model). The transistor comparison is not run. |
+| L1 | Doubling search windows resolve 12.5 % against a 1.5 % band step. | One comparator, W = 32, band then fine search, fine parked at 20 of 64. | Logic bench over FCW 12.0…16.0, 8 start phases, band tables of tt, ss and ff. | Passing: 65 search points across the corners in the logic bench, and the whole grid of 1,944 points in `make logic-bench-full` (worst 0.243 % at tt, 0.226 % at ss, 0.220 % at ff, model, 779 s). The model's lock time is not built yet. |
+| L2 | ACQUIRE with 0.64 % residual walks out of the TDC window. | Fine search to 0.25 %, TDC linear to 3 ns, LOL not armed in ACQUIRE, band step at a fine rail in ACQUIRE. | Logic bench ±0.64 % and ±0.86 % at FCW 12.0 and 16.0. | Passing: 50 ppm within 1 to 4 µs in all eight cases (logic bench, model). The model's lock time at every corner is not built yet. |
+| L3 | After a timeout or early conversion the rings hold a misaligned phase. | `clear` realigns both rings; the next code is unshaped. | TDC bench excursion sequence; a relock case. | Relock: passing in the logic bench (trim within 0.00 steps, behavioural TDC). The transistor excursion sequence is in the TDC bench, which does not complete (see R3). |
+| L4 | ACQUIRE→TRACK divides KI by 4 and the integrator output drops 21 LSB at once. | The integrator accumulates KI·e; gear shift after \|e\| ≤ 2 for 8 cycles; gain writes at a REF edge. | Logic bench gain writes; `tests/rtl/loop_filter_tb.sv`. | Passing: fine steady through KI ×2 and ×½ written while locked (logic bench, −2.8 ppm), and the gear shift in every search case. |
+| L5 | FCW 12.0 in TRACK: LMS copies the PI integrator into g. | Regressor r − r̄, g frozen at α = 0, CAL_FAIL only while LMS runs. | Logic bench with a drift at FCW 12.0 and 16.0, then 12.05; a calibration that can't succeed. | Passing: g constant through the drift at 12.0 and 16.0, edges within 8.9 ps at 12.05; CAL_FAIL set with the last good g kept (logic bench, model). |
+| B1 | Range margins at ss and ff before the passives' corners and layout. | tt target 400–1250 MHz; MMD ≥ 1.6 GHz at ff. | DCO bench at tt, ss, ff; stress run at ss with every cw_* ×1.25. | Passing: fmin 365.0, 239.3, 557.1 MHz and fmax 1246.1, 923.3, 1664.1 MHz at tt, ss, ff (DCO bench, schematic, with the plate keepers of R5); stress run fmax 911.2 MHz (`make stress-dco`). |
+| B2 | FCW 12.0 at ff: a search ending a band low can't be reached by fine. | Equal windows, fine parked at 20, fine range ≥ 3 band steps. | Model lock time at ff for FCW 12.0. | The search passes at ff over the whole grid (see L1). Fine range at ss is short (R8); the model's lock time is not built yet. |
+| B3 | A 2.5 % g error and a ±10 ps DTC bow give −28 dBc at 15 + 1 − 2⁻⁷. | \|Δg/g\| ≤ 1 %, INL ≤ ±5 ps. | spur.py at tt, ss, ff. | Not built yet (model bench). DTC INL after the gain fit: 3.20, 6.98, 2.68 ps at tt, ss, ff (DTC bench, schematic): ss misses ±5 ps. |
+| B4 | TDC step 10 ps at tt became 13 ps at ss; extraction slows stages more. | Δ ≤ 7 ps at tt on schematic (≤ 9 at ss). | TDC bench at tt and ss; extracted core with five seeds. | The TDC bench does not complete (R3); the loop bench's 15-conversion fit reads LOOP_STEP. The extracted core is not drawn yet. |
+| B5 | The loop bench redoes the model fit and 3 µs of transistors: it times out. | Fit only what is compared; two-run form. | Each bench's wall time. | Superseded by R6 and R9. |
 
 ## Second review
 
 | id | failing case | fix | status |
 |---|---|---|---|
-| C1 | A cold start at ss with g preset for tt: g is 28 % large, ALIGN can't correct it and LMS never starts (FCW 14.3), or stays frozen (FCW 12 + 2⁻¹⁴) and leaves a −11 dBc spur. | In ALIGN, change the modulus by one for one cycle, find the DTC code change that restores the TDC code, and preset g from it; run both words from a cold start in the model bench. | Not built yet (logic: ALIGN; model bench). The loop bench presets g from the DTC it measures at the corner, which sidesteps the case but does not fix it. |
-| C2 | Codes per lap assumed as N·t/Δ: a 10 % Δ error reads a phase across a lap boundary 6 steps wrong. | Measure codes per lap and weight the lap difference with it; model the lap boundaries. | Partly fixed: the readout weights the lap difference with a register (TDC_W1, codes per lap) that the loop bench measures at its corner (48.0 codes per lap at tt, 61.2 at ss, schematic); the measurement in ALIGN, the model's lap boundaries and the monitor test across a boundary are not built yet (listed as align_lap_weight). |
-| C3 | A 64-cycle monitor window makes LOL drop a good lock at FCW 14.3 (915 or 916 against 915.2). | LOL gets its own fixed window of at least 2¹³ cycles, independent of the monitor register, with the DIV count captured at REF's falling edge. | Not built yet (logic: LOL, monitor); the rule stands in the pending list. |
-| C4 | FCW written in two registers: the half-written word acts (16.9 asks for modulus 17; 15.0 walks DIV 1.1 ns a cycle). | Shadow registers; the whole word and the g preset take effect at one REF edge when FCW_HI is written. | Fixed: `tests/rtl/regs_fcw_tb.sv` moves a locked 15.9 to 16.0 with spaced writes and checks that no half-written word reaches the MASH (`make test-rtl`). |
+| C1 | A cold start at ss with g preset for tt: g is 28 % large, ALIGN can't correct it and LMS never starts (FCW 14.3), or stays frozen (FCW 12 + 2⁻¹⁴) and leaves a −11 dBc spur. | Preset g from a measurement before LMS. | Partly fixed: a gain search in ACQUIRE from the residue's carries finds g within 0.3 % from presets 10 % and 20 % low and 28 % high (logic's top RTL bench, model). At words with fewer than two carries in a 24-cycle window (α under 1/12 or over 11/12) it keeps the preset; the forced one-cycle modulus change for those words is not built (listed as align_dtc_gain). |
+| C2 | Codes per lap assumed as N·t/Δ: a 10 % Δ error reads a phase across a lap boundary 6 steps wrong. | Measure codes per lap and weight the lap difference with it. | Partly fixed: the readout weights the lap difference with a register (TDC_W1) that the loop benches measure at their corner; the measurement in ALIGN is not built (align_lap_weight). |
+| C3 | A 64-cycle monitor window makes LOL drop a good lock at FCW 14.3. | LOL on its own window of 2¹³ cycles, DIV count captured at REF fall. | Fixed: `lock_detect` has its own 2¹³-cycle window; the logic bench's monitor case at 14.3 reads windows of 8192 and 64 cycles with lock held (model). |
+| C4 | FCW written in two registers: the half-written word acts. | Shadow registers; the whole word and the g preset act at one REF edge. | Fixed: `tests/rtl/regs_fcw_tb.sv`, and the logic bench's 15.9 to 16.0 case (50 ppm after 2.0 µs, model). |
+
+## Review of the first loop
+
+| id | failing case | fix | test or run | status |
+|---|---|---|---|---|
+| R1 | At ss the whole readout and PI chain settled into the REF-fall flops in about 3 ns. | Raw word registered at REF fall; code, guard and PI in the low half; fine launched at the next REF rise; 2.0-cycle loop delay in the gains (G = 0.080 for 1 MHz at ζ = 0.8) and the model; arithmetic cut to its ranges (lap weight a 7 × 17 multiply, DTC code 16 × 12). | The flow's setup slack at slow and fast; the model's step response. | Built: `make loop-behav` reads a loop delay of 2.001 cycles and settles (model). The flow's slack is not built yet (flow). |
+| R2 | `caught` falls about 0.1 ns after START falls, so the logic's REF-fall flops read every conversion as a timeout. | Every raw output holds to at least 2 ns after REF fall. | TDC bench reading the raw word 1 ns after REF fall; the flow's hold slack. | Failing (listed as tdc_raw_hold): a set-reset latch on `caught` held it through REF's low half in the TDC attempt recorded in docs/failures.md, which was not taken; the TDC as kept still precharges the catch node while START is low. |
+| R3 | A ring held with node 0 at mid level: counter and captured tap decide differently, a lap off. | One decision of the node for counter and readout; counts held 40 ns at ss, 125 °C; the logic's guard. | TDC bench of 200 conversions with misreads printed; the loop bench prints the codes held out. | Guard built: a code more than half a lap from the last taken one is held out, counted (status 0x14, `codes_held_out`) and clears the rings (readout vectors with lap misreads). The TDC's own fix is open (tdc_lap_misread): Schmitt stages on the taps made count and tap agree in 36 of 36 ring-conversions but left single conversions up to 15 steps off the line and slowed the loop's run 2.7×, so they were not taken. |
+| R4 | After the sync release the first DIVD lands 0.4–3.0 ns from T0; the settling run moved REF. | First modulus N − k after sync; the loop benches start from the real release. | Model cold start from 8 phases; transistor loop from the real release. | Built: the loop benches release sync on a REF edge with N − k from the fitted DTC delay, REF on its grid, and the logic takes the phase found on entering TRACK as its setpoint. The logic bench's searches run from 8 start phases (model). The model's cold start is not built yet. |
+| R5 | The ten transistor cycles ran 1405 ppm from the DCO bench's fit; a switched-off plate floats. | A DC path for each switched-off plate; the start codes from the assembled top. | DCO drift from 100 ns to 1 µs after a 20-band change; ten cycles within T0 ± 30 ps. | Fixed: keepers gated at `vbk` tie each off plate to its ring node; drift 0.1, 1.1, 1.6 ppm at tt, ss, ff (DCO bench, schematic). The 1405 ppm came from the floating plates' charge at the operating point: the same code read 712.345 MHz from a DC and 714.695 MHz from a transient operating point before the keepers, and 1.4 ppm apart with them. The cycles bench takes its start code from an open-loop run of the top. |
+| R6 | The settling run took about 10 s a cycle at tt and did not end at ss and ff within 70 minutes. | Measure where the points go and cut; a whole-transistor run of at most 80 cycles, two runs where a corner measures over 30 minutes. | The loop bench prints its wall time and points. | Measured (docs/blocks/loop.md): on this 2.0 GHz machine the settling run takes 20 to 47 s a reference cycle at a 50 ps cap and the whole top 3.4 minutes a cycle at 10 ps, so the two-run form stands. The settling run is now 72 cycles with a +100 ps step inside half a lap. LOOP_TIME |
+| R7 | Model agreement against a settling run whose oscillator is the model compares the model with itself. | Compare against the whole-transistor response or name the run. | `model_agreement` at every corner. | Not built yet (model bench). |
+| R8 | Fine range 2.70 band steps at tt and 1.64 at ss against 3. | More fine reach, or finer low band steps. | DCO bench: least fine range at each corner. | Failing at ss (dco_fine_range): 3.10, 2.13, 4.03 band steps at tt, ss, ff (DCO bench, schematic), after three recorded attempts; at ss the MIM band unit is at its high corner and the gate-cap fine unit is not. |
+| R9 | CI ran 89 minutes on a slower machine and ended SIGNOFF FAIL: the benches hit their `minutes`. | Whole CI ≤ 30 minutes and each bench's `minutes` ≥ 4× its wall time, on the machine where measured. | `.ci/run` prints each bench run's wall time and the whole. | Printing built. The budgets are not met (ci_time): this session's machine is of the slower kind, where the DCO bench takes 8 to 13 minutes a corner, the TDC bench does not complete in its 16, and the loop and cycles benches take CI_LONG. |
