@@ -28,8 +28,10 @@ RUN_TIMEOUT_S = 4 * 3600
 # 1 MHz bandwidth and the settled cycles. The step is +100 ps, about 14 codes at tt, inside half a
 # lap: a +250 ps step (36 codes) is more than half a lap, so the guard held it out as a misread
 # for three cycles and the loop undershot twice as far as the z-domain loop, with a tail of
-# -5 to -11 codes for some 40 cycles (tt, stopped at its 86th cycle)
-SETTLE_CYCLES = 72
+# -5 to -11 codes for some 40 cycles (tt, stopped at its 86th cycle). With the +100 ps step the
+# tail still ran at -3 to -8 codes from the 27th to the 60th cycle, and 72 cycles measured
+# 53.6 ppm over the 18 settled ones (tt), so the run is 110 cycles
+SETTLE_CYCLES = 110
 STEP_CYCLE = 8
 STEP_PS = 100.0
 # the cost runs (--profile): short settling runs, per block and without the logic

@@ -8,7 +8,9 @@ drawn or extracted yet. ngspice's devices are silent in transient, so no figure 
 random-jitter figure; the jitter estimate belongs to the model bench, which is not built yet.
 
 Corners are those of the specification: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, resistors and
-capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low).
+capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Runs named "DCO bench",
+"loop bench" and so on are `signoff sim signoff/norsha.toml BENCH --corner C` on this 2.0 GHz
+machine with other jobs running; wall times are from those runs.
 
 ## Pins
 
@@ -16,89 +18,82 @@ capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low).
 |---|---|---|
 | REF_IN | in | 50 MHz reference, from a 50 Ω source with 0.4 ns edges and 2 pF at the pin |
 | CKOUT | out | output clock, 250 fF load |
-| reg_addr, reg_wdata, reg_we | in | 16-bit register port, sampled at REF's falling edge |
+| reg_addr, reg_wdata, reg_we | in | 5-bit address, 16-bit data and write enable, sampled at REF's falling edge |
 | reg_rdata | out | register read data |
 | rst_n | in | asynchronous reset of the logic, active low |
 | VDD, VSS | supply | 1.8 V ±5 % |
 
+## Start-up
+
+On the search path (CTRL bit 6) the logic runs RESET, BIAS (50 reference cycles), BAND and FINE
+(one frequency comparator over 32 reference cycles a step, fine parked at 20 of 64 during the
+band search), ALIGN (zero trim while the MMD is held, then the sync release with the first modulus
+N − k), ACQUIRE (4× gains, gain search, gear shift after |e| ≤ 2 for 8 cycles, 8 µs timeout back
+to BAND), TRACK and LOCK. On the preset path (bit 6 clear) the host writes band, fine, gains, DTC
+gain, TDC weights and setpoint, and the logic goes from ALIGN to TRACK; the transistor benches use
+it. In the logic's top RTL bench around behavioural blocks at tt, the search path reached TRACK
+11.5 to 14.8 µs after the run write (model).
+
 ## Registers
 
-| address | name | content |
-|---|---|---|
-| 0x00 | CTRL | bit 0 run, 1 open loop, 2 hold, 3 trim (starts a zero trim), 4 keep_trim (use TDC_TRIM, no zero trim), 5 capture_phase (take the phase found on entering TRACK as the setpoint) |
-| 0x01 | FCW_LO | fraction bits 15:0 (shadow) |
-| 0x02 | FCW_HI | integer in bits 8:4, fraction bits 19:16 in bits 3:0; writing it moves the whole word and the DTC gain preset into use at one REF edge |
-| 0x03 | GAIN | DTC gain g, Q10.6 DTC steps per DCO period (shadow, taken with FCW_HI) |
-| 0x04 | DTC_OFFSET | DTC code offset D0 |
-| 0x05, 0x06 | KP, KI | loop gains, Q4.12 and Q0.16 |
-| 0x07, 0x08 | BAND, FINE | band and fine presets |
-| 0x09, 0x0a | TDC_W0, TDC_W1 | TDC readout weights: offset of the first code after a clear, codes per lap (8 fraction bits each) |
-| 0x0b | TDC_TRIM | TDC trim to load, signed, 8 fraction bits |
-| 0x0c | SETPOINT | phase setpoint T0 in TDC codes (signed) |
-| 0x10–0x13 | status | state; fine and band; g in use; trim in use |
+All registers are 16 bits wide; writes are sampled at REF fall. A frequency word is written as
+FCW_LO (and GAIN) first and FCW_HI last.
+
+| addr | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0x00 | CTRL | 0 run, 1 open_loop, 2 hold, 3 trim, 4 keep_trim, 5 capture_phase, 6 auto, 7 cal_on, 11:8 monitor window, 12 measure codes per DCO period | 0 (window 6) | trim and bit 12 are one-cycle requests and read back 0; keep_trim skips the zero trim in ALIGN and keeps the trim loaded through TDC_TRIM; capture_phase takes the code of the first TRACK cycle of the preset path as the setpoint; auto selects the search path; cal_on lets `dtc_lms` learn in TRACK; the monitor window is 2^(11:8) cycles, 6 to 13 |
+| 0x01 | FCW_LO | α[15:0] | 0 | shadow only |
+| 0x02 | FCW_HI | 8:4 N, 3:0 α[19:16] | 14, 0 | writing it moves N, α and the GAIN shadow into use at that fall and presets g; a word below 12.0 or above 16.0 (with the FCW_LO shadow) is refused |
+| 0x03 | GAIN | g, Q10.6 | 0 | shadow, taken with FCW_HI |
+| 0x04 | DTC_OFFSET | 9:0 D0 | 0 | |
+| 0x05 | KP | Q4.12 | 492 | takes effect at the next fall; 0 is refused |
+| 0x06 | KI | Q0.16 | 262 | takes effect at the next fall |
+| 0x07 | BAND | 7:0 | 128 | band preset (preset path, and while parked) |
+| 0x08 | FINE | 6:0 | 32 | fine preset (0…64; above 64 refused) |
+| 0x09 | TDC_W0 | weights[15:0] | 0 | TDC weights for `tdc_readout`: offset of the first code after a clear |
+| 0x0A | TDC_W1 | weights[31:16] | 0 | codes per lap, 8 fraction bits; also sets the guard's half lap; 0 is refused |
+| 0x0B | TDC_TRIM | signed, 8 fraction bits | 0 | loaded into the readout's trim at the next rise |
+| 0x0C | SETPOINT | signed TDC codes | 0 | phase setpoint T0: the loop error is the trimmed code less this |
+| 0x0D | CAL | 3:0 mu_shift, 6:4 k (signed), 15:8 B | 10, 0, 0 | LMS step 2^−mu_shift; first modulus N − k after the ALIGN release; band step in fine LSBs for re-centring (0: off) |
+| 0x0E | PHASE_OFFSET | signed TDC codes | 0 | added to the setpoint: an injected phase offset |
+| 0x0F | CODES_PER_TDCO | Q8.8 | 0 | TDC codes in one DCO period, for the monitor's fs figures until a measurement (CTRL bit 12) has been taken |
+| 0x10 | STATE | 3:0 | | sequencer state (read only) |
+| 0x11 | CODES | 14:8 fine, 7:0 band | | codes in use (read only) |
+| 0x12 | GAIN_NOW | g | | DTC gain in use, from `dtc_lms` (read only) |
+| 0x13 | TRIM_NOW | | | trim in use (read only) |
+| 0x14 | GUARD_HITS | 15:0 | 0 | codes held out by the guard since reset, saturating (read only) |
+| 0x15 | FLAGS | 0 refused, 1 CAL_FAIL, 2 LMS running, 3 TDC saturated, 4 locked, 7:5 cause of the last loss of lock (bit 5 saturation, 6 count, 7 band rail), 8 codes per DCO period measured, 9 measuring | 0 | refused: the last write was out of range and the old value was kept; it clears at the next write that is taken (read only) |
+| 0x16 | LOL | 7:0 | 0 | losses of lock since reset, saturating (read only) |
+| 0x17 | CODES_PER_TDCO_NOW | Q8.8 | 0 | codes per DCO period, measured (read only) |
+| 0x18 | MON_DIV_EDGES | 15:0 | 0 | monitor, last closed window: DIV edges (read only, as 0x19 to 0x1F) |
+| 0x19 | MON_MOD_SUM | 15:0 | 0 | sum of the moduli launched, bits 15:0 |
+| 0x1A | MON_VALID | 15:14 sum bits 17:16, 13:0 valid codes | 0 | |
+| 0x1B | MON_MEAN | signed, 4 fraction bits | 0 | mean trimmed code |
+| 0x1C | MON_SPREAD | 11:0 | 0 | largest less smallest trimmed code |
+| 0x1D | MON_STEP_FS | 15:0 | 0 | TDC step in fs, 2e7 / (FCW · codes per Tdco) |
+| 0x1E | MON_MEAN_FS | signed, 64 fs units | 0 | mean in fs, saturated |
+| 0x1F | MON_SPREAD_FS | 64 fs units | 0 | spread in fs, saturated |
 
 ## Loop
 
-The loop bench fits the blocks at its corner, then closes the loop in the specification's
-two-run form (docs/blocks/loop.md). Fits from the signoff run of the loop bench (schematic):
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| band chosen for 712.5 MHz | 159 | 213 | 67 |
-| DCO at fine code 32, MHz | 710.850 | 714.481 | 712.917 |
-| Kdco, kHz per fine LSB | 190.0 | 247.0 | 153.1 |
-| DTC step, ps (delay at code 0, ns) | 2.916 (1.696) | 3.525 (2.272) | 2.554 (1.309) |
-| TDC step from its calibration, ps | 6.679 | 7.641 | 4.275 |
-| fit wall time, s | 189 | 177 | 610 |
-
-Loop at tt, FCW 14.25, from `signoff sim signoff/norsha.toml loop --corner tt` (36 minutes).
-The settling run has the TDC, DTC and refbuf on transistors and the DCO and divider as the
-fitted model; the cycles run has every analog block on transistors. At ss and ff the loop runs
-have not finished yet (their rows stand in signoff/pending).
-
-| figure | tt | run |
-|---|---|---|
-| frequency error, from the settled cycle to the end, ppm | 14.6 (row ≤ 50) | settling run |
-| time error setpoint T0 held, ps | 976.5 | settling run |
-| +250 ps step seen at the TDC pins, ps | 230.7 | settling run |
-| settling to ±2 TDC steps after the step, reference cycles | 70 | settling run |
-| TDC readings held out of the filter (beyond the tracking window) | 1 of 146 | settling run |
-| cycles with a wrong count or a correction of the wrong sign, of ten | 0 (row 0) | cycles run |
-| analog power, mW | 5.53 (row ≤ 22) | cycles run |
-| power of the logic's output inverters, mW | 0.003 | cycles run |
-| DIVD − REFCK spread in the ten cycles, ps | 270 (budget T0 ± 30: missed) | cycles run |
-| frequency error of the ten cycles, ppm | 1405 | cycles run |
-
-The ten transistor cycles count right and correct with the right sign, but they are not in
-lock: the transistor DCO, started at the settling run's fine code, runs 1405 ppm from its target,
-which matches the DCO's known drift of up to 0.2 % for some hundreds of ns after its ring starts
-(floating band plates). O1's 30 ps bound is therefore not met on transistors yet.
-
-Swap and model runs:
-
-| figure | tt | run |
-|---|---|---|
-| time error setpoint T0 held, ps | 994 | swap run, DTC and refbuf on transistors, model TDC |
-| +250 ps step seen at the TDC pins, ps | 241 | same |
-| settling to ±2 TDC steps, reference cycles | 82 | same |
-| frequency error from the settled cycle to the end, ppm | 19.2 | same (model DCO) |
-| loop delay, reference cycles | 1.501 | `make loop-behav`, model |
-| analog power, mW | 5.47 | trial cycles run, every analog block on transistors, not yet in lock |
+LOOP_SECTION
 
 ## Blocks (schematic)
 
 | block | figure | tt | ss | ff | budget or row | run |
 |---|---|---|---|---|---|---|
-| DCO | lowest frequency, MHz | 376.6 | 246.1 | 576.8 | row ≤ 600 | DCO bench |
-| DCO | highest frequency, MHz | 1503.9 | 1117.8 | 2002.9 | row ≥ 800 | DCO bench |
-| DCO | least band overlap, % of fine range | 63.0 | 38.9 | 70.5 | row ≥ 5 | DCO bench |
-| DCO | band overlap, 5 mismatch samples, % | 62.47–63.07 | | | row ≥ 5 | `make mismatch-dco` |
-| DCO | fine LSB near 800 MHz, kHz | 236.9 | 297.3 | 194.1 | ≤ 250 | DCO bench |
-| DCO | fine range, band steps | 2.70 | 1.64 | 3.39 | ≥ 3 | DCO bench |
-| DCO | bias + DCO + outbuf power, mW | 3.65 | 2.84 | 4.82 | ≤ 6 + 0.3 + 2 | DCO bench |
-| outbuf | CKOUT duty, % | 49.6 | 52.4 | 46.9 | 45–55 | DCO bench |
-| bias | start, ns | 9.8 | 30.5 | 14.2 | ≤ 1000 | DCO bench |
-| MMD | count errors, moduli 12…16 at the corner's top frequency | 0 | 0 | 0 | 0 | `make bench-mmd` (1.25, 1.0, 1.6 GHz) |
+| DCO | lowest frequency, MHz | 365.0 | 239.3 | 557.1 | row ≤ 600 | DCO bench |
+| DCO | highest frequency, MHz | 1246.1 | 923.3 | 1664.1 | row ≥ 800 | DCO bench |
+| DCO | least band overlap, % of fine range | 67.72 | 53.1 | 75.2 | row ≥ 5 | DCO bench |
+| DCO | band overlap, 5 mismatch samples, % | 67.17–67.95 | | | row ≥ 5 | DCO bench, mismatch samples |
+| DCO | least fine range, band steps | 3.10 | 2.13 | 4.03 | ≥ 3 | DCO bench |
+| DCO | drift from 100 ns to 1 µs after a 20-band change, ppm | 0.1 | 1.1 | 1.6 | ≤ 100 | DCO bench |
+| DCO | fine LSB near 800 MHz, kHz | 241.2 | 292.9 | 196.7 | ≤ 250 at tt | DCO bench |
+| DCO | bias + DCO + outbuf power, mW | 3.71 | 2.86 | 4.82 | ≤ 6 + 0.3 + 2 | DCO bench |
+| DCO | bench wall time, s | 747 | 509 | 771 | 240 | DCO bench |
+| outbuf | CKOUT duty, % | 49.7 | 52.6 | 47.0 | 45–55 | DCO bench |
+| bias | start, ns | 9.8 | | | ≤ 1000 | DCO bench |
+| MMD | count errors, moduli 12…16 at the corner's top frequency | 0 | 0 | 0 | 0 | `make bench-mmd` (1.25, 1.0, 1.6 GHz), earlier DCO |
 | MMD | clk to DIV delay, ps (spread over moduli) | 265 (0.044) | 345 (0.049) | 208 (0.045) | | `make bench-mmd` |
 | MMD | power at 800 MHz, mW | 0.251 | 0.234 | 0.272 | ≤ 2.5 | `make bench-mmd` |
 | DTC | span, ns | 2.982 | 3.612 | 2.613 | row ≥ 1.7 at ff | DTC bench |
@@ -108,17 +103,27 @@ Swap and model runs:
 | DTC | power at 50 MHz, mW | 0.219 | 0.204 | 0.239 | ≤ 1 | DTC bench |
 | refbuf | output edge, ps | 42.6 | 53.1 | 34.9 | ≤ 80 | `make bench-refbuf` |
 | refbuf | power, mW | 0.023 | 0.021 | 0.025 | ≤ 0.5 | `make bench-refbuf` |
-| TDC | Vernier step Δ from the ring periods, ps | 6.79 | | | ≤ 7 at tt | TDC bench |
-| TDC | step from the calibration fit, ps | 6.68 | 6.82 | | row ≤ 15 at ss | `norsha.tdc.measure_for_loop`, 15 conversions |
-| TDC | codes per lap | 48.0 | 61.2 | | measured, a register | `norsha.tdc.measure_for_loop` |
-| TDC | longest conversion, ns | 6.77 | 7.00 | | ≤ 8 at ss | `norsha.tdc.measure_for_loop` |
-| TDC | power, mW | 1.37 | | | ≤ 3 | TDC bench |
+| TDC | step from the loop bench's 15-conversion fit, ps | TDC_STEP_TT | not measured | not measured | row ≤ 15 at ss | loop bench's fit, 50 ps largest step |
 
-The TDC's own bench does not complete yet (one conversion in 84 reads a counter clock held at
-mid level), so its step and shaping rows are open; see signoff/pending.
+The DCO figures come from the DCO with its plate keepers (runs at the DCO block note's commit);
+the DTC, MMD and refbuf figures are unchanged from their earlier runs. The TDC's own bench does
+not complete (docs/blocks/tdc.md), so its step, shaping and floor rows are open; at ss and ff the
+loop benches' 15-conversion TDC fit fails (a conversion timed out or came early at ss, weights
+out of their registers at ff), see signoff/pending.
+
+## Logic (model)
+
+| figure | value | run |
+|---|---|---|
+| logic bench cases failed, of 22 | 0 | `python3 benches/logic.py`, 97 s |
+| output bits unknown after reset | 0 | reset test in the logic bench |
+| worst search result over 1,944 points (FCW 12.0…16.0 by 0.05, 8 phases) | 0.243 % tt, 0.226 % ss, 0.220 % ff | `make logic-bench-full` |
+| loop delay, reference cycles | 2.001 | `make loop-behav` |
+| settling of a +250 ps step to ±2 TDC steps, cycles (the guard holds the step's code out for 3) | 79 | `make loop-behav` |
+| generic cells after Yosys synthesis | 19,629 | `make logic-synth-check` |
 
 ## Not measured yet
 
 Loop bandwidth, integrated jitter (an estimate from device noise), fractional spurs, lock time
-from a cold start, the model's agreement with the transistors, the monitor's offset reading,
-the logic's bench and flow, and every figure after layout.
+from a cold start, the model's agreement with the transistors, the monitor's offset reading on
+transistors, the logic's flow, timing and power, and every figure after layout.
