@@ -47,8 +47,35 @@ with the reference code before and after each one.
 ### Keepers on the floating plates
 A weak pfet keeper on each switched-off plate removed the drift, but a keeper fast enough to
 settle within a band step loaded the off state and opened gaps of several fine ranges at ss.
-The keepers were taken out; the floating plates stay, with their slow settling written down in
-the DCO note.
+The keepers were taken out then. They are back now as nfet keepers gated at `vbk`, which turn on
+only near the bottom of the ring swing (the notes below).
+
+### The DCO bench's fit and the assembled top ran 1405 ppm apart
+The loop's ten transistor cycles at tt ran 1405 ppm from the fine code fitted on the DCO bench.
+Cause: a switched-off band plate had no DC path, so it kept whatever charge the deck's initial
+operating point gave it, for microseconds. At tt, band 159, fine 40, the DCO read 712.345 MHz from
+a DC operating point and 714.695 MHz from a transient one. The top's drivers and loads read
+within 2 ppm of the bench's in one deck. Fix: keepers (next note). With them the two operating
+points read 657.6284 and 657.6275 MHz, and the cycles bench's open-loop run of the top read
+−15 ppm from the DCO bench's fit at tt (10 ps step).
+
+### Keepers at the supply loaded the ring
+Per-unit keepers with their gates at `vdd` settled the plates, but their channels added a full
+gate cap to each node. The top band fell from 1504 to 1067 MHz at tt, which scales to about
+790 MHz at ss. Fix: the keeper gates go to `vbk`, a little over one keeper threshold above
+ground, from a diode copy of the keeper fed from the bias. The top band is now 1246 MHz at tt and
+923 MHz at ss.
+
+### The carry into band bit 2 was the largest step
+Bit 2 sat on both first-stage nodes (p1, n1). The enable devices make that stage weaker, so a
+femtofarad there adds more to the period. The carry into bit 2 was 1.19 typical steps, and the
+least fine range 2.85 against a median of 3.38. Fix: one bit-1 unit moved from n2 to n1; the
+least fine range at tt is now 3.10.
+
+### A 50 ps time step made the drift wander
+With the DCO bench's second call at a 50 ps cap, the fine LSB at ff read 3.5 % high, and one held
+code's frequency wandered by up to 97 ppm over 1 µs. The 25 ps runs read under 1 ppm. Fix: both
+calls stay at 25 ps.
 
 ## Divider
 
@@ -282,6 +309,29 @@ the DCO note.
   codes, about 1.7 ns) out of the loop filter, and the settling run is 180 cycles; the second
   run held one reading out and read 14.6 ppm (loop bench at tt, schematic TDC). The TDC's own
   fault stays open.
+- **The settling deck's operating point fell to a transient operating point.** Under signoff's
+  ngspice settings gmin and source stepping both fail with the logic's lines at mid-rail at time
+  zero, and the run spent over 15 minutes there. Fix: the decks with the logic start from zero
+  node voltages (uic), and two reset cycles let the circuits settle before the logic acts.
+- **The same start broke the cycles run, then its operating point stalled.** Started with uic
+  at tt before the DCO's plate keepers, the closed loop ran about 2000 ppm fast from its
+  open-loop start code (DIVD 3 to 9 codes earlier each cycle); started from its operating point,
+  the whole top with the logic's lines had no time point after 13 minutes. Fix: the plate
+  keepers (oscillator section), and the cycles run starts with uic again.
+- **A 50 ps step cap slowed the top's ring DCO by 0.5 %.** The open-loop run read 708.78 against
+  712.35 MHz at fine 41 (10 ps). Fix: the top runs, their open-loop run and their TDC fit share
+  one cap (25 ps), so the start code is found on the frequency the run itself simulates.
+- **A shortened TDC calibration traded laps against stages.** Seven of the twelve intervals
+  gave 11.7 ps and 21.7 codes a lap against 7.4 ps and 42.6. Fix: all twelve are kept.
+- **The run helper's one-hour default stopped a 100-cycle settling run at its 86th cycle.** Fix:
+  the loop benches pass a four-hour limit; the bench's `minutes` bounds the run.
+- **The +250 ps step was held out as a misread.** With the half-lap guard, the step's 36 codes
+  (more than half a lap, 21 to 24 codes at tt) were held out for three cycles, and the loop
+  undershot to −14 codes, twice the z-domain loop, with a tail of −5 to −11 codes for some 40
+  cycles. Fix: the settling run takes a +100 ps step (14 codes), inside half a lap.
+- **72 settling cycles were too few for the tail.** With the +100 ps step the phase error ran at
+  −3 to −8 codes from the 27th to the 60th cycle, on the integrator's pace (KP/KI is about 32
+  cycles), and the 18 settled cycles of a 72-cycle run read 53.6 ppm at tt. Fix: 110 cycles.
 - **The cycles run's log was overwritten.** ngspice's log of a deck named `cycles` and the
   logic's `cycles.log` shared one file name in the run folder. Fix: the transistor deck is named
   `transistor`.

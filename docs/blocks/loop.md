@@ -40,23 +40,28 @@ deck of `norsha.tdc` over fifteen conversions, at the largest step of the loop r
 
 **Settling run**: presets with a loaded zero trim, the sync release, two cycles in ALIGN, the
 loop entering TRACK at about the fifth REF edge with its setpoint captured (so the trim cancels
-from the phase error), a +250 ps step of the time error at the TDC pins at the eighth (REF moved
-earlier at the source from there on), settling, and ten cycles after it: 130 reference cycles.
-The z-domain loop with the 2.0-cycle delay at G = 0.080 settles a 250 ps step within two TDC
-steps in 80 cycles; the run at tt (Results) undershot about twice as far and was still 3 to 5
-codes off at its 86th cycle, so the bench runs 130 cycles (not yet run at that length). The 18-cycle zero trim is not run:
-with the setpoint captured it changes no phase error, and the cycles it took are spent on the
-settling. `freq_error_ppm` is the model's frequency averaged from the cycle at which the time
-error has settled within two TDC steps to the end; the bench also prints the time error before
-the step, the step as seen, the settling in cycles, and `codes_held_out`, the codes that the
-logic's guard held out of the filter from TRACK on.
+from the phase error), a +100 ps step of the time error at the TDC pins at the eighth (REF moved
+earlier at the source from there on), settling, and the settled cycles: 110 reference cycles.
+The step is 14 codes at tt, inside half a lap. A +250 ps step (36 codes) is more than half a lap,
+so the logic's guard held it out as a misread for three cycles, and the loop undershot about
+twice as far as the z-domain loop, to −14 codes, with a tail of −5 to −11 codes for some 40
+cycles (tt, stopped at its 86th cycle). With the +100 ps step the tail ran at −3 to −8 codes from
+the 27th to the 60th cycle, at the pace of the integrator (KP/KI is about 32 cycles), and a
+72-cycle run measured 53.6 ppm over its 18 settled cycles at tt, so the run is 110 cycles. The
+18-cycle zero trim is not run: with the setpoint captured it changes no phase error, and the
+cycles it took are spent on the settling. `freq_error_ppm` is the model's frequency averaged
+from the cycle at which the time error has settled within two TDC steps of its final mean to the
+end; the bench also prints the time error before the step, the step as seen, the settling in
+cycles, and `codes_held_out`, the codes that the logic's guard held out of the filter from TRACK
+on.
 
 **Cycles run**: the start codes come from the assembled top (the design review's R5): after the
 fits, an open-loop run of the top, every block on transistors with the logic's lines held at the
 fitted band and fine code, sync released and REF still, measures the DCO's frequency in the top
 from 7 to 23 ns; the fine code for 712.5 MHz follows with the fitted Kdco, and the closed loop
 starts there with a loaded zero trim (its setpoint is captured, so the trim cancels). The last
-ten of its fifteen reference cycles are measured. `cycle_errors` counts cycles in which the DCO
+ten of its fifteen reference cycles are measured. The top runs at a 25 ps largest step (the
+open-loop run and the TDC fit at the same step), from zero node voltages like the settling deck. `cycle_errors` counts cycles in which the DCO
 edges between two DIV edges differ from the modulus on the MMD's pins, cycles in which the TDC
 code has not the sign of the time error at the TDC pins (where that error exceeds two steps), and
 cycles in which the DCO frequency, measured between the REF rise that launches a fine code and
