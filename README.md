@@ -24,23 +24,24 @@ bias (beta multiplier) ──▶ dco (light starving)
 
 Figures from the schematic (hand-written SPICE with junction areas and estimated wire loads)
 or from the behavioural model, each with the run that made it; nothing is drawn or extracted yet.
+Bench runs are `signoff sim signoff/norsha.toml BENCH --corner C` on a 2.0 GHz machine of the
+slower kind, with other jobs running.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest DCO frequency, MHz | ≤ 600 | 376.6 | 246.1 | 576.8 | DCO bench, schematic |
-| highest DCO frequency, MHz | ≥ 800 | 1503.9 | 1117.8 | 2002.9 | DCO bench, schematic |
-| least band overlap, % | ≥ 5 | 63.0 (62.5 in 5 mismatch samples) | 38.9 | 70.5 | DCO bench, schematic |
+| lowest DCO frequency, MHz | ≤ 600 | 365.0 | 239.3 | 557.1 | DCO bench, schematic |
+| highest DCO frequency, MHz | ≥ 800 | 1246.1 | 923.3 | 1664.1 | DCO bench, schematic |
+| least band overlap, % | ≥ 5 | 67.7 (67.2 to 68.0 in 5 mismatch samples) | 53.1 | 75.2 | DCO bench, schematic |
+| DCO drift from 100 ns to 1 µs after a 20-band change, ppm | ≤ 100 | 0.1 | 1.1 | 1.6 | DCO bench, schematic |
 | DTC span, ns | ≥ 1.7 at ff | 2.98 | 3.61 | 2.61 | DTC bench, schematic |
-| TDC step, ps | ≤ 15 at ss | 6.68 | 6.82 | not run | TDC calibration in the loop bench's fit, schematic; the TDC bench itself does not complete |
-| frequency error after the +250 ps step, ppm | ≤ 50 | 14.6 | not run | not run | loop bench, settling run: DTC, TDC and refbuf schematic, DCO and divider model |
-| cycles with a wrong count or sign, of ten | 0 | 0 | not run | not run | loop bench, cycles run: every analog block schematic |
-| analog power, mW | ≤ 22 at tt | 5.53 | | | loop bench, cycles run, schematic |
-| settling of the +250 ps step to ±2 TDC steps, reference cycles | | 70 | | | loop bench, settling run |
-| spread of DIVD − REFCK in the ten transistor cycles, ps | T0 ± 30 | 270 (the cycles ran 1405 ppm from lock) | | | loop bench, cycles run, schematic |
-| loop delay, reference cycles | 1.5 | 1.50 | | | `make loop-behav`, model |
+| TDC step, ps | ≤ 15 at ss | 7.31 | not measured | not measured | the loop bench's 15-conversion TDC fit at a 50 ps step, schematic; the TDC bench does not complete |
+README_LOOP_ROWS
+| logic bench cases failed, of 22; unknown output bits after reset | 0; 0 | 0; 0 | | | logic bench, model |
+| loop delay, reference cycles | 2.0 | 2.001 | | | `make loop-behav`, model |
 
-Figures at tt come from `signoff sim signoff/norsha.toml loop --corner tt` (wall time 36 minutes); the ss and ff loop runs have not finished yet. The loop bandwidth, jitter, spurs, lock time from a cold start, the model's agreement with the
-transistors and the monitor are not built yet.
+README_LOOP_TEXT The loop bandwidth, jitter, spurs, lock time from a cold start,
+the model's agreement with the transistors, the monitor's offset on transistors, the logic's
+flow and the drawn TDC core are not built yet.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in
 `signoff/pending`; the datasheet (docs/datasheet.md) gives every figure with its corner and
@@ -60,9 +61,12 @@ python3 -m pip install -r requirements.txt && make loop-tt   # the closed loop a
 python3 -m pip install -r requirements.txt && make check     # the tests: measurements, RTL benches, model precision
 ```
 
-`make loop-tt` takes about 40 minutes and writes `build/loop_lock_tt.png`.
-`bash .ci/run` does what CI does: installs the Python packages, builds the model and the
-logic, runs `make check`, then `signoff run signoff/norsha.toml`, and prints `signoff/pending`.
+`make loop-tt` takes about 70 minutes on a 2.0 GHz machine and writes `build/loop_lock_tt.png`;
+`make cycles-tt` runs the ten transistor cycles and the power, and `make logic-bench` the
+logic's bench. `bash .ci/run` does what CI does: installs the Python packages, builds the model
+and the logic, runs `make check`, then `signoff run` on signoff/norsha.toml and, beside it, on
+signoff/tdc.toml (the TDC core's own configuration), and prints each bench run's wall time,
+`signoff/pending` and its whole wall time.
 
 ## Layout of the project
 

@@ -37,7 +37,19 @@ fcnt0 stap2 stap1 stap0 ftap2 ftap1 ftap0 vdd vss` (raw width 18, MSB first as l
 - `clear` (rising edge): a 1 ns internal pulse runs both rings with node 0 held low, so both
   settle to nodes 0,1,0, and clears the counters. The readout raises it in REFCK's low half.
 
-## Sizes and why (circuits/tdc.spice)
+## Cells
+
+The TDC is two leaf cells and the level above them. `tdc_core` (circuits/tdc_core.spice) holds
+the two gated rings, their arbiters, the catch node and the ring enables: the part that will be
+drawn in Magic and checked in its own analog configuration (signoff/tdc.toml, with `layout = ""`
+until it is drawn). `tdc_ctl` (circuits/tdc_ctl.spice) holds the START buffer, the zero-mode
+selector, the STOP delay and flip-flop, the early flip-flop, the clear pulse timer and the ripple
+counters, and stays schematic. The level above, `tdc` (circuits/tdc.spice), joins them with an
+estimated 2 fF on each of the four lines between them and keeps the port list of before; decks
+add it, and any leaf that their netlist lacks, with `norsha.spice.level_includes`. The split moved
+no device.
+
+## Sizes and why (circuits/tdc_core.spice, circuits/tdc_ctl.spice)
 
 | part | size | reason |
 |---|---|---|
@@ -110,6 +122,19 @@ when the lead is 62–71 ps at the last fast edge, the enables 193–211 ps late
 bench's first 19 conversions); before the
 armed node, one conversion whose fast ring started just past the slow edge caught at once
 at a lead of about 90 ps, half a stage late.
+
+## An attempt at the held node, not taken
+
+Schmitt stages on every ring node (a minimum inverter, a Schmitt inverter and a driver a node,
+the Schmitt output both the raw tap and, for node 0, the counter clock), a set-reset latch on
+`caught` reset 0.34 ns after the next START rise, a clear pulse that starts four long inverters
+after its request, and an early flag from the delayed STOP were tried against R3 and R2 of the
+design review. In a 20-conversion run at tt the count and the tap agreed in 36 of 36
+ring-conversions, and a 40 ns hold at ss, 125 °C kept the raw word. But single conversions read
+up to 15 steps off the fitted line (some stopped one to three stages off the usual phase, cause
+not traced), the 15-conversion calibration read 5.95, 10.40 and 6.26 ps at tt, ss and ff, and the
+loop bench's settling run ran about 55 s a reference cycle at tt against 20.5 s with the TDC as it
+is. It was not taken; docs/failures.md keeps its faults.
 
 ## Unmet, with their reason
 
