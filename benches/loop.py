@@ -30,8 +30,10 @@ RUN_TIMEOUT_S = 4 * 3600
 # for three cycles and the loop undershot twice as far as the z-domain loop, with a tail of
 # -5 to -11 codes for some 40 cycles (tt, stopped at its 86th cycle). With the +100 ps step the
 # tail still ran at -3 to -8 codes from the 27th to the 60th cycle, and 72 cycles measured
-# 53.6 ppm over the 18 settled ones (tt), so the run is 110 cycles
-SETTLE_CYCLES = 110
+# 53.6 ppm over the 18 settled ones (tt); 110 cycles settled 90 cycles after the step and read
+# 56.5 ppm over the 12 settled ones, the phase still creeping back on the integrator's time
+# constant, so the run is 150 cycles (not yet run at that length)
+SETTLE_CYCLES = 150
 STEP_CYCLE = 8
 STEP_PS = 100.0
 # the cost runs (--profile): short settling runs, per block and without the logic

@@ -35,11 +35,13 @@ slower kind, with other jobs running.
 | DCO drift from 100 ns to 1 µs after a 20-band change, ppm | ≤ 100 | 0.1 | 1.1 | 1.6 | DCO bench, schematic |
 | DTC span, ns | ≥ 1.7 at ff | 2.98 | 3.61 | 2.61 | DTC bench, schematic |
 | TDC step, ps | ≤ 15 at ss | 7.31 | not measured | not measured | the loop bench's 15-conversion TDC fit at a 50 ps step, schematic; the TDC bench does not complete |
-README_LOOP_ROWS
+| frequency error after a +100 ps step, ppm | ≤ 50 | 56.47 (110 cycles: missed; the bench now runs 150) | fit fails | fit fails | loop bench, settling run: refbuf, DTC and TDC schematic, DCO and divider model |
+| cycles with a wrong count or sign, of ten | 0 | not measured | fit fails | not ended | cycles bench: every analog block schematic |
+| analog power, mW | ≤ 22 at tt | not measured | | | cycles bench, schematic |
 | logic bench cases failed, of 22; unknown output bits after reset | 0; 0 | 0; 0 | | | logic bench, model |
 | loop delay, reference cycles | 2.0 | 2.001 | | | `make loop-behav`, model |
 
-README_LOOP_TEXT The loop bandwidth, jitter, spurs, lock time from a cold start,
+The tt loop figures come from `signoff sim signoff/norsha.toml loop --corner tt` (59 minutes) and `... cycles --corner tt` (not ended); at ss and ff the benches' 15-conversion TDC fits fail. The loop bandwidth, jitter, spurs, lock time from a cold start,
 the model's agreement with the transistors, the monitor's offset on transistors, the logic's
 flow and the drawn TDC core are not built yet.
 

@@ -76,7 +76,19 @@ FCW_LO (and GAIN) first and FCW_HI last.
 
 ## Loop
 
-LOOP_SECTION
+The loop is checked in the specification's two-run form (docs/blocks/loop.md), FCW 14.25, at tt; at ss and ff the benches' TDC fits fail (signoff/pending).
+
+| figure | tt | run |
+|---|---|---|
+| frequency error from the settled cycle to the end, ppm | 56.47 (row ≤ 50: missed; the bench now runs 150 cycles) | loop bench, settling run, 110 cycles |
+| settling of the +100 ps step to ±2 TDC steps of the final phase, cycles | 90 | loop bench |
+| step seen at the TDC pins, ps | 94.2191 | loop bench |
+| peak-to-peak time error over the last ten cycles, ps | 14.4586 | loop bench |
+| codes held out by the guard | 0 | loop bench |
+| wall time | 59 minutes (693 points and 28.4 s a cycle) | loop bench |
+
+
+The cycles bench at tt: not measured by the present bench: its tt run ended at the 12th of 15 cycles at the bench's former 40 minutes, and a second run did not end within the session; the earlier single loop bench read 0 cycle errors and 5.53 mW. In the stopped run the loop entered TRACK at the fourth cycle from the top's open-loop start code (fine 38 against 37.6 at 25 ps) and its codes ran 11, 9, 3, 3, 1, −2, −9, −11 with the fine code 39, 39, 38, 38, 38, 38, 37, 37, each move of the sign of the code.
 
 ## Blocks (schematic)
 
@@ -103,7 +115,7 @@ LOOP_SECTION
 | DTC | power at 50 MHz, mW | 0.219 | 0.204 | 0.239 | ≤ 1 | DTC bench |
 | refbuf | output edge, ps | 42.6 | 53.1 | 34.9 | ≤ 80 | `make bench-refbuf` |
 | refbuf | power, mW | 0.023 | 0.021 | 0.025 | ≤ 0.5 | `make bench-refbuf` |
-| TDC | step from the loop bench's 15-conversion fit, ps | TDC_STEP_TT | not measured | not measured | row ≤ 15 at ss | loop bench's fit, 50 ps largest step |
+| TDC | step from the loop bench's 15-conversion fit, ps | 7.31 | not measured | not measured | row ≤ 15 at ss | loop bench's fit, 50 ps largest step |
 
 The DCO figures come from the DCO with its plate keepers (runs at the DCO block note's commit);
 the DTC, MMD and refbuf figures are unchanged from their earlier runs. The TDC's own bench does

@@ -17,7 +17,7 @@ and the others are the sign-off benches on the schematic.
 
 | id | failing case | fix | test or run | status |
 |---|---|---|---|---|
-| O1 | At FCW 14.25 the modulus and the DTC code launched together act on DIV edges one cycle apart, so each edge carries (α − c)·Tdco. | Residue pipeline: at REF fall n the modulus N + c(n+2) and the DTC code g·r(n+1); the residue is kept three deep now that the code is registered at the fall after its edge. | Logic bench at 14.25, 14.5 and 12 + 1/64 with LMS off; ten transistor cycles at 14.25 within T0 ± 30 ps (cycles bench); a planted logic fault. | Logic bench: passing (edges within 11.8, 7.5 and 7.7 ps of T0 against 14 ps). Transistors: CYCLES_O1. The planted fault is not built yet (faults). |
+| O1 | At FCW 14.25 the modulus and the DTC code launched together act on DIV edges one cycle apart, so each edge carries (α − c)·Tdco. | Residue pipeline: at REF fall n the modulus N + c(n+2) and the DTC code g·r(n+1); the residue is kept three deep now that the code is registered at the fall after its edge. | Logic bench at 14.25, 14.5 and 12 + 1/64 with LMS off; ten transistor cycles at 14.25 within T0 ± 30 ps (cycles bench); a planted logic fault. | Logic bench: passing (edges within 11.8, 7.5 and 7.7 ps of T0 against 14 ps). Transistors: the cycles bench's ten cycles at tt are not measured by the present bench: its tt run ended at the 12th of 15 cycles at the bench's former 40 minutes, and a second run did not end within the session; the earlier single loop bench read 0 cycle errors and 5.53 mW. The planted fault is not built yet (faults). |
 | O2 | Zero trim with START = STOP reads the catch-up latency, not zero. | Fixed delay in STOP after the zero-mode selector; trim = mean of 16 codes after 2 discarded. | TDC bench: floor and zero-mode mean against the line; loop bench monitor at −5, 0, +5 steps. | Failing (listed): the TDC bench does not complete (see R3), so neither figure is measured. The monitor is built; its transistor run is not (monitor_offset). |
 | O3 | A 20 °C warm-up drives the fine code to its rail and LOL restarts the search. | Band re-centring in TRACK; fine range ≥ 3 band steps. | Model temperature ramp at tt and ss. | Re-centring built: the logic's top RTL bench with B written 40 % large hopped twice and never left TRACK or LOCK (model). The model's temperature ramp is not built yet (model bench). Fine range: see R8. |
 | O4 | A 15-step phase step compared over 140 cycles gives 20 % disagreement from quantisation alone. | +250 ps step, 55 cycles, model preset from the transistor state. | Model against itself with the residue half a step apart. | Not built yet (model bench). The settling run now takes a +100 ps step (see R6). |
@@ -30,7 +30,7 @@ and the others are the sign-off benches on the schematic.
 | B1 | Range margins at ss and ff before the passives' corners and layout. | tt target 400–1250 MHz; MMD ≥ 1.6 GHz at ff. | DCO bench at tt, ss, ff; stress run at ss with every cw_* ×1.25. | Passing: fmin 365.0, 239.3, 557.1 MHz and fmax 1246.1, 923.3, 1664.1 MHz at tt, ss, ff (DCO bench, schematic, with the plate keepers of R5); stress run fmax 911.2 MHz (`make stress-dco`). |
 | B2 | FCW 12.0 at ff: a search ending a band low can't be reached by fine. | Equal windows, fine parked at 20, fine range ≥ 3 band steps. | Model lock time at ff for FCW 12.0. | The search passes at ff over the whole grid (see L1). Fine range at ss is short (R8); the model's lock time is not built yet. |
 | B3 | A 2.5 % g error and a ±10 ps DTC bow give −28 dBc at 15 + 1 − 2⁻⁷. | \|Δg/g\| ≤ 1 %, INL ≤ ±5 ps. | spur.py at tt, ss, ff. | Not built yet (model bench). DTC INL after the gain fit: 3.20, 6.98, 2.68 ps at tt, ss, ff (DTC bench, schematic): ss misses ±5 ps. |
-| B4 | TDC step 10 ps at tt became 13 ps at ss; extraction slows stages more. | Δ ≤ 7 ps at tt on schematic (≤ 9 at ss). | TDC bench at tt and ss; extracted core with five seeds. | The TDC bench does not complete (R3); the loop bench's 15-conversion fit reads LOOP_STEP. The extracted core is not drawn yet. |
+| B4 | TDC step 10 ps at tt became 13 ps at ss; extraction slows stages more. | Δ ≤ 7 ps at tt on schematic (≤ 9 at ss). | TDC bench at tt and ss; extracted core with five seeds. | The TDC bench does not complete (R3); the loop bench's 15-conversion fit reads 7.31 ps at tt (50 ps largest step, schematic); at ss a conversion of that fit times out or comes early. The extracted core is not drawn yet. |
 | B5 | The loop bench redoes the model fit and 3 µs of transistors: it times out. | Fit only what is compared; two-run form. | Each bench's wall time. | Superseded by R6 and R9. |
 
 ## Second review
@@ -51,7 +51,7 @@ and the others are the sign-off benches on the schematic.
 | R3 | A ring held with node 0 at mid level: counter and captured tap decide differently, a lap off. | One decision of the node for counter and readout; counts held 40 ns at ss, 125 °C; the logic's guard. | TDC bench of 200 conversions with misreads printed; the loop bench prints the codes held out. | Guard built: a code more than half a lap from the last taken one is held out, counted (status 0x14, `codes_held_out`) and clears the rings (readout vectors with lap misreads). The TDC's own fix is open (tdc_lap_misread): Schmitt stages on the taps made count and tap agree in 36 of 36 ring-conversions but left single conversions up to 15 steps off the line and slowed the loop's run 2.7×, so they were not taken. |
 | R4 | After the sync release the first DIVD lands 0.4–3.0 ns from T0; the settling run moved REF. | First modulus N − k after sync; the loop benches start from the real release. | Model cold start from 8 phases; transistor loop from the real release. | Built: the loop benches release sync on a REF edge with N − k from the fitted DTC delay, REF on its grid, and the logic takes the phase found on entering TRACK as its setpoint. The logic bench's searches run from 8 start phases (model). The model's cold start is not built yet. |
 | R5 | The ten transistor cycles ran 1405 ppm from the DCO bench's fit; a switched-off plate floats. | A DC path for each switched-off plate; the start codes from the assembled top. | DCO drift from 100 ns to 1 µs after a 20-band change; ten cycles within T0 ± 30 ps. | Fixed: keepers gated at `vbk` tie each off plate to its ring node; drift 0.1, 1.1, 1.6 ppm at tt, ss, ff (DCO bench, schematic). The 1405 ppm came from the floating plates' charge at the operating point: the same code read 712.345 MHz from a DC and 714.695 MHz from a transient operating point before the keepers, and 1.4 ppm apart with them. The cycles bench takes its start code from an open-loop run of the top. |
-| R6 | The settling run took about 10 s a cycle at tt and did not end at ss and ff within 70 minutes. | Measure where the points go and cut; a whole-transistor run of at most 80 cycles, two runs where a corner measures over 30 minutes. | The loop bench prints its wall time and points. | Measured (docs/blocks/loop.md): on this 2.0 GHz machine the settling run takes 20 to 47 s a reference cycle at a 50 ps cap and the whole top 3.4 minutes a cycle at 10 ps, so the two-run form stands. The settling run is now 72 cycles with a +100 ps step inside half a lap. LOOP_TIME |
+| R6 | The settling run took about 10 s a cycle at tt and did not end at ss and ff within 70 minutes. | Measure where the points go and cut; a whole-transistor run of at most 80 cycles, two runs where a corner measures over 30 minutes. | The loop bench prints its wall time and points. | Measured (docs/blocks/loop.md): on this 2.0 GHz machine the settling run takes 20 to 47 s a reference cycle at a 50 ps cap and the whole top 3.4 minutes a cycle at 10 ps, so the two-run form stands. The settling run is now 72 cycles with a +100 ps step inside half a lap. At tt the loop bench took 59 minutes and the cycles bench not ended. |
 | R7 | Model agreement against a settling run whose oscillator is the model compares the model with itself. | Compare against the whole-transistor response or name the run. | `model_agreement` at every corner. | Not built yet (model bench). |
 | R8 | Fine range 2.70 band steps at tt and 1.64 at ss against 3. | More fine reach, or finer low band steps. | DCO bench: least fine range at each corner. | Failing at ss (dco_fine_range): 3.10, 2.13, 4.03 band steps at tt, ss, ff (DCO bench, schematic), after three recorded attempts; at ss the MIM band unit is at its high corner and the gate-cap fine unit is not. |
-| R9 | CI ran 89 minutes on a slower machine and ended SIGNOFF FAIL: the benches hit their `minutes`. | Whole CI ≤ 30 minutes and each bench's `minutes` ≥ 4× its wall time, on the machine where measured. | `.ci/run` prints each bench run's wall time and the whole. | Printing built. The budgets are not met (ci_time): this session's machine is of the slower kind, where the DCO bench takes 8 to 13 minutes a corner, the TDC bench does not complete in its 16, and the loop and cycles benches take CI_LONG. |
+| R9 | CI ran 89 minutes on a slower machine and ended SIGNOFF FAIL: the benches hit their `minutes`. | Whole CI ≤ 30 minutes and each bench's `minutes` ≥ 4× its wall time, on the machine where measured. | `.ci/run` prints each bench run's wall time and the whole. | Printing built. The budgets are not met (ci_time): this session's machine is of the slower kind, where the DCO bench takes 8 to 13 minutes a corner, the TDC bench does not complete in its 16, and the loop and cycles benches take 59 minutes and not ended at tt. |

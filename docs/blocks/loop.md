@@ -41,13 +41,13 @@ deck of `norsha.tdc` over fifteen conversions, at the largest step of the loop r
 **Settling run**: presets with a loaded zero trim, the sync release, two cycles in ALIGN, the
 loop entering TRACK at about the fifth REF edge with its setpoint captured (so the trim cancels
 from the phase error), a +100 ps step of the time error at the TDC pins at the eighth (REF moved
-earlier at the source from there on), settling, and the settled cycles: 110 reference cycles.
+earlier at the source from there on), settling, and the settled cycles: 150 reference cycles.
 The step is 14 codes at tt, inside half a lap. A +250 ps step (36 codes) is more than half a lap,
 so the logic's guard held it out as a misread for three cycles, and the loop undershot about
 twice as far as the z-domain loop, to −14 codes, with a tail of −5 to −11 codes for some 40
 cycles (tt, stopped at its 86th cycle). With the +100 ps step the tail ran at −3 to −8 codes from
 the 27th to the 60th cycle, at the pace of the integrator (KP/KI is about 32 cycles), and a
-72-cycle run measured 53.6 ppm over its 18 settled cycles at tt, so the run is 110 cycles. The
+72-cycle run measured 53.6 ppm over its 18 settled cycles at tt and a 110-cycle run 56.5 ppm over its 12 (the phase still creeping back), so the run is 150 cycles, not yet run at that length. The
 18-cycle zero trim is not run: with the setpoint captured it changes no phase error, and the
 cycles it took are spent on the settling. `freq_error_ppm` is the model's frequency averaged
 from the cycle at which the time error has settled within two TDC steps of its final mean to the
@@ -101,7 +101,9 @@ codes a lap at 50 ps against 7.40 ps and 42.6 at 10 ps, outside signoff), so eac
 TDC at the largest step of its own loop run. A ring oscillator reads slow as the square of the
 cap (the DCO's block note: −0.44 % at 50 ps), which the open-loop run of the top showed as
 −5,218 ppm at 50 ps against −215 ppm at 10 ps (708.78 and 712.35 MHz at fine 41): the cycles
-bench runs the top, its open-loop run and its TDC fit at 10 ps (about −0.02 %). At 20 ps its TDC
+bench now runs the top, its open-loop run and its TDC fit at one 25 ps cap, on which the start
+code is found, so the loop starts on the frequency the run itself simulates (the open-loop run at
+tt read −1,523 ppm from FCW at 25 ps where it read −15 ppm from the DCO bench's fit at 10 ps). At 20 ps its TDC
 fit stopped at tt with "timestep too small" at the clear input's source.
 
 Under signoff's ngspice settings the operating point of the settling deck fails gmin and source
@@ -110,37 +112,37 @@ point, which ran past 15 minutes; the decks with the logic therefore start from 
 voltages with the supplies on (`uic`), and the two reset cycles let the circuits settle before
 the logic acts. The open-loop run keeps its operating point, found by source stepping.
 
-## Results at tt
+## Results
 
-No figure of the present benches is recorded yet: neither run at tt with the present logic
-(2.0-cycle loop delay, ALIGN release with N − k, half-lap guard) reached its end.
+Runs of the benches as committed, `signoff sim signoff/norsha.toml BENCH --corner C --samples 0
+-j 1` on the 2.0 GHz machine with two to eight other ngspice jobs; refbuf, DTC and TDC schematic
+in the settling run, with the DCO and divider as the fitted model; every block schematic in the
+cycles run.
 
-- **Settling run** (the loop bench's deck at tt with the fits its signoff run had printed: band
-  159, f(32) 710.850 MHz, Kdco 190.0 kHz, DTC step 2.916 ps, D0 1.696 ns, TDC step 7.313 ps at
-  50 ps steps, weights 0xf14a 0x2cd2; run outside signoff's time limit with its ngspice settings;
-  refbuf, DTC and TDC schematic, DCO and divider model). ngspice's default limit of an hour in
-  the run helper stopped it at its 86th of 100 cycles, about 40 s a cycle, before the waveforms
-  were written; the bench now sets a longer limit. Its cycle log: TRACK from the fourth cycle with
-  the captured setpoint; the +250 ps step read 29 codes at the eighth, was held out by the guard
-  for three codes and entered at the eleventh (33 codes); the phase error crossed zero by cycle 27
-  with the fine code from 41 to 45 and back, undershot to −14 codes (about −100 ps) at cycle 40,
-  stayed between −5 and −11 codes to cycle 72 and between −5 and +5 codes from cycle 73 to 86.
-  The guard's one hit was the step itself. It had not settled within two TDC steps by cycle 86, so a
-  100-cycle run would have failed the bench's settling check: the undershoot is about twice the
-  z-domain loop's −50 ps, and its recovery slower. The lock figure from the earlier form (180
-  cycles, 1.5-cycle loop delay, zero trim, moved REF) stands at 14.6 ppm; `docs/plots/
-  loop_lock_tt.png` is that run's plot.
-- **Cycles run** (the cycles bench at tt, run outside signoff's time limit with its header,
-  netlist and ngspice settings; every block schematic). Fits at 10 ps steps: TDC weights 0xf4dc
-  0x2bae; the open-loop run of the top put fine 41 at 712.2843 MHz (−303 ppm from FCW, −387 ppm
-  from the DCO bench's fit there), so the loop started at fine 42. Started from zero node
-  voltages (uic), the closed loop then ran about 2000 ppm fast: DIVD came 3 to 9 codes earlier
-  each cycle from TRACK (codes 0, −3, −4, −12, −21, −24, −31 in cycles 4 to 10, the fine code
-  pulled from 42 to 38, each correction of the right sign). The likely cause, not yet checked
-  by a run: from zero node voltages the DCO's switched-off band plates and the bias start far
-  from their DC state, which the open-loop run, started from its operating point, does not share;
-  the cycles run now starts from its operating point again. It was stopped at its tenth cycle (3.4 minutes a cycle at 10 ps steps): no count, power
-  or spread figure.
+| figure | tt | run |
+|---|---|---|
+| frequency error from the settled cycle to the end, ppm | 56.47 (row ≤ 50: missed) | loop bench, settling run, 110 cycles |
+| settling of the +100 ps step to ±2 TDC steps of the final phase, cycles | 90 | loop bench |
+| step seen at the TDC pins, ps | 94.2191 | loop bench |
+| peak-to-peak time error over the last ten cycles, ps | 14.4586 | loop bench |
+| codes held out by the guard | 0 | loop bench |
+| wall time | 59 minutes (693 points and 28.4 s a cycle) | loop bench |
+
+
+The cycles bench at tt: not measured by the present bench: its tt run ended at the 12th of 15 cycles at the bench's former 40 minutes, and a second run did not end within the session; the earlier single loop bench read 0 cycle errors and 5.53 mW. In the stopped run the loop entered TRACK at the fourth cycle from the top's open-loop start code (fine 38 against 37.6 at 25 ps) and its codes ran 11, 9, 3, 3, 1, −2, −9, −11 with the fine code 39, 39, 38, 38, 38, 38, 37, 37, each move of the sign of the code.
+
+At ss the TDC's 15-conversion calibration in both benches' fits has a conversion that times out
+or comes early (at the settling run's 50 ps step and at the top's 25 ps step), and at ff the
+settling run's fit gives readout weights outside their registers, so neither bench reaches its
+closed-loop run at ss, nor the settling bench at ff. The cycles bench at ff passed its fits
+(band 82, Kdco 157.6 kHz, TDC step 4.52 ps) and its open-loop run of the top had not ended after
+20 minutes from its operating point. These are listed in signoff/pending.
+
+Earlier, on the way: a 72-cycle settling run at tt read 53.6 ppm over its 18 settled cycles
+(settled 46 cycles after the +100 ps step, fits 586 s, 695 points and 31.4 s a cycle, 2843 s in
+all), which set the run's 110 cycles; a 100-cycle run with the +250 ps step was stopped at its
+86th cycle, still 3 to 5 codes off; a cycles run from the top's operating point had no time point
+after 13 minutes, and one at 10 ps from zero node voltages ran 3 minutes a reference cycle.
 
 ## Swap runs
 
