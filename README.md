@@ -36,12 +36,12 @@ slower kind, with other jobs running.
 | DTC span, ns | ≥ 1.7 at ff | 2.98 | 3.61 | 2.61 | DTC bench, schematic |
 | TDC step, ps | ≤ 15 at ss | 7.31 | not measured | not measured | the loop bench's 15-conversion TDC fit at a 50 ps step, schematic; the TDC bench does not complete |
 | frequency error after a +100 ps step, ppm | ≤ 50 | 56.47 (110 cycles: missed; the bench now runs 150) | fit fails | fit fails | loop bench, settling run: refbuf, DTC and TDC schematic, DCO and divider model |
-| cycles with a wrong count or sign, of ten | 0 | not measured | fit fails | not ended | cycles bench: every analog block schematic |
-| analog power, mW | ≤ 22 at tt | not measured | | | cycles bench, schematic |
+| cycles with a wrong count or sign, of ten | 0 | 4 (4 signs, 0 counts: missed) | fit fails | not ended | cycles bench: every analog block schematic |
+| analog power, mW | ≤ 22 at tt | 5.53 | | | cycles bench, schematic |
 | logic bench cases failed, of 22; unknown output bits after reset | 0; 0 | 0; 0 | | | logic bench, model |
 | loop delay, reference cycles | 2.0 | 2.001 | | | `make loop-behav`, model |
 
-The tt loop figures come from `signoff sim signoff/norsha.toml loop --corner tt` (59 minutes) and `... cycles --corner tt` (not ended); at ss and ff the benches' 15-conversion TDC fits fail. The loop bandwidth, jitter, spurs, lock time from a cold start,
+The tt loop figures come from `signoff sim signoff/norsha.toml loop --corner tt` (59 minutes) and `... cycles --corner tt` (38 minutes: 4 sign errors, 0 count errors, 5.53 mW, largest distance from T0 128 ps, 677 ppm); at ss and ff the benches' 15-conversion TDC fits fail. The loop bandwidth, jitter, spurs, lock time from a cold start,
 the model's agreement with the transistors, the monitor's offset on transistors, the logic's
 flow and the drawn TDC core are not built yet.
 

@@ -88,7 +88,7 @@ The loop is checked in the specification's two-run form (docs/blocks/loop.md), F
 | wall time | 59 minutes (693 points and 28.4 s a cycle) | loop bench |
 
 
-The cycles bench at tt: not measured by the present bench: its tt run ended at the 12th of 15 cycles at the bench's former 40 minutes, and a second run did not end within the session; the earlier single loop bench read 0 cycle errors and 5.53 mW. In the stopped run the loop entered TRACK at the fourth cycle from the top's open-loop start code (fine 38 against 37.6 at 25 ps) and its codes ran 11, 9, 3, 3, 1, −2, −9, −11 with the fine code 39, 39, 38, 38, 38, 38, 37, 37, each move of the sign of the code.
+The cycles bench at tt (38 minutes, 25 ps cap): 4 cycle errors (4 corrections of the wrong sign, 0 count errors: row missed), 5.53 mW analog power (row met), largest distance from T0 128.2 ps (outside O1's 30), 677 ppm over the ten cycles; the loop was still pulling in from its start code. In the stopped run the loop entered TRACK at the fourth cycle from the top's open-loop start code (fine 38 against 37.6 at 25 ps) and its codes ran 11, 9, 3, 3, 1, −2, −9, −11 with the fine code 39, 39, 38, 38, 38, 38, 37, 37, each move of the sign of the code.
 
 ## Blocks (schematic)
 
