@@ -332,6 +332,11 @@ calls stay at 25 ps.
 - **72 settling cycles were too few for the tail.** With the +100 ps step the phase error ran at
   −3 to −8 codes from the 27th to the 60th cycle, on the integrator's pace (KP/KI is about 32
   cycles), and the 18 settled cycles of a 72-cycle run read 53.6 ppm at tt. Fix: 110 cycles.
+- **The cycles run at tt read four corrections of the wrong sign (open).** Started from the
+  top's open-loop start code at a 25 ps step with uic, the ten measured cycles ran 677 ppm from
+  FCW with DIVD up to 128 ps from the captured T0, the loop still pulling in, and four cycles
+  failed the bench's sign check (0 count errors, 5.53 mW). Cause not traced: the open-loop start
+  code comes from a run started at its operating point while the closed run starts with uic.
 - **The cycles run's log was overwritten.** ngspice's log of a deck named `cycles` and the
   logic's `cycles.log` shared one file name in the run folder. Fix: the transistor deck is named
   `transistor`.
