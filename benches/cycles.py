@@ -25,9 +25,13 @@ from norsha import dco, loop, measure, spice  # noqa: E402
 # configuration, which bound the run; run_ngspice's default of an hour stopped a 100-cycle
 # settling run at tt at its 86th cycle
 RUN_TIMEOUT_S = 4 * 3600
-# reference cycles of the transistor run: two in reset, the sync release, two for the first DIV
-# edge with the loaded trim, then the ten measured
-CYCLES_RUN = 15
+# reference cycles of the transistor run: two in reset, the sync release, ALIGN until the TDC
+# has given three codes since its last clear (TRACK from about the sixth edge), then the ten
+# measured, from the eighth edge on. At tt the DCO in the top ran 1,480 ppm slow of the DCO
+# bench's fit for its first cycles after the enable and the band load and settled at about
+# -970 ppm some 100 ns later (a 15-cycle run whose measured cycles began at the fifth edge, with
+# four corrections of the wrong sign while the loop followed), so the measured ten start after it
+CYCLES_RUN = 18
 
 
 def main():

@@ -23,17 +23,17 @@ from norsha import dco, loop, measure, spice  # noqa: E402
 # configuration, which bound the run; run_ngspice's default of an hour stopped a 100-cycle
 # settling run at tt at its 86th cycle
 RUN_TIMEOUT_S = 4 * 3600
-# REF cycles of the settling run: reset for two, the sync release, two cycles in ALIGN with the
-# loaded trim, TRACK from about the fifth, the step at REF edge STEP_CYCLE, then settling at the
-# 1 MHz bandwidth and the settled cycles. The step is +100 ps, about 14 codes at tt, inside half a
-# lap: a +250 ps step (36 codes) is more than half a lap, so the guard held it out as a misread
-# for three cycles and the loop undershot twice as far as the z-domain loop, with a tail of
-# -5 to -11 codes for some 40 cycles (tt, stopped at its 86th cycle). With the +100 ps step the
-# tail still ran at -3 to -8 codes from the 27th to the 60th cycle, and 72 cycles measured
-# 53.6 ppm over the 18 settled ones (tt); 110 cycles settled 90 cycles after the step and read
-# 56.5 ppm over the 12 settled ones, the phase still creeping back on the integrator's time
-# constant, so the run is 150 cycles (not yet run at that length)
-SETTLE_CYCLES = 150
+# REF cycles of the settling run: reset for two, the sync release, ALIGN with the loaded trim
+# until the TDC has given three codes since its last clear, TRACK from about the fifth, the step
+# at REF edge STEP_CYCLE, then settling at the 1 MHz bandwidth and the frequency window
+# (norsha.loop.SETTLE_AFTER_STEP and SETTLE_WINDOW: 85 and 32 cycles). The step is +100 ps,
+# about 14 codes at tt, inside half a lap: a +250 ps step (36 codes) is more than half a lap, so
+# the guard held it out as a misread for three cycles and the loop undershot twice as far as the
+# z-domain loop, with a tail of -5 to -11 codes for some 40 cycles (tt, stopped at its 86th
+# cycle). Runs of 72 and 110 cycles measured 53.6 and 56.5 ppm from the settled cycle to the end
+# (tt, 18 and 12 cycles), and a 150-cycle run met the row: the tail returns at the pace of the
+# loop's envelope (25 cycles), so the window now starts 85 cycles after the step
+SETTLE_CYCLES = 8 + loop.SETTLE_AFTER_STEP + loop.SETTLE_WINDOW + 1
 STEP_CYCLE = 8
 STEP_PS = 100.0
 # the cost runs (--profile): short settling runs, per block and without the logic

@@ -222,12 +222,15 @@ class Fit:
 
 
 # The loop's TDC calibration, as norsha.tdc.measure_for_loop makes it: two warm-up conversions,
-# twelve over about ten laps (the last clears the rings after it) and one in zero mode from
+# eleven over about ten laps (the last clears the rings after it) and one in zero mode from
 # cleared rings. Seven of these intervals alone (0.15 ns to 3 ns in even steps, 50 ps steps)
-# gave 11.7 ps and 21.7 codes a lap at tt; all twelve gave 7.18 ps and 46.0 (50 ps steps) and
-# 7.40 ps and 42.6 (10 ps steps). The loop runs use the same largest step as their fit, so the
-# weights match the TDC as those runs simulate it.
-TDC_CALIBRATION_NS = [0.05, 0.15, 0.30, 0.60, 1.00, 1.50, 2.00, 2.50, 3.00, 0.45, 1.25, 2.25]
+# gave 11.7 ps and 21.7 codes a lap at tt; twelve, with 0.05 ns first, gave 7.18 ps and 46.0
+# (50 ps steps) and 7.40 ps and 42.6 (10 ps steps). At ss the TDC read 0.05 ns as an early
+# conversion (STOP before START: below its floor there), which leaves the rings in no known
+# state and stopped both loop benches' fits, so the list starts at 0.15 ns; the loop never works
+# below a few hundred ps. The loop runs use the same largest step as their fit, so the weights
+# match the TDC as those runs simulate it.
+TDC_CALIBRATION_NS = [0.15, 0.30, 0.60, 1.00, 1.50, 2.00, 2.50, 3.00, 0.45, 1.25, 2.25]
 
 
 def tdc_fit(header, netlist, folder, max_step_s=MAX_STEP_S):
@@ -635,6 +638,33 @@ def rising(table, name, vdd):
     return measure.crossings(table["time"], table[name], vdd / 2, "rise")
 
 
+# The settling run's frequency error (NORSHA specification, section 12: the frequency error over
+# the last reference cycles, once the initial phase error has settled). The loop's envelope
+# decays as exp(-G*fref*t/2) at the gains of `gains` (G = 0.080: a time constant of 25 reference
+# cycles), so a +100 ps step falls below half a TDC step (3.5 ps, a factor of 29) in 3.4 time
+# constants, 85 cycles; the window of SETTLE_WINDOW cycles (eight periods of FCW 14.25's DTC
+# codes) starts no earlier. Over it the
+# frequency error is the least-squares slope of the time error at the TDC pins, one value a
+# reference cycle: the TDC's own dither of one or two codes moves a two-point (first and last
+# edge) estimate by up to 50 ppm over 20 cycles, the fit by a few ppm.
+SETTLE_AFTER_STEP = 85
+SETTLE_WINDOW = 32
+SETTLED_STEPS = 3
+
+
+def phase_slope_ppm(errors, t_ref=T_REF):
+    """Frequency error of the divided clock against REF in ppm, from the least-squares slope of
+    its time errors taken once a reference cycle: DIVD later each cycle means a slow DCO, a
+    negative error. Returns (ppm, largest distance of a time error from the fitted line)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 4 or not np.isfinite(errors).all():
+        raise SimulationError("the frequency window needs four or more time errors, none missing")
+    cycles = np.arange(errors.size, dtype=float)
+    slope, intercept = np.polyfit(cycles, errors, 1)
+    residual = errors - (slope * cycles + intercept)
+    return float(-slope / t_ref * 1e6), float(np.max(np.abs(residual)))
+
+
 def analyse_settling(table, cycles, fit, vdd, step_cycle):
     """Figures of the settling run, all measured at the TDC pins and on the model's frequency."""
     ref = rising(table, "v(refck)", vdd)
@@ -643,8 +673,10 @@ def analyse_settling(table, cycles, fit, vdd, step_cycle):
     tracking = np.nonzero(cycles["state"] >= STATE_TRACK)[0]
     if len(tracking) == 0:
         raise SimulationError("the logic never reached TRACK")
-    if len(ref) < step_cycle + 20:
-        raise SimulationError(f"only {len(ref)} REF edges in the settling run")
+    if len(ref) - 1 - SETTLE_WINDOW < step_cycle + SETTLE_AFTER_STEP:
+        raise SimulationError(f"only {len(ref)} REF edges in the settling run: the step at "
+                              f"{step_cycle} needs {SETTLE_AFTER_STEP} cycles to settle and "
+                              f"{SETTLE_WINDOW} to measure")
     # log line n is written for the REF edge n; the setpoint is the phase at the TRACK entry
     if cycles["cycle"][tracking[0]] >= step_cycle:
         raise SimulationError("the loop entered TRACK after the step: its setpoint holds the step")
@@ -653,9 +685,16 @@ def analyse_settling(table, cycles, fit, vdd, step_cycle):
     t0 = float(np.mean(errors[-10:]))
     before = float(np.mean(errors[step_cycle - 2:step_cycle]))
     settled = settling_index(errors, step_cycle, t0, 2 * fit.tdc.step_s)
+    # the frequency window: the last SETTLE_WINDOW whole cycles, at least SETTLE_AFTER_STEP
+    # cycles after the step; the phase must lie within SETTLED_STEPS TDC steps of its line there
+    first = len(ref) - 1 - SETTLE_WINDOW
+    ppm, spread = phase_slope_ppm(errors[first:len(ref) - 1])
+    if spread > SETTLED_STEPS * fit.tdc.step_s:
+        raise SimulationError(f"the time error strays {spread * 1e12:.1f} ps from its line in the "
+                              f"last {SETTLE_WINDOW} cycles: the loop has not settled")
     f_target = FCW / T_REF
-    # the model's own frequency, averaged from the settled cycle to the end
-    mean_f = mean_between(table["time"], table["v(freq)"], ref[settled], ref[-1]) * 1e9
+    # the model's own frequency over the same window, printed beside it
+    mean_f = mean_between(table["time"], table["v(freq)"], ref[first], ref[-1]) * 1e9
     # the logic's guard count (GUARD_HITS) from TRACK on, and the codes that did not enter the
     # filter (each hit costs three: the code, the dropped conversion after its clear, the probe)
     hits = cycles["guard_hits"]
@@ -667,7 +706,9 @@ def analyse_settling(table, cycles, fit, vdd, step_cycle):
         "step_seen_ps": (errors[step_cycle] - before) * 1e12,
         "settling_cycles": settled - step_cycle,
         "locked_error_pp_ps": float(np.ptp(errors[-10:])) * 1e12,
-        "freq_error_ppm": abs(mean_f / f_target - 1) * 1e6,
+        "window_line_spread_ps": spread * 1e12,
+        "model_freq_error_ppm": (mean_f / f_target - 1) * 1e6,
+        "freq_error_ppm": abs(ppm),
         "track_cycle": int(cycles["cycle"][tracking[0]]),
         "codes_held_out": held_out,
         "codes_not_taken": not_taken,
@@ -675,6 +716,8 @@ def analyse_settling(table, cycles, fit, vdd, step_cycle):
         "errors": errors,
         "ref": ref,
     }
+
+
 def dco_counts(table, vdd):
     """DCO rising edges between consecutive DIV rising edges, and the modulus on the MMD's mod
     pins just before each DIV edge (the one the MMD registers there)."""

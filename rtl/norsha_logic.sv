@@ -128,9 +128,27 @@ module norsha_logic #(
     .status_lol({8'd0, lol_count}), .status_tdco(tdco_measured), .status_monitor(monitor_words)
   );
 
+  // The TDC's first codes after a clear of its rings read low at a constant interval: in the
+  // settling and cycles runs at tt (schematic) the second code after the clear read about ten
+  // codes and the third about two below the steady reading, the first carries the clear offset.
+  // A setpoint taken from one of them puts the loop that far from where the TDC then reads, an
+  // extra phase step. So the preset path leaves ALIGN only once three codes have come since the
+  // last clear, and the code it captures is the fourth or later.
+  logic [1:0] since_clear;
+  logic       tdc_settled;
+  always_ff @(posedge refck or negedge rst_n) begin
+    if (!rst_n)
+      since_clear <= '0;
+    else if (tdc_clear)
+      since_clear <= '0;
+    else if (code_valid && since_clear != 2'd3)
+      since_clear <= since_clear + 2'd1;
+  end
+  assign tdc_settled = since_clear == 2'd3;
+
   seq u_seq (
     .clk(refck), .rst_n,
-    .run, .auto_start, .trim_request, .keep_trim, .trim_busy,
+    .run, .auto_start, .trim_request, .keep_trim, .trim_busy, .tdc_settled,
     .search_fine, .search_done, .search_sync,
     .code_in(code_in_q), .code_small(code_small_q && gs_done),
     .state, .dco_en, .mmd_sync, .align_sync, .mash_restart, .trim_req,

@@ -6,7 +6,8 @@
 //                        the host wrote (the transistor benches start near lock that way)
 // Clearing run returns to PRESET from any state. In ALIGN the MMD is restarted by sync on a REF
 // rise with a first modulus N - k, and the TDC zero trim runs unless keep_trim; with keep_trim
-// two cycles pass for the first DIV edge. ACQUIRE runs the filter at four times its gains,
+// two cycles pass for the first DIV edge, and TRACK (whose first code can be the setpoint) waits
+// for three TDC codes after the last clear of the rings. ACQUIRE runs the filter at four times its gains,
 // shifts to TRACK after |e| <= 2 codes for 8 valid codes in a row, and goes back to BAND after
 // 8 us (400 cycles). Writing the trim bit in TRACK runs a new zero trim in ALIGN with the filter
 // held. TRACK goes to LOCK when lock_detect has seen a clean window, back to TRACK when that
@@ -20,6 +21,7 @@ module seq (
   input  logic       trim_request,
   input  logic       keep_trim,
   input  logic       trim_busy,
+  input  logic       tdc_settled,    // three TDC codes since the last clear of the rings
   input  logic       search_fine,
   input  logic       search_done,
   input  logic       search_sync,
@@ -79,7 +81,8 @@ module seq (
   // after the first DIV edge
   assign trim_ready   = keep_trim ? 1'b1 : trim_seen && !trim_busy;
   assign align_done   = (current == ALIGN) && run && !hold_sync && released
-                        && (searched ? 1'b1 : (keep_trim ? settle == 2'd1 : trim_ready));
+                        && (searched ? 1'b1 : (keep_trim ? settle != 2'd0 && tdc_settled
+                                                          : trim_ready));
   assign enter_track  = align_done && !searched;
   assign small_enough = small_run == 4'(SMALL_RUN);
 
@@ -160,7 +163,8 @@ module seq (
             end else if (search_fine)
               current <= FINE;
 
-          // with keep_trim the loaded trim stands, and two cycles pass for the first DIV edge
+          // with keep_trim the loaded trim stands, and two cycles pass for the first DIV edge,
+          // more until the TDC has given three codes since its last clear
           ALIGN: begin
             if (hold_sync) begin
               if (trim_busy)

@@ -54,6 +54,29 @@ def test_settling_index_finds_last_excursion():
         loop.settling_index(np.array([0, 1, np.nan, 0, 0, 0, 0]), 1, 0.0, 1.0, tail=3)
 
 
+def test_phase_slope_ppm_known_slope_and_sign():
+    # a DCO 50 ppm slow: each DIVD edge 1 ps later than the one before (50e-6 * 20 ns)
+    cycles = np.arange(32)
+    slow = 1e-9 + 1e-12 * cycles
+    ppm, spread = loop.phase_slope_ppm(slow)
+    assert ppm == pytest.approx(-50.0, rel=1e-6)
+    assert spread == pytest.approx(0.0, abs=1e-18)
+    fast, _ = loop.phase_slope_ppm(1e-9 - 2e-12 * cycles)
+    assert fast == pytest.approx(100.0, rel=1e-6)
+    # a dither of +-7 ps about a flat line reads near zero, and its spread is the dither
+    dither = 1e-9 + 7e-12 * np.where(cycles % 2 == 0, 1.0, -1.0)
+    ppm, spread = loop.phase_slope_ppm(dither)
+    assert abs(ppm) < 3.0
+    assert spread == pytest.approx(7e-12, rel=0.05)
+
+
+def test_phase_slope_ppm_refuses_short_or_missing_input():
+    with pytest.raises(SimulationError):
+        loop.phase_slope_ppm([1e-9, 1e-9, 1e-9])
+    with pytest.raises(SimulationError):
+        loop.phase_slope_ppm([1e-9, np.nan, 1e-9, 1e-9, 1e-9])
+
+
 def test_mean_between_known_ramp():
     t = np.array([0.0, 1.0, 2.0])
     v = np.array([0.0, 1.0, 2.0])

@@ -203,6 +203,11 @@ calls stay at 25 ps.
 - **A 100 ps largest time step misreads laps.** The Vernier reads differences of a few
   picoseconds between two rings that run for up to 8 ns, and with a 100 ps cap the residuals
   reached 21 steps. The TDC's decks keep a 10 ps cap, which is what makes the TDC bench long.
+- **The first codes after a clear read low (open).** In the loop benches' runs at tt (25 and
+  50 ps largest steps, schematic), at a constant interval of about 1.9 ns at the pins, the second
+  code after a clear of the rings read about 10 codes below the steady reading and the third
+  about 2; not looked at with the TDC decks' 10 ps cap. Cause not traced. The logic takes no
+  setpoint from them (loop integration section).
 
 ## Logic and model
 
@@ -331,12 +336,37 @@ calls stay at 25 ps.
   cycles. Fix: the settling run takes a +100 ps step (14 codes), inside half a lap.
 - **72 settling cycles were too few for the tail.** With the +100 ps step the phase error ran at
   −3 to −8 codes from the 27th to the 60th cycle, on the integrator's pace (KP/KI is about 32
-  cycles), and the 18 settled cycles of a 72-cycle run read 53.6 ppm at tt. Fix: 110 cycles.
-- **The cycles run at tt read four corrections of the wrong sign (open).** Started from the
-  top's open-loop start code at a 25 ps step with uic, the ten measured cycles ran 677 ppm from
-  FCW with DIVD up to 128 ps from the captured T0, the loop still pulling in, and four cycles
-  failed the bench's sign check (0 count errors, 5.53 mW). Cause not traced: the open-loop start
-  code comes from a run started at its operating point while the closed run starts with uic.
+  cycles), and the 18 settled cycles of a 72-cycle run read 53.6 ppm at tt. Fix: 110 cycles, which
+  read 56.5 ppm over 12 settled cycles, then 150, which met the row in a whole CI run.
+- **The cycles run at tt read four corrections of the wrong sign.** Started from the top's
+  open-loop start code at a 25 ps step with uic, the ten measured cycles ran 677 ppm from FCW
+  with DIVD up to 128 ps from the captured T0, and four cycles failed the bench's sign check
+  (0 count errors, 5.53 mW). Cause, read from that run's waveforms and log: the codes followed
+  the time error at the TDC pins at about 5.5 ps a code but 11 codes above it throughout, since
+  the setpoint was the second code after a clear of the rings (a timeout in the cycle before the
+  first DIVD), which read about 10 codes low; the settling run at tt showed the same (codes 0, 8,
+  12, 10 at pins flat within 6 ps, so the loop, pulling the phase back to the captured code,
+  took an extra step of about 70 ps). Fix: the preset path leaves ALIGN only after three codes
+  since the last clear, so the captured code is the fourth or later (logic bench: 22 of 22 pass);
+  the TDC's own fault is open (the TDC section). Two more things pulled the run from lock: the
+  DCO in the top ran 1,480 ppm slow of its fit for its first cycles after the enable and the band
+  load and settled at about -980 ppm 100 ns later, inside the measured window, so the run now
+  measures from its eighth REF edge (18 cycles); and the settled closed run ran about 580 ppm
+  faster than the open-loop run of the top at the same band and fine code, which reads the same
+  from its operating point and, started with uic, settles to it within 200 ns (-1,565 and
+  -1,588 ppm from the DCO bench's fit at tt). That difference is not traced (open): it sets the
+  start code about two fine LSB high.
+- **The settled window of the settling run was noise.** The frequency error was the model's
+  mean frequency from the last cycle at which the time error left two TDC steps of its final
+  mean; with the TDC's dither of one or two codes that cycle came anywhere from 46 to 90 cycles
+  after the step, and over the 110-cycle run at tt the same rule read from -4.5 to -78 ppm as the
+  run's end moved from 70 to 110 cycles. The loop's envelope decays as exp(-G fref t/2), a time
+  constant of 25 cycles at G = 0.080, so the step's tail is still there 60 cycles after it. Fix:
+  the frequency is the least-squares slope of the time error over a fixed window of 32 cycles
+  that starts 85 cycles (3.4 time constants) after the step, and the run is 126 cycles.
+- **The loop benches' TDC fit stopped at ss.** The TDC read the calibration's 0.05 ns interval
+  as an early conversion (below its floor at ss), which leaves the rings in no known state. Fix:
+  the calibration starts at 0.15 ns; the loop never works below a few hundred ps.
 - **The cycles run's log was overwritten.** ngspice's log of a deck named `cycles` and the
   logic's `cycles.log` shared one file name in the run folder. Fix: the transistor deck is named
   `transistor`.

@@ -38,29 +38,42 @@ frequency at fine codes 16 and 48 (`norsha.dco.band_point`), the DTC delay at th
 uses (`norsha.dtc.measure_codes`), and the TDC step and readout weights from one run of the TDC
 deck of `norsha.tdc` over fifteen conversions, at the largest step of the loop run that uses them.
 
-**Settling run**: presets with a loaded zero trim, the sync release, two cycles in ALIGN, the
-loop entering TRACK at about the fifth REF edge with its setpoint captured (so the trim cancels
-from the phase error), a +100 ps step of the time error at the TDC pins at the eighth (REF moved
-earlier at the source from there on), settling, and the settled cycles: 150 reference cycles.
+**Settling run**: presets with a loaded zero trim, the sync release, ALIGN until the TDC has
+given three codes since its last clear (the first codes after a clear read up to 10 codes low at
+a constant interval, so none of them becomes the setpoint), the loop entering TRACK at about the
+sixth REF edge with its setpoint captured (so the trim cancels from the phase error), a +100 ps
+step of the time error at the TDC pins at the eighth (REF moved earlier at the source from there
+on), 85 cycles of settling and a window of 32: 126 reference cycles.
 The step is 14 codes at tt, inside half a lap. A +250 ps step (36 codes) is more than half a lap,
 so the logic's guard held it out as a misread for three cycles, and the loop undershot about
 twice as far as the z-domain loop, to −14 codes, with a tail of −5 to −11 codes for some 40
-cycles (tt, stopped at its 86th cycle). With the +100 ps step the tail ran at −3 to −8 codes from
-the 27th to the 60th cycle, at the pace of the integrator (KP/KI is about 32 cycles), and a
-72-cycle run measured 53.6 ppm over its 18 settled cycles at tt and a 110-cycle run 56.5 ppm over its 12 (the phase still creeping back), so the run is 150 cycles, not yet run at that length. The
-18-cycle zero trim is not run: with the setpoint captured it changes no phase error, and the
-cycles it took are spent on the settling. `freq_error_ppm` is the model's frequency averaged
-from the cycle at which the time error has settled within two TDC steps of its final mean to the
-end; the bench also prints the time error before the step, the step as seen, the settling in
-cycles, and `codes_held_out`, the codes that the logic's guard held out of the filter from TRACK
-on.
+cycles (tt, stopped at its 86th cycle). The loop's envelope decays as exp(−G·fref·t/2), a time
+constant of 25 reference cycles at G = 0.080, so the +100 ps step falls below half a TDC step
+in 3.4 time constants, 85 cycles; the behavioural loop (`make loop-behav` at the same gains)
+undershoots to about −20 ps 37 cycles after the step and is back within a few ps some 80 cycles
+after it. `freq_error_ppm` is the least-squares slope of the time error at the TDC pins (one
+value a reference cycle) over the last 32 cycles, eight periods of FCW 14.25's DTC codes; the
+bench fails the run when a time error there lies more than three TDC steps from the fitted line
+(not settled). The model's own mean frequency over the same window is printed beside it
+(`settle_model_freq_error_ppm`): a two-point estimate, which the TDC's dither of one or two
+codes moves by tens of ppm over such a window. The earlier rule, the model's mean frequency
+from the last cycle at which the time error left two TDC steps of its final mean, read from
+−4.5 to −78 ppm on one 110-cycle run at tt as its end was cut back to 70 cycles (Design
+failures, loop integration).
+The 18-cycle zero trim is not run: with the setpoint captured it changes no phase error. The
+bench also prints the time error before the step, the step as seen, the settling in cycles
+(last exit from two TDC steps of the final mean), and `codes_held_out`, the codes that the
+logic's guard held out of the filter from TRACK on.
 
 **Cycles run**: the start codes come from the assembled top (the design review's R5): after the
 fits, an open-loop run of the top, every block on transistors with the logic's lines held at the
 fitted band and fine code, sync released and REF still, measures the DCO's frequency in the top
 from 7 to 23 ns; the fine code for 712.5 MHz follows with the fitted Kdco, and the closed loop
 starts there with a loaded zero trim (its setpoint is captured, so the trim cancels). The last
-ten of its fifteen reference cycles are measured. The top runs at a 25 ps largest step (the
+ten of its eighteen reference cycles are measured, from the eighth REF edge: TRACK comes at about
+the sixth (three TDC codes after the clear of the cycle before the first DIVD), and the DCO in
+the top, started with uic, settles for about 100 ns after its enable and band load (1,480 ppm
+slow of its fit at first, about −980 ppm from the eighth edge at tt). The top runs at a 25 ps largest step (the
 open-loop run and the TDC fit at the same step), from zero node voltages like the settling deck. `cycle_errors` counts cycles in which the DCO
 edges between two DIV edges differ from the modulus on the MMD's pins, cycles in which the TDC
 code has not the sign of the time error at the TDC pins (where that error exceeds two steps), and
