@@ -581,20 +581,22 @@ def top_lines(header, netlist, title):
     return vdd, lines
 
 
-# the open-loop run of the top: DCO enabled at 1 ns, its frequency measured from 7 to 23 ns
-# (about 11 periods: edges interpolated to well under 0.1 ps give the frequency to 10 ppm)
+# the open-loop run of the top: DCO enabled at 1 ns, started with uic like the closed cycles
+# run, its frequency measured from 150 to 170 ns (about 14 periods: edges interpolated to well
+# under 0.1 ps give the frequency to 10 ppm). Started with uic the top's DCO settles on a time
+# constant of about 50 ns (tt: -7,190 ppm from the DCO bench's fit in its first 10 ns, -1,650 at
+# 150 ns, -1,590 at 190 ns, against -1,565 from the operating point), so the window starts late.
+# From its operating point the run took two minutes at tt but had not left it after 20 minutes
+# at ff, twice (source stepping, which alone found it at tt).
 OPEN_ENABLE_S = 1e-9
-OPEN_WINDOW_S = (7e-9, 23e-9)
-# The operating point of the open-loop run (no bridges): the direct iteration and gmin stepping
-# fail on it at tt and source stepping finds it; going straight to source stepping saves their
-# time. The decks with the logic start with uic instead (tran_lines).
-TOP_OPTIONS = ".options noopiter gminsteps=0"
+OPEN_WINDOW_S = (150e-9, 170e-9)
 
 
 def open_loop_deck(header, netlist, fit, fine, max_step_s=TOP_MAX_STEP_S):
     """Open-loop run of the analog top at the fitted band and fine code FINE: every block on
     transistors, the logic's lines held by sources (sync released, modulus FCW's integer part,
-    DTC code OFFSET_CODE), REF held low. It gives the DCO frequency in the assembled top."""
+    DTC code OFFSET_CODE), REF held low, from zero node voltages. It gives the DCO frequency in
+    the assembled top."""
     vdd, lines = top_lines(header, netlist, "NORSHA cycles bench, open-loop run of the top")
     lines += ["vrefsource ref_in 0 0"]
     for line in held_lines(fit, vdd, int(FCW), fine=fine):
@@ -602,8 +604,7 @@ def open_loop_deck(header, netlist, fit, fine, max_step_s=TOP_MAX_STEP_S):
             line = f"vh_en_l en_l 0 pwl(0 {vdd} {OPEN_ENABLE_S:.3e} {vdd} {OPEN_ENABLE_S + 50e-12:.4e} 0)"
         lines.append(line)
     saved = "v(xtop.dcop) v(div)"
-    lines.append(TOP_OPTIONS)
-    lines += tran_lines(OPEN_WINDOW_S[1] + 0.5e-9, max_step_s, saved, "open.txt")
+    lines += tran_lines(OPEN_WINDOW_S[1] + 0.5e-9, max_step_s, saved, "open.txt", uic=True)
     return "\n".join(lines) + "\n"
 
 

@@ -67,8 +67,10 @@ logic's guard held out of the filter from TRACK on.
 
 **Cycles run**: the start codes come from the assembled top (the design review's R5): after the
 fits, an open-loop run of the top, every block on transistors with the logic's lines held at the
-fitted band and fine code, sync released and REF still, measures the DCO's frequency in the top
-from 7 to 23 ns; the fine code for 712.5 MHz follows with the fitted Kdco, and the closed loop
+fitted band and fine code, sync released and REF still, started with uic like the closed run,
+measures the DCO's frequency in the top from 150 to 170 ns (started with uic the DCO settles on a
+time constant of about 50 ns; from its operating point the run had not left the operating point
+after 20 minutes at ff); the fine code for 712.5 MHz follows with the fitted Kdco, and the closed loop
 starts there with a loaded zero trim (its setpoint is captured, so the trim cancels). The last
 ten of its eighteen reference cycles are measured, from the eighth REF edge: TRACK comes at about
 the sixth (three TDC codes after the clear of the cycle before the first DIVD), and the DCO in
