@@ -203,6 +203,28 @@ calls stay at 25 ps.
 - **A 100 ps largest time step misreads laps.** The Vernier reads differences of a few
   picoseconds between two rings that run for up to 8 ns, and with a 100 ps cap the residuals
   reached 21 steps. The TDC's decks keep a 10 ps cap, which is what makes the TDC bench long.
+- **Late catch after a start just past the slow edge.** A fast ring that started 50 to 105 ps
+  ahead of the slow edge (node crossings, tt) was not armed, as meant, but about 105 ps ahead
+  the "slow ahead" samples read high again: node i still showed the level left by the slow
+  ring's last edge of the other sense, half a period back. The armed node took that for the slow
+  edge ahead while the pass stacks were still on, and whether the catch node then fell was a
+  race of a few picoseconds: where it fell, the rings stopped 45 to 70 ps late (catch at 112 to
+  135 ps ahead against 63 to 72 in the other conversions), that conversion read 6 to 10 steps
+  high and the next as much low, the held phase carrying it over. It gave the calibration's pair
+  of residuals at 1.00 and 1.50 ns (+8.6 and -7.4 steps with a 10 ps cap, +13.9 and -11.6 with
+  25 ps) and, for the first conversion after a clear at 2.00 ns, a second code about 15 steps
+  below the steady ones (schematic, 15-conversion calibration deck of the loop bench and an
+  8-conversion deck with a clear, tt). With a 5 ps cap the same two calibration conversions
+  armed the same way but the catch node stayed up and they went a lap, while the first
+  conversion after the clear at 2.00 ns still stopped late (131 ps ahead) and the next one's
+  stage difference came out half way between laps (39), read a lap high. Fix: each armed
+  pull-down is a two-high stack on q and p of one arbiter pair (the slow edge past node i and
+  node i-1), which the other edge's level does not give, so such a start goes a lap, and the
+  longest conversion grows by about 0.4 ns (estimate from the stage delays, not run). With it,
+  every catch of both decks came 64 to 72 ps ahead, the calibration's residuals were within 3.0
+  steps (10 ps cap) and the second code after the clear at 2.00 ns read 86 among steady codes of
+  83 to 88. At 25 ps one conversion still caught about 30 ps late, armed by a glitch of a fast
+  node 0 held near the inverter threshold (see the counter clock held at mid level, above).
 
 ## Logic and model
 
