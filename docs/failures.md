@@ -225,6 +225,33 @@ calls stay at 25 ps.
   steps (10 ps cap) and the second code after the clear at 2.00 ns read 86 among steady codes of
   83 to 88. At 25 ps one conversion still caught about 30 ps late, armed by a glitch of a fast
   node 0 held near the inverter threshold (see the counter clock held at mid level, above).
+- **A 50 ps largest step scrambled the laps at ff.** The loop bench's 15-conversion calibration
+  at ff with its 50 ps cap read 1.16 ps and 230 codes a lap. The ff stages (41 ps fast, 46 ps
+  slow) are shorter than the cap, four steps in five of that run sat at the cap, and its ring
+  periods spread from 258 to 309 ps (slow) and 238 to 305 ps (fast, tenth to ninetieth
+  percentile), so the fast ring at times ran slower than the slow one, the stage differences
+  took five values modulo a lap (0, 1, 2, 4 and 5) and stages and laps no longer fitted one line
+  (0.15 ns took 4.30 ns and 88 slow stages for one lap, against 2.47 ns and 52 stages with a 10
+  ps cap). With a 10 ps cap the same deck gave ring periods of 275 to 280 and 236 to 254 ps, the
+  stop phase at its usual two positions and every lap right (3.92 ps and 63.3 codes a lap,
+  residuals up to 10.5 steps: +10.4 at 3.00 ns from a late catch as above, -10.5 at 2.00 ns from
+  a catch 4 ps ahead against about 50, early, cause not traced); with 5 ps, 4.71 ps and 51.8
+  codes a lap, residuals up to 7.2 steps; with the armed stacks and 10 ps, 4.86 ps and 51.3
+  codes a lap, residuals within 3.4 steps (the ring periods give 4.95 ps and 49.8). Fix not made
+  here: the TDC's calibration deck, and a loop run that puts the TDC on transistors at ff, need
+  the TDC decks' 10 ps cap.
+- **The clear leaves node 0 at the inverter threshold (open).** The clear pulse holds node 0 low
+  through `force` and lets the rings run; when it ends, `force` (four minimum inverters after
+  the pulse) falls 191 ps after the pulse and the ring enables 175 ps after it, so the gated
+  inverter pulls node 0 up while `force` lets go, and both rings are held with node 0 at 0.88 V
+  (slow) and 0.93 V (fast) at tt, not at the rail. Their taps read it high after one clear and
+  low after the power-on clear of the same deck, against the cleared state the readout assumes.
+  (The pulse itself lasted 4.73 ns in that deck, not about 1 ns.) Two more inverters before
+  `force` (half-way 242 ps after the pulse) held node 0 at 0.05 to 0.11 V in an 8-conversion
+  deck with a clear at tt and left the codes after the clear as they were (a second code 6 to 7
+  steps high at 1.95 ns stays, with the armed stacks or without, cause not traced). Not taken:
+  there `force` starts to fall (1.7 V) 188 to 196 ps after the pulse, 20 to 30 ps before the
+  enables are below 0.1 V, and it was not run at ss or ff.
 
 ## Logic and model
 

@@ -34,8 +34,10 @@ fcnt0 stap2 stap1 stap0 ftap2 ftap1 ftap0 vdd vss` (raw width 18, MSB first as l
 - `scnt`, `fcnt`: ring periods, counting up as node 0 falls (tap 0 rises); cleared by `clear`.
 - `stap`, `ftap`: the inverted ring nodes; with the count they give the stage count modulo 192.
 - `zero` high takes STOP from START through the same selector gate, then the fixed STOP delay.
-- `clear` (rising edge): a 1 ns internal pulse runs both rings with node 0 held low, so both
-  settle to nodes 0,1,0, and clears the counters. The readout raises it in REFCK's low half.
+- `clear` (rising edge): an internal pulse (4.73 ns at tt, 10 ps deck with a clear) runs both
+  rings with node 0 held low and clears the counters; the rings are meant to settle to nodes
+  0,1,0, but are held with node 0 near the inverter threshold (Design failures, TDC, "The clear
+  leaves node 0 at the inverter threshold"). The readout raises it in REFCK's low half.
 
 ## Cells
 
