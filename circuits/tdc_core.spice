@@ -165,24 +165,16 @@ xlh2 fu2 vdd vss tdc_likedata
 xli0 fb0 vdd vss tdc_likedata
 xli1 ftap1 vdd vss tdc_likedata
 xli2 ftap2 vdd vss tdc_likedata
-* armed: some sample since the fast ring started saw the slow edge past both node i-1 and node i
-* (q and p of one pair high). A fast ring that starts just past the slow edge must not catch
-* before it has gone a lap; q alone reads high again about 105 ps (tt) past the slow edge,
-* where node i still shows the slow ring's last edge of the other sense, and p is low there
+* armed: some sample since the fast ring started saw the slow edge ahead (a q output high). A
+* fast ring that starts just past the slow edge must not catch before it has gone a lap
 xab armb runf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ precharge while the fast ring is held
 xak armb armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ keeper, weak
-xa0 armb qr0 ma0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ slow edge past node i; two-high with xb0: each twice the single pull-down of before
-xb0 ma0 pr0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ and past node i-1: both, or a sample of the other edge arms
-xa1 armb qr1 ma1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ as xa0
-xb1 ma1 pr1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ as xb0
-xa2 armb qr2 ma2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ as xa0
-xb2 ma2 pr2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ as xb0
-xa3 armb qf0 ma3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ as xa0
-xb3 ma3 pf0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ as xb0
-xa4 armb qf1 ma4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ as xa0
-xb4 ma4 pf1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ as xb0
-xa5 armb qf2 ma5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ as xa0
-xb5 ma5 pf2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ as xb0
+xa0 armb qr0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ beats the keeper
+xa1 armb qr1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xa0
+xa2 armb qr2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xa0
+xa3 armb qf0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xa0
+xa4 armb qf1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xa0
+xa5 armb qf2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xa0
 xai armb armed vdd vss tdc_inv
 cw_armb armb vss 2f  $ estimate
 * a pass in stage i at a rising fast node: slow i-1 low and slow i still low; at a falling one:

@@ -203,28 +203,27 @@ calls stay at 25 ps.
 - **A 100 ps largest time step misreads laps.** The Vernier reads differences of a few
   picoseconds between two rings that run for up to 8 ns, and with a 100 ps cap the residuals
   reached 21 steps. The TDC's decks keep a 10 ps cap, which is what makes the TDC bench long.
-- **Late catch after a start just past the slow edge.** A fast ring that started 50 to 105 ps
-  ahead of the slow edge (node crossings, tt) was not armed, as meant, but about 105 ps ahead
-  the "slow ahead" samples read high again: node i still showed the level left by the slow
-  ring's last edge of the other sense, half a period back. The armed node took that for the slow
-  edge ahead while the pass stacks were still on, and whether the catch node then fell was a
-  race of a few picoseconds: where it fell, the rings stopped 45 to 70 ps late (catch at 112 to
-  135 ps ahead against 63 to 72 in the other conversions), that conversion read 6 to 10 steps
-  high and the next as much low, the held phase carrying it over. It gave the calibration's pair
-  of residuals at 1.00 and 1.50 ns (+8.6 and -7.4 steps with a 10 ps cap, +13.9 and -11.6 with
-  25 ps) and, for the first conversion after a clear at 2.00 ns, a second code about 15 steps
-  below the steady ones (schematic, 15-conversion calibration deck of the loop bench and an
-  8-conversion deck with a clear, tt). With a 5 ps cap the same two calibration conversions
-  armed the same way but the catch node stayed up and they went a lap, while the first
-  conversion after the clear at 2.00 ns still stopped late (131 ps ahead) and the next one's
-  stage difference came out half way between laps (39), read a lap high. Fix: each armed
-  pull-down is a two-high stack on q and p of one arbiter pair (the slow edge past node i and
-  node i-1), which the other edge's level does not give, so such a start goes a lap, and the
-  longest conversion grows by about 0.4 ns (estimate from the stage delays, not run). With it,
-  every catch of both decks came 64 to 72 ps ahead, the calibration's residuals were within 3.0
-  steps (10 ps cap) and the second code after the clear at 2.00 ns read 86 among steady codes of
-  83 to 88. At 25 ps one conversion still caught about 30 ps late, armed by a glitch of a fast
-  node 0 held near the inverter threshold (see the counter clock held at mid level, above).
+- **Late catch after a start just past the slow edge (open).** A fast ring that starts 50 to 105
+  ps ahead of the slow edge (node crossings, tt) is not armed, as meant, but about 105 ps ahead
+  samples read "slow ahead" again: node i still shows the level left by the slow ring's last
+  edge of the other sense, half a period back. The armed node takes that for the slow edge ahead
+  while the pass stacks are still on, and whether the catch node then falls is a race of a few
+  picoseconds. Where it fell, the rings stopped 45 to 75 ps late (catch 112 to 142 ps ahead
+  against 63 to 72 in the other conversions), that conversion read 6 to 10 steps high and the
+  next as much low, the held phase carrying it over. It gave the calibration's pair of residuals
+  at 1.00 and 1.50 ns (+8.6 and -7.4 steps with a 10 ps cap; +13.9 and -11.6 in the loop bench's
+  run with 25 ps) and, after a clear at 2.00 ns, a second code about 15 steps below the steady
+  ones with 10 ps; with 5 ps the first conversion after that clear stopped 131 ps ahead and its
+  stage difference, 40, rounded to a lap too many, and the second code read 6 steps low, while
+  the two calibration conversions armed the same way but their catch node stayed up and they
+  went a lap (schematic, tt: the loop bench's 15-conversion calibration deck and an 8-conversion
+  deck with a clear). Tried, not taken: each armed pull-down a two-high stack on q and p of one
+  arbiter pair. All catches of the tt decks with 10 ps then came 64 to 72 ps ahead (calibration
+  residuals within 3.0 steps at tt, 3.4 at ff), but after the clear at 2.00 ns the rising-type
+  pair of node 1 still read high 106 ps ahead and armed, with 10 ps and with 5 ps, and with 5 ps
+  the catch node fell at 131 ps: the stacks moved the race, they did not remove it. A fix needs
+  the pass window to end before the samples read the other edge's level, or a start inside the
+  pass window to be caught at once.
 - **A 50 ps largest step scrambled the laps at ff.** The loop bench's 15-conversion calibration
   at ff with its 50 ps cap read 1.16 ps and 230 codes a lap. The ff stages (41 ps fast, 46 ps
   slow) are shorter than the cap, four steps in five of that run sat at the cap, and its ring
@@ -236,10 +235,10 @@ calls stay at 25 ps.
   stop phase at its usual two positions and every lap right (3.92 ps and 63.3 codes a lap,
   residuals up to 10.5 steps: +10.4 at 3.00 ns from a late catch as above, -10.5 at 2.00 ns from
   a catch 4 ps ahead against about 50, early, cause not traced); with 5 ps, 4.71 ps and 51.8
-  codes a lap, residuals up to 7.2 steps; with the armed stacks and 10 ps, 4.86 ps and 51.3
-  codes a lap, residuals within 3.4 steps (the ring periods give 4.95 ps and 49.8). Fix not made
-  here: the TDC's calibration deck, and a loop run that puts the TDC on transistors at ff, need
-  the TDC decks' 10 ps cap.
+  codes a lap, residuals up to 7.2 steps; with the armed stacks tried above and 10 ps, 4.86 ps
+  and 51.3 codes a lap, residuals within 3.4 steps (the ring periods give 4.95 ps and 49.8). Fix
+  not made here: the TDC's calibration deck, and a loop run that puts the TDC on transistors at
+  ff, need the TDC decks' 10 ps cap.
 - **The clear leaves node 0 at the inverter threshold (open).** The clear pulse holds node 0 low
   through `force` and lets the rings run; when it ends, `force` (four minimum inverters after
   the pulse) falls 191 ps after the pulse and the ring enables 175 ps after it, so the gated
@@ -249,9 +248,9 @@ calls stay at 25 ps.
   (The pulse itself lasted 4.73 ns in that deck, not about 1 ns.) Two more inverters before
   `force` (half-way 242 ps after the pulse) held node 0 at 0.05 to 0.11 V in an 8-conversion
   deck with a clear at tt and left the codes after the clear as they were (a second code 6 to 7
-  steps high at 1.95 ns stays, with the armed stacks or without, cause not traced). Not taken:
-  there `force` starts to fall (1.7 V) 188 to 196 ps after the pulse, 20 to 30 ps before the
-  enables are below 0.1 V, and it was not run at ss or ff.
+  steps high at 1.95 ns stays, with the armed stacks tried above or without, cause not traced).
+  Not taken: there `force` starts to fall (1.7 V) 188 to 196 ps after the pulse, 20 to 30 ps
+  before the enables are below 0.1 V, and it was not run at ss or ff.
 
 ## Logic and model
 

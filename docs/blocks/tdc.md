@@ -59,7 +59,7 @@ no device.
 | slow-stage load | n and p MOS capacitor 0.42/0.18 µm | Δ ≈ 6.6 ps at tt on 54 ps fast stages |
 | taps | inverter 0.84/1.68, buffered node 1.68/3.36 µm | follow the 3.5 GHz ring with their fan-out |
 | arbiters | two true single-phase flip-flops a fast edge: one samples slow node i (the decision), one slow node i−1 (the slow edge already passed it); rising type on buffered nodes, falling type on taps | both samples come from one clock edge, so a catch needs no pairing across time; the decision is taken from the flip-flop's dynamic node, which settles before the other's buffered output |
-| armed | precharged node (0.84 µm), six two-high 1.68 µm pull-downs, each on the q and p samples of one arbiter pair, keeper 0.42/0.3 µm | a fast ring that starts just past the slow edge must go a lap before it may catch; q alone also reads "slow ahead" about 105 ps past the slow edge (tt), from the level of the slow ring's last edge of the other sense |
+| armed | precharged node (0.84 µm), six 0.84 µm pull-downs from the "slow ahead" samples, keeper 0.42/0.3 µm | a fast ring that starts just past the slow edge must go a lap before it may catch |
 | catch | three-high stacks (1.5 µm) on a precharged node, keeper 0.42/0.3 µm | the armed gate at the foot: it is steady during a catch |
 | counters | 5-bit ripple of single-phase toggle flip-flops | the static ones missed counts at 3.5 GHz |
 | STOP delay | selector (three NAND2) and four inverters | zero mode a few stages above the floor |
@@ -124,10 +124,6 @@ when the lead is 62–71 ps at the last fast edge, the enables 193–211 ps late
 bench's first 19 conversions); before the
 armed node, one conversion whose fast ring started just past the slow edge caught at once
 at a lead of about 90 ps, half a stage late.
-
-The armed node's two-high pull-downs came after the figures above; the runs that show them
-(15-conversion calibration deck and a deck with a clear, tt, schematic) are in Design failures,
-TDC, "Late catch after a start just past the slow edge". The bench was not run with them.
 
 ## An attempt at the held node, not taken
 
