@@ -203,11 +203,60 @@ calls stay at 25 ps.
 - **A 100 ps largest time step misreads laps.** The Vernier reads differences of a few
   picoseconds between two rings that run for up to 8 ns, and with a 100 ps cap the residuals
   reached 21 steps. The TDC's decks keep a 10 ps cap, which is what makes the TDC bench long.
-- **The first codes after a clear read low (open).** In the loop benches' runs at tt (25 and
-  50 ps largest steps, schematic), at a constant interval of about 1.9 ns at the pins, the second
-  code after a clear of the rings read about 10 codes below the steady reading and the third
-  about 2; not looked at with the TDC decks' 10 ps cap. Cause not traced. The logic takes no
-  setpoint from them (loop integration section).
+- **Late catch after a start just past the slow edge (open).** A fast ring that starts 50 to 105
+  ps ahead of the slow edge (node crossings, tt) is not armed, as meant, but about 105 ps ahead
+  samples read "slow ahead" again: node i still shows the level left by the slow ring's last
+  edge of the other sense, half a period back. The armed node takes that for the slow edge ahead
+  while the pass stacks are still on, and whether the catch node then falls is a race of a few
+  picoseconds. Where it fell, the rings stopped 45 to 75 ps late (catch 112 to 142 ps ahead
+  against 63 to 72 in the other conversions), that conversion read 6 to 10 steps high and the
+  next as much low, the held phase carrying it over. It gave the calibration's pair of residuals
+  at 1.00 and 1.50 ns (+8.6 and -7.4 steps with a 10 ps cap; +13.9 and -11.6 in the loop bench's
+  run with 25 ps) and, after a clear at 2.00 ns, a second code about 15 steps below the steady
+  ones with 10 ps; with 5 ps the first conversion after that clear stopped 131 ps ahead and its
+  stage difference, 40, rounded to a lap too many, and the second code read 6 steps low, while
+  the two calibration conversions armed the same way but their catch node stayed up and they
+  went a lap (schematic, tt: the loop bench's 15-conversion calibration deck and an 8-conversion
+  deck with a clear). Tried, not taken: each armed pull-down a two-high stack on q and p of one
+  arbiter pair. All catches of the tt decks with 10 ps then came 64 to 72 ps ahead (calibration
+  residuals within 3.0 steps at tt, 3.4 at ff), but after the clear at 2.00 ns the rising-type
+  pair of node 1 still read high 106 ps ahead and armed, with 10 ps and with 5 ps, and with 5 ps
+  the catch node fell at 131 ps: the stacks moved the race, they did not remove it. A fix needs
+  the pass window to end before the samples read the other edge's level, or a start inside the
+  pass window to be caught at once.
+- **A 50 ps largest step scrambled the laps at ff.** The loop bench's 15-conversion calibration
+  at ff with its 50 ps cap read 1.16 ps and 230 codes a lap. The ff stages (41 ps fast, 46 ps
+  slow) are shorter than the cap, four steps in five of that run sat at the cap, and its ring
+  periods spread from 258 to 309 ps (slow) and 238 to 305 ps (fast, tenth to ninetieth
+  percentile), so the fast ring at times ran slower than the slow one, the stage differences
+  took five values modulo a lap (0, 1, 2, 4 and 5) and stages and laps no longer fitted one line
+  (0.15 ns took 4.30 ns and 88 slow stages for one lap, against 2.47 ns and 52 stages with a 10
+  ps cap). With a 10 ps cap the same deck gave ring periods of 275 to 280 and 236 to 254 ps, the
+  stop phase at its usual two positions and every lap right (3.92 ps and 63.3 codes a lap,
+  residuals up to 10.5 steps: +10.4 at 3.00 ns from a late catch as above, -10.5 at 2.00 ns from
+  a catch 4 ps ahead against about 50, early, cause not traced); with 5 ps, 4.71 ps and 51.8
+  codes a lap, residuals up to 7.2 steps; with the armed stacks tried above and 10 ps, 4.86 ps
+  and 51.3 codes a lap, residuals within 3.4 steps (the ring periods give 4.95 ps and 49.8). Fix
+  not made here: the TDC's calibration deck, and a loop run that puts the TDC on transistors at
+  ff, need the TDC decks' 10 ps cap.
+- **The clear leaves node 0 at the inverter threshold (open).** The clear pulse holds node 0 low
+  through `force` and lets the rings run; when it ends, `force` (four minimum inverters after
+  the pulse) falls 191 ps after the pulse and the ring enables 175 ps after it, so the gated
+  inverter pulls node 0 up while `force` lets go, and both rings are held with node 0 at 0.88 V
+  (slow) and 0.93 V (fast) at tt, not at the rail. Their taps read it high after one clear and
+  low after the power-on clear of the same deck, against the cleared state the readout assumes.
+  (The pulse itself lasted 4.73 ns in that deck, not about 1 ns.) Two more inverters before
+  `force` (half-way 242 ps after the pulse) held node 0 at 0.05 to 0.11 V in an 8-conversion
+  deck with a clear at tt and left the codes after the clear as they were (a second code 6 to 7
+  steps high at 1.95 ns stays, with the armed stacks tried above or without, cause not traced).
+  Not taken: there `force` starts to fall (1.7 V) 188 to 196 ps after the pulse, 20 to 30 ps
+  before the enables are below 0.1 V, and it was not run at ss or ff.
+- **The first codes after a clear read low in the loop runs (open).** In the loop benches' runs
+  at tt (25 and 50 ps largest steps, schematic), at a constant interval of about 1.9 ns at the
+  pins, the second code after a clear of the rings read about 10 codes below the steady reading
+  and the third about 2. Short TDC decks with a clear at 2.00 ns show it as the late catch below
+  (a second code about 15 steps low with 10 ps); at 1.95 ns a second code 6 to 7 steps high is
+  not traced. The logic takes no setpoint from these codes (loop integration section).
 
 ## Logic and model
 
