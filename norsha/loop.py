@@ -719,11 +719,14 @@ def analyse_settling(table, cycles, fit, vdd, step_cycle):
     }
 
 
-def dco_counts(table, vdd):
+def dco_counts(table, vdd, after=0.0):
     """DCO rising edges between consecutive DIV rising edges, and the modulus on the MMD's mod
-    pins just before each DIV edge (the one the MMD registers there)."""
+    pins just before each DIV edge (the one the MMD registers there). Only DIV edges after AFTER
+    count: the runs start from zero node voltages, and at ff DIV crossed mid-rail 0.08 ns into
+    the run, as the supplies came up, with the mod pins still at mid-rail."""
     clk = rising(table, "v(xtop.dcop)", vdd)
     div = rising(table, "v(div)", vdd)
+    div = div[div > after]
     if len(div) < 3:
         raise SimulationError(f"only {len(div)} DIV edges in the cycles run")
     counts, moduli = [], []
@@ -751,7 +754,8 @@ def analyse_cycles(table, cycles, vdd, step_s, measured=10):
     captured its phase setpoint at the conversion of the REF edge before it entered TRACK."""
     ref = rising(table, "v(refck)", vdd)
     divd = rising(table, "v(divd)", vdd)
-    div, counts, moduli = dco_counts(table, vdd)
+    # DIV edges from the first REF edge on: before it the logic holds reset and the top powers up
+    div, counts, moduli = dco_counts(table, vdd, after=ref[0])
     clk = rising(table, "v(xtop.dcop)", vdd)
     errors = time_errors(ref, divd)
     tracking = np.nonzero(cycles["state"] >= STATE_TRACK)[0]

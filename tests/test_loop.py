@@ -147,9 +147,12 @@ def test_presets_load_trim_and_capture_apart():
 
 def test_open_loop_frequency_from_the_window_only():
     period = 1 / 712.5e6
-    t = np.arange(0, 40e-9, period / 40)
+    start, stop = loop.OPEN_WINDOW_S
+    t = np.arange(0, stop + 5e-9, period / 40)
     # a slower clock before the window must not count
-    phase = np.where(t < 6e-9, t / (1.1 * period), 6e-9 / (1.1 * period) + (t - 6e-9) / period)
+    early = start - 1e-9
+    phase = np.where(t < early, t / (1.1 * period),
+                     early / (1.1 * period) + (t - early) / period)
     table = {"time": t, "v(xtop.dcop)": np.where(phase % 1.0 < 0.5, 1.8, 0.0)}
     assert loop.open_loop_frequency(table, 1.8) == pytest.approx(712.5e6, rel=2e-4)
     table["v(xtop.dcop)"] = np.zeros_like(t)
@@ -252,6 +255,22 @@ def test_analyse_cycles_counts_a_wrong_sign_and_a_missing_dco_edge():
     table, log = locked_run(cycles, drop=14 * 8 + 5)
     result = loop.analyse_cycles(table, log, 1.8, 7e-12)
     assert result["count_errors"] == 1 and result["cycle_errors"] == 1
+
+
+def test_analyse_cycles_ignores_a_power_up_div_edge_but_not_a_later_one():
+    table, log = locked_run()
+    t = table["time"]
+    # DIV crossing mid-rail 0.08 ns into the run with the mod pins at mid-rail, before REF's
+    # first edge: the supplies coming up, not a divider count
+    table["v(div)"] = table["v(div)"] + square(t, [0.08e-9], 0.05e-9)
+    for pin in ("v(xtop.mod2)", "v(xtop.mod1)", "v(xtop.mod0)"):
+        table[pin] = np.where(t < 1e-9, 0.9, table[pin])
+    assert loop.analyse_cycles(table, log, 1.8, 7e-12)["count_errors"] == 0
+    # the same mid-rail pins at a DIV edge after the first REF edge still fail the run
+    table, log = locked_run()
+    table["v(xtop.mod1)"] = np.where((t > 40e-9) & (t < 80e-9), 0.9, table["v(xtop.mod1)"])
+    with pytest.raises(SimulationError):
+        loop.analyse_cycles(table, log, 1.8, 7e-12)
 
 
 def test_analyse_cycles_refuses_a_run_that_never_tracks():
