@@ -34,14 +34,16 @@ slower kind, with other jobs running.
 | least band overlap, % | ≥ 5 | 67.7 (67.2 to 68.0 in 5 mismatch samples) | 53.1 | 75.2 | DCO bench, schematic |
 | DCO drift from 100 ns to 1 µs after a 20-band change, ppm | ≤ 100 | 0.1 | 1.1 | 1.6 | DCO bench, schematic |
 | DTC span, ns | ≥ 1.7 at ff | 2.98 | 3.61 | 2.61 | DTC bench, schematic |
-| TDC step, ps | ≤ 15 at ss | 7.31 | not measured | not measured | the loop bench's 15-conversion TDC fit at a 50 ps step, schematic; the TDC bench does not complete |
-| frequency error after a +100 ps step, ppm | ≤ 50 | 56.47 (110 cycles: missed; the bench now runs 150) | fit fails | fit fails | loop bench, settling run: refbuf, DTC and TDC schematic, DCO and divider model |
-| cycles with a wrong count or sign, of ten | 0 | 4 (4 signs, 0 counts: missed) | fit fails | not ended | cycles bench: every analog block schematic |
-| analog power, mW | ≤ 22 at tt | 5.53 | | | cycles bench, schematic |
+| TDC step, ps | ≤ 15 at ss | 7.53 | 7.31 | 5.11 | the loop bench's 14-conversion TDC fit at a 50 ps step, schematic (at ff the TDC decks' 10 ps step reads 3.92); the TDC bench does not complete |
+| frequency error after a +100 ps step, ppm | ≤ 50 | 5.75 | 7.35 | 7.22 | loop bench, settling run of 126 cycles (last 32): refbuf, DTC and TDC schematic, DCO and divider model |
+| cycles with a wrong count or sign, of ten | 0 | 0 | 0 | 1 (a code of 0 with DIVD 3.3 steps early: missed) | cycles bench: every analog block schematic |
+| analog power, mW | ≤ 22 at tt | 5.50 | 4.38 | 6.69 | cycles bench, schematic |
 | logic bench cases failed, of 22; unknown output bits after reset | 0; 0 | 0; 0 | | | logic bench, model |
 | loop delay, reference cycles | 2.0 | 2.001 | | | `make loop-behav`, model |
 
-The tt loop figures come from `signoff sim signoff/norsha.toml loop --corner tt` (59 minutes) and `... cycles --corner tt` (38 minutes: 4 sign errors, 0 count errors, 5.53 mW, largest distance from T0 128 ps, 677 ppm); at ss and ff the benches' 15-conversion TDC fits fail. The loop bandwidth, jitter, spurs, lock time from a cold start,
+The loop figures come from `signoff sim signoff/norsha.toml loop --corner C` (67 to 76 minutes a
+corner) and `... cycles --corner C` (40 to 60 minutes); the ff cycles figures were read from that
+run's table with the bench's analysis after a fix to it (docs/blocks/loop.md, Results). The loop bandwidth, jitter, spurs, lock time from a cold start,
 the model's agreement with the transistors, the monitor's offset on transistors, the logic's
 flow and the drawn TDC core are not built yet.
 
@@ -63,7 +65,7 @@ python3 -m pip install -r requirements.txt && make loop-tt   # the closed loop a
 python3 -m pip install -r requirements.txt && make check     # the tests: measurements, RTL benches, model precision
 ```
 
-`make loop-tt` takes about 70 minutes on a 2.0 GHz machine and writes `build/loop_lock_tt.png`;
+`make loop-tt` takes about 75 minutes on a 2.0 GHz machine and writes `build/loop_lock_tt.png`;
 `make cycles-tt` runs the ten transistor cycles and the power, and `make logic-bench` the
 logic's bench. `bash .ci/run` does what CI does: installs the Python packages, builds the model
 and the logic, runs `make check`, then `signoff run` on signoff/norsha.toml and, beside it, on

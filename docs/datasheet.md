@@ -76,19 +76,26 @@ FCW_LO (and GAIN) first and FCW_HI last.
 
 ## Loop
 
-The loop is checked in the specification's two-run form (docs/blocks/loop.md), FCW 14.25, at tt; at ss and ff the benches' TDC fits fail (signoff/pending).
+The loop is checked in the specification's two-run form (docs/blocks/loop.md), FCW 14.25, at
+tt, ss and ff: the settling run with refbuf, DTC and TDC on transistors (schematic) and the DCO
+and divider as the model fitted at the corner; ten reference cycles with every analog block on
+transistors (schematic). Runs: `signoff sim signoff/norsha.toml loop|cycles --corner C`.
 
-| figure | tt | run |
-|---|---|---|
-| frequency error from the settled cycle to the end, ppm | 56.47 (row ≤ 50: missed; the bench now runs 150 cycles) | loop bench, settling run, 110 cycles |
-| settling of the +100 ps step to ±2 TDC steps of the final phase, cycles | 90 | loop bench |
-| step seen at the TDC pins, ps | 94.2191 | loop bench |
-| peak-to-peak time error over the last ten cycles, ps | 14.4586 | loop bench |
-| codes held out by the guard | 0 | loop bench |
-| wall time | 59 minutes (693 points and 28.4 s a cycle) | loop bench |
+| figure | tt | ss | ff | row | run |
+|---|---|---|---|---|---|
+| frequency error over the last 32 of 126 cycles, after a +100 ps step, ppm | 5.751 | 7.345 | 7.22 | ≤ 50 | loop bench, settling run |
+| settling of the step to ±2 TDC steps of the final phase, cycles | 58 | 73 | 87 | | loop bench |
+| step seen at the TDC pins, ps | 91.8 | 92.8 | 95.9 | | loop bench |
+| peak-to-peak time error over the last ten cycles, ps | 11.8 | 16.0 | 15.2 | | loop bench |
+| codes held out by the guard | 0 | 1 | 5 | | loop bench |
+| cycles with a wrong count or sign, of ten | 0 | 0 | 1 | 0 | cycles bench |
+| analog power over the ten cycles, mW | 5.50 | 4.38 | 6.69 | ≤ 22 at tt | cycles bench |
+| largest distance of DIVD from its setpoint in the ten cycles, ps | 90.8 | 81.4 | 192.8 | O1: ≤ 30 | cycles bench |
 
-
-The cycles bench at tt (38 minutes, 25 ps cap): 4 cycle errors (4 corrections of the wrong sign, 0 count errors: row missed), 5.53 mW analog power (row met), largest distance from T0 128.2 ps (outside O1's 30), 677 ppm over the ten cycles; the loop was still pulling in from its start code. In the stopped run the loop entered TRACK at the fourth cycle from the top's open-loop start code (fine 38 against 37.6 at 25 ps) and its codes ran 11, 9, 3, 3, 1, −2, −9, −11 with the fine code 39, 39, 38, 38, 38, 38, 37, 37, each move of the sign of the code.
+At ff the settling run's 50 ps largest step is longer than the TDC's stages, and its figures
+are of the TDC as such a run simulates it (docs/blocks/loop.md, Results). The ten cycles are not
+in lock at any corner: the closed top runs about 580 ppm faster than the open-loop run that sets
+its start code, cause not traced.
 
 ## Blocks (schematic)
 
@@ -115,13 +122,12 @@ The cycles bench at tt (38 minutes, 25 ps cap): 4 cycle errors (4 corrections of
 | DTC | power at 50 MHz, mW | 0.219 | 0.204 | 0.239 | ≤ 1 | DTC bench |
 | refbuf | output edge, ps | 42.6 | 53.1 | 34.9 | ≤ 80 | `make bench-refbuf` |
 | refbuf | power, mW | 0.023 | 0.021 | 0.025 | ≤ 0.5 | `make bench-refbuf` |
-| TDC | step from the loop bench's 15-conversion fit, ps | 7.31 | not measured | not measured | row ≤ 15 at ss | loop bench's fit, 50 ps largest step |
+| TDC | step from the loop bench's 14-conversion fit, ps | 7.53 | 7.31 | 5.11 | row ≤ 15 at ss | loop bench's fit, 50 ps largest step (ff with 10 ps: 3.92, a short TDC deck) |
 
 The DCO figures come from the DCO with its plate keepers (runs at the DCO block note's commit);
 the DTC, MMD and refbuf figures are unchanged from their earlier runs. The TDC's own bench does
-not complete (docs/blocks/tdc.md), so its step, shaping and floor rows are open; at ss and ff the
-loop benches' 15-conversion TDC fit fails (a conversion timed out or came early at ss, weights
-out of their registers at ff), see signoff/pending.
+not complete (docs/blocks/tdc.md), so its step, shaping and floor rows are open, see
+signoff/pending.
 
 ## Logic (model)
 

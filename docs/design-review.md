@@ -17,7 +17,7 @@ and the others are the sign-off benches on the schematic.
 
 | id | failing case | fix | test or run | status |
 |---|---|---|---|---|
-| O1 | At FCW 14.25 the modulus and the DTC code launched together act on DIV edges one cycle apart, so each edge carries (α − c)·Tdco. | Residue pipeline: at REF fall n the modulus N + c(n+2) and the DTC code g·r(n+1); the residue is kept three deep now that the code is registered at the fall after its edge. | Logic bench at 14.25, 14.5 and 12 + 1/64 with LMS off; ten transistor cycles at 14.25 within T0 ± 30 ps (cycles bench); a planted logic fault. | Logic bench: passing (edges within 11.8, 7.5 and 7.7 ps of T0 against 14 ps). Transistors: the cycles bench's ten cycles at tt are not measured by the present bench: its tt run ended at the 12th of 15 cycles at the bench's former 40 minutes, and a second run did not end within the session; the earlier single loop bench read 0 cycle errors and 5.53 mW. The planted fault is not built yet (faults). |
+| O1 | At FCW 14.25 the modulus and the DTC code launched together act on DIV edges one cycle apart, so each edge carries (α − c)·Tdco. | Residue pipeline: at REF fall n the modulus N + c(n+2) and the DTC code g·r(n+1); the residue is kept three deep now that the code is registered at the fall after its edge. | Logic bench at 14.25, 14.5 and 12 + 1/64 with LMS off; ten transistor cycles at 14.25 within T0 ± 30 ps (cycles bench); a planted logic fault. | Logic bench: passing (edges within 11.8, 7.5 and 7.7 ps of T0 against 14 ps). Transistors: failing: the cycles bench's ten cycles at 14.25 lie up to 90.8, 81.4 and 192.8 ps from the setpoint at tt, ss and ff (schematic), the loop still pulling in from a start code about two fine LSB high (the closed top runs about 580 ppm faster than the open-loop run that sets it, cause not traced). The planted fault is not built yet (faults). |
 | O2 | Zero trim with START = STOP reads the catch-up latency, not zero. | Fixed delay in STOP after the zero-mode selector; trim = mean of 16 codes after 2 discarded. | TDC bench: floor and zero-mode mean against the line; loop bench monitor at −5, 0, +5 steps. | Failing (listed): the TDC bench does not complete (see R3), so neither figure is measured. The monitor is built; its transistor run is not (monitor_offset). |
 | O3 | A 20 °C warm-up drives the fine code to its rail and LOL restarts the search. | Band re-centring in TRACK; fine range ≥ 3 band steps. | Model temperature ramp at tt and ss. | Re-centring built: the logic's top RTL bench with B written 40 % large hopped twice and never left TRACK or LOCK (model). The model's temperature ramp is not built yet (model bench). Fine range: see R8. |
 | O4 | A 15-step phase step compared over 140 cycles gives 20 % disagreement from quantisation alone. | +250 ps step, 55 cycles, model preset from the transistor state. | Model against itself with the residue half a step apart. | Not built yet (model bench). The settling run now takes a +100 ps step (see R6). |
@@ -49,9 +49,9 @@ and the others are the sign-off benches on the schematic.
 | R1 | At ss the whole readout and PI chain settled into the REF-fall flops in about 3 ns. | Raw word registered at REF fall; code, guard and PI in the low half; fine launched at the next REF rise; 2.0-cycle loop delay in the gains (G = 0.080 for 1 MHz at ζ = 0.8) and the model; arithmetic cut to its ranges (lap weight a 7 × 17 multiply, DTC code 16 × 12). | The flow's setup slack at slow and fast; the model's step response. | Built: `make loop-behav` reads a loop delay of 2.001 cycles and settles (model). The flow's slack is not built yet (flow). |
 | R2 | `caught` falls about 0.1 ns after START falls, so the logic's REF-fall flops read every conversion as a timeout. | Every raw output holds to at least 2 ns after REF fall. | TDC bench reading the raw word 1 ns after REF fall; the flow's hold slack. | Failing (listed as tdc_raw_hold): a set-reset latch on `caught` held it through REF's low half in the TDC attempt recorded in docs/failures.md, which was not taken; the TDC as kept still precharges the catch node while START is low. |
 | R3 | A ring held with node 0 at mid level: counter and captured tap decide differently, a lap off. | One decision of the node for counter and readout; counts held 40 ns at ss, 125 °C; the logic's guard. | TDC bench of 200 conversions with misreads printed; the loop bench prints the codes held out. | Guard built: a code more than half a lap from the last taken one is held out, counted (status 0x14, `codes_held_out`) and clears the rings (readout vectors with lap misreads). The TDC's own fix is open (tdc_lap_misread): Schmitt stages on the taps made count and tap agree in 36 of 36 ring-conversions but left single conversions up to 15 steps off the line and slowed the loop's run 2.7×, so they were not taken. |
-| R4 | After the sync release the first DIVD lands 0.4–3.0 ns from T0; the settling run moved REF. | First modulus N − k after sync; the loop benches start from the real release. | Model cold start from 8 phases; transistor loop from the real release. | Built: the loop benches release sync on a REF edge with N − k from the fitted DTC delay, REF on its grid, and the logic takes the phase found on entering TRACK as its setpoint. The logic bench's searches run from 8 start phases (model). The model's cold start is not built yet. |
+| R4 | After the sync release the first DIVD lands 0.4–3.0 ns from T0; the settling run moved REF. | First modulus N − k after sync; the loop benches start from the real release. | Model cold start from 8 phases; transistor loop from the real release. | Built: the loop benches release sync on a REF edge with N − k from the fitted DTC delay, REF on its grid, and the logic takes the phase found on entering TRACK as its setpoint, once the TDC has given three codes since its last clear (the first codes after a clear read up to 15 steps off, Design failures). The first DIVD landed 1.98, 2.62 and 1.58 ns after REFCK at tt, ss and ff in the settling runs. The logic bench's searches run from 8 start phases (model). The model's cold start is not built yet. |
 | R5 | The ten transistor cycles ran 1405 ppm from the DCO bench's fit; a switched-off plate floats. | A DC path for each switched-off plate; the start codes from the assembled top. | DCO drift from 100 ns to 1 µs after a 20-band change; ten cycles within T0 ± 30 ps. | Fixed: keepers gated at `vbk` tie each off plate to its ring node; drift 0.1, 1.1, 1.6 ppm at tt, ss, ff (DCO bench, schematic). The 1405 ppm came from the floating plates' charge at the operating point: the same code read 712.345 MHz from a DC and 714.695 MHz from a transient operating point before the keepers, and 1.4 ppm apart with them. The cycles bench takes its start code from an open-loop run of the top. |
-| R6 | The settling run took about 10 s a cycle at tt and did not end at ss and ff within 70 minutes. | Measure where the points go and cut; a whole-transistor run of at most 80 cycles, two runs where a corner measures over 30 minutes. | The loop bench prints its wall time and points. | Measured (docs/blocks/loop.md): on this 2.0 GHz machine the settling run takes 20 to 47 s a reference cycle at a 50 ps cap and the whole top 3.4 minutes a cycle at 10 ps, so the two-run form stands. The settling run is now 72 cycles with a +100 ps step inside half a lap. At tt the loop bench took 59 minutes and the cycles bench not ended. |
+| R6 | The settling run took about 10 s a cycle at tt and did not end at ss and ff within 70 minutes. | Measure where the points go and cut; a whole-transistor run of at most 80 cycles, two runs where a corner measures over 30 minutes. | The loop bench prints its wall time and points. | Measured (docs/blocks/loop.md): on this 2.0 GHz machine the settling run takes 28 to 32 s a reference cycle at a 50 ps cap (points go where the TDC's rings run) and the whole top 1.3 to 2.6 minutes a cycle at 25 ps, so the two-run form stands. The settling run is 126 cycles (a +100 ps step, 85 cycles to settle at the loop's 25-cycle time constant, a 32-cycle window) and takes 67 to 76 minutes a corner; lock_transistors is met at tt, ss and ff (5.75, 7.35, 7.22 ppm). The cycles bench takes 38 to 63 minutes; cycles_transistors is met at tt and ss and missed at ff (one cycle). |
 | R7 | Model agreement against a settling run whose oscillator is the model compares the model with itself. | Compare against the whole-transistor response or name the run. | `model_agreement` at every corner. | Not built yet (model bench). |
 | R8 | Fine range 2.70 band steps at tt and 1.64 at ss against 3. | More fine reach, or finer low band steps. | DCO bench: least fine range at each corner. | Failing at ss (dco_fine_range): 3.10, 2.13, 4.03 band steps at tt, ss, ff (DCO bench, schematic), after three recorded attempts; at ss the MIM band unit is at its high corner and the gate-cap fine unit is not. |
-| R9 | CI ran 89 minutes on a slower machine and ended SIGNOFF FAIL: the benches hit their `minutes`. | Whole CI ≤ 30 minutes and each bench's `minutes` ≥ 4× its wall time, on the machine where measured. | `.ci/run` prints each bench run's wall time and the whole. | Printing built. The budgets are not met (ci_time): this session's machine is of the slower kind, where the DCO bench takes 8 to 13 minutes a corner, the TDC bench does not complete in its 16, and the loop and cycles benches take 59 minutes and not ended at tt. |
+| R9 | CI ran 89 minutes on a slower machine and ended SIGNOFF FAIL: the benches hit their `minutes`. | Whole CI ≤ 30 minutes and each bench's `minutes` ≥ 4× its wall time, on the machine where measured. | `.ci/run` prints each bench run's wall time and the whole. | Printing built. The budgets are not met (ci_time): this session's machine is of the slower kind, where the loop bench takes about 70 minutes a corner, the cycles bench 40 to 60, the DCO bench 8 to 13, and the TDC bench does not complete (its minutes are 6). |

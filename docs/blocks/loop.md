@@ -157,6 +157,30 @@ the +100 ps step. The ff figure is of the TDC as a 50 ps run simulates it (Desig
 "A 50 ps largest step scrambled the laps at ff"); a settling run at 10 ps would take about four
 times as long.
 
+| cycles run | tt | ss | ff |
+|---|---|---|---|
+| cycles with a wrong count or a correction of the wrong sign, of ten | 0 | 0 | 1 (code 0 with DIVD 18 ps early) |
+| count errors | 0 | 0 | 0 |
+| analog power over the ten cycles, mW (the logic's output inverters apart) | 5.505 (0.003) | 4.383 (0.003) | 6.688 (0.004) |
+| largest distance of DIVD from its setpoint, ps (O1: ≤ 30) | 90.8 | 81.4 | 192.8 |
+| frequency error over the ten cycles, ppm | 383 | 344 | 885 |
+| codes held out by the guard in the window | 0 | 0 | 2 |
+| open-loop run of the top from uic: ppm from FCW at the fitted fine code; start code | −1,594 at 32; 37.86 | −1,312 at 33; 36.89 | −1,496 at 29; 35.76 |
+| wall time (the closed run's points a cycle) | 43 min (1,578) | 38 min (1,247) | about 60 min |
+
+The cycles rows are met at tt and ss and missed at ff, where one of the ten measured cycles read
+a TDC code of 0 with DIVD 18 ps (3.3 TDC steps) early at the pins: a missing correction, with
+two codes held out by the guard in the window; the TDC at ff is the one of the TDC's open faults
+(Design failures, TDC). The ff run stopped in the bench's analysis at a DIV crossing 0.08 ns into
+the run, as the supplies came up from zero node voltages with the mod pins at mid-rail; the
+analysis now counts DIV edges from the first REF edge (tested), and the ff figures above are that
+analysis run on the ff run's own table and log. None of the three is in lock over its ten
+cycles (O1 is not met): the settled closed run of the top runs about 580 ppm faster than its
+open-loop run from the operating point at the same band and fine code (tt: −980 against −1,565
+ppm from the DCO bench's fit; ss: −920 against −1,489; the open-loop runs from uic read −1,636
+and −1,332 at 150 to 170 ns), so the loop starts about two fine LSB high and is still pulling
+in; the cause is not traced (Design failures, loop integration).
+
 Earlier, on the way: a 72-cycle settling run at tt read 53.6 ppm over its 18 settled cycles
 (settled 46 cycles after the +100 ps step, fits 586 s, 695 points and 31.4 s a cycle, 2843 s in
 all), which set the run's 110 cycles; a 100-cycle run with the +250 ps step was stopped at its
