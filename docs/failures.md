@@ -405,6 +405,13 @@ calls stay at 25 ps.
   from its operating point and, started with uic, settles to it within 200 ns (-1,565 and
   -1,588 ppm from the DCO bench's fit at tt). That difference is not traced (open): it sets the
   start code about two fine LSB high.
+- **The first DIVD landed up to 1.6 ns after the setpoint (open).** `align_k` centres the first
+  DIVD on the 1 ns setpoint from the DTC's delay at its offset code, but the first edge after the
+  release already carries the residue α·g in its DTC code (code 190 against 64 at tt, FCW 14.25:
+  0.35 ns more), and the DCO's phase at the release adds up to one period; the settling runs
+  landed at 1.98, 2.62 and 1.58 ns at tt, ss and ff, where the TDC's conversions are longer and
+  cross more laps. Not fixed yet: with the residue k at ss becomes 1 (about 1.2 ns), which moves
+  the ss runs.
 - **The settled window of the settling run was noise.** The frequency error was the model's
   mean frequency from the last cycle at which the time error left two TDC steps of its final
   mean; with the TDC's dither of one or two codes that cycle came anywhere from 46 to 90 cycles

@@ -26,9 +26,12 @@ cache):
 Both close the loop through the logic (rtl/) in d_cosim on Icarus, on its preset path: band,
 fine, gains, weights, setpoint and CAL are preloaded into the register file at reset release,
 and the logic releases the MMD's sync on a REF edge with the first modulus N − k on the pins
-(REF stays on its 50 MHz grid; nothing moves it). k is chosen from the fitted DTC delay so that
-the first DIVD lands within half a DCO period of the 1 ns setpoint (`norsha.loop.align_k`; k = 0
-at tt). The loop takes the phase it finds on entering TRACK as its setpoint (CTRL bit
+(REF stays on its 50 MHz grid; nothing moves it). k is chosen from the fitted DTC delay to land
+the first DIVD within half a DCO period of the 1 ns setpoint (`norsha.loop.align_k`; k = 0 at tt,
+ss and ff), but the settling runs' first DIVD landed 1.98, 2.62 and 1.58 ns after REFCK: the
+choice leaves out the DTC code that the first edge after the release carries (the residue α·g,
+0.35 ns at FCW 14.25, seen in the cycles run at tt as code 190 against the offset's 64), with
+which k at ss would be 1; not changed yet, since it moves the ss runs. The loop takes the phase it finds on entering TRACK as its setpoint (CTRL bit
 capture_phase), because the MMD's sync synchroniser leaves the first DIV edge anywhere within one
 DCO period. The gains are set for the 1 MHz design bandwidth with the logic's 2.0-cycle loop
 delay: G = KP·Kdco·T_REF/(f·step) = 0.080 at damping 0.8, from the measured Kdco and TDC step.
