@@ -8,11 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from bench_times import bench_times  # noqa: E402
 
 
-def run(folder, bench, where, start, end):
+def run(folder, bench, where, start, end, log="log"):
     path = folder / "spec" / bench / where
     path.mkdir(parents=True)
     (path / "command.log.cmd").write_text("cmd")
-    (path / "command.log").write_text("log")
+    (path / "command.log").write_text(log)
     os.utime(path / "command.log.cmd", (start, start))
     os.utime(path / "command.log", (end, end))
 
@@ -34,3 +34,16 @@ def test_missing_folder_or_log_fails(tmp_path):
     (path / "command.log.cmd").write_text("cmd")
     with pytest.raises(SystemExit):
         bench_times(tmp_path)
+
+
+def test_a_run_that_wrote_nothing_is_not_timed(tmp_path, capsys):
+    # a bench stopped at its time-out leaves an empty command.log, written when it started
+    run(tmp_path, "tdc", "ss", 1000, 1000, log="")
+    run(tmp_path, "loop", "tt", 1000, 1600)
+    assert bench_times(tmp_path) == [("loop", "tt", 600), ("tdc", "ss", None)]
+    from bench_times import main
+    main([str(tmp_path)])
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[1].endswith("tdc ss: not finished (its command.log is empty: stopped at its "
+                               "time-out or killed)")
+    assert "0 s" not in printed[1]

@@ -42,8 +42,8 @@ slower kind, with other jobs running.
 | loop delay, reference cycles | 2.0 | 2.001 | | | `make loop-behav`, model |
 
 The loop figures come from `signoff sim signoff/norsha.toml loop --corner C` (67 to 76 minutes a
-corner) and `... cycles --corner C` (40 to 60 minutes); the ff cycles figures were read from that
-run's table with the bench's analysis after a fix to it (docs/blocks/loop.md, Results). The loop bandwidth, jitter, spurs, lock time from a cold start,
+corner) and `... cycles --corner C` (38 to 63 minutes), and a whole CI run on a clean clone
+(`.ci/run`, 104 minutes, SIGNOFF OPEN) gave the same figures (docs/blocks/loop.md, Results). The loop bandwidth, jitter, spurs, lock time from a cold start,
 the model's agreement with the transistors, the monitor's offset on transistors, the logic's
 flow and the drawn TDC core are not built yet.
 
