@@ -404,7 +404,12 @@ calls stay at 25 ps.
   faster than the open-loop run of the top at the same band and fine code, which reads the same
   from its operating point and, started with uic, settles to it within 200 ns (-1,565 and
   -1,588 ppm from the DCO bench's fit at tt). That difference is not traced (open): it sets the
-  start code about two fine LSB high.
+  start code about two fine LSB high. Two open-loop runs of the top from uic at tt ruled out two
+  causes: with REF running through the reference buffer and the TDC converting (DIV running at
+  modulus 14, DTC code held), and with the DCO enabled at 35 ns and the band moved from 128 to 175
+  at 45.5 ns as the logic does, the DCO read -1,598 and -1,623 ppm from its fit at 150 to 165 ns,
+  against -1,645 without either (25 ps step, schematic). Left to try: the modulus alternating 14
+  and 15 and the DTC code moving, which only the closed run has.
 - **The first DIVD landed up to 1.6 ns after the setpoint (open).** `align_k` centres the first
   DIVD on the 1 ns setpoint from the DTC's delay at its offset code, but the first edge after the
   release already carries the residue α·g in its DTC code (code 190 against 64 at tt, FCW 14.25:
