@@ -408,8 +408,13 @@ calls stay at 25 ps.
   causes: with REF running through the reference buffer and the TDC converting (DIV running at
   modulus 14, DTC code held), and with the DCO enabled at 35 ns and the band moved from 128 to 175
   at 45.5 ns as the logic does, the DCO read -1,598 and -1,623 ppm from its fit at 150 to 165 ns,
-  against -1,645 without either (25 ps step, schematic). Left to try: the modulus alternating 14
-  and 15 and the DTC code moving, which only the closed run has.
+  against -1,645 without either (25 ps step, schematic). A third, with REF running, the modulus
+  alternating 14, 14, 14, 15 and the DTC code stepping 64, 184, 305, 425 at the REF falls as in
+  the closed run, read -1,589 at 150 ns; and the open-loop top at fine 38 read 712.538 MHz (+53
+  ppm from FCW; 195.6 kHz a fine LSB from fine 32, as fitted), where the closed run, at the fine
+  code 38 of its log, ran 712.99 MHz. So the start code is right for the top as the open-loop
+  runs drive it; what the closed run's logic puts on the fine lines was not saved, and is the
+  next thing to look at.
 - **The first DIVD landed up to 1.6 ns after the setpoint (open).** `align_k` centres the first
   DIVD on the 1 ns setpoint from the DTC's delay at its offset code, but the first edge after the
   release already carries the residue α·g in its DTC code (code 190 against 64 at tt, FCW 14.25:
