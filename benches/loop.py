@@ -24,7 +24,7 @@ from norsha import dco, loop, measure, spice  # noqa: E402
 # settling run at tt at its 86th cycle
 RUN_TIMEOUT_S = 4 * 3600
 # REF cycles of the settling run: reset for two, the sync release, ALIGN with the loaded trim
-# until the TDC has given three codes since its last clear, TRACK from about the fifth, the step
+# until the TDC has given three codes since its last clear, TRACK from about the sixth, the step
 # at REF edge STEP_CYCLE, then settling at the 1 MHz bandwidth and the frequency window
 # (norsha.loop.SETTLE_AFTER_STEP and SETTLE_WINDOW: 85 and 32 cycles). The step is +100 ps,
 # about 14 codes at tt, inside half a lap: a +250 ps step (36 codes) is more than half a lap, so

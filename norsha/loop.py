@@ -647,7 +647,7 @@ def rising(table, name, vdd):
 # codes) starts no earlier. Over it the
 # frequency error is the least-squares slope of the time error at the TDC pins, one value a
 # reference cycle: the TDC's own dither of one or two codes moves a two-point (first and last
-# edge) estimate by up to 50 ppm over 20 cycles, the fit by a few ppm.
+# edge) estimate by up to 50 ppm over 20 cycles, and a fit uses every cycle of the window.
 SETTLE_AFTER_STEP = 85
 SETTLE_WINDOW = 32
 SETTLED_STEPS = 3

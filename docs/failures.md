@@ -433,6 +433,16 @@ calls stay at 25 ps.
 - **The loop benches' TDC fit stopped at ss.** The TDC read the calibration's 0.05 ns interval
   as an early conversion (below its floor at ss), which leaves the rings in no known state. Fix:
   the calibration starts at 0.15 ns; the loop never works below a few hundred ps.
+- **The open-loop run of the top never left its operating point at ff.** Run from its operating
+  point (source stepping, which alone found it at tt in two minutes), the open-loop run that sets
+  the cycles run's start code had not started its transient after 20 minutes at ff, twice. Fix:
+  it starts with uic like the closed run and measures from 150 to 170 ns, after the DCO's
+  settling (8 to 12 minutes a corner against 2 at tt before).
+- **A power-up DIV crossing stopped the cycles analysis at ff.** Started from zero node voltages,
+  DIV crossed mid-rail 0.08 ns into the run with the mod pins still at mid-rail, and the check
+  that the mod pins are at a rail at each DIV edge stopped the analysis. Fix: DIV edges count
+  from the first REF edge, before which the logic holds reset (tested); a mid-rail mod pin at a
+  later DIV edge still fails the run.
 - **The cycles run's log was overwritten.** ngspice's log of a deck named `cycles` and the
   logic's `cycles.log` shared one file name in the run folder. Fix: the transistor deck is named
   `transistor`.
