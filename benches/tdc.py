@@ -2,6 +2,7 @@
 every 20 ns as in the loop; the codes come from the readout arithmetic (norsha.tdc.Readout,
 cross-checked against rtl/tdc_readout.sv by tests/test_tdc.py)."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,16 +14,48 @@ from norsha.measure import MeasureError  # noqa: E402
 from norsha.spice import SimulationError, read_table, run_ngspice  # noqa: E402
 PERIOD = tdc.PERIOD
 
-CALIBRATION = [0.05, 0.15, 0.30, 0.60, 1.00, 1.50, 2.00, 2.50, 3.00]
+# Time step. The rings' stage delays in the TDC deck's 15-conversion fit at tt (ngspice's own
+# settings, 5 jobs side by side, median of the counter-clock periods): 59.90 ps slow and 53.49
+# fast with a 5 ps cap (60,791 points, 10.3 minutes), 60.11 and 53.49 with the 10 ps cap
+# (30,589 points, 6.2 minutes), 60.42 and 53.97 with TRTOL 1 under a 100 ps cap (6,994 points,
+# 2.5 minutes), and 65.11 and 58.77 with ngspice's default TRTOL 7 (3,826 points): the setting
+# below is within 0.9 % of the 5 ps run's stage delays and 0.7 % of its Vernier difference
+MAX_STEP_S = 100e-12
+TRTOL = 1
+# a conversion farther than this from the line is a misread
+MISREAD_STEPS = 2.0
+
+# the calibration's intervals, ns: 0.05 ns read as an early conversion at ss (a 5 ps-capped
+# fit deck read it so at tt too), which leaves the rings in no known state for the rest of the
+# sequence, so it starts at 0.15 ns like the loop benches' fits; the loop works near 1 ns
+CALIBRATION = [0.15, 0.30, 0.60, 1.00, 1.50, 2.00, 2.50, 3.00]
 BOUNDARY = [0.80 + 0.06 * k for k in range(8)]
 
 
-def schedule():
-    """Cycles: (kind, interval in s or None, clear in the low phase after it, zero mode)."""
+def stepped(text):
+    """The deck with its time step set by the local truncation error (TRTOL) under a MAX_STEP_S
+    cap, in place of the deck's 10 ps cap, which holds the step through the 17 ns of a cycle that
+    the rings stand still; started from zero node voltages (uic), since on two mismatch samples
+    at ss the operating point failed gmin and source stepping and fell to a transient operating
+    point that ran past 30 minutes. The deck clears the rings before the first START, and the
+    first two conversions warm up."""
+    transient = re.compile(r"(?m)^tran 10p (\S+)$")
+    if len(transient.findall(text)) != 1:
+        raise SimulationError("the TDC deck has no single 'tran 10p STOP' line to set")
+    return transient.sub(lambda found: f"option trtol={TRTOL:g}\ntran 10p {found.group(1)} 0 "
+                         f"{MAX_STEP_S:.3e} uic", text)
+
+
+def schedule(step_only=False):
+    """Cycles: (kind, interval in s or None, clear in the low phase after it, zero mode). With
+    STEP_ONLY (the mismatch samples, whose row is the step alone) the sequence ends after the
+    lap sweep."""
     cycles = [("warm", 0.5e-9, False, False), ("warm", 0.5e-9, False, False)]
     for interval in CALIBRATION:
         cycles.append(("cal", interval * 1e-9, False, False))
     cycles += [("lap", t * 1e-9, False, False) for t in BOUNDARY]
+    if step_only:
+        return cycles
     cycles[-1] = cycles[-1][:2] + (True, False)                 # trim request: clear
     cycles += [("zero", 0.5e-9, False, True) for _ in range(18)]
     cycles += [("l3a", 150e-12, False, False) for _ in range(8)]
@@ -38,29 +71,43 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    cycles = schedule()
+    # a mismatch sample (signoff sets a seed only there) runs the step's part of the sequence,
+    # and so does --step-only (the TDC core's configuration, whose one row is the step)
+    step_only = bool(os.environ.get("SIGNOFF_SEED")) or "--step-only" in sys.argv[1:]
+    if set(sys.argv[1:]) - {"--step-only"}:
+        raise SystemExit(f"tdc bench: unknown arguments {sys.argv[1:]}")
+    cycles = schedule(step_only)
+    reason = "a mismatch sample" if os.environ.get("SIGNOFF_SEED") else "--step-only"
+    print(f"# sequence: {len(cycles)} conversions"
+          + (f", the step's part ({reason})" if step_only else ""))
     if not os.environ.get("TDC_BENCH_REREAD"):
-        run_ngspice(tdc.deck(cycles, header, netlist), folder, "tdc_run")
+        run_ngspice(stepped(tdc.deck(cycles, header, netlist)), folder, "tdc_run")
     table = read_table(folder / "tdc_run.txt")
     words, times, rises = tdc.capture(table, cycles, vdd)
     kinds = [c[0] for c in cycles]
     intervals = np.array([c[1] if c[1] is not None else np.nan for c in cycles])
     cleared = [index > 0 and cycles[index - 1][2] for index in range(len(cycles))]
+    shaped = ("cal", "lap", "l3a", "l3b", "l3c")
 
     # stage delays straight from the counter clocks (tap 0 of each ring): slow ring over the cycle
-    # whose STOP is missing (it runs until REF falls), fast ring over the 1.5 ns conversions
+    # whose STOP is missing (it runs until REF falls), fast ring over the 1.5 ns conversions; in
+    # the step's part both over the calibration's conversions of 1.5 ns and more
     t = table["time"]
-    missing = kinds.index("missing")
-    slow_period = tdc.ring_period(t, table["v(stap0)"], vdd / 2,
-                                  [(rises[missing] + 1e-9, rises[missing] + 9e-9)])
-    fast_period = tdc.ring_period(t, table["v(ftap0)"], vdd / 2,
-                                  [(rises[i], rises[i] + PERIOD / 2) for i, k in enumerate(kinds)
-                                   if k == "l3b"])
+    if step_only:
+        long = [(rises[i], rises[i] + PERIOD / 2) for i, k in enumerate(kinds)
+                if k == "cal" and intervals[i] >= 1.5e-9]
+        slow_windows = fast_windows = long
+    else:
+        missing = kinds.index("missing")
+        slow_windows = [(rises[missing] + 1e-9, rises[missing] + 9e-9)]
+        fast_windows = [(rises[i], rises[i] + PERIOD / 2) for i, k in enumerate(kinds)
+                        if k == "l3b"]
+    slow_period = tdc.ring_period(t, table["v(stap0)"], vdd / 2, slow_windows)
+    fast_period = tdc.ring_period(t, table["v(ftap0)"], vdd / 2, fast_windows)
     print(f"stage_slow_ps = {slow_period / 2 / tdc.STAGES * 1e12:.4g}")
     print(f"stage_fast_ps = {fast_period / 2 / tdc.STAGES * 1e12:.4g}")
     print(f"delta_rings_ps = {(slow_period - fast_period) / 2 / tdc.STAGES * 1e12:.4g}")
-    valid = [i for i, k in enumerate(kinds) if k in ("cal", "lap", "l3a", "l3b", "l3c")
-             and np.isfinite(times[i])]
+    valid = [i for i, k in enumerate(kinds) if k in shaped and np.isfinite(times[i])]
     print(f"conversion_ns_max = {np.max(times[valid]) * 1e9:.4g}")
     lap_cycles = [i for i, k in enumerate(kinds) if k == "lap"]
     span = (t >= rises[lap_cycles[1]]) & (t <= rises[lap_cycles[-1]])
@@ -69,13 +116,20 @@ def main():
 
     # weights from every shaped conversion of known interval (not a held-out set; the first
     # reading after the L3 clear is held out); every conversion carries the rings' state on
-    cal = [k in ("cal", "lap", "l3a", "l3b", "l3c") and not cleared[i]
-           for i, k in enumerate(kinds)]
+    cal = [k in shaped and not cleared[i] for i, k in enumerate(kinds)]
     # the first zero-mode conversion starts from cleared rings at a known interval (zero at the
     # pins): it sets the clear offset
-    cal[kinds.index("zero")] = True
+    if not step_only:
+        cal[kinds.index("zero")] = True
     zero_at = np.array([0.0 if k == "zero" else intervals[i] for i, k in enumerate(kinds)])
-    step, codes_per_lap, clear_offset = tdc.calibrate(zero_at, words, cleared, cal)
+    # without the conversions that read a lap or more off the fit (R3's counter and tap that
+    # decide a held node apart), which would otherwise set the weights
+    left_out = []
+    step, codes_per_lap, clear_offset = tdc.calibrate(zero_at, words, cleared, cal,
+                                                      misread_laps=0.5, dropped=left_out)
+    for index in left_out:
+        print(f"# calibration: conversion {index} ({kinds[index]}) read half a lap or more off "
+              f"the fit: left out of it")
 
     readout = tdc.Readout(codes_per_lap, clear_offset, start_cleared=True)
     results = []
@@ -90,12 +144,13 @@ def main():
     codes = np.array([r["code"] for r in results], dtype=float)
     # untrimmed codes for the line: the trim is set only after the zero cycles
     untrimmed = codes.copy()
-    trim_done = kinds.index("l3a")
-    untrimmed[trim_done:] += readout.trim / (1 << tdc.FRAC)
-    linear = [i for i, k in enumerate(kinds) if k in ("cal", "lap", "l3a", "l3b", "l3c")
-              and not results[i]["saturated"] and not results[i]["unshaped"]]
+    if not step_only:
+        untrimmed[kinds.index("l3a"):] += readout.trim / (1 << tdc.FRAC)
+    linear = np.array([i for i, k in enumerate(kinds) if k in shaped
+                       and not results[i]["saturated"] and not results[i]["unshaped"]])
     figures, failures = {"delta_ps": step * 1e12, "codes_per_lap": codes_per_lap,
-                         "clear_offset_lsb": clear_offset}, []
+                         "clear_offset_lsb": clear_offset,
+                         "calibration_misreads": len(left_out)}, []
 
     def figure(name, compute):
         try:
@@ -109,42 +164,56 @@ def main():
         figures[name] = value
         return value
 
-    slope, intercept, residual = tdc.line_fit(intervals[linear], untrimmed[linear])
-    figures["sweep_residual_max_lsb"] = float(np.max(np.abs(residual)))
-    floor = figure("floor_ps", lambda: 1e12 * tdc.floor_interval(
-        intervals[linear], untrimmed[linear], slope, intercept))
-    if floor is not None:
-        ranged = [i for i in linear if intervals[i] * 1e12 >= floor]
-        slope, intercept, residual = tdc.line_fit(intervals[ranged], untrimmed[ranged])
-        figures["step_ps"] = 1e12 / slope
-        figures["range_top_ns"] = float(np.max(intervals[ranged]) * 1e9)
-        figures["linearity_lsb"] = float(np.max(np.abs(residual)))
-    else:
-        ranged = linear
-        failures.append("step_ps: no linear range, so no step")
+    # the line over the sequence's range (0.15 to 3 ns), without the conversions that read more
+    # than half a lap off it (the logic's guard holds such codes out of the loop, counts them and
+    # clears the rings); `misreads` counts the rest that lie more than MISREAD_STEPS from it (the
+    # design review's R3: it must be 0)
+    slope, intercept, kept = tdc.fit_without_misreads(intervals[linear], untrimmed[linear],
+                                                      codes_per_lap / 2)
+    residual = untrimmed[linear] - (slope * intervals[linear] + intercept)
+    for index, error in zip(linear, residual):
+        if abs(error) > MISREAD_STEPS:
+            print(f"# misread: conversion {index} ({kinds[index]}, {intervals[index] * 1e9:.3f} "
+                  f"ns) reads {error:+.1f} steps off the line"
+                  + ("" if kept[list(linear).index(index)] else ", over half a lap: left out"))
+    figures["line_conversions"] = int(linear.size)
+    figures["lap_misreads"] = int(np.count_nonzero(~kept))
+    figures["misreads"] = int(np.count_nonzero(np.abs(residual) > MISREAD_STEPS))
+    figures["step_ps"] = 1e12 / slope
+    figures["linearity_lsb"] = float(np.max(np.abs(residual[kept])))
+    good = linear[kept]
+    figures["range_top_ns"] = float(np.max(intervals[good]) * 1e9)
+    try:
+        figures["floor_ps"] = 1e12 * tdc.floor_interval(intervals[good], untrimmed[good], slope,
+                                                        intercept)
+    except MeasureError as failure:
+        # no row reads the floor; the step above does not depend on it
+        print(f"# floor: none within 1.5 steps ({failure})")
 
-    tail = [i for i, k in enumerate(kinds) if k == "l3c"]
-    head = [i for i, k in enumerate(kinds) if k == "l3a"]
-    shaping = figure("accumulated_error_lsb", lambda: tdc.accumulated_error(
-        untrimmed[tail], intervals[tail], slope, intercept))
-    first_after = figure("first_after_clear_lsb", lambda: abs(
-        untrimmed[tail[0]] - (slope * intervals[tail[0]] + intercept)))
-    figure("accumulated_error_8_lsb", lambda: tdc.accumulated_error(
-        untrimmed[head], intervals[head], slope, intercept))
-    if shaping is not None and first_after is not None:
-        figures["excursion_error_lsb"] = max(shaping, first_after)
-    zero_codes = [results[i]["fixed"] for i, k in enumerate(kinds) if k == "zero"]
-    if any(c is None for c in zero_codes):
-        failures.append("zero_mean_error_lsb: a zero-mode conversion timed out")
-    else:
-        zero_mean = np.mean(zero_codes[2:]) / (1 << tdc.FRAC)
-        figures["zero_code"] = zero_mean
-        figures["zero_mean_error_lsb"] = abs(zero_mean - intercept)
+    if not step_only:
+        tail = [i for i, k in enumerate(kinds) if k == "l3c"]
+        head = [i for i, k in enumerate(kinds) if k == "l3a"]
+        # every code of the 32, misreads too: the sum is what the loop's filter would see
+        shaping = figure("accumulated_error_lsb", lambda: tdc.accumulated_error(
+            untrimmed[tail], intervals[tail], slope, intercept))
+        first_after = figure("first_after_clear_lsb", lambda: abs(
+            untrimmed[tail[0]] - (slope * intervals[tail[0]] + intercept)))
+        figure("accumulated_error_8_lsb", lambda: tdc.accumulated_error(
+            untrimmed[head], intervals[head], slope, intercept))
+        if shaping is not None and first_after is not None:
+            figures["excursion_error_lsb"] = max(shaping, first_after)
+        zero_codes = [results[i]["fixed"] for i, k in enumerate(kinds) if k == "zero"]
+        if any(c is None for c in zero_codes):
+            failures.append("zero_mean_error_lsb: a zero-mode conversion timed out")
+        else:
+            zero_mean = np.mean(zero_codes[2:]) / (1 << tdc.FRAC)
+            figures["zero_code"] = zero_mean
+            figures["zero_mean_error_lsb"] = abs(zero_mean - intercept)
     lap_codes = [untrimmed[i] for i, k in enumerate(kinds) if k == "lap"]
     figure("lap_step_error_lsb", lambda: np.max(np.abs(np.diff(lap_codes) - slope * 0.06e-9)))
 
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
     if failures:
         raise MeasureError("; ".join(failures))
 

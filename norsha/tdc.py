@@ -198,19 +198,23 @@ class Readout:
         return out
 
 
-def calibrate(intervals, words, cleared, use=None):
+def calibrate(intervals, words, cleared, use=None, misread_laps=None, dropped=None):
     """Vernier step (s a slow stage), codes per lap and clear offset from conversions of
     known input interval: T = step*(slow stages + laps*codes_per_lap) + offset. WORDS are every
     conversion in order, since each starts where the last stopped; USE marks those that enter
     the fit (default all). CLEARED marks conversions that started from cleared rings; they set
-    only the clear offset."""
+    only the clear offset. With MISREAD_LAPS, while the conversion farthest from the fit lies
+    more than that many lap times from it, it is left out and the fit made again (a counter that
+    read a held node otherwise than its tap moves one conversion by a lap and the next back);
+    the indices of those left out are appended to the list DROPPED."""
     intervals = np.asarray(intervals, dtype=float)
     use = [True] * len(words) if use is None else list(use)
     if len({len(intervals), len(words), len(cleared), len(use)}) != 1 or sum(use) < 6:
         raise MeasureError("calibration needs six or more conversions with their intervals")
     previous = (CLEARED, CLEARED)
-    rows, after, fitted = [], [], []
-    for interval, word, was_cleared, used in zip(intervals, words, cleared, use):
+    rows, after, fitted, where = [], [], [], []
+    for index, (interval, word, was_cleared, used) in enumerate(zip(intervals, words, cleared,
+                                                                     use)):
         if was_cleared:
             previous = (CLEARED, CLEARED)
         early, caught = _field(word, RAW_W - 1, 1), _field(word, RAW_W - 2, 1)
@@ -228,17 +232,31 @@ def calibrate(intervals, words, cleared, use=None):
         rows.append((slow_steps, laps(slow_steps, fast_steps)))
         after.append(was_cleared)
         fitted.append(interval)
+        where.append(index)
         previous = (slow, fast)
     intervals = np.array(fitted)
     rows = np.array(rows, dtype=float)
     after = np.array(after, dtype=bool)
     keep = ~after
-    if keep.sum() < 4 or np.ptp(rows[keep, 1]) == 0:
-        raise MeasureError("calibration needs conversions over two or more laps")
-    design = np.column_stack([rows[keep, 0], rows[keep, 1], np.ones(keep.sum())])
-    (step, lap_time, offset), *_ = np.linalg.lstsq(design, intervals[keep], rcond=None)
-    if step <= 0 or lap_time <= 0:
-        raise MeasureError("calibration gave a step or lap time that is not positive")
+    while True:
+        if keep.sum() < 4 or np.ptp(rows[keep, 1]) == 0:
+            raise MeasureError("calibration needs conversions over two or more laps")
+        design = np.column_stack([rows[keep, 0], rows[keep, 1], np.ones(keep.sum())])
+        (step, lap_time, offset), *_ = np.linalg.lstsq(design, intervals[keep], rcond=None)
+        if step <= 0 or lap_time <= 0:
+            raise MeasureError("calibration gave a step or lap time that is not positive")
+        if misread_laps is None:
+            break
+        error = np.abs(rows[:, 0] * step + rows[:, 1] * lap_time + offset - intervals)
+        error[~keep] = -1.0
+        worst = int(np.argmax(error))
+        if error[worst] <= misread_laps * lap_time:
+            break
+        keep[worst] = False
+        if dropped is not None:
+            dropped.append(where[worst])
+        if keep.sum() < 0.75 * np.count_nonzero(~after):
+            raise MeasureError("more than a quarter of the calibration reads a lap or more off")
     codes_per_lap = lap_time / step
     clear_offset = 0.0
     if after.any():
@@ -251,6 +269,30 @@ def calibrate(intervals, words, cleared, use=None):
 def line_fit(intervals, codes):
     """Slope (codes a second), intercept and residuals of code against interval."""
     return linear_fit(intervals, codes)
+
+
+def fit_without_misreads(intervals, codes, limit=2.0, least_kept=0.75):
+    """Line fit of CODES against INTERVALS that leaves out misreads: while the conversion
+    farthest from the line lies more than LIMIT steps from it, that one is dropped and the line
+    fitted again. Returns the slope, the intercept and the mask of the conversions kept; the
+    dropped ones are the misreads. Fails when fewer than LEAST_KEPT of the conversions, or fewer
+    than three, are kept."""
+    intervals = np.asarray(intervals, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if intervals.ndim != 1 or intervals.shape != codes.shape or intervals.size < 3:
+        raise MeasureError("a misread fit needs equal lists of three or more conversions")
+    kept = np.ones(codes.size, dtype=bool)
+    while True:
+        slope, intercept, _ = line_fit(intervals[kept], codes[kept])
+        error = np.abs(codes - (slope * intervals + intercept))
+        error[~kept] = -1.0
+        worst = int(np.argmax(error))
+        if error[worst] <= limit:
+            return slope, intercept, kept
+        kept[worst] = False
+        if kept.sum() < max(3, least_kept * codes.size):
+            raise MeasureError(f"more than {1 - least_kept:.0%} of the conversions lie over "
+                               f"{limit:g} steps from any line")
 
 
 def accumulated_error(codes, intervals, slope, intercept):

@@ -120,6 +120,44 @@ def test_calibrate_recovers_step_and_lap():
     assert clear_offset == 0.0
 
 
+@pytest.mark.parametrize("first, second", [(5, 14), (14, 5)])
+def test_calibrate_leaves_out_lap_misreads(first, second):
+    step, lap_time, offset = 6.2e-12, 330e-12, 300e-12
+    rows = [(m, s) for m in range(0, 8) for s in (3, 9, 15)]
+    intervals = [step * (LAP * m + s) + lap_time * m + offset for m, s in rows]
+    slow = fast = tdc.CLEARED
+    words = []
+    for index, (laps_, extra) in enumerate(rows):
+        slow += LAP * laps_ + extra
+        fast += extra
+        # the counter of conversion FIRST reads one period more than the ring ran, SECOND one less
+        read = slow + LAP * ((index == first) - (index == second))
+        words.append(tdc.word_for(read, fast))
+    dropped = []
+    got_step, per_lap, _ = tdc.calibrate(intervals, words, [False] * len(rows),
+                                         misread_laps=0.5, dropped=dropped)
+    assert got_step == pytest.approx(step, rel=1e-6)
+    assert per_lap == pytest.approx(lap_time / step, rel=1e-6)
+    assert sorted(dropped) == sorted([first, first + 1, second, second + 1])
+    # without it the fit takes the misreads in and reads the lap otherwise
+    _, plain, _ = tdc.calibrate(intervals, words, [False] * len(rows))
+    assert abs(plain / per_lap - 1) > 0.01
+
+
+def test_calibrate_refuses_a_calibration_mostly_misread():
+    step, lap_time, offset = 6.2e-12, 330e-12, 300e-12
+    rows = [(m, s) for m in range(0, 8) for s in (3, 9, 15)]
+    intervals = [step * (LAP * m + s) + lap_time * m + offset for m, s in rows]
+    slow = fast = tdc.CLEARED
+    words = []
+    for index, (laps_, extra) in enumerate(rows):
+        slow += LAP * laps_ + extra
+        fast += extra
+        words.append(tdc.word_for(slow + LAP * (index % 4 == 1), fast))
+    with pytest.raises(MeasureError):
+        tdc.calibrate(intervals, words, [False] * len(rows), misread_laps=0.5)
+
+
 def test_calibrate_skipped_conversions_still_carry_the_rings():
     step, lap_time, offset = 6.2e-12, 330e-12, 300e-12
     rows = [(m, s) for m in range(0, 8) for s in (3, 9, 15)]
@@ -154,6 +192,37 @@ def test_accumulated_error_known_and_empty():
     assert tdc.accumulated_error(codes, intervals, 2 / 7.5e-12, 0.0) == pytest.approx(640 - 1.5)
     with pytest.raises(MeasureError):
         tdc.accumulated_error([], [], 1.0, 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_misread_fit_drops_the_far_codes_in_both_orders(order):
+    intervals = np.linspace(0.15e-9, 3e-9, 20)
+    codes = intervals / 7e-12 + 3.0
+    codes[5] += 10.0       # a lap misread's size is larger still; a late catch reads 6 to 15 off
+    codes[12] -= 8.0
+    slope, intercept, kept = tdc.fit_without_misreads(intervals[::order], codes[::order])
+    assert 1e12 / slope == pytest.approx(7.0, rel=1e-9)
+    assert intercept == pytest.approx(3.0, abs=1e-6)
+    assert sorted(np.nonzero(~kept[::order])[0]) == [5, 12]
+
+
+def test_misread_fit_keeps_a_clean_line_and_reads_a_doubled_slope():
+    intervals = np.linspace(0.15e-9, 3e-9, 12)
+    codes = intervals / 7e-12 + np.tile([0.8, -0.8], 6)      # dither within two steps stays
+    slope, _, kept = tdc.fit_without_misreads(intervals, 2 * codes)
+    assert 1e12 / slope == pytest.approx(3.5, rel=1e-3)
+    _, _, kept = tdc.fit_without_misreads(intervals, codes)
+    assert kept.all()
+
+
+def test_misread_fit_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        tdc.fit_without_misreads([], [])
+    with pytest.raises(MeasureError):
+        tdc.fit_without_misreads([1e-9, 2e-9, 3e-9], [1.0, 2.0])
+    scattered = np.array([0, 9, -9, 9, -9, 9, -9, 9], dtype=float)
+    with pytest.raises(MeasureError):
+        tdc.fit_without_misreads(np.linspace(1e-9, 2e-9, 8), scattered)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -34,7 +34,8 @@ slower kind, with other jobs running.
 | least band overlap, % | ≥ 5 | 67.7 (67.2 to 68.0 in 5 mismatch samples) | 53.1 | 75.2 | DCO bench, schematic |
 | DCO drift from 100 ns to 1 µs after a 20-band change, ppm | ≤ 100 | 0.1 | 1.1 | 1.6 | DCO bench, schematic |
 | DTC span, ns | ≥ 1.7 at ff | 2.98 | 3.61 | 2.61 | DTC bench, schematic |
-| TDC step, ps | ≤ 15 at ss | 7.53 | 7.31 | 5.11 | the loop bench's 14-conversion TDC fit at a 50 ps step, schematic (at ff a short TDC calibration deck at a 10 ps step, schematic, reads 3.92); the TDC bench does not complete |
+| TDC step, ps | ≤ 15 at ss | 6.079 | 7.624 (8.61 to 9.31 in 5 mismatch samples) | 4.494 | TDC bench, schematic (83 conversions; the samples the first 18) |
+| TDC accumulated error over 32 conversions, steps | ≤ 2 | 1.65 | 6.82 | 22.8 | TDC bench, schematic: not met at ss and ff |
 | frequency error after a +100 ps step, ppm | ≤ 50 | 5.75 | 7.35 | 7.22 | loop bench, settling run of 126 cycles (last 32): refbuf, DTC and TDC schematic, DCO and divider model |
 | cycles with a wrong count or sign, of ten | 0 | 0 | 0 | 1 (a code of 0 with DIVD 3.3 steps early: missed) | cycles bench: every analog block schematic |
 | analog power, mW | ≤ 22 at tt | 5.50 | 4.38 | 6.69 | cycles bench, schematic |

@@ -122,12 +122,17 @@ its start code, cause not traced.
 | DTC | power at 50 MHz, mW | 0.219 | 0.204 | 0.239 | ≤ 1 | DTC bench |
 | refbuf | output edge, ps | 42.6 | 53.1 | 34.9 | ≤ 80 | `make bench-refbuf` |
 | refbuf | power, mW | 0.023 | 0.021 | 0.025 | ≤ 0.5 | `make bench-refbuf` |
-| TDC | step from the loop bench's 14-conversion fit, ps | 7.53 | 7.31 | 5.11 | row ≤ 15 at ss | loop bench's fit, 50 ps largest step (ff with 10 ps: 3.92, a short TDC deck) |
+| TDC | step, ps | 6.079 | 7.624 | 4.494 | row ≤ 15 at ss (8.61 to 9.31 in 5 mismatch samples) | TDC bench, 83 conversions (samples: the first 18) |
+| TDC | accumulated error over 32 conversions at 150 ps, steps | 1.65 | 6.82 | 22.8 | row ≤ 2: not met at ss and ff | TDC bench |
+| TDC | conversions over two steps off the line, of 58 | 24 | 19 | 25 | 0 (R3): not met | TDC bench |
+| TDC | power, mW | 1.53 | 1.16 | 1.72 | ≤ 3 | TDC bench |
+| TDC | step from the loop bench's 14-conversion fit, ps | 7.53 | 7.31 | 5.11 | | loop bench's fit, 50 ps largest step (ff with 10 ps: 3.92, a short TDC deck) |
 
 The DCO figures come from the DCO with its plate keepers (runs at the DCO block note's commit);
-the DTC, MMD and refbuf figures are unchanged from their earlier runs. The TDC's own bench does
-not complete (docs/blocks/tdc.md), so its step, shaping and floor rows are open, see
-signoff/pending.
+the DTC, MMD and refbuf figures are unchanged from their earlier runs. The TDC figures come from
+`signoff sim signoff/norsha.toml tdc --corner C` (13 to 17 minutes a corner; the samples about 4
+minutes each); its shaping and single-conversion figures are open, see signoff/pending
+and docs/blocks/tdc.md.
 
 ## Logic (model)
 

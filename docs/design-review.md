@@ -18,19 +18,19 @@ and the others are the sign-off benches on the schematic.
 | id | failing case | fix | test or run | status |
 |---|---|---|---|---|
 | O1 | At FCW 14.25 the modulus and the DTC code launched together act on DIV edges one cycle apart, so each edge carries (α − c)·Tdco. | Residue pipeline: at REF fall n the modulus N + c(n+2) and the DTC code g·r(n+1); the residue is kept three deep now that the code is registered at the fall after its edge. | Logic bench at 14.25, 14.5 and 12 + 1/64 with LMS off; ten transistor cycles at 14.25 within T0 ± 30 ps (cycles bench); a planted logic fault. | Logic bench: passing (edges within 11.8, 7.5 and 7.7 ps of T0 against 14 ps). Transistors: failing: the cycles bench's ten cycles at 14.25 lie up to 90.8, 81.4 and 192.8 ps from the setpoint at tt, ss and ff (schematic), the loop still pulling in from a start code about two fine LSB high (the closed top runs about 580 ppm faster than the open-loop run that sets it, cause not traced). The planted fault is not built yet (faults). |
-| O2 | Zero trim with START = STOP reads the catch-up latency, not zero. | Fixed delay in STOP after the zero-mode selector; trim = mean of 16 codes after 2 discarded. | TDC bench: floor and zero-mode mean against the line; loop bench monitor at −5, 0, +5 steps. | Failing (listed): the TDC bench does not complete (see R3), so neither figure is measured. The monitor is built; its transistor run is not (monitor_offset). |
+| O2 | Zero trim with START = STOP reads the catch-up latency, not zero. | Fixed delay in STOP after the zero-mode selector; trim = mean of 16 codes after 2 discarded. | TDC bench: floor and zero-mode mean against the line; loop bench monitor at −5, 0, +5 steps. | Measured, open: the TDC bench's zero-mode mean lies 0.66, 1.24 and 4.63 steps from its line at tt, ss and ff (schematic); the floor search (every longer interval within 1.5 steps) finds no floor, since single conversions lie up to 9 to 17 steps off the line (R3, the late catch). The monitor is built; its transistor run is not (monitor_offset). |
 | O3 | A 20 °C warm-up drives the fine code to its rail and LOL restarts the search. | Band re-centring in TRACK; fine range ≥ 3 band steps. | Model temperature ramp at tt and ss. | Re-centring built: the logic's top RTL bench with B written 40 % large hopped twice and never left TRACK or LOCK (model). The model's temperature ramp is not built yet (model bench). Fine range: see R8. |
 | O4 | A 15-step phase step compared over 140 cycles gives 20 % disagreement from quantisation alone. | +250 ps step, 55 cycles, model preset from the transistor state. | Model against itself with the residue half a step apart. | Not built yet (model bench). The settling run now takes a +100 ps step (see R6). |
 | O5 | Codes per Tdco from one extra DCO cycle put 1.5 ns into the TDC window. | Tile one Tdco with eight DTC steps of g/8. | Loop bench monitor step against the TDC bench's. | Built in TRACK on request (eight edges a tile, a a b b b b a a): the logic's top RTL bench read 225.25 codes against 225.58 (−0.15 %, model). The transistor comparison is not run. |
 | L1 | Doubling search windows resolve 12.5 % against a 1.5 % band step. | One comparator, W = 32, band then fine search, fine parked at 20 of 64. | Logic bench over FCW 12.0…16.0, 8 start phases, band tables of tt, ss and ff. | Passing: 65 search points across the corners in the logic bench, and the whole grid of 1,944 points in `make logic-bench-full` (worst 0.243 % at tt, 0.226 % at ss, 0.220 % at ff, model, 779 s). The model's lock time is not built yet. |
 | L2 | ACQUIRE with 0.64 % residual walks out of the TDC window. | Fine search to 0.25 %, TDC linear to 3 ns, LOL not armed in ACQUIRE, band step at a fine rail in ACQUIRE. | Logic bench ±0.64 % and ±0.86 % at FCW 12.0 and 16.0. | Passing: 50 ppm within 1 to 4 µs in all eight cases (logic bench, model). The model's lock time at every corner is not built yet. |
-| L3 | After a timeout or early conversion the rings hold a misaligned phase. | `clear` realigns both rings; the next code is unshaped. | TDC bench excursion sequence; a relock case. | Relock: passing in the logic bench (trim within 0.00 steps, behavioural TDC). The transistor excursion sequence is in the TDC bench, which does not complete (see R3). |
+| L3 | After a timeout or early conversion the rings hold a misaligned phase. | `clear` realigns both rings; the next code is unshaped. | TDC bench excursion sequence; a relock case. | Relock: passing in the logic bench (trim within 0.00 steps, behavioural TDC). Transistors: the TDC bench's first code after the clear lies 2.02, 1.43 and 5.74 steps off the line at tt, ss and ff, and the 32 codes after it sum to 1.65, 6.82 and 22.8 steps from the line against 2 (tdc_shaping: met at tt, failing at ss and ff; docs/blocks/tdc.md). |
 | L4 | ACQUIRE→TRACK divides KI by 4 and the integrator output drops 21 LSB at once. | The integrator accumulates KI·e; gear shift after \|e\| ≤ 2 for 8 cycles; gain writes at a REF edge. | Logic bench gain writes; `tests/rtl/loop_filter_tb.sv`. | Passing: fine steady through KI ×2 and ×½ written while locked (logic bench, −2.8 ppm), and the gear shift in every search case. |
 | L5 | FCW 12.0 in TRACK: LMS copies the PI integrator into g. | Regressor r − r̄, g frozen at α = 0, CAL_FAIL only while LMS runs. | Logic bench with a drift at FCW 12.0 and 16.0, then 12.05; a calibration that can't succeed. | Passing: g constant through the drift at 12.0 and 16.0, edges within 8.9 ps at 12.05; CAL_FAIL set with the last good g kept (logic bench, model). |
 | B1 | Range margins at ss and ff before the passives' corners and layout. | tt target 400–1250 MHz; MMD ≥ 1.6 GHz at ff. | DCO bench at tt, ss, ff; stress run at ss with every cw_* ×1.25. | Passing: fmin 365.0, 239.3, 557.1 MHz and fmax 1246.1, 923.3, 1664.1 MHz at tt, ss, ff (DCO bench, schematic, with the plate keepers of R5); stress run fmax 911.2 MHz (`make stress-dco`). |
 | B2 | FCW 12.0 at ff: a search ending a band low can't be reached by fine. | Equal windows, fine parked at 20, fine range ≥ 3 band steps. | Model lock time at ff for FCW 12.0. | The search passes at ff over the whole grid (see L1). Fine range at ss is short (R8); the model's lock time is not built yet. |
 | B3 | A 2.5 % g error and a ±10 ps DTC bow give −28 dBc at 15 + 1 − 2⁻⁷. | \|Δg/g\| ≤ 1 %, INL ≤ ±5 ps. | spur.py at tt, ss, ff. | Not built yet (model bench). DTC INL after the gain fit: 3.20, 6.98, 2.68 ps at tt, ss, ff (DTC bench, schematic): ss misses ±5 ps. |
-| B4 | TDC step 10 ps at tt became 13 ps at ss; extraction slows stages more. | Δ ≤ 7 ps at tt on schematic (≤ 9 at ss). | TDC bench at tt and ss; extracted core with five seeds. | The TDC bench does not complete (R3); the loop bench's 15-conversion fit reads 7.31 ps at tt (50 ps largest step, schematic); at ss a conversion of that fit times out or comes early. The extracted core is not drawn yet. |
+| B4 | TDC step 10 ps at tt became 13 ps at ss; extraction slows stages more. | Δ ≤ 7 ps at tt on schematic (≤ 9 at ss). | TDC bench at tt and ss; extracted core with five seeds. | Schematic: the TDC bench's step is 6.08, 7.62 and 4.49 ps at tt, ss and ff (8.61 to 9.31 on five mismatch samples at ss: the row of 15 is met), and Δ from the ring periods 6.55 ps at tt and 8.93 at ss, within the fix's 7 and 9 (83 conversions). The extracted core is not drawn yet. |
 | B5 | The loop bench redoes the model fit and 3 µs of transistors: it times out. | Fit only what is compared; two-run form. | Each bench's wall time. | Superseded by R6 and R9. |
 
 ## Second review
@@ -48,7 +48,7 @@ and the others are the sign-off benches on the schematic.
 |---|---|---|---|---|
 | R1 | At ss the whole readout and PI chain settled into the REF-fall flops in about 3 ns. | Raw word registered at REF fall; code, guard and PI in the low half; fine launched at the next REF rise; 2.0-cycle loop delay in the gains (G = 0.080 for 1 MHz at ζ = 0.8) and the model; arithmetic cut to its ranges (lap weight a 7 × 17 multiply, DTC code 16 × 12). | The flow's setup slack at slow and fast; the model's step response. | Built: `make loop-behav` reads a loop delay of 2.001 cycles and settles (model). The flow's slack is not built yet (flow). |
 | R2 | `caught` falls about 0.1 ns after START falls, so the logic's REF-fall flops read every conversion as a timeout. | Every raw output holds to at least 2 ns after REF fall. | TDC bench reading the raw word 1 ns after REF fall; the flow's hold slack. | Failing (listed as tdc_raw_hold): a set-reset latch on `caught` held it through REF's low half in the TDC attempt recorded in docs/failures.md, which was not taken; the TDC as kept still precharges the catch node while START is low. |
-| R3 | A ring held with node 0 at mid level: counter and captured tap decide differently, a lap off. | One decision of the node for counter and readout; counts held 40 ns at ss, 125 °C; the logic's guard. | TDC bench of 200 conversions with misreads printed; the loop bench prints the codes held out. | Guard built: a code more than half a lap from the last taken one is held out, counted (status 0x14, `codes_held_out`) and clears the rings (readout vectors with lap misreads). The TDC's own fix is open (tdc_lap_misread): Schmitt stages on the taps made count and tap agree in 36 of 36 ring-conversions but left single conversions up to 15 steps off the line and slowed the loop's run 2.7×, so they were not taken. |
+| R3 | A ring held with node 0 at mid level: counter and captured tap decide differently, a lap off. | One decision of the node for counter and readout; counts held 40 ns at ss, 125 °C; the logic's guard. | TDC bench of 200 conversions with misreads printed; the loop bench prints the codes held out. | Guard built: a code more than half a lap from the last taken one is held out, counted (status 0x14, `codes_held_out`) and clears the rings (readout vectors with lap misreads). The TDC bench completes (83 conversions; its sequence has no 40 ns hold) and prints `misreads`: 24, 19 and 25 of 58 conversions more than two steps off its line at tt, ss and ff, none half a lap off, and one conversion of the lap sweep a lap off on mismatch sample 1 at ss (schematic). The TDC's own fix is open (tdc_lap_misread, tdc_late_catch): Schmitt stages on the taps made count and tap agree in 36 of 36 ring-conversions but left single conversions up to 15 steps off the line and slowed the loop's run 2.7×, so they were not taken. |
 | R4 | After the sync release the first DIVD lands 0.4–3.0 ns from T0; the settling run moved REF. | First modulus N − k after sync; the loop benches start from the real release. | Model cold start from 8 phases; transistor loop from the real release. | Built: the loop benches release sync on a REF edge with N − k from the fitted DTC delay, REF on its grid, and the logic takes the phase found on entering TRACK as its setpoint, once the TDC has given three codes since its last clear (the first codes after a clear read up to 15 steps off, Design failures). The first DIVD landed 1.98, 2.62 and 1.58 ns after REFCK at tt, ss and ff in the settling runs. The logic bench's searches run from 8 start phases (model). The model's cold start is not built yet. |
 | R5 | The ten transistor cycles ran 1405 ppm from the DCO bench's fit; a switched-off plate floats. | A DC path for each switched-off plate; the start codes from the assembled top. | DCO drift from 100 ns to 1 µs after a 20-band change; ten cycles within T0 ± 30 ps. | Fixed: keepers gated at `vbk` tie each off plate to its ring node; drift 0.1, 1.1, 1.6 ppm at tt, ss, ff (DCO bench, schematic). The 1405 ppm came from the floating plates' charge at the operating point: the same code read 712.345 MHz from a DC and 714.695 MHz from a transient operating point before the keepers, and 1.4 ppm apart with them. The cycles bench takes its start code from an open-loop run of the top. |
 | R6 | The settling run took about 10 s a cycle at tt and did not end at ss and ff within 70 minutes. | Measure where the points go and cut; a whole-transistor run of at most 80 cycles, two runs where a corner measures over 30 minutes. | The loop bench prints its wall time and points. | Measured (docs/blocks/loop.md): on this 2.0 GHz machine the settling run takes 28 to 32 s a reference cycle at a 50 ps cap (points go where the TDC's rings run) and the whole top 1.3 to 2.6 minutes a cycle at 25 ps, so the two-run form stands. The settling run is 126 cycles (a +100 ps step, 85 cycles to settle at the loop's 25-cycle time constant, a 32-cycle window) and takes 67 to 76 minutes a corner; lock_transistors is met at tt, ss and ff (5.75, 7.35, 7.22 ppm). The cycles bench takes 38 to 63 minutes; cycles_transistors is met at tt and ss and missed at ff (one cycle). |

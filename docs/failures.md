@@ -257,6 +257,40 @@ calls stay at 25 ps.
   and the third about 2. Short TDC decks with a clear at 2.00 ns show it as the late catch below
   (a second code about 15 steps low with 10 ps); at 1.95 ns a second code 6 to 7 steps high is
   not traced. The logic takes no setpoint from these codes (loop integration section).
+- **The TDC bench ran past its time at a 10 ps cap.** Its 84 conversions at `tran 10p` took
+  past 16 minutes a corner on the 2.0 GHz machine: the cap holds the step at 10 ps through the
+  17 ns a cycle that the rings stand still. Fix: ngspice's truncation-error step control with
+  TRTOL 1 under a 100 ps cap, within 0.9 % of a 5 ps-capped run's stage delays in the 15-conversion
+  fit deck at 2.5 minutes against 6.2 (TRTOL 7, ngspice's default, read the stages 9 % slow); the
+  bench takes 13 to 16 minutes a corner for 83 conversions, and a mismatch sample, which runs the
+  step's 18 alone, about 4 minutes (once started from zero node voltages, below).
+- **The TDC bench's calibration stopped at ss on its 50 ps interval.** The first calibration
+  conversion, 0.05 ns, read as an early one at ss (a 5 ps-capped fit deck read it so at tt too),
+  which leaves the rings in no known state. Fix: the calibration starts at 0.15 ns, as the loop
+  benches' fits do.
+- **One lap misread set the weights of a mismatch sample.** At ss, sample 1 (started from its
+  operating point), the calibration's 0.30 ns conversion read about a lap high (a held node, R3);
+  taken into the fit, it gave 90.7 codes a lap and a step of 4.95 ps against about 48 and 7 to 9. Fix: the calibration leaves out,
+  one at a time, conversions that lie half a lap or more off its fit (`norsha.tdc.calibrate`,
+  `misread_laps`, tested with planted misreads in both orders) and the bench prints how many
+  (`calibration_misreads`); the weights then read 62.0 codes a lap and 7.02 ps. Started from
+  zero node voltages (next note) the same sample read a lap off in its lap sweep instead, and
+  gave 48.6 codes a lap and 8.77 ps. The loop benches' fits do not use it (their runs are
+  unchanged).
+- **The TDC bench stopped on its own scatter.** Its floor search (every longer interval within
+  1.5 steps of the line) and a line without misreads of two steps both ask more than single
+  conversions give: 20 to 22 of 58 lie over two steps off the line (up to 6 to 13, in runs started
+  from the operating point), so the bench
+  printed no step at any corner. Fix: the step is fitted over the sequence's range, 0.15 to 3 ns,
+  leaving out conversions over half a lap off (none at tt, ss, ff); those over two steps are
+  counted as `misreads` (R3, open) and the floor is printed only where one is found. The scatter
+  itself is the late catch (open, above).
+- **Two TDC mismatch samples ran long.** At ss, samples 3 and 5 of the step's 18 conversions ran
+  past 30 minutes, against 4.5 for samples 1, 2 and 4: their operating point failed gmin and
+  source stepping and fell to a transient operating point (copies of sample 3's deck at the 10 ps
+  cap and at TRTOL 1 under 50 ps ran as long). Fix: the bench starts from zero node voltages
+  (uic); the deck clears the rings before the first START and two conversions warm up. The five
+  samples then took about 4 minutes each.
 
 ## Logic and model
 

@@ -1,13 +1,12 @@
 # TDC: gated-ring Vernier with held phase
 
-Status: schematic built and simulated. The catch detector now decides each catch from two
-samples taken at one fast edge, so the rings stop at the same relative phase within a stage in
-almost every conversion and the calibration fits physically (step 6.7 ps, 48 codes a lap, from
-15 conversions at tt). **The tt bench still fails**: in one conversion of 84 a ring is held with
-its node 0 at mid level, the period counter and the captured tap then disagree by a period, the
-readout counts two laps wrong, and that one reading throws the line fit and the floor search
-(see "Unmet" below). `tdc.step_ps` and `tdc.accumulated_error_lsb` are therefore still not
-printed by the bench at any corner.
+Status: schematic built and simulated; the TDC bench completes at tt, ss and ff and on the
+five mismatch samples at ss (figures below). The step meets its row at ss (7.62 ps against 15)
+and on every sample (8.61 to 9.31); the shaping row is met at tt (1.65 steps against 2) and not
+at ss and ff (6.82 and 22.8), and 19 to 25 of 58 conversions a corner read more than two steps
+off the fitted line (the design review's R3
+wants none): single conversions lie up to 9 to 17 steps off it (the late catch, "Unmet"
+below), and one conversion of the mismatch sample 1's calibration read a lap off (a held node).
 
 ## What it is
 
@@ -91,6 +90,67 @@ delays. It is the TDC the detector should become, not a fit to the present schem
 
 ## Figures (schematic)
 
+### The TDC bench (this sequence)
+
+Runs: `signoff sim signoff/norsha.toml tdc --corner C --samples 0 -j 1` at tt, ss and ff, and
+`--corner ss --samples 5` for the mismatch samples, on the 2.0 GHz machine with seven other
+runs side by side; `signoff sim signoff/tdc.toml tdc --corner ss` for the core's own row. The
+sequence: two warm-up conversions, eight calibration intervals from 0.15 to 3 ns, a lap sweep
+of eight from 0.80 to 1.22 ns, a clear, 18 in zero mode (the trim), eight at 150 ps, three at
+1.5 ns, one with no STOP, three early, and 32 at 150 ps after a clear (L3): 83 conversions, one
+every 20 ns, at ngspice's truncation-error step control (TRTOL 1) under a 100 ps cap, from zero node
+voltages (two samples' operating points fell to a transient one, Design failures). A mismatch
+sample (and the TDC core's configuration, whose one row is the step) runs the first 18 alone.
+The weights come from every shaped conversion of known interval, without those that read half a
+lap or more off the fit; the step is the slope of a straight line of the codes against the
+intervals from 0.15 to 3 ns, without those that read half a lap or more off it (none at the
+three corners, one on sample 1); `misreads` counts those more than two steps off it.
+
+| figure | tt | ss | ff | ss, samples 1 to 5 | row |
+|---|---|---|---|---|---|
+| step_ps | 6.079 | 7.624 | 4.494 | 8.774, 8.608, 8.632, 9.080, 9.312 | ≤ 15 at ss, every sample: met |
+| accumulated_error_lsb (32 at 150 ps) | 1.649 | 6.821 | 22.76 | not run (step only) | ≤ 2: met at tt only |
+| misreads (over two steps off the line, of 58; samples of 16) | 24 | 19 | 25 | 10, 4, 7, 4, 9 | 0 (R3): not met |
+| conversions half a lap or more off (calibration, line) | 0, 0 | 0, 0 | 0, 0 | sample 1: 1, 1; the others 0, 0 | |
+| largest distance from the line, steps | 16.94 | 9.23 | 10.55 | | |
+| codes per lap (weights) | 53.34 | 56.58 | 55.56 | 48.57, 50.38, 50.23, 46.91, 46.22 | |
+| Δ from the ring periods, ps | 6.548 | 8.932 | 5.238 | 7.442, 8.287, 9.025, 8.914, 7.876 | |
+| slow / fast stage, ps | 60.12 / 53.57 | 80.19 / 71.25 | 46.29 / 41.05 | | |
+| zero-mode mean against the line, steps (O2) | 0.655 | 1.243 | 4.633 | | |
+| first code after the L3 clear, steps off the line | 2.02 | 1.43 | 5.74 | | |
+| accumulated error over the first eight at 150 ps, steps | 1.16 | 1.46 | 2.94 | | |
+| longest conversion, ns | 6.84 | 6.44 | 5.86 | | |
+| power, mW | 1.53 | 1.16 | 1.72 | | ≤ 3 (budget) |
+| floor (every longer interval within 1.5 steps) | none | none | none | | |
+| wall time, minutes | 15.0 | 13.2 | 17.1 | about 4 each | |
+
+The TDC core's configuration (`--step-only`, the first 18 conversions at ss) reads a step of
+7.878 ps (row ≤ 15: met on the schematic; the layout is not drawn).
+
+The step differs from the rings' Δ (6.08 against 6.55 ps at tt, 4.49 against 5.24 at ff): the step is what the readout
+delivers through its fitted codes per lap, with the catch's own timing in it. The accumulated
+error compares the sum of the 32 codes at 150 ps with 32 times the line's value there: a single
+conversion's error of several steps (those at the window's ends enter the sum) and
+the line's own uncertainty at its low end (an estimate: a scatter of about three steps over the
+root of 58 conversions, some 0.4 steps, which enters 32 times) each reach the limit of 2 alone, so the figure
+is of the present catch and of the measurement both; a quantiser that resets its rings would be
+off by up to 16, and ff's 22.8 lies beyond that (not traced). Started from its operating point
+instead of zero node voltages, an earlier run of the same sequence read steps of 5.85, 8.64 and
+5.14 ps and accumulated errors of 11.7, 7.6 and 8.6 steps at tt, ss and ff: the shaping figure
+moves by several steps with the run's start, the step by up to 17 %. The floor search asks every longer interval to read within 1.5 steps, which
+this scatter never gives.
+
+Step control: in the TDC deck's 15-conversion fit at tt, ngspice's own settings, the counter
+clocks gave stage delays of 59.90 ps slow and 53.49 fast with a 5 ps cap (10.3 minutes), 60.11
+and 53.49 with the 10 ps cap that the bench used before (6.2 minutes), 60.42 and 53.97 with
+TRTOL 1 under a 100 ps cap (2.5 minutes) and 65.11 and 58.77 with the default TRTOL of 7: the
+bench's setting is within 0.9 % of the 5 ps run's stage delays. The conversions' codes differ
+between these runs by a few steps where a catch is a close race (the late catch), so single
+codes are not comparable across step settings, only the fitted figures.
+
+### Earlier runs (the 10 ps cap, 84 conversions)
+
+
 With the catch detector above; runs:
 - bench: `signoff sim signoff/norsha.toml tdc --corner tt --samples 0 -j 1 --out
   build/tdc/runs/tt` (`make bench-tdc CORNER=tt`), 84 conversions, one ngspice;
@@ -145,8 +205,9 @@ is. It was not taken; docs/failures.md keeps its faults.
   fast ring's counter clock (tap 0, three inverters from node 0) was held at 0.95 V; the
   counter and the bench's capture read it differently, the next conversion's stage difference
   was 13 instead of about 24, and its laps came out 2 where the neighbours read 4. That one
-  reading breaks the floor search ("the longest interval is off the line") and so step_ps and
-  accumulated_error_lsb. A latch on the counter clock (keeper 4:1 and 8:1 below the tap driver)
+  reading broke the floor search ("the longest interval is off the line") and so step_ps and
+  accumulated_error_lsb; the bench now leaves conversions half a lap or more off out of its
+  weights and line and counts them (Figures: one on mismatch sample 1 at ss). A latch on the counter clock (keeper 4:1 and 8:1 below the tap driver)
   was tried and made the fast counter miss periods (stage differences of 12 and 18 at 50 and
   150 ps in a 19-conversion deck); a keeper switched on only while the ring is held (a gated
   inverter, a quarter of the tap driver) counted right in that deck, but the tt bench with it
@@ -156,13 +217,14 @@ is. It was not taken; docs/failures.md keeps its faults.
 - **Stop phase spread.** Five conversions of 80 stopped one to two stages off the usual phase
   (stage differences of 4 and 8 in pairs), about 9 codes each, which the next conversion takes
   back; not yet traced.
-- **ss and ff benches** were not run with this detector; at ss only the weights deck
-  (15 conversions: step 6.8 ps, longest conversion 7.0 ns). The ff slowness of ngspice is not
-  traced.
-- **Bench time.** 6.5 minutes a corner at tt against 4; `tran 10p` bounds the step to 10 ps
-  through the 17 ns a cycle that the rings are held; a larger print step was not tried.
+- **Single conversions off the line.** 19 to 25 of 58 conversions a corner lie more than two
+  steps off the line, up to 9 to 17 (Figures): the late catch (docs/failures.md, TDC), open.
+- **Bench time.** Was 6.5 minutes a corner at tt at the 10 ps cap (84 conversions), past 16
+  minutes on the 2.0 GHz machine; now 13 to 17 minutes a corner there for 83 conversions at
+  truncation-error step control from zero node voltages, and about 4 minutes for a mismatch
+  sample's 18 (Figures).
 - **Clear glitch.** `tdc_clear` = clear request AND NOT REFCK: where a request ends, the request
   flip-flop's clock-to-output after REFCK falls leaves a short high pulse, which the clear pulse
   shaper can take for a clear. Not yet mended (the shaper needs a minimum width, or the readout
   a glitch-free pulse).
-- Not built: plots, layout, a fault case, the mismatch run.
+- Not built: plots, layout, a fault case, the 40 ns hold in the bench's sequence.
