@@ -120,42 +120,43 @@ def test_calibrate_recovers_step_and_lap():
     assert clear_offset == 0.0
 
 
-@pytest.mark.parametrize("first, second", [(5, 14), (14, 5)])
-def test_calibrate_leaves_out_lap_misreads(first, second):
-    step, lap_time, offset = 6.2e-12, 330e-12, 300e-12
-    rows = [(m, s) for m in range(0, 8) for s in (3, 9, 15)]
-    intervals = [step * (LAP * m + s) + lap_time * m + offset for m, s in rows]
+STEP, LAP_TIME, OFFSET = 6.2e-12, 330e-12, 300e-12
+CAL_ROWS = [(m, s) for m in range(0, 8) for s in (3, 9, 15)]
+CAL_INTERVALS = [STEP * (LAP * m + s) + LAP_TIME * m + OFFSET for m, s in CAL_ROWS]
+
+
+def misread_words(periods_off):
+    """Raw words of the CAL_ROWS conversions from cleared rings, the slow counter of conversion
+    k reading periods_off(k) periods more than the ring ran (the next one starts where it did)."""
     slow = fast = tdc.CLEARED
     words = []
-    for index, (laps_, extra) in enumerate(rows):
+    for index, (laps_, extra) in enumerate(CAL_ROWS):
         slow += LAP * laps_ + extra
         fast += extra
-        # the counter of conversion FIRST reads one period more than the ring ran, SECOND one less
-        read = slow + LAP * ((index == first) - (index == second))
-        words.append(tdc.word_for(read, fast))
+        words.append(tdc.word_for(slow + LAP * periods_off(index), fast))
+    return words
+
+
+@pytest.mark.parametrize("first, second", [(5, 14), (14, 5)])
+def test_calibrate_leaves_out_lap_misreads(first, second):
+    # the counter of conversion FIRST reads one period more than the ring ran, SECOND one less
+    words = misread_words(lambda index: (index == first) - (index == second))
+    cleared = [False] * len(CAL_ROWS)
     dropped = []
-    got_step, per_lap, _ = tdc.calibrate(intervals, words, [False] * len(rows),
-                                         misread_laps=0.5, dropped=dropped)
-    assert got_step == pytest.approx(step, rel=1e-6)
-    assert per_lap == pytest.approx(lap_time / step, rel=1e-6)
+    got_step, per_lap, _ = tdc.calibrate(CAL_INTERVALS, words, cleared, misread_laps=0.5,
+                                         dropped=dropped)
+    assert got_step == pytest.approx(STEP, rel=1e-6)
+    assert per_lap == pytest.approx(LAP_TIME / STEP, rel=1e-6)
     assert sorted(dropped) == sorted([first, first + 1, second, second + 1])
     # without it the fit takes the misreads in and reads the lap otherwise
-    _, plain, _ = tdc.calibrate(intervals, words, [False] * len(rows))
+    _, plain, _ = tdc.calibrate(CAL_INTERVALS, words, cleared)
     assert abs(plain / per_lap - 1) > 0.01
 
 
 def test_calibrate_refuses_a_calibration_mostly_misread():
-    step, lap_time, offset = 6.2e-12, 330e-12, 300e-12
-    rows = [(m, s) for m in range(0, 8) for s in (3, 9, 15)]
-    intervals = [step * (LAP * m + s) + lap_time * m + offset for m, s in rows]
-    slow = fast = tdc.CLEARED
-    words = []
-    for index, (laps_, extra) in enumerate(rows):
-        slow += LAP * laps_ + extra
-        fast += extra
-        words.append(tdc.word_for(slow + LAP * (index % 4 == 1), fast))
+    words = misread_words(lambda index: index % 4 == 1)
     with pytest.raises(MeasureError):
-        tdc.calibrate(intervals, words, [False] * len(rows), misread_laps=0.5)
+        tdc.calibrate(CAL_INTERVALS, words, [False] * len(CAL_ROWS), misread_laps=0.5)
 
 
 def test_calibrate_skipped_conversions_still_carry_the_rings():

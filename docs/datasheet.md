@@ -95,7 +95,8 @@ transistors (schematic). Runs: `signoff sim signoff/norsha.toml loop|cycles --co
 At ff the settling run's 50 ps largest step is longer than the TDC's stages, and its figures
 are of the TDC as such a run simulates it (docs/blocks/loop.md, Results). The ten cycles are not
 in lock at any corner: the closed top runs about 580 ppm faster than the open-loop run that sets
-its start code, cause not traced.
+its start code, traced at tt to the 25 ps time step's error on the ring's period, which the
+closed run's shorter steps reduce (docs/failures.md, loop integration); not fixed yet.
 
 ## Blocks (schematic)
 

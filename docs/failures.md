@@ -449,6 +449,21 @@ calls stay at 25 ps.
   code 38 of its log, ran 712.99 MHz. So the start code is right for the top as the open-loop
   runs drive it; what the closed run's logic puts on the fine lines was not saved, and is the
   next thing to look at.
+- **The closed top's 580 ppm is the time step's error on the ring (traced, not fixed).** A
+  cycles run at tt with the fine lines, band lines and bias saved (a scratch copy of the bench)
+  showed the bank's 64 lines as the log's codes (38, 37, 36, thermometer), band 175, and vbp and
+  vbn within 0.2 mV of an open-loop run of the top at fine 38 at every cycle, as both settle
+  over some 200 ns from uic; yet at one code the closed run read 0.44 MHz (about 620 ppm) above
+  the open-loop run at the same time. The open-loop run takes 98 % of its steps at the 25 ps cap
+  (40 points a ns); the closed run, broken up by the logic's line edges and the TDC's and DTC's
+  activity, takes a median step of 15.6 ps (62 points a ns). The same open-loop run at a 10 ps
+  cap read 713.639 MHz from 150 to 170 ns against 712.538 at 25 ps (+1,545 ppm) and the closed
+  run's 712.955: the ring's period carries an integration error of about 0.15 % at the 25 ps cap,
+  and less where the steps are shorter, so the start code from the open-loop run is about two fine
+  LSB off the code at which the closed run locks. Fix (not made here, since it moves the cycles
+  bench at every corner): take the start code from a run whose steps match the closed run's, or
+  from the closed run itself; the DCO bench's fit and the top's −1,636 ppm against it likely
+  carry the same error (its runs also step at 25 ps), not yet checked.
 - **The first DIVD landed up to 1.6 ns after the setpoint (open).** `align_k` centres the first
   DIVD on the 1 ns setpoint from the DTC's delay at its offset code, but the first edge after the
   release already carries the residue α·g in its DTC code (code 190 against 64 at tt, FCW 14.25:

@@ -187,7 +187,10 @@ cycles (O1 is not met): the settled closed run of the top runs about 580 ppm fas
 open-loop run from the operating point at the same band and fine code (tt: −980 against −1,565
 ppm from the DCO bench's fit; ss: −920 against −1,489; the open-loop runs from uic read −1,636
 and −1,332 at 150 to 170 ns), so the loop starts about two fine LSB high and is still pulling
-in; the cause is not traced (Design failures, loop integration).
+in. Traced at tt (a scratch cycles run with the fine lines and bias saved, and the open-loop
+run at 10 ps): the ring's period carries the 25 ps cap's integration error, about 0.15 %, which
+the open-loop run takes whole (98 % of its steps at the cap) and the closed run in part (median
+step 15.6 ps); not fixed yet (Design failures, loop integration).
 
 Earlier, on the way: a 72-cycle settling run at tt read 53.6 ppm over its 18 settled cycles
 (settled 46 cycles after the +100 ps step, fits 586 s, 695 points and 31.4 s a cycle, 2843 s in
