@@ -44,7 +44,9 @@ slower kind, with other jobs running.
 
 The loop figures come from `signoff sim signoff/norsha.toml loop --corner C` (67 to 76 minutes a
 corner) and `... cycles --corner C` (38 to 63 minutes), and a whole CI run on a clean clone
-(`.ci/run`, 104 minutes, SIGNOFF OPEN) gave the same figures (docs/blocks/loop.md, Results). The loop bandwidth, jitter, spurs, lock time from a cold start,
+(`.ci/run`, 110 minutes, SIGNOFF OPEN) gave the same figures (docs/blocks/loop.md, Results).
+The TDC figures come from `signoff sim signoff/norsha.toml tdc --corner C` (13 to 17 minutes a
+corner; `--corner ss --samples 5` for the mismatch samples, about 4 minutes each; docs/blocks/tdc.md). The loop bandwidth, jitter, spurs, lock time from a cold start,
 the model's agreement with the transistors, the monitor's offset on transistors, the logic's
 flow and the drawn TDC core are not built yet.
 

@@ -54,4 +54,4 @@ and the others are the sign-off benches on the schematic.
 | R6 | The settling run took about 10 s a cycle at tt and did not end at ss and ff within 70 minutes. | Measure where the points go and cut; a whole-transistor run of at most 80 cycles, two runs where a corner measures over 30 minutes. | The loop bench prints its wall time and points. | Measured (docs/blocks/loop.md): on this 2.0 GHz machine the settling run takes 28 to 32 s a reference cycle at a 50 ps cap (points go where the TDC's rings run) and the whole top 1.3 to 2.6 minutes a cycle at 25 ps, so the two-run form stands. The settling run is 126 cycles (a +100 ps step, 85 cycles to settle at the loop's 25-cycle time constant, a 32-cycle window) and takes 67 to 76 minutes a corner; lock_transistors is met at tt, ss and ff (5.75, 7.35, 7.22 ppm). The cycles bench takes 38 to 63 minutes; cycles_transistors is met at tt and ss and missed at ff (one cycle). |
 | R7 | Model agreement against a settling run whose oscillator is the model compares the model with itself. | Compare against the whole-transistor response or name the run. | `model_agreement` at every corner. | Not built yet (model bench). |
 | R8 | Fine range 2.70 band steps at tt and 1.64 at ss against 3. | More fine reach, or finer low band steps. | DCO bench: least fine range at each corner. | Failing at ss (dco_fine_range): 3.10, 2.13, 4.03 band steps at tt, ss, ff (DCO bench, schematic), after three recorded attempts; at ss the MIM band unit is at its high corner and the gate-cap fine unit is not. |
-| R9 | CI ran 89 minutes on a slower machine and ended SIGNOFF FAIL: the benches hit their `minutes`. | Whole CI ≤ 30 minutes and each bench's `minutes` ≥ 4× its wall time, on the machine where measured. | `.ci/run` prints each bench run's wall time and the whole. | Printing built. The budgets are not met (ci_time): this session's machine is of the slower kind; a whole CI run on a clean clone took 104 minutes (SIGNOFF OPEN on both configurations), the loop bench 78 to 88 minutes a corner and the cycles bench 53 to 75, starting after the DCO bench (8 to 10 minutes a corner) and the TDC bench, which does not complete (its minutes are 2). |
+| R9 | CI ran 89 minutes on a slower machine and ended SIGNOFF FAIL: the benches hit their `minutes`. | Whole CI ≤ 30 minutes and each bench's `minutes` ≥ 4× its wall time, on the machine where measured. | `.ci/run` prints each bench run's wall time and the whole. | Printing built. The budgets are not met (ci_time): this session's machine is of the slower kind; a whole CI run on a clean clone took 110 minutes (SIGNOFF OPEN on both configurations), the loop bench 80 to 92 minutes a corner and the cycles bench 53 to 75, starting after the DCO bench (12 to 15 minutes a corner there, with a scratch run beside it; 8 to 10 without) and the TDC bench's mismatch samples (3.2 to 3.4 minutes; its nominal corners 14 to 19). |

@@ -151,10 +151,10 @@ block schematic in the cycles run (25 ps). The loop row (≤ 50 ppm) is met at e
 | TDC step in the bench's fit, ps | 7.534 | 7.309 | 5.107 |
 | wall time (points a cycle, s a cycle) | 69 min (709, 29.9) | 67 min (651, 28.4) | 76 min (754, 32.2) |
 
-A whole CI run on a clean clone (`.ci/run`, 104 minutes, SIGNOFF OPEN) gave the same figures at
-every corner (5.751, 7.345 and 7.224 ppm; cycle errors 0, 0 and 1; 5.505, 4.383 and 6.688 mW) in
-78 to 88 minutes a loop run (34 to 39 s a cycle, six long runs sharing the machine) and 53 to 75
-minutes a cycles run.
+Two whole CI runs on a clean clone (`.ci/run`, 104 and 110 minutes, SIGNOFF OPEN) gave the same
+figures at every corner (5.751, 7.345 and 7.224 ppm; cycle errors 0, 0 and 1; 5.505, 4.383 and
+6.688 mW) in 78 to 92 minutes a loop run (34 to 39 s a cycle in the first, six long runs sharing
+the machine) and 53 to 75 minutes a cycles run.
 
 The ff run printed its figures and then stopped in its plot step on a Python without matplotlib
 (a run outside CI, whose environment installs it). At ff the 50 ps largest step is
