@@ -262,7 +262,7 @@ calls stay at 25 ps.
   17 ns a cycle that the rings stand still. Fix: ngspice's truncation-error step control with
   TRTOL 1 under a 100 ps cap, within 0.9 % of a 5 ps-capped run's stage delays in the 15-conversion
   fit deck at 2.5 minutes against 6.2 (TRTOL 7, ngspice's default, read the stages 9 % slow); the
-  bench takes 13 to 16 minutes a corner for 83 conversions, and a mismatch sample, which runs the
+  bench takes 13 to 19 minutes a corner for 83 conversions, and a mismatch sample, which runs the
   step's 18 alone, about 4 minutes (once started from zero node voltages, below).
 - **The TDC bench's calibration stopped at ss on its 50 ps interval.** The first calibration
   conversion, 0.05 ns, read as an early one at ss (a 5 ps-capped fit deck read it so at tt too),
@@ -452,11 +452,12 @@ calls stay at 25 ps.
 - **The closed top's 580 ppm is the time step's error on the ring (traced, not fixed).** A
   cycles run at tt with the fine lines, band lines and bias saved (a scratch copy of the bench)
   showed the bank's 64 lines as the log's codes (38, 37, 36, thermometer), band 175, and vbp and
-  vbn within 0.2 mV of an open-loop run of the top at fine 38 at every cycle, as both settle
-  over some 200 ns from uic; yet at one code the closed run read 0.44 MHz (about 620 ppm) above
+  vbn within 1.1 mV of an open-loop run of the top at fine 38 from 45 ns on (0.4 mV from 85 ns),
+  as both settle over some 200 ns from uic; yet at one code the closed run read 0.44 MHz (about 620 ppm) above
   the open-loop run at the same time. The open-loop run takes 98 % of its steps at the 25 ps cap
-  (40 points a ns); the closed run, broken up by the logic's line edges and the TDC's and DTC's
-  activity, takes a median step of 15.6 ps (62 points a ns). The same open-loop run at a 10 ps
+  (40 points a ns); the closed run takes a median step of 15.6 ps (62 points a ns), broken up by
+  the events of the logic and the other blocks (which of them sets it was not measured; the
+  open-loop runs with REF, the TDC and the DTC codes running, above, did not read faster). The same open-loop run at a 10 ps
   cap read 713.639 MHz from 150 to 170 ns against 712.538 at 25 ps (+1,545 ppm) and the closed
   run's 712.955: the ring's period carries an integration error of about 0.15 % at the 25 ps cap,
   and less where the steps are shorter, so the start code from the open-loop run is about two fine
