@@ -463,8 +463,10 @@ calls stay at 25 ps.
   and less where the steps are shorter, so the start code from the open-loop run is about two fine
   LSB off the code at which the closed run locks. Fix (not made here, since it moves the cycles
   bench at every corner): take the start code from a run whose steps match the closed run's, or
-  from the closed run itself; the DCO bench's fit and the top's −1,636 ppm against it likely
-  carry the same error (its runs also step at 25 ps), not yet checked.
+  from the closed run itself. The loop benches' DCO fit runs at a 10 ps cap (712.530 MHz at fine
+  32); the 10 ps open-loop run at fine 38 with the fitted 193.7 kHz a code puts the top at fine 32
+  near 712.48 MHz (an estimate, −74 ppm), so the top's −1,636 ppm against the fit is nearly all the
+  25 ps step's error as well.
 - **The first DIVD landed up to 1.6 ns after the setpoint (open).** `align_k` centres the first
   DIVD on the 1 ns setpoint from the DTC's delay at its offset code, but the first edge after the
   release already carries the residue α·g in its DTC code (code 190 against 64 at tt, FCW 14.25:
