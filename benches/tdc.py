@@ -16,7 +16,7 @@ PERIOD = tdc.PERIOD
 
 # Time step. The rings' stage delays in the TDC deck's 15-conversion fit at tt (ngspice's own
 # settings, 5 jobs side by side, median of the counter-clock periods): 59.90 ps slow and 53.49
-# fast with a 5 ps cap (60,791 points, 10.3 minutes), 60.11 and 53.49 with the 10 ps cap
+# fast with a 5 ps cap (60,791 points, 11.3 minutes), 60.11 and 53.49 with the 10 ps cap
 # (30,589 points, 6.2 minutes), 60.42 and 53.97 with TRTOL 1 under a 100 ps cap (6,994 points,
 # 2.5 minutes), and 65.11 and 58.77 with ngspice's default TRTOL 7 (3,826 points): the setting
 # below is within 0.9 % of the 5 ps run's stage delays and 0.7 % of its Vernier difference

@@ -6,7 +6,8 @@ and on every sample (8.61 to 9.31); the shaping row is met at tt (1.65 steps aga
 at ss and ff (6.82 and 22.8), and 19 to 25 of 58 conversions a corner read more than two steps
 off the fitted line (the design review's R3
 wants none): single conversions lie up to 9 to 17 steps off it (the late catch, "Unmet"
-below), and one conversion of the mismatch sample 1's calibration read a lap off (a held node).
+below), and one conversion of mismatch sample 1's lap sweep read a lap off (a held node), left out of
+its weights and line.
 
 ## What it is
 
@@ -93,8 +94,8 @@ delays. It is the TDC the detector should become, not a fit to the present schem
 ### The TDC bench (this sequence)
 
 Runs: `signoff sim signoff/norsha.toml tdc --corner C --samples 0 -j 1` at tt, ss and ff, and
-`--corner ss --samples 5` for the mismatch samples, on the 2.0 GHz machine with seven other
-runs side by side; `signoff sim signoff/tdc.toml tdc --corner ss` for the core's own row. The
+`--corner ss --samples 5` for the mismatch samples, on the 2.0 GHz machine with seven to nine
+other runs side by side; `signoff sim signoff/tdc.toml tdc --corner ss` for the core's own row. The
 sequence: two warm-up conversions, eight calibration intervals from 0.15 to 3 ns, a lap sweep
 of eight from 0.80 to 1.22 ns, a clear, 18 in zero mode (the trim), eight at 150 ps, three at
 1.5 ns, one with no STOP, three early, and 32 at 150 ps after a clear (L3): 83 conversions, one
@@ -137,11 +138,11 @@ is of the present catch and of the measurement both; a quantiser that resets its
 off by up to 16, and ff's 22.8 lies beyond that (not traced). Started from its operating point
 instead of zero node voltages, an earlier run of the same sequence read steps of 5.85, 8.64 and
 5.14 ps and accumulated errors of 11.7, 7.6 and 8.6 steps at tt, ss and ff: the shaping figure
-moves by several steps with the run's start, the step by up to 17 %. The floor search asks every longer interval to read within 1.5 steps, which
+moves by several steps with the run's start, the step by up to 14 %. The floor search asks every longer interval to read within 1.5 steps, which
 this scatter never gives.
 
 Step control: in the TDC deck's 15-conversion fit at tt, ngspice's own settings, the counter
-clocks gave stage delays of 59.90 ps slow and 53.49 fast with a 5 ps cap (10.3 minutes), 60.11
+clocks gave stage delays of 59.90 ps slow and 53.49 fast with a 5 ps cap (11.3 minutes), 60.11
 and 53.49 with the 10 ps cap that the bench used before (6.2 minutes), 60.42 and 53.97 with
 TRTOL 1 under a 100 ps cap (2.5 minutes) and 65.11 and 58.77 with the default TRTOL of 7: the
 bench's setting is within 0.9 % of the 5 ps run's stage delays. The conversions' codes differ
