@@ -5,7 +5,8 @@ The analog side is model/logic/logic_bench_top.v: a DCO with a band and fine tab
 tt, ss or ff to the DCO figures in tests/cases/dco_corners.txt (model/logic/dco_table.py) and a
 drift term, the behavioural MMD (model/logic/mmd_model.v), DTC (model/cosim/dtc_behav.v) and TDC
 (model/tdc_behav.v). Each case writes a script of register writes and model events, runs it,
-and checks the per-cycle log. Prints one line a failed case, `failures = N` and
+and checks the per-cycle log. Prints one line a case (pass, FAIL, or MISS for a listed miss,
+which does not count), `listed misses = N`, `failures = N` and
 `reset_unknown_bits = N` (every output bit of norsha_logic that is X or Z after reset, from
 tests/rtl/reset_tb.sv). A case that needs a part the top does not have fails and says so.
 Exits non-zero only when the bench cannot run (a missing tool or file, a compile error).
@@ -479,6 +480,27 @@ def case_drift_lms(runner, fcw, then_fcw=None):
     return failures, text
 
 
+def case_gain_search(runner, fcw, scale):
+    """C1: a cold start with the GAIN preset off by `scale` at a word whose residue carries
+    fewer than two times in the gain search's 24-cycle window: g in use within 1 % of
+    Tdco / DTC step at the end of ACQUIRE (the last fall before TRACK)."""
+    analog = Analog()
+    word = fcw_words(fcw)[2]
+    truth = T_REF_PS / word / analog.dtc_step_ps
+    preset = round(truth * scale * 64)
+    rows = lock_run(runner, f"gain_{word:.6f}_{scale:.2f}", word, 1500, gain=preset)
+    i_track = first_index(rows, lambda r: r["STATE"] == TRACK)
+    i_acq = first_index(rows, lambda r: r["STATE"] == ACQUIRE)
+    if i_track is None or i_acq is None or i_acq > i_track:
+        return [f"FCW {word:.6f} preset x{scale:.2f}: no ACQUIRE then TRACK (state "
+                f"{rows[-1]['STATE']})"], ""
+    g = rows[i_track - 1]["GAIN_NOW"] / 64.0
+    error = 100 * (g - truth) / truth
+    text = (f"FCW {word:.6f} preset x{scale:.2f}: g {g:.2f} at the end of ACQUIRE against "
+            f"{truth:.2f} ({error:+.2f} %)")
+    return ([f"{text}, limit 1 %"] if abs(error) > 1.0 else []), text
+
+
 def case_cal_fail(runner):
     """A calibration that can't succeed: a DTC of 1.3495 ps steps needs g = 1040 DTC steps a DCO
     period at 14.25, past the top rail of 1023; preset at 1020 the loop locks, and with cal on
@@ -669,6 +691,16 @@ def search_points(corner, full):
     return [(fcw, phases[k % 8]) for k, fcw in enumerate(words)]
 
 
+# Cases that fail, kept in as listed misses: they print MISS and don't count in `failures`; a
+# listed miss that passes fails the bench until it is taken off the list.
+RARE_WORD_MISS = ("the MMD's moduli 12...16 can't hold the forced modulus change at this word: "
+                  "g stays at its preset (the logic's block note, gain search)")
+LISTED_MISSES = {
+    "gain_12.0156_x0.80": RARE_WORD_MISS, "gain_12.0156_x1.28": RARE_WORD_MISS,
+    "gain_15.9844_x0.80": RARE_WORD_MISS, "gain_15.9844_x1.28": RARE_WORD_MISS,
+}
+
+
 def all_cases(runner, full=False):
     cases = []
     for corner in ("tt", "ss", "ff"):
@@ -679,13 +711,17 @@ def all_cases(runner, full=False):
     phases = [k * 1400.0 / 8 for k in range(8)]
     cases.append(("search_ff_12.50",
                   lambda: case_search_sweep(runner, "ff", [(12.5, p) for p in phases])))
-    for fcw in (14.25, 14.5, 12 + 1 / 64):
+    for fcw in (14.25, 14.5, 12 + 1 / 64, 13 + 1 / 64):
         cases.append((f"edges_{fcw:.4f}", lambda f=fcw: case_edges(runner, f)))
     for fcw in (12.0, 16.0):
         for offset in (0.64, -0.64, 0.86, -0.86):
             cases.append((f"residual_{fcw:.1f}_{offset:+.2f}",
                           lambda f=fcw, o=offset: case_residual(runner, f, o)))
     cases.append(("gain_writes", lambda: case_gain_writes(runner)))
+    for fcw in (12 + 1 / 64, 13 + 1 / 64, 15 - 1 / 64, 16 - 1 / 64):
+        for scale in (0.8, 1.28):
+            cases.append((f"gain_{fcw:.4f}_x{scale:.2f}",
+                          lambda f=fcw, s=scale: case_gain_search(runner, f, s)))
     cases.append(("drift_12.0_then_12.05", lambda: case_drift_lms(runner, 12.0, 12.05)))
     cases.append(("drift_16.0", lambda: case_drift_lms(runner, 16.0)))
     cases.append(("cal_fail", lambda: case_cal_fail(runner)))
@@ -718,7 +754,7 @@ def main(argv=None):
         print(f"cannot run: DCO table: {error}")
         return 2
     runner = Runner(build, tables)
-    failed = []
+    failed, missed = [], []
     try:
         unknown, unknown_lines = reset_test(build)
         for case_name, run in all_cases(runner, args.full_search):
@@ -729,7 +765,15 @@ def main(argv=None):
                 failures, text = run()
             except LogError as error:
                 failures, text = [f"log: {error}"], ""
-            if failures:
+            if case_name in LISTED_MISSES:
+                if failures:
+                    print(f"MISS {case_name}: {'; '.join(failures)} (listed: "
+                          f"{LISTED_MISSES[case_name]}) ({time.time() - t0:.1f} s)")
+                    missed.append(case_name)
+                else:
+                    print(f"FAIL {case_name}: a listed miss passed ({text}); take it off the list")
+                    failed.append(case_name)
+            elif failures:
                 print(f"FAIL {case_name}: {'; '.join(failures)} ({time.time() - t0:.1f} s)")
                 failed.append(case_name)
             else:
@@ -740,6 +784,7 @@ def main(argv=None):
     for line in unknown_lines:
         print(line)
     print(f"wall time {time.time() - started:.1f} s")
+    print(f"listed misses = {len(missed)}")
     print(f"failures = {len(failed)}")
     print(f"reset_unknown_bits = {unknown}")
     return 0

@@ -112,6 +112,7 @@ module norsha_logic #(
   logic [4:0]  off_centre;
   logic        hop_up, hop_down;
   logic signed [8:0] hop_adjust;
+  logic        gs_force_hi, gs_force_d1, gs_force_d2, gs_force_dn, gs_force_up;
 
   regs #(.WEIGHTS_W(WEIGHTS_W)) u_regs (
     .clk(refck), .rst_n,
@@ -206,9 +207,16 @@ module norsha_logic #(
     .g(dtc_g), .running(lms_running), .cal_fail
   );
 
+  // while the gain search's forced modulus change has its edges one DCO period early, the
+  // offset carries one g more (gs_force_hi, below): DIVD stays put when g is right
+  logic [10:0] force_offset;
+  assign force_offset = 11'(dtc_offset) + 11'((17'(dtc_g) + 17'd32) >> 6);
+
   dtc_ctrl #(.FRAC_W(20), .CODE_W(10), .GAIN_W(16), .GAIN_FRAC(6)) u_dtc_ctrl (
     .clk(refck), .rst_n,
-    .offset(dtc_offset + tdco_offset), .gain(dtc_g), .residue(residue_dtc),
+    .offset(gs_force_hi ? ((force_offset > 11'd1023) ? 10'd1023 : 10'(force_offset))
+                        : dtc_offset + tdco_offset),
+    .gain(dtc_g), .residue(residue_dtc),
     .code(dtc_code)
   );
 
@@ -349,8 +357,7 @@ module norsha_logic #(
   // into dtc_lms at a window's start; its products count from the sixth fall, when the three
   // codes come from edges whose DTC codes were launched with it. The guard and the gear shift
   // wait for the search. At alpha = 0 the residue is 0 and g unused: no search. A word whose
-  // carries are rare (alpha under about 1/24 or over 23/24) leaves windows with no carry, and
-  // those keep g where it is.
+  // carries are rare gets a forced pair of them in each window (below).
   localparam int GS_WIN = 24;
   localparam int GS_FIRST = 6;
   localparam int GS_STEPS = 8;
@@ -360,11 +367,11 @@ module norsha_logic #(
   logic [15:0]        gs_step;
   logic signed [ERROR_W-1:0] e1, e2;
   logic               v1, v2, ok_now;
-  logic [11:0]        r1, r2;
+  logic [12:0]        r0, r1, r2;     // residue of the edge, one integer bit (forced change)
   logic signed [ERROR_W+2:0] d2e;
-  logic signed [14:0] d2r;
-  logic signed [ERROR_W+17:0] gs_product;
-  logic signed [ERROR_W+22:0] gs_acc;
+  logic signed [15:0] d2r;
+  logic signed [ERROR_W+18:0] gs_product;
+  logic signed [ERROR_W+23:0] gs_acc;
   logic               gs_run;
 
   always_ff @(posedge refck or negedge rst_n) begin
@@ -379,25 +386,89 @@ module norsha_logic #(
 
   assign ok_now     = code_in_q && !sat_q;
   assign d2e        = (ERROR_W+3)'(error_q) - ((ERROR_W+3)'(e1) <<< 1) + (ERROR_W+3)'(e2);
-  assign d2r        = $signed({3'b000, residue_lag2[19:8]}) - $signed({2'b00, r1, 1'b0})
-                      + $signed({3'b000, r2});
-  assign gs_product = (ERROR_W+18)'(d2e) * (ERROR_W+18)'(d2r);
+  assign r0         = {gs_force_d2, residue_lag2[19:8]};
+  assign d2r        = $signed({3'b000, r0}) - $signed({2'b00, r1, 1'b0}) + $signed({3'b000, r2});
+  assign gs_product = (ERROR_W+19)'(d2e) * (ERROR_W+19)'(d2r);
   assign gs_run     = state == 4'd5 && acquire_armed && !gs_done;
 
   // Guards: the search decides only where it can. A window of 24 cycles holds floor or ceil of
   // 24 min(alpha, 1 - alpha) carries; under two (alpha under 1/12 or over 11/12, and alpha = 0)
   // a window's sum rests on one carry or none, the loop's own motion and the TDC's rounding
-  // decide its sign, and the search walked a correct preset off by 1.4 % at FCW 12 + 1/64. There
-  // g stays at its preset (the forced one-cycle modulus change for such words is not built).
+  // decide its sign, and the search walked a correct preset off by 1.4 % at FCW 12 + 1/64.
+  //
+  // Such a word gets forced one-cycle modulus changes in each window (NORSHA architecture,
+  // section 4: g from a one-cycle modulus change): modulus - 1 for one cycle and modulus + 1
+  // for one a little later, so the phase returns. The edges between come
+  // one DCO period early, and their DTC codes carry one g more (D0 + g(r + 1)): with g right
+  // DIVD does not move, with g off by q codes a DCO period it steps by q and back. The residue
+  // the search correlates with is r + 1 on those edges, so each change gives d2r = +-1 twice at
+  // its start and twice at its end: the carries the window lacked. A change is launched only
+  // where the modulus it makes stays within the MMD's 12...16 (else at the next fall). At
+  // N = 12 with alpha under 1/12 the modulus can't go below 12, and at N = 15 with alpha over
+  // 11/12 not above 16, except at the word's own rare cycles: there the moduli can't hold two
+  // changes a window whatever their order (over any stretch the cycles off the usual modulus
+  // average 24 min(alpha, 1 - alpha) a window while the phase returns and the DTC stays in range),
+  // and g stays at its preset. The DTC must hold D0 + 2g within its 1023 codes: a preset or a
+  // trial past that stops the search as the off-range rule below does.
   localparam logic [19:0] GS_ALPHA_MIN = 20'd87382;    // 2^20 / 12, rounded up
-  logic                 gs_word_ok, gs_off_range;
+  // three changes a window, each two cycles long: - 1 launched at falls 7, 11 and 15, + 1 at
+  // falls 9, 13 and 17 (or the first fall after where the modulus allows it). A change launched
+  // at fall n moves edge n + 2, whose code the search takes at fall n + 3, so d2r is +-1 at
+  // falls 10, 11, 12, 13, then 14 ... 17 and 18 ... 21, all inside the falls 6...22 that count.
+  // Twelve entries a window, not four: the TDC's first-order shaped rounding, differenced twice,
+  // leaves about 2.4 codes rms on each pair of entries (worked by hand for a uniform rounding
+  // error), and with one change a window the search ended 0.6 % off from the right preset at
+  // 13 + 1/64 (logic bench, model; two changes a window: 0.75 % off from 28 % high).
+  logic                 gs_word_ok, gs_off_range, gs_force_word, gs_force_fits, gs_force_run;
+  logic                 gs_carry_next, gs_dn_slot, gs_hi_slot;
+  logic [4:0]           gs_mod_next;
   logic [16:0]          gs_next;       // one bit over Q10.6: g + step past 1023 steps wrapped
   logic [11:0]          gs_dtc_top;
-  assign gs_word_ok   = fcw_frac >= GS_ALPHA_MIN && fcw_frac <= 20'(2 ** 20) - GS_ALPHA_MIN;
+  logic [20:0]          gs_sum_next;
+  assign gs_word_ok    = fcw_frac >= GS_ALPHA_MIN && fcw_frac <= 20'(2 ** 20) - GS_ALPHA_MIN;
+  assign gs_force_word = fcw_frac != '0 && !gs_word_ok
+                         && (fcw_frac[19] ? fcw_int <= 5'd14 : fcw_int >= 5'd13);
+  assign gs_force_fits = 12'(dtc_offset) + 12'({dtc_gain[15:6], 1'b0}) <= 12'd1023;
   assign gs_next      = (gs_acc > 0) ? 17'(gs_g) - 17'(gs_step)
                         : (gs_acc < 0) ? 17'(gs_g) + 17'(gs_step) : 17'(gs_g);
-  assign gs_dtc_top   = 12'(dtc_offset) + 12'(gs_next >> 6);
+  assign gs_dtc_top   = 12'(dtc_offset) + (gs_force_word ? 12'({gs_next[16:6], 1'b0})
+                                                         : 12'(gs_next >> 6));
   assign gs_off_range = gs_dtc_top > 12'd1023 || gs_next < 17'(16 * 64);   // a wrap below 0 reads > 1023
+  // the modulus this fall launches (mash1's next): a change goes out only where it stays in range
+  assign gs_sum_next   = {1'b0, residue_lead} + {1'b0, fcw_frac};
+  assign gs_carry_next = !mash_restart && gs_sum_next[20];
+  assign gs_mod_next   = fcw_int + {4'd0, gs_carry_next};
+  assign gs_force_run  = gs_run && gs_force_word && gs_force_fits;
+  assign gs_hi_slot    = (gs_w >= 5'd7 && gs_w < 5'd9) || (gs_w >= 5'd11 && gs_w < 5'd13)
+                         || (gs_w >= 5'd15 && gs_w < 5'd17);   // - 1 due, or the DTC's + g held
+  assign gs_dn_slot    = gs_force_run && gs_hi_slot;
+
+  // the forced change: gs_force_dn and gs_force_up are one-fall pulses on the mod pins (the cycle
+  // ending at edge n + 2 for a launch at fall n); gs_force_hi, from the fall after the - 1 to the
+  // fall of the + 1, adds g to the DTC codes those falls launch (edges n + 2 ... m + 1);
+  // gs_force_d2 is that bit for the edge whose code the search takes at this fall
+  always_ff @(negedge refck or negedge rst_n) begin
+    if (!rst_n) begin
+      gs_force_hi <= 1'b0; gs_force_d1 <= 1'b0; gs_force_d2 <= 1'b0;
+      gs_force_dn <= 1'b0; gs_force_up <= 1'b0;
+    end else begin
+      gs_force_d1 <= gs_force_hi;
+      gs_force_d2 <= gs_force_d1;
+      gs_force_dn <= 1'b0;
+      gs_force_up <= 1'b0;
+      if (state != 4'd5) begin
+        gs_force_hi <= 1'b0;
+      end else if (!gs_force_hi) begin
+        if (gs_dn_slot && gs_mod_next >= 5'd13) begin
+          gs_force_dn <= 1'b1;
+          gs_force_hi <= 1'b1;
+        end
+      end else if (!(gs_hi_slot && gs_run) && gs_mod_next <= 5'd15) begin
+        gs_force_up <= 1'b1;
+        gs_force_hi <= 1'b0;
+      end
+    end
+  end
 
   always_ff @(negedge refck or negedge rst_n) begin
     if (!rst_n) begin
@@ -407,7 +478,7 @@ module norsha_logic #(
     end else begin
       e1 <= error_q;  e2 <= e1;
       v1 <= ok_now;   v2 <= v1;
-      r1 <= residue_lag2[19:8];  r2 <= r1;
+      r1 <= r0;  r2 <= r1;
       gs_load <= 1'b0;
       if (state != 4'd5) begin
         gs_done <= 1'b0;
@@ -417,12 +488,12 @@ module norsha_logic #(
         gs_step <= dtc_gain >> 2;
         gs_acc  <= '0;
       end else if (gs_run) begin
-        if (!gs_word_ok) begin
+        if (!gs_word_ok && !(gs_force_word && gs_force_fits)) begin
           gs_done <= 1'b1;
         end else begin
           if (gs_w == 5'd0) gs_load <= 1'b1;
           if (gs_w >= 5'(GS_FIRST) && ok_now && v1 && v2)
-            gs_acc <= gs_acc + (ERROR_W+23)'(gs_product);
+            gs_acc <= gs_acc + (ERROR_W+24)'(gs_product);
           if (gs_w == 5'(GS_WIN - 1)) begin
             gs_w   <= '0;
             gs_acc <= '0;
@@ -646,7 +717,8 @@ module norsha_logic #(
   logic signed [6:0] aligned;
   always_comb begin
     aligned  = $signed({2'b00, modulus}) - 7'(signed'(align_k));
-    mod_pins = modulus + (mod_extra ? 5'd1 : 5'd0);
+    mod_pins = modulus + (mod_extra ? 5'd1 : 5'd0) + (gs_force_up ? 5'd1 : 5'd0)
+               - (gs_force_dn ? 5'd1 : 5'd0);
     if (align_sync)
       mod_pins = (aligned < 7'sd12) ? 5'd12 : (aligned > 7'sd16) ? 5'd16 : 5'(aligned);
     if (mod_pins > 5'd16)

@@ -37,7 +37,7 @@ and the others are the sign-off benches on the schematic.
 
 | id | failing case | fix | status |
 |---|---|---|---|
-| C1 | A cold start at ss with g preset for tt: g is 28 % large, ALIGN can't correct it and LMS never starts (FCW 14.3), or stays frozen (FCW 12 + 2⁻¹⁴) and leaves a −11 dBc spur. | Preset g from a measurement before LMS. | Partly fixed: a gain search in ACQUIRE from the residue's carries finds g within 0.3 % from presets 10 % and 20 % low and 28 % high (logic's top RTL bench, model). At words with fewer than two carries in a 24-cycle window (α under 1/12 or over 11/12) it keeps the preset; the forced one-cycle modulus change for those words is not built (listed as align_dtc_gain). |
+| C1 | A cold start at ss with g preset for tt: g is 28 % large, ALIGN can't correct it and LMS never starts (FCW 14.3), or stays frozen (FCW 12 + 2⁻¹⁴) and leaves a −11 dBc spur. | Preset g from a measurement before LMS. | Partly fixed: a gain search in ACQUIRE from the residue's carries finds g within 0.3 % from presets 10 % and 20 % low and 28 % high (logic's top RTL bench, model). At words with fewer than two carries in a 24-cycle window (α under 1/12 or over 11/12) each window gets three forced one-cycle modulus changes (N − 1, then N + 1, with g more on the DTC between): from presets 20 % low and 28 % high g ends within 0.26 % at 13 + 1/64 and 15 − 1/64 (logic bench, model). At 12 + α and 16 − (1 − α) with α or 1 − α under 1/12 the MMD's moduli 12…16 can't run the changes, and g stays at the preset: the bench's cases at 12 + 1/64 and 16 − 1/64 are listed misses (−20 %, +28 %); listed as align_dtc_gain. |
 | C2 | Codes per lap assumed as N·t/Δ: a 10 % Δ error reads a phase across a lap boundary 6 steps wrong. | Measure codes per lap and weight the lap difference with it. | Partly fixed: the readout weights the lap difference with a register (TDC_W1) that the loop benches measure at their corner; the measurement in ALIGN is not built (align_lap_weight). |
 | C3 | A 64-cycle monitor window makes LOL drop a good lock at FCW 14.3. | LOL on its own window of 2¹³ cycles, DIV count captured at REF fall. | Fixed: `lock_detect` has its own 2¹³-cycle window; the logic bench's monitor case at 14.3 reads windows of 8192 and 64 cycles with lock held (model). |
 | C4 | FCW written in two registers: the half-written word acts. | Shadow registers; the whole word and the g preset act at one REF edge. | Fixed: `tests/rtl/regs_fcw_tb.sv`, and the logic bench's 15.9 to 16.0 case (50 ppm after 2.0 µs, model). |

@@ -345,6 +345,12 @@ calls stay at 25 ps.
   were decided by noise, and moved a correct g by +1.4 % at FCW 12 + 1/64 (DIVD 26.7 ps from T0
   against 14 ps). Fix: no search when a window holds fewer than two carries (logic bench,
   model).
+- **One forced modulus change a window was too few.** At words with rare carries the gain
+  search's first cut forced one change a window (d²r at four falls): from the right g at
+  13 + 1/64 it ended 0.6 % off, and DIVD spread 14.4 ps against 14; two changes a window ended
+  0.75 % off from 28 % high. Cause: the TDC's shaped rounding, differenced twice, is about as
+  large as the signal of the last steps. Fix: three changes a window, two cycles each; within
+  0.26 % on the bench's cases and 0.60 % on 18 more (logic bench, model).
 - **A residual beyond the fine range in ACQUIRE.** A +0.64 % residual needs 42 LSB below fine 25
   at FCW 12.0, and ACQUIRE could not step the band, so it timed out to BAND. Fix: the band steps
   by B when fine and the integrator sit at a rail for 16 cycles in ACQUIRE (logic bench, model).

@@ -22,9 +22,10 @@ The MMD `sync` release also acts on the rising edge.
 | `lock_detect` | rtl/lock_detect.sv | LOCK after a clean 2^13-cycle window; loss of lock |
 | `monitor` | rtl/monitor.sv | DIV count, sum of moduli, mean and spread of the codes, in fs |
 
-Not built yet: the forced one-cycle modulus change for g at words with rare carries (the gain
-search skips those words and keeps the preset), and the
-measurement of codes per lap in ALIGN (a register for now). Codes per DCO period are measured on
+Not built yet: the measurement of codes per lap in ALIGN (a register for now) and of the
+re-centring step B at the end of FINE (B comes from the CAL register and is refined after each
+hop). The gain search's forced modulus change can't run at FCW 12 + α with α under 1/12 nor at
+16 − (1 − α) with 1 − α under 1/12 (below): there g stays at the host's preset. Codes per DCO period are measured on
 request in TRACK (below), not in ALIGN.
 
 ## Ports of `norsha_logic`
@@ -176,17 +177,47 @@ g (1020 + 255 read as 251), and the search then climbed from there to 504. Two g
 what it can decide:
 
 - the word: a window holds floor or ceil of 24·min(α, 1 − α) carries; under two (α under 1/12
-  or over 11/12, and α = 0) the window's sum rests on one carry or none and the loop's own motion
-  and the TDC's rounding set its sign. There the search is skipped and g stays at its preset: at
-  FCW 12 + 1/64 the search had walked a correct preset 1.4 % off (DIVD 26.7 ps from T0 in the
-  logic bench against 14 ps), and it now stays (7.7 ps).
+  or over 11/12) the window's sum rests on one carry or none and the loop's own motion and the
+  TDC's rounding set its sign: at FCW 12 + 1/64 the search walked a correct preset 1.4 % off
+  (DIVD 26.7 ps from T0 in the logic bench against 14 ps). Such a word gets forced modulus
+  changes instead (below); where the MMD can't run them, the search is skipped and g stays at its
+  preset (7.7 ps at 12 + 1/64). At α = 0 g is unused and there is no search.
 - the DTC: a trial with D0 + g past the DTC's 1023 codes, or g under 16 steps, can't be run
   linearly; the search stops there and the GAIN preset stands. LMS in TRACK then meets the same
   rail and raises CAL_FAIL with the preset as its last good g.
 
-It is not the one-cycle modulus change of the design review's fix, which works at any word; the
-forced modulus change for words with rare carries is not built yet, and at those words g is the
-host's preset.
+Forced modulus changes (the NORSHA architecture, section 4: g from a one-cycle modulus change).
+At a word whose windows hold fewer than two carries, each window of the search gets three
+changes: the modulus one lower for one cycle (launched at the window's falls 7, 11 and 15) and
+one higher for one cycle two falls later (9, 13, 17), so the phase returns. The two edges between
+come one DCO period early, and the DTC codes launched for them carry one g more, D0 + g·(r + 1)
+(the offset D0 + round(g) into `dtc_ctrl`): with g right DIVD does not move; with g off by q
+codes a DCO period it steps by q and back. The search correlates with the residue the DTC used,
+r + 1 on those edges, so each change gives d²r = ±1 at four falls (10 to 21 in all, inside the
+falls 6 to 22 that count): the window's carries. A change goes out only where the modulus it
+makes stays within the MMD's 12…16, else at the next fall; the modulus of that fall is worked out
+from `mash1`'s residue as it launches. The DTC must hold D0 + 2g: a preset or a trial past its
+1023 codes stops the search, as the off-range rule below does for D0 + g.
+
+Three changes a window, not one: with one change (d²r at four falls) the search from the right
+preset at 13 + 1/64 ended 0.6 % off (DIVD within 14.4 ps of its median against the 14 ps of two
+TDC steps) and from 28 % high 0.76 % off; two changes ended 0.75 % off from 28 % high. The TDC's
+first-order shaped rounding, differenced twice, leaves about 2.4 codes rms on each pair of
+entries (worked by hand for a uniform rounding error) against 2.2 codes of q for 1 % of g at
+that word. These three schedules were compared on the cases they were chosen by (logic bench,
+model); 18 words and presets never run before the choice, 13 + 1/32, 14.05, 15.02, 12 + 31/32,
+13 + 47/48 and 14 + 15/16 from 0.8, 1.0 and 1.28 times the right g, then all ended within 0.60 %
+(worst 14 + 15/16 from the right g; the others within 0.48 %; logic bench's case, model, run
+by hand, not in the bench).
+
+Where the MMD can't run them. At N = 12 with α under 1/12 the usual modulus is 12 and can't go
+lower, and at N = 15 with α over 11/12 it is 16 and can't go higher, except on the word's own rare
+cycles. The moduli then can't give a window two changes in any order: while the phase returns
+and the DTC stays within its codes (at most one DCO period of g stored, D0 + 2g ≤ 1023 at FCW
+12), the cycles off the usual modulus average 24·min(α, 1 − α) a window, 0.375 at 12 + 1/64, so
+the eight windows hold about three such events against the two a window the search needs. There
+the search is skipped and g stays at the host's preset; LMS in TRACK (with cal on) then learns
+it. The logic bench lists these words as misses (below).
 
 ACQUIRE (search path). Three things make it hold a residual that the fine code can't:
 
@@ -358,8 +389,8 @@ passes: DIV edges within 0.013 ps of the hand-worked phase integral, across a fi
 acts at the rise after the logged fall.
 
 `make logic-synth-check` reads the RTL with Yosys `read_slang` and synthesises `norsha_logic` with
-`synth` and `check -assert`: 19629 generic cells with every module, no problems, in 41 s wall
-(40 s of CPU). The monitor's fs figures come from serial step
+`synth` and `check -assert`: 19900 generic cells with every module (19629 before the gain
+search's forced modulus change), no problems, in 32 s wall. The monitor's fs figures come from serial step
 division and serial products; with the earlier 52 × 52-bit product for the mean in fs the same
 check took 15 min 45 s, nearly all of it ABC on that product. The DTC path multiplies g by the
 top 12 residue bits (16 × 12), within a quarter step of the full product.
@@ -367,13 +398,22 @@ top 12 residue bits (16 × 12), within a quarter step of the full product.
 ## Logic bench
 
 `python3 benches/logic.py` (`make logic-bench`) closes `norsha_logic` around the behavioural DCO
-(band tables fitted at tt, ss and ff), MMD, DTC and TDC in Icarus and checks 22 cases: the search
+(band tables fitted at tt, ss and ff), MMD, DTC and TDC in Icarus and checks 31 cases: the search
 over a reduced grid at each corner and at FCW 12.50 at ff from eight phases (L1, B2), DIVD edges
-in lock with LMS off at 14.25, 14.5 and 12 + 1/64 (O1), residuals of ±0.64 % and ±0.86 % at FCW
-12.0 and 16.0 (L2, L4), gain writes in lock, drifts with LMS on, a calibration that can't succeed,
-the monitor, a word change to 16.0 and a relock; and the reset test. On this logic, run here:
-22 of 22 pass, `failures = 0`, `reset_unknown_bits = 0`, in 97 s (all figures of this section
-are from the behavioural model). Before the changes of this
+in lock with LMS off at 14.25, 14.5, 12 + 1/64 and 13 + 1/64 (O1), residuals of ±0.64 % and
+±0.86 % at FCW 12.0 and 16.0 (L2, L4), gain writes in lock, the gain search from GAIN presets
+20 % low and 28 % high at 12 + 1/64, 13 + 1/64, 15 − 1/64 and 16 − 1/64 (C1: g within 1 % of
+Tdco / DTC step at the last fall of ACQUIRE), drifts with LMS on, a calibration that can't
+succeed, the monitor, a word change to 16.0 and a relock; and the reset test. A case that fails
+and is kept as a listed miss prints MISS and does not count in `failures`; a listed miss that
+passes fails the bench. On this logic, run here: 27 of 31 pass, and the four gain cases at
+12 + 1/64 and 16 − 1/64 are listed misses (the MMD can't run the forced change there, gain
+search above: g ends at its preset, −20.00 % and +28.00 %); `failures = 0`,
+`reset_unknown_bits = 0`, in 93.5 s (75.6 s for the 22 cases before the forced change, on the same
+machine); the gain cases at 13 + 1/64 and 15 − 1/64 end within +0.17 % and +0.26 %, and DIVD at
+13 + 1/64 within 8.7 ps of its median (all figures of this section are from the behavioural
+model). Without the DTC's extra g on the forced edges (a copy) the four gain cases at 13 + 1/64 and
+15 − 1/64 and edges_13.0156 fail (g 5 % and 20 % off, or no TRACK). Before the changes of this
 note 7 failed:
 
 | case | before | cause | now |
@@ -399,7 +439,7 @@ worst 0.243 % (tt), 0.226 % (ss) and 0.220 % (ff), in 779 s.
 13.3, 14.7 and 16.0, and ±0.64 % and ±0.86 % (48 runs, about 75 s); it gates nothing. On this
 logic: 0 misses of 48, in 73 s.
 
-Not built yet: the forced modulus change for g at words with rare carries (C1; the gain search
-keeps the preset there), the measurement of codes per lap (C2), and the measurement of the
-re-centring step B at the end of FINE. The closed loop around the model is described in the
+Not built yet: the measurement of codes per lap (C2) and of the re-centring step B at the end of
+FINE (Band re-centring, above). The gain search keeps the preset at the words where the MMD can't
+run its forced modulus change (C1, gain search above). The closed loop around the model is described in the
 model's block note.
