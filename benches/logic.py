@@ -501,6 +501,25 @@ def case_gain_search(runner, fcw, scale):
     return ([f"{text}, limit 1 %"] if abs(error) > 1.0 else []), text
 
 
+def case_gain_no_room(runner):
+    """C1: at a word that needs the forced modulus change, a DTC offset that leaves no room for
+    D0 + 2g at the preset (D0 300, g 1.28 times Tdco / step at 13 + 1/64: 1086 codes against
+    1023): the first window runs with the DTC at its top code on some forced edges, the trials
+    after it fit; g within 1 % at the end of ACQUIRE."""
+    analog = Analog()
+    word = fcw_words(13 + 1 / 64)[2]
+    truth = T_REF_PS / word / analog.dtc_step_ps
+    preset = round(truth * 1.28 * 64)
+    rows = lock_run(runner, "gain_no_room", word, 1500, gain=preset, dtc_offset=300)
+    i_track = first_index(rows, lambda r: r["STATE"] == TRACK)
+    if i_track is None:
+        return [f"no TRACK (state {rows[-1]['STATE']})"], ""
+    g = rows[i_track - 1]["GAIN_NOW"] / 64.0
+    error = 100 * (g - truth) / truth
+    text = f"D0 300: g {g:.2f} at the end of ACQUIRE against {truth:.2f} ({error:+.2f} %)"
+    return ([f"{text}, limit 1 %"] if abs(error) > 1.0 else []), text
+
+
 def case_cal_fail(runner):
     """A calibration that can't succeed: a DTC of 1.3495 ps steps needs g = 1040 DTC steps a DCO
     period at 14.25, past the top rail of 1023; preset at 1020 the loop locks, and with cal on
@@ -722,6 +741,7 @@ def all_cases(runner, full=False):
         for scale in (0.8, 1.28):
             cases.append((f"gain_{fcw:.4f}_x{scale:.2f}",
                           lambda f=fcw, s=scale: case_gain_search(runner, f, s)))
+    cases.append(("gain_no_room", lambda: case_gain_no_room(runner)))
     cases.append(("drift_12.0_then_12.05", lambda: case_drift_lms(runner, 12.0, 12.05)))
     cases.append(("drift_16.0", lambda: case_drift_lms(runner, 16.0)))
     cases.append(("cal_fail", lambda: case_cal_fail(runner)))

@@ -408,8 +408,11 @@ module norsha_logic #(
   // 11/12 not above 16, except at the word's own rare cycles: there the moduli can't hold two
   // changes a window whatever their order (over any stretch the cycles off the usual modulus
   // average 24 min(alpha, 1 - alpha) a window while the phase returns and the DTC stays in range),
-  // and g stays at its preset. The DTC must hold D0 + 2g within its 1023 codes: a preset or a
-  // trial past that stops the search as the off-range rule below does.
+  // and g stays at its preset. The DTC must hold D0 + 2g within its 1023 codes: a trial past
+  // that stops the search and keeps the preset, as the off-range rule below does for D0 + g. A
+  // preset past it still runs its window (the forced edges of high residue then meet the DTC's
+  // top code): a wrong decision there asks for a larger g, which stops at the preset, the same
+  // as not searching.
   localparam logic [19:0] GS_ALPHA_MIN = 20'd87382;    // 2^20 / 12, rounded up
   // three changes a window, each two cycles long: - 1 launched at falls 7, 11 and 15, + 1 at
   // falls 9, 13 and 17 (or the first fall after where the modulus allows it). A change launched
@@ -419,7 +422,7 @@ module norsha_logic #(
   // leaves about 2.4 codes rms on each pair of entries (worked by hand for a uniform rounding
   // error), and with one change a window the search ended 0.6 % off from the right preset at
   // 13 + 1/64 (logic bench, model; two changes a window: 0.75 % off from 28 % high).
-  logic                 gs_word_ok, gs_off_range, gs_force_word, gs_force_fits, gs_force_run;
+  logic                 gs_word_ok, gs_off_range, gs_force_word, gs_force_run;
   logic                 gs_carry_next, gs_dn_slot, gs_hi_slot;
   logic [4:0]           gs_mod_next;
   logic [16:0]          gs_next;       // one bit over Q10.6: g + step past 1023 steps wrapped
@@ -428,7 +431,6 @@ module norsha_logic #(
   assign gs_word_ok    = fcw_frac >= GS_ALPHA_MIN && fcw_frac <= 20'(2 ** 20) - GS_ALPHA_MIN;
   assign gs_force_word = fcw_frac != '0 && !gs_word_ok
                          && (fcw_frac[19] ? fcw_int <= 5'd14 : fcw_int >= 5'd13);
-  assign gs_force_fits = 12'(dtc_offset) + 12'({dtc_gain[15:6], 1'b0}) <= 12'd1023;
   assign gs_next      = (gs_acc > 0) ? 17'(gs_g) - 17'(gs_step)
                         : (gs_acc < 0) ? 17'(gs_g) + 17'(gs_step) : 17'(gs_g);
   assign gs_dtc_top   = 12'(dtc_offset) + (gs_force_word ? 12'({gs_next[16:6], 1'b0})
@@ -438,7 +440,7 @@ module norsha_logic #(
   assign gs_sum_next   = {1'b0, residue_lead} + {1'b0, fcw_frac};
   assign gs_carry_next = !mash_restart && gs_sum_next[20];
   assign gs_mod_next   = fcw_int + {4'd0, gs_carry_next};
-  assign gs_force_run  = gs_run && gs_force_word && gs_force_fits;
+  assign gs_force_run  = gs_run && gs_force_word;
   assign gs_hi_slot    = (gs_w >= 5'd7 && gs_w < 5'd9) || (gs_w >= 5'd11 && gs_w < 5'd13)
                          || (gs_w >= 5'd15 && gs_w < 5'd17);   // - 1 due, or the DTC's + g held
   assign gs_dn_slot    = gs_force_run && gs_hi_slot;
@@ -488,7 +490,7 @@ module norsha_logic #(
         gs_step <= dtc_gain >> 2;
         gs_acc  <= '0;
       end else if (gs_run) begin
-        if (!gs_word_ok && !(gs_force_word && gs_force_fits)) begin
+        if (!gs_word_ok && !gs_force_word) begin
           gs_done <= 1'b1;
         end else begin
           if (gs_w == 5'd0) gs_load <= 1'b1;

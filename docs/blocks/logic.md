@@ -196,8 +196,12 @@ codes a DCO period it steps by q and back. The search correlates with the residu
 r + 1 on those edges, so each change gives d²r = ±1 at four falls (10 to 21 in all, inside the
 falls 6 to 22 that count): the window's carries. A change goes out only where the modulus it
 makes stays within the MMD's 12…16, else at the next fall; the modulus of that fall is worked out
-from `mash1`'s residue as it launches. The DTC must hold D0 + 2g: a preset or a trial past its
-1023 codes stops the search, as the off-range rule below does for D0 + g.
+from `mash1`'s residue as it launches. The DTC must hold D0 + 2g: a trial past its 1023 codes
+stops the search at the preset, as the off-range rule below does for D0 + g. A preset past it
+still runs its first window, with the DTC at its top code on the forced edges of high residue: a
+wrong decision there asks for a larger g, which stops at the preset (as if there were no search),
+and a right one goes on inside the range (the bench's gain_no_room: D0 300 with g 28 % high at
+13 + 1/64, 1086 codes at the preset, ends −0.25 % off).
 
 Three changes a window, not one: with one change (d²r at four falls) the search from the right
 preset at 13 + 1/64 ended 0.6 % off (DIVD within 14.4 ps of its median against the 14 ps of two
@@ -402,8 +406,8 @@ top 12 residue bits (16 × 12), within a quarter step of the full product.
 over a reduced grid at each corner and at FCW 12.50 at ff from eight phases (L1, B2), DIVD edges
 in lock with LMS off at 14.25, 14.5, 12 + 1/64 and 13 + 1/64 (O1), residuals of ±0.64 % and
 ±0.86 % at FCW 12.0 and 16.0 (L2, L4), gain writes in lock, the gain search from GAIN presets
-20 % low and 28 % high at 12 + 1/64, 13 + 1/64, 15 − 1/64 and 16 − 1/64 (C1: g within 1 % of
-Tdco / DTC step at the last fall of ACQUIRE), drifts with LMS on, a calibration that can't
+20 % low and 28 % high at 12 + 1/64, 13 + 1/64, 15 − 1/64 and 16 − 1/64 and one without room for
+D0 + 2g at the preset (C1: g within 1 % of Tdco / DTC step at the last fall of ACQUIRE), drifts with LMS on, a calibration that can't
 succeed, the monitor, a word change to 16.0 and a relock; and the reset test. A case that fails
 and is kept as a listed miss prints MISS and does not count in `failures`; a listed miss that
 passes fails the bench. On this logic, run here: 27 of 31 pass, and the four gain cases at
