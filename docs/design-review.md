@@ -19,7 +19,7 @@ and the others are the sign-off benches on the schematic.
 |---|---|---|---|---|
 | O1 | At FCW 14.25 the modulus and the DTC code launched together act on DIV edges one cycle apart, so each edge carries (α − c)·Tdco. | Residue pipeline: at REF fall n the modulus N + c(n+2) and the DTC code g·r(n+1); the residue is kept three deep now that the code is registered at the fall after its edge. | Logic bench at 14.25, 14.5 and 12 + 1/64 with LMS off; ten transistor cycles at 14.25 within T0 ± 30 ps (cycles bench); a planted logic fault. | Logic bench: passing (edges within 11.8, 7.5 and 7.7 ps of T0 against 14 ps). Transistors: failing: the cycles bench's ten cycles at 14.25 lie up to 90.8, 81.4 and 192.8 ps from the setpoint at tt, ss and ff (schematic), the loop still pulling in from a start code about two fine LSB high (the closed top runs about 580 ppm faster than the open-loop run that sets it: traced at tt to the 25 ps time step's integration error on the ring's period, which the closed run's shorter steps reduce; not fixed yet). The planted fault is not built yet (faults). |
 | O2 | Zero trim with START = STOP reads the catch-up latency, not zero. | Fixed delay in STOP after the zero-mode selector; trim = mean of 16 codes after 2 discarded. | TDC bench: floor and zero-mode mean against the line; loop bench monitor at −5, 0, +5 steps. | Measured, open: the TDC bench's zero-mode mean lies 0.66, 1.24 and 4.63 steps from its line at tt, ss and ff (schematic); the floor search (every longer interval within 1.5 steps) finds no floor, since single conversions lie up to 9 to 17 steps off the line (R3, the late catch). The monitor is built; its transistor run is not (monitor_offset). |
-| O3 | A 20 °C warm-up drives the fine code to its rail and LOL restarts the search. | Band re-centring in TRACK; fine range ≥ 3 band steps. | Model temperature ramp at tt and ss. | Re-centring built: the logic's top RTL bench with B written 40 % large hopped twice and never left TRACK or LOCK (model). The model's temperature ramp is not built yet (model bench). Fine range: see R8. |
+| O3 | A 20 °C warm-up drives the fine code to its rail and LOL restarts the search. | Band re-centring in TRACK; fine range ≥ 3 band steps. | Model temperature ramp at tt and ss. | Re-centring built: the logic's top RTL bench with B written 40 % large hopped twice and never left TRACK or LOCK (model). B is the CAL register's, refined after each hop; measuring it at the end of FINE is not built (the search's counts resolve one DCO cycle a decision, 7 to 11 fine units; listed as recentre_step). The model's temperature ramp is not built yet (model bench). Fine range: see R8. |
 | O4 | A 15-step phase step compared over 140 cycles gives 20 % disagreement from quantisation alone. | +250 ps step, 55 cycles, model preset from the transistor state. | Model against itself with the residue half a step apart. | Not built yet (model bench). The settling run now takes a +100 ps step (see R6). |
 | O5 | Codes per Tdco from one extra DCO cycle put 1.5 ns into the TDC window. | Tile one Tdco with eight DTC steps of g/8. | Loop bench monitor step against the TDC bench's. | Built in TRACK on request (eight edges a tile, a a b b b b a a): the logic's top RTL bench read 225.25 codes against 225.58 (−0.15 %, model). The transistor comparison is not run. |
 | L1 | Doubling search windows resolve 12.5 % against a 1.5 % band step. | One comparator, W = 32, band then fine search, fine parked at 20 of 64. | Logic bench over FCW 12.0…16.0, 8 start phases, band tables of tt, ss and ff. | Passing: 65 search points across the corners in the logic bench, and the whole grid of 1,944 points in `make logic-bench-full` (worst 0.243 % at tt, 0.226 % at ss, 0.220 % at ff, model, 779 s). The model's lock time is not built yet. |

@@ -118,8 +118,22 @@ and, off the rails, not while B is being refined after the last one. Without the
 table's step at mid-range) the target sat at fine 12 of one band and 52 of the next, the band
 hopped between the two every 60 cycles, and each hop cut the refinement short
 (model/logic/residual_grid.py, ss, FCW 12.0, +0.64 %: never within 50 ppm); with them it settles
-in two hops. Measuring B at the end of FINE
-is not built: B comes from the register.
+in two hops.
+
+Measuring B at the end of FINE (NORSHA architecture, section 4) is not built: B comes from the
+register and is refined after each hop. The search's counts can't give it to a fine LSB or two:
+each decision of the comparator resolves one DCO cycle in W·N (0.22 % at W = 32 and N = 14.25,
+7 to 11 fine units, freq_search's header), so a B from the counts the search already made (the
+band bracket at the park code and the fine result) or from one more fine search with the band
+one step off carries the errors of two such decisions, up to about ±16 units against a B of 18
+to 26; a single count to one unit needs W·N of about 3700 DCO cycles, W ≈ 256 REF cycles
+(5 µs) a decision, 26 µs for a five-step fine search, past the 20 µs of a cold start (the top
+bench's search cases reach TRACK at up to cycle 739 of their 800). A measurement by the TDC (the
+phase of DIVD at two edges of short windows at band b, b ± 1 and fine f ± 16, the residue's terms
+cancelling between windows that restart the MASH alike) is not built either: a band change
+settles within 100 ns (the DCO block), and DIVD, drifting about 130 ps a cycle in the
+neighbouring band (an estimate from Kdco = 190 kHz and B = 24) from a start anywhere in one DCO
+period, would leave the TDC's 3 ns window within the readings such a window needs.
 
 The default gains are those of the NORSHA architecture, section 1: KP = 0.12 (492) and KI = 0.004
 (262), for Kdco = 190 kHz per LSB and a TDC step of 7 ps at 712.5 MHz. With the loop delay of 2.0
@@ -130,7 +144,8 @@ come from the z-domain loop worked out with numpy, not from a simulation.
 
 ## DTC code
 
-`dtc_ctrl` launches code = D0 + round(g·r), saturated to 0…1023. g is unsigned Q10.6, in DTC steps
+`dtc_ctrl` launches code = D0 + round(g·r), saturated to 0…1023 (D0 + round(g) + round(g·r) on
+the edges of the gain search's forced modulus changes, below). g is unsigned Q10.6, in DTC steps
 per DCO period, so g ≈ Tdco/step (about 281 at 712.5 MHz with 5 ps steps). g comes from
 `dtc_lms`: preset from the GAIN register while the loop is parked (RESET to FINE) and on every
 FCW_HI write; with `cal_on` it learns in TRACK from the code of edge n and the residue r(n) that
