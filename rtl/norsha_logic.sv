@@ -357,7 +357,7 @@ module norsha_logic #(
   // into dtc_lms at a window's start; its products count from the sixth fall, when the three
   // codes come from edges whose DTC codes were launched with it. The guard and the gear shift
   // wait for the search. At alpha = 0 the residue is 0 and g unused: no search. A word whose
-  // carries are rare gets a forced pair of them in each window (below).
+  // carries are rare gets forced modulus changes in each window (below).
   localparam int GS_WIN = 24;
   localparam int GS_FIRST = 6;
   localparam int GS_STEPS = 8;
