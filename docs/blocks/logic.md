@@ -408,8 +408,8 @@ passes: DIV edges within 0.013 ps of the hand-worked phase integral, across a fi
 acts at the rise after the logged fall.
 
 `make logic-synth-check` reads the RTL with Yosys `read_slang` and synthesises `norsha_logic` with
-`synth` and `check -assert`: 19900 generic cells with every module (19629 before the gain
-search's forced modulus change), no problems, in 32 s wall. The monitor's fs figures come from serial step
+`synth` and `check -assert`: 19868 generic cells with every module (19629 before the gain
+search's forced modulus change), no problems, in 36 s wall. The monitor's fs figures come from serial step
 division and serial products; with the earlier 52 × 52-bit product for the mean in fs the same
 check took 15 min 45 s, nearly all of it ABC on that product. The DTC path multiplies g by the
 top 12 residue bits (16 × 12), within a quarter step of the full product.
@@ -417,7 +417,7 @@ top 12 residue bits (16 × 12), within a quarter step of the full product.
 ## Logic bench
 
 `python3 benches/logic.py` (`make logic-bench`) closes `norsha_logic` around the behavioural DCO
-(band tables fitted at tt, ss and ff), MMD, DTC and TDC in Icarus and checks 31 cases: the search
+(band tables fitted at tt, ss and ff), MMD, DTC and TDC in Icarus and checks 32 cases: the search
 over a reduced grid at each corner and at FCW 12.50 at ff from eight phases (L1, B2), DIVD edges
 in lock with LMS off at 14.25, 14.5, 12 + 1/64 and 13 + 1/64 (O1), residuals of ±0.64 % and
 ±0.86 % at FCW 12.0 and 16.0 (L2, L4), gain writes in lock, the gain search from GAIN presets
@@ -425,11 +425,11 @@ in lock with LMS off at 14.25, 14.5, 12 + 1/64 and 13 + 1/64 (O1), residuals of 
 D0 + 2g at the preset (C1: g within 1 % of Tdco / DTC step at the last fall of ACQUIRE), drifts with LMS on, a calibration that can't
 succeed, the monitor, a word change to 16.0 and a relock; and the reset test. A case that fails
 and is kept as a listed miss prints MISS and does not count in `failures`; a listed miss that
-passes fails the bench. On this logic, run here: 27 of 31 pass, and the four gain cases at
+passes fails the bench. On this logic, run here: 28 of 32 pass, and the four gain cases at
 12 + 1/64 and 16 − 1/64 are listed misses (the MMD can't run the forced change there, gain
 search above: g ends at its preset, −20.00 % and +28.00 %); `failures = 0`,
-`reset_unknown_bits = 0`, in 93.5 s (75.6 s for the 22 cases before the forced change, on the same
-machine); the gain cases at 13 + 1/64 and 15 − 1/64 end within +0.17 % and +0.26 %, and DIVD at
+`reset_unknown_bits = 0`, in 96.7 s (78.5 s for the 22 cases before the forced change, each run
+alone on the same machine); the gain cases at 13 + 1/64 and 15 − 1/64 end within +0.17 % and +0.26 %, and DIVD at
 13 + 1/64 within 8.7 ps of its median (all figures of this section are from the behavioural
 model). Without the DTC's extra g on the forced edges (a copy) the four gain cases at 13 + 1/64 and
 15 − 1/64 and edges_13.0156 fail (g 5 % and 20 % off, or no TRACK). Before the changes of this
