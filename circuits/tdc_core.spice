@@ -100,8 +100,7 @@ xc m2 armed vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58
 .ends tdc_pass
 
 * dummy loads, so each tap and buffered node carries the same arbiter load in both rings: the
-* fast ring's clock two flip-flops; the slow ring's buffered nodes feed two data inputs (the "not
-* yet" flip-flop and the delay inverter of the "passed" samples, of equal gate area), its taps one
+* fast ring's clock two flip-flops, the slow ring's feed two data inputs
 .subckt tdc_likeclock node vdd vss
 xp1 vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xm2 and xm4 of two flip-flops
 xp2 vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -138,29 +137,12 @@ xqr2 su2 fu2 armr runf qr2 qrb2 vdd vss tdc_tspc
 xqf0 sb0 fb0 armr runf qf0 qfb0 vdd vss tdc_tspc
 xqf1 stap1 ftap1 armr runf qf1 qfb1 vdd vss tdc_tspc
 xqf2 stap2 ftap2 armr runf qf2 qfb2 vdd vss tdc_tspc
-xpr0 sa2 fu0 armr runf pr0 prb0 vdd vss tdc_tspc
-xpr1 sa0 fu1 armr runf pr1 prb1 vdd vss tdc_tspc
-xpr2 sa1 fu2 armr runf pr2 prb2 vdd vss tdc_tspc
-xpf0 sd2 fb0 armr runf pf0 pfb0 vdd vss tdc_tspc
-xpf1 sd0 ftap1 armr runf pf1 pfb1 vdd vss tdc_tspc
-xpf2 sd1 ftap2 armr runf pf2 pfb2 vdd vss tdc_tspc
-* the "passed" samples take slow node i-1 two minimum inverters later than before (rising type:
-* tap, now buffered node and one inverter; falling type: buffered node, now two more), so the
-* pass window closes about two inverter delays sooner, before the "not yet" samples read the level
-* of the slow ring's last opposite edge as "slow ahead" (from about 100 to 135 ps ahead at tt,
-* short decks) and arm
-xda0 su0 sa0 vdd vss tdc_inv  $ minimum: the input of a data gate pair, so the buffered node's load stays as it was
-xda1 su1 sa1 vdd vss tdc_inv  $ as xda0
-xda2 su2 sa2 vdd vss tdc_inv  $ as xda0
-xdd0 sa0 sd0 vdd vss tdc_inv  $ minimum: the second inverter delay, for the falling type
-xdd1 sa1 sd1 vdd vss tdc_inv  $ as xdd0
-xdd2 sa2 sd2 vdd vss tdc_inv  $ as xdd0
-cw_sa0 sa0 vss 0.5f  $ estimate: local wire
-cw_sa1 sa1 vss 0.5f
-cw_sa2 sa2 vss 0.5f
-cw_sd0 sd0 vss 0.5f
-cw_sd1 sd1 vss 0.5f
-cw_sd2 sd2 vss 0.5f
+xpr0 stap2 fu0 armr runf pr0 prb0 vdd vss tdc_tspc
+xpr1 sb0 fu1 armr runf pr1 prb1 vdd vss tdc_tspc
+xpr2 stap1 fu2 armr runf pr2 prb2 vdd vss tdc_tspc
+xpf0 su2 fb0 armr runf pf0 pfb0 vdd vss tdc_tspc
+xpf1 su0 ftap1 armr runf pf1 pfb1 vdd vss tdc_tspc
+xpf2 su1 ftap2 armr runf pf2 pfb2 vdd vss tdc_tspc
 xsb stopqb runf vdd vss tdc_inv12
 xar runf armr vdd vss tdc_inv12
 cw_runf runf vss 3f  $ estimate
@@ -180,6 +162,9 @@ xlg2 ftap2 vdd vss tdc_likedata
 xlh0 fu0 vdd vss tdc_likedata
 xlh1 fu1 vdd vss tdc_likedata
 xlh2 fu2 vdd vss tdc_likedata
+xli0 fb0 vdd vss tdc_likedata
+xli1 ftap1 vdd vss tdc_likedata
+xli2 ftap2 vdd vss tdc_likedata
 * armed: some sample since the fast ring started saw the slow edge ahead (a q output high). A
 * fast ring that starts just past the slow edge must not catch before it has gone a lap
 xab armb runf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ precharge while the fast ring is held

@@ -224,6 +224,54 @@ calls stay at 25 ps.
   the catch node fell at 131 ps: the stacks moved the race, they did not remove it. A fix needs
   the pass window to end before the samples read the other edge's level, or a start inside the
   pass window to be caught at once.
+- **Late catch: the "passed" samples taken two inverters later (attempt, not taken).** Short decks
+  of 15 conversions (`norsha.tdc.deck`: two warm-ups at 0.5 ns, the TDC bench's calibration
+  intervals 0.15 to 3.00 ns, one at 2.00 ns with a clear after it, four at 2.00 ns), with the TDC
+  bench's step control (TRTOL 1 under a 100 ps cap, from zero node voltages), the signoff runs'
+  corner headers and the ring nodes, arbiter outputs, armed and catch nodes saved; schematic, 2 to
+  3 minutes each. As the circuit was, at tt every catch came 66 to 73 ps ahead but the first after
+  the clear, 126 ps ahead (stage-and-lap fit residuals: -10.6 codes on the conversion after it,
+  +6.4 on the last, cause of that one not traced, the rest within 3.6). Seen in that conversion:
+  the fast ring started about 76 ps ahead (inside the pass window); the "not yet" flip-flops of
+  the rising pairs of nodes 0 and 2 raised their q outputs to 1.2 V some 200 ps after their
+  samples 76 and 85 ps ahead and let them fall back, the falling pair of node 0 its q to 1.4 to
+  1.7 V after its sample 90 ps ahead; the armed node fell 3.16 ns after START, and pairs still in
+  their pass state 108 to 126 ps ahead then discharged the catch node. So the arming came from
+  part-way, late decisions of samples inside the window as well as from the level of the slow
+  ring's last opposite edge; why these samples resolve so slowly was not traced (a guess: the
+  taps' slow clock edges). Change tried: the "passed" samples take slow node i-1 two minimum
+  inverters later (rising type: from an inverter on the buffered node, before the tap; falling
+  type: from a second inverter, before the buffered node), and each fast tap loses one of its two
+  dummy data loads, as the slow taps lost the rising-type data input; 12 transistors added, 6
+  removed. In the short decks it gave: tt, every catch 53 to 68 ps ahead, the first conversion
+  after the clear went a lap, residuals within 4.5 codes, but in that conversion the catch node
+  fell to 1.44 V 125 to 130 ps ahead before it recovered, so the race is moved, not removed; ss,
+  every catch 78 to 88 ps ahead, residuals within 3.8 (as the circuit was: 83 to 93, within 3.0,
+  no late catch in this deck); ff, the second warm-up, started 59 ps ahead, armed 87 ps ahead
+  while falling-type pairs were still in their pass state and caught 107 ps ahead (as the circuit
+  was: 101 ps ahead), an early catch 39 ps ahead, residuals within 7.0 (as the circuit was: 12.2,
+  early catches 8 to 26 ps ahead). The TDC bench at tt with it (`signoff sim signoff/norsha.toml
+  tdc --corner tt --samples 0 -j 1`, 15.7 minutes, schematic) read, against "TDC: gated-ring
+  Vernier with held phase", Figures: step 5.793 ps (6.079), misreads 36 of 58 (24),
+  accumulated_error_lsb 12.28 (1.649, the shaping row then met at tt, now missed), largest
+  distance from the line 4.62 steps (16.94), lap misreads 0 (0), stages 60.78 and 54.11 ps (60.12
+  and 53.57), codes per lap 56.39 (53.34), zero-mode mean 2.28 steps off the line (0.655), longest
+  conversion 6.95 ns (6.84), power 1.537 mW (1.533). The late catches of up to 17 steps were gone,
+  but single conversions read 2 to 4.6 steps off instead. A deck of 12 conversions at 150 ps after
+  two warm-ups (tt) shows part of it: as the circuit was, the last fast edge before each catch was
+  of the rising sense in 11 of 12 and the stop phase, slow minus fast stages modulo 6, 0 in the
+  last 9; with the change the last edge was of the falling sense in 8 of 12 and the stop phase
+  went 0, 1, 5 in turn (a guess: the two types' pass windows now lie at different offsets, and the
+  catch alternates between them). Tried in the short decks as well: the second inverter at 0.3 µm
+  length, all catches at ff 48 to 57 ps ahead, but at tt the first conversion after the clear
+  armed at its first sample (81 ps ahead) and caught 119 ps ahead; the change with the armed
+  stacks above, at tt the same conversion caught 116 ps ahead; stage-one pfets of the arbiter
+  flip-flops twice as wide (1.68 µm, dummy loads matched) without the change, catches at tt up to
+  137 ps ahead and a fit of 20 codes a lap. Not taken: the circuit is as it was. Not run with the
+  change: the TDC bench at ss and ff (tt not clean), the mismatch samples, the loop benches. What
+  the decks show a fix needs: no sample inside the pass window may arm, neither by a part-way
+  decision near the window's lower edge nor by the last opposite edge's level near its upper one,
+  or arming must come from samples well outside the window.
 - **A 50 ps largest step scrambled the laps at ff.** The loop bench's 15-conversion calibration
   at ff with its 50 ps cap read 1.16 ps and 230 codes a lap. The ff stages (41 ps fast, 46 ps
   slow) are shorter than the cap, four steps in five of that run sat at the cap, and its ring
