@@ -237,41 +237,50 @@ calls stay at 25 ps.
   samples 76 and 85 ps ahead and let them fall back, the falling pair of node 0 its q to 1.4 to
   1.7 V after its sample 90 ps ahead; the armed node fell 3.16 ns after START, and pairs still in
   their pass state 108 to 126 ps ahead then discharged the catch node. So the arming came from
-  part-way, late decisions of samples inside the window as well as from the level of the slow
-  ring's last opposite edge; why these samples resolve so slowly was not traced (a guess: the
-  taps' slow clock edges). Change tried: the "passed" samples take slow node i-1 two minimum
-  inverters later (rising type: from an inverter on the buffered node, before the tap; falling
-  type: from a second inverter, before the buffered node), and each fast tap loses one of its two
-  dummy data loads, as the slow taps lost the rising-type data input; 12 transistors added, 6
-  removed. In the short decks it gave: tt, every catch 53 to 68 ps ahead, the first conversion
-  after the clear went a lap, residuals within 4.5 codes, but in that conversion the catch node
-  fell to 1.44 V 125 to 130 ps ahead before it recovered, so the race is moved, not removed; ss,
-  every catch 78 to 88 ps ahead, residuals within 3.8 (as the circuit was: 83 to 93, within 3.0,
-  no late catch in this deck); ff, the second warm-up, started 59 ps ahead, armed 87 ps ahead
-  while falling-type pairs were still in their pass state and caught 107 ps ahead (as the circuit
-  was: 101 ps ahead), an early catch 39 ps ahead, residuals within 7.0 (as the circuit was: 12.2,
-  early catches 8 to 26 ps ahead). The TDC bench at tt with it (`signoff sim signoff/norsha.toml
-  tdc --corner tt --samples 0 -j 1`, 15.7 minutes, schematic) read, against "TDC: gated-ring
-  Vernier with held phase", Figures: step 5.793 ps (6.079), misreads 36 of 58 (24),
-  accumulated_error_lsb 12.28 (1.649, the shaping row then met at tt, now missed), largest
-  distance from the line 4.62 steps (16.94), lap misreads 0 (0), stages 60.78 and 54.11 ps (60.12
-  and 53.57), codes per lap 56.39 (53.34), zero-mode mean 2.28 steps off the line (0.655), longest
-  conversion 6.95 ns (6.84), power 1.537 mW (1.533). The late catches of up to 17 steps were gone,
-  but single conversions read 2 to 4.6 steps off instead. A deck of 12 conversions at 150 ps after
-  two warm-ups (tt) shows part of it: as the circuit was, the last fast edge before each catch was
-  of the rising sense in 11 of 12 and the stop phase, slow minus fast stages modulo 6, 0 in the
-  last 9; with the change the last edge was of the falling sense in 8 of 12 and the stop phase
-  went 0, 1, 5 in turn (a guess: the two types' pass windows now lie at different offsets, and the
-  catch alternates between them). Tried in the short decks as well: the second inverter at 0.3 µm
-  length, all catches at ff 48 to 57 ps ahead, but at tt the first conversion after the clear
-  armed at its first sample (81 ps ahead) and caught 119 ps ahead; the change with the armed
-  stacks above, at tt the same conversion caught 116 ps ahead; stage-one pfets of the arbiter
-  flip-flops twice as wide (1.68 µm, dummy loads matched) without the change, catches at tt up to
-  137 ps ahead and a fit of 20 codes a lap. Not taken: the circuit is as it was. Not run with the
-  change: the TDC bench at ss and ff (tt not clean), the mismatch samples, the loop benches. What
-  the decks show a fix needs: no sample inside the pass window may arm, neither by a part-way
-  decision near the window's lower edge nor by the last opposite edge's level near its upper one,
-  or arming must come from samples well outside the window.
+  samples inside the window as well as from the level of the slow ring's last opposite edge. The
+  same deck with the flip-flops' inner nodes saved shows how, for the rising pair of node 0: its
+  data (slow node 0 buffered) had fallen with the slow ring's last opposite edge about 80 ps
+  before its clock (mid-points), in 113 ps (10 to 90 %), and its clock (fast node 0 buffered) rose
+  in about 120 ps, so stage one's node x reached only 1.32 V before the clock cut it off; y then
+  fell slowly (1.17 V some 65 ps after the clock's mid-point), and meanwhile the output stage,
+  clocked and with y still high, pulled qb down to 0.45 V before y's fall let the pull-up bring it
+  back: q pulsed to 1.2 V for about 100 ps although the decision was "not yet", and the armed
+  node, which keeps whatever a pulse takes, fell from 1.82 to 1.13 V. The taps and buffered nodes
+  switch in 100 to 138 ps (10 to 90 %, node 0 of both rings) against 54 and 60 ps stages. Change
+  tried: the "passed" samples take slow node i-1 two minimum inverters later (rising type: from an
+  inverter on the buffered node, before the tap; falling type: from a second inverter, before the
+  buffered node), and each fast tap loses one of its two dummy data loads, as the slow taps lost
+  the rising-type data input; 12 transistors added, 6 removed. In the short decks it gave: tt,
+  every catch 53 to 68 ps ahead, the first conversion after the clear went a lap, residuals within
+  4.5 codes, but in that conversion the catch node fell to 1.44 V 125 to 130 ps ahead before it
+  recovered, so the race is moved, not removed; ss, every catch 78 to 88 ps ahead, residuals
+  within 3.8 (as the circuit was: 83 to 93, within 3.0, no late catch in this deck); ff, the
+  second warm-up, started 59 ps ahead, armed 87 ps ahead while falling-type pairs were still in
+  their pass state and caught 107 ps ahead (as the circuit was: 101 ps ahead), an early catch 39
+  ps ahead, residuals within 7.0 (as the circuit was: 12.2, early catches 8 to 26 ps ahead). The
+  TDC bench at tt with it (`signoff sim signoff/norsha.toml tdc --corner tt --samples 0 -j 1`,
+  15.7 minutes, schematic) read, against "TDC: gated-ring Vernier with held phase", Figures: step
+  5.793 ps (6.079), misreads 36 of 58 (24), accumulated_error_lsb 12.28 (1.649, the shaping row
+  then met at tt, now missed), largest distance from the line 4.62 steps (16.94), lap misreads 0
+  (0), stages 60.78 and 54.11 ps (60.12 and 53.57), codes per lap 56.39 (53.34), zero-mode mean
+  2.28 steps off the line (0.655), longest conversion 6.95 ns (6.84), power 1.537 mW (1.533). The
+  late catches of up to 17 steps were gone, but single conversions read 2 to 4.6 steps off
+  instead. A deck of 12 conversions at 150 ps after two warm-ups (tt) shows part of it: as the
+  circuit was, the last fast edge before each catch was of the rising sense in 11 of 12 and the
+  stop phase, slow minus fast stages modulo 6, 0 in the last 9; with the change the last edge was
+  of the falling sense in 8 of 12 and the stop phase went 0, 1, 5 in turn (a guess: the two types'
+  pass windows now lie at different offsets, and the catch alternates between them). Tried in the
+  short decks as well: the second inverter at 0.3 µm length, all catches at ff 48 to 57 ps ahead,
+  but at tt the first conversion after the clear armed at its first sample (81 ps ahead) and
+  caught 119 ps ahead; the change with the armed stacks above, at tt the same conversion caught
+  116 ps ahead; stage-one pfets of the arbiter flip-flops twice as wide (1.68 µm, dummy loads
+  matched) without the change, catches at tt up to 137 ps ahead and a fit of 20 codes a lap. Not
+  taken: the circuit is as it was. Not run with the change: the TDC bench at ss and ff (tt not
+  clean), the mismatch samples, the loop benches. What the decks show a fix needs: no sample
+  inside the pass window may arm, neither by an output pulse of a flip-flop whose y node falls
+  late nor by the last opposite edge's level near the window's upper end; for instance arming only
+  from outputs that have settled (while the flip-flop's clock is low), or from samples well
+  outside the window (not run).
 - **A 50 ps largest step scrambled the laps at ff.** The loop bench's 15-conversion calibration
   at ff with its 50 ps cap read 1.16 ps and 230 codes a lap. The ff stages (41 ps fast, 46 ps
   slow) are shorter than the cap, four steps in five of that run sat at the cap, and its ring
