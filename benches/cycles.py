@@ -3,7 +3,9 @@ transistors, at one corner.
 
 The specification's two-run form, second run. The bench fits the blocks at its corner as the
 loop bench does (band and Kdco, DTC step, TDC step and weights), then runs the assembled top
-open loop at the fitted band and fine code to find the fine code for FCW in the top itself, and
+with its fine lines held at the fitted fine code (a replay of the closed run, whose logic,
+bridges, enable, band load and block activity it keeps) to find the fine code for FCW in the
+top itself over the first two measured cycles, and
 starts the closed loop there: band, fine, gains and a zero trim are preloaded at reset release,
 the sync is released on a REF edge, and the loop takes the phase it finds on entering TRACK as
 its setpoint. The last ten of its reference cycles are measured: wrong divider counts and
@@ -54,16 +56,22 @@ def main():
         fitted = time.monotonic()
         print(f"# fit: {fit.describe()} ({fitted - started:.0f} s)")
 
-        # the fine code for FCW in the assembled top, from its open-loop frequency
+        # the fine code for FCW in the assembled top, from the replay of the closed run with its
+        # fine lines held (loop.open_loop_deck), over the first two of the measured cycles
         target = loop.FCW / loop.T_REF
         fine_fit = int(round(fit.fine_for(target)))
         run = folder / "open"
-        log = spice.run_ngspice(loop.open_loop_deck(header, netlist, fit, fine_fit, max_step_s), run, "open")
-        f_top = loop.open_loop_frequency(spice.read_table(run / "open.txt"), vdd)
+        run.mkdir(exist_ok=True)
+        presets = loop.presets_for(fit, fine_fit, trim=0, capture=True)
+        (run / "presets.txt").write_text(loop.preset_file(presets.writes(preload=True), "benches/cycles.py"))
+        vvp = loop.build_logic(run, fit, True, True)
+        log = spice.run_ngspice(loop.open_loop_deck(header, netlist, fit, fine_fit, max_step_s, vvp),
+                                run, "open", allow_shim=True)
+        f_top = loop.open_loop_frequency(spice.read_table(run / "open.txt"), vdd, loop.REPLAY_WINDOW_S)
         fine = fine_fit + (target - f_top) / fit.kdco_hz
         opened = time.monotonic()
         cost = loop.run_cost(log)
-        print(f"# open-loop run of the top: fine {fine_fit} gives {f_top / 1e6:.4f} MHz, "
+        print(f"# open-loop replay of the top: fine {fine_fit} gives {f_top / 1e6:.4f} MHz, "
               f"{(f_top / target - 1) * 1e6:.0f} ppm from FCW; the DCO bench's fit predicts "
               f"{(fit.f_ref_hz + fit.kdco_hz * (fine_fit - fit.fine_ref)) / 1e6:.4f} MHz; start at "
               f"fine {fine:.2f} ({cost['points']:.0f} points, {opened - fitted:.0f} s)")

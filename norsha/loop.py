@@ -404,8 +404,10 @@ def driver_lines():
             + [f"{name}_l" for name in bits("code", 10)] + ["zero_l", "clear_l"])
 
 
-def logic_block(vvp, vdd, ext_divd, ext_raw):
-    """Bridges and the d_cosim instance; returns deck lines and the analog nodes it drives."""
+def logic_block(vvp, vdd, ext_divd, ext_raw, idle=()):
+    """Bridges and the d_cosim instance; returns deck lines and the analog nodes it drives.
+    The lines named in IDLE end on nodes of their own (<name>_idle), and the deck holds those
+    lines by sources: the logic and its bridges are in the run, those codes of it are not."""
     raw = raw_pins()
     inputs = ["d_refck", "d_div", "d_divd" if ext_divd else "d_low"]
     inputs += [f"d_{name}" if ext_raw else "d_low" for name in raw]
@@ -425,7 +427,7 @@ def logic_block(vvp, vdd, ext_divd, ext_raw):
     if ext_raw:
         lines.append(f"araw [{' '.join(raw)}] [{vector('d_', raw)}] in_bridge")
     lines += [f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic",
-              f"alines [{' '.join(outputs)}] [{' '.join(model_lines + driver_lines())}] line_bridge"]
+              f"alines [{' '.join(outputs)}] [{' '.join(name + '_idle' if name in idle else name for name in model_lines + driver_lines())}] line_bridge"]
     return lines
 
 
@@ -590,13 +592,40 @@ def top_lines(header, netlist, title):
 # at ff, twice (source stepping, which alone found it at tt).
 OPEN_ENABLE_S = 1e-9
 OPEN_WINDOW_S = (150e-9, 170e-9)
+# the replay form (the cycles bench's start code): the closed run's own deck and timeline with
+# the fine lines held, measured over the first two of the closed run's measured cycles
+REPLAY_FROM_EDGE = 8
+REPLAY_WINDOW_S = (FIRST_REF + (REPLAY_FROM_EDGE - 1) * T_REF, FIRST_REF + (REPLAY_FROM_EDGE + 1) * T_REF)
 
 
-def open_loop_deck(header, netlist, fit, fine, max_step_s=TOP_MAX_STEP_S):
-    """Open-loop run of the analog top at the fitted band and fine code FINE: every block on
-    transistors, the logic's lines held by sources (sync released, modulus FCW's integer part,
-    DTC code OFFSET_CODE), REF held low, from zero node voltages. It gives the DCO frequency in
-    the assembled top."""
+def fine_lines():
+    return [f"fine{index}_l" for index in range(63, -1, -1)]
+
+
+def open_loop_deck(header, netlist, fit, fine, max_step_s=TOP_MAX_STEP_S, vvp=None):
+    """Open-loop run of the analog top at the fitted band and fine code FINE, every block on
+    transistors, from zero node voltages; it gives the DCO frequency in the assembled top.
+    Without VVP the logic's lines are held by sources (DCO enabled at OPEN_ENABLE_S, sync
+    released, modulus FCW's integer part, DTC code OFFSET_CODE) and REF is held low; measure it
+    over OPEN_WINDOW_S. With VVP (the logic built for the cycles run, presets in the run folder)
+    it is the replay form: the closed cycles run's deck, REF, logic and bridges, with only the
+    fine lines held at FINE (the logic's fine lines idle), so that the DCO sees the closed run's
+    enable, band load, divider, DTC and TDC activity and its time points fall as the closed
+    run's; measure it over REPLAY_WINDOW_S. At a 25 ps largest step the ring's frequency moves
+    with the step (the held-line run at tt read 1,545 ppm faster at 10 ps), and the bridges and
+    the d_cosim instance shorten the closed run's steps (median 15.6 ps at tt, against the held-line
+    run's 25): with them the run read 682 ppm faster at tt than the held-line one, as the closed
+    run did."""
+    if vvp is not None:
+        vdd, lines = top_lines(header, netlist, "NORSHA cycles bench, open-loop replay of the cycles run")
+        stop = REPLAY_WINDOW_S[1] + 0.5e-9
+        cycles = int(np.ceil((stop - FIRST_REF) / T_REF)) + 1
+        lines += [line for line in ref_lines(cycles, None, 0.0, vdd) if not line.startswith(("xref", "cw_"))]
+        lines += logic_block(vvp, vdd, True, True, idle=set(fine_lines()))
+        lines += [line for line in held_lines(fit, vdd, int(FCW), fine=fine)
+                  if line.split()[1] in fine_lines()]
+        lines += tran_lines(stop, max_step_s, "v(xtop.dcop) v(div)", "open.txt", uic=True)
+        return "\n".join(lines) + "\n"
     vdd, lines = top_lines(header, netlist, "NORSHA cycles bench, open-loop run of the top")
     lines += ["vrefsource ref_in 0 0"]
     for line in held_lines(fit, vdd, int(FCW), fine=fine):
@@ -608,10 +637,10 @@ def open_loop_deck(header, netlist, fit, fine, max_step_s=TOP_MAX_STEP_S):
     return "\n".join(lines) + "\n"
 
 
-def open_loop_frequency(table, vdd):
-    """DCO frequency of the open-loop run over its window, from whole periods at xtop.dcop."""
+def open_loop_frequency(table, vdd, window=OPEN_WINDOW_S):
+    """DCO frequency of an open-loop run over WINDOW, from whole periods at xtop.dcop."""
     edges = rising(table, "v(xtop.dcop)", vdd)
-    edges = edges[(edges >= OPEN_WINDOW_S[0]) & (edges <= OPEN_WINDOW_S[1])]
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
     if len(edges) < 8:
         raise SimulationError(f"only {len(edges)} DCO edges in the open-loop window")
     return (len(edges) - 1) / (edges[-1] - edges[0])

@@ -288,3 +288,32 @@ def test_analyse_cycles_counts_guard_hits_inside_the_window_only():
     result = loop.analyse_cycles(table, log, 1.8, 7e-12)
     assert result["codes_held_out"] == 1 and result["codes_not_taken"] == 3
     assert result["cycle_errors"] == 0
+
+
+def test_open_loop_replay_holds_the_fine_lines_alone(tmp_path):
+    fit = loop.Fit(0b10010110, 712.5e6, 280e3, 2.9e-12, 0.5e-9,
+                   loop.TdcFit(6.7e-12, 60e-12, 53e-12, (0x10, 0x2000)))
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tdc_core a b\n.ends\n")
+    alone = loop.open_loop_deck(header, netlist, fit, 30).splitlines()
+    assert "vrefsource ref_in 0 0" in alone and not any(line.startswith("alines") for line in alone)
+    assert any(line.startswith("vh_band1_l ") for line in alone)
+    deck = loop.open_loop_deck(header, netlist, fit, 30, vvp="loop_top.vvp").splitlines()
+    bridge = next(line for line in deck if line.startswith("alines"))
+    nodes = bridge.split("[")[2].split("]")[0].split()
+    # the fine lines end on idle nodes and are held at code 30; every other line is the logic's
+    assert "fine29_l_idle" in nodes and "fine0_l_idle" in nodes and "fine63_l_idle" in nodes
+    assert "en_l" in nodes and "band1_l" in nodes and "clear_l" in nodes and "sync_l" in nodes
+    assert sum(node.endswith("_idle") for node in nodes) == 64
+    assert "vh_fine29_l fine29_l 0 0.0" in deck and "vh_fine30_l fine30_l 0 1.8" in deck
+    assert not any(line.startswith(("vh_en_l", "vh_band", "vh_sync", "vh_clear")) for line in deck)
+    # REF runs through the top's own buffer, as in the closed run, past the window's end
+    assert "rrefsource refsource ref_in 50" in deck and not any(line.startswith("xref") for line in deck)
+    ref = next(line for line in deck if line.startswith("vrefsource refsource 0 pwl("))
+    assert float(ref.split("pwl(")[1].split()[-2]) > loop.REPLAY_WINDOW_S[1]
+    tran = next(line for line in deck if line.startswith("tran "))
+    assert float(tran.split()[2]) == pytest.approx(loop.REPLAY_WINDOW_S[1] + 0.5e-9)
+    # the window: the closed run's first two measured cycles, from its eighth REF edge
+    assert loop.REPLAY_WINDOW_S == pytest.approx((145e-9, 185e-9))
