@@ -155,6 +155,8 @@ def test_open_loop_frequency_from_the_window_only():
                      early / (1.1 * period) + (t - early) / period)
     table = {"time": t, "v(xtop.dcop)": np.where(phase % 1.0 < 0.5, 1.8, 0.0)}
     assert loop.open_loop_frequency(table, 1.8) == pytest.approx(712.5e6, rel=2e-4)
+    # a window of its own: the slower clock inside it reads 1.1 periods a cycle
+    assert loop.open_loop_frequency(table, 1.8, (5e-9, early)) == pytest.approx(712.5e6 / 1.1, rel=2e-4)
     table["v(xtop.dcop)"] = np.zeros_like(t)
     with pytest.raises(SimulationError):
         loop.open_loop_frequency(table, 1.8)

@@ -37,14 +37,16 @@ slower kind, with other jobs running.
 | TDC step, ps | ≤ 15 at ss | 6.079 | 7.624 (8.61 to 9.31 in 5 mismatch samples) | 4.494 | TDC bench, schematic (83 conversions; the samples the first 18) |
 | TDC accumulated error over 32 conversions, steps | ≤ 2 | 1.65 | 6.82 | 22.8 | TDC bench, schematic: not met at ss and ff |
 | frequency error after a +100 ps step, ppm | ≤ 50 | 5.75 | 7.35 | 7.22 | loop bench, settling run of 126 cycles (last 32): refbuf, DTC and TDC schematic, DCO and divider model |
-| cycles with a wrong count or sign, of ten | 0 | 0 | 0 | 1 (a code of 0 with DIVD 3.3 steps early: missed) | cycles bench: every analog block schematic |
-| analog power, mW | ≤ 22 at tt | 5.50 | 4.38 | 6.69 | cycles bench, schematic |
-| logic bench cases failed, of 22; unknown output bits after reset | 0; 0 | 0; 0 | | | logic bench, model |
+| cycles with a wrong count or sign, of ten | 0 | 0 | 1 (a code of 0 with DIVD 2.8 steps late: a TDC misread) | 1 (a code of 0 with DIVD 3.1 steps early: a TDC misread) | cycles bench: every analog block schematic |
+| largest distance of DIVD from its setpoint in the ten cycles, ps | ≤ 30 (the design review's O1) | 9.7 | 27.8 | 27.7 | cycles bench, schematic |
+| analog power, mW | ≤ 22 at tt | 5.63 | 4.51 | 6.87 | cycles bench, schematic |
+| logic bench cases failed, of 32 (4 listed misses apart); unknown output bits after reset | 0; 0 | 0; 0 | | | logic bench, model |
 | loop delay, reference cycles | 2.0 | 2.001 | | | `make loop-behav`, model |
 
 The loop figures come from `signoff sim signoff/norsha.toml loop --corner C` (67 to 76 minutes a
-corner) and `... cycles --corner C` (38 to 63 minutes), and a whole CI run on a clean clone
-(`.ci/run`, 110 minutes, SIGNOFF OPEN) gave the same figures (docs/blocks/loop.md, Results).
+corner), and the cycles figures from the whole CI run on a clean clone at 829b95e (`.ci/run`,
+107 minutes, SIGNOFF OPEN; its cycles bench 55 to 80 minutes a corner), which gave the loop
+figures again (docs/blocks/loop.md, Results).
 The TDC figures come from `signoff sim signoff/norsha.toml tdc --corner C` (13 to 17 minutes a
 corner; `--corner ss --samples 5` for the mismatch samples, about 4 minutes each; docs/blocks/tdc.md). The loop bandwidth, jitter, spurs, lock time from a cold start,
 the model's agreement with the transistors, the monitor's offset on transistors, the logic's

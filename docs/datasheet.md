@@ -88,15 +88,16 @@ transistors (schematic). Runs: `signoff sim signoff/norsha.toml loop|cycles --co
 | step seen at the TDC pins, ps | 91.8 | 92.8 | 95.9 | | loop bench |
 | peak-to-peak time error over the last ten cycles, ps | 11.8 | 16.0 | 15.2 | | loop bench |
 | codes held out by the guard | 0 | 1 | 5 | | loop bench |
-| cycles with a wrong count or sign, of ten | 0 | 0 | 1 | 0 | cycles bench |
-| analog power over the ten cycles, mW | 5.50 | 4.38 | 6.69 | ≤ 22 at tt | cycles bench |
-| largest distance of DIVD from its setpoint in the ten cycles, ps | 90.8 | 81.4 | 192.8 | O1: ≤ 30 | cycles bench |
+| cycles with a wrong count or sign, of ten | 0 | 1 | 1 | 0 | cycles bench (CI run at 829b95e) |
+| analog power over the ten cycles, mW | 5.63 | 4.51 | 6.87 | ≤ 22 at tt | cycles bench (CI run at 829b95e) |
+| largest distance of DIVD from its setpoint in the ten cycles, ps | 9.7 | 27.8 | 27.7 | O1: ≤ 30 | cycles bench (CI run at 829b95e) |
 
 At ff the settling run's 50 ps largest step is longer than the TDC's stages, and its figures
-are of the TDC as such a run simulates it (docs/blocks/loop.md, Results). The ten cycles are not
-in lock at any corner: the closed top runs about 580 ppm faster than the open-loop run that sets
-its start code, traced at tt to the 25 ps time step's error on the ring's period, which the
-closed run's shorter steps reduce (docs/failures.md, loop integration); not fixed yet.
+are of the TDC as such a run simulates it (docs/blocks/loop.md, Results). The ten cycles hold
+within T0 ± 30 ps at every corner, from a start code that a replay of the closed run with its
+fine lines held sets; at ss and ff one of the ten conversions read code 0 with DIVD about three
+TDC steps from the setpoint, the TDC's own misreads, and is counted as a cycle error
+(docs/blocks/loop.md, Results; docs/failures.md, loop integration).
 
 ## Blocks (schematic)
 
@@ -139,7 +140,7 @@ and docs/blocks/tdc.md.
 
 | figure | value | run |
 |---|---|---|
-| logic bench cases failed, of 22 | 0 | `python3 benches/logic.py`, 97 s |
+| logic bench cases failed, of 32 (4 listed misses apart) | 0 | `python3 benches/logic.py`, 96 s in the CI run at 829b95e |
 | output bits unknown after reset | 0 | reset test in the logic bench |
 | worst search result over 1,944 points (FCW 12.0…16.0 by 0.05, 8 phases) | 0.243 % tt, 0.226 % ss, 0.220 % ff | `make logic-bench-full` |
 | loop delay, reference cycles | 2.001 | `make loop-behav` |

@@ -70,17 +70,20 @@ bench also prints the time error before the step, the step as seen, the settling
 logic's guard held out of the filter from TRACK on.
 
 **Cycles run**: the start codes come from the assembled top (the design review's R5): after the
-fits, an open-loop run of the top, every block on transistors with the logic's lines held at the
-fitted band and fine code, sync released and REF still, started with uic like the closed run,
-measures the DCO's frequency in the top from 150 to 170 ns (started with uic the DCO settles on a
-time constant of about 50 ns; from its operating point the run had not left the operating point
-after 20 minutes at ff); the fine code for 712.5 MHz follows with the fitted Kdco, and the closed loop
-starts there with a loaded zero trim (its setpoint is captured, so the trim cancels). The last
+fits, a replay of the closed run, every block on transistors, the same deck with REF, the logic
+and its bridges, but with the fine lines held by sources at the fitted fine code (the logic's
+own fine lines end on idle nodes), measures the DCO's frequency over the first two of the
+measured cycles (145 to 185 ns), with the closed run's enable, band load and block activity
+behind it; the fine code for 712.5 MHz follows with the fitted Kdco, and the closed loop starts
+there with a loaded zero trim (its setpoint is captured, so the trim cancels). The replay
+replaced an open-loop run with the logic's lines held by sources and no logic in the deck, which
+stepped at the 25 ps cap where the closed run steps shorter, and read the ring about 600 ppm
+slower than the closed run at tt (Design failures, loop integration). The last
 ten of its eighteen reference cycles are measured, from the eighth REF edge: TRACK comes at about
 the sixth (three TDC codes after the clear of the cycle before the first DIVD), and the DCO in
 the top, started with uic, settles for about 100 ns after its enable and band load (1,480 ppm
 slow of its fit at first, about −980 ppm from the eighth edge at tt). The top runs at a 25 ps largest step (the
-open-loop run and the TDC fit at the same step), from zero node voltages like the settling deck. `cycle_errors` counts cycles in which the DCO
+replay and the TDC fit at the same step), from zero node voltages like the settling deck. `cycle_errors` counts cycles in which the DCO
 edges between two DIV edges differ from the modulus on the MMD's pins, cycles in which the TDC
 code has not the sign of the time error at the TDC pins (where that error exceeds two steps), and
 cycles in which the DCO frequency, measured between the REF rise that launches a fine code and
@@ -154,7 +157,9 @@ block schematic in the cycles run (25 ps). The loop row (≤ 50 ppm) is met at e
 Two whole CI runs on a clean clone (`.ci/run`, 104 and 110 minutes, SIGNOFF OPEN) gave the same
 figures at every corner (5.751, 7.345 and 7.224 ppm; cycle errors 0, 0 and 1; 5.505, 4.383 and
 6.688 mW) in 78 to 92 minutes a loop run (34 to 39 s a cycle in the first, six long runs sharing
-the machine) and 53 to 75 minutes a cycles run.
+the machine) and 53 to 75 minutes a cycles run. The CI run at 829b95e (107 minutes, SIGNOFF OPEN),
+with the cycles bench's start code from the replay below, gave the same loop figures in 70 to 81
+minutes a loop run, and the cycles figures of the table below in 55 to 80 minutes a cycles run.
 
 The ff run printed its figures and then stopped in its plot step on a Python without matplotlib
 (a run outside CI, whose environment installs it). At ff the 50 ps largest step is
@@ -165,32 +170,30 @@ the +100 ps step. The ff figure is of the TDC as a 50 ps run simulates it (Desig
 "A 50 ps largest step scrambled the laps at ff"); a settling run at 10 ps would take about four
 times as long.
 
-| cycles run | tt | ss | ff |
+| cycles run (CI run at 829b95e) | tt | ss | ff |
 |---|---|---|---|
-| cycles with a wrong count or a correction of the wrong sign, of ten | 0 | 0 | 1 (code 0 with DIVD 18 ps early) |
+| cycles with a wrong count or a correction of the wrong sign, of ten | 0 | 1 (code 0 with DIVD 21.6 ps late) | 1 (code 0 with DIVD 17.5 ps early) |
 | count errors | 0 | 0 | 0 |
-| analog power over the ten cycles, mW (the logic's output inverters apart) | 5.505 (0.003) | 4.383 (0.003) | 6.688 (0.004) |
-| largest distance of DIVD from its setpoint, ps (O1: ≤ 30) | 90.8 | 81.4 | 192.8 |
-| frequency error over the ten cycles, ppm | 383 | 344 | 885 |
-| codes held out by the guard in the window | 0 | 0 | 2 |
-| open-loop run of the top from uic: ppm from FCW at the fitted fine code; start code | −1,594 at 32; 37.86 | −1,312 at 33; 36.89 | −1,496 at 29; 35.76 |
-| wall time (the closed run's points a cycle) | 43 min (1,578) | 38 min (1,247) | about 60 min |
+| analog power over the ten cycles, mW (the logic's output inverters apart) | 5.634 (0.003) | 4.505 (0.003) | 6.867 (0.003) |
+| largest distance of DIVD from its setpoint, ps (O1: ≤ 30) | 9.7 | 27.8 | 27.7 |
+| frequency error over the ten cycles, ppm | 15.2 | 143.1 | 139.2 |
+| codes held out by the guard in the window | 0 | 0 | 0 |
+| replay of the top: ppm from FCW at the fitted fine code; start code | −966 at 32; 35.55 | −834 at 33; 35.47 | −563 at 29; 31.55 |
+| wall time of the bench (the closed run's points a cycle) | 70 min (1,587) | 55 min (1,247) | 80 min (1,887) |
 
-The cycles rows are met at tt and ss and missed at ff, where one of the ten measured cycles read
-a TDC code of 0 with DIVD 18 ps (3.3 TDC steps) early at the pins: a missing correction, with
-two codes held out by the guard in the window; the TDC at ff is the one of the TDC's open faults
-(Design failures, TDC). The ff run stopped in the bench's analysis at a DIV crossing 0.08 ns into
-the run, as the supplies came up from zero node voltages with the mod pins at mid-rail; the
-analysis now counts DIV edges from the first REF edge (tested), and the ff figures above are that
-analysis run on the ff run's own table and log. None of the three is in lock over its ten
-cycles (O1 is not met): the settled closed run of the top runs about 580 ppm faster than its
-open-loop run from the operating point at the same band and fine code (tt: −980 against −1,565
-ppm from the DCO bench's fit; ss: −920 against −1,489; the open-loop runs from uic read −1,636
-and −1,332 at 150 to 170 ns), so the loop starts about two fine LSB high and is still pulling
-in. Traced at tt (a scratch cycles run with the fine lines and bias saved, and the open-loop
-run at 10 ps): the ring's period carries the 25 ps cap's integration error, about 0.15 %, which
-the open-loop run takes whole (98 % of its steps at the cap) and the closed run in part (median
-step 15.6 ps); not fixed yet (Design failures, loop integration).
+All three corners now hold the ten cycles within T0 ± 30 ps (O1), against 90.8, 81.4 and 192.8 ps
+with the start code of the earlier open-loop run (CI run at 39bdf76, 25 ps cap, schematic: 0, 0
+and 1 cycle errors, 383, 344 and 885 ppm). The row is met at tt and missed at ss and ff, each by
+one conversion that read code 0 with DIVD about three TDC steps from the setpoint at the pins
+(21.6 ps late at ss, 17.5 ps early at ff) and that the next conversion gave back: the TDC's own
+misreads, which the TDC bench counts at every corner (Design failures, TDC, and loop integration,
+"In lock at ss the cycles run counts a TDC misread"). The replay reads the closed run's
+frequency at tt within about 40 ppm (Design failures, loop integration). At ff the ring's
+simulated frequency at the 25 ps cap moves with the other blocks' activity by over 0.1 %: two
+replays that differed only in the logic's preset, its fine lines idle in both, read 711.165 and
+712.099 MHz at fine 29, so the start code at ff holds only as well as the replay's activity
+matches the closed run's (open, Design failures, loop integration). The replay took 15 to 25
+minutes a corner in that CI run against 10 to 12 for the open-loop run it replaced.
 
 Earlier, on the way: a 72-cycle settling run at tt read 53.6 ppm over its 18 settled cycles
 (settled 46 cycles after the +100 ps step, fits 586 s, 695 points and 31.4 s a cycle, 2843 s in

@@ -220,6 +220,12 @@ is. It was not taken; docs/failures.md keeps its faults.
   back; not yet traced.
 - **Single conversions off the line.** 19 to 25 of 58 conversions a corner lie more than two
   steps off the line, up to 9 to 17 (Figures): the late catch (docs/failures.md, TDC), open.
+  Two circuit attempts are recorded there and were not taken: armed stacks on both samples of a
+  pair moved the race; the passed samples taken two inverters later took the large late catches
+  out at tt (largest distance 16.9 to 4.6 steps, TDC bench, schematic) but gave 36 misreads
+  against 24 and 12.3 steps of shaping error against 1.65. What arms the catch inside the pass
+  window is also an output pulse of an arbiter flip-flop whose inner node falls late, so a fix
+  needs the catch armed only from settled outputs, or from samples well outside the window.
 - **Bench time.** Was 6.5 minutes a corner at tt at the 10 ps cap (84 conversions), past 16
   minutes on the 2.0 GHz machine; now 13 to 17 minutes a corner there for 83 conversions at
   truncation-error step control from zero node voltages, and about 4 minutes for a mismatch
