@@ -185,9 +185,9 @@ All three corners now hold the ten cycles within T0 ± 30 ps (O1), against 90.8,
 with the start code of the earlier open-loop run (CI run at 39bdf76, 25 ps cap, schematic: 0, 0
 and 1 cycle errors, 383, 344 and 885 ppm). The row is met at tt and missed at ss and ff, each by
 one conversion that read code 0 with DIVD about three TDC steps from the setpoint at the pins
-(21.6 ps late at ss, 17.5 ps early at ff) and that the next conversion gave back: the TDC's own
+(21.6 ps late at ss, 17.5 ps early at ff; at ss the next conversion gave it back): the TDC's own
 misreads, which the TDC bench counts at every corner (Design failures, TDC, and loop integration,
-"In lock at ss the cycles run counts a TDC misread"). The replay reads the closed run's
+"In lock at ss and ff the cycles run counts a TDC misread"). The replay reads the closed run's
 frequency at tt within about 40 ppm (Design failures, loop integration). At ff the ring's
 simulated frequency at the 25 ps cap moves with the other blocks' activity by over 0.1 %: two
 replays that differed only in the logic's preset, its fine lines idle in both, read 711.165 and
