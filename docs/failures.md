@@ -349,6 +349,33 @@ calls stay at 25 ps.
   (uic); the deck clears the rings before the first START and two conversions warm up. The five
   samples then took about 4 minutes each.
 
+- **`caught` falls before the logic registers the raw word (R2; attempt, not in the circuit).**
+  The catch node's precharge pfet is on as soon as START falls: in the TDC bench runs of the CI
+  run at 829b95e `caught` fell 0.25 to 0.78 ns after REF fall at tt, 0.38 to 0.98 at ss and 0.21
+  to 0.63 at ff, against the REF fall + 2 ns that the logic's REF-fall flops need. Tried: a second
+  precharge pfet in series on the supply side, gated by START delayed by an RC on the START pin
+  in the control cell (extra-high poly resistor 0.35/16 µm, about 120 kΩ, and a 2/2 µm MOS
+  capacitor; 3 devices, one line between the cells). On short decks of nine conversions with a
+  timeout and a clear (schematic, the TDC bench's step control, the CI run's corner headers)
+  `caught` then fell 4.35 to 4.42 ns after REF fall at tt, 4.58 to 4.63 at ss and 3.54 to 3.80
+  at ff, within 24 mV of the supply to REF fall + 2 ns, and the catch node was at the supply
+  before each next START; no raw line of a caught conversion crossed mid-supply in that span. Its
+  TDC bench at tt (step 6.271 ps, 16 misreads of 58, 4.68 steps of shaping error) lies inside the
+  bench's own spread (next note), so it shows neither gain nor loss there. Not in the circuit: not
+  run through the TDC bench at ss and ff, the loop benches or CI. Seen on the way (open): on a
+  timeout the clear asked for at REF fall + 0.1 ns moves the counters and taps 0.17 to 0.84 ns
+  after REF fall, so a caught conversion followed by a clear would likely lose its counters too
+  (a guess; not run); and at ff, in the circuit as it is, a fast counter bit fell 124 ps before
+  REF fall, 6.6 ns after its clock's last edge (a dynamic node losing charge while the ring is
+  held: a guess, not traced).
+- **The TDC bench's figures move with edits that leave the rings alone (open).** The same bench at
+  tt with an RC added to the deck and connected to nothing read a step of 7.50 ps (6.079
+  without), 24 misreads, 8.51 steps of shaping error (1.649) and 42.41 codes a lap (53.34); on a
+  short deck the slow stage read 60.90 ps against 60.16. At the bench's step control (TRTOL 1
+  under a 100 ps cap, from zero node voltages) the stage delays move by about 1 % and the
+  Vernier difference by about 11 % with the deck's other time points, so an attempt's figures
+  inside that spread show nothing. Not mended yet: a tighter step control costs bench time.
+
 ## Logic and model
 
 - **DIV edges reached the logic up to 14 ps late.** The adc_bridge reports a crossing at the

@@ -226,6 +226,10 @@ is. It was not taken; docs/failures.md keeps its faults.
   against 24 and 12.3 steps of shaping error against 1.65. What arms the catch inside the pass
   window is also an output pulse of an arbiter flip-flop whose inner node falls late, so a fix
   needs the catch armed only from settled outputs, or from samples well outside the window.
+- **Bench spread.** An RC added to the bench's deck at tt and connected to nothing moved its
+  step from 6.079 to 7.50 ps, its shaping error from 1.649 to 8.51 steps and its codes a lap from
+  53.34 to 42.41 (schematic): at the bench's step control the figures move with the deck's other
+  time points, about 1 % on the stages and 11 % on the Vernier difference (docs/failures.md, TDC).
 - **Bench time.** Was 6.5 minutes a corner at tt at the 10 ps cap (84 conversions), past 16
   minutes on the 2.0 GHz machine; now 13 to 17 minutes a corner there for 83 conversions at
   truncation-error step control from zero node voltages, and about 4 minutes for a mismatch
