@@ -281,6 +281,53 @@ calls stay at 25 ps.
   late nor by the last opposite edge's level near the window's upper end; for instance arming only
   from outputs that have settled (while the flip-flop's clock is low), or from samples well
   outside the window (not run).
+- **Late catch: the arming read late in each pair's clock-high phase (third attempt, not taken).**
+  Short decks as in the second attempt above (15 conversions, TRTOL 1 under a 100 ps cap from zero
+  node voltages, the signoff runs' corner headers, schematic, about 2 minutes each). First tried:
+  each armed pull-down a stack of q and p of one pair with, at its foot, the fast node two stages
+  after the pair's clock, so that a pair arms only from two stages after its clock's rise to one
+  stage before the next (outputs meant settled, part of it in the clock-low phase). At tt the
+  catch after the clear came 71 ps ahead (126 as the circuit was), but two calibration conversions
+  caught 139 and 108 ps ahead. In the first, the fast ring started 34 ps ahead; the rising pair of
+  node 1 sampled 76 ps ahead, its qb stood at 1.42 V through the clock-high phase (q low, "not
+  yet") and fell to 0.12 V as the clock fell, so q was high through the clock-low phase with p
+  still high; the armed node fell and pairs in their pass state caught 139 ps ahead. The cause of
+  that fall is a guess (the inner nodes were not saved): with y left part-way, the slow falling
+  clock (100 to 138 ps edges) precharges y while the output stage still conducts. In the second,
+  the first sample after the fast ring started (84 ps ahead) read q and p high at once. So an
+  output read in the clock-low phase is not the decision either. Change: each of the six armed
+  pull-downs (one 0.84 µm nfet on q) is a four-high stack of q and p of one pair (0.84 µm), the
+  fast node two stages after the pair's clock and the pair's own clock (0.42 µm each), so a pair
+  arms only late in its clock-high phase, after the output pulse and before the clock's fall, and
+  only while its p says slow node i-1 has moved too. Each fast tap and buffered node then carries
+  two 0.42 µm stack gates; they take the place of one of its two dummy data loads (0.84 p and 0.42
+  n), with a 0.42 µm p gate for the rest. 30 transistors added, 18 removed (net 12, 4 a fast-ring
+  stage). Along the way: with the window and clock gates at 0.84 µm and their loads matched by
+  1.68 µm gates on the slow ring's nodes (added, not exchanged), the fast period counter missed
+  periods at ff in 11 of 14 conversions of the short deck (0.42 µm gates with 0.84 µm slow
+  dummies: 4 of 14; as the circuit was: 1), and that version's TDC bench at tt (13.4 minutes) read
+  7 lap misreads and an accumulated error of 706.5 steps. In the short decks with the change (the
+  period counts right in every conversion but one at ss, a slow node held at 0.88 V, as one in the
+  same deck as the circuit was): tt, every catch 64 to 72 ps ahead, stage-and-lap fit residuals
+  within 2.6 codes (as the circuit was: 66 to 126 ps, within 10.6); ss, 86 to 94 ps, within 2.8
+  (83 to 93, within 3.0); ff, 47 to 68 ps, within 5.8 (8 to 101 ps, within 12.2), no early or late
+  catch at any corner. The TDC bench with the change (`signoff sim signoff/norsha.toml tdc
+  --corner C --samples 0 -j 1`, schematic) read, against "TDC: gated-ring Vernier with held
+  phase", Figures: at tt (14.1 minutes) step 5.711 ps (6.079), misreads 21 of 58 (24),
+  accumulated_error_lsb 13.35 (1.649: the shaping row, met at tt, missed with the change), largest
+  distance from the line 6.57 steps (16.94), lap misreads 0 (0), stages 60.11 and 53.64 ps (60.12
+  and 53.57), codes per lap 57.59 (53.34), zero-mode mean 0.12 steps off the line (0.655), first
+  code after the L3 clear 3.39 steps off (2.02), accumulated error over the first eight at 150 ps
+  3.91 (1.16), longest conversion 6.66 ns (6.84), power 1.541 mW (1.53); at ss (11.2 minutes) step
+  7.512 ps (7.624), misreads 26 (19), accumulated error 2.99 (6.82), largest distance 4.52 steps
+  (9.23), lap misreads 0 (0), stages 79.90 and 71.90 ps (80.19 and 71.25; the fast stage 0.9 %
+  longer, not traced), codes per lap 57.55 (56.58), zero-mode mean 2.16 steps off the line
+  (1.243). At ff the bench was not run. The conversions 9 to 17 steps off are gone; what remains
+  is a scatter of 2 to 6.6 steps, most of it in the 40 conversions at 150 ps (16 of the 21
+  misreads at tt, 18 of the 26 at ss; in the runs of the circuit as it was 15 of 24 and 11 of 19),
+  where single codes read 2.2 to 5.6 steps above or below the line (cause not traced), and the sum
+  of the 32 codes at 150 ps moves with it. Not taken: the shaping row at tt turns from met to
+  missed and the misreads at ss rise; the circuit is as it was.
 - **A 50 ps largest step scrambled the laps at ff.** The loop bench's 15-conversion calibration
   at ff with its 50 ps cap read 1.16 ps and 230 codes a lap. The ff stages (41 ps fast, 46 ps
   slow) are shorter than the cap, four steps in five of that run sat at the cap, and its ring
