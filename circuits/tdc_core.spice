@@ -159,51 +159,22 @@ xlf2 fu2 vdd vss tdc_likedata
 xlg0 fb0 vdd vss tdc_likedata
 xlg1 ftap1 vdd vss tdc_likedata
 xlg2 ftap2 vdd vss tdc_likedata
-* armed: some pair since the fast ring started saw the slow edge ahead by up to two stages
-* (q: slow node i already moved; p, of the same pair: slow node i-1 moved too), read only late
-* in the pair's clock-high phase. The flip-flops' clocks switch in 100 to 138 ps against 54 ps
-* stages: on a "not yet" decision whose data falls near the clock, q pulses to about 1.2 V for
-* some 100 ps after the rising clock (y falls late), and where y is left part-way the slow
-* falling clock precharges y while the output stage still conducts, so q turns high for the
-* clock-low phase. Each pull-down is therefore a stack of q, p, the fast node two stages after
-* the pair's clock (high from two stages after the clock edge) and the pair's own clock (high
-* until its fall): about one stage late in the high phase, after the pulse and before the fall.
-* A fast ring that starts just past the slow edge must not catch before it has gone a lap
+xlh0 fu0 vdd vss tdc_likedata
+xlh1 fu1 vdd vss tdc_likedata
+xlh2 fu2 vdd vss tdc_likedata
+xli0 fb0 vdd vss tdc_likedata
+xli1 ftap1 vdd vss tdc_likedata
+xli2 ftap2 vdd vss tdc_likedata
+* armed: some sample since the fast ring started saw the slow edge ahead (a q output high). A
+* fast ring that starts just past the slow edge must not catch before it has gone a lap
 xab armb runf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ precharge while the fast ring is held
 xak armb armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ keeper, weak
-xar0q armb qr0 mar0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ stack of four: with xar0w and xar0c at 0.42, about one 0.84/0.9 nfet, some twice the 0.42/0.3 pfet keeper
-xar0p mar0 pr0 nar0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xar0q; p of the same pair: slow ahead by at most two stages
-xar0w nar0 fu2 oar0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 0.42: its gate is a load on the fast ring's buffered node or tap; fast node two stages on, toggles, so near the foot
-xar0c oar0 fu0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xar0w; the pair's own clock, so the stack conducts only late in its high phase
-xar1q armb qr1 mar1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xar0q
-xar1p mar1 pr1 nar1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xar0p
-xar1w nar1 fu0 oar1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xar0w
-xar1c oar1 fu1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xar0c
-xar2q armb qr2 mar2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xar0q
-xar2p mar2 pr2 nar2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xar0p
-xar2w nar2 fu1 oar2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xar0w
-xar2c oar2 fu2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xar0c
-xaf0q armb qf0 maf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xar0q
-xaf0p maf0 pf0 naf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xar0p
-xaf0w naf0 ftap2 oaf0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xar0w
-xaf0c oaf0 fb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xar0c
-xaf1q armb qf1 maf1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xar0q
-xaf1p maf1 pf1 naf1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xar0p
-xaf1w naf1 fb0 oaf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xar0w
-xaf1c oaf1 ftap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xar0c
-xaf2q armb qf2 maf2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xar0q
-xaf2p maf2 pf2 naf2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xar0p
-xaf2w naf2 ftap1 oaf2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xar0w
-xaf2c oaf2 ftap2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xar0c
-* each fast tap and buffered node carries two 0.42 um stack gates in place of one of its two
-* dummy data loads (0.84 p and 0.42 n); a 0.42 um p gate makes up the rest, so both rings keep
-* the loads they had, and the fast period counter its clock edges
-xdp0 vdd fu0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ with the two stack gates: as the dummy data load it replaces
-xdp1 vdd fu1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ with the two stack gates: as the dummy data load it replaces
-xdp2 vdd fu2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ with the two stack gates: as the dummy data load it replaces
-xdp3 vdd fb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ with the two stack gates: as the dummy data load it replaces
-xdp4 vdd ftap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ with the two stack gates: as the dummy data load it replaces
-xdp5 vdd ftap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ with the two stack gates: as the dummy data load it replaces
+xa0 armb qr0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ beats the keeper
+xa1 armb qr1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xa0
+xa2 armb qr2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xa0
+xa3 armb qf0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xa0
+xa4 armb qf1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xa0
+xa5 armb qf2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xa0
 xai armb armed vdd vss tdc_inv
 cw_armb armb vss 2f  $ estimate
 * a pass in stage i at a rising fast node: slow i-1 low and slow i still low; at a falling one:

@@ -322,12 +322,17 @@ calls stay at 25 ps.
   7.512 ps (7.624), misreads 26 (19), accumulated error 2.99 (6.82), largest distance 4.52 steps
   (9.23), lap misreads 0 (0), stages 79.90 and 71.90 ps (80.19 and 71.25; the fast stage 0.9 %
   longer, not traced), codes per lap 57.55 (56.58), zero-mode mean 2.16 steps off the line
-  (1.243). At ff the bench was not run. The conversions 9 to 17 steps off are gone; what remains
-  is a scatter of 2 to 6.6 steps, most of it in the 40 conversions at 150 ps (16 of the 21
-  misreads at tt, 18 of the 26 at ss; in the runs of the circuit as it was 15 of 24 and 11 of 19),
-  where single codes read 2.2 to 5.6 steps above or below the line (cause not traced), and the sum
-  of the 32 codes at 150 ps moves with it. Not taken: the shaping row at tt turns from met to
-  missed and the misreads at ss rise; the circuit is as it was.
+  (1.243). At ff (13.6 minutes) step 4.670 ps (4.494), misreads 26 (25), accumulated error 12.64
+  (22.76), largest distance 7.06 steps (10.55), lap misreads 0 (0), stages 46.26 and 41.16 ps
+  (46.29 and 41.05), codes per lap 53.74 (55.56), zero-mode mean 0.59 steps off the line (4.633),
+  first code after the L3 clear 1.71 steps off (5.74), power 1.816 mW (1.72). The conversions 9 to
+  17 steps off are gone; what remains is a scatter of 2 to 7.1 steps, most of it in the 40
+  conversions at 150 ps (16 of the 21 misreads at tt, 18 of the 26 at ss and at ff; in the runs of
+  the circuit as it was 15 of 24, 11 of 19 and 11 of 25), where single codes read 2.2 to 6.3 steps
+  above or below the line (cause not traced), and the sum of the 32 codes at 150 ps moves with it.
+  Not taken: the shaping row at tt turns from met to missed and the misreads at ss rise; the
+  circuit is as it was. Not run with the change: the mismatch samples, the TDC core's step-only
+  configuration, the loop benches.
 - **A 50 ps largest step scrambled the laps at ff.** The loop bench's 15-conversion calibration
   at ff with its 50 ps cap read 1.16 ps and 230 codes a lap. The ff stages (41 ps fast, 46 ps
   slow) are shorter than the cap, four steps in five of that run sat at the cap, and its ring
