@@ -220,10 +220,13 @@ is. It was not taken; docs/failures.md keeps its faults.
   back; not yet traced.
 - **Single conversions off the line.** 19 to 25 of 58 conversions a corner lie more than two
   steps off the line, up to 9 to 17 (Figures): the late catch (docs/failures.md, TDC), open.
-  Two circuit attempts are recorded there and were not taken: armed stacks on both samples of a
-  pair moved the race; the passed samples taken two inverters later took the large late catches
+  Three circuit attempts are recorded there and were not taken: armed stacks on both samples of
+  a pair moved the race; the passed samples taken two inverters later took the large late catches
   out at tt (largest distance 16.9 to 4.6 steps, TDC bench, schematic) but gave 36 misreads
-  against 24 and 12.3 steps of shaping error against 1.65. What arms the catch inside the pass
+  against 24 and 12.3 steps of shaping error against 1.65; the arming read late in each pair's
+  clock-high phase took every late catch out of the short decks at tt, ss and ff (largest
+  distance 6.57, 4.52, 7.06 steps) but left 21, 26 and 26 misreads, a scatter of 2 to 7 steps
+  not traced, and read 13.35 steps of shaping error at tt. What arms the catch inside the pass
   window is also an output pulse of an arbiter flip-flop whose inner node falls late, so a fix
   needs the catch armed only from settled outputs, or from samples well outside the window.
 - **Bench spread.** An RC added to the bench's deck at tt and connected to nothing moved its
