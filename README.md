@@ -37,9 +37,9 @@ slower kind, with other jobs running.
 | TDC step, ps | ≤ 15 at ss | 6.079 | 7.624 (8.61 to 9.31 in 5 mismatch samples) | 4.494 | TDC bench, schematic (83 conversions; the samples the first 18) |
 | TDC accumulated error over 32 conversions, steps | ≤ 2 | 1.65 | 6.82 | 22.8 | TDC bench, schematic: not met at ss and ff |
 | frequency error after a +100 ps step, ppm | ≤ 50 | 5.75 | 7.35 | 7.22 | loop bench, settling run of 126 cycles (last 32): refbuf, DTC and TDC schematic, DCO and divider model |
-| cycles with a wrong count or sign, of ten | 0 | 0 | 1 (a code of 0 with DIVD 2.8 steps late: a TDC misread) | 1 (a code of 0 with DIVD 3.1 steps early: a TDC misread) | cycles bench: every analog block schematic |
-| largest distance of DIVD from its setpoint in the ten cycles, ps | ≤ 30 (the design review's O1) | 9.7 | 27.8 | 27.7 | cycles bench, schematic |
-| analog power, mW | ≤ 22 at tt | 5.63 | 4.51 | 6.87 | cycles bench, schematic |
+| cycles with a wrong count or sign, of ten | 0 | 0 | 1 (a code of 0 with DIVD 2.8 steps late: a TDC misread) | 1 (a code of 0 with DIVD 3.1 steps early: a TDC misread) | cycles bench, CI run at 829b95e: every analog block schematic |
+| largest distance of DIVD from its setpoint in the ten cycles, ps | ≤ 30 (the design review's O1) | 9.7 | 27.8 | 27.7 | cycles bench, CI run at 829b95e, schematic |
+| analog power, mW | ≤ 22 at tt | 5.63 | 4.51 | 6.87 | cycles bench, CI run at 829b95e, schematic |
 | logic bench cases failed, of 32 (4 listed misses apart); unknown output bits after reset | 0; 0 | 0; 0 | | | logic bench, model |
 | loop delay, reference cycles | 2.0 | 2.001 | | | `make loop-behav`, model |
 
