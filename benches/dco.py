@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from norsha import dco, measure, spice  # noqa: E402
+from norsha.cost import cost_line  # noqa: E402
 
 WINDOW_LOW_HZ = 600e6
 WINDOW_HIGH_HZ = 800e6
@@ -189,7 +190,9 @@ def main():
 
 
 if __name__ == "__main__":
+    begun = time.monotonic()
     try:
         main()
     except (measure.MeasureError, spice.SimulationError) as failure:
         raise SystemExit(f"dco bench: {failure}")
+    print(cost_line(begun))

@@ -1,11 +1,13 @@
 """DTC bench: delay at code 0, each bit alone, whole codes and full code, in one ngspice run."""
 import os
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from norsha import dtc, measure, spice  # noqa: E402
+from norsha.cost import cost_line  # noqa: E402
 
 
 def main():
@@ -39,4 +41,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    begun = time.monotonic()
+    status = main()
+    print(cost_line(begun))
+    sys.exit(status)

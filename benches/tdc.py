@@ -4,12 +4,14 @@ cross-checked against rtl/tdc_readout.sv by tests/test_tdc.py)."""
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from norsha import tdc  # noqa: E402
+from norsha.cost import cost_line  # noqa: E402
 from norsha.measure import MeasureError  # noqa: E402
 from norsha.spice import SimulationError, read_table, run_ngspice  # noqa: E402
 PERIOD = tdc.PERIOD
@@ -219,8 +221,10 @@ def main():
 
 
 if __name__ == "__main__":
+    begun = time.monotonic()
     try:
         main()
     except (SimulationError, MeasureError, KeyError) as failure:
         print(f"tdc bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
+    print(cost_line(begun))

@@ -27,13 +27,19 @@ def bench_times(folder):
 
 
 def main(folders):
+    total = 0.0
+    unfinished = 0
     for folder in folders:
         for bench, where, seconds in bench_times(folder):
             if seconds is None:
+                unfinished += 1
                 print(f"bench {Path(folder).name}:{bench} {where}: not finished (its command.log is "
                       f"empty: stopped at its time-out or killed)")
             else:
+                total += seconds
                 print(f"bench {Path(folder).name}:{bench} {where}: {seconds:.0f} s")
+    note = f" ({unfinished} runs not finished, not counted)" if unfinished else ""
+    print(f"sum of the bench wall times: {total:.0f} s{note}")
 
 
 if __name__ == "__main__":

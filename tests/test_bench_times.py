@@ -47,3 +47,12 @@ def test_a_run_that_wrote_nothing_is_not_timed(tmp_path, capsys):
     assert printed[1].endswith("tdc ss: not finished (its command.log is empty: stopped at its "
                                "time-out or killed)")
     assert "0 s" not in printed[1]
+    assert printed[2] == "sum of the bench wall times: 600 s (1 runs not finished, not counted)"
+
+
+def test_the_sum_adds_every_finished_run(tmp_path, capsys):
+    run(tmp_path, "loop", "ss", 1000, 1900)
+    run(tmp_path, "dco", "tt", 1000, 1090)
+    from bench_times import main
+    main([str(tmp_path)])
+    assert capsys.readouterr().out.splitlines()[-1] == "sum of the bench wall times: 990 s"
