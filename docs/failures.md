@@ -1,7 +1,9 @@
 # Design failures
 
-Each failure met while designing NORSHA, with its cause and fix, block by block. Figures come
-from the schematic unless a note says otherwise.
+Each failure met while designing NORSHA, block by block: the failing case, its cause, and the
+fix or the attempt and its result. Figures come from the schematic unless a note says otherwise.
+The longer record of each (decks, node readings, every figure of an attempt) is in the project's
+git history.
 
 ## Oscillator, bias and output buffer
 
@@ -121,312 +123,159 @@ calls stay at 25 ps.
 
 ## TDC
 
-- **Gated stages four times slower than an inverter.** A 9-stage ring of gated inverters with
-  the enable devices next to the output ran at about 100 ps a stage at tt (a plain inverter ring
-  of the same sizes: 25 ps; the gated one, unloaded: 67 ps). Cause: the series enable devices and
-  their drains on the output node. Fix: enable devices at the rails, twice the input devices
-  (unloaded 35 ps, 54-60 ps with the tap and arbiter loads).
-- **Catch only at whole periods.** With one arbiter per stage and half period, the fast edge was
-  caught only where both edges were in the same half period: a lap was a full period, and with
-  5 stages the catch-up took up to 4 ns at tt. Fix: a ring of 3 stages (a period of 6 stage
-  delays, 0.36 ns at tt), so the lap is short enough.
-- **Arbiter offset alternating by a tap delay.** Four-transistor dynamic arbiters took one ring's
-  edge straight from the node and the other through a tap inverter, so even and odd stages
-  decided about one inverter delay apart, and glitches drained the catch node: the rings stopped
-  at positions spread over two stages. Fix: flip-flop arbiters whose clock (fast ring) and data
-  (slow ring) pass equal paths.
-- **Arbiters kept the last catch while the rings were held.** The held ring states kept the
-  arbiters' decisions, so the next conversion caught as soon as the fast ring started. Fix:
-  arbiters held reset until the fast ring starts, with a second flip-flop a node saying it has
-  sampled since.
-- **Flip-flop came out of reset high.** The static flip-flop cleared only its slave, so a reset
-  that ended with the clock high left the output high. Fix: the master is cleared too.
-- **Static flip-flops too slow for a 3.5 GHz ring.** Clock to output was 190 ps: counters
-  missed counts and arbiter samples came late. A ratioed-latch toggle raced through on the
-  ring's slow clock edges. Fix: true single-phase clocked flip-flops for the counter bits and the
-  arbiters.
-- **Minimum tap inverters could not follow the ring.** With their fan-out the counter clock
+- **Gated stages four times slower than an inverter.** A 9-stage ring of gated inverters with the
+  enable devices next to the output ran at about 100 ps a stage at tt (plain inverters of the same
+  sizes: 25 ps). Cause: the series enable devices and their drains on the output node. Fix:
+  enable devices at the rails, twice the input devices (35 ps unloaded, 54 to 60 ps loaded).
+- **Catch only at whole periods.** With one arbiter per stage and half period the fast edge was
+  caught only where both edges shared a half period; with 5 stages the catch-up took up to 4 ns
+  at tt. Fix: rings of 3 stages (a period of 6 stage delays, 0.36 ns at tt).
+- **Arbiter offset alternating by a tap delay.** Dynamic arbiters took one ring's edge from the
+  node and the other through a tap inverter, so even and odd stages decided an inverter delay
+  apart, and glitches drained the catch node. Fix: flip-flop arbiters whose clock (fast ring) and
+  data (slow ring) pass equal paths.
+- **Arbiters kept the last catch while the rings were held**, so the next conversion caught as
+  soon as the fast ring started. Fix: arbiters held reset until the fast ring starts, with a
+  second flip-flop a node saying it has sampled since.
+- **Flip-flop came out of reset high.** Only the slave was cleared, so a reset that ended with
+  the clock high left q high. Fix: the master is cleared too.
+- **Static flip-flops too slow for a 3.5 GHz ring.** Clock to output was 190 ps: counters missed
+  counts and samples came late. Fix: true single-phase clocked flip-flops for the counter bits
+  and the arbiters.
+- **Minimum tap inverters could not follow the ring**: with their fan-out the counter clock
   pulses shrank to nothing. Fix: taps twice minimum, buffered nodes four times.
 - **Arbiter data inputs loaded the slow ring by the fast ring's state.** A transmission-gate
   input loads its driver only while the master is open, so the slow period moved by 10 % with
   the fast ring's phase. Fix: the arbiters take buffered nodes; dummy loads equalise both rings.
-- **Catch node drooped.** The window gate (toggling every half period) sat next to the catch
-  node and shared charge with it each time; with a weak keeper the node drifted to the inverter
-  threshold and caught early. Fix: window gate at the foot of the stack, keeper stronger.
-- **Slow STOP-flag edge.** The STOP flip-flop's output drove 12 flip-flop resets and the ring
-  enable: a 600 ps ramp started the fast ring and released the arbiters at no fixed time.
-  Fix: a strong buffer for the run flag and its complement.
-- **Stop phase not repeatable.** In the bench sequence the relative phase of the rings at the
-  catch moved by up to 5 stages, so the calibration of codes per lap failed. Cause: arbiter
-  flip-flops with a late aperture (about 50 ps) and a clock-to-output near half a ring period,
-  whose decisions at neighbouring fast edges were paired across time by a window, so a stale
-  sample could complete a pair half a lap early. Fix: at each fast edge a second flip-flop
-  samples the slow ring's previous node, and a catch is the pair from that one edge (slow node
-  i−1 passed, node i not yet); no window. The stop phase then held to 4 or 5 stages in almost
-  every conversion (tt bench).
-- **Catch at once when the fast ring started just past the slow edge.** With the one-edge
-  pair, a fast ring that started within a stage past the slow edge caught at its first
-  samples, half a stage later in phase than a catch approached from behind. Fix: an armed node
-  that lets a catch through only after some sample has seen the slow edge ahead, so such a
-  start goes a lap.
-- **Calibration took the wrong previous state.** The calibration was given only the
-  conversions it fitted, so the first of each run of them was counted from the cleared state or
-  from an earlier conversion, not from the one before it: a fit with a step that was not
-  positive even with a good detector. Fix: it takes every conversion in order and fits those
-  marked.
-- **Readout model decoded the taps of a timeout.** The transcription decoded the ring position
-  before looking at the timeout and early flags, and a ring stopped by REF fall in flight gave
-  taps that are no ring state. Fix: flags first, as the logic does.
-- **Counter clock held at mid level (open).** A ring held with node 0 near the inverter
-  threshold left its counter clock at 0.95 V at tt; counter and tap capture disagreed by a
-  period, one conversion in 84 read two laps wrong, and the line fit failed. A latch on the
-  counter clock (keeper a quarter and an eighth of the tap driver) made the fast counter miss
-  periods; removed. A keeper on only while the ring is held counted right in a short deck but
-  slowed the simulation past the bench's 8 minutes; removed. Fix not yet found.
-
-- **Schmitt stages on the raw taps: an attempt at the held node, not taken.** Each ring node
-  got its own minimum inverter, Schmitt inverter and driver, whose output was both the raw tap
-  and, for node 0, the counter clock, so counter and readout took one decision of a held node;
-  `caught` became a set-reset latch reset 0.34 ns after the next START rise (it held through
-  REF's low half), the clear pulse started four long inverters after its request, and the early
-  flag took the delayed STOP. In a 20-conversion run at tt count and tap agreed in 36 of 36
-  ring-conversions, and a 40 ns hold at ss, 125 °C kept the raw word. But single conversions
-  read up to 15 steps off the fitted line (some stopped one to three stages off the usual
-  phase, cause not traced), the step read 10.4 ps at ss against the 9 ps aim (15-conversion
-  calibration, schematic), and the settling run of the loop bench ran about 55 s a reference
-  cycle at tt against 20.5 s with the TDC as it was. The TDC was kept as it was; the lap misread
-  stays open. Along the way: a Schmitt stage fed from the buffered node missed periods (that node
-  swung only 0.03 to 1.46 V at speed), Schmitt feedback devices with their bulk on the wrong rail
-  stuck the output at mid level, a 0.42/1 µm keeper on the counters stopped the count (51 µA
-  against the 122 µA pull-up), and the deck's operating point failed gmin and source stepping
-  (decks now start with `uic` and a power-on clear).
+- **Catch node drooped.** The window gate, toggling every half period next to the catch node,
+  shared charge with it, and with a weak keeper the node drifted to the inverter threshold and
+  caught early. Fix: window gate at the foot of the stack, keeper stronger.
+- **Slow STOP-flag edge.** The STOP flip-flop drove 12 resets and the ring enable: a 600 ps ramp
+  started the fast ring and released the arbiters at no fixed time. Fix: a strong buffer for the
+  run flag and its complement.
+- **Stop phase not repeatable.** The rings' relative phase at the catch moved by up to 5 stages,
+  so the calibration of codes per lap failed. Cause: arbiter flip-flops with a late aperture
+  (about 50 ps), whose decisions at neighbouring fast edges a window paired, so a stale sample
+  could complete a pair half a lap early. Fix: at each fast edge a second flip-flop samples the
+  slow ring's previous node, and a catch is the pair from that one edge (slow node i−1 passed,
+  node i not yet); the stop phase then held to 4 or 5 stages in almost every conversion (tt).
+- **Catch at once when the fast ring started just past the slow edge**, half a stage later in
+  phase than a catch approached from behind. Fix: an armed node lets a catch through only after
+  a sample has seen the slow edge ahead, so such a start goes a lap.
+- **Calibration took the wrong previous state.** Given only the conversions it fitted, it counted
+  the first of each run of them from the wrong state, and the fitted step was not positive. Fix:
+  it takes every conversion in order and fits those marked.
+- **Readout model decoded the taps of a timeout** before looking at the flags, and a ring stopped
+  in flight by REF fall gives taps that are no ring state. Fix: flags first, as the logic does.
 - **A 100 ps largest time step misreads laps.** The Vernier reads differences of a few
-  picoseconds between two rings that run for up to 8 ns, and with a 100 ps cap the residuals
-  reached 21 steps. The TDC's decks keep a 10 ps cap, which is what makes the TDC bench long.
+  picoseconds between rings that run for up to 8 ns; with a plain 100 ps cap the residuals reached
+  21 steps. Fix: a 10 ps cap, since replaced by truncation-error step control under the 100 ps
+  cap (below).
+- **Counter clock held at mid level (open; the design review's R3).** A ring held with node 0 near
+  the inverter threshold left its counter clock at 0.95 V at tt; counter and tap capture decided
+  it a period apart, and one conversion in 84 read two laps wrong. Cause: the rings stop with an
+  edge in flight, and counter and readout decide the held node separately. Tried and removed: a
+  latch on the counter clock (keeper a quarter and an eighth of the tap driver) made the fast
+  counter miss periods; a keeper on only while the ring is held counted right in a short deck but
+  slowed the bench past its 8 minutes. In the TDC bench now one conversion reads a lap off, in
+  mismatch sample 1's lap sweep at ss; the bench leaves it out of its weights and line and counts
+  it.
+- **Schmitt stages on the raw taps (attempt at the held node, not taken).** Each ring node got a
+  minimum inverter, a Schmitt inverter and a driver, whose output was the raw tap and, for node 0,
+  the counter clock; `caught` became a set-reset latch held through REF's low half. In a
+  20-conversion run at tt count and tap agreed in 36 of 36 ring-conversions, and a 40 ns hold at
+  ss, 125 °C kept the raw word. But single conversions read up to 15 steps off the line, the
+  15-conversion calibration read 10.4 ps at ss against the 9 ps aim, and the loop's settling run
+  took about 55 s a reference cycle at tt against 20.5 s (2.7 times). Not taken. From it the decks
+  start with `uic` and a power-on clear (the operating point failed gmin and source stepping).
 - **Late catch after a start just past the slow edge (open).** A fast ring that starts 50 to 105
-  ps ahead of the slow edge (node crossings, tt) is not armed, as meant, but about 105 ps ahead
-  samples read "slow ahead" again: node i still shows the level left by the slow ring's last
-  edge of the other sense, half a period back. The armed node takes that for the slow edge ahead
-  while the pass stacks are still on, and whether the catch node then falls is a race of a few
-  picoseconds. Where it fell, the rings stopped 45 to 75 ps late (catch 112 to 142 ps ahead
-  against 63 to 72 in the other conversions), that conversion read 6 to 10 steps high and the
-  next as much low, the held phase carrying it over. It gave the calibration's pair of residuals
-  at 1.00 and 1.50 ns (+8.6 and -7.4 steps with a 10 ps cap; +13.9 and -11.6 in the loop bench's
-  run with 25 ps) and, after a clear at 2.00 ns, a second code about 15 steps below the steady
-  ones with 10 ps; with 5 ps the first conversion after that clear stopped 131 ps ahead and its
-  stage difference, 40, rounded to a lap too many, and the second code read 6 steps low, while
-  the two calibration conversions armed the same way but their catch node stayed up and they
-  went a lap (schematic, tt: the loop bench's 15-conversion calibration deck and an 8-conversion
-  deck with a clear). Tried, not taken: each armed pull-down a two-high stack on q and p of one
-  arbiter pair. All catches of the tt decks with 10 ps then came 64 to 72 ps ahead (calibration
-  residuals within 3.0 steps at tt, 3.4 at ff), but after the clear at 2.00 ns the rising-type
-  pair of node 1 still read high 106 ps ahead and armed, with 10 ps and with 5 ps, and with 5 ps
-  the catch node fell at 131 ps: the stacks moved the race, they did not remove it. A fix needs
-  the pass window to end before the samples read the other edge's level, or a start inside the
-  pass window to be caught at once.
-- **Late catch: the "passed" samples taken two inverters later (attempt, not taken).** Short decks
-  of 15 conversions (`norsha.tdc.deck`: two warm-ups at 0.5 ns, the TDC bench's calibration
-  intervals 0.15 to 3.00 ns, one at 2.00 ns with a clear after it, four at 2.00 ns), with the TDC
-  bench's step control (TRTOL 1 under a 100 ps cap, from zero node voltages), the signoff runs'
-  corner headers and the ring nodes, arbiter outputs, armed and catch nodes saved; schematic, 2 to
-  3 minutes each. As the circuit was, at tt every catch came 66 to 73 ps ahead but the first after
-  the clear, 126 ps ahead (stage-and-lap fit residuals: -10.6 codes on the conversion after it,
-  +6.4 on the last, cause of that one not traced, the rest within 3.6). Seen in that conversion:
-  the fast ring started about 76 ps ahead (inside the pass window); the "not yet" flip-flops of
-  the rising pairs of nodes 0 and 2 raised their q outputs to 1.2 V some 200 ps after their
-  samples 76 and 85 ps ahead and let them fall back, the falling pair of node 0 its q to 1.4 to
-  1.7 V after its sample 90 ps ahead; the armed node fell 3.16 ns after START, and pairs still in
-  their pass state 108 to 126 ps ahead then discharged the catch node. So the arming came from
-  samples inside the window as well as from the level of the slow ring's last opposite edge. The
-  same deck with the flip-flops' inner nodes saved shows how, for the rising pair of node 0: its
-  data (slow node 0 buffered) had fallen with the slow ring's last opposite edge about 80 ps
-  before its clock (mid-points), in 113 ps (10 to 90 %), and its clock (fast node 0 buffered) rose
-  in about 120 ps, so stage one's node x reached only 1.32 V before the clock cut it off; y then
-  fell slowly (1.17 V some 65 ps after the clock's mid-point), and meanwhile the output stage,
-  clocked and with y still high, pulled qb down to 0.45 V before y's fall let the pull-up bring it
-  back: q pulsed to 1.2 V for about 100 ps although the decision was "not yet", and the armed
-  node, which keeps whatever a pulse takes, fell from 1.82 to 1.13 V. The taps and buffered nodes
-  switch in 100 to 138 ps (10 to 90 %, node 0 of both rings) against 54 and 60 ps stages. Change
-  tried: the "passed" samples take slow node i-1 two minimum inverters later (rising type: from an
-  inverter on the buffered node, before the tap; falling type: from a second inverter, before the
-  buffered node), and each fast tap loses one of its two dummy data loads, as the slow taps lost
-  the rising-type data input; 12 transistors added, 6 removed. In the short decks it gave: tt,
-  every catch 53 to 68 ps ahead, the first conversion after the clear went a lap, residuals within
-  4.5 codes, but in that conversion the catch node fell to 1.44 V 125 to 130 ps ahead before it
-  recovered, so the race is moved, not removed; ss, every catch 78 to 88 ps ahead, residuals
-  within 3.8 (as the circuit was: 83 to 93, within 3.0, no late catch in this deck); ff, the
-  second warm-up, started 59 ps ahead, armed 87 ps ahead while falling-type pairs were still in
-  their pass state and caught 107 ps ahead (as the circuit was: 101 ps ahead), an early catch 39
-  ps ahead, residuals within 7.0 (as the circuit was: 12.2, early catches 8 to 26 ps ahead). The
-  TDC bench at tt with it (`signoff sim signoff/norsha.toml tdc --corner tt --samples 0 -j 1`,
-  15.7 minutes, schematic) read, against "TDC: gated-ring Vernier with held phase", Figures: step
-  5.793 ps (6.079), misreads 36 of 58 (24), accumulated_error_lsb 12.28 (1.649, the shaping row
-  then met at tt, now missed), largest distance from the line 4.62 steps (16.94), lap misreads 0
-  (0), stages 60.78 and 54.11 ps (60.12 and 53.57), codes per lap 56.39 (53.34), zero-mode mean
-  2.28 steps off the line (0.655), longest conversion 6.95 ns (6.84), power 1.537 mW (1.533). The
-  late catches of up to 17 steps were gone, but single conversions read 2 to 4.6 steps off
-  instead. A deck of 12 conversions at 150 ps after two warm-ups (tt) shows part of it: as the
-  circuit was, the last fast edge before each catch was of the rising sense in 11 of 12 and the
-  stop phase, slow minus fast stages modulo 6, 0 in the last 9; with the change the last edge was
-  of the falling sense in 8 of 12 and the stop phase went 0, 1, 5 in turn (a guess: the two types'
-  pass windows now lie at different offsets, and the catch alternates between them). Tried in the
-  short decks as well: the second inverter at 0.3 µm length, all catches at ff 48 to 57 ps ahead,
-  but at tt the first conversion after the clear armed at its first sample (81 ps ahead) and
-  caught 119 ps ahead; the change with the armed stacks above, at tt the same conversion caught
-  116 ps ahead; stage-one pfets of the arbiter flip-flops twice as wide (1.68 µm, dummy loads
-  matched) without the change, catches at tt up to 137 ps ahead and a fit of 20 codes a lap. Not
-  taken: the circuit is as it was. Not run with the change: the TDC bench at ss and ff (tt not
-  clean), the mismatch samples, the loop benches. What the decks show a fix needs: no sample
-  inside the pass window may arm, neither by an output pulse of a flip-flop whose y node falls
-  late nor by the last opposite edge's level near the window's upper end; for instance arming only
-  from outputs that have settled (while the flip-flop's clock is low), or from samples well
-  outside the window (not run).
-- **Late catch: the arming read late in each pair's clock-high phase (third attempt, not taken).**
-  Short decks as in the second attempt above (15 conversions, TRTOL 1 under a 100 ps cap from zero
-  node voltages, the signoff runs' corner headers, schematic, about 2 minutes each). First tried:
-  each armed pull-down a stack of q and p of one pair with, at its foot, the fast node two stages
-  after the pair's clock, so that a pair arms only from two stages after its clock's rise to one
-  stage before the next (outputs meant settled, part of it in the clock-low phase). At tt the
-  catch after the clear came 71 ps ahead (126 as the circuit was), but two calibration conversions
-  caught 139 and 108 ps ahead. In the first, the fast ring started 34 ps ahead; the rising pair of
-  node 1 sampled 76 ps ahead, its qb stood at 1.42 V through the clock-high phase (q low, "not
-  yet") and fell to 0.12 V as the clock fell, so q was high through the clock-low phase with p
-  still high; the armed node fell and pairs in their pass state caught 139 ps ahead. The cause of
-  that fall is a guess (the inner nodes were not saved): with y left part-way, the slow falling
-  clock (100 to 138 ps edges) precharges y while the output stage still conducts. In the second,
-  the first sample after the fast ring started (84 ps ahead) read q and p high at once. So an
-  output read in the clock-low phase is not the decision either. Change: each of the six armed
-  pull-downs (one 0.84 µm nfet on q) is a four-high stack of q and p of one pair (0.84 µm), the
-  fast node two stages after the pair's clock and the pair's own clock (0.42 µm each), so a pair
-  arms only late in its clock-high phase, after the output pulse and before the clock's fall, and
-  only while its p says slow node i-1 has moved too. Each fast tap and buffered node then carries
-  two 0.42 µm stack gates; they take the place of one of its two dummy data loads (0.84 p and 0.42
-  n), with a 0.42 µm p gate for the rest. 30 transistors added, 18 removed (net 12, 4 a fast-ring
-  stage). Along the way: with the window and clock gates at 0.84 µm and their loads matched by
-  1.68 µm gates on the slow ring's nodes (added, not exchanged), the fast period counter missed
-  periods at ff in 11 of 14 conversions of the short deck (0.42 µm gates with 0.84 µm slow
-  dummies: 4 of 14; as the circuit was: 1), and that version's TDC bench at tt (13.4 minutes) read
-  7 lap misreads and an accumulated error of 706.5 steps. In the short decks with the change (the
-  period counts right in every conversion but one at ss, a slow node held at 0.88 V, as one in the
-  same deck as the circuit was): tt, every catch 64 to 72 ps ahead, stage-and-lap fit residuals
-  within 2.6 codes (as the circuit was: 66 to 126 ps, within 10.6); ss, 86 to 94 ps, within 2.8
-  (83 to 93, within 3.0); ff, 47 to 68 ps, within 5.8 (8 to 101 ps, within 12.2), no early or late
-  catch at any corner. The TDC bench with the change (`signoff sim signoff/norsha.toml tdc
-  --corner C --samples 0 -j 1`, schematic) read, against "TDC: gated-ring Vernier with held
-  phase", Figures: at tt (14.1 minutes) step 5.711 ps (6.079), misreads 21 of 58 (24),
-  accumulated_error_lsb 13.35 (1.649: the shaping row, met at tt, missed with the change), largest
-  distance from the line 6.57 steps (16.94), lap misreads 0 (0), stages 60.11 and 53.64 ps (60.12
-  and 53.57), codes per lap 57.59 (53.34), zero-mode mean 0.12 steps off the line (0.655), first
-  code after the L3 clear 3.39 steps off (2.02), accumulated error over the first eight at 150 ps
-  3.91 (1.16), longest conversion 6.66 ns (6.84), power 1.541 mW (1.53); at ss (11.2 minutes) step
-  7.512 ps (7.624), misreads 26 (19), accumulated error 2.99 (6.82), largest distance 4.52 steps
-  (9.23), lap misreads 0 (0), stages 79.90 and 71.90 ps (80.19 and 71.25; the fast stage 0.9 %
-  longer, not traced), codes per lap 57.55 (56.58), zero-mode mean 2.16 steps off the line
-  (1.243). At ff (13.6 minutes) step 4.670 ps (4.494), misreads 26 (25), accumulated error 12.64
-  (22.76), largest distance 7.06 steps (10.55), lap misreads 0 (0), stages 46.26 and 41.16 ps
-  (46.29 and 41.05), codes per lap 53.74 (55.56), zero-mode mean 0.59 steps off the line (4.633),
-  first code after the L3 clear 1.71 steps off (5.74), power 1.816 mW (1.72). The conversions 9 to
-  17 steps off are gone; what remains is a scatter of 2 to 7.1 steps, most of it in the 40
-  conversions at 150 ps (16 of the 21 misreads at tt, 18 of the 26 at ss and at ff; in the runs of
-  the circuit as it was 15 of 24, 11 of 19 and 11 of 25), where single codes read 2.2 to 6.3 steps
-  above or below the line (cause not traced), and the sum of the 32 codes at 150 ps moves with it.
-  Not taken: the shaping row at tt turns from met to missed and the misreads at ss rise; the
-  circuit is as it was. Not run with the change: the mismatch samples, the TDC core's step-only
-  configuration, the loop benches.
+  ps ahead of the slow edge (tt) is caught 45 to 75 ps late (112 to 142 ps ahead against 63 to
+  72): that code reads 6 to 10 steps high and the next as much low; it gave the calibration's
+  residuals at 1.00 and 1.50 ns (+8.6 and −7.4 steps at a 10 ps cap) and, after a clear, a second
+  code about 15 steps low. Cause: about 105 ps ahead a sample still shows the level of the slow
+  ring's last edge of the other sense; the armed node takes it for the slow edge ahead while the
+  pass stacks are on, and the catch is then a race of a few picoseconds. First attempt, not
+  taken: each armed pull-down a two-high stack on q and p of one pair; catches came 64 to 72 ps
+  ahead at tt, but after a clear a pair still armed 106 ps ahead and, at a 5 ps cap, caught at
+  131 ps: the race moved.
+- **Late catch, second attempt: the passed samples two inverters later (not taken).** Short decks
+  of 15 conversions (schematic, the bench's step control) showed a second way to arm: an arbiter
+  flip-flop whose clock (edges of 100 to 138 ps against 54 and 60 ps stages) cut its first stage
+  off part-way pulsed q to 1.2 V for about 100 ps though it decided "not yet", and the armed node
+  keeps any pulse. The change took the late catches out of the tt decks; its TDC bench at tt (as
+  it was in brackets) read a step of 5.793 ps (6.079), 36 misreads of 58 (24), 12.28 steps of
+  shaping error (1.649) and a largest distance from the line of 4.62 steps (16.94). Not taken: the
+  shaping row at tt went from met to missed. Not run at ss and ff.
+- **Late catch, third attempt: the arming read late in each pair's clock-high phase (not
+  taken).** Short decks showed that an output read in the clock-low phase is no decision either.
+  Change: each of the six armed pull-downs a four-high stack of q and p of one pair, the fast node
+  two stages after the pair's clock and the pair's own clock (net 12 transistors). Short decks: no
+  early or late catch at tt, ss or ff, residuals within 2.6, 2.8 and 5.8 codes (10.6, 3.0, 12.2
+  as it was). TDC bench (schematic; as it was in brackets) at tt, ss, ff: step 5.711, 7.512, 4.670
+  ps (6.079, 7.624, 4.494), misreads 21, 26, 26 (24, 19, 25), shaping error 13.35, 2.99, 12.64
+  steps (1.649, 6.82, 22.76), largest distance 6.57, 4.52, 7.06 steps (16.94, 9.23, 10.55): the
+  conversions 9 to 17 steps off were gone, a scatter of 2 to 7 steps stayed, most of it at 150 ps
+  (not traced). Not taken: the shaping row at tt went from met to missed and the misreads at ss
+  rose. What a fix needs: arming only from settled decisions, or from samples well outside the
+  pass window (the design review's V1).
 - **A 50 ps largest step scrambled the laps at ff.** The loop bench's 15-conversion calibration
-  at ff with its 50 ps cap read 1.16 ps and 230 codes a lap. The ff stages (41 ps fast, 46 ps
-  slow) are shorter than the cap, four steps in five of that run sat at the cap, and its ring
-  periods spread from 258 to 309 ps (slow) and 238 to 305 ps (fast, tenth to ninetieth
-  percentile), so the fast ring at times ran slower than the slow one, the stage differences
-  took five values modulo a lap (0, 1, 2, 4 and 5) and stages and laps no longer fitted one line
-  (0.15 ns took 4.30 ns and 88 slow stages for one lap, against 2.47 ns and 52 stages with a 10
-  ps cap). With a 10 ps cap the same deck gave ring periods of 275 to 280 and 236 to 254 ps, the
-  stop phase at its usual two positions and every lap right (3.92 ps and 63.3 codes a lap,
-  residuals up to 10.5 steps: +10.4 at 3.00 ns from a late catch as above, -10.5 at 2.00 ns from
-  a catch 4 ps ahead against about 50, early, cause not traced); with 5 ps, 4.71 ps and 51.8
-  codes a lap, residuals up to 7.2 steps; with the armed stacks tried above and 10 ps, 4.86 ps
-  and 51.3 codes a lap, residuals within 3.4 steps (the ring periods give 4.95 ps and 49.8). Fix
-  not made here: the TDC's calibration deck, and a loop run that puts the TDC on transistors at
-  ff, need the TDC decks' 10 ps cap.
-- **The clear leaves node 0 at the inverter threshold (open).** The clear pulse holds node 0 low
-  through `force` and lets the rings run; when it ends, `force` (four minimum inverters after
-  the pulse) falls 191 ps after the pulse and the ring enables 175 ps after it, so the gated
-  inverter pulls node 0 up while `force` lets go, and both rings are held with node 0 at 0.88 V
-  (slow) and 0.93 V (fast) at tt, not at the rail. Their taps read it high after one clear and
-  low after the power-on clear of the same deck, against the cleared state the readout assumes.
-  (The pulse itself lasted 4.73 ns in that deck, not about 1 ns.) Two more inverters before
-  `force` (half-way 242 ps after the pulse) held node 0 at 0.05 to 0.11 V in an 8-conversion
-  deck with a clear at tt and left the codes after the clear as they were (a second code 6 to 7
-  steps high at 1.95 ns stays, with the armed stacks tried above or without, cause not traced).
-  Not taken: there `force` starts to fall (1.7 V) 188 to 196 ps after the pulse, 20 to 30 ps
-  before the enables are below 0.1 V, and it was not run at ss or ff.
-- **The first codes after a clear read low in the loop runs (open).** In the loop benches' runs
-  at tt (25 and 50 ps largest steps, schematic), at a constant interval of about 1.9 ns at the
-  pins, the second code after a clear of the rings read about 10 codes below the steady reading
-  and the third about 2. Short TDC decks with a clear at 2.00 ns show it as the late catch below
-  (a second code about 15 steps low with 10 ps); at 1.95 ns a second code 6 to 7 steps high is
-  not traced. The logic takes no setpoint from these codes (loop integration section).
-- **The TDC bench ran past its time at a 10 ps cap.** Its 84 conversions at `tran 10p` took
-  past 16 minutes a corner on the 2.0 GHz machine: the cap holds the step at 10 ps through the
-  17 ns a cycle that the rings stand still. Fix: ngspice's truncation-error step control with
-  TRTOL 1 under a 100 ps cap, within 0.9 % of a 5 ps-capped run's stage delays in the 15-conversion
-  fit deck at 2.5 minutes against 6.2 (TRTOL 7, ngspice's default, read the stages 9 % slow); the
-  bench takes 13 to 19 minutes a corner for 83 conversions, and a mismatch sample, which runs the
-  step's 18 alone, about 4 minutes (once started from zero node voltages, below).
-- **The TDC bench's calibration stopped at ss on its 50 ps interval.** The first calibration
-  conversion, 0.05 ns, read as an early one at ss (a 5 ps-capped fit deck read it so at tt too),
-  which leaves the rings in no known state. Fix: the calibration starts at 0.15 ns, as the loop
-  benches' fits do.
-- **One lap misread set the weights of a mismatch sample.** At ss, sample 1 (started from its
-  operating point), the calibration's 0.30 ns conversion read about a lap high (a held node, R3);
-  taken into the fit, it gave 90.7 codes a lap and a step of 4.95 ps against about 48 and 7 to 9. Fix: the calibration leaves out,
-  one at a time, conversions that lie half a lap or more off its fit (`norsha.tdc.calibrate`,
-  `misread_laps`, tested with planted misreads in both orders) and the bench prints how many
-  (`calibration_misreads`); the weights then read 62.0 codes a lap and 7.02 ps. Started from
-  zero node voltages (next note) the same sample read a lap off in its lap sweep instead, and
-  gave 48.6 codes a lap and 8.77 ps. The loop benches' fits do not use it (their runs are
-  unchanged).
-- **The TDC bench stopped on its own scatter.** Its floor search (every longer interval within
-  1.5 steps of the line) and a line without misreads of two steps both ask more than single
-  conversions give: 20 to 22 of 58 lie over two steps off the line (up to 6 to 13, in runs started
-  from the operating point), so the bench
-  printed no step at any corner. Fix: the step is fitted over the sequence's range, 0.15 to 3 ns,
-  leaving out conversions over half a lap off (none at tt, ss, ff); those over two steps are
-  counted as `misreads` (R3, open) and the floor is printed only where one is found. The scatter
-  itself is the late catch (open, above).
-- **Two TDC mismatch samples ran long.** At ss, samples 3 and 5 of the step's 18 conversions ran
-  past 30 minutes, against 4.5 for samples 1, 2 and 4: their operating point failed gmin and
-  source stepping and fell to a transient operating point (copies of sample 3's deck at the 10 ps
-  cap and at TRTOL 1 under 50 ps ran as long). Fix: the bench starts from zero node voltages
-  (uic); the deck clears the rings before the first START and two conversions warm up. The five
-  samples then took about 4 minutes each.
-
-- **`caught` falls before the logic registers the raw word (R2; attempt, not in the circuit).**
-  The catch node's precharge pfet is on as soon as START falls: in the TDC bench runs of the CI
-  run at 829b95e `caught` fell 0.25 to 0.78 ns after REF fall at tt, 0.38 to 0.98 at ss and 0.21
-  to 0.63 at ff, against the REF fall + 2 ns that the logic's REF-fall flops need. Tried: a second
-  precharge pfet in series on the supply side, gated by START delayed by an RC on the START pin
-  in the control cell (extra-high poly resistor 0.35/16 µm, about 120 kΩ, and a 2/2 µm MOS
-  capacitor; 3 devices, one line between the cells). On short decks of nine conversions with a
-  timeout and a clear (schematic, the TDC bench's step control, the CI run's corner headers)
-  `caught` then fell 4.35 to 4.42 ns after REF fall at tt, 4.58 to 4.63 at ss and 3.54 to 3.80
-  at ff, within 24 mV of the supply to REF fall + 2 ns, and the catch node was at the supply
-  before each next START; no raw line of a caught conversion crossed mid-supply in that span. Its
-  TDC bench at tt (step 6.271 ps, 16 misreads of 58, 4.68 steps of shaping error) lies inside the
-  bench's own spread (next note), so it shows neither gain nor loss there. Not in the circuit: not
-  run through the TDC bench at ss and ff, the loop benches or CI. Seen on the way (open): on a
-  timeout the clear asked for at REF fall + 0.1 ns moves the counters and taps 0.17 to 0.84 ns
-  after REF fall, so a caught conversion followed by a clear would likely lose its counters too
-  (a guess; not run); and at ff, in the circuit as it is, a fast counter bit fell 124 ps before
-  REF fall, 6.6 ns after its clock's last edge (a dynamic node losing charge while the ring is
-  held: a guess, not traced).
-- **The TDC bench's figures move with edits that leave the rings alone (open).** The same bench at
-  tt with an RC added to the deck and connected to nothing read a step of 7.50 ps (6.079
-  without), 24 misreads, 8.51 steps of shaping error (1.649) and 42.41 codes a lap (53.34); on a
-  short deck the slow stage read 60.90 ps against 60.16. At the bench's step control (TRTOL 1
-  under a 100 ps cap, from zero node voltages) the stage delays move by about 1 % and the
-  Vernier difference by about 11 % with the deck's other time points, so an attempt's figures
-  inside that spread show nothing. Not mended yet: a tighter step control costs bench time.
+  at ff at its 50 ps cap read 1.16 ps and 230 codes a lap: the ff stages (41 ps fast, 46 ps slow)
+  are shorter than the cap, the ring periods spread from 258 to 309 ps (slow) and 238 to 305 ps
+  (fast), and stages and laps no longer fitted one line. At a 10 ps cap the same deck read 3.92 ps
+  and 63.3 codes a lap with every lap right; at 5 ps, 4.71 ps and 51.8. Not fixed: a loop run with
+  the TDC on transistors at ff needs the TDC decks' step control (loop_ff_step_cap; V4).
+- **The clear leaves node 0 at the inverter threshold (open).** When the clear pulse ends, `force`
+  falls 191 ps after it and the ring enables 175 ps after it, so the gated inverter pulls node 0
+  up while `force` lets go: at tt both rings are held with node 0 at 0.88 V (slow) and 0.93 V
+  (fast), read high after one clear and low after another. Tried: two more inverters before
+  `force`, which held node 0 at 0.05 to 0.11 V in an 8-conversion deck at tt and left the codes
+  after the clear as they were. Not taken: `force` then starts to fall only 20 to 30 ps before the
+  enables are off, and it was not run at ss or ff.
+- **The first codes after a clear read low in the loop runs (open).** In the loop benches' runs at
+  tt (25 and 50 ps caps), at a steady interval of about 1.9 ns, the second code after a clear read
+  about 10 codes below the steady reading and the third about 2: the late catch, as the short
+  decks show. The logic takes no setpoint from these codes (loop integration).
+- **The TDC bench ran past its time at a 10 ps cap.** 84 conversions took past 16 minutes a
+  corner on the 2.0 GHz machine: the cap holds the step through the 17 ns of each cycle that the
+  rings stand still. Fix: truncation-error step control, TRTOL 1 under a 100 ps cap, within 0.9 %
+  of a 5 ps run's stage delays in the 15-conversion fit deck (2.5 minutes against 6.2; the default
+  TRTOL 7 read the stages 9 % slow); the bench takes 13 to 19 minutes a corner for 83
+  conversions, and about 4 a mismatch sample.
+- **The TDC bench's calibration stopped at ss on its 50 ps interval**, which read as an early
+  conversion and left the rings in no known state. Fix: the calibration starts at 0.15 ns, as the
+  loop benches' fits do.
+- **One lap misread set the weights of a mismatch sample.** At ss, sample 1, a calibration
+  conversion read about a lap high (a held node) and gave 90.7 codes a lap and a step of 4.95 ps
+  against about 48 and 7 to 9. Fix: the calibration leaves out, one at a time, conversions half a
+  lap or more off its fit (tested with planted misreads in both orders), and the bench counts
+  them; the weights then read 62.0 codes a lap and 7.02 ps (48.6 and 8.77 from zero node
+  voltages).
+- **The TDC bench stopped on its own scatter.** Its floor search (every longer interval within 1.5
+  steps of the line) and a line without misreads asked more than single conversions give (20 to 22
+  of 58 over two steps off), so it printed no step. Fix: the step is fitted over 0.15 to 3 ns
+  without the conversions half a lap off; those over two steps off are counted as `misreads`, and
+  the floor is printed only where one is found.
+- **Two TDC mismatch samples ran long.** At ss, samples 3 and 5 ran past 30 minutes against 4.5:
+  their operating point failed gmin and source stepping. Fix: the bench starts from zero node
+  voltages (uic), clears the rings before the first START and warms up with two conversions;
+  about 4 minutes a sample.
+- **`caught` falls before the logic registers the raw word (open; the design review's R2).** The
+  catch node precharges as soon as START falls: in the TDC bench runs of the CI run at 829b95e
+  `caught` fell 0.25 to 0.78 ns after REF fall at tt, 0.38 to 0.98 at ss and 0.21 to 0.63 at ff,
+  against the REF fall + 2 ns the logic needs. Attempt, not in the circuit: a second precharge
+  pfet gated by an RC-delayed START (3 devices) held `caught` and every raw line of a caught
+  conversion to REF fall + 2 ns on short decks at tt, ss and ff; its TDC bench at tt (step 6.271
+  ps, 16 misreads, 4.68 steps of shaping error) lies inside the bench's spread (next note); not
+  run at ss and ff, in the loop benches or in CI. Seen on the way (open): on a timeout the clear
+  moves the counters 0.17 to 0.84 ns after REF fall, and at ff a fast counter bit of the circuit
+  as it is fell 6.6 ns after its clock's last edge while the ring was held (not traced; V2).
+- **The TDC bench's figures move with edits that leave the rings alone (open).** With an RC added
+  to the deck and connected to nothing, the tt bench read a step of 7.50 ps (6.079 without), 24
+  misreads, 8.51 steps of shaping error (1.649) and 42.41 codes a lap (53.34); on a short deck the
+  slow stage read 60.90 ps against 60.16. Cause: at TRTOL 1 under a 100 ps cap the stage delays
+  move by about 1 % and the Vernier difference by about 11 % with the deck's other time points, so
+  an attempt's figures inside that spread show nothing. Not mended: a tighter step control costs
+  bench time (the design review's V10).
 
 ## Logic and model
 
@@ -564,81 +413,41 @@ calls stay at 25 ps.
   cycles), and the 18 settled cycles of a 72-cycle run read 53.6 ppm at tt. Fix: 110 cycles, which
   read 56.5 ppm over 12 settled cycles, then 150, which met the row in a whole CI run.
 - **The cycles run at tt read four corrections of the wrong sign.** Started from the top's
-  open-loop start code at a 25 ps step with uic, the ten measured cycles ran 677 ppm from FCW
-  with DIVD up to 128 ps from the captured T0, and four cycles failed the bench's sign check
-  (0 count errors, 5.53 mW). Cause, read from that run's waveforms and log: the codes followed
-  the time error at the TDC pins at about 5.5 ps a code but 11 codes above it throughout, since
-  the setpoint was the second code after a clear of the rings (a timeout in the cycle before the
-  first DIVD), which read about 10 codes low; the settling run at tt showed the same (codes 0, 8,
-  12, 10 at pins flat within 6 ps, so the loop, pulling the phase back to the captured code,
-  took an extra step of about 70 ps). Fix: the preset path leaves ALIGN only after three codes
-  since the last clear, so the captured code is the fourth or later (logic bench: 22 of 22 pass);
-  the TDC's own fault is open (the TDC section). Two more things pulled the run from lock: the
-  DCO in the top ran 1,480 ppm slow of its fit for its first cycles after the enable and the band
-  load and settled at about -980 ppm 100 ns later, inside the measured window, so the run now
-  measures from its eighth REF edge (18 cycles); and the settled closed run ran about 580 ppm
-  faster than the open-loop run of the top at the same band and fine code, which reads the same
-  from its operating point and, started with uic, settles to it within 200 ns (-1,565 and
-  -1,588 ppm from the DCO bench's fit at tt). That difference is not traced (open): it sets the
-  start code about two fine LSB high. Two open-loop runs of the top from uic at tt ruled out two
-  causes: with REF running through the reference buffer and the TDC converting (DIV running at
-  modulus 14, DTC code held), and with the DCO enabled at 35 ns and the band moved from 128 to 175
-  at 45.5 ns as the logic does, the DCO read -1,598 and -1,623 ppm from its fit at 150 to 165 ns,
-  against -1,645 without either (25 ps step, schematic). A third, with REF running, the modulus
-  alternating 14, 14, 14, 15 and the DTC code stepping 64, 184, 305, 425 at the REF falls as in
-  the closed run, read -1,589 at 150 ns; and the open-loop top at fine 38 read 712.538 MHz (+53
-  ppm from FCW; 195.6 kHz a fine LSB from fine 32, as fitted), where the closed run, at the fine
-  code 38 of its log, ran 712.99 MHz. So the start code is right for the top as the open-loop
-  runs drive it; what the closed run's logic puts on the fine lines was not saved, and is the
-  next thing to look at.
-- **The closed top's 580 ppm is the time step's error on the ring (fixed).** A
-  cycles run at tt with the fine lines, band lines and bias saved (a scratch copy of the bench)
-  showed the bank's 64 lines as the log's codes (38, 37, 36, thermometer), band 175, and vbp and
-  vbn within 1.1 mV of an open-loop run of the top at fine 38 from 45 ns on (0.4 mV from 85 ns),
-  as both settle over some 200 ns from uic; yet at one code the closed run read 0.44 MHz (about 620 ppm) above
-  the open-loop run at the same time. The open-loop run takes 98 % of its steps at the 25 ps cap
-  (40 points a ns); the closed run takes a median step of 15.6 ps (62 points a ns), broken up by
-  the events of the logic and the other blocks (which of them sets it was not measured; the
-  open-loop runs with REF, the TDC and the DTC codes running, above, did not read faster). The same open-loop run at a 10 ps
-  cap read 713.639 MHz from 150 to 170 ns against 712.538 at 25 ps (+1,545 ppm) and the closed
-  run's 712.955: the ring's period carries an integration error of about 0.15 % at the 25 ps cap,
-  and less where the steps are shorter, so the start code from the open-loop run is about two fine
-  LSB off the code at which the closed run locks. What shortens the closed run's steps: scratch
-  runs of the top at tt, 25 ps cap, schematic, from the bench's decks. With REF running and no
-  logic, 93 % of the steps stayed at the cap; with the logic's d_cosim instance and its bridges
-  in the deck but every line held by sources, they fell as in the closed deck (3,442 against
-  3,424 points in the first 64 ns), in REF's low half too; in the closed deck they are shortest
-  at the DCO's edges; hysteresis on the TDC's bridges left its 7,358 points in 100 ns as they
-  were. So the instance and its bridges shorten the steps, not the codes they drive. Fix: the cycles bench
-  takes its start code from a replay of the closed run (`open_loop_deck` with the logic): the
-  same deck, REF, logic and bridges, with only the fine lines held at the fitted code, measured
-  over the first two of the measured cycles. At tt it read 711.812 MHz at fine 32 (145 to 185 ns),
-  which with the fitted Kdco puts fine 38 at 712.97 MHz, where the closed run at fine 38 read
-  712.95 to 712.98 (115 to 155 ns); the held-line run read 682 ppm faster with the bridges in
-  than without, and 713.033 MHz at fine 38. The start code at tt moves from 37.86 to about 35.6.
-  In the CI run at 829b95e the ten cycles held within 9.7, 27.8 and 27.7 ps of the setpoint at
-  tt, ss and ff (O1 met at every corner; 90.8, 81.4 and 192.8 before). The loop benches' DCO fit runs at a 10 ps cap (712.530 MHz at fine
-  32); the 10 ps open-loop run at fine 38 with the fitted 193.7 kHz a code puts the top at fine 32
-  near 712.48 MHz (an estimate, −74 ppm), so the top's −1,636 ppm against the fit is nearly all the
-  25 ps step's error as well.
-- **At ff the ring's simulated frequency moves with the other blocks' activity (open).** In the
-  cycles run at ff (run at 39bdf76) the DCO at fine 36 read 713.13 to 713.29 MHz from 115 to 295
-  ns; a replay of it with the fine lines held at 29 (scratch run, 25 ps cap, schematic, the logic
-  preset at that run's fine 36) read 711.165 MHz from 145 to 185 ns, 712.27 at fine 36 with the
-  DCO bench's 157.6 kHz a code, and held-line runs with the bridges in read 711.249 MHz at fine 29
-  and 712.351 at fine 36 (157.3 kHz a code, as fitted). The replay in the CI run at 829b95e, the
-  same deck with the logic preset at fine 29, read 712.099 MHz over the same window: 1,310 ppm
-  faster, from a difference in the logic alone, whose fine lines are idle in both. At tt the two
-  replays (logic preset at 38 and at 32) read 711.8121 and 711.8117 MHz. Cause, as far as shown:
-  the logic's state sets the TDC's and DTC's activity, which sets the time points, and at ff the
-  25 ps cap leaves the ring's period open to the step pattern by over 0.1 %, as the TDC's stages
-  at ff are (loop_ff_step_cap); the closed run, whose activity follows the loop, runs at a
-  frequency of its own. In the CI run at 829b95e the ff cycles started at fine 31.55 from that
-  replay held within 27.7 ps of the setpoint, so there the replay's activity matched the closed
-  run's well enough; nothing makes it so at every start. Not fixed: a start code set to 0.2 % needs the top's runs at ff at a
-  shorter cap (the open-loop run at tt moved 1,545 ppm from 25 to 10 ps): at 10 ps the closed run
-  at ff would take about one and a half times its points (an estimate from its 1,443 points a
-  cycle at a mean step of 13.9 ps), past CI's time.
+  open-loop start code (25 ps cap, uic), the ten cycles ran 677 ppm from FCW with DIVD up to 128
+  ps from the captured T0, and four failed the sign check. Causes, from that run's waveforms and
+  log: the setpoint was the second code after a clear of the rings, which reads about 10 codes
+  low, so the loop pulled the phase about 70 ps; the DCO ran 1,480 ppm slow of its fit for its
+  first cycles after the enable and band load and settled 100 ns later; and the closed run ran
+  about 580 ppm faster than the open-loop run at the same codes (next note). Fixes: the preset
+  path leaves ALIGN only after three codes since the last clear (logic bench: 22 of 22 pass), and
+  the run measures from its eighth REF edge. Open-loop runs of the top with REF, the TDC, the
+  modulus and the DTC codes running as in the closed run, or with its enable and band history,
+  read −1,589 to −1,623 ppm from the fit against −1,645 for the quiet one (tt, schematic): none
+  of them made the 580 ppm.
+- **The closed top's 580 ppm is the time step's error on the ring (fixed).** A closed run at tt
+  with the fine, band and bias lines saved showed the log's codes and a bias within 1.1 mV of the
+  open-loop run, yet read about 620 ppm above it at one code. Cause: at the 25 ps cap the ring's
+  period carries an integration error of about 0.15 %, less where the steps are shorter; the
+  open-loop run takes 98 % of its steps at the cap, while the logic's d_cosim instance and its
+  bridges, even with every line held by sources, cut the closed run's steps to a median of 15.6
+  ps. The same open-loop run at 10 ps read 713.639 MHz against 712.538 at 25 ps (+1,545 ppm).
+  Fix: the cycles bench takes its start code from a replay of the closed run with only the fine
+  lines held (the same deck, REF, logic and bridges), over the first two measured cycles; at tt it
+  put fine 38 at 712.97 MHz, where the closed run read 712.95 to 712.98, and moved the start code
+  from 37.86 to about 35.6. In the CI run at 829b95e the ten cycles then held within 9.7, 27.8 and
+  27.7 ps of the setpoint at tt, ss and ff (90.8, 81.4 and 192.8 before). The top's −1,636 ppm
+  against the DCO bench's fit, made at 10 ps, is nearly all this error as well (an estimate).
+- **At ff the ring's simulated frequency moves with the other blocks' activity (open).** Two
+  replays of the ff cycles run with the fine lines held at 29 and the logic's fine lines idle,
+  differing only in the logic's preset, read 711.165 MHz (a scratch run, preset at fine 36) and
+  712.099 MHz (the CI run at 829b95e, preset at 29): 1,310 ppm apart; at tt two such replays read
+  711.8121 and 711.8117 MHz (schematic, 25 ps cap). Cause, as far as shown: the logic's state sets
+  the TDC's and DTC's activity, which sets the time points, and at ff the 25 ps cap leaves the
+  ring's period open to the step pattern by over 0.1 % (loop_ff_step_cap). In the CI run at
+  829b95e the ff cycles, started at fine 31.55 from the replay, held within 27.7 ps of the
+  setpoint; nothing makes that so at every start. Not fixed: a start code to 0.2 % needs the
+  top's runs at ff at a shorter cap, which at 10 ps would take about one and a half times the
+  points (an estimate), past CI's time.
 - **In lock at ss and ff the cycles run counts a TDC misread (open).** With the start code from
   the replay the ss cycles run of the CI run at 829b95e stayed within 27.8 ps of its setpoint (O1
   met there; 81.4 ps before) but one of its ten cycles read code 0 while DIVD was 21.6 ps (2.8
