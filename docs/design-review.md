@@ -53,10 +53,10 @@ and the others are the sign-off benches on the schematic.
 | R3 | A ring held with node 0 at mid level: counter and captured tap decide differently, a lap off. | One decision of the node for counter and readout; counts held 40 ns at ss, 125 °C; the logic's guard. | TDC bench of 200 conversions with misreads printed; the loop bench prints the codes held out. | Guard built: a code more than half a lap from the last taken one is held out, counted (status 0x14, `codes_held_out`) and clears the rings (readout vectors with lap misreads). The TDC bench completes (83 conversions; its sequence has no 40 ns hold) and prints `misreads`: 24, 19 and 25 of 58 conversions more than two steps off its line at tt, ss and ff, none half a lap off, and one conversion of the lap sweep a lap off on mismatch sample 1 at ss (schematic). The TDC's own fix is open (tdc_lap_misread, tdc_late_catch): Schmitt stages on the taps made count and tap agree in 36 of 36 ring-conversions but left single conversions up to 15 steps off the line and slowed the loop's run 2.7×, so they were not taken. |
 | R4 | After the sync release the first DIVD lands 0.4–3.0 ns from T0; the settling run moved REF. | First modulus N − k after sync; the loop benches start from the real release. | Model cold start from 8 phases; transistor loop from the real release. | Built: the loop benches release sync on a REF edge with N − k from the fitted DTC delay, REF on its grid, and the logic takes the phase found on entering TRACK as its setpoint, once the TDC has given three codes since its last clear (the first codes after a clear read up to 15 steps off, Design failures). The first DIVD landed 1.98, 2.62 and 1.58 ns after REFCK at tt, ss and ff in the settling runs. The logic bench's searches run from 8 start phases (model). The model's cold start is not built yet. |
 | R5 | The ten transistor cycles ran 1405 ppm from the DCO bench's fit; a switched-off plate floats. | A DC path for each switched-off plate; the start codes from the assembled top. | DCO drift from 100 ns to 1 µs after a 20-band change; ten cycles within T0 ± 30 ps. | Fixed: keepers gated at `vbk` tie each off plate to its ring node; drift 0.1, 1.1, 1.6 ppm at tt, ss, ff (DCO bench, schematic). The 1405 ppm came from the floating plates' charge at the operating point: the same code read 712.345 MHz from a DC and 714.695 MHz from a transient operating point before the keepers, and 1.4 ppm apart with them. The cycles bench takes its start code from a replay of the closed top with its fine lines held, which reads the closed run's frequency at tt within about 40 ppm; the ten cycles hold within T0 ± 30 ps at every corner (see O1). At ff the ring's simulated frequency at the 25 ps cap moves with the other blocks' activity by over 0.1 % (docs/failures.md, loop integration). |
-| R6 | The settling run took about 10 s a cycle at tt and did not end at ss and ff within 70 minutes. | Measure where the points go and cut; a whole-transistor run of at most 80 cycles, two runs where a corner measures over 30 minutes. | The loop bench prints its wall time and points. | Measured (docs/blocks/loop.md): on this 2.0 GHz machine the settling run takes 28 to 32 s a reference cycle at a 50 ps cap (points go where the TDC's rings run) and the whole top 1.3 to 2.6 minutes a cycle at 25 ps, so the two-run form stands. The settling run is 126 cycles (a +100 ps step, 85 cycles to settle at the loop's 25-cycle time constant, a 32-cycle window) and takes 67 to 76 minutes a corner; lock_transistors is met at tt, ss and ff (5.75, 7.35, 7.22 ppm; the ff figure is of the TDC as a 50 ps run simulates it, V4). In the CI run at 829b95e the cycles bench took 55 to 80 minutes a corner, and cycles_transistors is met at tt and missed at ss and ff by one cycle each (a TDC misread, O1). |
+| R6 | The settling run took about 10 s a cycle at tt and did not end at ss and ff within 70 minutes. | Measure where the points go and cut; a whole-transistor run of at most 80 cycles, two runs where a corner measures over 30 minutes. | The loop bench prints its wall time and points. | Measured (docs/blocks/loop.md): on the 2.0 GHz machine of these runs the settling run takes 28 to 32 s a reference cycle at a 50 ps cap (points go where the TDC's rings run) and the whole top 1.3 to 2.6 minutes a cycle at 25 ps, so the two-run form stands. The settling run is 126 cycles (a +100 ps step, 85 cycles to settle at the loop's 25-cycle time constant, a 32-cycle window) and takes 67 to 76 minutes a corner; lock_transistors is met at tt, ss and ff (5.75, 7.35, 7.22 ppm; the ff figure is of the TDC as a 50 ps run simulates it, V4). In the CI run at 829b95e the cycles bench took 55 to 80 minutes a corner, and cycles_transistors is met at tt and missed at ss and ff by one cycle each (a TDC misread, O1). |
 | R7 | Model agreement against a settling run whose oscillator is the model compares the model with itself. | Compare against the whole-transistor response or name the run. | `model_agreement` at every corner. | Not built yet (model bench). |
 | R8 | Fine range 2.70 band steps at tt and 1.64 at ss against 3. | More fine reach, or finer low band steps. | DCO bench: least fine range at each corner. | Failing at ss (dco_fine_range): 3.10, 2.13, 4.03 band steps at tt, ss, ff (DCO bench, schematic), after three recorded attempts; at ss the MIM band unit is at its high corner and the gate-cap fine unit is not. |
-| R9 | CI ran 89 minutes on a slower machine and ended SIGNOFF FAIL: the benches hit their `minutes`. | Whole CI ≤ 30 minutes and each bench's `minutes` ≥ 4× its wall time, on the machine where measured. | `.ci/run` prints each bench run's wall time and the whole. | Printing built. The budgets are not met (ci_time): this session's machine is of the slower kind; a whole CI run on a clean clone at 829b95e took 107 minutes (SIGNOFF OPEN on both configurations), the loop bench 70 to 81 minutes a corner and the cycles bench 55 to 80 (its replay of the top 15 to 25 of them), starting after the DCO bench (10.6 to 13.5 minutes a corner) and the TDC bench's mismatch samples (3.0 to 3.3 minutes; its nominal corners 15 to 18). |
+| R9 | CI ran 89 minutes on a slower machine and ended SIGNOFF FAIL: the benches hit their `minutes`. | Whole CI ≤ 30 minutes and each bench's `minutes` ≥ 4× its wall time, on the machine where measured. | `.ci/run` prints each bench run's wall time and the whole. | Printing built. The budgets are not met (ci_time): on a 2.0 GHz machine of the slower kind a whole CI run on a clean clone at 829b95e took 107 minutes (SIGNOFF OPEN on both configurations), the loop bench 70 to 81 minutes a corner and the cycles bench 55 to 80 (its replay of the top 15 to 25 of them), starting after the DCO bench (10.6 to 13.5 minutes a corner) and the TDC bench's mismatch samples (3.0 to 3.3 minutes; its nominal corners 15 to 18). |
 
 ## Review of the corners
 
