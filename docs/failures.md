@@ -223,7 +223,8 @@ calls stay at 25 ps.
   are shorter than the cap, the ring periods spread from 258 to 309 ps (slow) and 238 to 305 ps
   (fast), and stages and laps no longer fitted one line. At a 10 ps cap the same deck read 3.92 ps
   and 63.3 codes a lap with every lap right; at 5 ps, 4.71 ps and 51.8. Not fixed: a loop run with
-  the TDC on transistors at ff needs the TDC decks' step control (loop_ff_step_cap; V4).
+  the TDC on transistors at ff needs the TDC decks' step control (loop_ff_step_cap; the design
+  review's V4).
 - **The clear leaves node 0 at the inverter threshold (open).** When the clear pulse ends, `force`
   falls 191 ps after it and the ring enables 175 ps after it, so the gated inverter pulls node 0
   up while `force` lets go: at tt both rings are held with node 0 at 0.88 V (slow) and 0.93 V
@@ -268,7 +269,8 @@ calls stay at 25 ps.
   ps, 16 misreads, 4.68 steps of shaping error) lies inside the bench's spread (next note); not
   run at ss and ff, in the loop benches or in CI. Seen on the way (open): on a timeout the clear
   moves the counters 0.17 to 0.84 ns after REF fall, and at ff a fast counter bit of the circuit
-  as it is fell 6.6 ns after its clock's last edge while the ring was held (not traced; V2).
+  as it is fell 6.6 ns after its clock's last edge while the ring was held (not traced; the
+  design review's V2).
 - **The TDC bench's figures move with edits that leave the rings alone (open).** With an RC added
   to the deck and connected to nothing, the tt bench read a step of 7.50 ps (6.079 without), 24
   misreads, 8.51 steps of shaping error (1.649) and 42.41 codes a lap (53.34); on a short deck the
