@@ -9,7 +9,7 @@ random-jitter figure; the jitter estimate belongs to the model bench, which is n
 
 Corners are those of the specification: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, resistors and
 capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Runs named "DCO bench",
-"loop bench" and so on are `signoff sim signoff/norsha.toml BENCH --corner C` on this 2.0 GHz
+"loop bench" and so on are `signoff sim signoff/norsha.toml BENCH --corner C` on the 2.0 GHz
 machine with other jobs running; wall times are from those runs.
 
 ## Pins

@@ -197,7 +197,7 @@ ring-conversions, and a 40 ns hold at ss, 125 °C kept the raw word. But single 
 up to 15 steps off the fitted line (some stopped one to three stages off the usual phase, cause
 not traced), the 15-conversion calibration read 5.95, 10.40 and 6.26 ps at tt, ss and ff, and the
 loop bench's settling run ran about 55 s a reference cycle at tt against 20.5 s with the TDC as it
-is. It was not taken; docs/failures.md keeps its faults.
+is. It was not taken; Design failures (TDC) keeps its result; its side faults are in git.
 
 ## Unmet, with their reason
 
@@ -219,7 +219,7 @@ is. It was not taken; docs/failures.md keeps its faults.
   (stage differences of 4 and 8 in pairs), about 9 codes each, which the next conversion takes
   back; not yet traced.
 - **Single conversions off the line.** 19 to 25 of 58 conversions a corner lie more than two
-  steps off the line, up to 9 to 17 (Figures): the late catch (docs/failures.md, TDC), open.
+  steps off the line, up to 9 to 17 (Figures): the late catch (Design failures, TDC), open.
   Three circuit attempts are recorded there and were not taken: armed stacks on both samples of
   a pair moved the race; the passed samples taken two inverters later took the large late catches
   out at tt (largest distance 16.9 to 4.6 steps, TDC bench, schematic) but gave 36 misreads
@@ -232,7 +232,7 @@ is. It was not taken; docs/failures.md keeps its faults.
 - **Bench spread.** An RC added to the bench's deck at tt and connected to nothing moved its
   step from 6.079 to 7.50 ps, its shaping error from 1.649 to 8.51 steps and its codes a lap from
   53.34 to 42.41 (schematic): at the bench's step control the figures move with the deck's other
-  time points, about 1 % on the stages and 11 % on the Vernier difference (docs/failures.md, TDC).
+  time points, about 1 % on the stages and 11 % on the Vernier difference (Design failures, TDC).
 - **Bench time.** Was 6.5 minutes a corner at tt at the 10 ps cap (84 conversions), past 16
   minutes on the 2.0 GHz machine; now 13 to 17 minutes a corner there for 83 conversions at
   truncation-error step control from zero node voltages, and about 4 minutes for a mismatch
