@@ -26,9 +26,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model" / "logic"))
 import dco_table  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from norsha.cost import cost_line  # noqa: E402
 
 T_REF_PS = 20000.0
 F_REF_MHZ = 50.0
+# the phase setpoint T0, written to SETPOINT in TDC codes: the least interval the TDC reads right
+# at every corner (0.15 ns) plus the excursions of TRACK (NORSHA architecture, section 4)
+T0_PS = 300.0
+# DIVD at D0 and r = 0, less the DIV edge: the DTC offset D0 puts it here
+DIVD_AT_D0_PS = 1000.0
 
 # ---- register map of norsha_logic (its block note); None: not in the top yet
 REG = {
@@ -51,7 +58,8 @@ LOCKED_STATES = (TRACK, LOCK)
 READS = ["STATE", "CODES", "GAIN_NOW", "TRIM_NOW", "FLAGS", "GUARD_HITS", "LOL_COUNT"]
 MONITOR_READS = READS + ["MON_EDGES", "MON_MODSUM", "MON_VALID", "MON_MEAN", "MON_SPREAD",
                          "MON_STEP_FS", "MON_MEAN_FS", "MON_SPREAD_FS"]
-LOG_FIELDS = ["cycle", "t_ps", "dt_ps", "period_ps", "band", "fine", "dtc", "sync", "en", "mod"]
+LOG_FIELDS = ["cycle", "t_ps", "dt_ps", "period_ps", "band", "fine", "dtc", "sync", "en", "mod",
+              "lead_ps"]
 
 RTL = ["rtl/mash1.sv", "rtl/dtc_ctrl.sv", "rtl/loop_filter.sv", "rtl/regs.sv", "rtl/seq.sv",
        "rtl/tdc_readout.sv", "rtl/freq_search.sv", "rtl/dtc_lms.sv", "rtl/lock_detect.sv",
@@ -212,16 +220,18 @@ def gain_word(fcw, analog):
 
 
 def start_writes(script, cycle, fcw, analog, table, cal=False, kp=0.12, ki=0.004, mu_shift=5,
-                 dtc_offset=None, gain=None, ctrl_extra=0, align_k=0):
+                 dtc_offset=None, gain=None, ctrl_extra=0, align_k=None):
     """Registers of a cold start on the search path, from cycle on; returns the next cycle."""
     lo, hi, _ = fcw_words(fcw)
     band_step = band_step_units(table, fcw)
-    offset = round((1000.0 - analog.dtc_offset_ps) / analog.dtc_step_ps) if dtc_offset is None \
-        else dtc_offset
+    offset = round((DIVD_AT_D0_PS - analog.dtc_offset_ps) / analog.dtc_step_ps) \
+        if dtc_offset is None else dtc_offset
+    if align_k is None:
+        align_k = first_modulus_k(fcw, analog, offset)
     writes = [
         ("KP", round(kp * 4096)), ("KI", round(ki * 65536)),
         ("TDC_W1", round(6 * analog.tdc_fast_ps / analog.tdc_step_ps * 256)),
-        ("SETPOINT", round(1000.0 / analog.tdc_step_ps)),
+        ("SETPOINT", round(T0_PS / analog.tdc_step_ps)),
         ("DTC_OFFSET", offset),
         ("GAIN", gain_word(fcw, analog) if gain is None else gain),
         ("CAL", (band_step << 8) | ((align_k & 7) << 4) | mu_shift),
@@ -232,6 +242,20 @@ def start_writes(script, cycle, fcw, analog, table, cal=False, kp=0.12, ki=0.004
         script.write(cycle, name, value)
         cycle += 1
     return cycle
+
+
+def first_modulus_k(fcw, analog, offset):
+    """k of the first modulus N - k after the ALIGN release, as the host works it out: the first
+    DIV edge comes on the MMD's M-th DCO edge, up to one DCO period before M*Tdco after the REF
+    rise, and its DTC code D0 + g*alpha cancels alpha's share, so its DIVD lands between
+    e - Tdco and e from T0 with e = -k*Tdco + d - T0, d the DIV delay and the DTC's delay at D0;
+    k centres it (|DIVD - T0| <= Tdco / 2). Raises ValueError outside the CAL field's -4...3."""
+    t_dco = T_REF_PS / fcw_words(fcw)[2]
+    delay = analog.d_div_ps + analog.dtc_offset_ps + offset * analog.dtc_step_ps
+    k = round((delay - T0_PS) / t_dco - 0.5)
+    if not -4 <= k <= 3:
+        raise ValueError(f"the ALIGN release needs k = {k}, outside the CAL field's -4...3")
+    return k
 
 
 def band_step_units(table, fcw):
@@ -378,6 +402,88 @@ def case_edges(runner, fcw):
     return ([f"{text}, limit {limit:.0f} ps"] if spread > limit else []), text
 
 
+def preset_codes(table, fcw):
+    """Band and fine presets for a word: the band whose fine code for the target lies nearest the
+    middle of the range, and that code."""
+    target = fcw_words(fcw)[2] * F_REF_MHZ
+    best = None
+    for b in range(len(table)):
+        fine = min(range(65), key=lambda f: abs(dco_table.frequency_mhz(table, b, f) - target))
+        if abs(dco_table.frequency_mhz(table, b, fine) - target) > 0.002 * target:
+            continue
+        if best is None or abs(fine - 32) < abs(best[1] - 32):
+            best = (b, fine)
+    if best is None:
+        raise LogError(f"no band holds {target:.1f} MHz")
+    return best
+
+
+PRESET_PHASES_PS = (0.0, 350.0, 700.0, 1050.0)
+
+
+def case_preset_path(runner, corner, fcw):
+    """V5, the product's preset path from reset: band, fine, gains and g written, T0 from the
+    SETPOINT register, run with auto clear. From four DCO start phases (a stop and a restart of
+    run each): PRESET, ALIGN, ACQUIRE, TRACK in that order with no search state, the first DIVD
+    after the ALIGN release within one Tdco of T0, TRACK within 400 cycles of the run write and
+    50 ppm within 20 us of it."""
+    table = runner.tables[corner]
+    analog = Analog()
+    band, fine = preset_codes(table, fcw)
+    word = fcw_words(fcw)[2]
+    t_dco = T_REF_PS / word
+    slot = 700
+    script = Script()
+    starts = []
+    for i, phase in enumerate(PRESET_PHASES_PS):
+        base = 1 + i * slot
+        script.write(base, "CTRL", 0)
+        script.event(f"dco_phase {base + 1} {phase:.1f}")
+        script.write(base + 2, "BAND", band)
+        script.write(base + 3, "FINE", fine)
+        cycle = start_writes(script, base + 4, fcw, analog, table)
+        # start_writes ends with a search-path CTRL write: the last line, replaced by the preset
+        # path's (run, auto clear)
+        script.lines.pop()
+        script.write(cycle - 1, "CTRL", CTRL_RUN)
+        starts.append((phase, cycle - 1))
+    script.end = 1 + len(PRESET_PHASES_PS) * slot
+    rows = runner.run(f"preset_{corner}_{word:.4f}", script, corner, analog)
+    failures, texts = [], []
+    for phase, start in starts:
+        i0 = first_index(rows, lambda r: r["cycle"] >= start + 1)
+        stop = min(len(rows), i0 + slot - 10)
+        states = []
+        for r in rows[i0:stop]:
+            if r["STATE"] is not None and (not states or states[-1] != r["STATE"]):
+                states.append(r["STATE"])
+        tag = f"phase {phase:.0f} ps"
+        if states[:4] != [PRESET, ALIGN, ACQUIRE, TRACK][:len(states[:4])] or len(states) < 4:
+            failures.append(f"{tag}: states {states}")
+            continue
+        i_rel = first_index(rows, lambda r: r["STATE"] == ALIGN and r["sync"] == 0, i0)
+        first = None
+        for r in rows[i_rel:i_rel + 3]:
+            if r["lead_ps"] >= 0:
+                first = -r["lead_ps"] - T0_PS
+                break
+            if r["dt_ps"] >= 0:
+                first = r["dt_ps"] - T0_PS
+                break
+        i_acq = first_index(rows, lambda r: r["STATE"] == ACQUIRE, i0)
+        i_trk = first_index(rows, lambda r: r["STATE"] == TRACK, i0)
+        i_ppm = settle_index(rows, word * F_REF_MHZ, 50.0, i0, stop=stop)
+        took = None if i_ppm is None else (rows[i_ppm]["t_ps"] - rows[i0]["t_ps"]) * 1e-6
+        text = (f"{tag}: first DIVD {'none' if first is None else f'{first:+.0f}'} ps from T0 "
+                f"(Tdco {t_dco:.0f}), ACQUIRE {i_trk - i_acq} cycles, 50 ppm after {took} us")
+        texts.append(text)
+        if first is None or abs(first) > t_dco:
+            failures.append(text + ": first DIVD not within one Tdco of T0")
+        if i_trk - i0 > 400 or took is None or took > 20.0:
+            failures.append(text + ": TRACK later than 400 cycles or no 50 ppm within 20 us")
+    return failures, f"{corner} FCW {word:.4f} band {band} fine {fine}: " + "; ".join(texts)
+
+
 def case_residual(runner, fcw, offset_pct):
     """L2, L4: the search leaves offset_pct (DCO drift set on entering ALIGN): 50 ppm within
     20 us, never back to BAND; at the gear shift |delta fine| <= 2 and no saturated code in the
@@ -488,7 +594,7 @@ def case_gain_search(runner, fcw, scale):
     word = fcw_words(fcw)[2]
     truth = T_REF_PS / word / analog.dtc_step_ps
     preset = round(truth * scale * 64)
-    rows = lock_run(runner, f"gain_{word:.6f}_{scale:.2f}", word, 1500, gain=preset)
+    rows = lock_run(runner, f"gain_{word:.6f}_{scale:.2f}", word, 1500, cal=True, gain=preset)
     i_track = first_index(rows, lambda r: r["STATE"] == TRACK)
     i_acq = first_index(rows, lambda r: r["STATE"] == ACQUIRE)
     if i_track is None or i_acq is None or i_acq > i_track:
@@ -510,7 +616,7 @@ def case_gain_no_room(runner):
     word = fcw_words(13 + 1 / 64)[2]
     truth = T_REF_PS / word / analog.dtc_step_ps
     preset = round(truth * 1.28 * 64)
-    rows = lock_run(runner, "gain_no_room", word, 1500, gain=preset, dtc_offset=300)
+    rows = lock_run(runner, "gain_no_room", word, 1500, cal=True, gain=preset, dtc_offset=300)
     i_track = first_index(rows, lambda r: r["STATE"] == TRACK)
     if i_track is None:
         return [f"no TRACK (state {rows[-1]['STATE']})"], ""
@@ -730,6 +836,9 @@ def all_cases(runner, full=False):
     phases = [k * 1400.0 / 8 for k in range(8)]
     cases.append(("search_ff_12.50",
                   lambda: case_search_sweep(runner, "ff", [(12.5, p) for p in phases])))
+    for corner, fcw in (("tt", 14.25), ("ss", 12.3), ("ff", 15.7)):
+        cases.append((f"preset_{corner}_{fcw:.2f}",
+                       lambda c=corner, f=fcw: case_preset_path(runner, c, f)))
     for fcw in (14.25, 14.5, 12 + 1 / 64, 13 + 1 / 64):
         cases.append((f"edges_{fcw:.4f}", lambda f=fcw: case_edges(runner, f)))
     for fcw in (12.0, 16.0):
@@ -760,7 +869,7 @@ def main(argv=None):
     parser.add_argument("--build", help="run folder (default: $SIGNOFF_DIR, else build/logic/bench)",
                         default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic" / "bench"))
     args = parser.parse_args(argv)
-    started = time.time()
+    started = time.monotonic()
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             print(f"cannot run: {tool} is not installed")
@@ -803,10 +912,11 @@ def main(argv=None):
         return 2
     for line in unknown_lines:
         print(line)
-    print(f"wall time {time.time() - started:.1f} s")
+    print(f"wall time {time.monotonic() - started:.1f} s")
     print(f"listed misses = {len(missed)}")
     print(f"failures = {len(failed)}")
     print(f"reset_unknown_bits = {unknown}")
+    print(cost_line(started))
     return 0
 
 

@@ -39,7 +39,7 @@ module norsha_logic #(
 
   // registers
   logic                 run, open_loop, hold, trim_request, keep_trim, trim_load, tdco_request;
-  logic                 capture_phase, setpoint_load, enter_track, auto_start, cal_on, fcw_load;
+  logic                 setpoint_load, auto_start, cal_on, fcw_load;
   logic                 refused;
   logic [15:0]          tdc_trim, trim_now;
   logic [4:0]           fcw_int;
@@ -57,7 +57,7 @@ module norsha_logic #(
   // sequencer
   logic [3:0] state;
   logic       mash_restart, trim_req, loop_preset, loop_enable, gain_boost, align_sync;
-  logic       search_start, search_abort, lock_arm;
+  logic       search_start, search_abort, lock_arm, acq_timeout;
 
   // lock detection and monitor
   logic        lol, locked;
@@ -91,7 +91,7 @@ module norsha_logic #(
   logic signed [15:0]        setpoint_use;
   logic                      acq_slewed;
   logic                      code_valid, saturated, unshaped, trim_busy, held, guard_hit;
-  logic                      guard_en, capture_now, track_first, code_in;
+  logic                      guard_en, code_in;
   logic                      code_in_q, code_small_q, sat_q;
   logic [15:0]               guard_hits;
 
@@ -118,7 +118,7 @@ module norsha_logic #(
     .clk(refck), .rst_n,
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .run, .open_loop, .hold, .trim_request, .tdco_request, .keep_trim, .tdc_trim, .trim_load,
-    .capture_phase, .setpoint_load, .auto_start, .cal_on, .fcw_load, .mu_shift, .align_k,
+    .setpoint_load, .auto_start, .cal_on, .fcw_load, .mu_shift, .align_k,
     .band_step, .phase_offset, .monitor_log2, .codes_per_tdco, .refused,
     .fcw_int, .fcw_frac, .dtc_gain, .dtc_offset, .kp, .ki,
     .band_preset, .fine_preset, .tdc_weights, .setpoint,
@@ -132,9 +132,8 @@ module norsha_logic #(
   // The TDC's first codes after a clear of its rings read low at a constant interval: in the
   // settling and cycles runs at tt (schematic) the second code after the clear read about ten
   // codes and the third about two below the steady reading, the first carries the clear offset.
-  // A setpoint taken from one of them puts the loop that far from where the TDC then reads, an
-  // extra phase step. So the preset path leaves ALIGN only once three codes have come since the
-  // last clear, and the code it captures is the fourth or later.
+  // So a re-trim from TRACK with keep_trim returns to TRACK only once three codes have come
+  // since the last clear.
   logic [1:0] since_clear;
   logic       tdc_settled;
   always_ff @(posedge refck or negedge rst_n) begin
@@ -155,7 +154,7 @@ module norsha_logic #(
     .state, .dco_en, .mmd_sync, .align_sync, .mash_restart, .trim_req,
     .locked, .lol,
     .search_start, .search_abort, .loop_preset, .loop_enable, .gain_boost, .lock_arm,
-    .enter_track
+    .timeout(acq_timeout)
   );
 
   assign searching = (state == 4'd3) || (state == 4'd4);   // BAND, FINE
@@ -220,30 +219,18 @@ module norsha_logic #(
     .code(dtc_code)
   );
 
-  // The loop holds DIVD one setpoint after REFCK (about 1 ns, inside the TDC's linear range),
-  // not on it: the trimmed code reads the true interval, and an interval near zero would turn
-  // into early conversions. PHASE_OFFSET adds to the setpoint (an injected phase step).
-  // With capture_phase the preset path takes the code of its first cycle in TRACK as its
-  // setpoint (that cycle's error is then zero), so a start from preset codes begins with no
-  // phase step, whatever the MMD's sync latency.
-  always_ff @(negedge refck or negedge rst_n) begin
-    if (!rst_n)
-      track_first <= 1'b0;
-    else
-      track_first <= enter_track;
-  end
-
-  assign capture_now  = track_first && capture_phase && code_valid;
-  assign setpoint_use = capture_now ? 16'(tdc_code) : setpoint_now;
-
+  // The loop holds DIVD one setpoint T0 after REFCK, not on it: the trimmed code reads the true
+  // interval, and an interval near zero would turn into early conversions. T0 is the SETPOINT
+  // register alone, about 0.3 ns in codes (the least interval the TDC reads right at every
+  // corner, 0.15 ns, plus the excursions of TRACK, under half a lap); it is never a captured
+  // phase. PHASE_OFFSET adds to it (an injected phase step).
   always_ff @(posedge refck or negedge rst_n) begin
     if (!rst_n)
       setpoint_now <= '0;
     else if (setpoint_load)
       setpoint_now <= setpoint;
-    else if (capture_now)
-      setpoint_now <= setpoint_use;
   end
+  assign setpoint_use = setpoint_now;
 
   // ACQUIRE (search path) starts from where the first DIVD lands, not from T0. The MMD's first DIV
   // edge after the release comes on its M-th DCO edge, and the first DCO edge after the REF rise
@@ -267,20 +254,25 @@ module norsha_logic #(
 
   assign offset_code = (state == 4'd5) ? (ERROR_W+2)'(tdc_code) - acq_ref
                        : (ERROR_W+2)'(tdc_code) - (ERROR_W+2)'(setpoint_use)
-                         - (capture_now ? (ERROR_W+2)'(0) : (ERROR_W+2)'(phase_offset));
+                         - (ERROR_W+2)'(phase_offset);
   // In ACQUIRE a saturated code (DIVD outside the TDC's window, from its floor to about 3 ns)
   // enters as +-E_SAT with the sign of the side on which DIVD left the window: the last
   // unsaturated code below T0 means early. A fast DCO walks DIVD past the floor, and on it
   // goes until the conversions time out and read late (+max): taken by its own sign that
   // timeout pushed the fine code the wrong way, to the other rail, and the cycles slipped (L2 of
   // the design review). Kept by side, the loop acts like a phase-frequency detector: it pushes
-  // one way until DIVD re-enters the window from the side it left. Before any unsaturated code
-  // the side is the code's own (early: -max).
+  // one way until DIVD re-enters the window from the side it left. An early conversion (-max:
+  // DIVD still high at the REF rise, so it came at most a DIV pulse before it) is early whatever
+  // came before, and sets the side: with T0 at 0.3 ns a step of the DTC codes (a trial g of the
+  // gain search, a residual) takes DIVD from just above T0 to before REF in one cycle, and
+  // the side of the last unsaturated code, late, drove the fine code to the rail that sent it
+  // further early (logic bench, gain search from 28 % high at 13 + 1/64, model). Before any
+  // unsaturated code a timeout (+max) is late.
   assign acq_sat_code = state == 4'd5 && saturated && code_valid;
   always_comb begin
     if (acq_sat_code)
-      phase_error = (acq_captured ? acq_late : !tdc_code[ERROR_W-1]) ? ERROR_W'(E_SAT)
-                                                                     : -ERROR_W'(E_SAT);
+      phase_error = (!tdc_code[ERROR_W-1] && (!acq_captured || acq_late)) ? ERROR_W'(E_SAT)
+                                                                           : -ERROR_W'(E_SAT);
     else if (offset_code > (ERROR_W+2)'(2 ** (ERROR_W - 1) - 1))
       phase_error = ERROR_W'(2 ** (ERROR_W - 1) - 1);
     else if (offset_code < -(ERROR_W+2)'(2 ** (ERROR_W - 1) - 1))
@@ -306,6 +298,8 @@ module norsha_logic #(
                      : (acq_gap < -ACQ_SLEW) ? acq_point - ACQ_SLEW : acq_goal;
       if (code_valid && !saturated)
         acq_late <= 16'(tdc_code) >= setpoint_now;
+      else if (code_valid && tdc_code[ERROR_W-1])
+        acq_late <= 1'b0;
     end
   end
 
@@ -322,7 +316,10 @@ module norsha_logic #(
   assign near_setpoint = ({error_size, 9'd0} <= (ERROR_W+9)'(tdc_weights[31:16]));
   assign guard_en = (state == 4'd5 && acquire_armed && gs_done)
                     || ((state == 4'd7 || state == 4'd8) && !tdco_busy);
-  assign code_in  = code_valid && !held;
+  // In ACQUIRE a saturated code enters by its side (above) though the guard holds it: held out,
+  // it froze the filter while DIVD walked further off (logic bench, FCW 16.0 with a -0.86 %
+  // residual and T0 at 0.3 ns: the phase slipped until the 8 us timeout, model)
+  assign code_in  = code_valid && (!held || acq_sat_code);
 
   always_ff @(posedge refck or negedge rst_n) begin
     if (!rst_n)
@@ -440,7 +437,7 @@ module norsha_logic #(
   assign gs_sum_next   = {1'b0, residue_lead} + {1'b0, fcw_frac};
   assign gs_carry_next = !mash_restart && gs_sum_next[20];
   assign gs_mod_next   = fcw_int + {4'd0, gs_carry_next};
-  assign gs_force_run  = gs_run && gs_force_word;
+  assign gs_force_run  = gs_run && gs_force_word && cal_on;
   assign gs_hi_slot    = (gs_w >= 5'd7 && gs_w < 5'd9) || (gs_w >= 5'd11 && gs_w < 5'd13)
                          || (gs_w >= 5'd15 && gs_w < 5'd17);   // - 1 due, or the DTC's + g held
   assign gs_dn_slot    = gs_force_run && gs_hi_slot;
@@ -490,7 +487,8 @@ module norsha_logic #(
         gs_step <= dtc_gain >> 2;
         gs_acc  <= '0;
       end else if (gs_run) begin
-        if (!gs_word_ok && !gs_force_word) begin
+        // without cal_on g stays at the host's GAIN preset: no search
+        if (!cal_on || (!gs_word_ok && !gs_force_word)) begin
           gs_done <= 1'b1;
         end else begin
           if (gs_w == 5'd0) gs_load <= 1'b1;

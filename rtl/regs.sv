@@ -23,7 +23,6 @@ module regs #(
   output logic                 trim_request,
   output logic                 tdco_request,
   output logic                 keep_trim,
-  output logic                 capture_phase,
   output logic                 auto_start,
   output logic                 cal_on,
   output logic                 fcw_load,
@@ -106,7 +105,6 @@ module regs #(
       trim_request  <= 1'b0;
       tdco_request  <= 1'b0;
       keep_trim     <= 1'b0;
-      capture_phase <= 1'b0;
       setpoint_load <= 1'b0;
       tdc_trim      <= '0;
       trim_load     <= 1'b0;
@@ -149,7 +147,6 @@ module regs #(
             hold         <= wdata[2];
             trim_request <= wdata[3];
             keep_trim    <= wdata[4];
-            capture_phase <= wdata[5];
             auto_start   <= wdata[6];
             cal_on       <= wdata[7];
             monitor_log2 <= wdata[11:8];
@@ -202,7 +199,7 @@ module regs #(
 
   always_comb begin
     case (addr)
-      ADDR_CTRL:       rdata = {4'd0, monitor_log2, cal_on, auto_start, capture_phase, keep_trim,
+      ADDR_CTRL:       rdata = {4'd0, monitor_log2, cal_on, auto_start, 1'b0, keep_trim,
                                 1'b0, hold, open_loop, run};
       ADDR_FCW_LO:     rdata = fcw_lo_shadow;
       ADDR_FCW_HI:     rdata = {7'd0, fcw_hi_shadow};

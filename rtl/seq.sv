@@ -1,18 +1,19 @@
 `timescale 1ns / 1ps
 
-// Start-up sequencer (NORSHA architecture, section 4). Two ways to lock:
-//   search (auto set):  PRESET -> BIAS (1 us) -> BAND -> FINE -> ALIGN -> ACQUIRE -> TRACK
-//   preset (auto clear): PRESET -> ALIGN -> TRACK, from the band, fine, gain, trim and setpoint
-//                        the host wrote (the transistor benches start near lock that way)
-// Clearing run returns to PRESET from any state. In ALIGN the MMD is restarted by sync on a REF
-// rise with a first modulus N - k, and the TDC zero trim runs unless keep_trim; with keep_trim
-// two cycles pass for the first DIV edge, and TRACK (whose first code can be the setpoint) waits
-// for three TDC codes after the last clear of the rings. ACQUIRE runs the filter at four times its gains,
-// shifts to TRACK after |e| <= 2 codes for 8 valid codes in a row, and goes back to BAND after
-// 8 us (400 cycles). Writing the trim bit in TRACK runs a new zero trim in ALIGN with the filter
-// held. TRACK goes to LOCK when lock_detect has seen a clean window, back to TRACK when that
-// drops; a loss of lock sends the search path back to BAND (the preset path stays, and the
-// host sees the LOL count).
+// Start-up sequencer (NORSHA architecture, section 4). Two ways to lock, both from reset:
+//   search (auto set):   RESET -> BIAS (1 us) -> BAND -> FINE -> ALIGN -> ACQUIRE -> TRACK
+//   preset (auto clear): RESET -> ALIGN -> ACQUIRE -> TRACK, from the band, fine, gains and g
+//                        the host wrote
+// RESET goes to PRESET instead while run is clear, and PRESET waits there for run; clearing run
+// returns to PRESET from any state. In ALIGN the MMD is held in sync while the TDC zero trim
+// runs (or no cycle with keep_trim), then released on a REF rise with a first modulus N - k, and
+// ACQUIRE starts at the fall after the first DIV edge; its phase setpoint is the SETPOINT
+// register. ACQUIRE runs the filter at four times its gains, shifts to TRACK after |e| <= 2 codes
+// for 8 valid codes in a row, and goes back to BAND after 8 us (400 cycles), a timeout that
+// counts as a loss of lock (timeout). Writing the trim bit in TRACK runs a new zero trim in ALIGN
+// with the filter held and the MMD running. TRACK goes to LOCK when lock_detect has seen a clean
+// window, back to TRACK when that drops; a loss of lock sends the search path back to BAND (the
+// preset path stays, and the host sees the LOL count).
 module seq (
   input  logic       clk,
   input  logic       rst_n,
@@ -41,7 +42,7 @@ module seq (
   output logic       loop_enable,
   output logic       gain_boost,
   output logic       lock_arm,
-  output logic       enter_track
+  output logic       timeout         // ACQUIRE's 8 us ran out at this fall
 );
 
   typedef enum logic [3:0] {
@@ -61,7 +62,7 @@ module seq (
   localparam int SMALL_RUN = 8;
 
   state_t     current;
-  logic       trim_seen, searched, hold_sync, released, trim_ready;
+  logic       trim_seen, restart, hold_sync, released, trim_ready;
   logic [1:0] settle;
   logic [8:0] timer;
   logic [3:0] small_run;
@@ -76,21 +77,20 @@ module seq (
   assign gain_boost   = (current == ACQUIRE);
   assign lock_arm     = (current == TRACK) || (current == LOCK);
   assign search_abort = !run;
-  // preset path: released before ALIGN, then the trim (or two cycles with keep_trim);
-  // search path: the trim while the MMD is held, then the release, then ACQUIRE at the fall
-  // after the first DIV edge
+  // restart (both paths): the trim while the MMD is held, then the release, then ACQUIRE at the
+  // fall after the first DIV edge; re-trim from TRACK: the trim with the MMD running (or two
+  // cycles with keep_trim, then three TDC codes since the last clear), then TRACK
   assign trim_ready   = keep_trim ? 1'b1 : trim_seen && !trim_busy;
   assign align_done   = (current == ALIGN) && run && !hold_sync && released
-                        && (searched ? 1'b1 : (keep_trim ? settle != 2'd0 && tdc_settled
-                                                          : trim_ready));
-  assign enter_track  = align_done && !searched;
+                        && (restart ? 1'b1 : (keep_trim ? settle != 2'd0 && tdc_settled
+                                                         : trim_ready));
   assign small_enough = small_run == 4'(SMALL_RUN);
+  assign timeout      = current == ACQUIRE && !small_enough
+                        && timer == 9'(ACQUIRE_CYCLES - 1) && run;
 
-  // sync: the search's while it runs; else high while parked and for the first cycle of a
-  // searched ALIGN, through its zero trim (the MMD has run free since the search; the zero
-  // mode needs no DIV edge), then released on a REF rise
-  assign seq_sync = !((current == PRESET && run && !auto_start)
-                      || (current == ALIGN && !hold_sync)
+  // sync: the search's while it runs; else high while parked and through ALIGN's zero trim (the
+  // zero mode needs no DIV edge), then released on a REF rise
+  assign seq_sync = !((current == ALIGN && !hold_sync)
                       || current == ACQUIRE || current == TRACK || current == LOCK);
 
   // the search's sync is a rising-edge flop of its own and is low outside a search; the
@@ -106,7 +106,7 @@ module seq (
 
   // N - k on the mod pins from the fall before the sync release to the fall after it, so the
   // MMD takes it whatever its delay from the rise
-  assign align_sync = (current == PRESET && run && !auto_start) || (current == ALIGN && !released);
+  assign align_sync = current == ALIGN && !released;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -114,7 +114,7 @@ module seq (
       trim_req     <= 1'b0;
       trim_seen    <= 1'b0;
       settle       <= 2'd0;
-      searched     <= 1'b0;
+      restart      <= 1'b0;
       hold_sync    <= 1'b0;
       released      <= 1'b0;
       timer        <= '0;
@@ -129,21 +129,21 @@ module seq (
         current <= PRESET;
       end else begin
         case (current)
-          RESET: current <= PRESET;
-
-          PRESET:
+          // run and auto may be preloaded: RESET leads straight into the path they choose
+          RESET, PRESET:
             if (run && auto_start) begin
               current <= BIAS;
               timer   <= '0;
-            end else if (run && !mmd_sync) begin
+            end else if (run) begin
               current   <= ALIGN;
-              searched  <= 1'b0;
-              hold_sync <= 1'b0;
-              released  <= 1'b1;
+              restart   <= 1'b1;
+              hold_sync <= 1'b1;        // sync through the trim, then the release
+              released  <= 1'b0;
               trim_req  <= !keep_trim;
               trim_seen <= 1'b0;
               settle    <= 2'd0;
-            end
+            end else
+              current <= PRESET;
 
           BIAS:
             if (timer == 9'(BIAS_CYCLES - 1)) begin
@@ -154,7 +154,7 @@ module seq (
           BAND, FINE:
             if (search_done) begin
               current   <= ALIGN;
-              searched  <= 1'b1;
+              restart   <= 1'b1;
               hold_sync <= 1'b1;        // sync through the trim, then the release
               released  <= 1'b0;
               trim_req  <= !keep_trim;
@@ -182,7 +182,7 @@ module seq (
                 settle <= settle + 2'd1;
             end
             if (align_done) begin
-              if (searched)
+              if (restart)
                 current <= ACQUIRE;
               else
                 current <= TRACK;
@@ -196,7 +196,7 @@ module seq (
               small_run <= code_small ? (small_enough ? small_run : small_run + 4'd1) : 4'd0;
             if (small_enough)
               current <= TRACK;
-            else if (timer == 9'(ACQUIRE_CYCLES - 1)) begin
+            else if (timeout) begin
               current      <= BAND;
               search_start <= 1'b1;
               timer        <= '0;
@@ -210,7 +210,7 @@ module seq (
               timer        <= '0;
             end else if (trim_request) begin
               current   <= ALIGN;
-              searched  <= 1'b0;
+              restart   <= 1'b0;
               hold_sync <= 1'b0;
               released  <= 1'b1;
               trim_req  <= 1'b1;

@@ -23,7 +23,7 @@ def write_log(path, rows):
     """rows: (dt_ps, period_ps, state, flags), one a cycle from cycle 1."""
     lines = []
     for k, (dt, period, state, flags) in enumerate(rows, 1):
-        lines.append(f"{k} {k * 20000.0 - 10000.0:.1f} {dt:.3f} {period:.4f} 180 30 150 0 1 14 "
+        lines.append(f"{k} {k * 20000.0 - 10000.0:.1f} {dt:.3f} {period:.4f} 180 30 150 0 1 14 -1.000 "
                      f"{state} {flags}")
     path.write_text("\n".join(lines) + "\n")
 
@@ -264,3 +264,22 @@ def test_monitor_window_negative_mean_and_missing_edges():
 def test_last_close_none_when_nothing_changed():
     rows = monitor_rows(100, 1000, 64, 915, 0)
     assert logic.last_close(rows, 100) is None
+
+
+# ---- first modulus of the ALIGN release
+
+def test_first_modulus_k_centres_the_first_divd():
+    analog = logic.Analog()
+    # DIV path 150 + DTC 250 + 150 codes of 5 ps = 1150 ps against T0 300 ps at 14.25
+    # (Tdco 1403.5 ps): 850 / 1403.5 - 0.5 = 0.106, k = 0
+    assert logic.first_modulus_k(14.25, analog, 150) == 0
+    # D0 400: 2400 ps, 2100 / 1403.5 - 0.5 = 0.996, k = 1; one DCO period more, k = 2
+    assert logic.first_modulus_k(14.25, analog, 400) == 1
+    assert logic.first_modulus_k(14.25, analog, 400 + round(1403.5 / 5)) == 2
+    # the sign: a delay under T0 asks for a longer first cycle (k < 0)
+    assert logic.first_modulus_k(14.25, logic.Analog(d_div_ps=0.0, dtc_offset_ps=0.0), 0) == -1
+
+
+def test_first_modulus_k_outside_the_field_fails():
+    with pytest.raises(ValueError):
+        logic.first_modulus_k(12.0, logic.Analog(), 1023 * 8)

@@ -112,7 +112,7 @@ module norsha_cosim #(
     end
     $fclose(handle);
     log_handle = $fopen(LOG_FILE, "w");
-    $fdisplay(log_handle, "cycle time_ps state code valid saturated fine integrator band modulus dtc gain trim_busy trim held guard_hits");
+    $fdisplay(log_handle, "cycle time_ps state code valid saturated fine integrator band modulus dtc gain trim_busy trim held guard_hits tdc_code setpoint");
   end
 
   function blank_or_comment(input [8*256-1:0] text);
@@ -159,7 +159,6 @@ module norsha_cosim #(
           u_logic.u_regs.open_loop = value[1];
           u_logic.u_regs.hold = value[2];
           u_logic.u_regs.keep_trim = value[4];
-          u_logic.u_regs.capture_phase = value[5];
           u_logic.u_regs.auto_start = value[6];
           u_logic.u_regs.cal_on = value[7];
           u_logic.u_regs.monitor_log2 = value[11:8];
@@ -233,7 +232,9 @@ module norsha_cosim #(
   // REF edge n worked out in the low half, whether it entered the filter (valid), saturated,
   // the fine code and integrator that rise n+1 loads, the band, the modulus and DTC code
   // launched at fall n, the gain, trim_busy, the trim, whether the guard held the code out
-  // (held) and the guard's count of hits so far. No delay inside Verilog: a delayed event can
+  // (held), the guard's count of hits so far, the trimmed TDC code of REF edge n (tdc_code: the
+  // interval REF to DIVD in codes, +-2047 when saturated) and the setpoint that `code` is taken
+  // against (ACQUIRE's working setpoint, else T0 plus PHASE_OFFSET). No delay inside Verilog: a delayed event can
   // fall inside an analog step that ngspice later rejects, which the d_cosim shim reports as a
   // time reversal.
   real    logged_time;
@@ -250,12 +251,14 @@ module norsha_cosim #(
   always @(posedge refck)
     if (logged_pending) begin
       logged_pending = 1'b0;
-      $fdisplay(log_handle, "%0d %0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+      $fdisplay(log_handle, "%0d %0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                 cycle, logged_time, u_logic.state, u_logic.phase_error,
                 u_logic.code_valid && !u_logic.held, u_logic.saturated,
                 u_logic.fine_d, u_logic.integrator_d, u_logic.band, u_logic.modulus,
                 u_logic.dtc_code, u_logic.dtc_g, u_logic.trim_busy, $signed(u_logic.trim_now),
-                u_logic.held, u_logic.guard_hits + u_logic.guard_hit);
+                u_logic.held, u_logic.guard_hits + u_logic.guard_hit, u_logic.tdc_code,
+                (u_logic.state == 4'd5) ? u_logic.acq_ref
+                                        : u_logic.setpoint_now + u_logic.phase_offset);
       $fflush(log_handle);
     end
 

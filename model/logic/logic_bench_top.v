@@ -18,10 +18,12 @@
 //   ref_stop CYCLE CYCLES      REF held low from that fall for CYCLES reference periods
 //   end CYCLE                  stop at that fall
 // Any other line stops the run with an error. The log LOG has one line a REF fall:
-//   cycle t_ps dt_ps period_ps band fine dtc sync en mod status...
+//   cycle t_ps dt_ps period_ps band fine dtc sync en mod lead_ps status...
 // dt_ps is the time from the last REF rise to the first DIVD rise after it, or -1 when no DIVD
 // rose since that REF rise; period_ps is the DCO period in use; mod is the modulus on the pins
-// (12 + mmd_mod); status are the registers of the read line, decimal, as read at the fall.
+// (12 + mmd_mod); lead_ps is how long before that REF rise the last DIVD rise came, when it came
+// after the fall before the rise (an early DIVD), else -1; status are the registers of the read
+// line, decimal, as read at the fall.
 module logic_bench_top #(
   parameter SCRIPT = "case.txt",
   parameter LOG = "case.log",
@@ -184,13 +186,17 @@ module logic_bench_top #(
   real drift_now = 0.0, drift_slope = 0.0;
 
   // ---- edges
-  real t_ref_rise = 0.0, t_divd = -1.0;
+  real t_ref_rise = 0.0, t_divd = -1.0, t_ref_fall = 0.0, t_last_divd = -1.0, t_lead = -1.0;
   always @(posedge refck) begin
     t_ref_rise = $realtime;
     t_divd = -1.0;
+    t_lead = (t_last_divd > t_ref_fall) ? t_ref_rise - t_last_divd : -1.0;
   end
-  always @(posedge divd)
+  always @(negedge refck) t_ref_fall <= $realtime;
+  always @(posedge divd) begin
+    t_last_divd = $realtime;
     if (t_divd < 0.0) t_divd = $realtime - t_ref_rise;
+  end
 
   // ---- host: writes set up at the rise for the next fall
   integer next_cmd_write, next_event;
@@ -230,7 +236,8 @@ module logic_bench_top #(
         $fwrite(log_handle, "%0d %0.1f %0.3f %0.4f %0d", cycle, $realtime,
                 (t_divd < 0.0) ? -1.0 : t_divd, u_dco.period, band);
         ones = u_dco.ones;
-        $fwrite(log_handle, " %0d %0d %0d %0d %0d", ones, dtc_code, mmd_sync, dco_en, 12 + mmd_mod);
+        $fwrite(log_handle, " %0d %0d %0d %0d %0d %0.3f", ones, dtc_code, mmd_sync, dco_en, 12 + mmd_mod,
+                t_lead);
         for (j = 0; j < read_count; j = j + 1) begin
           reg_addr = read_addr[j];
           #0;
@@ -244,7 +251,8 @@ module logic_bench_top #(
         $fwrite(log_handle, "%0d %0.1f %0.3f %0.4f %0d", cycle, $realtime,
                 (t_divd < 0.0) ? -1.0 : t_divd, u_dco.period, band);
         ones = u_dco.ones;
-        $fwrite(log_handle, " %0d %0d %0d %0d %0d", ones, dtc_code, mmd_sync, dco_en, 12 + mmd_mod);
+        $fwrite(log_handle, " %0d %0d %0d %0d %0d %0.3f", ones, dtc_code, mmd_sync, dco_en, 12 + mmd_mod,
+                t_lead);
         for (j = 0; j < read_count; j = j + 1) $fwrite(log_handle, " -");
         $fwrite(log_handle, "\n");
       end

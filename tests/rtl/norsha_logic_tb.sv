@@ -7,8 +7,9 @@
 //   search path (CTRL auto): must reach TRACK by cycle 800 (16 us; the specification asks for
 //     50 ppm within 20 us of a cold start) without going back to BAND, with no guard hit, and
 //     hold |e| <= 3 codes over the last 200 cycles with a mean within 1 code;
-//   preset path: band and fine written, zero trim, capture of the phase: TRACK by cycle 40 and
-//     the same error limits.
+//   preset path: every register preloaded as reset is released (as the transistor decks do),
+//     run with auto clear: RESET, ALIGN (zero trim, release with N - k), ACQUIRE and TRACK in
+//     that order with no other state, TRACK by cycle 150, and the same error limits.
 // A long case at FCW 14.3 (9000 cycles) must reach LOCK (a clean 2^13-cycle window of
 // lock_detect) with no loss of lock; then the measurement of codes per DCO period (CTRL bit 12)
 // must give Tdco / 6.2 ps within 1 %, and the monitor, over 2^8 cycles on that scale, must read
@@ -20,7 +21,7 @@
 // 200 cycles after each hop, the peak after the second hop be smaller than after the first (B
 // refined in between), and B end within 15 % of the band step measured on the table.
 // Cases with the DTC gain preset 10 % and 20 % low and 28 % high need the gain search of
-// ACQUIRE: without it |e| swings with the residue (+-11 codes at 10 %), ACQUIRE never shifts to
+// ACQUIRE (CTRL cal_on set): without it |e| swings with the residue (+-11 codes at 10 %), ACQUIRE never shifts to
 // TRACK and times out to BAND; they also check the gain found, within 1 % of Tdco / 5 ps.
 module norsha_logic_tb;
 
@@ -177,7 +178,8 @@ module norsha_logic_tb;
   task automatic run_case(input string name, input real fcw, input real start_ps, input bit auto,
                           input real g_scale, input int band_preset, input int fine_preset,
                           input bit expect_miss);
-    int n, frac, cyc, prev_state;
+    int n, frac, cyc, prev_state, n_states;
+    int states [0:3];
     real kp, ki, g;
     bit ok;
     rst_n = 1'b0;
@@ -189,6 +191,22 @@ module norsha_logic_tb;
     kp = 0.09 * fcw * 50e6 * STEP_PS * 1e-12 / (185e3 * 20e-9);
     ki = kp * 0.09 / (4 * 0.64);
     g = 1e12 / (fcw * 50e6) / 5.0 * g_scale;
+    if (!auto) begin
+      // preloaded at the release, as norsha_cosim does for the transistor decks
+      u.u_regs.kp = 16'(int'(kp * 4096 + 0.5));
+      u.u_regs.ki = 16'(int'(ki * 65536 + 0.5));
+      u.u_regs.dtc_offset = 10'd150;
+      u.u_regs.dtc_gain = 16'(int'(g * 64 + 0.5));
+      u.u_regs.fcw_int = 5'(n);
+      u.u_regs.fcw_frac = 20'(frac);
+      u.u_regs.tdc_weights[31:16] = 16'(int'(6 * 53.9 / STEP_PS * 256 + 0.5));
+      u.u_regs.setpoint = 16'(int'(1000 / STEP_PS + 0.5));
+      u.u_regs.band_preset = 8'(band_preset);
+      u.u_regs.fine_preset = 7'(fine_preset);
+      u.u_regs.run = 1'b1;
+      @(negedge refck);
+      u.setpoint_now = 16'(int'(1000 / STEP_PS + 0.5));
+    end else begin
     wr(5'h05, int'(kp * 4096 + 0.5));
     wr(5'h06, int'(ki * 65536 + 0.5));
     wr(5'h04, 150);
@@ -197,11 +215,9 @@ module norsha_logic_tb;
     wr(5'h02, (n << 4) | (frac >> 16));
     wr(5'h0a, int'(6 * 53.9 / STEP_PS * 256 + 0.5));
     wr(5'h0c, int'(1000 / STEP_PS + 0.5));
-    if (!auto) begin
-      wr(5'h07, band_preset);
-      wr(5'h08, fine_preset);
+    // run, auto, and cal_on for the gain search where the preset is off
+    wr(5'h00, g_scale != 1.0 ? 16'h00c1 : 16'h0041);
     end
-    wr(5'h00, auto ? 16'h0041 : 16'h0021);
     if (u.refused || u.fcw_int != 5'(n) || u.fcw_frac != 20'(frac)) begin
       $display("FAIL %s: a register write was refused or the word in use is wrong", name);
       failures++;
@@ -212,9 +228,14 @@ module norsha_logic_tb;
     sum = 0;
     taken = 0;
     prev_state = -1;
+    n_states = 0;
     for (cyc = 0; cyc < CYCLES; cyc++) begin
       @(posedge refck);
       #1;
+      if (u.state != prev_state && n_states < 4) begin
+        states[n_states] = u.state;
+        n_states++;
+      end
       if (u.state == 4'd7 && track_at < 0) track_at = cyc;
       if (u.state == 4'd3 && prev_state == 4'd5) band_again++;
       prev_state = u.state;
@@ -225,7 +246,8 @@ module norsha_logic_tb;
         taken++;
       end
     end
-    ok = track_at >= 0 && track_at <= (auto ? 800 : 40) && band_again == 0
+    ok = track_at >= 0 && track_at <= (auto ? 800 : 150) && band_again == 0
+         && (auto || (n_states >= 3 && states[0] == 6 && states[1] == 5 && states[2] == 7))
          && u.guard_hits == 0 && worst <= 3 && sum <= taken && -sum <= taken
          && $abs(u.dtc_g / 64.0 - g / g_scale) <= 0.01 * g / g_scale;
     $display("%s: fcw %.4f start %.0f ps: TRACK at cycle %0d, back to BAND %0d, band %0d fine %0d, guard hits %0d, last 200 |e| <= %0d, mean %.2f, g %.2f (Tdco / 5 ps %.2f, preset %.2f)",

@@ -155,25 +155,31 @@ edge carried (μ = 2^−mu_shift); GAIN_NOW reads it, FLAGS shows it running and
 
 | state | code | what happens |
 |---|---|---|
-| RESET | 0 | one cycle after reset; DCO off |
+| RESET | 0 | one cycle after reset; DCO off; to BIAS (`run` and `auto`), ALIGN (`run`) or PRESET |
 | PRESET | 1 | DCO on, codes at their presets, MMD held in sync; waits for `run` |
 | BIAS | 2 | search path: 50 cycles (1 µs) for the bias |
 | BAND | 3 | `freq_search` finds the band, fine parked at 20 |
 | FINE | 4 | `freq_search` finds the fine code |
-| ACQUIRE | 5 | search path: loop closed at 4× gains from a working setpoint slewed to T0; saturated codes by side; band steps at a rail; gain search (below); to TRACK after 8 codes in a row with \|e\| ≤ 2 once the search is done, to BAND after 400 cycles (8 µs) |
-| ALIGN | 6 | MMD restart and TDC zero trim (below) |
+| ACQUIRE | 5 | both paths: loop closed at 4× gains from a working setpoint slewed to T0; saturated codes by side; band steps at a rail; gain search with `cal_on` (below); to TRACK after 8 codes in a row with \|e\| ≤ 2 once the search is done, to BAND after 400 cycles (8 µs) |
+| ALIGN | 6 | TDC zero trim with the MMD held, then its release with the first modulus N − k (below) |
 | TRACK | 7 | loop closed at the register gains; DTC gain LMS with `cal_on`; band re-centring |
 | LOCK | 8 | TRACK with lock_detect's clean window seen; back to TRACK when it drops |
 
-Two ways to lock. The search path (CTRL `auto` set): PRESET → BIAS → BAND → FINE → ALIGN →
-ACQUIRE → TRACK; in its ALIGN the MMD stays in sync while the zero trim runs (zero mode takes
-STOP from START and needs no DIV edge), then sync is released on a REF rise with the first
-modulus N − k on the pins, and ACQUIRE starts at the fall after the first DIV edge. The preset path
-(`auto` clear), which the transistor benches use to start near lock: PRESET → ALIGN → TRACK, from
-the band, fine code, gain, trim and setpoint the host wrote; sync is released in PRESET with
-N − k on the pins, then the zero trim (or two cycles with keep_trim) runs in ALIGN, as before.
-Clearing `run` returns to PRESET from any state. Writing the `trim` bit in TRACK runs a new zero
-trim in ALIGN with the filter held. `lock_detect` is armed in TRACK and LOCK: LOCK follows its
+Two ways to lock, both through ALIGN and ACQUIRE. The search path (CTRL `auto` set): RESET →
+BIAS → BAND → FINE → ALIGN → ACQUIRE → TRACK. The preset path (`auto` clear), the product's start
+from presets that the transistor benches use: RESET → ALIGN → ACQUIRE → TRACK, from the band,
+fine code, gains and g the host wrote (preloaded with `run` as reset is released; a `run` written
+later leaves RESET for PRESET, and PRESET → ALIGN → ACQUIRE → TRACK follows the write). In ALIGN
+the MMD stays in sync while the zero trim runs (zero mode takes STOP from START and needs no DIV
+edge; with keep_trim no trim and no cycle), then sync is released on a REF rise with the first
+modulus N − k on the pins, and ACQUIRE starts at the fall after the first DIV edge. The phase
+setpoint T0 is the SETPOINT register alone (about 0.3 ns in codes: 0.15 ns, the least interval
+the TDC reads right at every corner, plus the excursions of TRACK; under half a lap), never a
+captured phase: CTRL bit 5, which took the first TRACK code of the old preset path (PRESET →
+ALIGN → TRACK) as the setpoint, is gone and reads 0. Clearing `run` returns to PRESET from any
+state. Writing the `trim` bit in TRACK runs a new zero trim in ALIGN with the filter held and
+the MMD running, and returns to TRACK (with keep_trim after two cycles and three TDC codes since
+the last clear of the rings). `lock_detect` is armed in TRACK and LOCK: LOCK follows its
 first whole 2^13-cycle window (fixed, independent of the monitor's) that counted exactly one DIV
 edge a cycle with no saturated code; loss of lock is 32 saturated codes running, a window's DIV
 count off by more than 200 ppm (2 edges), or the band at a rail with the fine code saturated for
@@ -275,10 +281,14 @@ the same model), and the top bench reads 225.25. The result reads at 0x17 (Q8.8,
 600 MHz overflows it) and sets the monitor's fs scale in place of the CODES_PER_TDCO register.
 D0 + g must stay within the DTC's 1023 codes.
 
-k is the signed 3-bit field of CAL (−4…3), 0 after reset. The MMD's first DIV edge after the
-release comes on its M-th DCO edge, up to one DCO period before M·Tdco, so the first DIVD lands up
-to one DCO period early of D0's position; k = −1 puts it late instead. Measuring k, g, codes per lap
-and codes per DCO period in ALIGN is not built yet: k and g come from the registers.
+k is the signed 3-bit field of CAL (−4…3), 0 after reset, written by the host. The MMD's first
+DIV edge after the release comes on its M-th DCO edge (M = N − k), up to one DCO period before
+M·Tdco after the REF rise. Its DTC code is D0 + g·α (the MASH parks with r = α for it), which
+takes α·g, the first edge's share of the fractional word, so k does not depend on α: the first
+DIVD lands between e − Tdco and e from T0, with e = −k·Tdco + d − T0 and d the DIV path plus the
+DTC's delay at D0. The host centres it, k = round((d − T0)/Tdco − ½), so |DIVD − T0| ≤ Tdco/2 with
+d right and within one Tdco for an error in d under Tdco/2. Measuring k, g, codes per lap and
+codes per DCO period in ALIGN is not built yet: k and g come from the registers.
 
 ## Register map
 
@@ -286,7 +296,7 @@ All registers are 16 bits wide; writes are sampled at REF fall.
 
 | addr | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0x00 | CTRL | 0 run, 1 open_loop, 2 hold, 3 trim, 4 keep_trim, 5 capture_phase, 6 auto, 7 cal_on, 11:8 monitor window, 12 measure codes per DCO period | 0 (window 6) | trim and bit 12 are one-cycle requests and read back 0; keep_trim skips the zero trim in ALIGN and keeps the trim loaded through TDC_TRIM; capture_phase takes the code of the first TRACK cycle of the preset path as the setpoint; auto selects the search path; cal_on lets `dtc_lms` learn in TRACK; the monitor window is 2^(11:8) cycles, 6 to 13 |
+| 0x00 | CTRL | 0 run, 1 open_loop, 2 hold, 3 trim, 4 keep_trim, 6 auto, 7 cal_on, 11:8 monitor window, 12 measure codes per DCO period | 0 (window 6) | trim and bit 12 are one-cycle requests and read back 0; keep_trim skips the zero trim in ALIGN and keeps the trim loaded through TDC_TRIM; bit 5 is unused (written, ignored; reads 0); auto selects the search path; cal_on runs the gain search in ACQUIRE and lets `dtc_lms` learn in TRACK (clear: g stays at the GAIN preset); the monitor window is 2^(11:8) cycles, 6 to 13 |
 | 0x01 | FCW_LO | α[15:0] | 0 | shadow only |
 | 0x02 | FCW_HI | 8:4 N, 3:0 α[19:16] | 14, 0 | writing it moves N, α and the GAIN shadow into use at that fall and presets g; a word below 12.0 or above 16.0 (with the FCW_LO shadow) is refused |
 | 0x03 | GAIN | g, Q10.6 | 0 | shadow, taken with FCW_HI |
@@ -368,7 +378,11 @@ are registers of the rising edge, are preloaded at the fall after the release). 
 `time_ps` (time of fall n), `state` (after fall n), `code` (phase error of REF edge n),
 `valid` (the code entered the filter), `saturated`, `fine` and `integrator` (what rise n+1
 loads), `band`, `modulus` and `dtc` (launched at fall n), `gain`, `trim_busy`, `trim`, `held`
-(the guard held the code out) and `guard_hits` (hits so far). No event is delayed inside Verilog,
+(the guard held the code out), `guard_hits` (hits so far), `tdc_code` (the trimmed TDC code of
+REF edge n: the interval REF to DIVD in codes, ±2047 when saturated) and `setpoint` (what `code`
+is taken against: ACQUIRE's working setpoint, else T0 plus PHASE_OFFSET). The first line in
+state 5 (ACQUIRE) carries the code of the first DIVD after the ALIGN release, so its `tdc_code`
+less SETPOINT is that DIVD against T0. No event is delayed inside Verilog,
 because one can fall in an analog step that ngspice later rejects. So a fine code in the line of
 fall n acts from rise n+1, half a cycle after `time_ps`.
 
