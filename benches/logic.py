@@ -50,7 +50,8 @@ REG = {
 }
 CTRL_RUN, CTRL_AUTO, CTRL_CAL = 1, 1 << 6, 1 << 7
 CTRL_WINDOW_SHIFT = 8            # monitor window 2^(11:8) cycles
-FLAG_CAL_FAIL, FLAG_LMS, FLAG_SATURATED, FLAG_LOCKED = 1 << 1, 1 << 2, 1 << 3, 1 << 4
+FLAG_REFUSED, FLAG_CAL_FAIL, FLAG_LMS, FLAG_SATURATED, FLAG_LOCKED = 1, 1 << 1, 1 << 2, 1 << 3, 1 << 4
+FLAG_LOL_NO_CODE, FLAG_LOL_TIMEOUT = 1 << 10, 1 << 11
 RESET, PRESET, BIAS, BAND, FINE, ACQUIRE, ALIGN, TRACK, LOCK = range(9)
 LOCKED_STATES = (TRACK, LOCK)
 
@@ -220,10 +221,10 @@ def gain_word(fcw, analog):
 
 
 def start_writes(script, cycle, fcw, analog, table, cal=False, kp=0.12, ki=0.004, mu_shift=5,
-                 dtc_offset=None, gain=None, ctrl_extra=0, align_k=None):
+                 dtc_offset=None, gain=None, ctrl_extra=0, align_k=None, band_step=None):
     """Registers of a cold start on the search path, from cycle on; returns the next cycle."""
     lo, hi, _ = fcw_words(fcw)
-    band_step = band_step_units(table, fcw)
+    band_step = band_step_units(table, fcw) if band_step is None else band_step
     offset = round((DIVD_AT_D0_PS - analog.dtc_offset_ps) / analog.dtc_step_ps) \
         if dtc_offset is None else dtc_offset
     if align_k is None:
@@ -366,12 +367,13 @@ def case_search_sweep(runner, corner, points):
 
 
 def lock_run(runner, name, fcw, cycles, corner="tt", cal=False, analog=None, events=(),
-             writes=(), gain=None, dtc_offset=None, ctrl_extra=0, reads=READS):
+             writes=(), gain=None, dtc_offset=None, ctrl_extra=0, reads=READS, mu_shift=5,
+             band_step=None):
     analog = analog or Analog()
     table = runner.tables[corner]
     script = Script()
     start_writes(script, 1, fcw, analog, table, cal=cal, gain=gain, dtc_offset=dtc_offset,
-                 ctrl_extra=ctrl_extra)
+                 ctrl_extra=ctrl_extra, mu_shift=mu_shift, band_step=band_step)
     for text in events:
         script.event(text)
     for cycle, reg, value in writes:
@@ -584,6 +586,97 @@ def case_drift_lms(runner, fcw, then_fcw=None):
                             f"median, limit {0.025 * t_dco:.1f} ps (2.5 % of Tdco)")
         text += f"; {then_fcw:.2f}: edges within {spread:.1f} ps"
     return failures, text
+
+
+GAIN_READS = READS + ["KP", "KI"]
+
+
+def case_gain_refused(runner, corner):
+    """V8: locked at 14.25, KP and KI written to 0, to their largest value and just outside 0.5x
+    to 2x of the design (the gains the loop started with): every write refused with the flag,
+    the gain in use unchanged, never out of TRACK or LOCK, no loss of lock, and within 50 ppm at
+    the end."""
+    fcw = 14.25
+    kp, ki = round(0.12 * 4096), round(0.004 * 65536)
+    bad = [("KP", 0), ("KP", 0xFFFF), ("KP", 2 * kp + 1), ("KP", (kp + 1) // 2 - 1),
+           ("KI", 0), ("KI", 0xFFFF), ("KI", 2 * ki + 1), ("KI", (ki + 1) // 2 - 1)]
+    first = 1000
+    writes = [(first + 30 * j, reg, value) for j, (reg, value) in enumerate(bad)]
+    cycles = first + 30 * len(bad) + 200
+    rows = lock_run(runner, f"gains_refused_{corner}", fcw, cycles, corner=corner, writes=writes,
+                    reads=GAIN_READS)
+    i_track, i_lock = locked_from(rows, fcw, stop=first - 10)
+    if i_lock is None or i_lock > first - 10:
+        return [f"no lock before the writes (TRACK at {i_track}, 50 ppm at {i_lock})"], ""
+    failures = []
+    for cycle, reg, value in writes:
+        i = first_index(rows, lambda r: r["cycle"] >= cycle + 3)
+        row = rows[i]
+        design = kp if reg == "KP" else ki
+        if not row["FLAGS"] & FLAG_REFUSED or row[reg] != design:
+            failures.append(f"{reg} {value} written at {cycle}: flag {row['FLAGS'] & FLAG_REFUSED}, "
+                            f"{reg} reads {row[reg]}")
+    i0 = first_index(rows, lambda r: r["cycle"] >= first)
+    left = [r for r in rows[i0:] if r["STATE"] not in LOCKED_STATES]
+    if left:
+        failures.append(f"left TRACK and LOCK for {len(left)} cycles")
+    if rows[-1]["LOL_COUNT"] != rows[i0]["LOL_COUNT"]:
+        failures.append(f"{rows[-1]['LOL_COUNT'] - rows[i0]['LOL_COUNT']} losses of lock")
+    error = ppm(mean_frequency_mhz(rows, len(rows) - 150, len(rows)), fcw_words(fcw)[2] * F_REF_MHZ)
+    if abs(error) > 50:
+        failures.append(f"{error:+.0f} ppm at the end")
+    return failures, f"{len(bad)} writes refused with the flag, {error:+.1f} ppm at the end"
+
+
+def case_acquire_timeout(runner):
+    """V8: FCW 12.0 with a +0.86 % residual and re-centring's band step B written 0, so ACQUIRE
+    can't step the band and its fine code rails: the 8 us timeout goes back to BAND, counted in
+    LOL_COUNT with the timeout cause in FLAGS; the second search, from the drifted DCO, locks."""
+    fcw = 12.0
+    rows = lock_run(runner, "acquire_timeout", fcw, 2300, band_step=0,
+                    events=[f"drift_at {ALIGN} {0.86 * 1e4:.1f}"])
+    i_acq = first_index(rows, lambda r: r["STATE"] == ACQUIRE)
+    if i_acq is None:
+        return ["never reached ACQUIRE"], ""
+    i_back = first_index(rows, lambda r: r["STATE"] == BAND, i_acq)
+    if i_back is None:
+        return ["no ACQUIRE timeout (the residual was held)"], ""
+    row = rows[min(i_back + 2, len(rows) - 1)]
+    failures = []
+    if row["LOL_COUNT"] != 1 or not row["FLAGS"] & FLAG_LOL_TIMEOUT:
+        failures.append(f"after the timeout LOL_COUNT {row['LOL_COUNT']}, timeout flag "
+                        f"{bool(row['FLAGS'] & FLAG_LOL_TIMEOUT)}")
+    i_lock = settle_index(rows, fcw * F_REF_MHZ, 50.0, i_back)
+    if i_lock is None or rows[-1]["STATE"] not in LOCKED_STATES:
+        failures.append(f"no lock after the second search (state {rows[-1]['STATE']})")
+    return failures, (f"timeout after {i_back - i_acq} cycles of ACQUIRE, LOL_COUNT "
+                      f"{row['LOL_COUNT']}, then 50 ppm at cycle {i_lock}")
+
+
+def case_word_jump(runner, corner, fcw, then_fcw):
+    """V6: locked at fcw (search path), then GAIN, FCW_LO and FCW_HI of then_fcw written: within
+    50 ppm of the new word within 20 us of the FCW_HI write."""
+    analog = Analog()
+    lo, hi, _ = fcw_words(then_fcw)
+    at = 1200
+    writes = [(at - 2, "GAIN", gain_word(then_fcw, analog)), (at - 1, "FCW_LO", lo),
+              (at, "FCW_HI", hi)]
+    rows = lock_run(runner, f"word_{corner}_{fcw:.2f}_{then_fcw:.2f}", fcw, at + 1100,
+                    corner=corner, writes=writes)
+    i_track, i_lock = locked_from(rows, fcw, stop=at - 10)
+    if i_lock is None or i_lock > at - 10:
+        return [f"no lock at {fcw} before the write (TRACK at {i_track}, 50 ppm at {i_lock})"], ""
+    i_hi = first_index(rows, lambda r: r["cycle"] >= at + 1)
+    target = fcw_words(then_fcw)[2] * F_REF_MHZ
+    i_new = settle_index(rows, target, 50.0, i_hi)
+    took = None if i_new is None else (rows[i_new]["t_ps"] - rows[i_hi]["t_ps"]) * 1e-6
+    i_lol = first_index(rows, lambda r: r["STATE"] in (BAND, FINE), i_hi)
+    lol_at = None if i_lol is None else i_lol - i_hi
+    text = (f"{fcw:.2f} to {then_fcw:.2f}: back to BAND {lol_at} cycles after the write, 50 ppm "
+            f"after {took} us")
+    if took is None or took > 20.0:
+        return [text + ", limit 20 us"], text
+    return [], text
 
 
 def case_gain_search(runner, fcw, scale):
@@ -856,6 +949,13 @@ def all_cases(runner, full=False):
     cases.append(("cal_fail", lambda: case_cal_fail(runner)))
     cases.append(("monitor_14.3", lambda: case_monitor(runner)))
     cases.append(("word_15.9_to_16.0", lambda: case_word_change(runner)))
+    for corner in ("tt", "ss", "ff"):
+        for fcw, then_fcw in ((13.25, 14.25), (12.0, 16.0)):
+            cases.append((f"word_{corner}_{fcw:.2f}_to_{then_fcw:.2f}",
+                          lambda c=corner, f=fcw, t=then_fcw: case_word_jump(runner, c, f, t)))
+    for corner in ("tt", "ss", "ff"):
+        cases.append((f"gains_refused_{corner}", lambda c=corner: case_gain_refused(runner, c)))
+    cases.append(("acquire_timeout", lambda: case_acquire_timeout(runner)))
     cases.append(("relock", lambda: case_relock(runner)))
     return cases
 

@@ -61,7 +61,7 @@ module norsha_logic #(
 
   // lock detection and monitor
   logic        lol, locked;
-  logic [2:0]  lol_cause;
+  logic [4:0]  lol_cause;
   logic [7:0]  lol_count;
   logic signed [15:0] window_error;
   logic        monitor_done;
@@ -124,8 +124,8 @@ module norsha_logic #(
     .band_preset, .fine_preset, .tdc_weights, .setpoint,
     .status_state(state), .status_band(band), .status_fine(fine), .status_gain(dtc_g),
     .status_trim(trim_now), .status_guard(guard_hits),
-    .status_flags({6'd0, tdco_busy, tdco_valid, lol_cause, locked, sat_q, lms_running, cal_fail,
-                   1'b0}),
+    .status_flags({4'd0, lol_cause[4:3], tdco_busy, tdco_valid, lol_cause[2:0], locked, sat_q,
+                   lms_running, cal_fail, 1'b0}),
     .status_lol({8'd0, lol_count}), .status_tdco(tdco_measured), .status_monitor(monitor_words)
   );
 
@@ -588,7 +588,8 @@ module norsha_logic #(
   // design review) and the monitor over 2^CTRL[11:8] cycles; both take the code of edge n at
   // fall n+1, from the registers of rise n+1.
   lock_detect #(.WIN_LOG2(13), .COUNT_W(16), .SAT_CYCLES(32), .FINE_MAX(FINE_MAX)) u_lock_detect (
-    .clk(refck), .rst_n, .arm(lock_arm), .div_count, .saturated(sat_q), .band, .fine,
+    .clk(refck), .rst_n, .arm(lock_arm), .div_count, .saturated(sat_q), .code_in(code_in_q),
+    .timeout(acq_timeout), .band, .fine,
     .lol, .lol_cause, .lol_count, .locked, .window_error
   );
 

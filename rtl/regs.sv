@@ -5,8 +5,13 @@
 // whole word and the DTC gain preset into use at that one fall (fcw_load), so a half-written word
 // never reaches the MASH. A write outside a register's range is refused: the old value stays
 // and `refused` is set until the next write that is taken. Refused: a word below 12.0 or above
-// 16.0 (FCW_HI with the FCW_LO shadow), a fine preset above 64, KP of 0, codes per lap (TDC_W1)
-// of 0. Addresses 0x00 to 0x0F are written, 0x10 to 0x1F read only.
+// 16.0 (FCW_HI with the FCW_LO shadow), a fine preset above 64, codes per lap (TDC_W1) of 0, KP
+// or KI of 0, and, while the loop runs (any state but RESET and PRESET), KP or KI outside 0.5x
+// to 2x of its design value: the gain in use when the loop left RESET or PRESET, designed by the
+// host from the measured Kdco and TDC step, inside which the loop is stable (NORSHA
+// architecture, section 1). A largest KP written in lock was taken, the loop saturated and ran
+// searches and ACQUIRE timeouts for ever. Addresses 0x00 to 0x0F are written, 0x10 to 0x1F read
+// only.
 module regs #(
   parameter int WEIGHTS_W = 32
 ) (
@@ -90,6 +95,18 @@ module regs #(
   logic [15:0] gain_shadow;
   logic [4:0]  int_written;
   logic        word_ok;
+  logic [15:0] kp_design, ki_design;
+  logic        parked, kp_ok, ki_ok;
+
+  // a gain write: not 0, and while the loop runs within 0.5x...2x of the design value (17 bits)
+  function automatic logic gain_ok(input logic [15:0] written, input logic [15:0] planned,
+                                   input logic running);
+    return written != '0 && (!running || ({written, 1'b0} >= {1'b0, planned}
+                                          && {1'b0, written} <= {planned, 1'b0}));
+  endfunction
+  assign parked = status_state == 4'd0 || status_state == 4'd1;
+  assign kp_ok  = gain_ok(wdata, kp_design, !parked);
+  assign ki_ok  = gain_ok(wdata, ki_design, !parked);
 
   // 12.0 <= N + alpha <= 16.0, alpha from bits 3:0 here and the FCW_LO shadow
   assign int_written = wdata[8:4];
@@ -117,6 +134,8 @@ module regs #(
       dtc_offset    <= '0;
       kp            <= 16'd492;
       ki            <= 16'd262;
+      kp_design     <= 16'd492;
+      ki_design     <= 16'd262;
       band_preset   <= 8'd128;
       fine_preset   <= 7'd32;
       tdc_weights   <= '0;
@@ -137,6 +156,10 @@ module regs #(
       trim_load    <= 1'b0;
       setpoint_load <= 1'b0;
       fcw_load     <= 1'b0;
+      if (parked) begin
+        kp_design <= kp;
+        ki_design <= ki;
+      end
       if (we)
         refused <= 1'b0;
       if (we) begin
@@ -165,9 +188,11 @@ module regs #(
           ADDR_GAIN:       gain_shadow <= wdata;
           ADDR_DTC_OFFSET: dtc_offset  <= wdata[9:0];
           ADDR_KP:
-            if (wdata != '0) kp <= wdata;
+            if (kp_ok) kp <= wdata;
             else refused <= 1'b1;
-          ADDR_KI:         ki          <= wdata;
+          ADDR_KI:
+            if (ki_ok) ki <= wdata;
+            else refused <= 1'b1;
           ADDR_BAND:       band_preset <= wdata[7:0];
           ADDR_FINE:
             if (wdata <= 16'd64) fine_preset <= wdata[6:0];

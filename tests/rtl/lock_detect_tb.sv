@@ -4,16 +4,18 @@
 // period times (1 - ppm*1e-6), its edges about 1 ns after REF rise with up to +-0.4 ns of
 // deterministic wander. Checks: a good lock for five windows (no lol, locked after the first
 // window); 100 ppm (no lol: within the 200 ppm limit); 300 ppm (lol by count within two
-// windows); 31 saturated codes (no lol), 32 (lol by saturation); band 255 at fine 64 for 32
-// cycles (lol by rail), band 255 at fine 63 (none); disarmed with everything wrong (none).
+// windows); 31 saturated codes (no lol), 32 (lol by saturation); 31 cycles with no code entered,
+// one code, 31 more (no lol), then 32 in a row (lol, cause no code); band 255 at fine 64 for 32
+// cycles (lol by rail), band 255 at fine 63 (none); disarmed with everything wrong (none); an
+// ACQUIRE timeout while disarmed (counted, cause timeout, no lol pulse).
 module lock_detect_tb;
 
   logic refck = 1'b0, rst_n, div = 1'b0;
-  logic arm = 1'b0, saturated = 1'b0;
+  logic arm = 1'b0, saturated = 1'b0, code_in = 1'b1, timeout = 1'b0;
   logic [7:0] band = 8'd128;
   logic [6:0] fine = 7'd32;
   logic       lol, locked, busy, fine_phase, done, sync, mod_extra;
-  logic [2:0] lol_cause;
+  logic [4:0] lol_cause;
   logic [7:0] lol_count, s_band;
   logic [6:0] s_fine;
   logic [3:0] steps;
@@ -39,7 +41,7 @@ module lock_detect_tb;
   );
 
   lock_detect u_lock (
-    .clk(refck), .rst_n, .arm, .div_count, .saturated, .band, .fine,
+    .clk(refck), .rst_n, .arm, .div_count, .saturated, .code_in, .timeout, .band, .fine,
     .lol, .lol_cause, .lol_count, .locked, .window_error
   );
 
@@ -76,7 +78,7 @@ module lock_detect_tb;
 
     ppm = 300.0;
     wait_cycles(2 * 8192 + 4);
-    check(lols >= 1 && lol_cause == 3'b010 && !locked, "300 ppm: lol by count");
+    check(lols >= 1 && lol_cause == 5'b00010 && !locked, "300 ppm: lol by count");
     ppm = 0.0;
     wait_cycles(8192 * 2 + 4);
     lols = 0;
@@ -84,15 +86,22 @@ module lock_detect_tb;
     saturated = 1'b1; wait_cycles(31); saturated = 1'b0; wait_cycles(4);
     check(lols == 0, "31 saturated codes: no lol");
     saturated = 1'b1; wait_cycles(32); saturated = 1'b0; wait_cycles(2);
-    check(lols == 1 && lol_cause == 3'b001, "32 saturated codes: lol by saturation");
+    check(lols == 1 && lol_cause == 5'b00001, "32 saturated codes: lol by saturation");
+    lols = 0;
+
+    code_in = 1'b0; wait_cycles(31); code_in = 1'b1; wait_cycles(1);
+    code_in = 1'b0; wait_cycles(31); code_in = 1'b1; wait_cycles(4);
+    check(lols == 0, "31 cycles with no code entered, one code, 31 more: no lol");
+    code_in = 1'b0; wait_cycles(32); code_in = 1'b1; wait_cycles(2);
+    check(lols == 1 && lol_cause == 5'b01000, "32 cycles with no code entered: lol, cause no code");
     lols = 0;
 
     band = 8'd255; fine = 7'd63; wait_cycles(100);
     check(lols == 0, "band 255 at fine 63: no lol");
     fine = 7'd64; wait_cycles(33);
-    check(lols == 1 && lol_cause == 3'b100, "band 255 at fine 64 for 32 cycles: lol by rail");
+    check(lols == 1 && lol_cause == 5'b00100, "band 255 at fine 64 for 32 cycles: lol by rail");
     band = 8'd0; fine = 7'd0; wait_cycles(33);
-    check(lols == 2 && lol_cause == 3'b100, "band 0 at fine 0 for 32 cycles: lol by rail");
+    check(lols == 2 && lol_cause == 5'b00100, "band 0 at fine 0 for 32 cycles: lol by rail");
     band = 8'd128; fine = 7'd32;
     lols = 0;
 
@@ -100,7 +109,10 @@ module lock_detect_tb;
     ppm = 1000.0; saturated = 1'b1; band = 8'd255; fine = 7'd64;
     wait_cycles(3 * 8192);
     check(lols == 0 && !locked, "disarmed: no lol");
-    check(lol_count == 8'(all_lols) && all_lols >= 4, "lol_count counts every event");
+    check(lol_count == 8'(all_lols) && all_lols >= 5, "lol_count counts every event");
+    @(posedge refck); timeout = 1'b1; @(posedge refck); timeout = 1'b0; wait_cycles(2);
+    check(lols == 0 && lol_count == 8'(all_lols + 1) && lol_cause == 5'b10000,
+          "ACQUIRE timeout while disarmed: counted, cause timeout, no lol pulse");
 
     if (failures == 0) $display("PASS lock_detect_tb");
     else $display("%0d failures", failures);
