@@ -69,6 +69,12 @@ MODELS = ["model/logic/dco_model.v", "model/logic/mmd_model.v", "model/cosim/dtc
           "model/tdc_behav.v", "model/logic/logic_bench_top.v"]
 
 
+# DTC bench figures (the DTC's block note, schematic, `signoff sim signoff/norsha.toml dtc`): the
+# delay at code 0 and the step, ps; the loop benches' DTC offset code
+DTC_CORNERS = {"tt": (1697.0, 2.916), "ss": (2271.0, 3.526), "ff": (1309.0, 2.554)}
+DTC_OFFSET_CODE = 64
+
+
 @dataclass
 class Analog:
     """Behavioural analog blocks of a run (tt figures of the block notes)."""
@@ -679,15 +685,23 @@ def case_word_jump(runner, corner, fcw, then_fcw):
     return [], text
 
 
-def case_gain_search(runner, fcw, scale):
-    """C1: a cold start with the GAIN preset off by `scale` at a word whose residue carries
+def case_gain_search(runner, fcw, scale, corner=None):
+    """C1, V3: a cold start with the GAIN preset off by `scale` at a word whose residue carries
     fewer than two times in the gain search's 24-cycle window: g in use within 1 % of
-    Tdco / DTC step at the end of ACQUIRE (the last fall before TRACK)."""
-    analog = Analog()
+    Tdco / DTC step at the end of ACQUIRE (the last fall before TRACK). With a corner, that
+    corner's DCO table and its DTC bench figures, with the loop benches' offset code."""
+    if corner is None:
+        analog, offset, corner, tag = Analog(), None, "tt", ""
+    else:
+        d0, step = DTC_CORNERS[corner]
+        analog, offset, tag = Analog(dtc_offset_ps=d0, dtc_step_ps=step), DTC_OFFSET_CODE, f"_{corner}"
     word = fcw_words(fcw)[2]
     truth = T_REF_PS / word / analog.dtc_step_ps
     preset = round(truth * scale * 64)
-    rows = lock_run(runner, f"gain_{word:.6f}_{scale:.2f}", word, 1500, cal=True, gain=preset)
+    if offset is not None and offset + truth > 1023:
+        return [f"FCW {word:.6f}: D0 + g = {offset + truth:.0f} codes, past the DTC's 1023"], ""
+    rows = lock_run(runner, f"gain{tag}_{word:.6f}_{scale:.2f}", word, 1500, corner=corner,
+                    cal=True, gain=preset, analog=analog, dtc_offset=offset)
     i_track = first_index(rows, lambda r: r["STATE"] == TRACK)
     i_acq = first_index(rows, lambda r: r["STATE"] == ACQUIRE)
     if i_track is None or i_acq is None or i_acq > i_track:
@@ -701,21 +715,21 @@ def case_gain_search(runner, fcw, scale):
 
 
 def case_gain_no_room(runner):
-    """C1: at a word that needs the forced modulus change, a DTC offset that leaves no room for
-    D0 + 2g at the preset (D0 300, g 1.28 times Tdco / step at 13 + 1/64: 1086 codes against
-    1023): the first window runs with the DTC at its top code on some forced edges, the trials
-    after it fit; g within 1 % at the end of ACQUIRE."""
+    """C1: at a near-integer word, a DTC offset that leaves no room for D0 + g at the preset
+    (D0 700, g 1.28 times Tdco / step at 13 + 1/64: 1093 codes against 1023): the first window
+    runs with the DTC at its top code on the edges of high residue, the trials after it fit; g
+    within 1 % at the end of ACQUIRE."""
     analog = Analog()
     word = fcw_words(13 + 1 / 64)[2]
     truth = T_REF_PS / word / analog.dtc_step_ps
     preset = round(truth * 1.28 * 64)
-    rows = lock_run(runner, "gain_no_room", word, 1500, cal=True, gain=preset, dtc_offset=300)
+    rows = lock_run(runner, "gain_no_room", word, 1500, cal=True, gain=preset, dtc_offset=700)
     i_track = first_index(rows, lambda r: r["STATE"] == TRACK)
     if i_track is None:
         return [f"no TRACK (state {rows[-1]['STATE']})"], ""
     g = rows[i_track - 1]["GAIN_NOW"] / 64.0
     error = 100 * (g - truth) / truth
-    text = f"D0 300: g {g:.2f} at the end of ACQUIRE against {truth:.2f} ({error:+.2f} %)"
+    text = f"D0 700: g {g:.2f} at the end of ACQUIRE against {truth:.2f} ({error:+.2f} %)"
     return ([f"{text}, limit 1 %"] if abs(error) > 1.0 else []), text
 
 
@@ -911,12 +925,7 @@ def search_points(corner, full):
 
 # Cases that fail, kept in as listed misses: they print MISS and don't count in `failures`; a
 # listed miss that passes fails the bench until it is taken off the list.
-RARE_WORD_MISS = ("the MMD's moduli 12...16 can't hold the forced modulus change at this word: "
-                  "g stays at its preset (the logic's block note, gain search)")
-LISTED_MISSES = {
-    "gain_12.0156_x0.80": RARE_WORD_MISS, "gain_12.0156_x1.28": RARE_WORD_MISS,
-    "gain_15.9844_x0.80": RARE_WORD_MISS, "gain_15.9844_x1.28": RARE_WORD_MISS,
-}
+LISTED_MISSES = {}
 
 
 def all_cases(runner, full=False):
@@ -944,6 +953,11 @@ def all_cases(runner, full=False):
             cases.append((f"gain_{fcw:.4f}_x{scale:.2f}",
                           lambda f=fcw, s=scale: case_gain_search(runner, f, s)))
     cases.append(("gain_no_room", lambda: case_gain_no_room(runner)))
+    for corner in ("tt", "ss", "ff"):
+        for fcw in (12 + 1 / 64, 13 + 1 / 64, 15 - 1 / 64, 16 - 1 / 64):
+            for scale in (0.8, 1.28):
+                cases.append((f"gain_{corner}dtc_{fcw:.4f}_x{scale:.2f}",
+                              lambda c=corner, f=fcw, s=scale: case_gain_search(runner, f, s, c)))
     cases.append(("drift_12.0_then_12.05", lambda: case_drift_lms(runner, 12.0, 12.05)))
     cases.append(("drift_16.0", lambda: case_drift_lms(runner, 16.0)))
     cases.append(("cal_fail", lambda: case_cal_fail(runner)))

@@ -104,15 +104,16 @@ module norsha_logic #(
   logic [6:0]  fine, fine_d, fine_preset_use;
   logic signed [24:0] integrator, integrator_d;
   logic [7:0]  band_now;
-  logic        gs_load, gs_done;
+  logic        gs_load, gs_done, gs_shifted, gs_run;
   logic        tdco_busy, tdco_valid;
   logic [9:0]  tdco_offset;
   logic [15:0] tdco_measured;
   logic [15:0] gs_g;
   logic [4:0]  off_centre;
   logic        hop_up, hop_down;
-  logic signed [8:0] hop_adjust;
-  logic        gs_force_hi, gs_force_d1, gs_force_d2, gs_force_dn, gs_force_up;
+  logic signed [8:0] hop_adjust, ret_adjust;
+  logic [6:0]  i_fine;
+  logic [19:0] frac_use;
 
   regs #(.WEIGHTS_W(WEIGHTS_W)) u_regs (
     .clk(refck), .rst_n,
@@ -150,7 +151,7 @@ module norsha_logic #(
     .clk(refck), .rst_n,
     .run, .auto_start, .trim_request, .keep_trim, .trim_busy, .tdc_settled,
     .search_fine, .search_done, .search_sync,
-    .code_in(code_in_q), .code_small(code_small_q && gs_done),
+    .code_in(code_in_q), .code_small(code_small_q && gs_done && acq_slewed), .timer_hold(gs_run),
     .state, .dco_en, .mmd_sync, .align_sync, .mash_restart, .trim_req,
     .locked, .lol,
     .search_start, .search_abort, .loop_preset, .loop_enable, .gain_boost, .lock_arm,
@@ -177,7 +178,7 @@ module norsha_logic #(
 
   mash1 #(.FRAC_W(20)) u_mash1 (
     .clk(refck), .rst_n,
-    .restart(mash_restart), .fcw_int, .fcw_frac,
+    .restart(mash_restart), .fcw_int, .fcw_frac(frac_use),
     .modulus, .residue_dtc, .residue_lead, .residue_lag, .residue_lag2
   );
 
@@ -192,7 +193,7 @@ module norsha_logic #(
     .clk(refck), .rst_n,
     .preset(loop_preset || open_loop), .enable(loop_enable), .hold(hold || tdco_busy),
     .fine_preset(fine_preset_use), .error(phase_error), .error_valid(code_in),
-    .kp(kp_use), .ki(ki_use), .adjust(hop_adjust),
+    .kp(kp_use), .ki(ki_use), .adjust(hop_adjust + ret_adjust),
     .fine, .fine_t, .integrator, .fine_d, .integrator_d
   );
 
@@ -206,15 +207,9 @@ module norsha_logic #(
     .g(dtc_g), .running(lms_running), .cal_fail
   );
 
-  // while the gain search's forced modulus change has its edges one DCO period early, the
-  // offset carries one g more (gs_force_hi, below): DIVD stays put when g is right
-  logic [10:0] force_offset;
-  assign force_offset = 11'(dtc_offset) + 11'((17'(dtc_g) + 17'd32) >> 6);
-
   dtc_ctrl #(.FRAC_W(20), .CODE_W(10), .GAIN_W(16), .GAIN_FRAC(6)) u_dtc_ctrl (
     .clk(refck), .rst_n,
-    .offset(gs_force_hi ? ((force_offset > 11'd1023) ? 10'd1023 : 10'(force_offset))
-                        : dtc_offset + tdco_offset),
+    .offset(dtc_offset + tdco_offset),
     .gain(dtc_g), .residue(residue_dtc),
     .code(dtc_code)
   );
@@ -244,9 +239,19 @@ module norsha_logic #(
   localparam logic signed [15:0] ACQ_SLEW = 16'sd4;
   localparam int E_SAT = 255;
   logic signed [15:0] acq_point, acq_goal, acq_gap;
-  logic               acq_captured, acq_late, acq_capture_now, acq_sat_code;
+  logic               acq_captured, acq_late, acq_capture_now, acq_sat_code, acq_out;
   logic signed [ERROR_W+1:0] acq_ref;
-  assign acq_goal        = setpoint_now + phase_offset;
+  // While the gain search runs the working setpoint is T0 plus one TDC lap (TDC_W1, about
+  // 0.32 ns: 0.6 ns in all with T0 at 0.3 ns): with g off, the
+  // residue swings DIVD by up to (g error) Tdco (0.47 ns at ss for a preset 28 % high), and
+  // about T0 the early half of the swing fell before REF, the codes around each carry read
+  // saturated and dropped out of the search's sums, and the search walked g further off (logic
+  // bench, ss DTC, FCW 12 + 1/32, model). After it the setpoint steps back down to T0, and the
+  // gear shift waits for it.
+  logic acq_raise;
+  assign acq_raise       = state == 4'd5 && cal_on && fcw_frac != '0 && !gs_done;
+  assign acq_goal        = setpoint_now + phase_offset
+                           + (acq_raise ? $signed({8'd0, tdc_weights[31:24]}) : 16'sd0);
   assign acq_gap         = acq_goal - acq_point;
   assign acq_capture_now = state == 4'd5 && !acq_captured && code_valid && !saturated;
   assign acq_ref         = acq_capture_now ? (ERROR_W+2)'(tdc_code) : (ERROR_W+2)'(acq_point);
@@ -269,8 +274,18 @@ module norsha_logic #(
   // further early (logic bench, gain search from 28 % high at 13 + 1/64, model). Before any
   // unsaturated code a timeout (+max) is late.
   assign acq_sat_code = state == 4'd5 && saturated && code_valid;
+  // the setpoint an early code falls short of: the working one, or T0 before it is captured
+  logic signed [ERROR_W+1:0] acq_bound;
+  assign acq_bound = acq_captured ? (ERROR_W+2)'(acq_point) : (ERROR_W+2)'(acq_goal);
   always_comb begin
-    if (acq_sat_code)
+    if (acq_sat_code && tdc_code[ERROR_W-1] && !acq_out)
+      // the first early code after a readable one: DIVD came just before REF, so the interval
+      // is under zero; it enters as zero, not as -E_SAT: the kick of -E_SAT at 4x KP railed the
+      // fine code at each early code of the gain search's residue swing (logic bench, 13 + 1/64
+      // from 28 % high, T0 0.3 ns, model). A run of them pushes by side at E_SAT (below): with
+      // zero for every early code a +0.86 % residual at FCW 12.0 walked off and timed out.
+      phase_error = (acq_bound > (ERROR_W+2)'(E_SAT)) ? -ERROR_W'(E_SAT) : ERROR_W'(-acq_bound);
+    else if (acq_sat_code)
       phase_error = (!tdc_code[ERROR_W-1] && (!acq_captured || acq_late)) ? ERROR_W'(E_SAT)
                                                                            : -ERROR_W'(E_SAT);
     else if (offset_code > (ERROR_W+2)'(2 ** (ERROR_W - 1) - 1))
@@ -286,10 +301,14 @@ module norsha_logic #(
       acq_captured <= 1'b0;
       acq_point    <= '0;
       acq_late     <= 1'b0;
+      acq_out      <= 1'b0;
     end else if (state != 4'd5) begin
       acq_captured <= 1'b0;
       acq_late     <= 1'b0;
+      acq_out      <= 1'b0;
     end else begin
+      if (code_valid)
+        acq_out <= saturated;
       if (acq_capture_now) begin
         acq_captured <= 1'b1;
         acq_point    <= 16'(tdc_code);
@@ -314,7 +333,7 @@ module norsha_logic #(
   logic               near_setpoint, acquire_armed;
   assign error_size    = phase_error[ERROR_W-1] ? ERROR_W'(-phase_error) : ERROR_W'(phase_error);
   assign near_setpoint = ({error_size, 9'd0} <= (ERROR_W+9)'(tdc_weights[31:16]));
-  assign guard_en = (state == 4'd5 && acquire_armed && gs_done)
+  assign guard_en = (state == 4'd5 && acquire_armed && gs_done && !gs_shifted)
                     || ((state == 4'd7 || state == 4'd8) && !tdco_busy);
   // In ACQUIRE a saturated code enters by its side (above) though the guard holds it: held out,
   // it froze the filter while DIVD walked further off (logic bench, FCW 16.0 with a -0.86 %
@@ -353,23 +372,32 @@ module norsha_logic #(
   // steps of g/4, g/8 ... g/512 (a range of +-g/2, 0.2 % at the end). Each trial g is preset
   // into dtc_lms at a window's start; its products count from the sixth fall, when the three
   // codes come from edges whose DTC codes were launched with it. The guard and the gear shift
-  // wait for the search. At alpha = 0 the residue is 0 and g unused: no search. A word whose
-  // carries are rare gets forced modulus changes in each window (below).
+  // wait for the search, which runs only with cal_on (without it g stays at the GAIN preset).
+  // At alpha = 0 the residue is 0 and g unused: no search. A word whose carries are rare is
+  // searched at a shifted word (below).
   localparam int GS_WIN = 24;
+  // a shifted word's windows hold two carries each: its last five windows are twice as long,
+  // for the decisions of g/16 to g/256, where a window of two carries has about one rms of TDC
+  // rounding noise for each 1 % of g (logic bench, model: with 24-cycle windows the ff DTC at
+  // 16 - 1/64 from 28 % high ended +1.32 % off; with the last four long, D0 700 at 13 + 1/64
+  // ended -1.17 % off, a wrong fourth decision at a trial 1.4 % low). The 400-cycle timeout of
+  // ACQUIRE waits while the search runs (3 x 24 + 5 x 48 = 312 cycles for such a word).
+  localparam int GS_WIN_LONG = 48;
+  localparam int GS_LONG_FROM = 3;
   localparam int GS_FIRST = 6;
   localparam int GS_STEPS = 8;
 
-  logic [4:0]         gs_w;
+  logic [5:0]         gs_w;
+  logic [5:0]         gs_last;        // the last fall of this window
   logic [3:0]         gs_n;
   logic [15:0]        gs_step;
   logic signed [ERROR_W-1:0] e1, e2;
   logic               v1, v2, ok_now;
-  logic [12:0]        r0, r1, r2;     // residue of the edge, one integer bit (forced change)
+  logic [11:0]        r0, r1, r2;     // residue of the edge, top 12 bits
   logic signed [ERROR_W+2:0] d2e;
   logic signed [15:0] d2r;
   logic signed [ERROR_W+18:0] gs_product;
   logic signed [ERROR_W+23:0] gs_acc;
-  logic               gs_run;
 
   always_ff @(posedge refck or negedge rst_n) begin
     if (!rst_n) begin
@@ -383,8 +411,8 @@ module norsha_logic #(
 
   assign ok_now     = code_in_q && !sat_q;
   assign d2e        = (ERROR_W+3)'(error_q) - ((ERROR_W+3)'(e1) <<< 1) + (ERROR_W+3)'(e2);
-  assign r0         = {gs_force_d2, residue_lag2[19:8]};
-  assign d2r        = $signed({3'b000, r0}) - $signed({2'b00, r1, 1'b0}) + $signed({3'b000, r2});
+  assign r0         = residue_lag2[19:8];
+  assign d2r        = $signed({4'b0000, r0}) - $signed({3'b000, r1, 1'b0}) + $signed({4'b0000, r2});
   assign gs_product = (ERROR_W+19)'(d2e) * (ERROR_W+19)'(d2r);
   assign gs_run     = state == 4'd5 && acquire_armed && !gs_done;
 
@@ -393,82 +421,85 @@ module norsha_logic #(
   // a window's sum rests on one carry or none, the loop's own motion and the TDC's rounding
   // decide its sign, and the search walked a correct preset off by 1.4 % at FCW 12 + 1/64.
   //
-  // Such a word gets forced one-cycle modulus changes in each window (NORSHA architecture,
-  // section 4: g from a one-cycle modulus change): modulus - 1 for one cycle and modulus + 1
-  // for one a little later, so the phase returns. The edges between come
-  // one DCO period early, and their DTC codes carry one g more (D0 + g(r + 1)): with g right
-  // DIVD does not move, with g off by q codes a DCO period it steps by q and back. The residue
-  // the search correlates with is r + 1 on those edges, so each change gives d2r = +-1 twice at
-  // its start and twice at its end: the carries the window lacked. A change is launched only
-  // where the modulus it makes stays within the MMD's 12...16 (else at the next fall). At
-  // N = 12 with alpha under 1/12 the modulus can't go below 12, and at N = 15 with alpha over
-  // 11/12 not above 16, except at the word's own rare cycles: there the moduli can't hold two
-  // changes a window whatever their order (over any stretch the cycles off the usual modulus
-  // average 24 min(alpha, 1 - alpha) a window while the phase returns and the DTC stays in range),
-  // and g stays at its preset. The DTC must hold D0 + 2g within its 1023 codes: a trial past
-  // that stops the search and keeps the preset, as the off-range rule below does for D0 + g. A
-  // preset past it still runs its window (the forced edges of high residue then meet the DTC's
-  // top code): a wrong decision there asks for a larger g, which stops at the preset, the same
-  // as not searching.
+  // Such a near-integer word is searched at a shifted word (NORSHA architecture, section 4: g
+  // where the DTC has room): through the search the MASH runs N + 1/12 (alpha under 1/12) or
+  // N + 11/12 (over 11/12), the nearest word whose windows hold two carries, and g found there
+  // is scaled to the word by FCW'/FCW = 1 + (alpha' - alpha)/FCW, since g is Tdco over the DTC
+  // step and Tdco = Tref/FCW. The shift moves the DCO by at most 1/144 (0.69 %), which the loop
+  // follows as it follows a residual of the search; the DTC codes stay D0 + g*r, within D0 + g.
+  // The forced one-cycle modulus changes this replaces needed D0 + 2g (one DCO period more than
+  // the residue's), so at 600 MHz with the DTC's 2.55 ps step at ff (g 653) they could never
+  // run, nor at N = 12 and N = 15 where the MMD's moduli 12...16 have no room for them, and g
+  // stayed at its preset there. 1/FCW is taken as 1/N' with N' the nearest integer, an error
+  // of at most 1/144 of a correction of at most 0.69 %.
   localparam logic [19:0] GS_ALPHA_MIN = 20'd87382;    // 2^20 / 12, rounded up
-  // three changes a window, each two cycles long: - 1 launched at falls 7, 11 and 15, + 1 at
-  // falls 9, 13 and 17 (or the first fall after where the modulus allows it). A change launched
-  // at fall n moves edge n + 2, whose code the search takes at fall n + 3, so d2r is +-1 at
-  // falls 10, 11, 12, 13, then 14 ... 17 and 18 ... 21, all inside the falls 6...22 that count.
-  // Twelve entries a window, not four: the TDC's first-order shaped rounding, differenced twice,
-  // leaves about 2.4 codes rms on each pair of entries (worked by hand for a uniform rounding
-  // error), and with one change a window the search ended 0.6 % off from the right preset at
-  // 13 + 1/64 (logic bench, model; two changes a window: 0.75 % off from 28 % high).
-  logic                 gs_word_ok, gs_off_range, gs_force_word, gs_force_run;
-  logic                 gs_carry_next, gs_dn_slot, gs_hi_slot;
-  logic [4:0]           gs_mod_next;
+  logic                 gs_word_ok, gs_off_range, gs_shift_word, gs_shift_on;
   logic [16:0]          gs_next;       // one bit over Q10.6: g + step past 1023 steps wrapped
   logic [11:0]          gs_dtc_top;
-  logic [20:0]          gs_sum_next;
-  assign gs_word_ok    = fcw_frac >= GS_ALPHA_MIN && fcw_frac <= 20'(2 ** 20) - GS_ALPHA_MIN;
-  assign gs_force_word = fcw_frac != '0 && !gs_word_ok
-                         && (fcw_frac[19] ? fcw_int <= 5'd14 : fcw_int >= 5'd13);
-  assign gs_next      = (gs_acc > 0) ? 17'(gs_g) - 17'(gs_step)
-                        : (gs_acc < 0) ? 17'(gs_g) + 17'(gs_step) : 17'(gs_g);
-  assign gs_dtc_top   = 12'(dtc_offset) + (gs_force_word ? 12'({gs_next[16:6], 1'b0})
-                                                         : 12'(gs_next >> 6));
-  assign gs_off_range = gs_dtc_top > 12'd1023 || gs_next < 17'(16 * 64);   // a wrap below 0 reads > 1023
-  // the modulus this fall launches (mash1's next): a change goes out only where it stays in range
-  assign gs_sum_next   = {1'b0, residue_lead} + {1'b0, fcw_frac};
-  assign gs_carry_next = !mash_restart && gs_sum_next[20];
-  assign gs_mod_next   = fcw_int + {4'd0, gs_carry_next};
-  assign gs_force_run  = gs_run && gs_force_word && cal_on;
-  assign gs_hi_slot    = (gs_w >= 5'd7 && gs_w < 5'd9) || (gs_w >= 5'd11 && gs_w < 5'd13)
-                         || (gs_w >= 5'd15 && gs_w < 5'd17);   // - 1 due, or the DTC's + g held
-  assign gs_dn_slot    = gs_force_run && gs_hi_slot;
-
-  // the forced change: gs_force_dn and gs_force_up are one-fall pulses on the mod pins (the cycle
-  // ending at edge n + 2 for a launch at fall n); gs_force_hi, from the fall after the - 1 to the
-  // fall of the + 1, adds g to the DTC codes those falls launch (edges n + 2 ... m + 1);
-  // gs_force_d2 is that bit for the edge whose code the search takes at this fall
-  always_ff @(negedge refck or negedge rst_n) begin
+  logic [19:0]          gs_alpha_shift;
+  logic [16:0]          gs_delta;      // |alpha' - alpha|, 20 fraction bits (under 2^20 / 12)
+  logic [12:0]          gs_recip;      // 1 / N', 16 fraction bits
+  logic [27:0]          gs_p1;         // g * |delta|, Q10.6 times 14 fraction bits
+  logic [26:0]          gs_p2;         // (g * |delta|) * (1 / N')
+  logic [16:0]          gs_scaled;
+  assign gs_word_ok     = fcw_frac >= GS_ALPHA_MIN && fcw_frac <= 20'(2 ** 20) - GS_ALPHA_MIN;
+  assign gs_shift_word  = cal_on && fcw_frac != '0 && !gs_word_ok;
+  assign gs_last        = (gs_shift_word && gs_n >= 4'(GS_LONG_FROM)) ? 6'(GS_WIN_LONG - 1)
+                                                                      : 6'(GS_WIN - 1);
+  assign gs_alpha_shift = fcw_frac[19] ? 20'(2 ** 20) - GS_ALPHA_MIN : GS_ALPHA_MIN;
+  assign gs_shift_on    = gs_shift_word && gs_run;
+  assign frac_use       = gs_shift_on ? gs_alpha_shift : fcw_frac;
+  // after a shifted search the word steps back, a frequency step the loop follows in ACQUIRE
+  // with the guard off (TRACK arms it). The shift starts with the search, from a loop settled at
+  // the word; at its end the integrator is put back by what it moved during the search (whole
+  // fine LSBs, the same rise as the word's return takes effect, unless the band stepped
+  // meanwhile): left to the loop, the return of 32 fine LSBs (0.55 % at FCW 12 + 1/64, tt)
+  // took about 80 cycles at 4x gains and ACQUIRE timed out (logic bench, model).
+  assign gs_shifted     = gs_shift_word;
+  logic       gs_done_r, gs_hopped;
+  logic [6:0] i_pre;
+  logic signed [7:0] i_back;
+  assign i_back     = $signed({1'b0, i_pre}) - $signed({1'b0, i_fine});
+  assign ret_adjust = (gs_shift_word && gs_done && !gs_done_r && !gs_hopped && state == 4'd5)
+                      ? 9'(i_back) : 9'sd0;
+  always_ff @(posedge refck or negedge rst_n) begin
     if (!rst_n) begin
-      gs_force_hi <= 1'b0; gs_force_d1 <= 1'b0; gs_force_d2 <= 1'b0;
-      gs_force_dn <= 1'b0; gs_force_up <= 1'b0;
+      gs_done_r <= 1'b0; gs_hopped <= 1'b0; i_pre <= '0;
     end else begin
-      gs_force_d1 <= gs_force_hi;
-      gs_force_d2 <= gs_force_d1;
-      gs_force_dn <= 1'b0;
-      gs_force_up <= 1'b0;
-      if (state != 4'd5) begin
-        gs_force_hi <= 1'b0;
-      end else if (!gs_force_hi) begin
-        if (gs_dn_slot && gs_mod_next >= 5'd13) begin
-          gs_force_dn <= 1'b1;
-          gs_force_hi <= 1'b1;
-        end
-      end else if (!(gs_hi_slot && gs_run) && gs_mod_next <= 5'd15) begin
-        gs_force_up <= 1'b1;
-        gs_force_hi <= 1'b0;
-      end
+      gs_done_r <= gs_done;
+      if (state != 4'd5 || !gs_run) begin
+        if (!gs_done) i_pre <= i_fine;
+        if (!gs_done) gs_hopped <= 1'b0;
+      end else if (hop_up || hop_down)
+        gs_hopped <= 1'b1;
     end
   end
-
+  assign gs_next      = (gs_acc > 0) ? 17'(gs_g) - 17'(gs_step)
+                        : (gs_acc < 0) ? 17'(gs_g) + 17'(gs_step) : 17'(gs_g);
+  assign gs_dtc_top   = 12'(dtc_offset) + 12'(gs_next >> 6);
+  // the first trial: the GAIN preset, or, where D0 plus the preset is past the DTC's 1023
+  // codes, the largest g that fits (with D0 700 and g 28 % high at 13 + 1/64, the edges of
+  // high residue sat at code 1023 through the first window, its decision asked for a larger g,
+  // and the search stopped at the preset; logic bench, model)
+  logic [15:0] gs_start, gs_room;
+  assign gs_room  = {10'd1023 - dtc_offset, 6'd0};
+  assign gs_start = (dtc_gain > gs_room) ? gs_room : dtc_gain;
+  assign gs_off_range = gs_dtc_top > 12'd1023 || gs_next < 17'(16 * 64);   // a wrap below 0 reads > 1023
+  // g at the word from g' at the shifted word: alpha' > alpha (a word just above N) has the
+  // shorter DCO period, so g = g' (1 + delta / FCW); below N + 1, g = g' (1 - delta / FCW)
+  assign gs_delta = fcw_frac[19] ? 17'(fcw_frac - gs_alpha_shift) : 17'(gs_alpha_shift - fcw_frac);
+  always_comb begin
+    case (fcw_int + {4'd0, fcw_frac[19]})
+      5'd12:   gs_recip = 13'd5461;
+      5'd13:   gs_recip = 13'd5041;
+      5'd14:   gs_recip = 13'd4681;
+      5'd15:   gs_recip = 13'd4369;
+      default: gs_recip = 13'd4096;
+    endcase
+  end
+  assign gs_p1     = 28'(gs_next[15:0]) * 28'(gs_delta[16:6]);
+  assign gs_p2     = 27'(gs_p1[27:14]) * 27'(gs_recip);
+  assign gs_scaled = fcw_frac[19] ? gs_next - 17'(gs_p2[26:16]) : gs_next + 17'(gs_p2[26:16]);
   always_ff @(negedge refck or negedge rst_n) begin
     if (!rst_n) begin
       e1 <= '0; e2 <= '0; v1 <= 1'b0; v2 <= 1'b0; r1 <= '0; r2 <= '0;
@@ -483,23 +514,24 @@ module norsha_logic #(
         gs_done <= 1'b0;
         gs_w    <= '0;
         gs_n    <= '0;
-        gs_g    <= dtc_gain;
-        gs_step <= dtc_gain >> 2;
+        gs_g    <= gs_start;
+        gs_step <= gs_start >> 2;
         gs_acc  <= '0;
       end else if (gs_run) begin
         // without cal_on g stays at the host's GAIN preset: no search
-        if (!cal_on || (!gs_word_ok && !gs_force_word)) begin
+        if (!cal_on || (!gs_word_ok && !gs_shift_word)) begin
           gs_done <= 1'b1;
         end else begin
-          if (gs_w == 5'd0) gs_load <= 1'b1;
-          if (gs_w >= 5'(GS_FIRST) && ok_now && v1 && v2)
+          if (gs_w == 6'd0) gs_load <= 1'b1;
+          if (gs_w >= 6'(GS_FIRST) && ok_now && v1 && v2)
             gs_acc <= gs_acc + (ERROR_W+24)'(gs_product);
-          if (gs_w == 5'(GS_WIN - 1)) begin
+          if (gs_w == gs_last) begin
             gs_w   <= '0;
             gs_acc <= '0;
             gs_n   <= gs_n + 4'd1;
-            // q > 0: DIVD late for a larger residue, g too large
-            gs_g    <= 16'(gs_next);
+            // q > 0: DIVD late for a larger residue, g too large; the last trial of a shifted
+            // search is scaled to the word
+            gs_g    <= (gs_n == 4'(GS_STEPS - 1) && gs_shift_word) ? 16'(gs_scaled) : 16'(gs_next);
             gs_step <= gs_step >> 1;
             if (gs_n == 4'(GS_STEPS - 1) || gs_off_range) begin
               gs_done <= 1'b1;
@@ -511,7 +543,7 @@ module norsha_logic #(
             if (gs_off_range)
               gs_g <= dtc_gain;
           end else
-            gs_w <= gs_w + 5'd1;
+            gs_w <= gs_w + 6'd1;
         end
       end
     end
@@ -665,7 +697,7 @@ module norsha_logic #(
   // at one end for 16 cycles: a residual the fine range can't hold (0.64 % against the 0.47 %
   // that fine 25 has below it at FCW 12.0, tt) otherwise rails the fine code until the timeout
   // sends the loop back to the search. B is the register's there; refinement runs in TRACK.
-  logic [6:0] i_fine;
+
   logic       track_off, acquire_rail;
   assign i_fine       = 7'(integrator >>> 16);
   assign track_off    = (state == 4'd7 || state == 4'd8)
@@ -718,8 +750,7 @@ module norsha_logic #(
   logic signed [6:0] aligned;
   always_comb begin
     aligned  = $signed({2'b00, modulus}) - 7'(signed'(align_k));
-    mod_pins = modulus + (mod_extra ? 5'd1 : 5'd0) + (gs_force_up ? 5'd1 : 5'd0)
-               - (gs_force_dn ? 5'd1 : 5'd0);
+    mod_pins = modulus + (mod_extra ? 5'd1 : 5'd0);
     if (align_sync)
       mod_pins = (aligned < 7'sd12) ? 5'd12 : (aligned > 7'sd16) ? 5'd16 : 5'(aligned);
     if (mod_pins > 5'd16)

@@ -9,8 +9,8 @@
 // runs (or no cycle with keep_trim), then released on a REF rise with a first modulus N - k, and
 // ACQUIRE starts at the fall after the first DIV edge; its phase setpoint is the SETPOINT
 // register. ACQUIRE runs the filter at four times its gains, shifts to TRACK after |e| <= 2 codes
-// for 8 valid codes in a row, and goes back to BAND after 8 us (400 cycles), a timeout that
-// counts as a loss of lock (timeout). Writing the trim bit in TRACK runs a new zero trim in ALIGN
+// for 8 valid codes in a row, and goes back to BAND after 8 us (400 cycles) outside its gain
+// search (whose length is fixed), a timeout that counts as a loss of lock (timeout). Writing the trim bit in TRACK runs a new zero trim in ALIGN
 // with the filter held and the MMD running. TRACK goes to LOCK when lock_detect has seen a clean
 // window, back to TRACK when that drops; a loss of lock sends the search path back to BAND (the
 // preset path stays, and the host sees the LOL count).
@@ -28,6 +28,7 @@ module seq (
   input  logic       search_sync,
   input  logic       code_in,        // a code entered the filter in this low half
   input  logic       code_small,     // ... and |e| <= 2
+  input  logic       timer_hold,     // ACQUIRE's gain search runs: its timeout waits
   input  logic       locked,         // lock_detect: a clean window since arming
   input  logic       lol,            // lock_detect: loss of lock
   output logic [3:0] state,
@@ -123,7 +124,7 @@ module seq (
     end else begin
       trim_req     <= 1'b0;
       search_start <= 1'b0;
-      if (timer != '1)
+      if (timer != '1 && !(current == ACQUIRE && timer_hold))
         timer <= timer + 9'd1;
       if (!run && current != RESET) begin
         current <= PRESET;
