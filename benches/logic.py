@@ -14,6 +14,7 @@ Exits non-zero only when the bench cannot run (a missing tool or file, a compile
 Run from the project's root: python3 benches/logic.py [--only NAME ...] [--full-search]
 """
 import argparse
+import fnmatch
 import math
 import os
 import shutil
@@ -73,6 +74,8 @@ MODELS = ["model/logic/dco_model.v", "model/logic/mmd_model.v", "model/cosim/dtc
 # delay at code 0 and the step, ps; the loop benches' DTC offset code
 DTC_CORNERS = {"tt": (1697.0, 2.916), "ss": (2271.0, 3.526), "ff": (1309.0, 2.554)}
 DTC_OFFSET_CODE = 64
+# the LMS step's reset value, mu = 2^-5 (rtl/regs.sv; tests/test_logic_bench.py holds them equal)
+MU_SHIFT_RESET = 5
 
 
 @dataclass
@@ -226,7 +229,7 @@ def gain_word(fcw, analog):
     return round(t_dco / analog.dtc_step_ps * 64)
 
 
-def start_writes(script, cycle, fcw, analog, table, cal=False, kp=0.12, ki=0.004, mu_shift=5,
+def start_writes(script, cycle, fcw, analog, table, cal=False, kp=0.12, ki=0.004, mu_shift=MU_SHIFT_RESET,
                  dtc_offset=None, gain=None, ctrl_extra=0, align_k=None, band_step=None):
     """Registers of a cold start on the search path, from cycle on; returns the next cycle."""
     lo, hi, _ = fcw_words(fcw)
@@ -373,7 +376,7 @@ def case_search_sweep(runner, corner, points):
 
 
 def lock_run(runner, name, fcw, cycles, corner="tt", cal=False, analog=None, events=(),
-             writes=(), gain=None, dtc_offset=None, ctrl_extra=0, reads=READS, mu_shift=5,
+             writes=(), gain=None, dtc_offset=None, ctrl_extra=0, reads=READS, mu_shift=MU_SHIFT_RESET,
              band_step=None):
     analog = analog or Analog()
     table = runner.tables[corner]
@@ -595,6 +598,8 @@ def case_drift_lms(runner, fcw, then_fcw=None):
 
 
 GAIN_READS = READS + ["KP", "KI"]
+# a gain case's run: TRACK came by cycle 1009 at the latest in the bench's runs (a shifted search)
+GAIN_CYCLES = 1200
 
 
 def case_gain_refused(runner, corner):
@@ -700,7 +705,7 @@ def case_gain_search(runner, fcw, scale, corner=None):
     preset = round(truth * scale * 64)
     if offset is not None and offset + truth > 1023:
         return [f"FCW {word:.6f}: D0 + g = {offset + truth:.0f} codes, past the DTC's 1023"], ""
-    rows = lock_run(runner, f"gain{tag}_{word:.6f}_{scale:.2f}", word, 1500, corner=corner,
+    rows = lock_run(runner, f"gain{tag}_{word:.6f}_{scale:.2f}", word, GAIN_CYCLES, corner=corner,
                     cal=True, gain=preset, analog=analog, dtc_offset=offset)
     i_track = first_index(rows, lambda r: r["STATE"] == TRACK)
     i_acq = first_index(rows, lambda r: r["STATE"] == ACQUIRE)
@@ -709,8 +714,11 @@ def case_gain_search(runner, fcw, scale, corner=None):
                 f"{rows[-1]['STATE']})"], ""
     g = rows[i_track - 1]["GAIN_NOW"] / 64.0
     error = 100 * (g - truth) / truth
+    i_ppm = settle_index(rows, word * F_REF_MHZ, 50.0, 0)
+    took = None if i_ppm is None else f"{(rows[i_ppm]['t_ps'] - rows[10]['t_ps']) * 1e-6:.1f}"
     text = (f"FCW {word:.6f} preset x{scale:.2f}: g {g:.2f} at the end of ACQUIRE against "
-            f"{truth:.2f} ({error:+.2f} %)")
+            f"{truth:.2f} ({error:+.2f} %), TRACK at cycle {i_track}, 50 ppm {took} us after "
+            f"the run write")
     return ([f"{text}, limit 1 %"] if abs(error) > 1.0 else []), text
 
 
@@ -723,7 +731,7 @@ def case_gain_no_room(runner):
     word = fcw_words(13 + 1 / 64)[2]
     truth = T_REF_PS / word / analog.dtc_step_ps
     preset = round(truth * 1.28 * 64)
-    rows = lock_run(runner, "gain_no_room", word, 1500, cal=True, gain=preset, dtc_offset=700)
+    rows = lock_run(runner, "gain_no_room", word, GAIN_CYCLES, cal=True, gain=preset, dtc_offset=700)
     i_track = first_index(rows, lambda r: r["STATE"] == TRACK)
     if i_track is None:
         return [f"no TRACK (state {rows[-1]['STATE']})"], ""
@@ -751,6 +759,73 @@ def case_cal_fail(runner):
     if last["GAIN_NOW"] != preset:
         failures.append(f"g in use {last['GAIN_NOW'] / 64:.2f}, not the last good 1020")
     return failures, f"CAL_FAIL {bool((last['FLAGS'] or 0) & FLAG_CAL_FAIL)}, g {last['GAIN_NOW'] / 64:.2f}"
+
+
+LMS_FULL_CYCLES = 250000       # 5 ms
+LMS_SHORT_CYCLES = 4500
+
+
+def case_lms_word(runner, corner, fcw, cycles):
+    """V7: a cold start with cal on at a near-integer word (a residue period of 2^8 to 2^12
+    cycles), LMS at its reset step: from 1024 cycles into TRACK to the end, g within 1 % of
+    Tdco / DTC step at every fall, no CAL_FAIL, never out of TRACK or LOCK."""
+    analog = Analog()
+    word = fcw_words(fcw)[2]
+    truth = T_REF_PS / word / analog.dtc_step_ps
+    rows = lock_run(runner, f"lms_{corner}_{word:.6f}_{cycles}", word, cycles, corner=corner, cal=True)
+    i_track = first_index(rows, lambda r: r["STATE"] in LOCKED_STATES)
+    if i_track is None or i_track + 1024 >= len(rows):
+        return [f"FCW {word:.6f}: no TRACK with 1024 cycles left (TRACK at {i_track})"], ""
+    span = rows[i_track + 1024:]
+    errors = [100 * (r["GAIN_NOW"] / 64 / truth - 1) for r in span]
+    worst = max(errors, key=abs)
+    failures = []
+    if abs(worst) > 1.0:
+        failures.append(f"g {worst:+.2f} % off at worst, limit 1 %")
+    if any((r["FLAGS"] or 0) & FLAG_CAL_FAIL for r in span):
+        failures.append("CAL_FAIL set")
+    left = sum(1 for r in span if r["STATE"] not in LOCKED_STATES)
+    if left:
+        failures.append(f"out of TRACK and LOCK for {left} cycles")
+    text = (f"FCW {word:.6f} over {len(span)} cycles of LMS: g {errors[0]:+.2f} % at the start, "
+            f"{errors[-1]:+.2f} % at the end, worst {worst:+.2f} %")
+    return failures, text
+
+
+def case_lms_band(runner):
+    """V7: CAL_FAIL when g leaves +-5 % of its preset: locked at 14.25 with cal on, then GAIN 8 %
+    high and the same word written (an FCW_HI write presets g), so LMS walks g down: CAL_FAIL
+    set, and g back at the preset (the value LMS started from), still locked."""
+    analog = Analog()
+    fcw = 14.25
+    truth = T_REF_PS / fcw / analog.dtc_step_ps
+    preset = round(truth * 1.08 * 64)
+    lo, hi, _ = fcw_words(fcw)
+    rows = lock_run(runner, "lms_band", fcw, 4000, cal=True,
+                    writes=[(1500, "GAIN", preset), (1501, "FCW_LO", lo), (1502, "FCW_HI", hi)])
+    last = rows[-1]
+    failures = []
+    if not (last["FLAGS"] or 0) & FLAG_CAL_FAIL:
+        failures.append(f"CAL_FAIL not set (g {last['GAIN_NOW'] / 64:.2f} against {truth:.2f})")
+    if last["GAIN_NOW"] != preset:
+        failures.append(f"g in use {last['GAIN_NOW'] / 64:.2f}, not the preset {preset / 64:.2f}")
+    if last["STATE"] not in LOCKED_STATES:
+        failures.append(f"state {last['STATE']}")
+    lowest = min(r["GAIN_NOW"] for r in rows[1510:]) / 64
+    return failures, (f"CAL_FAIL {bool((last['FLAGS'] or 0) & FLAG_CAL_FAIL)}, g back at "
+                      f"{last['GAIN_NOW'] / 64:.2f}, lowest {100 * (lowest / (preset / 64) - 1):+.2f} % of the preset")
+
+
+def lms_points(full):
+    """Near-integer words with residue periods of 2^8 to 2^12 cycles, and 14 + 1/1050, where the
+    earlier LMS on r - rbar walked g 3.5 % low in 100000 cycles. Full: each at tt, ss and ff for
+    5 ms. Default (the bench's budget): each word at one corner, in turn, for 4500 cycles."""
+    words = [12 + 1 / 256, 13 + 511 / 512, 14 + 1 / 1024, 15 + 2047 / 2048, 13 + 1 / 4096,
+             14 + 1 / 1050]
+    if full:
+        return [(c, w, LMS_FULL_CYCLES) for c in ("tt", "ss", "ff") for w in words]
+    corners = ("tt", "ss", "ff")
+    return [(corners[k % 3], w, LMS_SHORT_CYCLES) for k, w in enumerate(words)]
 
 
 MONITOR_FIELDS = ["MON_EDGES", "MON_MODSUM", "MON_VALID", "MON_MEAN", "MON_SPREAD",
@@ -928,7 +1003,7 @@ def search_points(corner, full):
 LISTED_MISSES = {}
 
 
-def all_cases(runner, full=False):
+def all_cases(runner, full=False, full_lms=False):
     cases = []
     for corner in ("tt", "ss", "ff"):
         cases.append((f"search_{corner}",
@@ -961,6 +1036,10 @@ def all_cases(runner, full=False):
     cases.append(("drift_12.0_then_12.05", lambda: case_drift_lms(runner, 12.0, 12.05)))
     cases.append(("drift_16.0", lambda: case_drift_lms(runner, 16.0)))
     cases.append(("cal_fail", lambda: case_cal_fail(runner)))
+    cases.append(("lms_band", lambda: case_lms_band(runner)))
+    for corner, fcw, cycles in lms_points(full_lms):
+        cases.append((f"lms_{corner}_{fcw:.6f}",
+                      lambda c=corner, f=fcw, n=cycles: case_lms_word(runner, c, f, n)))
     cases.append(("monitor_14.3", lambda: case_monitor(runner)))
     cases.append(("word_15.9_to_16.0", lambda: case_word_change(runner)))
     for corner in ("tt", "ss", "ff"):
@@ -977,7 +1056,9 @@ def all_cases(runner, full=False):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Logic bench: norsha_logic closed around behavioural analog blocks in Icarus.")
-    parser.add_argument("--only", nargs="*", help="run only these cases")
+    parser.add_argument("--only", nargs="*", help="run only these cases (shell patterns)")
+    parser.add_argument("--full-lms", action="store_true",
+                        help="the LMS cases at every corner for 5 ms each (about 20 minutes)")
     parser.add_argument("--full-search", action="store_true",
                         help="search cases on the design review's whole grid (several minutes)")
     parser.add_argument("--build", help="run folder (default: $SIGNOFF_DIR, else build/logic/bench)",
@@ -1000,8 +1081,8 @@ def main(argv=None):
     failed, missed = [], []
     try:
         unknown, unknown_lines = reset_test(build)
-        for case_name, run in all_cases(runner, args.full_search):
-            if args.only and case_name not in args.only:
+        for case_name, run in all_cases(runner, args.full_search, args.full_lms):
+            if args.only and not any(fnmatch.fnmatchcase(case_name, p) for p in args.only):
                 continue
             t0 = time.time()
             try:

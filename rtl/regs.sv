@@ -143,7 +143,7 @@ module regs #(
       auto_start    <= 1'b0;
       cal_on        <= 1'b0;
       fcw_load      <= 1'b0;
-      mu_shift      <= 4'd10;
+      mu_shift      <= 4'd5;
       align_k       <= 3'd0;
       band_step     <= 8'd0;
       phase_offset  <= '0;

@@ -283,3 +283,10 @@ def test_first_modulus_k_centres_the_first_divd():
 def test_first_modulus_k_outside_the_field_fails():
     with pytest.raises(ValueError):
         logic.first_modulus_k(12.0, logic.Analog(), 1023 * 8)
+
+
+def test_the_bench_writes_the_lms_steps_reset_value():
+    import re
+    text = (ROOT / "rtl" / "regs.sv").read_text()
+    found = re.findall(r"mu_shift\s*<=\s*4'd(\d+);", text)
+    assert found == [str(logic.MU_SHIFT_RESET)]
