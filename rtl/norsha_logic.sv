@@ -274,6 +274,15 @@ module norsha_logic #(
   // further early (logic bench, gain search from 28 % high at 13 + 1/64, model). Before any
   // unsaturated code a timeout (+max) is late.
   assign acq_sat_code = state == 4'd5 && saturated && code_valid;
+  // In TRACK and LOCK an early conversion enters as a zero interval, though the guard holds it:
+  // with T0 at 0.3 ns a re-centring hop that moved DIVD 0.32 ns early (ss, FCW 12.0 with a
+  // +0.64 % residual; model/logic/residual_grid.py, model) read early, the held codes froze the
+  // filter while DIVD walked further off, and the loop lost lock. A timeout (late) stays held.
+  logic track_early;
+  assign track_early  = (state == 4'd7 || state == 4'd8) && saturated && code_valid
+                        && tdc_code[ERROR_W-1];
+  logic signed [ERROR_W+1:0] track_bound;
+  assign track_bound  = (ERROR_W+2)'(setpoint_use) + (ERROR_W+2)'(phase_offset);
   // the setpoint an early code falls short of: the working one, or T0 before it is captured
   logic signed [ERROR_W+1:0] acq_bound;
   assign acq_bound = acq_captured ? (ERROR_W+2)'(acq_point) : (ERROR_W+2)'(acq_goal);
@@ -288,6 +297,9 @@ module norsha_logic #(
     else if (acq_sat_code)
       phase_error = (!tdc_code[ERROR_W-1] && (!acq_captured || acq_late)) ? ERROR_W'(E_SAT)
                                                                            : -ERROR_W'(E_SAT);
+    else if (track_early)
+      phase_error = (track_bound > (ERROR_W+2)'(E_SAT)) ? -ERROR_W'(E_SAT)
+                                                        : ERROR_W'(-track_bound);
     else if (offset_code > (ERROR_W+2)'(2 ** (ERROR_W - 1) - 1))
       phase_error = ERROR_W'(2 ** (ERROR_W - 1) - 1);
     else if (offset_code < -(ERROR_W+2)'(2 ** (ERROR_W - 1) - 1))
@@ -338,7 +350,7 @@ module norsha_logic #(
   // In ACQUIRE a saturated code enters by its side (above) though the guard holds it: held out,
   // it froze the filter while DIVD walked further off (logic bench, FCW 16.0 with a -0.86 %
   // residual and T0 at 0.3 ns: the phase slipped until the 8 us timeout, model)
-  assign code_in  = code_valid && (!held || acq_sat_code);
+  assign code_in  = code_valid && (!held || acq_sat_code || track_early);
 
   always_ff @(posedge refck or negedge rst_n) begin
     if (!rst_n)
@@ -620,7 +632,11 @@ module norsha_logic #(
   // design review) and the monitor over 2^CTRL[11:8] cycles; both take the code of edge n at
   // fall n+1, from the registers of rise n+1.
   lock_detect #(.WIN_LOG2(13), .COUNT_W(16), .SAT_CYCLES(32), .FINE_MAX(FINE_MAX)) u_lock_detect (
-    .clk(refck), .rst_n, .arm(lock_arm), .div_count, .saturated(sat_q), .code_in(code_in_q),
+    // a readable code entered: an early code that enters as a zero interval still counts toward
+    // the loss of lock (with it counted, a word change 13.25 -> 14.25 swept DIVD through an early
+    // conversion every 14 cycles and never lost lock; logic bench, model)
+    .clk(refck), .rst_n, .arm(lock_arm), .div_count, .saturated(sat_q),
+    .code_in(code_in_q && !sat_q),
     .timeout(acq_timeout), .band, .fine,
     .lol, .lol_cause, .lol_count, .locked, .window_error
   );

@@ -16,7 +16,7 @@ The MMD `sync` release also acts on the rising edge.
 | `freq_search` | rtl/freq_search.sv | band and fine search with one comparator, DIV-domain Gray counter |
 | `mash1` | rtl/mash1.sv | first-order MASH with the residue kept three deep |
 | `loop_filter` | rtl/loop_filter.sv | PI filter, fine thermometer word, re-centring adjust |
-| `dtc_lms` | rtl/dtc_lms.sv | DTC gain g by LMS on r − r̄ |
+| `dtc_lms` | rtl/dtc_lms.sv | DTC gain g by LMS on second differences of the code and the residue |
 | `dtc_ctrl` | rtl/dtc_ctrl.sv | DTC code D0 + g·r |
 | `tdc_readout` | rtl/tdc_readout.sv | TDC counts to a signed, trimmed code; guard (TDC block) |
 | `lock_detect` | rtl/lock_detect.sv | LOCK after a clean 2^13-cycle window; loss of lock |
@@ -24,9 +24,7 @@ The MMD `sync` release also acts on the rising edge.
 
 Not built yet: the measurement of codes per lap in ALIGN (a register for now) and of the
 re-centring step B at the end of FINE (B comes from the CAL register and is refined after each
-hop). The gain search's forced modulus change can't run at FCW 12 + α with α under 1/12 nor at
-16 − (1 − α) with 1 − α under 1/12 (below): there g stays at the host's preset. Codes per DCO period are measured on
-request in TRACK (below), not in ALIGN.
+hop). Codes per DCO period are measured on request in TRACK (below), not in ALIGN.
 
 ## Ports of `norsha_logic`
 
@@ -83,7 +81,8 @@ last code taken, |code − reference| · 512 > TDC_W1, is held out of the filter
 flop at the next fall, and the conversion of that next edge, which started from the misread phase,
 is dropped; the first code read from the cleared rings is a probe, held out, which becomes the
 reference for the code after it. A saturated code is held out while the guard is on and never
-becomes the reference. So a lap misread costs three codes, and so does a true phase step of more
+becomes the reference; in TRACK it does not enter the filter, in ACQUIRE it enters by its side
+(Sequencer, below). So a lap misread costs three codes, and so does a true phase step of more
 than half a lap, which enters the filter on the fourth code: the behavioural loop's +250 ps step
 (36 codes against a half lap of 23) is held out three cycles. The guard replaces a fixed window of
 ±255 codes, inside which a lap misread of 48 codes fell. In ACQUIRE the guard arms at the first
@@ -102,9 +101,11 @@ y, saturated to 0…64, and it leaves as a registered 64-line thermometer word. 
 integrator in the middle of the preset LSB (preset + ½), so a small KP·e leaves the code alone.
 In RESET, PRESET and BIAS, and whenever `open_loop` is set, the filter follows the fine preset, in
 BAND and FINE the search's trial code; in ALIGN and under `hold` it keeps its state; in ACQUIRE and
-TRACK it updates once per code that entered (valid and not held out by the guard). ACQUIRE uses
-4·KP and 4·KI (saturated at 0xFFFF); the integrator holds KI·e, so the gear shift moves no code.
-`adjust` adds whole fine LSBs to I before the update, in the same rise as a band hop.
+TRACK it updates once per code that entered (valid and not held out by the guard; in ACQUIRE a
+saturated code enters by its side, Sequencer below). ACQUIRE uses 4·KP and 4·KI (saturated at
+0xFFFF); the integrator holds KI·e, so the gear shift moves no code. `adjust` adds whole fine LSBs
+to I before the update, in the same rise as a band hop, or as the word returns after a shifted
+gain search (below).
 
 Band re-centring (NORSHA architecture, section 4): in TRACK, when the fine code stays below F/4
 (16) or above 3F/4 (48) for 16 cycles, the band steps one toward the centre and I moves by ∓B fine
@@ -144,12 +145,34 @@ come from the z-domain loop worked out with numpy, not from a simulation.
 
 ## DTC code
 
-`dtc_ctrl` launches code = D0 + round(g·r), saturated to 0…1023 (D0 + round(g) + round(g·r) on
-the edges of the gain search's forced modulus changes, below). g is unsigned Q10.6, in DTC steps
-per DCO period, so g ≈ Tdco/step (about 281 at 712.5 MHz with 5 ps steps). g comes from
+`dtc_ctrl` launches code = D0 + round(g·r), saturated to 0…1023. g is unsigned Q10.6, in DTC
+steps per DCO period, so g ≈ Tdco/step (about 281 at 712.5 MHz with 5 ps steps). g comes from
 `dtc_lms`: preset from the GAIN register while the loop is parked (RESET to FINE) and on every
-FCW_HI write; with `cal_on` it learns in TRACK from the code of edge n and the residue r(n) that
-edge carried (μ = 2^−mu_shift); GAIN_NOW reads it, FLAGS shows it running and CAL_FAIL.
+FCW_HI write, and by the gain search in ACQUIRE; with `cal_on` it learns in TRACK from the codes
+and residues of edges n, n − 1 and n − 2 (μ = 2^−mu_shift); GAIN_NOW reads it, FLAGS shows it
+running and CAL_FAIL.
+
+LMS (V7 of the project's design review). `dtc_lms` takes g ← g − μ·d²e·d²r, with d²x(n) =
+x(n) − 2x(n−1) + x(n−2), e the code of edge n and r the residue it carried, over three valid codes
+in a row, in place of g ← g − μ·e·(r − r̄) with r̄ a running mean of r over 2^10 cycles. The cause
+of the old walk: at a near-integer word the type-II loop takes up the residue's slow ramp and most
+of each carry's step, so e·(r − r̄) kept of g's error only about α/ωn² a cycle (ωn = G/2ζ in rad
+a cycle; about 1/230 of what it keeps at α = 1/4 for α = 1/1050), while the fine code's limit
+cycle and the TDC's rounding put a few codes into e that r − r̄, of one sign for hundreds of
+cycles, summed. At FCW 14 + 1/1050 (a residue period of 1050 cycles) with μ = 2^−5 and g preset
+right, g walked 3.5 % low in 100 000 cycles and faster towards the end; with r̄ over 2^12 cycles
+it walked 2.6 % low in the same run, so the mean's window following the residue's period was not
+the cause; with μ = 2^−8 it stayed within 0.12 % (logic bench machinery, tt, model, runs by hand).
+A z-domain model of the loop (numpy, build/exp, not committed: PI with the 2.0-cycle delay,
+first-order shaped TDC rounding, integer DTC codes) kept g within 0.01 % with a continuous fine
+code and wandered by ±1 % at α = 1/1024 and μ = 2^−5 only with the integer fine code. The second
+difference follows the carry's step within the two-cycle loop delay, before the loop takes it up
+(d²e = q·d²r, restoring at every carry whatever the word), has no mean to follow, drops a steady
+phase error or drift, and is 0 on the residue's ramp, where it adds no noise. With it, μ = 2^−5
+(CAL's reset value, 10 before) took g from 3 % low to 0.6 % low in 40 000 cycles at
+14 + 1/1050 and held it within ±0.34 % at 14.5 and 14 + 1/3 (logic bench machinery, tt, model).
+CAL_FAIL is set, g goes back to the value LMS started its run from and LMS stops, when g reaches
+a rail or leaves ±5 % of its last preset (the searched g, or GAIN at an FCW write).
 
 ## Sequencer
 
@@ -160,7 +183,7 @@ edge carried (μ = 2^−mu_shift); GAIN_NOW reads it, FLAGS shows it running and
 | BIAS | 2 | search path: 50 cycles (1 µs) for the bias |
 | BAND | 3 | `freq_search` finds the band, fine parked at 20 |
 | FINE | 4 | `freq_search` finds the fine code |
-| ACQUIRE | 5 | both paths: loop closed at 4× gains from a working setpoint slewed to T0; saturated codes by side; band steps at a rail; gain search with `cal_on` (below); to TRACK after 8 codes in a row with \|e\| ≤ 2 once the search is done, to BAND after 400 cycles (8 µs) |
+| ACQUIRE | 5 | both paths: loop closed at 4× gains from a working setpoint slewed to T0 (one lap above it while the gain search runs); saturated codes by side; band steps at a rail; gain search with `cal_on` (below); to TRACK after 8 codes in a row with \|e\| ≤ 2 once the search is done and the setpoint is back at T0, to BAND after 400 cycles (8 µs) outside the gain search, counted in LOL |
 | ALIGN | 6 | TDC zero trim with the MMD held, then its release with the first modulus N − k (below) |
 | TRACK | 7 | loop closed at the register gains; DTC gain LMS with `cal_on`; band re-centring |
 | LOCK | 8 | TRACK with lock_detect's clean window seen; back to TRACK when it drops |
@@ -181,10 +204,27 @@ state. Writing the `trim` bit in TRACK runs a new zero trim in ALIGN with the fi
 the MMD running, and returns to TRACK (with keep_trim after two cycles and three TDC codes since
 the last clear of the rings). `lock_detect` is armed in TRACK and LOCK: LOCK follows its
 first whole 2^13-cycle window (fixed, independent of the monitor's) that counted exactly one DIV
-edge a cycle with no saturated code; loss of lock is 32 saturated codes running, a window's DIV
+edge a cycle with no saturated code; loss of lock is 32 saturated codes running, 32 cycles in a
+row with no code entered (held by the guard, dropped after a clear, or saturated), a window's DIV
 count off by more than 200 ppm (2 edges), or the band at a rail with the fine code saturated for
 32 cycles. On the search path a loss of lock goes back to BAND; on the preset path the state
-drops to TRACK and the count (LOL) rises, and the host decides.
+drops to TRACK and the count (LOL) rises, and the host decides. ACQUIRE's timeouts count in LOL
+too (FLAGS bit 11), with no loss-of-lock pulse. The run of codes not entered is V6 of the
+project's design review: each saturated code brings a clear, a dropped conversion and a held
+probe, which broke the run of 32 saturated codes, so after a word change of one step in N (13.25
+→ 14.25) only the 2^13-cycle count window ended LOCK (about 150 µs later, the design review
+measured); with it the loop is
+back in BAND 36 cycles after the FCW_HI write and within 50 ppm of 14.25 after 11.0 µs, and of
+16.0 after 11.0 µs from 12.0, at tt, ss and ff (logic bench, model; without the run, in a copy,
+13.25 → 14.25 at tt and 12.0 → 16.0 at ss neither went back to BAND nor came within 50 ppm in the
+1100 cycles of the case).
+
+Gain writes (V8 of the design review): while the loop runs (any state but RESET and PRESET) a
+KP or KI write outside 0.5× to 2× of its design value is refused with FLAGS bit 0, as a bad FCW
+is; the design value is the gain in use when the loop left RESET or PRESET (the host designs it
+from the measured Kdco and TDC step, architecture section 1, and the loop is stable over that
+range). 0 is refused always, KI too (it was taken). A largest KP written in lock had been
+taken, and the loop saturated and ran searches and ACQUIRE timeouts for ever.
 
 Gain search in ACQUIRE (for C1 of the project's design review). With the loop closed near the
 setpoint, the code of edge k is e(k) = c + (smooth loop motion) + q·r(k), with
@@ -200,51 +240,56 @@ what it can decide:
 - the word: a window holds floor or ceil of 24·min(α, 1 − α) carries; under two (α under 1/12
   or over 11/12) the window's sum rests on one carry or none and the loop's own motion and the
   TDC's rounding set its sign: at FCW 12 + 1/64 the search walked a correct preset 1.4 % off
-  (DIVD 26.7 ps from T0 in the logic bench against 14 ps). Such a word gets forced modulus
-  changes instead (below); where the MMD can't run them, the search is skipped and g stays at its
-  preset (7.7 ps at 12 + 1/64). At α = 0 g is unused and there is no search.
+  (DIVD 26.7 ps from T0 in the logic bench against 14 ps). Such a word is searched at a shifted
+  word (below). At α = 0 g is unused and there is no search.
 - the DTC: a trial with D0 + g past the DTC's 1023 codes, or g under 16 steps, can't be run
   linearly; the search stops there and the GAIN preset stands. LMS in TRACK then meets the same
-  rail and raises CAL_FAIL with the preset as its last good g.
+  rail and raises CAL_FAIL with the preset as its last good g. A preset with D0 + g past 1023
+  starts the search from the largest g that fits, (1023 − D0) steps: run at the preset, the
+  edges of high residue sat at code 1023 through the first window, its decision asked for a
+  larger g and the search stopped at the preset (the bench's gain_no_room: D0 700 with g 28 %
+  high at 13 + 1/64, g +28.00 % at the end of ACQUIRE before, −0.33 % with it; logic bench,
+  model).
 
-Forced modulus changes (the NORSHA architecture, section 4: g from a one-cycle modulus change).
-At a word whose windows hold fewer than two carries, each window of the search gets three
-changes: the modulus one lower for one cycle (launched at the window's falls 7, 11 and 15) and
-one higher for one cycle two falls later (9, 13, 17), so the phase returns. The two edges between
-come one DCO period early, and the DTC codes launched for them carry one g more, D0 + g·(r + 1)
-(the offset D0 + round(g) into `dtc_ctrl`): with g right DIVD does not move; with g off by q
-codes a DCO period it steps by q and back. The search correlates with the residue the DTC used,
-r + 1 on those edges, so each change gives d²r = ±1 at four falls (10 to 21 in all, inside the
-falls 6 to 22 that count): the window's carries. A change goes out only where the modulus it
-makes stays within the MMD's 12…16, else at the next fall; the modulus of that fall is worked out
-from `mash1`'s residue as it launches. The DTC must hold D0 + 2g: a trial past its 1023 codes
-stops the search at the preset, as the off-range rule below does for D0 + g. A preset past it
-still runs its first window, with the DTC at its top code on the forced edges of high residue: a
-wrong decision there asks for a larger g, which stops at the preset (as if there were no search),
-and a right one goes on inside the range (the bench's gain_no_room: D0 300 with g 28 % high at
-13 + 1/64, 1086 codes at the preset, ends −0.25 % off).
+The search runs only with CTRL `cal_on`; without it g stays at the GAIN preset and ACQUIRE is
+short (the transistor benches' settling runs). While it runs the working setpoint is T0 plus one
+TDC lap (TDC_W1, about 0.32 ns, so about 0.6 ns with T0 at 0.3 ns), and it steps back to T0 when
+the search is done; the gear shift waits for that. With g off the residue swings DIVD by up to
+(g error)·Tdco, 0.47 ns at ss for a preset 28 % high; about T0 the early half of the swing fell
+before REF, the codes around each carry read saturated and dropped out of the sums, and the
+search walked g further off (ss DTC at 12 + 1/32 from 28 % high, and the gain cases at 13 + 1/64
+and 12 + 1/64 from 28 % high at ss: no TRACK; logic bench, model).
 
-Three changes a window, not one: with one change (d²r at four falls) the search from the right
-preset at 13 + 1/64 ended 0.6 % off (DIVD within 14.4 ps of its median against the 14 ps of two
-TDC steps) and from 28 % high 0.76 % off; two changes ended 0.75 % off from 28 % high. The TDC's
-first-order shaped rounding, differenced twice, leaves about 2.4 codes rms on each pair of
-entries (worked by hand for a uniform rounding error) against 2.2 codes of q for 1 % of g at
-that word. These three schedules were compared on the cases they were chosen by (logic bench,
-model); 18 words and presets never run before the choice, 13 + 1/32, 14.05, 15.02, 12 + 31/32,
-13 + 47/48 and 14 + 15/16 from 0.8, 1.0 and 1.28 times the right g, then all ended within 0.60 %
-(worst 14 + 15/16 from the right g; the others within 0.48 %; logic bench's case, model, run
-by hand, not in the bench).
+Shifted word (NORSHA architecture, section 4: g where the DTC has room). A near-integer word
+(α under 1/12 or over 11/12, with α ≠ 0) is searched at N + 1/12 or N + 11/12, the nearest word
+whose windows hold two carries: the MASH runs that word from the search's first fall to its
+last, and the g found there is scaled to the word by FCW'/FCW = 1 + (α' − α)/FCW, since g is Tdco
+over the DTC step and Tdco = Tref/FCW (1/FCW taken as 1/N' with N' the nearest integer, an error
+of at most 1/144 of a correction of at most 0.69 %). The shift moves the DCO by at most 1/144 of
+its frequency, which the loop follows as it follows a residual; at the word's return the
+integrator is put back by the whole fine LSBs it moved during the search (unless the band
+stepped meanwhile), because left to the loop the return of 32 fine LSBs (0.55 % at 12 + 1/64,
+tt) took about 80 cycles at 4× gains and ACQUIRE timed out. The guard stays off in such an
+ACQUIRE (TRACK arms it). The DTC codes stay D0 + g·r, inside D0 + g: the forced one-cycle
+modulus changes this replaces needed D0 + 2g, one DCO period more than the residue's, so with
+the DTC bench's steps (2.916 ps at tt, 3.526 at ss, 2.554 at ff, schematic) they could not run
+at 600 MHz at any corner (g 653 at ff), nor at N = 12 below 12 + 1/12 and at N = 15 above
+15 + 11/12, where the MMD's moduli 12…16 had no room for them; g then stayed at its preset. Two
+carries a window leave about one rms of TDC rounding noise for each 1 % of g in a window's sum,
+so the last five windows of a shifted search are 48 cycles long (3 × 24 + 5 × 48 = 312 cycles),
+and ACQUIRE's 400-cycle timeout waits while the search runs: with 24-cycle windows the ff DTC
+at 16 − 1/64 from 28 % high ended +1.32 % off, and with the last four long, gain_no_room ended
+−1.17 % off, a wrong fourth decision at a trial 1.4 % low (logic bench, model).
 
-Where the MMD can't run them. At N = 12 with α under 1/12 the usual modulus is 12 and can't go
-lower, and at N = 15 with α over 11/12 it is 16 and can't go higher, except on the word's own rare
-cycles. The moduli then can't give a window two changes in any order: while the phase returns
-and the DTC stays within its codes (at most one DCO period of g stored, D0 + 2g ≤ 1023 at FCW
-12), the cycles off the usual modulus average 24·min(α, 1 − α) a window, 0.375 at 12 + 1/64, so
-the eight windows hold about three such events against the two a window the search needs. There
-the search is skipped and g stays at the host's preset; LMS in TRACK (with cal on) then learns
-it. The logic bench lists these words as misses (below).
+These choices were made on the logic bench's gain cases (below). A grid never used for a choice
+before it ran, 12 + 1/32, 13 + 1/64, 14 + 1/48, 14 + 47/48, 15 + 31/32 and 13.05 from 0.8, 1.0
+and 1.28 times the right g, with the 5 ps DTC and with the ss DTC (36 runs, logic bench's case,
+model, run by hand with build/exp scripts, not in the bench): before the long windows its
+worst was 1.71 % off (14 + 1/48 from 28 % high, 5 ps DTC) and the two ss runs from 28 % high at
+12 + 1/32 and 13.05 never reached TRACK (before the raised setpoint); on the final logic all 36
+reach TRACK, worst 0.73 % off.
 
-ACQUIRE (search path). Three things make it hold a residual that the fine code can't:
+ACQUIRE (both paths). Three things make it hold a residual that the fine code can't:
 
 - The first DIVD after the release lands up to one DCO period before T0 (the MMD's first DIV
   edge comes on its M-th DCO edge, and the first DCO edge after the REF rise comes a random
@@ -253,12 +298,22 @@ ACQUIRE (search path). Three things make it hold a residual that the fine code c
   once. So the first valid unsaturated code of ACQUIRE is taken as a working setpoint (its error
   is zero), which then steps to T0 plus PHASE_OFFSET by 4 codes a cycle; the guard, the gain
   search and the gear shift wait until it has arrived.
-- A saturated code (DIVD outside the TDC's window, from its floor to about 3 ns) enters as ±255
-  with the sign of the side on which DIVD left the window (the last unsaturated code below T0:
-  early). A fast DCO walks DIVD past the floor until its conversions time out and read +max;
-  taken by its own sign, that timeout drove the fine code to the other rail and cycles slipped
-  (L2 of the design review). Kept by side, the loop pushes one way until DIVD comes back from
-  the side it left, as a phase-frequency detector does.
+- A saturated code (DIVD outside the TDC's window, from its floor to about 3 ns) enters the
+  filter though the guard holds it, as ±255 with the sign of the side on which DIVD left the
+  window (the last unsaturated code below T0: early). A fast DCO walks DIVD past the floor until
+  its conversions time out and read +max; taken by its own sign, that timeout drove the fine
+  code to the other rail and cycles slipped (L2 of the design review). Kept by side, the loop
+  pushes one way until DIVD comes back from the side it left, as a phase-frequency detector
+  does. An early conversion (DIVD still high at the REF rise: it came at most a DIV pulse
+  before it) is early whatever came before, and sets the side; the first one after a readable
+  code enters as a zero interval (its error is minus the working setpoint), a run of them at
+  −255. These three rules came with T0 at 0.3 ns (logic bench, model): held out by the guard,
+  saturated codes froze the filter while DIVD walked off (FCW 16.0 with a −0.86 % residual, back
+  to BAND at the 8 µs timeout); by the last unsaturated code alone, a step of the DTC codes (a
+  trial g of the gain search) that took DIVD from just above T0 to before REF read as late and
+  railed the fine code the wrong way (13 + 1/64 from 28 % high); and a −255 kick at 4·KP for each
+  early code of the gain search's residue swing railed the fine code (the same case, after the
+  first rule).
 - The band steps (as re-centring does in TRACK, with B from the CAL register) when the fine code
   and the integrator both sit at one end (fine at 0 with I below 16, or at 64 with I above 48)
   for 16 cycles. A +0.64 % residual at FCW 12.0 needs the fine code 42 LSB under the 25 the
@@ -301,15 +356,15 @@ All registers are 16 bits wide; writes are sampled at REF fall.
 | 0x02 | FCW_HI | 8:4 N, 3:0 α[19:16] | 14, 0 | writing it moves N, α and the GAIN shadow into use at that fall and presets g; a word below 12.0 or above 16.0 (with the FCW_LO shadow) is refused |
 | 0x03 | GAIN | g, Q10.6 | 0 | shadow, taken with FCW_HI |
 | 0x04 | DTC_OFFSET | 9:0 D0 | 0 | |
-| 0x05 | KP | Q4.12 | 492 | takes effect at the next fall; 0 is refused |
-| 0x06 | KI | Q0.16 | 262 | takes effect at the next fall |
+| 0x05 | KP | Q4.12 | 492 | takes effect at the next fall; 0 is refused, and while the loop runs a value outside 0.5× to 2× of the KP in use when it left RESET or PRESET |
+| 0x06 | KI | Q0.16 | 262 | takes effect at the next fall; refused as KP is |
 | 0x07 | BAND | 7:0 | 128 | band preset (preset path, and while parked) |
 | 0x08 | FINE | 6:0 | 32 | fine preset (0…64; above 64 refused) |
 | 0x09 | TDC_W0 | weights[15:0] | 0 | TDC weights for `tdc_readout`: offset of the first code after a clear |
 | 0x0A | TDC_W1 | weights[31:16] | 0 | codes per lap, 8 fraction bits; also sets the guard's half lap; 0 is refused |
 | 0x0B | TDC_TRIM | signed, 8 fraction bits | 0 | loaded into the readout's trim at the next rise |
 | 0x0C | SETPOINT | signed TDC codes | 0 | phase setpoint T0: the loop error is the trimmed code less this |
-| 0x0D | CAL | 3:0 mu_shift, 6:4 k (signed), 15:8 B | 10, 0, 0 | LMS step 2^−mu_shift; first modulus N − k after the ALIGN release; band step in fine LSBs for re-centring (0: off) |
+| 0x0D | CAL | 3:0 mu_shift, 6:4 k (signed), 15:8 B | 5, 0, 0 | LMS step 2^−mu_shift; first modulus N − k after the ALIGN release; band step in fine LSBs for re-centring (0: off) |
 | 0x0E | PHASE_OFFSET | signed TDC codes | 0 | added to the setpoint: an injected phase offset |
 | 0x0F | CODES_PER_TDCO | Q8.8 | 0 | TDC codes in one DCO period, for the monitor's fs figures until a measurement (CTRL bit 12) has been taken |
 | 0x10 | STATE | 3:0 | | sequencer state (read only) |
@@ -317,8 +372,8 @@ All registers are 16 bits wide; writes are sampled at REF fall.
 | 0x12 | GAIN_NOW | g | | DTC gain in use, from `dtc_lms` (read only) |
 | 0x13 | TRIM_NOW | | | trim in use (read only) |
 | 0x14 | GUARD_HITS | 15:0 | 0 | codes held out by the guard since reset, saturating (read only) |
-| 0x15 | FLAGS | 0 refused, 1 CAL_FAIL, 2 LMS running, 3 TDC saturated, 4 locked, 7:5 cause of the last loss of lock (bit 5 saturation, 6 count, 7 band rail), 8 codes per DCO period measured, 9 measuring | 0 | refused: the last write was out of range and the old value was kept; it clears at the next write that is taken (read only) |
-| 0x16 | LOL | 7:0 | 0 | losses of lock since reset, saturating (read only) |
+| 0x15 | FLAGS | 0 refused, 1 CAL_FAIL, 2 LMS running, 3 TDC saturated, 4 locked, 7:5 cause of the last loss of lock (bit 5 saturation, 6 count, 7 band rail), 8 codes per DCO period measured, 9 measuring, 10 and 11 cause of the last loss (10: 32 cycles with no code entered, 11: an ACQUIRE timeout) | 0 | refused: the last write was out of range and the old value was kept; it clears at the next write that is taken (read only) |
+| 0x16 | LOL | 7:0 | 0 | losses of lock and ACQUIRE timeouts since reset, saturating (read only) |
 | 0x17 | CODES_PER_TDCO_NOW | Q8.8 | 0 | codes per DCO period, measured (read only) |
 | 0x18 | MON_DIV_EDGES | 15:0 | 0 | monitor, last closed window: DIV edges (read only, as 0x19 to 0x1F) |
 | 0x19 | MON_MOD_SUM | 15:0 | 0 | sum of the moduli launched, bits 15:0 |
@@ -331,7 +386,9 @@ All registers are 16 bits wide; writes are sampled at REF fall.
 
 The map is backward compatible: addresses 0x00 to 0x14 keep their meaning; 0x0D to 0x0F, 0x15 to
 0x1F and CTRL bits 6 to 12 are new. Two changes of behaviour: an FCW_HI write outside 12.0…16.0 is
-refused (it was clamped), and a fine preset above 64, KP = 0 or TDC_W1 = 0 is refused.
+refused (it was clamped), and a fine preset above 64, KP = 0 or TDC_W1 = 0 is refused. Since
+then: KI = 0 and, while the loop runs, KP or KI outside 0.5× to 2× of its design value are
+refused; CTRL bit 5 is unused; CAL's mu_shift resets to 5 (was 10); FLAGS bits 10 and 11 are new.
 
 A frequency word is written as FCW_LO (and GAIN) first and FCW_HI last. Until FCW_HI is written
 the word in use does not change, however long the writes are spaced.
@@ -391,7 +448,8 @@ fall n acts from rise n+1, half a cycle after `time_ps`.
 `make test-rtl` (tests/rtl/run.py) compiles each self-checking testbench with Icarus
 (`iverilog -g2012`) and fails on any nonzero exit or missing PASS line; it then runs the module
 benches of tests/rtl/run_modules.py whose bench file is present and names the listed ones that are
-not (none are missing now). Run here, all pass (5 of 5 benches, 7 of 7 module benches, 39 s):
+not (none are missing now). Run here at 2750572, all pass (5 of 5 benches, 7 of 7 module
+benches, about 15 s):
 
 | testbench | checks |
 |---|---|
@@ -399,8 +457,8 @@ not (none are missing now). Run here, all pass (5 of 5 benches, 7 of 7 module be
 | loop_filter_tb | preset value, sign (e > 0 raises the code), 200 random codes against a reference in reals, KI ×2 and ×½ and KP ×2 written while locked move neither code nor integrator, a gain write at e = 2 moves the code by at most 1 + KP·e, hold, saturation at 0 and 64 with a full thermometer word; all at the rising edge |
 | dtc_ctrl_tb | D0 + round(g·r) at r = 0, ¼, ½, ¾ and 1 − 2⁻²⁰, every 0x777th residue within one step of the full-width product (0 or −1), growth with r, saturation at 1023 |
 | regs_fcw_tb | word at 15.9 in use (90 carries in 100 cycles), spaced writes of GAIN and FCW_LO leave 15.9 and the gain in use for 60 cycles, FCW_HI moves to 16.0 and the new gain at one fall, then modulus 16 every cycle; 17.x, 16 + 2⁻²⁰·0x1234 and 10.x refused with the flag and 16.0 kept, 12.x taken and the flag cleared; fine preset 65 refused, 64 taken |
-| lock_detect_tb, monitor_tb, dtc_lms_tb, freq_search_tb | the module benches of rtl/lock_detect.sv, monitor.sv, dtc_lms.sv and freq_search.sv (their block's own benches, run by tests/rtl/run_modules.py) |
-| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from five DCO start phases, and at 14.3, 13.55 and 15.45 with the DTC gain preset 10 % low, 20 % low and 28 % high, reaches TRACK at cycles 573 to 739 (11.5 to 14.8 µs after the run write; the limit is 800) with no return to BAND and no guard hit, \|e\| ≤ 3 codes over the last 200 cycles, mean within 0.03 code, the gain in use within 1 % of Tdco / 5 ps (found within 0.3 %); preset path at 14.25 in TRACK at cycle 20; at 14.3 over 9000 cycles: LOCK at cycle 8929, no loss of lock; then codes per DCO period measured 225.25 against Tdco / 6.2 ps = 225.58 (−0.15 %, limit 1 %; g 279.11 from the gain search), and the monitor over 2^8 cycles on that scale: 256 DIV edges, modulus sum 3661 (256 · 14.3 = 3660.8), mean code 162.01 on a setpoint of 162, step 6209.1 fs (+0.15 %); a drift of −3 ppm a cycle over 6000 cycles at 14.25 with B written as 34 fine LSBs: 2 hops, never out of TRACK or LOCK, \|e\| ≤ 8 codes outside the 200 cycles after a hop, peak \|e\| 71 codes after the first hop and 36 after the second, B refined to 26 against a band step of 24.0 on the table |
+| lock_detect_tb, monitor_tb, dtc_lms_tb, freq_search_tb | the module benches of rtl/lock_detect.sv, monitor.sv, dtc_lms.sv and freq_search.sv (their block's own benches, run by tests/rtl/run_modules.py); lock_detect_tb also: 31 cycles with no code entered, one code, 31 more (no loss), 32 in a row (loss, cause no code), an ACQUIRE timeout while disarmed (counted, cause timeout, no pulse); dtc_lms_tb (μ = 2^−5 on a plant of the DTC path with first-order shaped rounding): α = ½ from 0.96 g and α = 3/8 from 1.04 g within 1 %, α = 0 with a 20-code drift frozen, a 5-code offset and a 20-code drift within 1 %, α = 1/1024 from 0.97 g within 1 % after 40 carries (279.47 against 281), a true g past the rail and one 10 % above the preset: CAL_FAIL with the preset kept |
+| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from five DCO start phases, and at 14.3, 13.55 and 15.45 with the DTC gain preset 10 % low, 20 % low and 28 % high, reaches TRACK at cycles 573 to 739 (11.5 to 14.8 µs after the run write; the limit is 800) with no return to BAND and no guard hit, \|e\| ≤ 3 codes over the last 200 cycles, mean within 0.03 code, the gain in use within 1 % of Tdco / 5 ps (the gain cases run with `cal_on`; found within 0.12 %: 279.62, 295.19 and 259.22, TRACK at cycles 776 to 793); preset path at 14.25, every register preloaded as reset is released: RESET, ALIGN, ACQUIRE, TRACK in that order, TRACK at cycle 62 (limit 150); at 14.3 over 9000 cycles: LOCK at cycle 8754, no loss of lock; then codes per DCO period measured 225.50 against Tdco / 6.2 ps = 225.58 (−0.04 %, limit 1 %; g 279.73), and the monitor over 2^8 cycles on that scale: 256 DIV edges, modulus sum 3660 (256 · 14.3 = 3660.8), mean code 161.98 on a setpoint of 162, step 6202.2 fs; a drift of −3 ppm a cycle over 6000 cycles at 14.25 with B written as 34 fine LSBs: 2 hops, never out of TRACK or LOCK, \|e\| ≤ 8 codes outside the 200 cycles after a hop, peak \|e\| 72 codes after the first hop and 37 after the second, B refined to 27 against a band step of 24.0 on the table (all at 2750572, model) |
 
 The mash1 bench was also run once against a copy of `mash1` whose lag residue took the new value
 instead of the old one, and failed (2040 failed checks), as it should. norsha_logic_tb was run once
@@ -413,7 +471,10 @@ the behavioural TDC never misreads a lap: the guard itself is covered by the rea
 behavioural TDC through the readout (32 codes at 1.00 ns and 32 at 1.15 ns, sums within 2 steps).
 
 `make loop-behav` (the behavioural loop in ngspice: Verilog-A oscillator-divider, this logic in
-d_cosim with the behavioural MMD, DTC and TDC; FCW 14.25, 7 ps step, Kdco 190 kHz) on this logic:
+d_cosim with the behavioural MMD, DTC and TDC; FCW 14.25, 7 ps step, Kdco 190 kHz; its setpoint
+1 ns, the preset path, now through ACQUIRE) at 91f707c: TRACK at cycle 52, the first ACQUIRE line
+35 with tdc_code 153 against SETPOINT 143, loop delay 2.001 cycles, step's code 34 held out 3
+cycles, settling in 81 cycles, overshoot 21.07 %, 19.93 ppm, 7.9 s wall (model). At 540f225:
 loop delay 2.001 cycles, timed from the REF edge of the first code after the +250 ps step that
 entered the filter to the model's frequency move, plus one; the step's code (36 codes, more than
 the half lap of 23) is held out by the guard for 3 cycles; settling to ±2 steps in 79 cycles;
@@ -422,8 +483,8 @@ passes: DIV edges within 0.013 ps of the hand-worked phase integral, across a fi
 acts at the rise after the logged fall.
 
 `make logic-synth-check` reads the RTL with Yosys `read_slang` and synthesises `norsha_logic` with
-`synth` and `check -assert`: 19868 generic cells with every module (19629 before the gain
-search's forced modulus change), no problems, in 36 s wall. The monitor's fs figures come from serial step
+`synth` and `check -assert`: 22089 generic cells with every module at 2750572 (19868 at 540f225,
+with the forced modulus change and the LMS on r − r̄), no problems, in 18 s wall. The monitor's fs figures come from serial step
 division and serial products; with the earlier 52 × 52-bit product for the mean in fs the same
 check took 15 min 45 s, nearly all of it ABC on that product. The DTC path multiplies g by the
 top 12 residue bits (16 × 12), within a quarter step of the full product.
@@ -431,23 +492,45 @@ top 12 residue bits (16 × 12), within a quarter step of the full product.
 ## Logic bench
 
 `python3 benches/logic.py` (`make logic-bench`) closes `norsha_logic` around the behavioural DCO
-(band tables fitted at tt, ss and ff), MMD, DTC and TDC in Icarus and checks 32 cases: the search
-over a reduced grid at each corner and at FCW 12.50 at ff from eight phases (L1, B2), DIVD edges
-in lock with LMS off at 14.25, 14.5, 12 + 1/64 and 13 + 1/64 (O1), residuals of ±0.64 % and
-±0.86 % at FCW 12.0 and 16.0 (L2, L4), gain writes in lock, the gain search from GAIN presets
-20 % low and 28 % high at 12 + 1/64, 13 + 1/64, 15 − 1/64 and 16 − 1/64 and one without room for
-D0 + 2g at the preset (C1: g within 1 % of Tdco / DTC step at the last fall of ACQUIRE), drifts with LMS on, a calibration that can't
-succeed, the monitor, a word change to 16.0 and a relock; and the reset test. A case that fails
-and is kept as a listed miss prints MISS and does not count in `failures`; a listed miss that
-passes fails the bench. On this logic, run here: 28 of 32 pass, and the four gain cases at
-12 + 1/64 and 16 − 1/64 are listed misses (the MMD can't run the forced change there, gain
-search above: g ends at its preset, −20.00 % and +28.00 %); `failures = 0`,
-`reset_unknown_bits = 0`, in 96.7 s (78.5 s for the 22 cases before the forced change, each run
-alone on the same machine); the gain cases at 13 + 1/64 and 15 − 1/64 end within +0.17 % and +0.26 %, and DIVD at
-13 + 1/64 within 8.7 ps of its median (all figures of this section are from the behavioural
-model). Without the DTC's extra g on the forced edges (a copy) the four gain cases at 13 + 1/64 and
-15 − 1/64 and edges_13.0156 fail (g 5 % and 20 % off, or no TRACK). Before the changes of this
-note 7 failed:
+(band tables fitted at tt, ss and ff), MMD, DTC and TDC in Icarus, with T0 at 0.3 ns (43 codes
+of 7 ps), and checks 76 cases and the reset test:
+
+- the search over a reduced grid at each corner and at FCW 12.50 at ff from eight phases (L1, B2);
+- the preset path (V5) at tt 14.25, ss 12.3 and ff 15.7 from four DCO start phases: PRESET,
+  ALIGN, ACQUIRE, TRACK in order, the first DIVD after the release within one Tdco of T0, TRACK
+  within 400 cycles and 50 ppm within 20 µs;
+- DIVD edges in lock with LMS off (O1), residuals of ±0.64 % and ±0.86 % at 12.0 and 16.0 (L2, L4),
+  gain writes in lock (L4);
+- the gain search (C1, V3) from presets 20 % low and 28 % high at 12 + 1/64, 13 + 1/64, 15 − 1/64
+  and 16 − 1/64, with the 5 ps DTC and with each corner's DTC bench figures (D0 and step, typed
+  from the DTC's block note, schematic; D0 code 64) on that corner's band table, and one preset
+  with D0 + g past the DTC's 1023 codes: g within 1 % of Tdco / step at the last fall of ACQUIRE;
+- drifts with LMS on, a calibration that can't succeed, CAL_FAIL at ±5 % of the preset, LMS at
+  its reset step at near-integer words with residue periods of 2^8 to 2^12 cycles and at
+  14 + 1/1050 (V7; each word at one corner, 4500 cycles), the monitor, a word change to 16.0, a
+  relock;
+- word changes in lock of one step in N (13.25 → 14.25) and 12.0 → 16.0 at tt, ss and ff (V6):
+  50 ppm within 20 µs of the FCW_HI write; KP and KI written 0, 0xFFFF and just outside 0.5× to
+  2× of the design at tt, ss and ff (V8): refused with the flag, lock held; an ACQUIRE timeout
+  counted in LOL (V8).
+
+A case that fails and is kept as a listed miss prints MISS and does not count in `failures`; a
+listed miss that passes fails the bench. At 2750572, run here: 76 of 76 pass, no listed misses,
+`failures = 0`, `reset_unknown_bits = 0`, `# wall time 78 s, cpu 78 s` (the budget, 3 minutes on
+the slower 2.0 GHz machine, about 2.2 times slower, is about 82 s here; the bench is near it).
+Figures (model): preset path, the first DIVD −587 to +688 ps from T0 (Tdco 1274 to 1626 ps),
+13 to 97 cycles of ACQUIRE; gain cases within −0.69 % to +0.33 % (5 ps DTC) and −0.62 % to
++0.33 % (corner DTCs), gain_no_room −0.33 %, TRACK by cycle 1009 at the latest and 50 ppm 17.8
+to 19.8 µs after the run write at these near-integer words with `cal_on` (the shifted search's
+312 cycles and its 0.69 % of shift take most of the 20 µs of a cold start); word changes back in
+BAND 36 cycles after the write, 50 ppm after 11.0 µs at every corner; the LMS cases within
+−0.64 % to +0.07 % over their span; lms_band CAL_FAIL with g back at the preset, its lowest
+−4.97 % of the preset.
+
+The four gain cases at 12 + 1/64 and 16 − 1/64, listed misses before (the MMD couldn't run the
+forced modulus change there; g ended at its preset, −20.00 % and +28.00 %), pass on the shifted
+word (+0.08 %, −0.69 %, +0.05 %, −0.67 %). The earlier fixes of this section, before these
+changes:
 
 | case | before | cause | now |
 |---|---|---|---|
@@ -465,14 +548,14 @@ rule, and was not run without the working setpoint. So the bench does not show t
 needed; they stay for the kick and the slips they remove, described above.
 
 `make logic-bench-full` (the search cases on the design review's whole grid: FCW 12.0 to 16.0 in
-0.05, eight DCO phases each, at tt, ss and ff; 1944 searches) on this logic, run here: all pass,
-worst 0.243 % (tt), 0.226 % (ss) and 0.220 % (ff), in 779 s.
+0.05, eight DCO phases each, at tt, ss and ff; 1944 searches) at 540f225, run here: all pass,
+worst 0.243 % (tt), 0.226 % (ss) and 0.220 % (ff), in 779 s; the search itself (`freq_search`,
+BAND and FINE) has not changed since, and this target was not run again.
 
 `python3 model/logic/residual_grid.py` runs the residual case over tt, ss and ff, FCW 12.0,
 13.3, 14.7 and 16.0, and ±0.64 % and ±0.86 % (48 runs, about 75 s); it gates nothing. On this
 logic: 0 misses of 48, in 73 s.
 
 Not built yet: the measurement of codes per lap (C2) and of the re-centring step B at the end of
-FINE (Band re-centring, above). The gain search keeps the preset at the words where the MMD can't
-run its forced modulus change (C1, gain search above). The closed loop around the model is described in the
-model's block note.
+FINE (Band re-centring, above). The logic bench computes no spur: V7's "spur within −32 dBc" is
+not checked here. The closed loop around the model is described in the model's block note.
