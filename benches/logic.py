@@ -11,7 +11,7 @@ which does not count), `listed misses = N`, `failures = N` and
 tests/rtl/reset_tb.sv). A case that needs a part the top does not have fails and says so.
 Exits non-zero only when the bench cannot run (a missing tool or file, a compile error).
 
-Run from the project's root: python3 benches/logic.py [--only NAME ...] [--full-search]
+Run from the project's root: python3 benches/logic.py [--only PATTERN ...] [--full-search] [--full-lms]
 """
 import argparse
 import fnmatch

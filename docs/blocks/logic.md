@@ -81,8 +81,13 @@ last code taken, |code − reference| · 512 > TDC_W1, is held out of the filter
 flop at the next fall, and the conversion of that next edge, which started from the misread phase,
 is dropped; the first code read from the cleared rings is a probe, held out, which becomes the
 reference for the code after it. A saturated code is held out while the guard is on and never
-becomes the reference; in TRACK it does not enter the filter, in ACQUIRE it enters by its side
-(Sequencer, below). So a lap misread costs three codes, and so does a true phase step of more
+becomes the reference; in TRACK a timeout does not enter the filter and an early conversion
+enters as a zero interval (its error is −(T0 + PHASE_OFFSET)), in ACQUIRE it enters by its side
+(Sequencer, below). With T0 at 0.3 ns a re-centring hop took DIVD 0.32 ns early (ss, FCW 12.0, a
++0.64 % residual: model/logic/residual_grid.py, model), the held codes froze the filter while
+DIVD walked further off, and the loop lost lock. Loss of lock counts readable codes only: an
+early code that enters still counts toward it (with it counted, a word change 13.25 → 14.25
+swept DIVD through an early conversion every 14 cycles and never lost lock; logic bench, model). So a lap misread costs three codes, and so does a true phase step of more
 than half a lap, which enters the filter on the fourth code: the behavioural loop's +250 ps step
 (36 codes against a half lap of 23) is held out three cycles. The guard replaces a fixed window of
 ±255 codes, inside which a lap misread of 48 codes fell. In ACQUIRE the guard arms at the first
@@ -458,7 +463,7 @@ benches, about 15 s):
 | dtc_ctrl_tb | D0 + round(g·r) at r = 0, ¼, ½, ¾ and 1 − 2⁻²⁰, every 0x777th residue within one step of the full-width product (0 or −1), growth with r, saturation at 1023 |
 | regs_fcw_tb | word at 15.9 in use (90 carries in 100 cycles), spaced writes of GAIN and FCW_LO leave 15.9 and the gain in use for 60 cycles, FCW_HI moves to 16.0 and the new gain at one fall, then modulus 16 every cycle; 17.x, 16 + 2⁻²⁰·0x1234 and 10.x refused with the flag and 16.0 kept, 12.x taken and the flag cleared; fine preset 65 refused, 64 taken |
 | lock_detect_tb, monitor_tb, dtc_lms_tb, freq_search_tb | the module benches of rtl/lock_detect.sv, monitor.sv, dtc_lms.sv and freq_search.sv (their block's own benches, run by tests/rtl/run_modules.py); lock_detect_tb also: 31 cycles with no code entered, one code, 31 more (no loss), 32 in a row (loss, cause no code), an ACQUIRE timeout while disarmed (counted, cause timeout, no pulse); dtc_lms_tb (μ = 2^−5 on a plant of the DTC path with first-order shaped rounding): α = ½ from 0.96 g and α = 3/8 from 1.04 g within 1 %, α = 0 with a 20-code drift frozen, a 5-code offset and a 20-code drift within 1 %, α = 1/1024 from 0.97 g within 1 % after 40 carries (279.47 against 281), a true g past the rail and one 10 % above the preset: CAL_FAIL with the preset kept |
-| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from five DCO start phases, and at 14.3, 13.55 and 15.45 with the DTC gain preset 10 % low, 20 % low and 28 % high, reaches TRACK at cycles 573 to 739 (11.5 to 14.8 µs after the run write; the limit is 800) with no return to BAND and no guard hit, \|e\| ≤ 3 codes over the last 200 cycles, mean within 0.03 code, the gain in use within 1 % of Tdco / 5 ps (the gain cases run with `cal_on`; found within 0.12 %: 279.62, 295.19 and 259.22, TRACK at cycles 776 to 793); preset path at 14.25, every register preloaded as reset is released: RESET, ALIGN, ACQUIRE, TRACK in that order, TRACK at cycle 62 (limit 150); at 14.3 over 9000 cycles: LOCK at cycle 8754, no loss of lock; then codes per DCO period measured 225.50 against Tdco / 6.2 ps = 225.58 (−0.04 %, limit 1 %; g 279.73), and the monitor over 2^8 cycles on that scale: 256 DIV edges, modulus sum 3660 (256 · 14.3 = 3660.8), mean code 161.98 on a setpoint of 162, step 6202.2 fs; a drift of −3 ppm a cycle over 6000 cycles at 14.25 with B written as 34 fine LSBs: 2 hops, never out of TRACK or LOCK, \|e\| ≤ 8 codes outside the 200 cycles after a hop, peak \|e\| 72 codes after the first hop and 37 after the second, B refined to 27 against a band step of 24.0 on the table (all at 2750572, model) |
+| norsha_logic_tb (tt band table) | the top with behavioural DCO, MMD, DTC and TDC, 1500 cycles a case: search path at FCW 13.0, 14.25, 16.0, 12.05 and 15.9 from five DCO start phases, and at 14.3, 13.55 and 15.45 with the DTC gain preset 10 % low, 20 % low and 28 % high, reaches TRACK at cycles 573 to 739 (11.5 to 14.8 µs after the run write; the limit is 800) with no return to BAND and no guard hit, \|e\| ≤ 3 codes over the last 200 cycles, mean within 0.03 code, the gain in use within 1 % of Tdco / 5 ps (the gain cases run with `cal_on`; found within 0.12 %: 279.62, 295.19 and 259.22, TRACK at cycles 776 to 793); preset path at 14.25, every register preloaded as reset is released: RESET, ALIGN, ACQUIRE, TRACK in that order, TRACK at cycle 62 (limit 150); at 14.3 over 9000 cycles: LOCK at cycle 8754, no loss of lock; then codes per DCO period measured 225.50 against Tdco / 6.2 ps = 225.58 (−0.04 %, limit 1 %; g 279.73), and the monitor over 2^8 cycles on that scale: 256 DIV edges, modulus sum 3660 (256 · 14.3 = 3660.8), mean code 161.98 on a setpoint of 162, step 6202.2 fs; a drift of −3 ppm a cycle over 6000 cycles at 14.25 with B written as 34 fine LSBs: 2 hops, never out of TRACK or LOCK, \|e\| ≤ 8 codes outside the 200 cycles after a hop, peak \|e\| 72 codes after the first hop and 37 after the second, B refined to 27 against a band step of 24.0 on the table (all at 2750572 and again at 7628943 with the same figures, model) |
 
 The mash1 bench was also run once against a copy of `mash1` whose lag residue took the new value
 instead of the old one, and failed (2040 failed checks), as it should. norsha_logic_tb was run once
@@ -515,11 +520,11 @@ of 7 ps), and checks 76 cases and the reset test:
   counted in LOL (V8).
 
 A case that fails and is kept as a listed miss prints MISS and does not count in `failures`; a
-listed miss that passes fails the bench. At 2750572, run here: 76 of 76 pass, no listed misses,
-`failures = 0`, `reset_unknown_bits = 0`, `# wall time 78 s, cpu 78 s` (the budget, 3 minutes on
-the slower 2.0 GHz machine, about 2.2 times slower, is about 82 s here; the bench is near it).
-Figures (model): preset path, the first DIVD −587 to +688 ps from T0 (Tdco 1274 to 1626 ps),
-13 to 97 cycles of ACQUIRE; gain cases within −0.69 % to +0.33 % (5 ps DTC) and −0.62 % to
+listed miss that passes fails the bench. At 7628943, run here: 76 of 76 pass, no listed misses,
+`failures = 0`, `reset_unknown_bits = 0`, `# wall time 65 s, cpu 65 s` (78 s at 2750572 on the
+same machine under other load; the budget, 3 minutes on the slower 2.0 GHz machine, about 2.2
+times slower, is about 82 s here: the bench is near it). Figures (model): preset path, the
+first DIVD −587 to +688 ps from T0 (Tdco 1274 to 1626 ps), 13 to 77 cycles of ACQUIRE; gain cases within −0.69 % to +0.33 % (5 ps DTC) and −0.62 % to
 +0.33 % (corner DTCs), gain_no_room −0.33 %, TRACK by cycle 1009 at the latest and 50 ppm 17.8
 to 19.8 µs after the run write at these near-integer words with `cal_on` (the shifted search's
 312 cycles and its 0.69 % of shift take most of the 20 µs of a cold start); word changes back in
@@ -553,8 +558,10 @@ worst 0.243 % (tt), 0.226 % (ss) and 0.220 % (ff), in 779 s; the search itself (
 BAND and FINE) has not changed since, and this target was not run again.
 
 `python3 model/logic/residual_grid.py` runs the residual case over tt, ss and ff, FCW 12.0,
-13.3, 14.7 and 16.0, and ±0.64 % and ±0.86 % (48 runs, about 75 s); it gates nothing. On this
-logic: 0 misses of 48, in 73 s.
+13.3, 14.7 and 16.0, and ±0.64 % and ±0.86 % (48 runs, about 75 s); it gates nothing. At
+7628943: 0 misses of 48; at 2750572 (T0 at 0.3 ns, before early codes entered in TRACK) 1 miss
+(ss, FCW 12.0, +0.64 %: lost lock after a re-centring hop, Guard above); at 540f225 (T0 1 ns)
+0 of 48.
 
 Not built yet: the measurement of codes per lap (C2) and of the re-centring step B at the end of
 FINE (Band re-centring, above). The logic bench computes no spur: V7's "spur within −32 dBc" is
