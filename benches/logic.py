@@ -432,6 +432,17 @@ def preset_codes(table, fcw):
 PRESET_PHASES_PS = (0.0, 350.0, 700.0, 1050.0)
 
 
+def first_divd_ps(rows, start, t0_ps, span=3):
+    """The first DIVD in rows[start:start + span] against T0, ps: an early one (lead_ps, before
+    its REF rise) or a late one (dt_ps, after it); None when none came."""
+    for r in rows[start:start + span]:
+        if r["lead_ps"] >= 0:
+            return -r["lead_ps"] - t0_ps
+        if r["dt_ps"] >= 0:
+            return r["dt_ps"] - t0_ps
+    return None
+
+
 def case_preset_path(runner, corner, fcw):
     """V5, the product's preset path from reset: band, fine, gains and g written, T0 from the
     SETPOINT register, run with auto clear. From four DCO start phases (a stop and a restart of
@@ -473,14 +484,7 @@ def case_preset_path(runner, corner, fcw):
             failures.append(f"{tag}: states {states}")
             continue
         i_rel = first_index(rows, lambda r: r["STATE"] == ALIGN and r["sync"] == 0, i0)
-        first = None
-        for r in rows[i_rel:i_rel + 3]:
-            if r["lead_ps"] >= 0:
-                first = -r["lead_ps"] - T0_PS
-                break
-            if r["dt_ps"] >= 0:
-                first = r["dt_ps"] - T0_PS
-                break
+        first = None if i_rel is None else first_divd_ps(rows, i_rel, T0_PS)
         i_acq = first_index(rows, lambda r: r["STATE"] == ACQUIRE, i0)
         i_trk = first_index(rows, lambda r: r["STATE"] == TRACK, i0)
         i_ppm = settle_index(rows, word * F_REF_MHZ, 50.0, i0, stop=stop)

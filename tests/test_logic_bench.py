@@ -290,3 +290,14 @@ def test_the_bench_writes_the_lms_steps_reset_value():
     text = (ROOT / "rtl" / "regs.sv").read_text()
     found = re.findall(r"mu_shift\s*<=\s*4'd(\d+);", text)
     assert found == [str(logic.MU_SHIFT_RESET)]
+
+
+def test_first_divd_reads_early_and_late_edges():
+    rows = [{"lead_ps": -1.0, "dt_ps": -1.0}, {"lead_ps": 150.0, "dt_ps": 900.0},
+            {"lead_ps": -1.0, "dt_ps": 400.0}]
+    # an early DIVD 150 ps before its REF rise is 450 ps before a T0 of 300 ps
+    assert logic.first_divd_ps(rows, 0, 300.0) == pytest.approx(-450.0)
+    # a late one 400 ps after the rise is 100 ps after T0
+    assert logic.first_divd_ps(rows, 2, 300.0) == pytest.approx(100.0)
+    # none in the span
+    assert logic.first_divd_ps(rows, 0, 300.0, span=1) is None
