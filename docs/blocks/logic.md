@@ -557,6 +557,13 @@ needed; they stay for the kick and the slips they remove, described above.
 worst 0.243 % (tt), 0.226 % (ss) and 0.220 % (ff), in 779 s; the search itself (`freq_search`,
 BAND and FINE) has not changed since, and this target was not run again.
 
+`make logic-bench-lms` (the LMS cases at full length: the six words at tt, ss and ff, LMS at
+its reset step 2^−5 for 5 ms, 250 000 cycles each, from the g the gain search found) at 2750572,
+run here: 18 of 18 pass and lms_band; g within −0.72 % to +0.78 % of Tdco / step over each run's
+248 000 cycles of LMS (the worst at the start, the search's own error), −0.15 % to +0.40 % at
+the end, no CAL_FAIL, never out of TRACK or LOCK; 1406 s wall (model). It was not run again at
+7628943, whose change (early codes in TRACK) no LMS case met in the default bench.
+
 `python3 model/logic/residual_grid.py` runs the residual case over tt, ss and ff, FCW 12.0,
 13.3, 14.7 and 16.0, and ±0.64 % and ±0.86 % (48 runs, about 75 s); it gates nothing. At
 7628943: 0 misses of 48; at 2750572 (T0 at 0.3 ns, before early codes entered in TRACK) 1 miss
