@@ -562,7 +562,8 @@ its reset step 2^−5 for 5 ms, 250 000 cycles each, from the g the gain search 
 run here: 18 of 18 pass and lms_band; g within −0.72 % to +0.78 % of Tdco / step over each run's
 248 000 cycles of LMS (the worst at the start, the search's own error), −0.15 % to +0.40 % at
 the end, no CAL_FAIL, never out of TRACK or LOCK; 1406 s wall (model). It was not run again at
-7628943, whose change (early codes in TRACK) no LMS case met in the default bench.
+7628943, whose changes act only on saturated codes in TRACK and LOCK: those 18 runs logged none
+there.
 
 `python3 model/logic/residual_grid.py` runs the residual case over tt, ss and ff, FCW 12.0,
 13.3, 14.7 and 16.0, and ±0.64 % and ±0.86 % (48 runs, about 75 s); it gates nothing. At
