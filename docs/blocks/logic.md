@@ -286,13 +286,14 @@ and ACQUIRE's 400-cycle timeout waits while the search runs: with 24-cycle windo
 at 16 − 1/64 from 28 % high ended +1.32 % off, and with the last four long, gain_no_room ended
 −1.17 % off, a wrong fourth decision at a trial 1.4 % low (logic bench, model).
 
-These choices were made on the logic bench's gain cases (below). A grid never used for a choice
-before it ran, 12 + 1/32, 13 + 1/64, 14 + 1/48, 14 + 47/48, 15 + 31/32 and 13.05 from 0.8, 1.0
-and 1.28 times the right g, with the 5 ps DTC and with the ss DTC (36 runs, logic bench's case,
-model, run by hand with build/exp scripts, not in the bench): before the long windows its
-worst was 1.71 % off (14 + 1/48 from 28 % high, 5 ps DTC) and the two ss runs from 28 % high at
-12 + 1/32 and 13.05 never reached TRACK (before the raised setpoint); on the final logic all 36
-reach TRACK, worst 0.73 % off.
+These choices were made on the logic bench's gain cases (below) and on a grid run by hand
+after each change: 12 + 1/32, 13 + 1/64, 14 + 1/48, 14 + 47/48, 15 + 31/32 and 13.05 from 0.8,
+1.0 and 1.28 times the right g, with the 5 ps DTC and with the ss DTC (36 runs of the logic
+bench's gain case, model; a script in the build folder, not committed, not in the bench). The
+grid is not held out: the raised setpoint, the long windows and the fifth long window were kept
+partly on its results. Before the raised setpoint two ss runs from 28 % high (12 + 1/32 and
+13.05) never reached TRACK; with 24-cycle windows its worst was 1.71 % off (14 + 1/48 from 28 %
+high, 5 ps DTC); at 8f1b49c all 36 reach TRACK, worst 0.73 % off.
 
 ACQUIRE (both paths). Three things make it hold a residual that the fine code can't:
 
