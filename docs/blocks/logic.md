@@ -556,7 +556,7 @@ needed; they stay for the kick and the slips they remove, described above.
 `make logic-bench-full` (the search cases on the design review's whole grid: FCW 12.0 to 16.0 in
 0.05, eight DCO phases each, at tt, ss and ff; 1944 searches) at 8f1b49c, run here: all pass,
 worst 0.217 % (tt), 0.231 % (ss) and 0.242 % (ff), in 250 s (model; at 540f225 0.243 %, 0.226 %
-and 0.220 %, in 779 s on a busier machine).
+and 0.220 %, in 779 s).
 
 `make logic-bench-lms` (the LMS cases at full length: the six words at tt, ss and ff, LMS at
 its reset step 2^−5 for 5 ms, 250 000 cycles each, from the g the gain search found) at 2750572,
