@@ -430,6 +430,7 @@ def preset_codes(table, fcw):
 
 
 PRESET_PHASES_PS = (0.0, 350.0, 700.0, 1050.0)
+PRESET_PHASES_DTC_PS = tuple(175.0 * k for k in range(8))
 
 
 def first_divd_ps(rows, start, t0_ps, span=3):
@@ -443,34 +444,42 @@ def first_divd_ps(rows, start, t0_ps, span=3):
     return None
 
 
-def case_preset_path(runner, corner, fcw):
+def case_preset_path(runner, corner, fcw, corner_dtc=False):
     """V5, the product's preset path from reset: band, fine, gains and g written, T0 from the
     SETPOINT register, run with auto clear. From four DCO start phases (a stop and a restart of
     run each): PRESET, ALIGN, ACQUIRE, TRACK in that order with no search state, the first DIVD
     after the ALIGN release within one Tdco of T0, TRACK within 400 cycles of the run write and
-    50 ppm within 20 us of it."""
+    50 ppm within 20 us of it. With corner_dtc, the corner's DTC bench figures and the loop
+    benches' offset code."""
     table = runner.tables[corner]
-    analog = Analog()
+    if corner_dtc:
+        d0, step = DTC_CORNERS[corner]
+        analog, offset = Analog(dtc_offset_ps=d0, dtc_step_ps=step), DTC_OFFSET_CODE
+        phases = PRESET_PHASES_DTC_PS
+    else:
+        analog, offset = Analog(), None
+        phases = PRESET_PHASES_PS
     band, fine = preset_codes(table, fcw)
     word = fcw_words(fcw)[2]
     t_dco = T_REF_PS / word
-    slot = 700
+    slot = 450
     script = Script()
     starts = []
-    for i, phase in enumerate(PRESET_PHASES_PS):
+    for i, phase in enumerate(phases):
         base = 1 + i * slot
         script.write(base, "CTRL", 0)
         script.event(f"dco_phase {base + 1} {phase:.1f}")
         script.write(base + 2, "BAND", band)
         script.write(base + 3, "FINE", fine)
-        cycle = start_writes(script, base + 4, fcw, analog, table)
+        cycle = start_writes(script, base + 4, fcw, analog, table, dtc_offset=offset)
         # start_writes ends with a search-path CTRL write: the last line, replaced by the preset
         # path's (run, auto clear)
         script.lines.pop()
         script.write(cycle - 1, "CTRL", CTRL_RUN)
         starts.append((phase, cycle - 1))
-    script.end = 1 + len(PRESET_PHASES_PS) * slot
-    rows = runner.run(f"preset_{corner}_{word:.4f}", script, corner, analog)
+    script.end = 1 + len(phases) * slot
+    rows = runner.run(f"preset_{corner}{'dtc' if corner_dtc else ''}_{word:.4f}", script, corner,
+                      analog)
     failures, texts = [], []
     for phase, start in starts:
         i0 = first_index(rows, lambda r: r["cycle"] >= start + 1)
@@ -1004,7 +1013,13 @@ def search_points(corner, full):
 
 # Cases that fail, kept in as listed misses: they print MISS and don't count in `failures`; a
 # listed miss that passes fails the bench until it is taken off the list.
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    "preset_ssdtc_12.05": "at N = 12 the DIV path and the ss DTC's delay at D0 (2.42 + 0.23 ns) ask "
+                          "for a first modulus of 11, below the MMD's 12; the first edge's DTC code 0 "
+                          "takes back 0.31 ns, and the first DIVD lands up to 2.04 ns less the release "
+                          "phase after T0, past one DCO period (1.66 ns) for part of the phases "
+                          "(the logic's block note, k)",
+}
 
 
 def all_cases(runner, full=False, full_lms=False):
@@ -1020,6 +1035,9 @@ def all_cases(runner, full=False, full_lms=False):
     for corner, fcw in (("tt", 14.25), ("ss", 12.3), ("ff", 15.7)):
         cases.append((f"preset_{corner}_{fcw:.2f}",
                        lambda c=corner, f=fcw: case_preset_path(runner, c, f)))
+    for corner in ("tt", "ss", "ff"):
+        cases.append((f"preset_{corner}dtc_12.05",
+                       lambda c=corner: case_preset_path(runner, c, 12.05, corner_dtc=True)))
     for fcw in (14.25, 14.5, 12 + 1 / 64, 13 + 1 / 64):
         cases.append((f"edges_{fcw:.4f}", lambda f=fcw: case_edges(runner, f)))
     for fcw in (12.0, 16.0):

@@ -114,6 +114,7 @@ module norsha_logic #(
   logic signed [8:0] hop_adjust, ret_adjust;
   logic [6:0]  i_fine;
   logic [19:0] frac_use;
+  logic        first_short, restart_q, align_clipped;
 
   regs #(.WEIGHTS_W(WEIGHTS_W)) u_regs (
     .clk(refck), .rst_n,
@@ -209,8 +210,8 @@ module norsha_logic #(
 
   dtc_ctrl #(.FRAC_W(20), .CODE_W(10), .GAIN_W(16), .GAIN_FRAC(6)) u_dtc_ctrl (
     .clk(refck), .rst_n,
-    .offset(dtc_offset + tdco_offset),
-    .gain(dtc_g), .residue(residue_dtc),
+    .offset(first_short ? 10'd0 : dtc_offset + tdco_offset),
+    .gain(dtc_g), .residue(first_short ? 20'd0 : residue_dtc),
     .code(dtc_code)
   );
 
@@ -773,6 +774,25 @@ module norsha_logic #(
       mod_pins = 5'd16;
   end
   assign mmd_mod = 3'(mod_pins - 5'd12);
+
+
+  // The first edge after the release: where N - k is below the MMD's 12 (N = 12 with k = 1: at
+  // 600 MHz the DIV path and the DTC's delay at D0, 2.03 ns at tt and 2.65 ns at ss with the DTC
+  // bench's figures, put the first DIVD 1.0 and 1.4 DCO periods after T0), the first cycle runs
+  // at 12 and the first edge's DTC code is 0 instead of D0 + g*alpha, which takes back what the
+  // DTC can of the missing cycle (logic bench with the tt DTC at 12.05: the first DIVD +1733 ps
+  // from T0 against a DCO period of 1660 ps before, model)
+  always_ff @(negedge refck or negedge rst_n) begin
+    if (!rst_n) begin
+      restart_q <= 1'b1;
+      align_clipped <= 1'b0;
+    end else begin
+      restart_q <= mash_restart;
+      if (align_sync)
+        align_clipped <= aligned < 7'sd12;
+    end
+  end
+  assign first_short = restart_q && !mash_restart && align_clipped;
 
 
 endmodule
