@@ -348,8 +348,18 @@ M·Tdco after the REF rise. Its DTC code is D0 + g·α (the MASH parks with r = 
 takes α·g, the first edge's share of the fractional word, so k does not depend on α: the first
 DIVD lands between e − Tdco and e from T0, with e = −k·Tdco + d − T0 and d the DIV path plus the
 DTC's delay at D0. The host centres it, k = round((d − T0)/Tdco − ½), so |DIVD − T0| ≤ Tdco/2 with
-d right and within one Tdco for an error in d under Tdco/2. Measuring k, g, codes per lap and
-codes per DCO period in ALIGN is not built yet: k and g come from the registers.
+d right and within one Tdco for an error in d under Tdco/2. Where N − k is below the MMD's 12
+(N = 12 with k = 1) the first cycle runs at 12 and the first edge's DTC code is 0 instead of
+D0 + g·α, which takes back (D0 + g·α)·step of the missing cycle. With the DTC bench's figures
+(schematic) and D0 = 64 at FCW 12.05: at tt d − T0 is 1.73 ns against a DCO period of 1.66 ns,
+k = 1; the first DIVD landed +1733 ps from T0 with the cycle clipped, and +1465 ps at worst of
+eight release phases with the code 0 (logic bench, model). At ss d − T0 is 2.35 ns: with the
+code 0 the first DIVD lands up to about 2.04 ns less the release phase after T0, past one DCO
+period for part of the phases (+1718 ps at one of eight), a listed miss of the logic bench; the
+MMD's lowest modulus and the DTC's delay at ss leave no room for more here (a release on a REF
+fall, or a DTC with less delay at D0, would). At ff k = 0 and the first DIVD landed within
++1152 ps. Measuring k, g, codes per lap and codes per DCO period in ALIGN is not built yet: k and
+g come from the registers.
 
 ## Register map
 
@@ -499,12 +509,13 @@ top 12 residue bits (16 × 12), within a quarter step of the full product.
 
 `python3 benches/logic.py` (`make logic-bench`) closes `norsha_logic` around the behavioural DCO
 (band tables fitted at tt, ss and ff), MMD, DTC and TDC in Icarus, with T0 at 0.3 ns (43 codes
-of 7 ps), and checks 76 cases and the reset test:
+of 7 ps), and checks 78 cases and the reset test:
 
 - the search over a reduced grid at each corner and at FCW 12.50 at ff from eight phases (L1, B2);
-- the preset path (V5) at tt 14.25, ss 12.3 and ff 15.7 from four DCO start phases: PRESET,
-  ALIGN, ACQUIRE, TRACK in order, the first DIVD after the release within one Tdco of T0, TRACK
-  within 400 cycles and 50 ppm within 20 µs;
+- the preset path (V5) at tt 14.25, ss 12.3 and ff 15.7 from four DCO start phases, and at
+  12.05 with each corner's DTC bench figures from eight: PRESET, ALIGN, ACQUIRE, TRACK in order,
+  the first DIVD after the release within one Tdco of T0, TRACK within 400 cycles and 50 ppm
+  within 20 µs;
 - DIVD edges in lock with LMS off (O1), residuals of ±0.64 % and ±0.86 % at 12.0 and 16.0 (L2, L4),
   gain writes in lock (L4);
 - the gain search (C1, V3) from presets 20 % low and 28 % high at 12 + 1/64, 13 + 1/64, 15 − 1/64
@@ -521,11 +532,14 @@ of 7 ps), and checks 76 cases and the reset test:
   counted in LOL (V8).
 
 A case that fails and is kept as a listed miss prints MISS and does not count in `failures`; a
-listed miss that passes fails the bench. At 7628943, run here: 76 of 76 pass, no listed misses,
-`failures = 0`, `reset_unknown_bits = 0`, `# wall time 65 s, cpu 65 s` (78 s at 2750572 on the
-same machine under other load; the budget, 3 minutes on the slower 2.0 GHz machine, about 2.2
-times slower, is about 82 s here: the bench is near it). Figures (model): preset path, the
-first DIVD −587 to +688 ps from T0 (Tdco 1274 to 1626 ps), 13 to 77 cycles of ACQUIRE; gain cases within −0.69 % to +0.33 % (5 ps DTC) and −0.62 % to
+listed miss that passes fails the bench. At 8cd1a63, run here: 77 of 78 pass and
+preset_ssdtc_12.05 is a listed miss (k above), `failures = 0`, `reset_unknown_bits = 0`,
+`# wall time 67 s, cpu 67 s` (62 to 78 s over this work's runs on the same machine under other
+load; the budget, 3 minutes on the slower 2.0 GHz machine, about 2.2 times slower, is about 82 s
+here: the bench is near it). Figures (model): preset path with the 5 ps DTC, the first DIVD −585
+to +692 ps from T0 (Tdco 1274 to 1626 ps), 13 to 81 cycles of ACQUIRE; with the corner DTCs at
+12.05 (Tdco 1660 ps), +588 to +1465 ps at tt, +852 to +1152 ps at ff, and +1718 ps at ss (the
+miss); gain cases within −0.69 % to +0.33 % (5 ps DTC) and −0.62 % to
 +0.33 % (corner DTCs), gain_no_room −0.33 %, TRACK by cycle 1009 at the latest and 50 ppm 17.8
 to 19.8 µs after the run write at these near-integer words with `cal_on` (the shifted search's
 312 cycles and its 0.69 % of shift take most of the 20 µs of a cold start); word changes back in
