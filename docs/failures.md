@@ -352,6 +352,33 @@ calls stay at 25 ps.
   window, made the band hop every 60 cycles and cut B's refinement short. Fix: a hop must land
   inside the window and waits for the refinement (residual grid, model).
 
+- **ACQUIRE froze or railed at T0 = 0.3 ns.** With T0 from the SETPOINT register (about 0.3 ns)
+  in place of a captured phase, `residual_16.0_-0.86` went back to BAND (saturated codes held by
+  the guard froze the filter), `gain_13.0156_x1.28` read "late" with DIVD before REF, and the
+  −255 kick of early codes railed fine during the search. Fix: saturated codes enter by side, an
+  early conversion sets the early side, and an early code enters as a zero interval, in ACQUIRE
+  and in TRACK (logic bench, model).
+- **The gain search had no room at near-integer words.** The forced one-cycle modulus changes
+  need D0 + 2g DTC codes, which no corner's DTC has at 600 MHz (g = 653 at ff). Fix: the search
+  runs on a shifted word (N + 1/12 or N + 11/12) and scales g by FCW'/FCW, with long windows for
+  its last five decisions, the integrator put back at the word's return, ACQUIRE's timeout paused
+  and the setpoint one lap up while it runs, and the first trial clamped to 1023 − D0
+  (`gain_no_room` had ended 28 % off on railed codes) (logic bench, each corner's DTC, model).
+- **A word change while locked stayed in LOCK.** After a step in N, held and cleared codes broke
+  `lock_detect`'s run of saturated codes. Fix: 32 cycles in a row with no readable code entered
+  are a loss of lock (logic bench, tt, ss, ff tables, model).
+- **LMS walked off at a near-integer word.** At 14 + 1/1050 and μ = 2^−5, g walked −3.5 % in
+  100,000 cycles; a 2^12-cycle r̄ walked too (−2.6 %), so r̄'s window following the residue's
+  period was not the cause. Cause: the type-II loop takes up the residue's slow ramp, so the
+  e·(r − r̄) gradient shrinks to about α/ωn² a cycle and the fine code's limit cycle and the TDC's
+  rounding drive g. Fix: the update on second differences of the code and the residue, which
+  holds g within 0.78 % over 5 ms at residue periods 2^8 to 2^12 at μ = 2^−5, now the reset
+  value (`make logic-bench-lms`, model).
+- **The first DIVD at N = 12 landed more than one Tdco from T0.** k = 1 needs a modulus of 11, so
+  it was clipped and the tt DTC put the first DIVD +1733 ps from T0. Fix: where N − k is below 12
+  the first cycle runs at 12 and its edge takes DTC code 0; tt is inside, ss still reads
+  +1718 ps against 1660 ps at one release phase of eight (a listed miss; logic bench, model).
+
 ## Loop integration
 
 - **The loop held DIVD on REFCK's edge and read early conversions.** The zero trim removes the
