@@ -1,12 +1,12 @@
-"""Loop bench: the settling run of the closed NORSHA loop at one corner.
+"""Loop bench: the settling run of the closed NORSHA loop at one corner, on the product's path.
 
 The specification's two-run form, first run: the oscillator and divider behavioural (fitted here
 to the DCO at the corner), the reference buffer, DTC and TDC as transistors, the logic acting in
-d_cosim. The loop starts from the sync release with REF on its 50 MHz grid and a loaded zero
-trim, takes the phase it finds on entering TRACK as its setpoint (CTRL bit capture_phase), so
-that the trim cancels, and takes a +100 ps step of the time error at the TDC pins a few cycles
-later. The ten
-transistor cycles and the power are the cycles bench (benches/cycles.py).
+d_cosim. From the presets, the real sync release with the first modulus N - k, ALIGN with its
+zero trim, ACQUIRE at four times the gains (from the phase error the release leaves, and a
++100 ps step of the time error at the TDC pins), the gear shift, and TRACK against the T0 of
+the SETPOINT register; then the monitor's windows at injected offsets of 0, -5 and +5 TDC steps.
+The ten transistor cycles and the power are the cycles bench (benches/cycles.py).
 """
 import argparse
 import os
@@ -18,46 +18,68 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from norsha import dco, loop, measure, spice  # noqa: E402
+from norsha.cost import cost_line  # noqa: E402
 
 # ngspice's own limit for the long runs: beyond the bench's minutes in the sign-off
-# configuration, which bound the run; run_ngspice's default of an hour stopped a 100-cycle
-# settling run at tt at its 86th cycle
+# configuration, which bound the run
 RUN_TIMEOUT_S = 4 * 3600
-# REF cycles of the settling run: reset for two, the sync release, ALIGN with the loaded trim
-# until the TDC has given three codes since its last clear, TRACK from about the sixth, the step
-# at REF edge STEP_CYCLE, then settling at the 1 MHz bandwidth and the frequency window
-# (norsha.loop.SETTLE_AFTER_STEP and SETTLE_WINDOW: 85 and 32 cycles). The step is +100 ps,
-# about 14 codes at tt, inside half a lap: a +250 ps step (36 codes) is more than half a lap, so
-# the guard held it out as a misread for three cycles and the loop undershot twice as far as the
-# z-domain loop, with a tail of -5 to -11 codes for some 40 cycles (tt, stopped at its 86th
-# cycle). Runs of 72 and 110 cycles measured 53.6 and 56.5 ppm from the settled cycle to the end
-# (tt, 18 and 12 cycles), and a 150-cycle run met the row: the tail returns at the pace of the
-# loop's envelope (25 cycles), so the window now starts 85 cycles after the step
-SETTLE_CYCLES = 8 + loop.SETTLE_AFTER_STEP + loop.SETTLE_WINDOW + 1
-STEP_CYCLE = 8
+# step control of the settling run and of its TDC fit: the truncation error under a 100 ps cap
+# (docs/blocks/loop.md, "Step control")
+MAX_STEP_S = 100e-12
+TRTOL = 1.0
+# timeline in REF edges (the logic's falls after its reset release): the step in ACQUIRE, then
+# the monitor restarted at MONITOR_START by a CTRL write of its window; its first window
+# (offset 0) is the frequency window, the next two hold the injected offsets
+STEP_CYCLE = 26
+MONITOR_START = 50
+MONITOR_LOG2 = 5
+MONITOR_PARKED_LOG2 = 13
+OFFSETS = (0, -5, 5)
 STEP_PS = 100.0
 # the cost runs (--profile): short settling runs, per block and without the logic
 PROFILE_CYCLES = 8
-PROFILE_RUNS = [("refbuf,dtc,tdc", True, loop.MAX_STEP_S), ("refbuf,dtc,tdc", True, 10e-12),
-                ("refbuf,dtc,tdc", False, loop.MAX_STEP_S), ("refbuf,dtc", False, loop.MAX_STEP_S),
-                ("refbuf", False, loop.MAX_STEP_S)]
+PROFILE_RUNS = [("refbuf,dtc,tdc", True, MAX_STEP_S), ("refbuf,dtc,tdc", True, 10e-12),
+                ("refbuf,dtc,tdc", False, MAX_STEP_S), ("refbuf,dtc", False, MAX_STEP_S),
+                ("refbuf", False, MAX_STEP_S)]
 # parts of the reference cycle for the cost runs, in s after the REF rising edge: the TDC's
 # conversion, the quiet high half, REF fall (codes launched), the quiet low half
 PHASE_BOUNDS = [3e-9, 9.5e-9, 13e-9]
 PHASE_NAMES = ["0-3 ns", "3-9.5 ns", "9.5-13 ns", "13-20 ns"]
 
 
-def settling_run(header, netlist, fit, folder, swap, cycles, step_cycle, max_step_s, logic=True):
-    """One settling run in FOLDER; returns its table, its cycle log (None without the logic),
-    the run's cost and its wall time."""
+def timeline(monitor_start, log2):
+    """Timed register writes after the preload (the monitor restarted with its window, then the
+    offsets, each taken at the last fall of the window before the one that holds it) and the
+    REF edges the run needs."""
+    window = 1 << log2
+    writes = [(monitor_start, loop.CTRL, None)]
+    for index, offset in enumerate(OFFSETS[1:], 1):
+        writes.append((monitor_start + 1 + index * window, loop.PHASE_OFFSET, offset & 0xFFFF))
+    return writes, monitor_start + 3 + len(OFFSETS) * window + 2
+
+
+def product_presets(fit, log2):
+    presets = loop.presets_for(fit, fit.fine_for(loop.FCW / loop.T_REF), setpoint_s=loop.T0_S,
+                               residue=True)
+    presets.control_extra = MONITOR_PARKED_LOG2 << loop.MONITOR_LOG2_SHIFT
+    writes, cycles = timeline(MONITOR_START, log2)
+    control = [value for _, address, value in presets.writes(preload=True) if address == loop.CTRL][-1]
+    restart = (control & ~(0xF << loop.MONITOR_LOG2_SHIFT)) | (log2 << loop.MONITOR_LOG2_SHIFT)
+    presets.timed = [(cycle, address, restart if value is None else value)
+                     for cycle, address, value in writes]
+    return presets, cycles
+
+
+def settling_run(header, netlist, fit, presets, folder, swap, cycles, step_cycle, max_step_s,
+                 trtol, logic=True):
+    """One settling run in FOLDER; returns its table, its cycle log and monitor log (None
+    without the logic), the run's cost and its wall time."""
     folder.mkdir(exist_ok=True)
-    # a zero trim loaded in place of the 18-cycle zero trim: the captured setpoint cancels it
-    presets = loop.presets_for(fit, fit.fine_for(loop.FCW / loop.T_REF), trim=0, capture=True)
     (folder / "presets.txt").write_text(loop.preset_file(presets.writes(preload=True), "benches/loop.py"))
     vvp = loop.build_logic(folder, fit, "dtc" in swap, "tdc" in swap)
     osdi = loop.build_model(folder, "dco" if "mmd" in swap else "dco_div")
     deck = loop.settling_deck(header, netlist, fit, vvp, osdi, cycles, step_cycle, STEP_PS, swap,
-                              max_step_s=max_step_s, logic=logic)
+                              max_step_s=max_step_s, logic=logic, trtol=trtol)
     started = time.monotonic()
     log = spice.run_ngspice(deck, folder, "settle", timeout_s=RUN_TIMEOUT_S, allow_shim=True)
     wall = time.monotonic() - started
@@ -65,7 +87,8 @@ def settling_run(header, netlist, fit, folder, swap, cycles, step_cycle, max_ste
     cost["reversals"] = spice.shim_reversals(log)
     table = spice.read_table(folder / "settle.txt")
     cycles_log = loop.read_cycles(folder / "cycles.log") if logic else None
-    return table, cycles_log, cost, wall
+    monitor_log = spice.read_table(folder / "monitor.log") if logic else None
+    return table, cycles_log, monitor_log, cost, wall
 
 
 def describe_cost(name, table, cost, wall, vdd):
@@ -82,79 +105,113 @@ def describe_cost(name, table, cost, wall, vdd):
 def profile(header, netlist, fit, folder, vdd):
     """Where the settling run's time points go: short runs per block, with and without the
     logic's d_cosim bridges, at the largest step of the bench and at 10 ps."""
+    presets, _ = product_presets(fit, MONITOR_LOG2)
     for swap, logic, max_step_s in PROFILE_RUNS:
         name = f"{swap.replace(',', '+')}, {'logic' if logic else 'no logic'}, step {max_step_s * 1e12:.0f} ps"
         run = folder / ("profile_" + name.replace(", ", "_").replace(" ", "").replace("+", "_"))
-        table, _, cost, wall = settling_run(header, netlist, fit, run, set(swap.split(",")),
-                                            PROFILE_CYCLES, PROFILE_CYCLES + 10, max_step_s, logic)
+        table, _, _, cost, wall = settling_run(header, netlist, fit, presets, run, set(swap.split(",")),
+                                               PROFILE_CYCLES, PROFILE_CYCLES + 10, max_step_s,
+                                               TRTOL if max_step_s == MAX_STEP_S else None, logic)
         describe_cost(name, table, cost, wall, vdd)
+
+
+def corner_conditions():
+    """The corner as signoff set it, for the check against the TDC bench's table."""
+    values = {"process": os.environ.get("SIGNOFF_PROCESS")}
+    for name in ("vdd", "temp"):
+        text = os.environ.get(f"SIGNOFF_{name.upper()}")
+        values[name] = float(text) if text else None
+    return values
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--swap", default="refbuf,dtc,tdc",
                         help="blocks on transistors in the settling run (refbuf is always)")
-    parser.add_argument("--settle-cycles", type=int, default=SETTLE_CYCLES)
-    parser.add_argument("--step-cycle", type=int, default=STEP_CYCLE)
-    parser.add_argument("--max-step-ps", type=float, default=loop.MAX_STEP_S * 1e12)
     parser.add_argument("--profile", action="store_true",
                         help="after the fits, only the cost runs of the settling deck")
     parser.add_argument("--plot", help="where to write the lock transient PNG (default: the run folder)")
     args = parser.parse_args()
+    started = time.monotonic()
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         print(f"loop bench: {missing.args[0]} is not set", file=sys.stderr)
         return 2
-    # LOOP_SWAP and LOOP_PROFILE, set by make targets, choose a swap stage or the cost runs
+    # LOOP_SWAP, LOOP_PROFILE and LOOP_STEP_CONTROL, set by make targets, choose a swap stage,
+    # the cost runs or another step control ("largest step in ps,TRTOL")
     swap = set(os.environ.get("LOOP_SWAP", args.swap).split(",")) | {"refbuf"}
-    started = time.monotonic()
+    max_step_s, trtol = MAX_STEP_S, TRTOL
+    if os.environ.get("LOOP_STEP_CONTROL"):
+        try:
+            cap, trtol = (float(field) for field in os.environ["LOOP_STEP_CONTROL"].split(","))
+        except ValueError:
+            print("loop bench: LOOP_STEP_CONTROL is not 'ps,trtol'", file=sys.stderr)
+            return 2
+        max_step_s = cap * 1e-12
     try:
         vdd = dco.header_vdd(header)
-        fit = loop.fit_blocks(header, netlist, folder)
+        reference = loop.read_tdc_reference(corner, conditions=corner_conditions())
+        fit = loop.fit_blocks(header, netlist, folder, max_step_s, trtol)
         fitted = time.monotonic()
         print(f"# fit: {fit.describe()} ({fitted - started:.0f} s)")
+        step_error, lap_error, verdict = loop.check_tdc_fit(fit.tdc, reference)
+        print(f"# {verdict}")
+        print(f"tdc_fit_step_error_pct = {step_error * 100:.3g}")
+        print(f"tdc_fit_lap_error_codes = {lap_error:.3g}")
         if args.profile or os.environ.get("LOOP_PROFILE"):
             profile(header, netlist, fit, folder, vdd)
-            print(f"# wall time {time.monotonic() - started:.0f} s")
+            print(cost_line(started))
             return 0
 
-        table, cycles, cost, wall = settling_run(header, netlist, fit, folder / "settle", swap,
-                                                 args.settle_cycles, args.step_cycle,
-                                                 args.max_step_ps * 1e-12)
-        print(f"# settling run: {args.settle_cycles} cycles, swap {sorted(swap)}, largest step "
-              f"{args.max_step_ps:g} ps, d_cosim shim time reversals {cost['reversals']}")
+        presets, cycles = product_presets(fit, MONITOR_LOG2)
+        t0_s = presets.setpoint * fit.tdc.step_s
+        print(f"# presets: T0 {presets.setpoint} codes ({t0_s * 1e12:.0f} ps), k {presets.align_k}, "
+              f"fine {presets.fine}, KP {presets.kp / 4096:.4f}, KI {presets.ki / 65536:.5f}")
+        table, cycle_log, monitor, cost, wall = settling_run(
+            header, netlist, fit, presets, folder / "settle", swap, cycles, STEP_CYCLE, max_step_s, trtol)
+        print(f"# settling run: {cycles} cycles, swap {sorted(swap)}, largest step "
+              f"{max_step_s * 1e12:g} ps, TRTOL {trtol:g}, d_cosim shim time reversals {cost['reversals']}")
         describe_cost("settling run", table, cost, wall, vdd)
-        settle = loop.analyse_settling(table, cycles, fit, vdd, args.step_cycle)
-        loop.print_figures("settle_", {k: v for k, v in settle.items()
-                                        if k not in ("freq_error_ppm", "codes_held_out", "codes_not_taken")})
+        settle = loop.analyse_settling(table, cycle_log, monitor, fit, vdd, STEP_CYCLE, t0_s, OFFSETS)
+        for offset, (mean, pins, error) in settle["monitor"].items():
+            print(f"# monitor at offset {offset:+d}: mean {mean:.3f} codes, TDC pins {pins:.3f} "
+                  f"steps, difference {error:+.3f}")
+        skip = ("freq_error_ppm", "monitor_error_lsb", "codes_held_out", "codes_not_taken")
+        loop.print_figures("settle_", {k: v for k, v in settle.items() if k not in skip})
         print(f"codes_not_taken = {settle['codes_not_taken']}")
         print(f"codes_held_out = {settle['codes_held_out']}")
         print(f"freq_error_ppm = {settle['freq_error_ppm']:.4g}")
-        plot(settle, args.step_cycle, swap, args.plot or str(folder / "lock.png"))
+        print(f"monitor_error_lsb = {settle['monitor_error_lsb']:.4g}")
+        plot(settle, STEP_CYCLE, swap, t0_s, args.plot or str(folder / "lock.png"))
     except (spice.SimulationError, measure.MeasureError) as failure:
         print(f"loop bench: {failure}", file=sys.stderr)
+        print(cost_line(started))
         return 1
-    print(f"# wall time {time.monotonic() - started:.0f} s")
+    print(cost_line(started))
     return 0
 
 
-def plot(settle, step_cycle, swap, path):
+def plot(settle, step_cycle, swap, t0_s, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    errors = (settle["errors"] - settle["t0_ps"] * 1e-12) * 1e12
+    ref = settle["ref"] * 1e6
+    errors = (settle["errors"] - t0_s) * 1e12
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    axis.plot(settle["ref"] * 1e6, errors, ".", markersize=3)
-    axis.axvline(settle["ref"][step_cycle] * 1e6, color="grey", linewidth=0.5)
-    axis.set_ylim(-150, 350)
+    axis.plot(ref, errors, ".", markersize=3)
+    axis.axvline(ref[step_cycle], color="grey", linewidth=0.5)
+    axis.axvline(ref[settle["gear_shift_edge"]], color="grey", linewidth=0.5, linestyle="--")
+    axis.set_ylim(-300, 300)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("DIVD - REFCK - T0 (ps)")
     corner = os.environ.get("SIGNOFF_CORNER", "")
     circuits = ", ".join(name for name in ("refbuf", "dtc", "tdc", "mmd") if name in swap)
-    axis.set_title(f"Settling run, {corner}: +{STEP_PS:.0f} ps step\n(schematic: {circuits}; model: DCO and divider)", fontsize=9)
+    axis.set_title(f"Settling run, {corner}: release, +{STEP_PS:.0f} ps step in ACQUIRE, gear shift "
+                   f"(dashed), offsets\n(schematic: {circuits}; model: DCO and divider)", fontsize=8)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)

@@ -1,10 +1,11 @@
 # Closed loop: the signoff loop and cycles benches at one corner, the swap and cost runs, and the
 # test suite
-.PHONY: loop-tt cycles-tt loop-corner cycles-corner loop-swap loop-profile check
-# the settling run at tt, with the lock transient PNG
+comma := ,
+.PHONY: loop-tt cycles-tt loop-corner cycles-corner loop-swap loop-profile loop-control tdc-reference check
+# the settling run at tt, with the lock transient PNG of docs/blocks/loop.md
 loop-tt:
 	signoff sim signoff/norsha.toml loop --corner tt --out $(BUILD)/loop-tt
-	cp $(BUILD)/loop-tt/spec/loop/tt/lock.png $(BUILD)/loop_lock_tt.png
+	cp $(BUILD)/loop-tt/spec/loop/tt/lock.png docs/plots/loop_lock_tt.png
 
 # ten locked cycles with every analog block on transistors, and the power, at tt
 cycles-tt:
@@ -27,6 +28,23 @@ loop-swap:
 # d_cosim bridges, at the bench's largest step and at 10 ps; recorded in docs/blocks/loop.md.
 loop-profile:
 	LOOP_PROFILE=1 signoff sim signoff/norsha.toml loop --corner $(CORNER) --out $(BUILD)/loop-profile-$(CORNER)
+
+# One settling run under another step control of the run and its TDC fit: largest step in ps
+# and TRTOL, for example make loop-control CORNER=ff CONTROL=50,1 (recorded in docs/blocks/loop.md)
+CONTROL ?= 100,1
+loop-control:
+	LOOP_STEP_CONTROL=$(CONTROL) signoff sim signoff/norsha.toml loop --corner $(CORNER) \
+	  --out $(BUILD)/loop-control-$(CORNER)-$(subst $(comma),-,$(CONTROL))
+
+# The table of the TDC bench's step and codes a lap at tt, ss and ff that the loop runs check
+# their own TDC fit against (norsha/tdc_reference.txt, generated): rewrite it after a change to
+# the TDC's circuits or its bench (about 5 minutes a corner here, one run at a time)
+tdc-reference:
+	for corner in tt ss ff; do \
+	  signoff sim signoff/norsha.toml tdc --corner $$corner --samples 0 -j 1 \
+	    --out $(BUILD)/tdc-reference/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/make_tdc_reference.py $(BUILD)/tdc-reference norsha/tdc_reference.txt
 
 # the README's test command
 check: model-osdi

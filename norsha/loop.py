@@ -165,6 +165,10 @@ FCW = 14.25
 OFFSET_CODE = 64
 # phase setpoint T0: DIVD this long after REFCK in lock
 SETPOINT_S = 1e-9
+# T0 of the product's path, set by the SETPOINT register: 0.15 ns, the least interval the TDC
+# reads right at every corner, plus the excursions of TRACK, under half a lap (NORSHA
+# architecture, section 1)
+T0_S = 0.3e-9
 # largest time step of the settling run, whose oscillator is the model; checked against a 10 ps
 # run (docs/blocks/loop.md)
 MAX_STEP_S = 50e-12
@@ -198,6 +202,7 @@ class TdcFit:
     slow_s: float            # stage delays, for the behavioural TDC of the swap runs
     fast_s: float
     weight_words: tuple      # TDC_W0 (clear offset), TDC_W1 (codes per lap)
+    codes_per_lap: float = None
 
 
 @dataclass
@@ -233,9 +238,9 @@ class Fit:
 TDC_CALIBRATION_NS = [0.15, 0.30, 0.60, 1.00, 1.50, 2.00, 2.50, 3.00, 0.45, 1.25, 2.25]
 
 
-def tdc_fit(header, netlist, folder, max_step_s=MAX_STEP_S):
+def tdc_fit(header, netlist, folder, max_step_s=MAX_STEP_S, trtol=None):
     """Vernier step, stage delays and readout weights from the TDC deck of norsha.tdc run over
-    TDC_CALIBRATION_NS with the loop runs' largest step."""
+    TDC_CALIBRATION_NS with the loop runs' largest step (and their TRTOL, where given)."""
     cycles = [("warm", 0.5e-9, False, False)] * 2
     cycles += [("cal", interval * 1e-9, False, False) for interval in TDC_CALIBRATION_NS]
     cycles[-1] = cycles[-1][:2] + (True, False)
@@ -244,7 +249,8 @@ def tdc_fit(header, netlist, folder, max_step_s=MAX_STEP_S):
     transient = re.compile(r"(?m)^tran 10p (\S+)$")
     if len(transient.findall(text)) != 1:
         raise SimulationError("the TDC deck has no single 'tran 10p STOP' line to cap")
-    text = transient.sub(lambda found: f"tran 10p {found.group(1)} 0 {max_step_s:.3e}", text)
+    control = "" if trtol is None else f"option trtol={trtol:g}\n"
+    text = transient.sub(lambda found: f"{control}tran 10p {found.group(1)} 0 {max_step_s:.3e}", text)
     spice.run_ngspice(text, folder, "tdc_fit")
     words, _, _ = tdc.capture(read_table(Path(folder) / "tdc_fit.txt"), cycles, dco.header_vdd(header))
     cleared = [index > 0 and cycles[index - 1][2] for index in range(len(cycles))]
@@ -252,22 +258,114 @@ def tdc_fit(header, netlist, folder, max_step_s=MAX_STEP_S):
         [cycle[1] for cycle in cycles], words, cleared, [cycle[0] == "cal" for cycle in cycles])
     readout = tdc.Readout(codes_per_lap, clear_offset)
     fast = codes_per_lap * step / (2 * tdc.STAGES)
-    return TdcFit(step, fast + step, fast, (readout.clear_weight & 0xFFFF, readout.lap_weight))
+    return TdcFit(step, fast + step, fast, (readout.clear_weight & 0xFFFF, readout.lap_weight),
+                  codes_per_lap)
 
 
-def fit_blocks(header, netlist, folder, max_step_s=MAX_STEP_S):
+def fit_blocks(header, netlist, folder, max_step_s=MAX_STEP_S, trtol=None):
     """Measure what the loop needs of its blocks at this corner: the band for FCW, Kdco there,
-    the DTC over the codes used, and the TDC step and readout weights with the largest step of
+    the DTC over the codes used, and the TDC step and readout weights with the step control of
     the loop run that uses them."""
     target = FCW / T_REF
     point = dco.band_point(header, netlist, Path(folder) / "fit_dco", target)
     codes = [OFFSET_CODE, OFFSET_CODE + 256, OFFSET_CODE + 512]
     runs = dtc.measure_codes(header, netlist, Path(folder) / "fit_dtc", codes)
     step, intercept, _ = measure.linear_fit([run.code for run in runs], [run.rise_s for run in runs])
-    tdc_found = tdc_fit(header, netlist, Path(folder) / "fit_tdc", max_step_s)
+    tdc_found = tdc_fit(header, netlist, Path(folder) / "fit_tdc", max_step_s, trtol)
     f_ref = point.f0_hz + point.kdco_hz * 32
     return Fit(band=point.band, f_ref_hz=f_ref, kdco_hz=point.kdco_hz, dtc_step_s=step,
                dtc_d0_s=intercept, tdc=tdc_found)
+
+
+# The TDC bench's own figures at each corner, which every transistor run checks its own TDC fit
+# against (step within 5 %, codes a lap within 2): a table generated from TDC bench runs by
+# scripts/make_tdc_reference.py (make tdc-reference), since benches share nothing at run time.
+# A run of the TDC bench takes longer than the settling run's budget leaves, so the table is
+# committed; it names the sources it was made from, and a run whose TDC sources differ fails.
+TDC_REFERENCE = ROOT / "norsha" / "tdc_reference.txt"
+TDC_SOURCES = ("circuits/tdc.spice", "circuits/tdc_core.spice", "circuits/tdc_ctl.spice",
+               "benches/tdc.py", "norsha/tdc.py")
+TDC_STEP_TOLERANCE = 0.05
+TDC_LAP_TOLERANCE = 2.0
+TDC_REFERENCE_COLUMNS = ["corner", "process", "vdd", "temp", "step_ps", "codes_per_lap"]
+
+
+def tdc_sources_digest(root=ROOT):
+    """SHA-256 over the TDC's circuits and the TDC bench's sources, names and contents."""
+    import hashlib
+    digest = hashlib.sha256()
+    for name in TDC_SOURCES:
+        path = Path(root) / name
+        if not path.is_file():
+            raise SimulationError(f"TDC source {name} is missing")
+        digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def read_tdc_reference(corner, path=TDC_REFERENCE, digest=None, conditions=None):
+    """The TDC bench's step (s) and codes a lap at CORNER from the generated table. It fails
+    when the table is missing or garbled, was made from TDC sources other than those of DIGEST
+    (default: this tree's), has no row for CORNER, or names other CONDITIONS (process, vdd and
+    temp, as signoff sets them) for it."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"no table of the TDC bench's figures at {path}")
+    sources, rows, header = None, {}, None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("# sources "):
+            sources = line.split()[2]
+            continue
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if header is None:
+            if fields != TDC_REFERENCE_COLUMNS:
+                raise measure.MeasureError(f"{path.name}: line {number} is not the table's header")
+            header = fields
+            continue
+        if len(fields) != len(header):
+            raise measure.MeasureError(f"{path.name}: line {number} has {len(fields)} fields")
+        try:
+            row = {"process": fields[1], "vdd": float(fields[2]), "temp": float(fields[3]),
+                   "step_s": float(fields[4]) * 1e-12, "codes_per_lap": float(fields[5])}
+        except ValueError as garbled:
+            raise measure.MeasureError(f"{path.name}: line {number}: {garbled}") from None
+        if not (row["step_s"] > 0 and row["codes_per_lap"] > 0):
+            raise measure.MeasureError(f"{path.name}: line {number}: a figure is not positive")
+        rows[fields[0]] = row
+    if sources is None:
+        raise measure.MeasureError(f"{path.name} names no sources digest")
+    if sources != (tdc_sources_digest() if digest is None else digest):
+        raise measure.MeasureError(f"{path.name} was made from other TDC sources: run make "
+                                   "tdc-reference (the TDC bench at tt, ss and ff)")
+    if corner not in rows:
+        raise measure.MeasureError(f"{path.name} has no row for corner {corner}")
+    row = rows[corner]
+    for name, value in (conditions or {}).items():
+        if value is None:
+            continue
+        expected = row[name]
+        same = expected == value if name == "process" else abs(expected - float(value)) < 1e-6
+        if not same:
+            raise measure.MeasureError(f"{path.name}: corner {corner} was run at {name} "
+                                       f"{expected}, this run at {value}")
+    return row
+
+
+def check_tdc_fit(found, reference):
+    """A run's own TDC fit (TdcFit) against the TDC bench's figures at its corner: the step
+    within TDC_STEP_TOLERANCE and the codes a lap within TDC_LAP_TOLERANCE. Returns the step's
+    relative difference and the codes a lap's difference; raises when either is outside."""
+    if found.codes_per_lap is None:
+        raise measure.MeasureError("the run's TDC fit gave no codes a lap")
+    step = found.step_s / reference["step_s"] - 1
+    lap = found.codes_per_lap - reference["codes_per_lap"]
+    verdict = (f"TDC fit {found.step_s * 1e12:.3f} ps and {found.codes_per_lap:.2f} codes a lap "
+               f"against the TDC bench's {reference['step_s'] * 1e12:.3f} ps and "
+               f"{reference['codes_per_lap']:.2f} ({step * 100:+.1f} %, {lap:+.2f} codes)")
+    if abs(step) > TDC_STEP_TOLERANCE or abs(lap) > TDC_LAP_TOLERANCE:
+        raise measure.MeasureError(verdict + ": outside 5 % or 2 codes")
+    return step, lap, verdict
 
 
 @dataclass
@@ -284,6 +382,8 @@ class Presets:
     capture: bool = False    # take the phase found on entering TRACK as the setpoint
     align_k: int = 0         # first modulus N - k after the sync release
     extra: list = field(default_factory=list)
+    control_extra: int = 0   # more CTRL bits (the monitor window)
+    timed: list = field(default_factory=list)   # (cycle, address, value) after the preload
 
     def writes(self, preload):
         """Register writes: at cycle 0 (preloaded at reset release) or one a cycle."""
@@ -294,7 +394,7 @@ class Presets:
                   (TDC_W0, self.weights[0]), (TDC_W1, self.weights[1]),
                   (SETPOINT, self.setpoint),
                   (CAL, ((self.align_k & 0x7) << 4) | MU_SHIFT)]
-        control = RUN
+        control = RUN | self.control_extra
         if self.trim is not None:
             writes.append((TDC_TRIM, self.trim & 0xFFFF))
             control |= KEEP_TRIM
@@ -302,7 +402,8 @@ class Presets:
             control |= CAPTURE_PHASE
         writes += self.extra
         if preload:
-            return [(0, address, value) for address, value in writes] + [(0, CTRL, control)]
+            return ([(0, address, value) for address, value in writes] + [(0, CTRL, control)]
+                    + list(self.timed))
         timed = [(cycle + 1, address, value) for cycle, (address, value) in enumerate(writes)]
         return timed + [(len(writes) + 2, CTRL, control)]
 
@@ -327,7 +428,10 @@ def gains(fit):
     return kp, ki
 
 
-def presets_for(fit, fine, trim=None, capture=False):
+def presets_for(fit, fine, trim=None, capture=False, setpoint_s=SETPOINT_S, residue=False):
+    """Register presets for the loop benches from the fits: SETPOINT_S the phase setpoint T0,
+    and with RESIDUE the first modulus after the sync release counts the residue that the
+    first DIVD edge carries (align_k)."""
     kp, ki = gains(fit)
     t_dco = T_REF / FCW
     gain = round(t_dco / fit.dtc_step_s * 64)
@@ -335,19 +439,24 @@ def presets_for(fit, fine, trim=None, capture=False):
         raise SimulationError(f"gains out of their registers: KP {kp}, KI {ki}, g {gain / 64}")
     return Presets(band=fit.band, fine=int(np.clip(round(fine), 0, 64)), gain=gain,
                    offset=OFFSET_CODE, kp=round(kp * 4096), ki=round(ki * 65536),
-                   weights=fit.tdc.weight_words, setpoint=round(SETPOINT_S / fit.tdc.step_s),
-                   trim=trim, capture=capture, align_k=align_k(fit))
+                   weights=fit.tdc.weight_words, setpoint=round(setpoint_s / fit.tdc.step_s),
+                   trim=trim, capture=capture, align_k=align_k(fit, setpoint_s, residue))
 
 
-def align_k(fit):
+def align_k(fit, setpoint_s=SETPOINT_S, residue=False):
     """k of the first modulus N - k after the sync release, so that the first DIVD lands within
     half a DCO period of the setpoint. The first DIV edge comes on the MMD's M-th DCO edge, up to
     one DCO period before M*Tdco after the release on a REF edge; DIVD follows it by the DTC's
     delay at OFFSET_CODE and the DIV path. The time error of that edge is then between
-    e - Tdco and e, with e = (N - k - FCW)*Tdco + delay - T0; k centres it."""
+    e - Tdco and e, with e = (N - k - FCW)*Tdco + delay - T0; k centres it. With RESIDUE the
+    delay also holds the DTC code g*alpha that the first edge carries (the residue after the
+    first cycle, about alpha*Tdco), which the settling runs with the setpoint at 1 ns saw as
+    DIVD 0.6 to 1.6 ns late."""
     t_dco = T_REF / FCW
     delay = fit.dtc_d0_s + OFFSET_CODE * fit.dtc_step_s + DIV_PATH_S
-    k = round(int(FCW) - FCW - 0.5 + (delay - SETPOINT_S) / t_dco)
+    if residue:
+        delay += (FCW - int(FCW)) * t_dco
+    k = round(int(FCW) - FCW - 0.5 + (delay - setpoint_s) / t_dco)
     if not -4 <= k <= 3:
         raise SimulationError(f"the ALIGN release needs k = {k}, outside the CAL field's -4..3")
     return k
@@ -447,18 +556,20 @@ def ref_lines(cycles, step_cycle, step_ps, vdd):
             "cw_refck refck 0 20f  $ estimate, REFCK to the TDC and the logic"]
 
 
-def tran_lines(stop, max_step_s, saved, table, uic=False):
+def tran_lines(stop, max_step_s, saved, table, uic=False, trtol=None):
     """The transient (10 ps print step, MAX_STEP_S largest step), its table and its cost. With
     UIC it starts from zero node voltages with the supplies on, in place of an operating point:
     the decks with the logic's bridges have lines at mid-rail at time zero, and with signoff's
     ngspice settings (ngbehavior=hsa) their operating point fails gmin and source stepping and
     falls to a transient operating point that ran past 15 minutes (settling deck at tt). The
-    logic holds reset for two REF cycles, so the circuits have settled before it acts."""
+    logic holds reset for two REF cycles, so the circuits have settled before it acts. TRTOL,
+    where given, sets the truncation-error tolerance under the cap."""
+    control = [] if trtol is None else [f"option trtol={trtol:g}"]
     return [".control",
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
-            f"save {saved}",
+            f"save {saved}"] + control + [
             f"tran 10e-12 {stop:.6e} 0 {max_step_s:.3e}" + (" uic" if uic else ""),
             RUSAGE,
             f"wrdata {table} {saved}",
@@ -467,7 +578,7 @@ def tran_lines(stop, max_step_s, saved, table, uic=False):
 
 
 def settling_deck(header, netlist, fit, vvp, osdi, cycles, step_cycle, step_ps, swap,
-                  max_step_s=MAX_STEP_S, logic=True):
+                  max_step_s=MAX_STEP_S, logic=True, trtol=None):
     """Settling run: refbuf, and per SWAP the DTC and TDC, as transistors; the oscillator and
     divider as the fitted model. The loop starts from the sync release with REF on its grid;
     without LOGIC (a cost measurement only) the codes are held by sources and the divider
@@ -522,7 +633,7 @@ def settling_deck(header, netlist, fit, vvp, osdi, cycles, step_cycle, step_ps, 
         # point after it: keep the steps at the edges short
         lines.append(".options chgtol=1e-20 reltol=1e-4")
     saved = "v(refck) v(divd) v(div) v(freq)"
-    lines += tran_lines(stop, max_step_s, saved, "settle.txt", uic=logic)
+    lines += tran_lines(stop, max_step_s, saved, "settle.txt", uic=logic, trtol=trtol)
     lines.insert(lines.index(".control") + 1, f"pre_osdi {osdi}")
     return "\n".join(lines) + "\n"
 
@@ -695,56 +806,152 @@ def phase_slope_ppm(errors, t_ref=T_REF):
     return float(-slope / t_ref * 1e6), float(np.max(np.abs(residual)))
 
 
-def analyse_settling(table, cycles, fit, vdd, step_cycle):
-    """Figures of the settling run, all measured at the TDC pins and on the model's frequency."""
+STATE_ACQUIRE = 5
+# the monitor's mean, signed codes with this many fraction bits
+MONITOR_FRAC = 8
+
+
+def edges_of_lines(ref, times_s, lag):
+    """REF rising edge of each logged line: the edge nearest TIMES_S - LAG, within a quarter of
+    a reference cycle (a line of the cycle log comes at the REF fall after its edge, LAG half a
+    cycle; a monitor line takes at its fall the code of the edge a cycle and a half before)."""
+    ref = np.asarray(ref, dtype=float)
+    edges = []
+    for time in np.asarray(times_s, dtype=float):
+        index = int(np.argmin(np.abs(ref - (time - lag))))
+        if abs(ref[index] - (time - lag)) > T_REF / 4:
+            raise measure.MeasureError(f"no REF edge {lag * 1e9:.0f} ns before the line at {time * 1e9:.1f} ns")
+        edges.append(index)
+    return np.array(edges)
+
+
+def monitor_windows(monitor, ref, errors, step_s):
+    """The monitor's closed windows from its log (one line a REF fall: the values just before
+    it), each as a dict: the REF edges whose codes it took, the injected offset in use at every
+    fall of it (None when it changed inside), whether every code was valid, the monitor's mean
+    (in TDC codes, its register) and the mean time error at the TDC pins over the same edges, in
+    TDC steps of STEP_S. A window closes at the fall at which its timer has reached its length
+    (it took the codes of the falls before); its mean shows from the next fall, and must be the
+    floor of the codes' sum over the length, or the log is not what the monitor took."""
+    names = ["time_ps", "started", "timer", "log2", "mean", "n_valid", "code", "code_valid",
+             "phase_offset"]
+    missing = [name for name in names if name not in monitor]
+    if missing:
+        raise measure.MeasureError(f"the monitor log has no column {missing[0]}")
+    times = np.asarray(monitor["time_ps"], dtype=float) * 1e-12
+    column = {name: np.asarray(monitor[name]).astype(int) for name in names[1:]}
+    windows = []
+    for close in range(len(times) - 1):
+        length = 1 << column["log2"][close]
+        if not (column["started"][close] and column["timer"][close] == length):
+            continue
+        if close < length:
+            raise measure.MeasureError("a monitor window closed before the log shows all its codes")
+        span = np.arange(close - length, close)
+        # the timer shows 1 from the fall after the opening one
+        if (not np.array_equal(column["timer"][span[1:]], np.arange(1, length))
+                or np.any(column["log2"][span[1:]] != column["log2"][close])):
+            raise measure.MeasureError("a monitor window's timer does not count its falls")
+        taken = column["code_valid"][span] == 1
+        total = int(np.sum(column["code"][span][taken]))
+        mean = column["mean"][close + 1]
+        if mean != (total << MONITOR_FRAC) // length:
+            raise measure.MeasureError(f"the monitor's mean {mean} is not that of the codes it "
+                                       f"took ({total} over {length})")
+        edges = edges_of_lines(ref, times[span], 1.5 * T_REF)
+        pins = np.asarray(errors, dtype=float)[edges]
+        if np.isnan(pins).any():
+            raise measure.MeasureError("a REF edge of a monitor window has no DIVD edge")
+        offsets = set(column["phase_offset"][span].tolist())
+        windows.append({"close_s": float(times[close]), "edges": edges,
+                        "offset": offsets.pop() if len(offsets) == 1 else None,
+                        "complete": bool(taken.all() and column["n_valid"][close + 1] == length),
+                        "mean_codes": mean / (1 << MONITOR_FRAC),
+                        "pins_steps": float(np.mean(pins) / step_s)})
+    return windows
+
+
+def monitor_offsets(windows, offsets):
+    """For each injected offset (TDC codes) the last complete window held at it: the monitor's
+    mean against the mean time error at the TDC pins, both in TDC steps. Returns
+    ({offset: (mean, pins, mean - pins)}, the largest |mean - pins|); an offset without such a
+    window fails."""
+    found = {}
+    for offset in offsets:
+        held = [w for w in windows if w["offset"] == offset and w["complete"]]
+        if not held:
+            raise measure.MeasureError(f"no complete monitor window at offset {offset:+d}")
+        window = held[-1]
+        found[offset] = (window["mean_codes"], window["pins_steps"],
+                         window["mean_codes"] - window["pins_steps"])
+    return found, max(abs(error) for _, _, error in found.values())
+
+
+def analyse_settling(table, cycles, monitor, fit, vdd, step_cycle, t0_s, offsets=(0, -5, 5)):
+    """Figures of the settling run on the product's path: the release, ACQUIRE with the step,
+    the gear shift, the frequency over the first monitor window in TRACK (its offset 0) and the
+    monitor's reading of the injected offsets. T0_S is the setpoint as loaded (codes times the
+    fitted step); the time error at the TDC pins is DIVD - REFCK."""
     ref = rising(table, "v(refck)", vdd)
     divd = rising(table, "v(divd)", vdd)
     errors = time_errors(ref, divd)
-    tracking = np.nonzero(cycles["state"] >= STATE_TRACK)[0]
+    for name in ("state", "time_ps", "valid", "guard_hits"):
+        if name not in cycles:
+            raise measure.MeasureError(f"the cycle log has no column {name}")
+    states = np.asarray(cycles["state"]).astype(int)
+    line_edges = edges_of_lines(ref, np.asarray(cycles["time_ps"]) * 1e-12, T_REF / 2)
+    acquire = np.nonzero(states == STATE_ACQUIRE)[0]
+    if len(acquire) == 0:
+        raise SimulationError("the loop never ran ACQUIRE")
+    tracking = np.nonzero((states >= STATE_TRACK) & (np.arange(len(states)) > acquire[0]))[0]
     if len(tracking) == 0:
-        raise SimulationError("the logic never reached TRACK")
-    if len(ref) - 1 - SETTLE_WINDOW < step_cycle + SETTLE_AFTER_STEP:
-        raise SimulationError(f"only {len(ref)} REF edges in the settling run: the step at "
-                              f"{step_cycle} needs {SETTLE_AFTER_STEP} cycles to settle and "
-                              f"{SETTLE_WINDOW} to measure")
-    # log line n is written for the REF edge n; the setpoint is the phase at the TRACK entry
-    if cycles["cycle"][tracking[0]] >= step_cycle:
-        raise SimulationError("the loop entered TRACK after the step: its setpoint holds the step")
-    if np.isnan(errors[step_cycle - 2:]).any():
-        raise SimulationError("a REF edge after the trim has no DIVD edge near it")
-    t0 = float(np.mean(errors[-10:]))
-    before = float(np.mean(errors[step_cycle - 2:step_cycle]))
-    settled = settling_index(errors, step_cycle, t0, 2 * fit.tdc.step_s)
-    # the frequency window: the last SETTLE_WINDOW whole cycles, at least SETTLE_AFTER_STEP
-    # cycles after the step; the phase must lie within SETTLED_STEPS TDC steps of its line there
-    first = len(ref) - 1 - SETTLE_WINDOW
-    ppm, spread = phase_slope_ppm(errors[first:len(ref) - 1])
+        raise SimulationError("the loop never shifted gear from ACQUIRE to TRACK")
+    if np.any(states[acquire[0]:tracking[0]] != STATE_ACQUIRE):
+        raise SimulationError("the loop left ACQUIRE for another state than TRACK")
+    at_step = np.nonzero(line_edges == step_cycle)[0]
+    if len(at_step) != 1 or states[at_step[0]] != STATE_ACQUIRE:
+        raise SimulationError(f"the step at REF edge {step_cycle} did not come in ACQUIRE")
+    gear_edge = int(line_edges[tracking[0]])
+    first = np.nonzero(np.isfinite(errors))[0]
+    if len(first) == 0:
+        raise SimulationError("no DIVD edge in the settling run")
+
+    windows = monitor_windows(monitor, ref, errors, fit.tdc.step_s)
+    if not windows:
+        raise measure.MeasureError("the monitor closed no window")
+    frequency = windows[0]
+    edges = frequency["edges"]
+    if frequency["offset"] != offsets[0] or edges[0] < gear_edge:
+        raise SimulationError("the first monitor window is not in TRACK at the first offset")
+    ppm, spread = phase_slope_ppm(errors[edges])
     if spread > SETTLED_STEPS * fit.tdc.step_s:
         raise SimulationError(f"the time error strays {spread * 1e12:.1f} ps from its line in the "
-                              f"last {SETTLE_WINDOW} cycles: the loop has not settled")
-    f_target = FCW / T_REF
-    # the model's own frequency over the same window, printed beside it
-    mean_f = mean_between(table["time"], table["v(freq)"], ref[first], ref[-1]) * 1e9
-    # the logic's guard count (GUARD_HITS) from TRACK on, and the codes that did not enter the
-    # filter (each hit costs three: the code, the dropped conversion after its clear, the probe)
-    hits = cycles["guard_hits"]
-    held_out = int(hits[-1] - (hits[tracking[0] - 1] if tracking[0] > 0 else 0))
-    not_taken = int(np.count_nonzero(cycles["valid"][tracking[0]:] == 0))
+                              f"{len(edges)}-cycle window: the loop has not settled")
+    readings, worst = monitor_offsets(windows, offsets)
+    mean_f = mean_between(table["time"], table["v(freq)"], ref[edges[0]], ref[edges[-1] + 1]) * 1e9
+    hits = np.asarray(cycles["guard_hits"]).astype(int)
+    held_out = int(hits[-1] - (hits[acquire[0] - 1] if acquire[0] > 0 else 0))
     return {
-        "t0_ps": t0 * 1e12,
-        "error_before_step_ps": (before - t0) * 1e12,
-        "step_seen_ps": (errors[step_cycle] - before) * 1e12,
-        "settling_cycles": settled - step_cycle,
-        "locked_error_pp_ps": float(np.ptp(errors[-10:])) * 1e12,
+        "first_divd_vs_t0_ps": (errors[first[0]] - t0_s) * 1e12,
+        "first_divd_edge": int(first[0]),
+        "acquire_cycles": len(acquire),
+        "acquire_edge": int(line_edges[acquire[0]]),
+        "gear_shift_edge": gear_edge,
+        "gear_shift_after_step": gear_edge - step_cycle,
+        "step_seen_ps": (errors[step_cycle] - errors[step_cycle - 1]) * 1e12,
+        "window_first_edge": int(edges[0]),
+        "window_phase_vs_t0_ps": (float(np.mean(errors[edges])) - t0_s) * 1e12,
         "window_line_spread_ps": spread * 1e12,
-        "model_freq_error_ppm": (mean_f / f_target - 1) * 1e6,
+        "locked_error_pp_ps": float(np.ptp(errors[edges])) * 1e12,
+        "model_freq_error_ppm": (mean_f / (FCW / T_REF) - 1) * 1e6,
         "freq_error_ppm": abs(ppm),
-        "track_cycle": int(cycles["cycle"][tracking[0]]),
         "codes_held_out": held_out,
-        "codes_not_taken": not_taken,
-        "final_fine": float(np.mean(cycles["fine"][-10:])),
+        "codes_not_taken": int(np.count_nonzero(np.asarray(cycles["valid"])[acquire[0]:] == 0)),
+        "monitor": readings,
+        "monitor_error_lsb": worst,
         "errors": errors,
         "ref": ref,
+        "states": (line_edges, states),
     }
 
 

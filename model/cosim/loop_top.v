@@ -85,6 +85,25 @@ module loop_top #(
   assign zero_l      = ~tdc_zero;
   assign clear_l     = ~tdc_clear;
 
+  // monitor log: one line a REF fall, from the values just before it (what the monitor takes
+  // at that fall): its window timer, the mean it shows, the trimmed code it takes with its
+  // valid bit, and the injected phase offset in use
+  integer monitor_handle;
+  initial begin
+    monitor_handle = $fopen("monitor.log", "w");
+    $fdisplay(monitor_handle, "time_ps started timer log2 mean n_valid code code_valid phase_offset");
+  end
+
+  always @(negedge refck)
+    if (u_cosim.rst_n) begin
+      $fdisplay(monitor_handle, "%0.3f %0d %0d %0d %0d %0d %0d %0d %0d", $realtime,
+                u_cosim.u_logic.u_monitor.started, u_cosim.u_logic.u_monitor.timer,
+                u_cosim.u_logic.u_monitor.log2_in_use, u_cosim.u_logic.monitor_mean,
+                u_cosim.u_logic.monitor_n_valid, u_cosim.u_logic.code_q,
+                u_cosim.u_logic.code_in_q && !u_cosim.u_logic.sat_q, u_cosim.u_logic.phase_offset);
+      $fflush(monitor_handle);
+    end
+
   // the bank counts its units
   integer i;
   always @(*) begin

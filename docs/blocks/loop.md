@@ -113,9 +113,11 @@ under signoff's:
 | open-loop run of the whole top, REF still | 50 ps | 676 points in 23.5 ns | 120 s with its operating point |
 | open-loop run of the whole top, REF still | 10 ps | 3,314 points in 34 ns | 253 s, and about 180 s of operating point |
 
-The points go where the circuits move: the TDC's rings run from START until the fast ring has
-caught up, about 7 ns for each ns of interval, so a 2 ns phase keeps them busy for most of the
-cycle; the quiet parts are not held by the cap. Between the 50 ps and the 10 ps runs DIVD − REF
+The points go where the circuits move. The TDC's rings run from START until the fast ring has
+caught up, and because the rings hold their phases between conversions the catch is modulo a
+lap: they stop 3 to 7 ns after START at every interval (the design review, "Review of the
+corners", V9), so the phase the loop holds hardly moves the cost (a setpoint near 0.3 ns saves
+about 15 % of a conversion against one near 2 ns). The quiet parts are not held by the cap. Between the 50 ps and the 10 ps runs DIVD − REF
 differed by 8–10 ps (a constant 0.5 % of the DTC's 1.9 ns delay) and the zero-trim codes within
 the TDC's own dither; the loop figures take the phase against its own setpoint and the frequency
 from the model, which the cap does not move. The TDC's fit moves with the cap (7.18 ps and 46.0
