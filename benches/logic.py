@@ -26,9 +26,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model" / "logic"))
 import dco_table  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from norsha.cost import cost_line  # noqa: E402
 
 T_REF_PS = 20000.0
 F_REF_MHZ = 50.0
+# the phase setpoint T0, written to SETPOINT in TDC codes: the least interval the TDC reads right
+# at every corner (0.15 ns) plus the excursions of TRACK (NORSHA architecture, section 4)
+T0_PS = 300.0
+# DIVD at D0 and r = 0, less the DIV edge: the DTC offset D0 puts it here
+DIVD_AT_D0_PS = 1000.0
 
 # ---- register map of norsha_logic (its block note); None: not in the top yet
 REG = {
@@ -43,7 +50,8 @@ REG = {
 }
 CTRL_RUN, CTRL_AUTO, CTRL_CAL = 1, 1 << 6, 1 << 7
 CTRL_WINDOW_SHIFT = 8            # monitor window 2^(11:8) cycles
-FLAG_CAL_FAIL, FLAG_LMS, FLAG_SATURATED, FLAG_LOCKED = 1 << 1, 1 << 2, 1 << 3, 1 << 4
+FLAG_REFUSED, FLAG_CAL_FAIL, FLAG_LMS, FLAG_SATURATED, FLAG_LOCKED = 1, 1 << 1, 1 << 2, 1 << 3, 1 << 4
+FLAG_LOL_NO_CODE, FLAG_LOL_TIMEOUT = 1 << 10, 1 << 11
 RESET, PRESET, BIAS, BAND, FINE, ACQUIRE, ALIGN, TRACK, LOCK = range(9)
 LOCKED_STATES = (TRACK, LOCK)
 
@@ -51,7 +59,8 @@ LOCKED_STATES = (TRACK, LOCK)
 READS = ["STATE", "CODES", "GAIN_NOW", "TRIM_NOW", "FLAGS", "GUARD_HITS", "LOL_COUNT"]
 MONITOR_READS = READS + ["MON_EDGES", "MON_MODSUM", "MON_VALID", "MON_MEAN", "MON_SPREAD",
                          "MON_STEP_FS", "MON_MEAN_FS", "MON_SPREAD_FS"]
-LOG_FIELDS = ["cycle", "t_ps", "dt_ps", "period_ps", "band", "fine", "dtc", "sync", "en", "mod"]
+LOG_FIELDS = ["cycle", "t_ps", "dt_ps", "period_ps", "band", "fine", "dtc", "sync", "en", "mod",
+              "lead_ps"]
 
 RTL = ["rtl/mash1.sv", "rtl/dtc_ctrl.sv", "rtl/loop_filter.sv", "rtl/regs.sv", "rtl/seq.sv",
        "rtl/tdc_readout.sv", "rtl/freq_search.sv", "rtl/dtc_lms.sv", "rtl/lock_detect.sv",
@@ -212,16 +221,18 @@ def gain_word(fcw, analog):
 
 
 def start_writes(script, cycle, fcw, analog, table, cal=False, kp=0.12, ki=0.004, mu_shift=5,
-                 dtc_offset=None, gain=None, ctrl_extra=0, align_k=0):
+                 dtc_offset=None, gain=None, ctrl_extra=0, align_k=None, band_step=None):
     """Registers of a cold start on the search path, from cycle on; returns the next cycle."""
     lo, hi, _ = fcw_words(fcw)
-    band_step = band_step_units(table, fcw)
-    offset = round((1000.0 - analog.dtc_offset_ps) / analog.dtc_step_ps) if dtc_offset is None \
-        else dtc_offset
+    band_step = band_step_units(table, fcw) if band_step is None else band_step
+    offset = round((DIVD_AT_D0_PS - analog.dtc_offset_ps) / analog.dtc_step_ps) \
+        if dtc_offset is None else dtc_offset
+    if align_k is None:
+        align_k = first_modulus_k(fcw, analog, offset)
     writes = [
         ("KP", round(kp * 4096)), ("KI", round(ki * 65536)),
         ("TDC_W1", round(6 * analog.tdc_fast_ps / analog.tdc_step_ps * 256)),
-        ("SETPOINT", round(1000.0 / analog.tdc_step_ps)),
+        ("SETPOINT", round(T0_PS / analog.tdc_step_ps)),
         ("DTC_OFFSET", offset),
         ("GAIN", gain_word(fcw, analog) if gain is None else gain),
         ("CAL", (band_step << 8) | ((align_k & 7) << 4) | mu_shift),
@@ -232,6 +243,20 @@ def start_writes(script, cycle, fcw, analog, table, cal=False, kp=0.12, ki=0.004
         script.write(cycle, name, value)
         cycle += 1
     return cycle
+
+
+def first_modulus_k(fcw, analog, offset):
+    """k of the first modulus N - k after the ALIGN release, as the host works it out: the first
+    DIV edge comes on the MMD's M-th DCO edge, up to one DCO period before M*Tdco after the REF
+    rise, and its DTC code D0 + g*alpha cancels alpha's share, so its DIVD lands between
+    e - Tdco and e from T0 with e = -k*Tdco + d - T0, d the DIV delay and the DTC's delay at D0;
+    k centres it (|DIVD - T0| <= Tdco / 2). Raises ValueError outside the CAL field's -4...3."""
+    t_dco = T_REF_PS / fcw_words(fcw)[2]
+    delay = analog.d_div_ps + analog.dtc_offset_ps + offset * analog.dtc_step_ps
+    k = round((delay - T0_PS) / t_dco - 0.5)
+    if not -4 <= k <= 3:
+        raise ValueError(f"the ALIGN release needs k = {k}, outside the CAL field's -4...3")
+    return k
 
 
 def band_step_units(table, fcw):
@@ -342,12 +367,13 @@ def case_search_sweep(runner, corner, points):
 
 
 def lock_run(runner, name, fcw, cycles, corner="tt", cal=False, analog=None, events=(),
-             writes=(), gain=None, dtc_offset=None, ctrl_extra=0, reads=READS):
+             writes=(), gain=None, dtc_offset=None, ctrl_extra=0, reads=READS, mu_shift=5,
+             band_step=None):
     analog = analog or Analog()
     table = runner.tables[corner]
     script = Script()
     start_writes(script, 1, fcw, analog, table, cal=cal, gain=gain, dtc_offset=dtc_offset,
-                 ctrl_extra=ctrl_extra)
+                 ctrl_extra=ctrl_extra, mu_shift=mu_shift, band_step=band_step)
     for text in events:
         script.event(text)
     for cycle, reg, value in writes:
@@ -376,6 +402,88 @@ def case_edges(runner, fcw):
     limit = 2 * analog.tdc_step_ps
     text = f"FCW {fcw:.4f}: edges within {spread:.1f} ps of {median:.0f} ps"
     return ([f"{text}, limit {limit:.0f} ps"] if spread > limit else []), text
+
+
+def preset_codes(table, fcw):
+    """Band and fine presets for a word: the band whose fine code for the target lies nearest the
+    middle of the range, and that code."""
+    target = fcw_words(fcw)[2] * F_REF_MHZ
+    best = None
+    for b in range(len(table)):
+        fine = min(range(65), key=lambda f: abs(dco_table.frequency_mhz(table, b, f) - target))
+        if abs(dco_table.frequency_mhz(table, b, fine) - target) > 0.002 * target:
+            continue
+        if best is None or abs(fine - 32) < abs(best[1] - 32):
+            best = (b, fine)
+    if best is None:
+        raise LogError(f"no band holds {target:.1f} MHz")
+    return best
+
+
+PRESET_PHASES_PS = (0.0, 350.0, 700.0, 1050.0)
+
+
+def case_preset_path(runner, corner, fcw):
+    """V5, the product's preset path from reset: band, fine, gains and g written, T0 from the
+    SETPOINT register, run with auto clear. From four DCO start phases (a stop and a restart of
+    run each): PRESET, ALIGN, ACQUIRE, TRACK in that order with no search state, the first DIVD
+    after the ALIGN release within one Tdco of T0, TRACK within 400 cycles of the run write and
+    50 ppm within 20 us of it."""
+    table = runner.tables[corner]
+    analog = Analog()
+    band, fine = preset_codes(table, fcw)
+    word = fcw_words(fcw)[2]
+    t_dco = T_REF_PS / word
+    slot = 700
+    script = Script()
+    starts = []
+    for i, phase in enumerate(PRESET_PHASES_PS):
+        base = 1 + i * slot
+        script.write(base, "CTRL", 0)
+        script.event(f"dco_phase {base + 1} {phase:.1f}")
+        script.write(base + 2, "BAND", band)
+        script.write(base + 3, "FINE", fine)
+        cycle = start_writes(script, base + 4, fcw, analog, table)
+        # start_writes ends with a search-path CTRL write: the last line, replaced by the preset
+        # path's (run, auto clear)
+        script.lines.pop()
+        script.write(cycle - 1, "CTRL", CTRL_RUN)
+        starts.append((phase, cycle - 1))
+    script.end = 1 + len(PRESET_PHASES_PS) * slot
+    rows = runner.run(f"preset_{corner}_{word:.4f}", script, corner, analog)
+    failures, texts = [], []
+    for phase, start in starts:
+        i0 = first_index(rows, lambda r: r["cycle"] >= start + 1)
+        stop = min(len(rows), i0 + slot - 10)
+        states = []
+        for r in rows[i0:stop]:
+            if r["STATE"] is not None and (not states or states[-1] != r["STATE"]):
+                states.append(r["STATE"])
+        tag = f"phase {phase:.0f} ps"
+        if states[:4] != [PRESET, ALIGN, ACQUIRE, TRACK][:len(states[:4])] or len(states) < 4:
+            failures.append(f"{tag}: states {states}")
+            continue
+        i_rel = first_index(rows, lambda r: r["STATE"] == ALIGN and r["sync"] == 0, i0)
+        first = None
+        for r in rows[i_rel:i_rel + 3]:
+            if r["lead_ps"] >= 0:
+                first = -r["lead_ps"] - T0_PS
+                break
+            if r["dt_ps"] >= 0:
+                first = r["dt_ps"] - T0_PS
+                break
+        i_acq = first_index(rows, lambda r: r["STATE"] == ACQUIRE, i0)
+        i_trk = first_index(rows, lambda r: r["STATE"] == TRACK, i0)
+        i_ppm = settle_index(rows, word * F_REF_MHZ, 50.0, i0, stop=stop)
+        took = None if i_ppm is None else (rows[i_ppm]["t_ps"] - rows[i0]["t_ps"]) * 1e-6
+        text = (f"{tag}: first DIVD {'none' if first is None else f'{first:+.0f}'} ps from T0 "
+                f"(Tdco {t_dco:.0f}), ACQUIRE {i_trk - i_acq} cycles, 50 ppm after {took} us")
+        texts.append(text)
+        if first is None or abs(first) > t_dco:
+            failures.append(text + ": first DIVD not within one Tdco of T0")
+        if i_trk - i0 > 400 or took is None or took > 20.0:
+            failures.append(text + ": TRACK later than 400 cycles or no 50 ppm within 20 us")
+    return failures, f"{corner} FCW {word:.4f} band {band} fine {fine}: " + "; ".join(texts)
 
 
 def case_residual(runner, fcw, offset_pct):
@@ -480,6 +588,97 @@ def case_drift_lms(runner, fcw, then_fcw=None):
     return failures, text
 
 
+GAIN_READS = READS + ["KP", "KI"]
+
+
+def case_gain_refused(runner, corner):
+    """V8: locked at 14.25, KP and KI written to 0, to their largest value and just outside 0.5x
+    to 2x of the design (the gains the loop started with): every write refused with the flag,
+    the gain in use unchanged, never out of TRACK or LOCK, no loss of lock, and within 50 ppm at
+    the end."""
+    fcw = 14.25
+    kp, ki = round(0.12 * 4096), round(0.004 * 65536)
+    bad = [("KP", 0), ("KP", 0xFFFF), ("KP", 2 * kp + 1), ("KP", (kp + 1) // 2 - 1),
+           ("KI", 0), ("KI", 0xFFFF), ("KI", 2 * ki + 1), ("KI", (ki + 1) // 2 - 1)]
+    first = 1000
+    writes = [(first + 30 * j, reg, value) for j, (reg, value) in enumerate(bad)]
+    cycles = first + 30 * len(bad) + 200
+    rows = lock_run(runner, f"gains_refused_{corner}", fcw, cycles, corner=corner, writes=writes,
+                    reads=GAIN_READS)
+    i_track, i_lock = locked_from(rows, fcw, stop=first - 10)
+    if i_lock is None or i_lock > first - 10:
+        return [f"no lock before the writes (TRACK at {i_track}, 50 ppm at {i_lock})"], ""
+    failures = []
+    for cycle, reg, value in writes:
+        i = first_index(rows, lambda r: r["cycle"] >= cycle + 3)
+        row = rows[i]
+        design = kp if reg == "KP" else ki
+        if not row["FLAGS"] & FLAG_REFUSED or row[reg] != design:
+            failures.append(f"{reg} {value} written at {cycle}: flag {row['FLAGS'] & FLAG_REFUSED}, "
+                            f"{reg} reads {row[reg]}")
+    i0 = first_index(rows, lambda r: r["cycle"] >= first)
+    left = [r for r in rows[i0:] if r["STATE"] not in LOCKED_STATES]
+    if left:
+        failures.append(f"left TRACK and LOCK for {len(left)} cycles")
+    if rows[-1]["LOL_COUNT"] != rows[i0]["LOL_COUNT"]:
+        failures.append(f"{rows[-1]['LOL_COUNT'] - rows[i0]['LOL_COUNT']} losses of lock")
+    error = ppm(mean_frequency_mhz(rows, len(rows) - 150, len(rows)), fcw_words(fcw)[2] * F_REF_MHZ)
+    if abs(error) > 50:
+        failures.append(f"{error:+.0f} ppm at the end")
+    return failures, f"{len(bad)} writes refused with the flag, {error:+.1f} ppm at the end"
+
+
+def case_acquire_timeout(runner):
+    """V8: FCW 12.0 with a +0.86 % residual and re-centring's band step B written 0, so ACQUIRE
+    can't step the band and its fine code rails: the 8 us timeout goes back to BAND, counted in
+    LOL_COUNT with the timeout cause in FLAGS; the second search, from the drifted DCO, locks."""
+    fcw = 12.0
+    rows = lock_run(runner, "acquire_timeout", fcw, 2300, band_step=0,
+                    events=[f"drift_at {ALIGN} {0.86 * 1e4:.1f}"])
+    i_acq = first_index(rows, lambda r: r["STATE"] == ACQUIRE)
+    if i_acq is None:
+        return ["never reached ACQUIRE"], ""
+    i_back = first_index(rows, lambda r: r["STATE"] == BAND, i_acq)
+    if i_back is None:
+        return ["no ACQUIRE timeout (the residual was held)"], ""
+    row = rows[min(i_back + 2, len(rows) - 1)]
+    failures = []
+    if row["LOL_COUNT"] != 1 or not row["FLAGS"] & FLAG_LOL_TIMEOUT:
+        failures.append(f"after the timeout LOL_COUNT {row['LOL_COUNT']}, timeout flag "
+                        f"{bool(row['FLAGS'] & FLAG_LOL_TIMEOUT)}")
+    i_lock = settle_index(rows, fcw * F_REF_MHZ, 50.0, i_back)
+    if i_lock is None or rows[-1]["STATE"] not in LOCKED_STATES:
+        failures.append(f"no lock after the second search (state {rows[-1]['STATE']})")
+    return failures, (f"timeout after {i_back - i_acq} cycles of ACQUIRE, LOL_COUNT "
+                      f"{row['LOL_COUNT']}, then 50 ppm at cycle {i_lock}")
+
+
+def case_word_jump(runner, corner, fcw, then_fcw):
+    """V6: locked at fcw (search path), then GAIN, FCW_LO and FCW_HI of then_fcw written: within
+    50 ppm of the new word within 20 us of the FCW_HI write."""
+    analog = Analog()
+    lo, hi, _ = fcw_words(then_fcw)
+    at = 1200
+    writes = [(at - 2, "GAIN", gain_word(then_fcw, analog)), (at - 1, "FCW_LO", lo),
+              (at, "FCW_HI", hi)]
+    rows = lock_run(runner, f"word_{corner}_{fcw:.2f}_{then_fcw:.2f}", fcw, at + 1100,
+                    corner=corner, writes=writes)
+    i_track, i_lock = locked_from(rows, fcw, stop=at - 10)
+    if i_lock is None or i_lock > at - 10:
+        return [f"no lock at {fcw} before the write (TRACK at {i_track}, 50 ppm at {i_lock})"], ""
+    i_hi = first_index(rows, lambda r: r["cycle"] >= at + 1)
+    target = fcw_words(then_fcw)[2] * F_REF_MHZ
+    i_new = settle_index(rows, target, 50.0, i_hi)
+    took = None if i_new is None else (rows[i_new]["t_ps"] - rows[i_hi]["t_ps"]) * 1e-6
+    i_lol = first_index(rows, lambda r: r["STATE"] in (BAND, FINE), i_hi)
+    lol_at = None if i_lol is None else i_lol - i_hi
+    text = (f"{fcw:.2f} to {then_fcw:.2f}: back to BAND {lol_at} cycles after the write, 50 ppm "
+            f"after {took} us")
+    if took is None or took > 20.0:
+        return [text + ", limit 20 us"], text
+    return [], text
+
+
 def case_gain_search(runner, fcw, scale):
     """C1: a cold start with the GAIN preset off by `scale` at a word whose residue carries
     fewer than two times in the gain search's 24-cycle window: g in use within 1 % of
@@ -488,7 +687,7 @@ def case_gain_search(runner, fcw, scale):
     word = fcw_words(fcw)[2]
     truth = T_REF_PS / word / analog.dtc_step_ps
     preset = round(truth * scale * 64)
-    rows = lock_run(runner, f"gain_{word:.6f}_{scale:.2f}", word, 1500, gain=preset)
+    rows = lock_run(runner, f"gain_{word:.6f}_{scale:.2f}", word, 1500, cal=True, gain=preset)
     i_track = first_index(rows, lambda r: r["STATE"] == TRACK)
     i_acq = first_index(rows, lambda r: r["STATE"] == ACQUIRE)
     if i_track is None or i_acq is None or i_acq > i_track:
@@ -510,7 +709,7 @@ def case_gain_no_room(runner):
     word = fcw_words(13 + 1 / 64)[2]
     truth = T_REF_PS / word / analog.dtc_step_ps
     preset = round(truth * 1.28 * 64)
-    rows = lock_run(runner, "gain_no_room", word, 1500, gain=preset, dtc_offset=300)
+    rows = lock_run(runner, "gain_no_room", word, 1500, cal=True, gain=preset, dtc_offset=300)
     i_track = first_index(rows, lambda r: r["STATE"] == TRACK)
     if i_track is None:
         return [f"no TRACK (state {rows[-1]['STATE']})"], ""
@@ -730,6 +929,9 @@ def all_cases(runner, full=False):
     phases = [k * 1400.0 / 8 for k in range(8)]
     cases.append(("search_ff_12.50",
                   lambda: case_search_sweep(runner, "ff", [(12.5, p) for p in phases])))
+    for corner, fcw in (("tt", 14.25), ("ss", 12.3), ("ff", 15.7)):
+        cases.append((f"preset_{corner}_{fcw:.2f}",
+                       lambda c=corner, f=fcw: case_preset_path(runner, c, f)))
     for fcw in (14.25, 14.5, 12 + 1 / 64, 13 + 1 / 64):
         cases.append((f"edges_{fcw:.4f}", lambda f=fcw: case_edges(runner, f)))
     for fcw in (12.0, 16.0):
@@ -747,6 +949,13 @@ def all_cases(runner, full=False):
     cases.append(("cal_fail", lambda: case_cal_fail(runner)))
     cases.append(("monitor_14.3", lambda: case_monitor(runner)))
     cases.append(("word_15.9_to_16.0", lambda: case_word_change(runner)))
+    for corner in ("tt", "ss", "ff"):
+        for fcw, then_fcw in ((13.25, 14.25), (12.0, 16.0)):
+            cases.append((f"word_{corner}_{fcw:.2f}_to_{then_fcw:.2f}",
+                          lambda c=corner, f=fcw, t=then_fcw: case_word_jump(runner, c, f, t)))
+    for corner in ("tt", "ss", "ff"):
+        cases.append((f"gains_refused_{corner}", lambda c=corner: case_gain_refused(runner, c)))
+    cases.append(("acquire_timeout", lambda: case_acquire_timeout(runner)))
     cases.append(("relock", lambda: case_relock(runner)))
     return cases
 
@@ -760,7 +969,7 @@ def main(argv=None):
     parser.add_argument("--build", help="run folder (default: $SIGNOFF_DIR, else build/logic/bench)",
                         default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic" / "bench"))
     args = parser.parse_args(argv)
-    started = time.time()
+    started = time.monotonic()
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             print(f"cannot run: {tool} is not installed")
@@ -803,10 +1012,11 @@ def main(argv=None):
         return 2
     for line in unknown_lines:
         print(line)
-    print(f"wall time {time.time() - started:.1f} s")
+    print(f"wall time {time.monotonic() - started:.1f} s")
     print(f"listed misses = {len(missed)}")
     print(f"failures = {len(failed)}")
     print(f"reset_unknown_bits = {unknown}")
+    print(cost_line(started))
     return 0
 
 
