@@ -31,8 +31,8 @@ TRTOL = 1.0
 # the monitor restarted at MONITOR_START by a CTRL write of its window; its first window
 # (offset 0) is the frequency window, the next two hold the injected offsets
 STEP_CYCLE = 26
-MONITOR_START = 50
-MONITOR_LOG2 = 5
+MONITOR_START = 70
+MONITOR_LOG2 = 6
 MONITOR_PARKED_LOG2 = 13
 OFFSETS = (0, -5, 5)
 STEP_PS = 100.0
@@ -176,7 +176,8 @@ def main():
         print(f"# settling run: {cycles} cycles, swap {sorted(swap)}, largest step "
               f"{max_step_s * 1e12:g} ps, TRTOL {trtol:g}, d_cosim shim time reversals {cost['reversals']}")
         describe_cost("settling run", table, cost, wall, vdd)
-        settle = loop.analyse_settling(table, cycle_log, monitor, fit, vdd, STEP_CYCLE, t0_s, OFFSETS)
+        settle = loop.analyse_settling(table, cycle_log, monitor, fit, vdd, STEP_CYCLE, t0_s, OFFSETS,
+                                        leads="tdc" in swap)
         for offset, (mean, pins, error) in settle["monitor"].items():
             print(f"# monitor at offset {offset:+d}: mean {mean:.3f} codes, TDC pins {pins:.3f} "
                   f"steps, difference {error:+.3f}")

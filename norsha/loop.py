@@ -633,6 +633,8 @@ def settling_deck(header, netlist, fit, vvp, osdi, cycles, step_cycle, step_ps, 
         # point after it: keep the steps at the edges short
         lines.append(".options chgtol=1e-20 reltol=1e-4")
     saved = "v(refck) v(divd) v(div) v(freq)"
+    if "tdc" in swap:
+        saved += " " + " ".join(SLOW_NODES + FAST_NODES + [CAUGHT])
     lines += tran_lines(stop, max_step_s, saved, "settle.txt", uic=logic, trtol=trtol)
     lines.insert(lines.index(".control") + 1, f"pre_osdi {osdi}")
     return "\n".join(lines) + "\n"
@@ -887,11 +889,55 @@ def monitor_offsets(windows, offsets):
     return found, max(abs(error) for _, _, error in found.values())
 
 
-def analyse_settling(table, cycles, monitor, fit, vdd, step_cycle, t0_s, offsets=(0, -5, 5)):
+# the TDC's ring nodes and catch flag in the settling deck, for the catch lead
+SLOW_NODES = [f"v(xtdc.xcore.s{index})" for index in range(3)]
+FAST_NODES = [f"v(xtdc.xcore.f{index})" for index in range(3)]
+CAUGHT = "v(caught)"
+# a conversion's catch comes within this of its REF edge (conversions take up to 8 ns at ss)
+CATCH_WINDOW_S = 9e-9
+
+
+def catch_leads(table, vdd, ref_edges):
+    """The catch lead of each conversion started at REF_EDGES (NaN where nothing was caught):
+    at the last fast-ring edge before the catch flag rises, how long before the slow ring's
+    next edge of the same sense at the same node it came. A conversion caught late reads a
+    larger lead (the fast ring ran on past the slow one)."""
+    names = SLOW_NODES + FAST_NODES + [CAUGHT]
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise measure.MeasureError(f"the settling run saved no {missing[0]}")
+    t = table["time"]
+    caught = measure.crossings(t, table[CAUGHT], vdd / 2, "rise")
+    edges = {(ring, node, sense): measure.crossings(t, table[name], vdd / 2, sense)
+             for ring, ring_names in (("slow", SLOW_NODES), ("fast", FAST_NODES))
+             for node, name in enumerate(ring_names) for sense in ("rise", "fall")}
+    leads = []
+    for start in ref_edges:
+        flags = caught[(caught > start) & (caught < start + CATCH_WINDOW_S)]
+        if len(flags) == 0:
+            leads.append(np.nan)
+            continue
+        flag = flags[0]
+        last = max(((times[(times > start) & (times < flag)].max(), node, sense)
+                    for (ring, node, sense), times in edges.items()
+                    if ring == "fast" and np.any((times > start) & (times < flag))), default=None)
+        if last is None:
+            leads.append(np.nan)
+            continue
+        fast_time, node, sense = last
+        slow = edges[("slow", node, sense)]
+        after = slow[slow > fast_time]
+        leads.append(after[0] - fast_time if len(after) else np.nan)
+    return np.array(leads)
+
+
+def analyse_settling(table, cycles, monitor, fit, vdd, step_cycle, t0_s, offsets=(0, -5, 5),
+                     leads=True):
     """Figures of the settling run on the product's path: the release, ACQUIRE with the step,
-    the gear shift, the frequency over the first monitor window in TRACK (its offset 0) and the
-    monitor's reading of the injected offsets. T0_S is the setpoint as loaded (codes times the
-    fitted step); the time error at the TDC pins is DIVD - REFCK."""
+    the gear shift, the frequency over the first monitor window in TRACK (its offset 0), the
+    TDC's catch lead there (with LEADS: the TDC on transistors) and the monitor's reading of the
+    injected offsets. T0_S is the setpoint as loaded (codes times the fitted step); the time
+    error at the TDC pins is DIVD - REFCK."""
     ref = rising(table, "v(refck)", vdd)
     divd = rising(table, "v(divd)", vdd)
     errors = time_errors(ref, divd)
@@ -928,6 +974,13 @@ def analyse_settling(table, cycles, monitor, fit, vdd, step_cycle, t0_s, offsets
         raise SimulationError(f"the time error strays {spread * 1e12:.1f} ps from its line in the "
                               f"{len(edges)}-cycle window: the loop has not settled")
     readings, worst = monitor_offsets(windows, offsets)
+    catch = {}
+    if leads:
+        found = catch_leads(table, vdd, ref[edges])
+        if np.isnan(found).any():
+            raise SimulationError("a conversion of the frequency window caught nothing")
+        catch = {"catch_lead_mean_ps": float(np.mean(found)) * 1e12,
+                 "catch_lead_spread_ps": float(np.ptp(found)) * 1e12}
     mean_f = mean_between(table["time"], table["v(freq)"], ref[edges[0]], ref[edges[-1] + 1]) * 1e9
     hits = np.asarray(cycles["guard_hits"]).astype(int)
     held_out = int(hits[-1] - (hits[acquire[0] - 1] if acquire[0] > 0 else 0))
@@ -947,6 +1000,7 @@ def analyse_settling(table, cycles, monitor, fit, vdd, step_cycle, t0_s, offsets
         "freq_error_ppm": abs(ppm),
         "codes_held_out": held_out,
         "codes_not_taken": int(np.count_nonzero(np.asarray(cycles["valid"])[acquire[0]:] == 0)),
+        **catch,
         "monitor": readings,
         "monitor_error_lsb": worst,
         "errors": errors,

@@ -468,6 +468,7 @@ def product_run(edges=60, bias=0.0, slope_ps=0.0, ripple_ps=0.0, step_cycle=6, s
     table = {"time": t, "v(refck)": square(t, ref, loop.T_REF / 2, edge=40e-12),
              "v(divd)": square(t, (ref + errors)[present], 3e-9, edge=40e-12),
              "v(freq)": np.full_like(t, loop.FCW / loop.T_REF / 1e9)}
+    table.update(rings(t, ref))
     lines = edges - 2
     if states is None:
         states = np.where(np.arange(1, lines + 1) < 3, 6,
@@ -484,6 +485,41 @@ def product_run(edges=60, bias=0.0, slope_ps=0.0, ripple_ps=0.0, step_cycle=6, s
     if wrong_mean:
         monitor["mean"][monitor["mean"] != 0] += 1
     return table, log, monitor, t0
+
+
+def rings(t, ref, lead=40e-12, late=()):
+    """TDC ring nodes and catch flag: in each conversion node 1 of the fast ring rises LEAD
+    before that of the slow ring, 1 ns after START, and the flag rises 0.2 ns later; the
+    conversions at LATE are caught late, the fast edge 100 ps ahead of the slow ring's next
+    edge 0.3 ns on. The other nodes stay low."""
+    slow = ref + 1e-9
+    fast = slow - lead
+    late = np.isin(np.arange(len(ref)), list(late))
+    fast_late = slow + 0.3e-9 - 100e-12
+    nodes = {name: np.zeros_like(t) for name in loop.SLOW_NODES + loop.FAST_NODES}
+    nodes[loop.SLOW_NODES[1]] = square(t, np.concatenate([slow, slow[late] + 0.3e-9]), 0.1e-9, edge=20e-12)
+    nodes[loop.FAST_NODES[1]] = square(t, np.where(late, fast_late, fast), 0.1e-9, edge=20e-12)
+    nodes[loop.CAUGHT] = square(t, np.where(late, fast_late, fast) + 0.2e-9, 5e-9, edge=20e-12)
+    return nodes
+
+
+def test_catch_leads_at_the_last_fast_edge():
+    t = np.arange(0, 100e-9, 5e-12)
+    ref = 5e-9 + loop.T_REF * np.arange(4)
+    table = {"time": t, **rings(t, ref, lead=40e-12)}
+    assert loop.catch_leads(table, 1.8, ref) == pytest.approx([40e-12] * 4, abs=0.2e-12)
+    # a late catch: the fast ring ran on past the slow one, its last edge far ahead
+    table = {"time": t, **rings(t, ref, lead=40e-12, late=[2])}
+    leads = loop.catch_leads(table, 1.8, ref)
+    assert leads == pytest.approx([40e-12, 40e-12, 100e-12, 40e-12], abs=0.2e-12)
+    table = {"time": t, **rings(t, ref, lead=25e-12)}
+    assert loop.catch_leads(table, 1.8, ref)[0] == pytest.approx(25e-12, abs=0.2e-12)
+    # nothing caught: NaN; a missing node fails
+    table[loop.CAUGHT] = np.zeros_like(t)
+    assert np.isnan(loop.catch_leads(table, 1.8, ref)).all()
+    del table[loop.FAST_NODES[0]]
+    with pytest.raises(measure.MeasureError):
+        loop.catch_leads(table, 1.8, ref)
 
 
 def product_fit():
@@ -550,6 +586,8 @@ def test_analyse_settling_on_the_product_path():
     assert result["window_first_edge"] == 18
     assert result["monitor_error_lsb"] <= 0.5
     assert result["window_phase_vs_t0_ps"] == pytest.approx(0.4 * 3.5, abs=0.01)
+    assert result["catch_lead_mean_ps"] == pytest.approx(40.0, abs=0.2)
+    assert result["catch_lead_spread_ps"] == pytest.approx(0.0, abs=0.2)
 
 
 def test_analyse_settling_refuses_runs_off_the_path():
