@@ -14,6 +14,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -27,11 +29,18 @@ RUN_TIMEOUT_S = 4 * 3600
 # (docs/blocks/loop.md, "Step control")
 MAX_STEP_S = 100e-12
 TRTOL = 1.0
-# timeline in REF edges (the logic's falls after its reset release): the step in ACQUIRE, then
-# the monitor restarted at MONITOR_START by a CTRL write of its window; its first window
-# (offset 0) is the frequency window, the next two hold the injected offsets
-STEP_CYCLE = 26
-MONITOR_START = 70
+# timeline in REF edges (the logic's falls after its reset release): CTRL written at RUN_CYCLE,
+# ALIGN with its zero trim to about edge 24, ACQUIRE from about ACQUIRE_FROM with the step at STEP_CYCLE, then the
+# monitor restarted by a CTRL write of its window once the gear shift has come; its first
+# window (offset 0) is the frequency window, the next two hold the injected offsets. ACQUIRE's
+# working setpoint moves from the first DIVD (within half a DCO period of T0) to T0 by
+# ACQUIRE_SLEW codes a cycle, and the gear shift needs eight small codes after it and the step:
+# GEAR_MARGIN cycles
+RUN_CYCLE = 1
+STEP_CYCLE = 28
+ACQUIRE_FROM = 25
+ACQUIRE_SLEW = 4
+GEAR_MARGIN = 20
 MONITOR_LOG2 = 6
 MONITOR_PARKED_LOG2 = 13
 OFFSETS = (0, -5, 5)
@@ -58,11 +67,21 @@ def timeline(monitor_start, log2):
     return writes, monitor_start + 3 + len(OFFSETS) * window + 2
 
 
+def monitor_start(fit):
+    """REF edge of the monitor's restart: the latest gear shift the release can lead to."""
+    slew = (loop.T_REF / loop.FCW / 2) / (ACQUIRE_SLEW * fit.tdc.step_s)
+    return ACQUIRE_FROM + int(np.ceil(slew)) + GEAR_MARGIN
+
+
 def product_presets(fit, log2):
     presets = loop.presets_for(fit, fit.fine_for(loop.FCW / loop.T_REF), setpoint_s=loop.T0_S,
                                residue=True)
     presets.control_extra = MONITOR_PARKED_LOG2 << loop.MONITOR_LOG2_SHIFT
-    writes, cycles = timeline(MONITOR_START, log2)
+    # CTRL (run) through the register port after the preload, as a host writes it: a preloaded
+    # run leaves RESET for ALIGN at the first fall, before any rising edge has loaded the band
+    # and fine presets, and the release came with fine 0 (about 8,000 ppm slow at tt)
+    presets.run_cycle = RUN_CYCLE
+    writes, cycles = timeline(monitor_start(fit), log2)
     control = [value for _, address, value in presets.writes(preload=True) if address == loop.CTRL][-1]
     restart = (control & ~(0xF << loop.MONITOR_LOG2_SHIFT)) | (log2 << loop.MONITOR_LOG2_SHIFT)
     presets.timed = [(cycle, address, restart if value is None else value)

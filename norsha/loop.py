@@ -384,6 +384,7 @@ class Presets:
     extra: list = field(default_factory=list)
     control_extra: int = 0   # more CTRL bits (the monitor window)
     timed: list = field(default_factory=list)   # (cycle, address, value) after the preload
+    run_cycle: int = 0       # with the preload, CTRL written through the port at this cycle
 
     def writes(self, preload):
         """Register writes: at cycle 0 (preloaded at reset release) or one a cycle."""
@@ -402,8 +403,8 @@ class Presets:
             control |= CAPTURE_PHASE
         writes += self.extra
         if preload:
-            return ([(0, address, value) for address, value in writes] + [(0, CTRL, control)]
-                    + list(self.timed))
+            return ([(0, address, value) for address, value in writes]
+                    + [(self.run_cycle, CTRL, control)] + list(self.timed))
         timed = [(cycle + 1, address, value) for cycle, (address, value) in enumerate(writes)]
         return timed + [(len(writes) + 2, CTRL, control)]
 
