@@ -195,6 +195,14 @@ def main():
         print(f"# settling run: {cycles} cycles, swap {sorted(swap)}, largest step "
               f"{max_step_s * 1e12:g} ps, TRTOL {trtol:g}, d_cosim shim time reversals {cost['reversals']}")
         describe_cost("settling run", table, cost, wall, vdd)
+        ref = loop.rising(table, "v(refck)", vdd)
+        errors = loop.time_errors(ref, loop.rising(table, "v(divd)", vdd))
+        plot(ref, errors, cycle_log, swap, t0_s, args.plot or str(folder / "lock.png"))
+        acquire = loop.acquire_summary(cycle_log)
+        print(f"# ACQUIRE: {acquire['lines']} cycles, {acquire['first_cycle']} to "
+              f"{acquire['last_cycle']}, {'then TRACK' if acquire['tracked'] else 'no gear shift'}; "
+              f"|code| median {acquire['median_code']:.1f}, 90 % {acquire['p90_code']:.1f}; longest "
+              f"run within +-2 {acquire['longest_small_run']} codes; guard hits {acquire['guard_hits']}")
         settle = loop.analyse_settling(table, cycle_log, monitor, fit, vdd, STEP_CYCLE, t0_s, OFFSETS,
                                         leads="tdc" in swap)
         for offset, (mean, pins, error) in settle["monitor"].items():
@@ -206,7 +214,6 @@ def main():
         print(f"codes_held_out = {settle['codes_held_out']}")
         print(f"freq_error_ppm = {settle['freq_error_ppm']:.4g}")
         print(f"monitor_error_lsb = {settle['monitor_error_lsb']:.4g}")
-        plot(settle, STEP_CYCLE, swap, t0_s, args.plot or str(folder / "lock.png"))
     except (spice.SimulationError, measure.MeasureError) as failure:
         print(f"loop bench: {failure}", file=sys.stderr)
         print(cost_line(started))
@@ -215,23 +222,28 @@ def main():
     return 0
 
 
-def plot(settle, step_cycle, swap, t0_s, path):
+def plot(ref, errors, cycle_log, swap, t0_s, path):
+    """The time error at the TDC pins against T0, each REF edge coloured by the logic's state
+    after it; the step's edge marked. Written before the analysis, so a failed run has one too."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    ref = settle["ref"] * 1e6
-    errors = (settle["errors"] - t0_s) * 1e12
+    edges = loop.edges_of_lines(ref, cycle_log["time_ps"] * 1e-12, loop.T_REF / 2)
+    states = np.asarray(cycle_log["state"]).astype(int)
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    axis.plot(ref, errors, ".", markersize=3)
-    axis.axvline(ref[step_cycle], color="grey", linewidth=0.5)
-    axis.axvline(ref[settle["gear_shift_edge"]], color="grey", linewidth=0.5, linestyle="--")
-    axis.set_ylim(-300, 300)
+    for state, name in ((6, "ALIGN"), (loop.STATE_ACQUIRE, "ACQUIRE"), (loop.STATE_TRACK, "TRACK")):
+        chosen = edges[states == state]
+        if len(chosen):
+            axis.plot(ref[chosen] * 1e6, (errors[chosen] - t0_s) * 1e12, ".", markersize=3, label=name)
+    axis.axvline(ref[STEP_CYCLE] * 1e6, color="grey", linewidth=0.5)
+    axis.set_ylim(-300, 1000)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("DIVD - REFCK - T0 (ps)")
+    axis.legend(fontsize=7, loc="upper right")
     corner = os.environ.get("SIGNOFF_CORNER", "")
     circuits = ", ".join(name for name in ("refbuf", "dtc", "tdc", "mmd") if name in swap)
-    axis.set_title(f"Settling run, {corner}: release, +{STEP_PS:.0f} ps step in ACQUIRE, gear shift "
-                   f"(dashed), offsets\n(schematic: {circuits}; model: DCO and divider)", fontsize=8)
+    axis.set_title(f"Settling run, {corner}: release, +{STEP_PS:.0f} ps step (grey) in ACQUIRE\n"
+                   f"(schematic: {circuits}; model: DCO and divider)", fontsize=8)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)

@@ -932,6 +932,31 @@ def catch_leads(table, vdd, ref_edges):
     return np.array(leads)
 
 
+def acquire_summary(cycles):
+    """What ACQUIRE did, from the cycle log: its lines, the first and last cycle, whether TRACK
+    followed, the median and 90th percentile of |code| over its valid codes, the longest run of
+    valid codes within +-2 (the gear shift needs eight) and the guard's hits there."""
+    states = np.asarray(cycles["state"]).astype(int)
+    lines = np.nonzero(states == STATE_ACQUIRE)[0]
+    if len(lines) == 0:
+        raise SimulationError("the loop never ran ACQUIRE")
+    codes = np.asarray(cycles["code"], dtype=float)[lines]
+    valid = np.asarray(cycles["valid"])[lines] != 0
+    longest = run = 0
+    for code, taken in zip(codes, valid):
+        if taken:
+            run = run + 1 if abs(code) <= 2 else 0
+        longest = max(longest, run)
+    hits = np.asarray(cycles["guard_hits"]).astype(int)
+    size = np.abs(codes[valid]) if valid.any() else np.array([np.nan])
+    return {"lines": len(lines), "first_cycle": int(cycles["cycle"][lines[0]]),
+            "last_cycle": int(cycles["cycle"][lines[-1]]),
+            "tracked": bool(np.any(states[lines[-1]:] >= STATE_TRACK)),
+            "median_code": float(np.median(size)), "p90_code": float(np.percentile(size, 90)),
+            "longest_small_run": longest,
+            "guard_hits": int(hits[lines[-1]] - (hits[lines[0] - 1] if lines[0] > 0 else 0))}
+
+
 def analyse_settling(table, cycles, monitor, fit, vdd, step_cycle, t0_s, offsets=(0, -5, 5),
                      leads=True):
     """Figures of the settling run on the product's path: the release, ACQUIRE with the step,

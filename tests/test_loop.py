@@ -607,3 +607,21 @@ def test_analyse_settling_refuses_runs_off_the_path():
     table, log, monitor, t0 = product_run(ripple_ps=20.0)
     with pytest.raises(SimulationError, match="settled"):
         loop.analyse_settling(table, log, monitor, fit, 1.8, 6, t0)
+
+
+def test_acquire_summary_counts_the_longest_small_run():
+    log = {"cycle": np.arange(1, 13), "state": np.array([6, 6] + [5] * 8 + [7, 7]),
+           "code": np.array([0, 0, 30, 2, -2, 1, 9, 0, -1, 2, 0, 0]),
+           "valid": np.array([0, 0, 1, 1, 1, 1, 1, 1, 0, 1, 1, 1]),
+           "guard_hits": np.array([0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1])}
+    summary = loop.acquire_summary(log)
+    assert summary["lines"] == 8 and summary["first_cycle"] == 3 and summary["last_cycle"] == 10
+    assert summary["tracked"] and summary["guard_hits"] == 1
+    # 2, -2, 1 then 9 breaks it; 0, (not taken), 2 is a run of two
+    assert summary["longest_small_run"] == 3
+    assert summary["median_code"] == pytest.approx(2.0)
+    log["state"] = np.array([6, 6] + [5] * 10)
+    assert not loop.acquire_summary(log)["tracked"]
+    log["state"] = np.full(12, 6)
+    with pytest.raises(SimulationError):
+        loop.acquire_summary(log)

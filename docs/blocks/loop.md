@@ -23,51 +23,69 @@ cache):
 - **cycles** (`benches/cycles.py`): ten reference cycles in lock with every analog block on
   transistors (`circuits/norsha.spice`, CKOUT into 250 fF). Figures `cycle_errors`, `power_mw`.
 
-Both close the loop through the logic (rtl/) in d_cosim on Icarus, on its preset path: band,
-fine, gains, weights, setpoint and CAL are preloaded into the register file at reset release,
-and the logic releases the MMD's sync on a REF edge with the first modulus N − k on the pins
-(REF stays on its 50 MHz grid; nothing moves it). k is chosen from the fitted DTC delay to land
-the first DIVD within half a DCO period of the 1 ns setpoint (`norsha.loop.align_k`; k = 0 at tt,
-ss and ff), but the settling runs' first DIVD landed 1.98, 2.62 and 1.58 ns after REFCK: the
-choice leaves out the DTC code that the first edge after the release carries (the residue α·g,
-0.35 ns at FCW 14.25, seen in the cycles run at tt as code 190 against the offset's 64), with
-which k at ss would be 1; not changed yet, since it moves the ss runs. The loop takes the phase it finds on entering TRACK as its setpoint (CTRL bit
-capture_phase), because the MMD's sync synchroniser leaves the first DIV edge anywhere within one
-DCO period. The gains are set for the 1 MHz design bandwidth with the logic's 2.0-cycle loop
-delay: G = KP·Kdco·T_REF/(f·step) = 0.080 at damping 0.8, from the measured Kdco and TDC step.
+Both close the loop through the logic (rtl/) in d_cosim on Icarus. Band, fine, gains, g, D0,
+weights, the SETPOINT register and CAL are preloaded into the register file at reset release,
+and the logic runs its preset path RESET → ALIGN → ACQUIRE → TRACK: ALIGN runs the zero trim and
+then releases the MMD's sync on a REF edge with the first modulus N − k on the pins (REF stays
+on its 50 MHz grid; nothing moves it), ACQUIRE runs the filter at four times its gains and shifts
+gear to TRACK after eight codes in a row within ±2, and TRACK holds DIVD at T0 after REFCK, T0
+being the SETPOINT register (0.3 ns in codes of the fitted step: 0.15 ns, the least interval read
+right at every corner, plus TRACK's excursions). The first DIV edge comes on the MMD's
+(N − k)-th DCO edge after the release, up to one DCO period early, and carries the DTC code
+D0 + g·α, so its time error is e = −k·Tdco + d − T0 with d the DIV path and the DTC's delay at D0;
+`norsha.loop.align_k` (with `residue=True`) picks k = round((d − T0)/Tdco − ½), which puts the
+first DIVD within half a DCO period of T0. The earlier form, k from N − FCW with the residue left
+out, put the first DIVD 0.6 to 1.6 ns late at a 1 ns setpoint. The gains are set for the 1 MHz
+design bandwidth with the logic's 2.0-cycle loop delay: G = KP·Kdco·T_REF/(f·step) = 0.080 at
+damping 0.8, from the measured Kdco and TDC step.
 
 **Fits** (both benches, `norsha.loop.fit_blocks`): the DCO band nearest 712.5 MHz and its
 frequency at fine codes 16 and 48 (`norsha.dco.band_point`), the DTC delay at the codes the loop
 uses (`norsha.dtc.measure_codes`), and the TDC step and readout weights from one run of the TDC
 deck of `norsha.tdc` over fourteen conversions (two warm-up, eleven from 0.15 to 3 ns, one in
-zero mode), at the largest step of the loop run that uses them.
+zero mode), at the step control of the loop run that uses them. Each fit is made once, at the
+step of the run it serves.
 
-**Settling run**: presets with a loaded zero trim, the sync release, ALIGN until the TDC has
-given three codes since its last clear (the first codes after a clear read up to 10 codes low at
-a constant interval, so none of them becomes the setpoint), the loop entering TRACK at about the
-sixth REF edge with its setpoint captured (so the trim cancels from the phase error), a +100 ps
-step of the time error at the TDC pins at the eighth (REF moved earlier at the source from there
-on), 85 cycles of settling and a window of 32: 126 reference cycles.
-The step is 14 codes at tt, inside half a lap. A +250 ps step (36 codes) is more than half a lap,
-so the logic's guard held it out as a misread for three cycles, and the loop undershot about
-twice as far as the z-domain loop, to −14 codes, with a tail of −5 to −11 codes for some 40
-cycles (tt, stopped at its 86th cycle). The loop's envelope decays as exp(−G·fref·t/2), a time
-constant of 25 reference cycles at G = 0.080, so the +100 ps step falls below half a TDC step
-in 3.4 time constants, 85 cycles; the behavioural loop (`make loop-behav` at the same gains)
-undershoots to about −20 ps 37 cycles after the step and is back within a few ps some 80 cycles
-after it. `freq_error_ppm` is the least-squares slope of the time error at the TDC pins (one
-value a reference cycle) over the last 32 cycles, eight periods of FCW 14.25's DTC codes; the
-bench fails the run when a time error there lies more than three TDC steps from the fitted line
-(not settled). The model's own mean frequency over the same window is printed beside it
-(`settle_model_freq_error_ppm`): a two-point estimate, which the TDC's dither of one or two
-codes moves by tens of ppm over such a window. The earlier rule, the model's mean frequency
-from the last cycle at which the time error left two TDC steps of its final mean, read from
-−4.5 to −78 ppm on one 110-cycle run at tt as its end was cut back to 70 cycles (Design
-failures, loop integration).
-The 18-cycle zero trim is not run: with the setpoint captured it changes no phase error. The
-bench also prints the time error before the step, the step as seen, the settling in cycles
-(last exit from two TDC steps of the final mean), and `codes_held_out`, the codes that the
-logic's guard held out of the filter from TRACK on.
+**The TDC fit against the TDC bench.** A loop run's TDC is the TDC as that run's step control
+simulates it, so every transistor run checks its own TDC fit against the TDC bench at its corner
+(the design review, V4): the step within 5 % and the codes a lap within 2, or the run fails with
+no figure. Benches share nothing at run time, so the TDC bench's figures come from a table,
+`norsha/tdc_reference.txt`, written by `make tdc-reference` (three TDC bench runs, about 5
+minutes a corner here, and `scripts/make_tdc_reference.py`); it names the commit and a digest of
+the TDC's circuits and the TDC bench's sources, and a run whose sources differ from those fails
+until the table is made again. Running the TDC bench's own sequence inside the loop bench would
+cost about 5 minutes a corner here (11 on the slower machine) of a budget of 35; the table costs
+nothing at run time.
+
+**Settling run** (`benches/loop.py`, one ngspice run a corner): the presets, ALIGN with its zero
+trim (about 20 cycles), the release, ACQUIRE from the phase error the release leaves, a +100 ps
+step of the time error at the TDC pins at REF edge 26, in ACQUIRE (REF moved earlier at the
+source from there on), the gear shift, and TRACK. Once the gear shift has come (at the latest
+edge that the release can lead to: ACQUIRE's working setpoint moves from the first DIVD to T0 by
+four codes a cycle, and eight small codes follow the step), a CTRL write restarts the monitor
+with its window. Its first window is the frequency window: `freq_error_ppm` is the
+least-squares slope of the time error at the TDC pins (one value a reference cycle) over its
+cycles, and the bench fails the run when a time error there lies more than three TDC steps from
+the fitted line (not settled). The model's own mean frequency over the same window is printed
+beside it (`settle_model_freq_error_ppm`). The bench prints the first DIVD against T0 at the
+TDC pins, the ACQUIRE cycles, the REF edge of the gear shift, the step as seen, the phase held
+against T0, `codes_held_out` (the codes that the logic's guard held out of the filter from
+ACQUIRE on) and the TDC's catch lead over the frequency window: at the last fast-ring edge
+before the catch flag, how far it leads the slow ring's next edge of the same sense at the same
+node (ring nodes and flag saved in the run); a late catch reads a larger lead.
+
+**Monitor** (`monitor_error_lsb`, the NORSHA specification, section 8): the next two windows
+hold injected offsets of −5 and +5 TDC steps, each written to PHASE_OFFSET at the last fall of
+the window before the one that holds it, so that every fall of a window sees one offset. The
+run logs what the monitor takes at each fall (`monitor.log`, from `model/cosim/loop_top.v`): its
+timer, the mean it shows, the trimmed code with its valid bit and the offset in use. For each
+window the bench checks that the monitor's mean is the floor of the codes it took over the
+window's length, and takes the time error at the TDC pins of the same REF edges (a code taken at
+a fall is that of the edge a cycle and a half before). The figure is the largest difference,
+over the three offsets, between the monitor's mean (in codes) and the mean time error at the
+pins in TDC steps of the run's own fit; a trim off zero or a step off the fit shows in it, as it
+should (the design review's O2). The monitor's window is 64 cycles, the least that rtl/monitor.sv
+allows, so the three windows take 192 of the run's cycles.
 
 **Cycles run**: the start codes come from the assembled top (the design review's R5): after the
 fits, a replay of the closed run, every block on transistors, the same deck with REF, the logic
