@@ -90,7 +90,7 @@ def product_presets(fit, log2):
 
 
 def settling_run(header, netlist, fit, presets, folder, swap, cycles, step_cycle, max_step_s,
-                 trtol, logic=True):
+                 trtol, logic=True, window_from=None):
     """One settling run in FOLDER; returns its table, its cycle log and monitor log (None
     without the logic), the run's cost and its wall time."""
     folder.mkdir(exist_ok=True)
@@ -100,7 +100,13 @@ def settling_run(header, netlist, fit, presets, folder, swap, cycles, step_cycle
     deck = loop.settling_deck(header, netlist, fit, vvp, osdi, cycles, step_cycle, STEP_PS, swap,
                               max_step_s=max_step_s, logic=logic, trtol=trtol)
     started = time.monotonic()
-    log = spice.run_ngspice(deck, folder, "settle", timeout_s=RUN_TIMEOUT_S, allow_shim=True)
+    if window_from is None:
+        log = spice.run_ngspice(deck, folder, "settle", timeout_s=RUN_TIMEOUT_S, allow_shim=True)
+    else:
+        # a run still in ACQUIRE when its frequency window starts can give no figure: stop it
+        log = loop.run_watched(deck, folder, "settle",
+                               lambda where: loop.gear_shift_missed(where / "cycles.log", window_from),
+                               RUN_TIMEOUT_S)
     wall = time.monotonic() - started
     cost = loop.run_cost(log)
     cost["reversals"] = spice.shim_reversals(log)
@@ -191,7 +197,8 @@ def main():
         print(f"# presets: T0 {presets.setpoint} codes ({t0_s * 1e12:.0f} ps), k {presets.align_k}, "
               f"fine {presets.fine}, KP {presets.kp / 4096:.4f}, KI {presets.ki / 65536:.5f}")
         table, cycle_log, monitor, cost, wall = settling_run(
-            header, netlist, fit, presets, folder / "settle", swap, cycles, STEP_CYCLE, max_step_s, trtol)
+            header, netlist, fit, presets, folder / "settle", swap, cycles, STEP_CYCLE, max_step_s, trtol,
+            window_from=monitor_start(fit) + 2)
         print(f"# settling run: {cycles} cycles, swap {sorted(swap)}, largest step "
               f"{max_step_s * 1e12:g} ps, TRTOL {trtol:g}, d_cosim shim time reversals {cost['reversals']}")
         describe_cost("settling run", table, cost, wall, vdd)

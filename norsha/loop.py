@@ -932,6 +932,64 @@ def catch_leads(table, vdd, ref_edges):
     return np.array(leads)
 
 
+def gear_shift_missed(log_path, by_cycle):
+    """Why a settling run can no longer give its figures, or None: the cycle log (one line a
+    REF fall) has reached BY_CYCLE and the logic is still in ACQUIRE there, so the frequency
+    window that starts then cannot lie in TRACK. A log line not yet whole is not read."""
+    path = Path(log_path)
+    if not path.is_file():
+        return None
+    lines = path.read_text().splitlines()
+    if len(lines) < 2 or not path.read_text().endswith("\n"):
+        return None
+    names = lines[0].split()
+    try:
+        cycle_at, state_at = names.index("cycle"), names.index("state")
+    except ValueError:
+        return "the cycle log has no cycle or state column"
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != len(names):
+            return f"a cycle log line has {len(fields)} fields"
+        if int(fields[cycle_at]) >= by_cycle:
+            if int(fields[state_at]) == STATE_ACQUIRE:
+                return f"still in ACQUIRE at REF edge {by_cycle}: no gear shift before the frequency window"
+            return None
+    return None
+
+
+def run_watched(deck_text, folder, name, give_up, timeout_s, poll_s=5.0):
+    """norsha.spice.run_ngspice, but ngspice is stopped as soon as GIVE_UP(folder) gives a
+    reason, which fails the run with it."""
+    import time
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck_text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    log = folder / f"{name}.log"
+    try:
+        with open(log, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                       stderr=subprocess.STDOUT, text=True, env=environment)
+    except FileNotFoundError as missing:
+        raise SimulationError("ngspice is not installed") from missing
+    started = time.monotonic()
+    while process.poll() is None:
+        reason = give_up(folder)
+        if reason or time.monotonic() - started > timeout_s:
+            process.kill()
+            process.wait()
+            raise SimulationError(reason or f"ngspice on {name}.sp ran past {timeout_s} s")
+        time.sleep(poll_s)
+    text = log.read_text()
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice on {folder / name}.sp exited {process.returncode}; see {log}")
+    bad = spice._FATAL.search(spice.SHIM_REVERSAL.sub("", text))
+    if bad:
+        raise SimulationError(f"ngspice on {folder / name}.sp: {bad.group(0).strip()}; see {log}")
+    return text
+
+
 def acquire_summary(cycles):
     """What ACQUIRE did, from the cycle log: its lines, the first and last cycle, whether TRACK
     followed, the median and 90th percentile of |code| over its valid codes, the longest run of

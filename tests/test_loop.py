@@ -625,3 +625,43 @@ def test_acquire_summary_counts_the_longest_small_run():
     log["state"] = np.full(12, 6)
     with pytest.raises(SimulationError):
         loop.acquire_summary(log)
+
+
+def test_gear_shift_missed_reads_the_state_at_the_window(tmp_path):
+    log = tmp_path / "cycles.log"
+    assert loop.gear_shift_missed(log, 5) is None
+    header = "cycle time_ps state code\n"
+    log.write_text(header + "".join(f"{n} {n * 20000} {6 if n < 3 else 5} 0\n" for n in range(1, 5)))
+    assert loop.gear_shift_missed(log, 5) is None          # not there yet
+    log.write_text(log.read_text() + "5 100000 5 0\n")
+    assert "ACQUIRE" in loop.gear_shift_missed(log, 5)
+    log.write_text(header + "".join(f"{n} {n * 20000} {5 if n < 4 else 7} 0\n" for n in range(1, 7)))
+    assert loop.gear_shift_missed(log, 5) is None          # TRACK by then
+    log.write_text(header + "1 20000 5 0\n2 40000 5")       # a line not yet whole
+    assert loop.gear_shift_missed(log, 2) is None
+    log.write_text("cycle time_ps code\n1 20000 0\n")
+    assert loop.gear_shift_missed(log, 1) is not None       # garbled: no state column
+
+
+RC_DECK = """* rc
+v1 a 0 pulse(0 1.8 1n 10p 10p 1 2)
+r1 a b 1k
+c1 b 0 1p
+.control
+set num_threads=1
+tran 1p 50n
+print v(b)[length(v(b))-1]
+.endc
+.end
+"""
+
+
+def test_run_watched_stops_when_asked_and_fails_like_run_ngspice(tmp_path):
+    log = loop.run_watched(RC_DECK, tmp_path, "rc", lambda folder: None, 600, poll_s=0.05)
+    assert "v(b)" in log
+    with pytest.raises(SimulationError, match="no gear shift"):
+        loop.run_watched(RC_DECK.replace("tran 1p 50n", "tran 1p 5u"), tmp_path, "long",
+                         lambda folder: "no gear shift", 600, poll_s=0.05)
+    broken = "* broken\nx1 a b nosuchsubckt\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(SimulationError):
+        loop.run_watched(broken, tmp_path, "broken", lambda folder: None, 600, poll_s=0.05)
