@@ -14,7 +14,7 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
+import numpy as np  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -30,17 +30,16 @@ RUN_TIMEOUT_S = 4 * 3600
 MAX_STEP_S = 100e-12
 TRTOL = 1.0
 # timeline in REF edges (the logic's falls after its reset release): CTRL written at RUN_CYCLE,
-# ALIGN with its zero trim to about edge 24, ACQUIRE from about ACQUIRE_FROM with the step at STEP_CYCLE, then the
-# monitor restarted by a CTRL write of its window once the gear shift has come; its first
-# window (offset 0) is the frequency window, the next two hold the injected offsets. ACQUIRE's
-# working setpoint moves from the first DIVD (within half a DCO period of T0) to T0 by
-# ACQUIRE_SLEW codes a cycle, and the gear shift needs eight small codes after it and the step:
-# GEAR_MARGIN cycles
+# ALIGN with its zero trim to about edge 24, ACQUIRE from about ACQUIRE_FROM with the step at
+# STEP_CYCLE, then the monitor restarted by a CTRL write of its window once the gear shift has
+# come; its first window (offset 0) is the frequency window, the next two hold the injected
+# offsets. The logic bench's preset-path cases (model) spent 13 to 97 cycles in ACQUIRE, and the
+# settling run with the model TDC at tt was still 2 to 5 codes off 40 cycles after its start, so
+# the restart waits ACQUIRE_LONGEST cycles
 RUN_CYCLE = 1
 STEP_CYCLE = 28
 ACQUIRE_FROM = 25
-ACQUIRE_SLEW = 4
-GEAR_MARGIN = 20
+ACQUIRE_LONGEST = 100
 MONITOR_LOG2 = 6
 MONITOR_PARKED_LOG2 = 13
 OFFSETS = (0, -5, 5)
@@ -68,9 +67,8 @@ def timeline(monitor_start, log2):
 
 
 def monitor_start(fit):
-    """REF edge of the monitor's restart: the latest gear shift the release can lead to."""
-    slew = (loop.T_REF / loop.FCW / 2) / (ACQUIRE_SLEW * fit.tdc.step_s)
-    return ACQUIRE_FROM + int(np.ceil(slew)) + GEAR_MARGIN
+    """REF edge of the monitor's restart, after the longest ACQUIRE expected."""
+    return ACQUIRE_FROM + ACQUIRE_LONGEST
 
 
 def product_presets(fit, log2):
@@ -114,6 +112,14 @@ def settling_run(header, netlist, fit, presets, folder, swap, cycles, step_cycle
     cycles_log = loop.read_cycles(folder / "cycles.log") if logic else None
     monitor_log = spice.read_table(folder / "monitor.log") if logic else None
     return table, cycles_log, monitor_log, cost, wall
+
+
+def describe_acquire(cycle_log):
+    acquire = loop.acquire_summary(cycle_log)
+    print(f"# ACQUIRE: {acquire['lines']} cycles, {acquire['first_cycle']} to "
+          f"{acquire['last_cycle']}, {'then TRACK' if acquire['tracked'] else 'no gear shift'}; "
+          f"|code| median {acquire['median_code']:.1f}, 90 % {acquire['p90_code']:.1f}; longest "
+          f"run within +-2 {acquire['longest_small_run']} codes; guard hits {acquire['guard_hits']}")
 
 
 def describe_cost(name, table, cost, wall, vdd):
@@ -196,20 +202,24 @@ def main():
         t0_s = presets.setpoint * fit.tdc.step_s
         print(f"# presets: T0 {presets.setpoint} codes ({t0_s * 1e12:.0f} ps), k {presets.align_k}, "
               f"fine {presets.fine}, KP {presets.kp / 4096:.4f}, KI {presets.ki / 65536:.5f}")
-        table, cycle_log, monitor, cost, wall = settling_run(
-            header, netlist, fit, presets, folder / "settle", swap, cycles, STEP_CYCLE, max_step_s, trtol,
-            window_from=monitor_start(fit) + 2)
+        try:
+            table, cycle_log, monitor, cost, wall = settling_run(
+                header, netlist, fit, presets, folder / "settle", swap, cycles, STEP_CYCLE, max_step_s,
+                trtol, window_from=monitor_start(fit) + 2)
+        except spice.SimulationError:
+            # what the logic did up to the stop, from its cycle log
+            try:
+                describe_acquire(loop.read_cycles(folder / "settle" / "cycles.log"))
+            except (spice.SimulationError, measure.MeasureError, KeyError):
+                pass
+            raise
         print(f"# settling run: {cycles} cycles, swap {sorted(swap)}, largest step "
               f"{max_step_s * 1e12:g} ps, TRTOL {trtol:g}, d_cosim shim time reversals {cost['reversals']}")
         describe_cost("settling run", table, cost, wall, vdd)
         ref = loop.rising(table, "v(refck)", vdd)
         errors = loop.time_errors(ref, loop.rising(table, "v(divd)", vdd))
         plot(ref, errors, cycle_log, swap, t0_s, args.plot or str(folder / "lock.png"))
-        acquire = loop.acquire_summary(cycle_log)
-        print(f"# ACQUIRE: {acquire['lines']} cycles, {acquire['first_cycle']} to "
-              f"{acquire['last_cycle']}, {'then TRACK' if acquire['tracked'] else 'no gear shift'}; "
-              f"|code| median {acquire['median_code']:.1f}, 90 % {acquire['p90_code']:.1f}; longest "
-              f"run within +-2 {acquire['longest_small_run']} codes; guard hits {acquire['guard_hits']}")
+        describe_acquire(cycle_log)
         settle = loop.analyse_settling(table, cycle_log, monitor, fit, vdd, STEP_CYCLE, t0_s, OFFSETS,
                                         leads="tdc" in swap)
         for offset, (mean, pins, error) in settle["monitor"].items():

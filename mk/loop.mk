@@ -2,10 +2,10 @@
 # test suite
 comma := ,
 .PHONY: loop-tt cycles-tt loop-corner cycles-corner loop-swap loop-profile loop-control tdc-reference check
-# the settling run at tt, with the lock transient PNG of docs/blocks/loop.md
+# the settling run at tt, with its transient PNG
 loop-tt:
 	signoff sim signoff/norsha.toml loop --corner tt --out $(BUILD)/loop-tt
-	cp $(BUILD)/loop-tt/spec/loop/tt/lock.png docs/plots/loop_lock_tt.png
+	cp $(BUILD)/loop-tt/spec/loop/tt/lock.png $(BUILD)/loop_lock_tt.png
 
 # ten locked cycles with every analog block on transistors, and the power, at tt
 cycles-tt:
