@@ -33,8 +33,9 @@ being the SETPOINT register (0.3 ns in codes of the fitted step: 0.15 ns, the le
 right at every corner, plus TRACK's excursions). The first DIV edge comes on the MMD's
 (N − k)-th DCO edge after the release, up to one DCO period early, and carries the DTC code
 D0 + g·α, so its time error is e = −k·Tdco + d − T0 with d the DIV path and the DTC's delay at D0;
-`norsha.loop.align_k` (with `residue=True`) picks k = round((d − T0)/Tdco − ½), which puts the
-first DIVD within half a DCO period of T0. The earlier form, k from N − FCW with the residue left
+`norsha.loop.align_k` (with `residue=True`) picks k = round((d − T0)/Tdco − ½), which centres
+the one-period window the first DIVD can land in as near T0 as a whole k allows, so the first
+DIVD lands within one DCO period of T0. The earlier form, k from N − FCW with the residue left
 out, put the first DIVD 0.6 to 1.6 ns late at a 1 ns setpoint. The gains are set for the 1 MHz
 design bandwidth with the logic's 2.0-cycle loop delay: G = KP·Kdco·T_REF/(f·step) = 0.080 at
 damping 0.8, from the measured Kdco and TDC step.
@@ -59,11 +60,13 @@ nothing at run time.
 
 **Settling run** (`benches/loop.py`, one ngspice run a corner): the presets, ALIGN with its zero
 trim (about 20 cycles), the release, ACQUIRE from the phase error the release leaves, a +100 ps
-step of the time error at the TDC pins at REF edge 26, in ACQUIRE (REF moved earlier at the
-source from there on), the gear shift, and TRACK. Once the gear shift has come (at the latest
-edge that the release can lead to: ACQUIRE's working setpoint moves from the first DIVD to T0 by
-four codes a cycle, and eight small codes follow the step), a CTRL write restarts the monitor
-with its window. Its first window is the frequency window: `freq_error_ppm` is the
+step of the time error at the TDC pins at REF edge 28, in ACQUIRE (REF moved earlier at the
+source from there on), the gear shift, and TRACK. The host writes CTRL (run) through the
+register port one cycle after the preload, as a host would: with run preloaded too, the logic
+left RESET for ALIGN before any rising edge had loaded the band and fine presets, and the release
+came with fine code 0, about 8,000 ppm slow at tt. At REF edge 125, 100 cycles into ACQUIRE (the
+logic bench's preset-path cases spent 13 to 97 there), a CTRL write restarts the monitor with
+its window; a run still in ACQUIRE two edges later is stopped and fails. Its first window is the frequency window: `freq_error_ppm` is the
 least-squares slope of the time error at the TDC pins (one value a reference cycle) over its
 cycles, and the bench fails the run when a time error there lies more than three TDC steps from
 the fitted line (not settled). The model's own mean frequency over the same window is printed
@@ -110,6 +113,35 @@ blocks' supply power over the ten cycles; the logic's output inverters are print
 (`driver_power_mw`). The bench prints whether the ten cycles stay within T0 ± 30 ps at the TDC
 pins (the design review's O1) and their frequency error.
 
+## Step control and the TDC fit
+
+The settling run and its TDC fit run under ngspice's truncation-error control, TRTOL 1, under a
+100 ps cap (the design review, V9: it costs about what the 50 ps cap cost). The TDC fit against
+the TDC bench's table (tt 6.079 ps and 53.34 codes a lap, ss 7.624 and 56.58, ff 4.494 and 55.56;
+TDC bench, schematic, at 540f225):
+
+| step control of the fit (14 conversions) | tt | ss | ff |
+|---|---|---|---|
+| TRTOL 1, 100 ps cap (the bench's control) | 6.030 ps, 54.37: −0.8 %, +1.03 | 7.737, 56.20: +1.5 %, −0.38 | 4.778, 51.96: +6.3 %, −3.60, fails |
+| TRTOL 1, 100 ps cap, from zero node voltages (uic) | | | 4.953, 50.56: +10.2 %, −5.00, fails |
+| TRTOL 0.3, 100 ps cap | 6.399, 50.29: +5.3 %, −3.05, fails | 7.760, 55.13: +1.8 %, −1.45 | 10.13, 22.58: +125 %, fails |
+| TRTOL 1, reltol 1e-4, 100 ps cap | | | stopped unfinished after 33 minutes |
+| TRTOL 0.1, reltol 1e-4, 100 ps cap, uic (the TDC decks' control of V10) | | | 4.589, 54.16: +2.1 %, −1.40 (205 s against 55 s) |
+| TRTOL 1, 50 ps cap | | | 4.595, 53.95: +2.2 %, −1.61 |
+| ngspice's default TRTOL, 25 ps cap | | | 5.604, 44.43: +24.7 %, −11.13, fails |
+| ngspice's default TRTOL, 50 ps cap (the bench's earlier control) | 7.534 (+23.9 %) | 7.309 (−4.1 %) | 5.107 (+13.6 %), fails |
+
+The first row at tt and ss and the TRTOL 1, 50 ps row at ff are the loop bench's own fits under
+signoff (`signoff sim signoff/norsha.toml loop --corner C --samples 0 -j 1`, the same figures as
+the short runs outside it); the other rows ran the fit alone outside signoff with signoff's
+ngspice settings and the corner's header; the last row is the earlier bench's fits (Results of
+the earlier form), codes a lap not printed then. The fit moves by more than the check's 5 % with
+the time points, and not monotonically with the control (TRTOL 0.3 fails at tt and breaks at
+ff where TRTOL 1 passes at tt): the TDC's figures move with its time points (the TDC bench's
+spread under inert deck edits and the late catch, Design failures, TDC), so the check shows that
+a run's TDC reads as the bench's, not that a control is accurate. At ff the bench's control
+fails the check and the ff run stops after its fits; ff is not met that way.
+
 ## Cost of the runs
 
 Each run prints its time points, iterations, transient seconds and wall time; the settling run
@@ -148,6 +180,17 @@ code is found, so the loop starts on the frequency the run itself simulates (the
 tt read −1,523 ppm from FCW at 25 ps where it read −15 ppm from the DCO bench's fit at 10 ps). At 20 ps its TDC
 fit stopped at tt with "timestep too small" at the clear input's source.
 
+On the product's path the settling run at TRTOL 1 under a 100 ps cap took 548 and 519 points
+a cycle at tt and ss (9.2 and 8.8 s a cycle on the AMD EPYC machine, three runs side by side),
+against 709 and 651 of the earlier form at a 50 ps cap. Its length is set by the logic: about 25
+cycles to the release (ALIGN's zero trim), up to 100 in ACQUIRE, and the monitor's three
+windows, 64 cycles each, the least that rtl/monitor.sv allows: 322 cycles, about 50 minutes a
+corner on this machine and 110 on the 2.0 GHz one, against the 35 minutes with fits that the
+architecture allows it there (section 7). A run still in ACQUIRE when its frequency window
+starts is stopped there (127 cycles, about 22 minutes here with its fits), which is how every
+corner ends now. Windows of 32 cycles would save 96 cycles; no ACQUIRE that shifts gear on the
+transistor TDC has been seen yet to say how long it takes.
+
 Under signoff's ngspice settings the operating point of the settling deck fails gmin and source
 stepping (the logic's lines are at mid-rail at time zero) and falls to a transient operating
 point, which ran past 15 minutes; the decks with the logic therefore start from zero node
@@ -156,39 +199,63 @@ the logic acts. The open-loop run keeps its operating point, found by source ste
 
 ## Results
 
-Runs of the benches as committed, `signoff sim signoff/norsha.toml BENCH --corner C --samples 0
--j 1` on the 2.0 GHz machine with five to seven other ngspice jobs; refbuf, DTC and TDC schematic
-in the settling run, with the DCO and divider as the fitted model (50 ps largest step); every
-block schematic in the cycles run (25 ps). The loop row (≤ 50 ppm) is met at every corner.
+### Settling run on the product's path
 
-| settling run | tt | ss | ff |
+Runs of the bench at dcd7aee, `signoff sim signoff/norsha.toml loop --corner C --samples 0 -j 1`
+on the 8-core AMD EPYC machine (about 2.2 times the 2.0 GHz machine's speed), three runs side by
+side with other workers' jobs; refbuf, DTC and TDC schematic, the DCO and divider the fitted
+model, TRTOL 1 under a 100 ps cap (ff: see below). No corner reached TRACK, so no run gave
+`freq_error_ppm` or `monitor_error_lsb`: each ran its 272 cycles in ACQUIRE and failed.
+
+| settling run (dcd7aee) | tt | ss | ff |
 |---|---|---|---|
-| frequency error over the last 32 cycles (least-squares slope at the TDC pins), ppm | 5.751 | 7.345 | 7.22 |
-| the model's mean frequency over the same window, ppm from FCW | −0.09 | +10.08 | +3.18 |
-| time error's largest distance from its line in the window, ps | 7.17 | 10.71 | 10.15 |
-| step seen at the TDC pins, ps | 91.8 | 92.8 | 95.9 |
-| settling to ±2 TDC steps of the final phase, cycles after the step | 58 | 73 | 87 |
-| peak-to-peak time error over the last ten cycles, ps | 11.8 | 16.0 | 15.2 |
-| phase at which the loop holds DIVD (captured setpoint), ns after REFCK | 1.985 | 2.621 | 1.577 |
-| codes held out by the guard (codes not taken) | 0 (0) | 1 (3) | 5 (15) |
-| TDC step in the bench's fit, ps | 7.534 | 7.309 | 5.107 |
-| wall time (points a cycle, s a cycle) | 69 min (709, 29.9) | 67 min (651, 28.4) | 76 min (754, 32.2) |
+| TDC fit against the TDC bench: step, codes a lap | 6.030 ps (−0.8 %), 54.37 (+1.03) | 7.737 ps (+1.5 %), 56.20 (−0.38) | 4.778 ps (+6.3 %), 51.96 (−3.60): fails, the run stops (at d8320b9) |
+| T0 (SETPOINT), k | 50 codes (301 ps), 1 | 39 codes (302 ps), 1 | 65 codes (299 ps), 0 |
+| first DIVD against T0 at the TDC pins (one DCO period is 1404 ps) | +276 ps | +932 ps | +956 ps (from its code; TRTOL 1 under 50 ps) |
+| ACQUIRE | from REF edge 25 to the end (270), 246 cycles, no gear shift | 25 to 263, 239 cycles, no gear shift | 25 to 102 when stopped, no gear shift (TRTOL 1 under 50 ps) |
+| its codes: median and 90th percentile of \|e\|; longest run within ±2 (eight shift gear) | 5, 14; 7 | 8, 21.1; 3 | 6, 51.6; 5 |
+| guard hits in ACQUIRE | 9 | 18 | 7 |
+| TDC codes more than 2 codes from their median reading of the interval at the pins | 173 of 246 (10th to 90th percentile −9.3 to +8.5 codes) | 130 of 233 (−12.6 to +13.4) | |
+| fits; points a cycle (0–3 / 3–9.5 / 9.5–13 / 13–20 ns); s a cycle | 168 s; 548 (182 / 115 / 93 / 158); 9.2 | 176 s; 519 (138 / 138 / 86 / 157); 8.8 | 183 s (TRTOL 1 under 50 ps) |
+| wall and CPU time of the bench | 2,675 s, 2,667 s | 2,515 s, 2,509 s | 156 s, 157 s (stopped by the check) |
 
-Two whole CI runs on a clean clone (`.ci/run`, 104 and 110 minutes, SIGNOFF OPEN) gave the same
-figures at every corner (5.751, 7.345 and 7.224 ppm; cycle errors 0, 0 and 1; 5.505, 4.383 and
-6.688 mW) in 78 to 92 minutes a loop run (34 to 39 s a cycle in the first, six long runs sharing
-the machine) and 53 to 75 minutes a cycles run. The CI run at 829b95e (107 minutes, SIGNOFF OPEN),
-with the cycles bench's start code from the replay below, gave the same loop figures in 70 to 81
-minutes a loop run, and the cycles figures of the table below in 55 to 80 minutes a cycles run.
+The time error at the pins stays within a few codes of the loop's setpoint (median 2.8 codes off at tt), while
+the TDC's codes scatter about it by up to a lap: at four times the gains each misread kicks the
+fine code by several units, and no eight codes in a row fall within ±2 (the transient below, tt).
+The TDC bench counts the same misreads (24, 19 and 25 of 58 conversions more than two steps off
+its line at tt, ss and ff; Design failures, TDC). The runs also wrote the monitor's offsets
+(−5 and +5 steps at REF edges 140 and 204) into ACQUIRE's goal, which shows at tt as the steps of
+about 30 ps at 2.8 and 4.1 µs. A settling run with the model TDC in the TDC's place
+(`LOOP_SWAP=refbuf,dtc`, tt, dcd7aee) held its codes at −2 to −5 from edge 39 to edge 65, when
+it was stopped (one or two cycles a minute under the model TDC's tolerances), without the gear
+shift yet; the logic bench's preset-path cases (model) spent 13 to 97 cycles in ACQUIRE. Why the
+model loop sat a few codes off for so long was not analysed. From b9dc228 the bench waits 100 cycles of ACQUIRE before the frequency window and stops a
+run that is still in ACQUIRE there.
 
-The ff run printed its figures and then stopped in its plot step on a Python without matplotlib
-(a run outside CI, whose environment installs it). At ff the 50 ps largest step is
-longer than the TDC's stages (41 ps fast, 46 ps slow), which the TDC's decks resolve with 10 ps:
-there the same calibration reads 3.92 ps and 63.3 codes a lap against the 5.107 ps of this
-bench's fit, and the run's guard held out five codes (misreads) and undershot to −102 ps after
-the +100 ps step. The ff figure is of the TDC as a 50 ps run simulates it (Design failures, TDC:
-"A 50 ps largest step scrambled the laps at ff"); a settling run at 10 ps would take about four
-times as long.
+![Settling run at tt, dcd7aee: the time error at the TDC pins against T0, in ACQUIRE throughout](../plots/loop_acquire_tt.png)
+
+The first DIVD lands within one DCO period of T0 at every corner (the design review's V5). At tt
+and ss it came 48 and 90 ps after the latest time that the fitted delays allow (e = 228 and
+842 ps). The causes were not separated: the DIV path's 50 ps is an estimate, and the DTC's
+delay under the run's step control may differ from its fit. Neither would move k at these
+corners.
+
+At ff the bench's step control fails the TDC check, so ff is not met this way. Under TRTOL 1 and
+a 50 ps cap (`make loop-control CORNER=ff CONTROL=50,1`) the fit passes (+2.2 %, −1.61 codes)
+and the run behaved as at tt and ss (above).
+
+### The earlier form
+
+Until 540f225 the bench captured the phase it found on entering TRACK as its setpoint (about
+2 ns), went from ALIGN straight to TRACK, ran 126 cycles at a 50 ps cap and did not check its
+TDC fit. It read 5.751, 7.345 and 7.22 ppm at tt, ss and ff (69 to 76 minutes a run on the
+2.0 GHz machine; the same figures in the CI run at 829b95e). Its TDC fits read 7.534, 7.309 and
+5.107 ps, 23.9 % above, 4.1 % below and 13.6 % above the TDC bench's step, and at ff the run's
+guard held out five codes and it undershot to −102 ps after the +100 ps step: that ff figure is
+of the TDC as a 50 ps run simulates it, not a measurement of the TDC in the loop, and the row was
+not met at ff that way.
+
+### Cycles run
 
 | cycles run (CI run at 829b95e) | tt | ss | ff |
 |---|---|---|---|
