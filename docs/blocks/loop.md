@@ -55,8 +55,8 @@ no figure. Benches share nothing at run time, so the TDC bench's figures come fr
 minutes a corner here, and `scripts/make_tdc_reference.py`); it names the commit and a digest of
 the TDC's circuits and the TDC bench's sources, and a run whose sources differ from those fails
 until the table is made again. Running the TDC bench's own sequence inside the loop bench would
-cost about 5 minutes a corner here (11 on the slower machine) of a budget of 35; the table costs
-nothing at run time.
+cost about 5 minutes a corner here (14 to 19 in a whole CI run on the 2.0 GHz machine) of the
+loop bench's 35; the table costs nothing at run time.
 
 **Settling run** (`benches/loop.py`, one ngspice run a corner): the presets, ALIGN with its zero
 trim (about 20 cycles), the release, ACQUIRE from the phase error the release leaves, a +100 ps
