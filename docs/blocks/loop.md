@@ -232,6 +232,12 @@ shift yet; the logic bench's preset-path cases (model) spent 13 to 97 cycles in 
 model loop sat a few codes off for so long was not analysed. From b9dc228 the bench waits 100 cycles of ACQUIRE before the frequency window and stops a
 run that is still in ACQUIRE there.
 
+The bench as it now stands (08db1b0, the logic at c86919c, the same command) stopped the tt and
+ss runs at REF edge 127, still in ACQUIRE after 103 cycles (|e| median 6.5 and 9.0 codes, 90th
+percentile 16.2 and 163.8; longest run within ±2 one and two codes; 5 and 10 guard hits), in
+1,337 and 1,374 s of wall time (1,334 and 1,371 s of CPU) with their fits, and the ff run after
+its fits (the check, as above, 171 s).
+
 ![Settling run at tt, dcd7aee: the time error at the TDC pins against T0, in ACQUIRE throughout](../plots/loop_acquire_tt.png)
 
 The first DIVD lands within one DCO period of T0 at every corner (the design review's V5). At tt
