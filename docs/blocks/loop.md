@@ -236,7 +236,10 @@ The bench as it now stands (08db1b0, the logic at c86919c, the same command) sto
 ss runs at REF edge 127, still in ACQUIRE after 103 cycles (|e| median 6.5 and 9.0 codes, 90th
 percentile 16.2 and 163.8; longest run within ±2 one and two codes; 5 and 10 guard hits), in
 1,337 and 1,374 s of wall time (1,334 and 1,371 s of CPU) with their fits, and the ff run after
-its fits (the check, as above, 171 s).
+its fits (the check, as above, 171 s). At ff under TRTOL 1 and a 50 ps cap (`make loop-control
+CORNER=ff CONTROL=50,1`, 08db1b0) the fit passed and the run stopped at edge 127 the same way
+(|e| median 6.0, 90th percentile 56.0, longest run within ±2 five codes, 10 guard hits; 1,842 s
+wall, 1,839 s CPU).
 
 ![Settling run at tt, dcd7aee: the time error at the TDC pins against T0, in ACQUIRE throughout](../plots/loop_acquire_tt.png)
 
