@@ -28,7 +28,7 @@ and the others are the sign-off benches on the schematic.
 | L2 | ACQUIRE with 0.64 % residual walks out of the TDC window. | Fine search to 0.25 %, TDC linear to 3 ns, LOL not armed in ACQUIRE, band step at a fine rail in ACQUIRE. | Logic bench ±0.64 % and ±0.86 % at FCW 12.0 and 16.0. | Passing: 50 ppm within 1 to 4 µs in all eight cases (logic bench, model). The model's lock time at every corner is not built yet. |
 | L3 | After a timeout or early conversion the rings hold a misaligned phase. | `clear` realigns both rings; the next code is unshaped. | TDC bench excursion sequence; a relock case. | Relock: passing in the logic bench (trim within 0.00 steps, behavioural TDC). Transistors: the TDC bench's first code after the clear lies 2.02, 1.43 and 5.74 steps off the line at tt, ss and ff, and the 32 codes after it sum to 1.65, 6.82 and 22.8 steps from the line against 2 (tdc_shaping: met at tt, failing at ss and ff; docs/blocks/tdc.md). |
 | L4 | ACQUIRE→TRACK divides KI by 4 and the integrator output drops 21 LSB at once. | The integrator accumulates KI·e; gear shift after \|e\| ≤ 2 for 8 cycles; gain writes at a REF edge. | Logic bench gain writes; `tests/rtl/loop_filter_tb.sv`. | Passing: fine steady through KI ×2 and ×½ written while locked (logic bench, −2.8 ppm), and the gear shift in every search case. |
-| L5 | FCW 12.0 in TRACK: LMS copies the PI integrator into g. | Regressor r − r̄, g frozen at α = 0, CAL_FAIL only while LMS runs. | Logic bench with a drift at FCW 12.0 and 16.0, then 12.05; a calibration that can't succeed. | Passing: g constant through the drift at 12.0 and 16.0, edges within 8.9 ps at 12.05; CAL_FAIL set with the last good g kept (logic bench, model). |
+| L5 | FCW 12.0 in TRACK: LMS copies the PI integrator into g. | Regressor r − r̄, g frozen at α = 0, CAL_FAIL only while LMS runs (the update is now on second differences of the code and the residue, V7). | Logic bench with a drift at FCW 12.0 and 16.0, then 12.05; a calibration that can't succeed. | Passing: g constant through the drift at 12.0 and 16.0, edges within 8.9 ps at 12.05; CAL_FAIL set with the last good g kept (logic bench, model). |
 | B1 | Range margins at ss and ff before the passives' corners and layout. | tt target 400–1250 MHz; MMD ≥ 1.6 GHz at ff. | DCO bench at tt, ss, ff; stress run at ss with every cw_* ×1.25. | Passing: fmin 365.0, 239.3, 557.1 MHz and fmax 1246.1, 923.3, 1664.1 MHz at tt, ss, ff (DCO bench, schematic, with the plate keepers of R5); stress run fmax 911.2 MHz (`make stress-dco`). |
 | B2 | FCW 12.0 at ff: a search ending a band low can't be reached by fine. | Equal windows, fine parked at 20, fine range ≥ 3 band steps. | Model lock time at ff for FCW 12.0. | The search passes at ff over the whole grid (see L1). Fine range at ss is short (R8); the model's lock time is not built yet. |
 | B3 | A 2.5 % g error and a ±10 ps DTC bow give −28 dBc at 15 + 1 − 2⁻⁷. | \|Δg/g\| ≤ 1 %, INL ≤ ±5 ps. | spur.py at tt, ss, ff. | Not built yet (model bench). DTC INL after the gain fit: 3.20, 6.98, 2.68 ps at tt, ss, ff (DTC bench, schematic): ss misses ±5 ps. |
@@ -72,11 +72,11 @@ at this commit.
 |---|---|---|---|---|
 | V1 | The catch is an AND of level samples from TSPC flip-flops, which do not regenerate, clocked by taps with 100–138 ps edges; an undecided flip-flop pulses its q, and the precharged armed and catch nodes keep the pulse. At tt in lock a start 50–105 ps ahead of the slow edge catches 45–75 ps late: a code 7–11 steps off, which the next gives back. | One regenerative arbiter (cross-coupled, reset each conversion) per like-sense node pair on equal-slew buffered nodes, read one or two fast stages after it fires; arming only from a "slow first" decision at least two stages older than the catch; taps with edges shorter than a stage. | A start-phase sweep: the start lead stepped over one lap in 5 ps steps, 8 conversions each, at tt, ss and ff: the catch lead within Δ of its mean, misreads 0. | Not built yet (the TDC's decision path): the core still catches with TSPC flip-flop samples into precharged armed and catch nodes, and no bench runs the sweep. The TDC bench reads 24, 19 and 25 misreads of 58 at tt, ss and ff (schematic). Three attempts on the late catch, recorded before this review, were not taken (tdc_late_catch; Design failures, TDC). |
 | V2 | At ss, 125 °C in lock a conversion passes about 6 fast stages, so fast counter bit 4 is clocked once in 16 conversions (320 ns); a TSPC bit's qb floats while its clock rests low, and a slip of bit 4 moves the count by 16 laps (about 900 codes). The 40 ns hold of R3 is 4–8 times too short. | Static flip-flops for the counter bits that toggle at 1 GHz or less (bits 2–4); a keeper on bits 0–1, on only while the ring is held. | At ss, 125 °C and ff, 125 °C: counts 01111 and 10000 held 1 µs, then 50 conversions at the lock's few stages: every count difference right. | Not built yet (the TDC's counters): all ten period-counter bits are TSPC flip-flops, and the TDC bench's sequence has no hold. A short deck of the raw-hold attempt at ff saw a fast counter bit of the circuit as it is fall 6.6 ns after its clock's last edge while the ring was held (Design failures, TDC; not traced). |
-| V3 | The gain search's forced modulus changes need D0 + 2g ≤ 1023 DTC codes, so they run only above 817 MHz at ff and 715 MHz at tt: at near-integer words below, g stays at its preset (12 % low for a tt preset at ff), a carry moves DIVD by about 37 codes, past the half-lap guard, and the spur is near −16 dBc until LMS converges. The logic bench's DTC has a 5 ps step, and C1 was judged on it. | Search g where the DTC has room (for example at N + ½, scaled by (N + ½)/FCW, since g ∝ 1/f), or give the DTC the range. | Logic bench with each corner's fitted DTC step and offset at near-integer words, from presets 20 % low and 28 % high: g within 1 %. | Not built yet (the logic): the logic bench's behavioural DTC has a 5 ps step in every case but cal_fail; its case gain_no_room (D0 300 at 13 + 1/64) runs one window without room at that step. C1's figures are of that bench. |
+| V3 | The gain search's forced modulus changes need D0 + 2g ≤ 1023 DTC codes, so they run only above 817 MHz at ff and 715 MHz at tt: at near-integer words below, g stays at its preset (12 % low for a tt preset at ff), a carry moves DIVD by about 37 codes, past the half-lap guard, and the spur is near −16 dBc until LMS converges. The logic bench's DTC has a 5 ps step, and C1 was judged on it. | Search g where the DTC has room (for example at N + ½, scaled by (N + ½)/FCW, since g ∝ 1/f), or give the DTC the range. | Logic bench with each corner's fitted DTC step and offset at near-integer words, from presets 20 % low and 28 % high: g within 1 %. | Built (logic bench, model): the gain search at near-integer words runs on a shifted word (N + 1/12 or N + 11/12) with g scaled by FCW'/FCW, and the bench's DTC takes each corner's DTC bench step and offset; g within 0.69 % from presets 20 % low and 28 % high at near-integer words with the 5 ps DTC and with each corner's DTC, gain_no_room within 0.33 %. The 36-run grid that chose the schedule is not held out (the logic's block note). |
 | V4 | The ff settling run steps at 50 ps against TDC stages of 41 and 46 ps: its fit reads 5.11 ps against 3.92 at 10 ps, five codes are held out, and it undershoots −102 ps where the linear loop gives −20 ps. A phase-locked type-II loop's slope reads well whatever the TDC does, so the ff 7.22 ppm is no measurement of the TDC in the loop. | A transistor run's own TDC fit must agree with the TDC bench at its corner (step within 5 %, codes a lap within 2), or the run fails; TRTOL 1 under a 100 ps cap is the first control to try. | Settling run at ff under that control: no code held out, undershoot within twice the z-domain figure, the fit against the TDC bench printed. | Not built yet (the loop bench): the settling run steps under a 50 ps cap and does not compare its fit with the TDC bench (loop_ff_step_cap). lock_transistors at ff (R6) is met as signoff judges it, of the TDC as a 50 ps run simulates it. |
-| V5 | The benches never run the product's path: with capture_phase the setpoint is wherever the sync release lands (1.6–2.6 ns), and align_k at ss is 0, so the first DIVD lands 1.62 ns from T0, more than one Tdco (R4); ACQUIRE, its slew, its saturated-code sides and its gain search never run on transistors. | T0 a register set near 0.3 ns (under half a lap); k includes α·g; the transistor runs go RESET → ALIGN → ACQUIRE → TRACK from the real release, with no captured setpoint. | Settling and cycles runs print the first DIVD against T0 (within one Tdco), the ACQUIRE cycles and the catch lead in lock. | Not built yet (the logic and the loop benches): both benches preload band, fine, gains and a zero trim, take the preset path (ALIGN to TRACK) and set capture_phase; the settling runs' first DIVD landed 1.98, 2.62 and 1.58 ns after REFCK at tt, ss and ff (Design failures, loop integration). |
-| V6 | A word change while locked (12.0 → 13.0, or 12.0 → 16.0) saturates the TDC; each saturated code brings a clear, a dropped conversion and a held probe, which break `lock_detect`'s run of 32 saturated codes, so only the 2^13-cycle window ends LOCK: about 150 µs frozen in LOCK against the 20 µs of a lock (logic bench machinery, behavioural blocks, tt and ss). | Cycles with no code entered count toward loss of lock; or an FCW write beyond the fine range goes straight to BAND. | Logic bench: word changes of one step in N and of 12.0 → 16.0 while locked, at every corner's band table: within 50 ppm in 20 µs. | Not built yet (the logic): `lock_detect` counts saturated codes in a row only, and the logic bench's word changes while locked are 15.9 → 16.0 (C4) and 12.0 → 12.05 (L5). |
-| V7 | LMS at a near-integer word whose residue period is about 2^10 cycles diverges at μ = 2^−5, the step the logic bench writes: g walks 13 % low in 6 ms, the spur reaches about −18 dBc, CAL_FAIL never sets and the state stays LOCK (logic bench machinery, tt). The likely cause, not shown: r̄'s 2^10-cycle window follows the residue's own period. | Find the cause; a regressor mean that cannot follow the residue's period, a μ set by the word's carry rate, and CAL_FAIL also when g leaves ±5 % of its searched value. | Logic bench at words with residue periods from 2^8 to 2^12 cycles, LMS at its product step, 5 ms: g within 1 %, spur within −32 dBc. | Not built yet (the logic): `dtc_lms` keeps r̄ as a first-order mean over 2^10 cycles and sets CAL_FAIL only at a rail of g; the logic bench has no case at these words; the reset step is 2^−10 (lms_step_reset). |
-| V8 | KP or KI written to its largest value while locked is taken: the loop saturates, loses lock and runs search and ACQUIRE timeouts for ever with LOL_COUNT at 1 (logic bench machinery, every corner). | Gains outside the stable range (0.5× to 2× the design) refused with the status flag, like a bad FCW; ACQUIRE timeouts counted in LOL_COUNT. | Logic bench: gains at 0, at the largest value and just outside the range: refused with the flag, lock held. | Not built yet (the logic): the register file refuses a KP of 0 and takes any other KP and any KI; the logic bench writes KI ×2 and ×½ and KP ×2 (L4). |
+| V5 | The benches never run the product's path: with capture_phase the setpoint is wherever the sync release lands (1.6–2.6 ns), and align_k at ss is 0, so the first DIVD lands 1.62 ns from T0, more than one Tdco (R4); ACQUIRE, its slew, its saturated-code sides and its gain search never run on transistors. | T0 a register set near 0.3 ns (under half a lap); k includes α·g; the transistor runs go RESET → ALIGN → ACQUIRE → TRACK from the real release, with no captured setpoint. | Settling and cycles runs print the first DIVD against T0 (within one Tdco), the ACQUIRE cycles and the catch lead in lock. | Logic built (logic bench, model): T0 is the SETPOINT register (0.3 ns in codes), capture_phase is gone, and the preset path is RESET → ALIGN → ACQUIRE → TRACK; the host's k centres the first DIVD (first DIVD −585 to +692 ps from T0 with a 5 ps DTC; at 12.05 with the ss DTC +1718 ps against one Tdco of 1660 ps at one phase of eight, a listed miss, align_first_divd_ss). The settling and cycles runs take the product's path and print the first DIVD against T0 (+276, +932 ps at tt, ss in the settling runs at dcd7aee, schematic) and the ACQUIRE cycles; no settling run shifts gear from ACQUIRE on the transistor TDC (loop_acquire_gear_shift), so the catch lead in lock is printed by the cycles runs only. |
+| V6 | A word change while locked (12.0 → 13.0, or 12.0 → 16.0) saturates the TDC; each saturated code brings a clear, a dropped conversion and a held probe, which break `lock_detect`'s run of 32 saturated codes, so only the 2^13-cycle window ends LOCK: about 150 µs frozen in LOCK against the 20 µs of a lock (logic bench machinery, behavioural blocks, tt and ss). | Cycles with no code entered count toward loss of lock; or an FCW write beyond the fine range goes straight to BAND. | Logic bench: word changes of one step in N and of 12.0 → 16.0 while locked, at every corner's band table: within 50 ppm in 20 µs. | Built (logic bench, model): 32 cycles in a row with no readable code entered are a loss of lock; word changes 13.25 → 14.25 and 12.0 → 16.0 while locked return to BAND 36 cycles after the write and are within 50 ppm after 11.0 µs at the tt, ss and ff tables. |
+| V7 | LMS at a near-integer word whose residue period is about 2^10 cycles diverges at μ = 2^−5, the step the logic bench writes: g walks 13 % low in 6 ms, the spur reaches about −18 dBc, CAL_FAIL never sets and the state stays LOCK (logic bench machinery, tt). The likely cause, not shown: r̄'s 2^10-cycle window follows the residue's own period. | Find the cause; a regressor mean that cannot follow the residue's period, a μ set by the word's carry rate, and CAL_FAIL also when g leaves ±5 % of its searched value. | Logic bench at words with residue periods from 2^8 to 2^12 cycles, LMS at its product step, 5 ms: g within 1 %, spur within −32 dBc. | Built (logic bench, model): the suspected cause was not it (a 2^12-cycle r̄ walked too); the type-II loop takes up the residue's slow ramp, so e·(r − r̄) shrinks to about α/ωn² a cycle and the fine code's limit cycle and the TDC's rounding drive g. The update now runs on second differences of the code and the residue; at μ = 2^−5, now the reset value, g stays within −0.72 % to +0.78 % over 5 ms (248,000 cycles) at residue periods 2^8 to 2^12 at tt, ss and ff (`make logic-bench-lms`); CAL_FAIL also when g leaves ±5 % of its preset. The CI bench runs the short LMS cases; no spur is measured yet (model bench). |
+| V8 | KP or KI written to its largest value while locked is taken: the loop saturates, loses lock and runs search and ACQUIRE timeouts for ever with LOL_COUNT at 1 (logic bench machinery, every corner). | Gains outside the stable range (0.5× to 2× the design) refused with the status flag, like a bad FCW; ACQUIRE timeouts counted in LOL_COUNT. | Logic bench: gains at 0, at the largest value and just outside the range: refused with the flag, lock held. | Built (logic bench, model): KP or KI written while the loop runs outside 0.5× to 2× of the value in use when it left reset is refused with the status flag, 0 always; writes at 0, the largest value and just outside the range are refused at tt, ss and ff with lock held; ACQUIRE timeouts count in LOL_COUNT. |
 | V9 | No simulator setting cuts the settling run's cost several-fold: on the 10-cycle settling deck at tt KLU costs 10 % more, device bypass saves about 10 % (inside the noise), TRTOL 1 without a cap costs the same, and PWL corners force shorter steps. The TDC's rings stop 3–7 ns after START at every interval, and the DTC's delay reads 0.7 % long at the 50 ps cap. | The cost comes out of cycles and runs: the settling run through ACQUIRE's gains and a window of 32 cycles after the gear shift; no replay and no second TDC fit where one bench can carry both runs; fits at the step of the run they serve. | Each bench prints its CPU seconds; `.ci/run` prints the sum and the whole. | Open: a helper for a bench's wall and CPU seconds, with those of the runs it waited for, is built and tested, but no bench prints it, and `.ci/run` prints wall times only. The cuts are not made: the settling run is 126 cycles from the preset path and the cycles bench runs its replay; the whole CI run at 829b95e took 107 minutes (ci_time). The closed loop's block note still gives the rings "about 7 ns for each ns of interval". |
 | V10 | At the TDC bench's step control (TRTOL 1, reltol 1e-3 under a 100 ps cap) the step is about 20 ps while the rings run: each stage reads about 1 % long and the Vernier difference 2–4.5 % low, which gives the largest late catches (17–20 steps) and most of the bench's spread under inert deck edits. At TRTOL 0.1 and reltol 1e-4 the stage delays converge, at three times the cost, and 13–24 of 58 conversions still misread: those are the circuit's (V1). | TDC decks at TRTOL 0.1 and reltol 1e-4 under the 100 ps cap, or a control shown to give the same stage delays; the loop's runs check their own TDC fit against the TDC bench (V4); the start-phase sweep in full a make target with its result recorded, a coarse one in CI. | The TDC bench prints its stage delays; the same sequence with an inert RC added moves no code once V1 is fixed. | Not built yet (the TDC bench's control): the bench runs at TRTOL 1 under the 100 ps cap and prints its stage delays (60.12 and 53.57 ps at tt, schematic); its one inert-RC run, with the circuit as it is, moved the step from 6.079 to 7.50 ps (tdc_bench_spread); there is no sweep target. |
