@@ -1,16 +1,17 @@
-"""Cycles bench: ten reference cycles of the closed NORSHA loop in lock, every analog block on
-transistors, at one corner.
+"""Cycles bench: the closed NORSHA loop from the sync release, every analog block on
+transistors, at one corner, and ten of its locked reference cycles.
 
-The specification's two-run form, second run. The bench fits the blocks at its corner as the
-loop bench does (band and Kdco, DTC step, TDC step and weights), then runs the assembled top
-with its fine lines held at the fitted fine code (a replay of the closed run, whose logic,
-bridges, enable, band load and block activity it keeps) to find the fine code for FCW in the
-top itself over the first two measured cycles, and
-starts the closed loop there: band, fine, gains and a zero trim are preloaded at reset release,
-the sync is released on a REF edge, and the loop takes the phase it finds on entering TRACK as
-its setpoint. The last ten of its reference cycles are measured: wrong divider counts and
-corrections of the wrong sign (cycle_errors), the analog blocks' power (power_mw, the logic's
-output drivers apart), and the spread of DIVD - REFCK about its setpoint at the TDC pins.
+The specification's two-run form, second run. The bench fits the blocks at its corner (band and
+Kdco, DTC step, TDC step, weights and code-zero interval; the TDC at the step control of its
+runs), then runs the assembled top open loop with the logic's lines held by sources at the
+fitted fine code, at that same step control, and takes the fine code for FCW from the frequency
+it reads. The closed run then starts from reset with band, fine, gains, g, a zero trim, T0 (the
+SETPOINT register, about 0.3 ns) and the first modulus N - k preloaded: RESET, ALIGN (the sync
+release on a REF edge), ACQUIRE at four times the gains, TRACK. Its last ten reference cycles,
+each taken against T0, are measured: wrong divider counts and corrections of the wrong sign
+(cycle_errors), the analog blocks' power (power_mw, the logic's output drivers apart), DIVD -
+REFCK against T0 at the TDC pins (O1), the catch lead of each conversion; and the first DIVD
+after the release against T0 and the cycles spent in ACQUIRE.
 """
 import argparse
 import os
@@ -21,25 +22,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from norsha import dco, loop, measure, spice  # noqa: E402
+from norsha import cycles, dco, loop, measure, spice  # noqa: E402
+from norsha.cost import cost_line  # noqa: E402
 
-# ngspice's own limit for the long runs: beyond the bench's minutes in the sign-off
-# configuration, which bound the run; run_ngspice's default of an hour stopped a 100-cycle
-# settling run at tt at its 86th cycle
+# ngspice's own limit for the closed run: beyond the bench's minutes in the sign-off
+# configuration, which bound the run
 RUN_TIMEOUT_S = 4 * 3600
-# reference cycles of the transistor run: two in reset, the sync release, ALIGN until the TDC
-# has given three codes since its last clear (TRACK from about the sixth edge), then the ten
-# measured, from the eighth edge on. At tt the DCO in the top ran 1,480 ppm slow of the DCO
-# bench's fit for its first cycles after the enable and the band load and settled at about
-# -970 ppm some 100 ns later (a 15-cycle run whose measured cycles began at the fifth edge, with
-# four corrections of the wrong sign while the loop followed), so the measured ten start after it
-CYCLES_RUN = 18
+# reference cycles of the closed run: reset and ALIGN (the release at the second REF rise), the
+# first DIVD, ACQUIRE's pull-in to T0 (its working setpoint slews 4 codes a cycle from where the
+# first DIVD landed) and the ten measured
+CYCLES_RUN = 40
+MEASURED = 10
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--cycles", type=int, default=CYCLES_RUN)
-    parser.add_argument("--max-step-ps", type=float, default=loop.TOP_MAX_STEP_S * 1e12)
     args = parser.parse_args()
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -49,60 +47,73 @@ def main():
         print(f"cycles bench: {missing.args[0]} is not set", file=sys.stderr)
         return 2
     started = time.monotonic()
+    control = cycles.CONTROL
     try:
         vdd = dco.header_vdd(header)
-        max_step_s = args.max_step_ps * 1e-12
-        fit = loop.fit_blocks(header, netlist, folder, max_step_s)
+        print(f"# step control of the TDC fit, the open-loop run and the closed run: {control.describe()}")
+        fit, line = cycles.fit_blocks(header, netlist, folder, control)
         fitted = time.monotonic()
-        print(f"# fit: {fit.describe()} ({fitted - started:.0f} s)")
+        print(f"# fit: {fit.describe()}; TDC code 0 at {line.offset_s * 1e12:.1f} ps "
+              f"({fitted - started:.0f} s)")
+        print(f"tdc_fit_step_ps = {fit.tdc.step_s * 1e12:.4g}")
+        print(f"tdc_fit_codes_per_lap = {fit.tdc.weight_words[1] / 256:.4g}")
 
-        # the fine code for FCW in the assembled top, from the replay of the closed run with its
-        # fine lines held (loop.open_loop_deck), over the first two of the measured cycles
+        # the start code: the top's own frequency at the fitted fine code, open loop
         target = loop.FCW / loop.T_REF
         fine_fit = int(round(fit.fine_for(target)))
         run = folder / "open"
-        run.mkdir(exist_ok=True)
-        presets = loop.presets_for(fit, fine_fit, trim=0, capture=True)
-        (run / "presets.txt").write_text(loop.preset_file(presets.writes(preload=True), "benches/cycles.py"))
-        vvp = loop.build_logic(run, fit, True, True)
-        log = spice.run_ngspice(loop.open_loop_deck(header, netlist, fit, fine_fit, max_step_s, vvp),
-                                run, "open", allow_shim=True)
-        f_top = loop.open_loop_frequency(spice.read_table(run / "open.txt"), vdd, loop.REPLAY_WINDOW_S)
-        fine = fine_fit + (target - f_top) / fit.kdco_hz
+        state = cycles.block_state(header, netlist, run, fit.band, fine_fit)
+        log = spice.run_ngspice(cycles.open_loop_deck(header, netlist, fit, fine_fit, state, control),
+                                run, "open")
+        f_top = cycles.open_loop_frequency(spice.read_table(run / "open.txt"), vdd)
+        fine = cycles.start_code(fit, fine_fit, f_top)
         opened = time.monotonic()
         cost = loop.run_cost(log)
-        print(f"# open-loop replay of the top: fine {fine_fit} gives {f_top / 1e6:.4f} MHz, "
-              f"{(f_top / target - 1) * 1e6:.0f} ppm from FCW; the DCO bench's fit predicts "
-              f"{(fit.f_ref_hz + fit.kdco_hz * (fine_fit - fit.fine_ref)) / 1e6:.4f} MHz; start at "
-              f"fine {fine:.2f} ({cost['points']:.0f} points, {opened - fitted:.0f} s)")
-        print(f"top_offset_ppm = {(f_top / (fit.f_ref_hz + fit.kdco_hz * (fine_fit - fit.fine_ref)) - 1) * 1e6:.4g}")
+        f_fit = fit.f_ref_hz + fit.kdco_hz * (fine_fit - fit.fine_ref)
+        print(f"# open-loop run of the top: fine {fine_fit} gives {f_top / 1e6:.4f} MHz "
+              f"({(f_top / target - 1) * 1e6:.0f} ppm from FCW; the DCO bench's fit, at its 10 ps "
+              f"cap, {f_fit / 1e6:.4f} MHz) over {cycles.OPEN_PERIODS} DIV periods from "
+              f"{cycles.OPEN_SETTLE_S * 1e9:.0f} ns; start at fine {fine:.2f} "
+              f"({cost['points']:.0f} points, {opened - fitted:.0f} s)")
+        print(f"open_loop_mhz = {f_top / 1e6:.7g}")
+        print(f"start_fine = {fine:.4g}")
 
-        # the closed loop from the sync release, in lock from its start codes
+        # the closed loop from reset and the sync release
         run = folder / "cycles"
         run.mkdir(exist_ok=True)
-        presets = loop.presets_for(fit, fine, trim=0, capture=True)
+        presets = cycles.presets(fit, line, fine)
         (run / "presets.txt").write_text(loop.preset_file(presets.writes(preload=True), "benches/cycles.py"))
         vvp = loop.build_logic(run, fit, True, True)
-        log = spice.run_ngspice(loop.cycles_deck(header, netlist, vvp, args.cycles, max_step_s),
+        # the logic's codes in reset: band 128, fine 0, the DCO disabled
+        state = cycles.block_state(header, netlist, run, cycles.RESET_BAND, 0)
+        log = spice.run_ngspice(cycles.cycles_deck(header, netlist, vvp, args.cycles, state, control),
                                 run, "transistor", timeout_s=RUN_TIMEOUT_S, allow_shim=True)
         done = time.monotonic()
         cost = loop.run_cost(log)
+        print(f"# closed run: {args.cycles} cycles, T0 {presets.setpoint} codes, first modulus "
+              f"N - {presets.align_k}, {cost['points']:.0f} points ({cost['points'] / args.cycles:.0f} "
+              f"a cycle), {cost['seconds']:.0f} s in the transient, {done - opened:.0f} s wall, "
+              f"d_cosim shim time reversals {spice.shim_reversals(log)}")
         table = spice.read_table(run / "cycles.txt")
-        result = loop.analyse_cycles(table, loop.read_cycles(run / "cycles.log"), vdd, fit.tdc.step_s)
+        result = cycles.analyse_cycles(table, loop.read_cycles(run / "cycles.log"), vdd, line,
+                                       presets.setpoint, MEASURED)
         for detail in result.pop("details"):
             print(f"# cycle error: {detail}")
-        print(f"# cycles run: {args.cycles} cycles, largest step {args.max_step_ps:g} ps, "
-              f"{cost['points']:.0f} points ({cost['points'] / args.cycles:.0f} a cycle), "
-              f"{cost['seconds']:.0f} s in the transient, {done - opened:.0f} s wall, "
-              f"d_cosim shim time reversals {spice.shim_reversals(log)}")
+        leads = result.pop("leads")
+        print("# catch lead of the measured conversions, ps: "
+              + " ".join(f"{lead * 1e12:.1f}" for lead in leads))
+        print(f"# first DIVD after the release: {result['first_divd_ps']:.1f} ps from T0 at the "
+              f"pins ({result['first_divd_codes']} codes in the log); {result['acquire_cycles']} "
+              f"cycles in ACQUIRE; {result['measured_in_acquire']} of the measured in ACQUIRE")
         spread = result["cycle_spread_ps"]
         print(f"# O1: the ten cycles {'within' if spread <= 30 else 'outside'} T0 +- 30 ps at the "
               f"TDC pins (largest {spread:.1f} ps)")
         loop.print_figures("", result)
     except (spice.SimulationError, measure.MeasureError) as failure:
         print(f"cycles bench: {failure}", file=sys.stderr)
+        print(cost_line(started))
         return 1
-    print(f"# wall time {time.monotonic() - started:.0f} s")
+    print(cost_line(started))
     return 0
 
 

@@ -1,6 +1,6 @@
 """Pieces shared by the loop decks: register presets, the REF source, the logic's cycle log,
-the fits of the blocks at a corner, the settling, open-loop and cycles decks of the loop and
-cycles benches, and the measurements of their runs."""
+the fits of the blocks at a corner, the settling deck of the loop bench, the pieces of the top's
+decks (the cycles bench's are norsha.cycles), and the measurements of their runs."""
 
 import os
 import re
@@ -168,12 +168,6 @@ SETPOINT_S = 1e-9
 # largest time step of the settling run, whose oscillator is the model; checked against a 10 ps
 # run (docs/blocks/loop.md)
 MAX_STEP_S = 50e-12
-# largest time step of the runs with the DCO on transistors (the cycles bench): a ring reads slow
-# by about 2 ppm/ps^2 of the cap (the DCO's block note: -0.44 % at 50 ps, -0.11 % at 25 ps); the
-# open-loop run that sets the start code and the TDC fit use the same cap, so the loop starts on
-# the frequency that the run itself simulates. 10 ps cost 3.4 minutes a reference cycle at tt on
-# the slower machines of this kind
-TOP_MAX_STEP_S = 25e-12
 RUSAGE = "rusage traniter tranpoints trantime"
 
 
@@ -583,87 +577,6 @@ def top_lines(header, netlist, title):
     return vdd, lines
 
 
-# the open-loop run of the top: DCO enabled at 1 ns, started with uic like the closed cycles
-# run, its frequency measured from 150 to 170 ns (about 14 periods: edges interpolated to well
-# under 0.1 ps give the frequency to 10 ppm). Started with uic the top's DCO settles on a time
-# constant of about 50 ns (tt: -7,190 ppm from the DCO bench's fit in its first 10 ns, -1,650 at
-# 150 ns, -1,590 at 190 ns, against -1,565 from the operating point), so the window starts late.
-# From its operating point the run took two minutes at tt but had not left it after 20 minutes
-# at ff, twice (source stepping, which alone found it at tt).
-OPEN_ENABLE_S = 1e-9
-OPEN_WINDOW_S = (150e-9, 170e-9)
-# the replay form (the cycles bench's start code): the closed run's own deck and timeline with
-# the fine lines held, measured over the first two of the closed run's measured cycles
-REPLAY_FROM_EDGE = 8
-REPLAY_WINDOW_S = (FIRST_REF + (REPLAY_FROM_EDGE - 1) * T_REF, FIRST_REF + (REPLAY_FROM_EDGE + 1) * T_REF)
-
-
-def fine_lines():
-    return [f"fine{index}_l" for index in range(63, -1, -1)]
-
-
-def open_loop_deck(header, netlist, fit, fine, max_step_s=TOP_MAX_STEP_S, vvp=None):
-    """Open-loop run of the analog top at the fitted band and fine code FINE, every block on
-    transistors, from zero node voltages; it gives the DCO frequency in the assembled top.
-    Without VVP the logic's lines are held by sources (DCO enabled at OPEN_ENABLE_S, sync
-    released, modulus FCW's integer part, DTC code OFFSET_CODE) and REF is held low; measure it
-    over OPEN_WINDOW_S. With VVP (the logic built for the cycles run, presets in the run folder)
-    it is the replay form: the closed cycles run's deck, REF, logic and bridges, with only the
-    fine lines held at FINE (the logic's fine lines idle), so that the DCO sees the closed run's
-    enable, band load, divider, DTC and TDC activity and its time points fall as the closed
-    run's; measure it over REPLAY_WINDOW_S. At a 25 ps largest step the ring's frequency moves
-    with the step (the held-line run at tt read 1,545 ppm faster at 10 ps), and the bridges and
-    the d_cosim instance shorten the closed run's steps (median 15.6 ps at tt, against the held-line
-    run's 25): with them the run read 682 ppm faster at tt than the held-line one, as the closed
-    run did."""
-    if vvp is not None:
-        vdd, lines = top_lines(header, netlist, "NORSHA cycles bench, open-loop replay of the cycles run")
-        stop = REPLAY_WINDOW_S[1] + 0.5e-9
-        cycles = int(np.ceil((stop - FIRST_REF) / T_REF)) + 1
-        lines += [line for line in ref_lines(cycles, None, 0.0, vdd) if not line.startswith(("xref", "cw_"))]
-        lines += logic_block(vvp, vdd, True, True, idle=set(fine_lines()))
-        lines += [line for line in held_lines(fit, vdd, int(FCW), fine=fine)
-                  if line.split()[1] in fine_lines()]
-        lines += tran_lines(stop, max_step_s, "v(xtop.dcop) v(div)", "open.txt", uic=True)
-        return "\n".join(lines) + "\n"
-    vdd, lines = top_lines(header, netlist, "NORSHA cycles bench, open-loop run of the top")
-    lines += ["vrefsource ref_in 0 0"]
-    for line in held_lines(fit, vdd, int(FCW), fine=fine):
-        if line.startswith("vh_en_l "):
-            line = f"vh_en_l en_l 0 pwl(0 {vdd} {OPEN_ENABLE_S:.3e} {vdd} {OPEN_ENABLE_S + 50e-12:.4e} 0)"
-        lines.append(line)
-    saved = "v(xtop.dcop) v(div)"
-    lines += tran_lines(OPEN_WINDOW_S[1] + 0.5e-9, max_step_s, saved, "open.txt", uic=True)
-    return "\n".join(lines) + "\n"
-
-
-def open_loop_frequency(table, vdd, window=OPEN_WINDOW_S):
-    """DCO frequency of an open-loop run over WINDOW, from whole periods at xtop.dcop."""
-    edges = rising(table, "v(xtop.dcop)", vdd)
-    edges = edges[(edges >= window[0]) & (edges <= window[1])]
-    if len(edges) < 8:
-        raise SimulationError(f"only {len(edges)} DCO edges in the open-loop window")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
-
-
-def cycles_deck(header, netlist, vvp, cycles, max_step_s=TOP_MAX_STEP_S):
-    """Cycles run: every analog block as transistors in the NORSHA top, CKOUT into 250 fF."""
-    vdd, lines = top_lines(header, netlist, "NORSHA cycles bench, transistor cycles run")
-    lines += [line for line in ref_lines(cycles, None, 0.0, vdd) if not line.startswith(("xref", "cw_"))]
-    lines += logic_block(vvp, vdd, True, True)
-    stop = FIRST_REF + (cycles - 0.5) * T_REF
-    currents = " ".join(f"i(v{name})" for name in SUPPLIES + ["vddl"])
-    saved = f"v(refck) v(divd) v(div) v(xtop.dcop) v(xtop.mod2) v(xtop.mod1) v(xtop.mod0) {currents}"
-    # uic, as the settling deck: from an operating point the whole top with the logic's lines at
-    # mid-rail fell to a transient operating point that ran past 15 minutes at tt. Started with
-    # uic before the DCO's plate keepers, the closed loop ran about 2000 ppm fast from its start
-    # code; floating plates move the frequency by that much with their starting charge (the
-    # DCO's block note), and the keepers now settle them within tens of ns, inside the five
-    # cycles before the measured ten
-    lines += tran_lines(stop, max_step_s, saved, "cycles.txt", uic=True)
-    return "\n".join(lines) + "\n"
-
-
 def rising(table, name, vdd):
     return measure.crossings(table["time"], table[name], vdd / 2, "rise")
 
@@ -776,74 +689,6 @@ def window_frequency(clk, start, stop):
     if len(inside) < 4:
         raise SimulationError("too few DCO edges in a reference cycle")
     return (len(inside) - 1) / (inside[-1] - inside[0])
-
-
-def analyse_cycles(table, cycles, vdd, step_s, measured=10):
-    """Figures of the transistor cycles run over its last MEASURED reference cycles. The loop
-    captured its phase setpoint at the conversion of the REF edge before it entered TRACK."""
-    ref = rising(table, "v(refck)", vdd)
-    divd = rising(table, "v(divd)", vdd)
-    # DIV edges from the first REF edge on: before it the logic holds reset and the top powers up
-    div, counts, moduli = dco_counts(table, vdd, after=ref[0])
-    clk = rising(table, "v(xtop.dcop)", vdd)
-    errors = time_errors(ref, divd)
-    tracking = np.nonzero(cycles["state"] >= STATE_TRACK)[0]
-    if len(tracking) == 0:
-        raise SimulationError("the logic never reached TRACK in the cycles run")
-    captured = int(np.searchsorted(ref, cycles["time_ps"][tracking[0]] * 1e-12)) - 1
-    if captured < 0 or np.isnan(errors[captured]):
-        raise SimulationError("no DIVD edge at the conversion that set the phase")
-    t0 = errors[captured]
-    if len(ref) < measured + 2:
-        raise SimulationError(f"only {len(ref)} REF edges in the cycles run")
-    window = ref[-measured - 1:-1]
-    start, stop = window[0], ref[-1]
-    wrong_count = [(t, c, m) for t, c, m in zip(div[:-1], counts, moduli)
-                   if start - T_REF / 2 < t < stop - T_REF / 2 and c != m]
-
-    # code and correction of each measured cycle, from the log line of the fall after its edge
-    fall_times = cycles["time_ps"] * 1e-12
-    wrong_sign, not_taken, lines = [], [], []
-    previous_f = None
-    for index in range(len(ref) - measured - 1, len(ref) - 1):
-        edge = ref[index]
-        line = int(np.searchsorted(fall_times, edge))
-        if line >= len(fall_times) or np.isnan(errors[index]):
-            raise SimulationError("a measured cycle has no log line or no DIVD edge")
-        error = errors[index] - t0
-        code = cycles["code"][line]
-        lines.append(line)
-        if not cycles["valid"][line]:
-            not_taken.append((edge, code))
-        elif abs(error) > 2 * step_s and np.sign(code) != np.sign(error):
-            wrong_sign.append((edge, "code", error, code))
-        # the fine code of this line is launched at the REF rise after its fall
-        f_now = window_frequency(clk, fall_times[line] + T_REF / 2 + 1e-9, fall_times[line] + T_REF - 1e-9)
-        if previous_f is not None:
-            moved = cycles["fine"][line] - cycles["fine"][line - 1]
-            if abs(moved) >= 2 and np.sign(f_now - previous_f) != np.sign(moved):
-                wrong_sign.append((edge, "frequency", f_now - previous_f, moved))
-        previous_f = f_now
-
-    currents = [f"i(v{name})" for name in SUPPLIES]
-    analog = -sum(table[name] for name in currents) * vdd
-    logic_drivers = -table["i(vvddl)"] * vdd
-    in_window = errors[len(ref) - measured - 1:len(ref) - 1]
-    return {
-        "cycle_errors": len(wrong_count) + len(wrong_sign),
-        "count_errors": len(wrong_count),
-        "sign_errors": len(wrong_sign),
-        # the logic's guard count over the measured cycles, and their codes that did not enter
-        "codes_held_out": int(cycles["guard_hits"][lines[-1]]
-                              - (cycles["guard_hits"][lines[0] - 1] if lines[0] > 0 else 0)),
-        "codes_not_taken": len(not_taken),
-        "power_mw": mean_between(table["time"], analog, start, stop) * 1e3,
-        "driver_power_mw": mean_between(table["time"], logic_drivers, start, stop) * 1e3,
-        "cycle_spread_ps": float(np.max(np.abs(in_window - t0))) * 1e12,
-        "cycles_freq_error_ppm": abs(window_frequency(clk, start, stop) / (FCW / T_REF) - 1) * 1e6,
-        "details": wrong_count + wrong_sign,
-    }
-
 
 
 def print_figures(prefix, figures):

@@ -1,0 +1,444 @@
+"""The cycles bench's runs and measurements: one step control for all of its runs, the TDC fit at
+that control, the short open-loop run of the transistor top that sets the start code, the closed
+run from the sync release, and the figures of its measured cycles (the first DIVD against T0,
+the catch lead of each measured conversion)."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from norsha import dco, dtc, loop, measure, spice, tdc
+from norsha.spice import SimulationError, read_table
+
+
+@dataclass(frozen=True)
+class StepControl:
+    """ngspice's time-step control of a run: the step set by the local truncation error at TRTOL
+    under a MAX_STEP_S cap; RELTOL None keeps ngspice's own (1e-3)."""
+    max_step_s: float
+    trtol: float
+    reltol: float = None
+
+    def __post_init__(self):
+        if not 0 < self.max_step_s <= 1e-9 or not 0 < self.trtol <= 7:
+            raise ValueError(f"no step control: cap {self.max_step_s}, TRTOL {self.trtol}")
+        if self.reltol is not None and not 0 < self.reltol <= 1e-2:
+            raise ValueError(f"no step control: reltol {self.reltol}")
+
+    def option_line(self):
+        line = f"option trtol={self.trtol:g}"
+        return line + (f" reltol={self.reltol:g}" if self.reltol is not None else "")
+
+    def describe(self):
+        tolerance = f", reltol {self.reltol:g}" if self.reltol is not None else ""
+        return f"TRTOL {self.trtol:g}{tolerance} under a {self.max_step_s * 1e12:g} ps cap"
+
+
+# The step control of every run of the cycles bench (TDC fit, open-loop run, closed run): ngspice's
+# truncation-error control at TRTOL 1 under a 100 ps cap (the design review's V4 and V9). At tt,
+# band 175, fine 38, the open-loop run of the top read 712.685 MHz from 150 to 170 ns without the
+# logic and 712.687 with its d_cosim instance and bridges in the deck (every line held): the
+# step follows the ring's own edges, not the other events of the deck, so the open-loop run and
+# the closed run simulate the same ring. Under a 25 ps cap with ngspice's TRTOL 7 the bridges
+# shortened the steps and read the ring 682 ppm faster (the replay, docs/failures.md). The ring
+# at this control reads 1,337 ppm slow of a 10 ps-capped run (713.639 MHz), a truncation error
+# that the start code takes in, since the closed run has it too.
+CONTROL = StepControl(100e-12, 1.0)
+
+
+def controlled(lines, control):
+    """Deck lines with the transient's largest step set to CONTROL's cap and CONTROL's options
+    set just before it; exactly one transient line."""
+    transient = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    if len(transient) != 1:
+        raise SimulationError("a deck to control needs exactly one tran line")
+    index = transient[0]
+    fields = lines[index].split()
+    # tran TSTEP TSTOP [TSTART [TMAX]] [uic]
+    uic = fields[-1] == "uic"
+    numbers = fields[1:-1] if uic else fields[1:]
+    if len(numbers) < 2:
+        raise SimulationError(f"tran line without a stop time: {lines[index]}")
+    start = numbers[2] if len(numbers) > 2 else "0"
+    tran = f"tran {numbers[0]} {numbers[1]} {start} {control.max_step_s:.3e}" + (" uic" if uic else "")
+    return lines[:index] + [control.option_line(), tran] + lines[index + 1:]
+
+
+# ---- fits -------------------------------------------------------------------------------------
+
+@dataclass
+class TdcLine:
+    """The TDC fit of the cycles bench: loop.TdcFit and the interval that reads code zero."""
+    fit: loop.TdcFit
+    offset_s: float          # T = step*code + offset for codes of rings not cleared before
+
+    def interval_for(self, code):
+        return self.offset_s + code * self.fit.step_s
+
+
+def tdc_codes(words, cleared, codes_per_lap):
+    """Codes (in steps, unrounded) of conversions from their raw WORDS, each taken from where the
+    last stopped, as calibrate counts them: slow stages plus laps times CODES_PER_LAP. CLEARED
+    marks those that started from cleared rings; they and timeouts give NaN."""
+    codes, previous = [], (tdc.CLEARED, tdc.CLEARED)
+    for word, was_cleared in zip(words, cleared):
+        early, caught, slow, fast = tdc.unpack(word)
+        if was_cleared:
+            previous = (tdc.CLEARED, tdc.CLEARED)
+        if early or not caught:
+            codes.append(np.nan)
+            previous = None
+            continue
+        if previous is None or was_cleared:
+            codes.append(np.nan)
+        else:
+            slow_steps = (slow - previous[0]) % tdc.WRAP
+            fast_steps = (fast - previous[1]) % tdc.WRAP
+            codes.append(slow_steps + tdc.laps(slow_steps, fast_steps) * codes_per_lap)
+        previous = (slow, fast)
+    return np.array(codes, dtype=float)
+
+
+def tdc_fit(header, netlist, folder, control=CONTROL):
+    """Vernier step, stage delays, readout weights and the code-zero interval from the TDC deck
+    of norsha.tdc over the loop's calibration intervals (loop.TDC_CALIBRATION_NS), run at
+    CONTROL, the control of the runs that use it."""
+    cycles = [("warm", 0.5e-9, False, False)] * 2
+    cycles += [("cal", interval * 1e-9, False, False) for interval in loop.TDC_CALIBRATION_NS]
+    cycles[-1] = cycles[-1][:2] + (True, False)
+    cycles.append(("cal", 0.0, False, True))
+    text = tdc.deck(cycles, header, netlist).replace("tdc_run.txt", "tdc_fit.txt")
+    lines = controlled(text.splitlines(), control)
+    spice.run_ngspice("\n".join(lines) + "\n", folder, "tdc_fit")
+    words, _, _ = tdc.capture(read_table(Path(folder) / "tdc_fit.txt"), cycles, dco.header_vdd(header))
+    cleared = [index > 0 and cycles[index - 1][2] for index in range(len(cycles))]
+    used = [cycle[0] == "cal" for cycle in cycles]
+    intervals = [cycle[1] for cycle in cycles]
+    step, codes_per_lap, clear_offset = tdc.calibrate(intervals, words, cleared, used)
+    readout = tdc.Readout(codes_per_lap, clear_offset)
+    fast = codes_per_lap * step / (2 * tdc.STAGES)
+    codes = tdc_codes(words, cleared, codes_per_lap)
+    taken = np.array(used) & np.isfinite(codes)
+    offset = float(np.mean(np.array(intervals)[taken] - step * codes[taken]))
+    found = loop.TdcFit(step, fast + step, fast, (readout.clear_weight & 0xFFFF, readout.lap_weight))
+    return TdcLine(found, offset)
+
+
+def fit_blocks(header, netlist, folder, control=CONTROL):
+    """What the cycles run needs of its blocks at this corner: the band for FCW and Kdco there
+    (the DCO bench's band search at its own 10 ps cap: a difference of frequencies, while the
+    frequency itself comes from the open-loop run), the DTC over the codes used (its 5 ps cap),
+    and the TDC at CONTROL. Returns (loop.Fit, TdcLine)."""
+    folder = Path(folder)
+    target = loop.FCW / loop.T_REF
+    point = dco.band_point(header, netlist, folder / "fit_dco", target)
+    codes = [loop.OFFSET_CODE, loop.OFFSET_CODE + 256, loop.OFFSET_CODE + 512]
+    runs = dtc.measure_codes(header, netlist, folder / "fit_dtc", codes)
+    step, intercept, _ = measure.linear_fit([run.code for run in runs], [run.rise_s for run in runs])
+    line = tdc_fit(header, netlist, folder / "fit_tdc", control)
+    fit = loop.Fit(band=point.band, f_ref_hz=point.f0_hz + point.kdco_hz * 32,
+                   kdco_hz=point.kdco_hz, dtc_step_s=step, dtc_d0_s=intercept, tdc=line.fit)
+    return fit, line
+
+
+# ---- the state the top's runs start from ------------------------------------------------------
+
+# Started from zero node voltages (uic) the bias and the DCO's filtered nodes (vg, 28 kohm and
+# 0.5 pF; vbk, 1 pF from the bias's 20 uA) settle over more than 100 ns: at tt the open-loop run
+# read 712.246, 712.599 and 712.670 MHz over the DIV periods from 23, 102 and 141 ns, still
+# rising. Both runs therefore start from the DC operating point of the bias and the DCO with the
+# ring disabled, as the product has it before its loop starts (the DCO enabled after RESET, the
+# bias on at power-up): STATE_BLOCKS' nodes at their operating point, the supplies at VDD, every
+# other node at zero. Supplies at zero there step at the first time point and kick the filtered
+# nodes through their capacitors (vg read 1.9 V 1 ns after it started at its 0.57 V).
+STATE_BLOCKS = {"xbias": "xbias vdd vbp vbn vdd 0 bias",
+                "xdco": "xdco en {band} {fine} vbp vbn dcop dcon vdd 0 dco"}
+STATE_PORTS = ("vbp", "vbn")
+# the band code the logic drives in reset (its fine code is 0)
+RESET_BAND = 128
+
+
+def block_state(header, netlist, folder, band, fine):
+    """.ic lines of the top's bias and DCO at their DC operating point with the DCO disabled at
+    band code BAND and fine code FINE, and of the top's supplies at VDD."""
+    vdd = dco.header_vdd(header)
+    lines = ["* NORSHA cycles bench, operating point of the bias and the disabled DCO",
+             f".include {header}", f".include {netlist}", f"vdd vdd 0 {vdd}", "ven en 0 0"]
+    lines += [f"vb{bit} b{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(8)]
+    lines += [f"vf{unit} f{unit} 0 {vdd * (unit < fine)}" for unit in range(64)]
+    codes = {"band": " ".join(f"b{bit}" for bit in range(7, -1, -1)),
+             "fine": " ".join(f"f{unit}" for unit in range(63, -1, -1))}
+    lines += [line.format(**codes) for line in STATE_BLOCKS.values()]
+    lines += [".control", "op", "print all", ".endc", ".end"]
+    return state_lines(spice.run_ngspice("\n".join(lines) + "\n", folder, "state"), vdd)
+
+
+def state_lines(log, vdd):
+    """.ic lines from an operating point's 'print all' in LOG: the nodes of STATE_BLOCKS and
+    STATE_PORTS as the top's (xtop.), and the top's supplies at VDD. Fails without the bias
+    lines and the DCO's filtered nodes."""
+    found = {}
+    for name, value in re.findall(r"(?m)^([\w.]+) = ([-+0-9.eE]+)$", log):
+        if name.split(".")[0] in STATE_BLOCKS or name in STATE_PORTS:
+            found[f"xtop.{name}"] = float(value)
+    missing = [name for name in ["xtop.vbp", "xtop.vbn", "xtop.xdco.vg", "xtop.xdco.vbk"]
+               if name not in found]
+    if missing:
+        raise SimulationError(f"the operating point printed no {', '.join(missing)}")
+    found.update({name: vdd for name in loop.SUPPLIES + ["vddl"]})
+    pairs = [f"v({name})={value:.6g}" for name, value in sorted(found.items())]
+    return [".ic " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+
+
+# ---- the open-loop run of the top --------------------------------------------------------------
+
+# The open-loop run: the transistor top with the logic's lines held by sources at the cycles
+# run's band and a fine code (no logic, REF held low, the MMD dividing by FCW's integer part),
+# from the operating point of its bias and disabled DCO (block_state), the DCO enabled at
+# OPEN_ENABLE_S; its frequency over OPEN_PERIODS whole DIV periods from the first DIV edge after
+# OPEN_SETTLE_S. Whole DIV periods, since the ring's period moves with the MMD's state: at tt
+# 5 ns windows read 712.59 to 713.03 MHz, the DIV periods from 17 and 37 ns 712.735 and 712.736.
+OPEN_ENABLE_S = 1e-9
+OPEN_SETTLE_S = 10e-9
+OPEN_PERIODS = 2
+OPEN_STOP_S = 52e-9
+
+
+def open_loop_deck(header, netlist, fit, fine, state, control=CONTROL, stop=OPEN_STOP_S):
+    """Open-loop run of the analog top at FIT's band and fine code FINE, every block on
+    transistors, at CONTROL, from STATE (block_state's .ic lines); the logic's lines are held by
+    sources (sync released, modulus FCW's integer part, DTC code loop.OFFSET_CODE) and REF is
+    held low."""
+    vdd, lines = loop.top_lines(header, netlist, "NORSHA cycles bench, open-loop run of the top")
+    lines.append("vrefsource ref_in 0 0")
+    for line in loop.held_lines(fit, vdd, int(loop.FCW), fine=fine):
+        if line.startswith("vh_en_l "):
+            line = (f"vh_en_l en_l 0 pwl(0 {vdd} {OPEN_ENABLE_S:.3e} {vdd} "
+                    f"{OPEN_ENABLE_S + 50e-12:.4e} 0)")
+        lines.append(line)
+    lines += state
+    lines += loop.tran_lines(stop, control.max_step_s, "v(xtop.dcop) v(div)", "open.txt", uic=True)
+    return "\n".join(controlled(lines, control)) + "\n"
+
+
+def open_loop_frequency(table, vdd, after=OPEN_SETTLE_S, periods=OPEN_PERIODS):
+    """DCO frequency of an open-loop run over PERIODS whole DIV periods from the first DIV edge
+    after AFTER: the DCO's rising edges in them over their span."""
+    for name in ("time", "v(div)", "v(xtop.dcop)"):
+        if name not in table:
+            raise SimulationError(f"the open-loop run wrote no {name}")
+    div = loop.rising(table, "v(div)", vdd)
+    div = div[div > after]
+    if len(div) < periods + 1:
+        raise SimulationError(f"only {len(div)} DIV edges after {after * 1e9:g} ns in the "
+                              f"open-loop run, {periods + 1} needed")
+    clk = loop.rising(table, "v(xtop.dcop)", vdd)
+    start, stop = div[0], div[periods]
+    edges = np.count_nonzero((clk > start) & (clk <= stop))
+    if edges < 4 * periods:
+        raise SimulationError(f"only {edges} DCO edges in {periods} DIV periods")
+    return edges / (stop - start)
+
+
+def start_code(fit, fine, f_top):
+    """The fine code for FCW from the top's frequency F_TOP at fine code FINE and the fitted Kdco;
+    refuses a start outside the fine bank."""
+    code = fine + (loop.FCW / loop.T_REF - f_top) / fit.kdco_hz
+    if not 0 <= code <= 64:
+        raise SimulationError(f"the start code {code:.2f} is outside the fine bank")
+    return code
+
+
+# ---- the closed run ------------------------------------------------------------------------------
+
+# the TDC's ring nodes in the top (slow ring s0..s2, fast ring f0..f2, in the order an edge runs)
+# and its catch node, saved for the catch lead
+RING = "xtop.xtdc.xcore"
+SLOW_NODES = [f"v({RING}.s{index})" for index in range(tdc.STAGES)]
+FAST_NODES = [f"v({RING}.f{index})" for index in range(tdc.STAGES)]
+CATCH_NODE = f"v({RING}.catchb)"
+
+
+def cycles_deck(header, netlist, vvp, cycles, state, control=CONTROL):
+    """Closed run: every analog block on transistors in the NORSHA top, CKOUT into 250 fF, the
+    logic in d_cosim from reset, at CONTROL, from STATE (block_state's .ic lines at the logic's
+    reset codes) and zero voltages elsewhere (uic: from an operating point the whole top with the
+    logic's lines at mid-rail fell to a transient operating point that ran past 15 minutes at
+    tt)."""
+    vdd, lines = loop.top_lines(header, netlist, "NORSHA cycles bench, transistor cycles run")
+    lines += [line for line in loop.ref_lines(cycles, None, 0.0, vdd)
+              if not line.startswith(("xref", "cw_"))]
+    lines += loop.logic_block(vvp, vdd, True, True)
+    stop = loop.FIRST_REF + (cycles - 0.5) * loop.T_REF
+    currents = " ".join(f"i(v{name})" for name in loop.SUPPLIES + ["vddl"])
+    saved = (f"v(refck) v(divd) v(div) v(xtop.dcop) v(xtop.mod2) v(xtop.mod1) v(xtop.mod0) "
+             f"{' '.join(SLOW_NODES + FAST_NODES)} {CATCH_NODE} {currents}")
+    lines += state
+    lines += loop.tran_lines(stop, control.max_step_s, saved, "cycles.txt", uic=True)
+    return "\n".join(controlled(lines, control)) + "\n"
+
+
+# ---- measurements of the closed run -------------------------------------------------------------
+
+def catch_lead(table, vdd, start, slow_stage_s, window=10e-9):
+    """Lead of the fast ring's edge over the slow ring's at the catch of the conversion started
+    at START (a REF rise): the last fast-ring crossing before the catch node falls, at node i,
+    against the slow ring's edge of the same sense, which had passed node i-1 (the opposite
+    sense) before it: the slow ring's crossing of node i within two slow stages of that, or,
+    where the slow ring stopped first, that crossing plus one slow stage SLOW_STAGE_S. Positive:
+    the fast edge came first. Raises when the conversion has no catch, no fast edge before it or
+    no slow edge ahead of it."""
+    t = table["time"]
+    catch = measure.crossings(t, table[CATCH_NODE], vdd / 2, "fall")
+    catch = catch[(catch > start) & (catch < start + window)]
+    if len(catch) == 0:
+        raise SimulationError(f"no catch in the conversion at {start * 1e9:.3f} ns")
+    caught = catch[0]
+    last = None
+    for node, name in enumerate(FAST_NODES):
+        for sense in ("rise", "fall"):
+            times = measure.crossings(t, table[name], vdd / 2, sense)
+            times = times[(times > start) & (times < caught)]
+            if len(times) and (last is None or times[-1] > last[0]):
+                last = (times[-1], node, sense)
+    if last is None:
+        raise SimulationError(f"no fast-ring edge before the catch at {caught * 1e9:.3f} ns")
+    fast_time, node, sense = last
+    other = "fall" if sense == "rise" else "rise"
+    passed = measure.crossings(t, table[SLOW_NODES[(node - 1) % tdc.STAGES]], vdd / 2, other)
+    passed = passed[(passed > start) & (passed < fast_time)]
+    if len(passed) == 0:
+        raise SimulationError(f"no slow-ring edge ahead of the catch at {caught * 1e9:.3f} ns")
+    arrived = measure.crossings(t, table[SLOW_NODES[node]], vdd / 2, sense)
+    arrived = arrived[(arrived > passed[-1]) & (arrived < passed[-1] + 2 * slow_stage_s)]
+    slow_time = arrived[0] if len(arrived) else passed[-1] + slow_stage_s
+    return float(slow_time - fast_time)
+
+
+STATE_ACQUIRE = 5
+
+
+def analyse_cycles(table, cycles, vdd, line, setpoint, measured=10):
+    """Figures of the closed run over its last MEASURED reference cycles, every one taken against
+    T0 (the log's setpoint equal to SETPOINT, the register: ACQUIRE once its working setpoint has
+    reached T0, or TRACK and LOCK). T0 at the TDC pins is LINE's interval for SETPOINT codes.
+    Also the first DIVD after the sync release against T0 (the first ACQUIRE line's code of
+    the log), the ACQUIRE cycles, and the catch lead of each measured conversion."""
+    for column in ("cycle", "time_ps", "state", "code", "valid", "fine", "guard_hits", "tdc_code",
+                   "setpoint"):
+        if column not in cycles:
+            raise SimulationError(f"the cycle log has no column {column}")
+    ref = loop.rising(table, "v(refck)", vdd)
+    divd = loop.rising(table, "v(divd)", vdd)
+    div, counts, moduli = loop.dco_counts(table, vdd, after=ref[0])
+    clk = loop.rising(table, "v(xtop.dcop)", vdd)
+    errors = loop.time_errors(ref, divd)
+    t0 = line.interval_for(setpoint)
+    if len(ref) < measured + 2:
+        raise SimulationError(f"only {len(ref)} REF edges in the cycles run")
+    fall_times = cycles["time_ps"] * 1e-12
+
+    # the first DIVD after the release: the code of the first ACQUIRE line
+    acquiring = np.nonzero(cycles["state"] == STATE_ACQUIRE)[0]
+    if len(acquiring) == 0:
+        raise SimulationError("the logic never reached ACQUIRE in the cycles run")
+    first = acquiring[0]
+    first_edge = int(np.searchsorted(ref, fall_times[first])) - 1
+    if first_edge < 0 or np.isnan(errors[first_edge]):
+        raise SimulationError("no DIVD edge at the first conversion of ACQUIRE")
+    tracking = np.nonzero(cycles["state"] >= loop.STATE_TRACK)[0]
+
+    window = ref[-measured - 1:-1]
+    start, stop = window[0], ref[-1]
+    wrong_count = [(t, c, m) for t, c, m in zip(div[:-1], counts, moduli)
+                   if start - loop.T_REF / 2 < t < stop - loop.T_REF / 2 and c != m]
+    wrong_sign, not_taken, lines, leads, states = [], [], [], [], []
+    previous_f = None
+    for index in range(len(ref) - measured - 1, len(ref) - 1):
+        edge = ref[index]
+        at = int(np.searchsorted(fall_times, edge))
+        if at >= len(fall_times) or np.isnan(errors[index]):
+            raise SimulationError("a measured cycle has no log line or no DIVD edge")
+        if cycles["setpoint"][at] != setpoint or cycles["state"][at] < STATE_ACQUIRE:
+            raise SimulationError(f"the measured cycle at {edge * 1e9:.1f} ns is not taken "
+                                  f"against T0 (state {cycles['state'][at]:.0f}, setpoint "
+                                  f"{cycles['setpoint'][at]:.0f} against {setpoint})")
+        error = errors[index] - t0
+        code = cycles["code"][at]
+        lines.append(at)
+        states.append(int(cycles["state"][at]))
+        if not cycles["valid"][at]:
+            not_taken.append((edge, code))
+        elif abs(error) > 2 * line.fit.step_s and np.sign(code) != np.sign(error):
+            wrong_sign.append((edge, "code", error, code))
+        f_now = loop.window_frequency(clk, fall_times[at] + loop.T_REF / 2 + 1e-9,
+                                      fall_times[at] + loop.T_REF - 1e-9)
+        if previous_f is not None:
+            moved = cycles["fine"][at] - cycles["fine"][at - 1]
+            if abs(moved) >= 2 and np.sign(f_now - previous_f) != np.sign(moved):
+                wrong_sign.append((edge, "frequency", f_now - previous_f, moved))
+        previous_f = f_now
+        leads.append(catch_lead(table, vdd, edge, line.fit.slow_s))
+
+    analog = -sum(table[f"i(v{name})"] for name in loop.SUPPLIES) * vdd
+    drivers = -table["i(vvddl)"] * vdd
+    in_window = errors[len(ref) - measured - 1:len(ref) - 1]
+    return {
+        "cycle_errors": len(wrong_count) + len(wrong_sign),
+        "count_errors": len(wrong_count),
+        "sign_errors": len(wrong_sign),
+        "codes_held_out": int(cycles["guard_hits"][lines[-1]]
+                              - (cycles["guard_hits"][lines[0] - 1] if lines[0] > 0 else 0)),
+        "codes_not_taken": len(not_taken),
+        "power_mw": loop.mean_between(table["time"], analog, start, stop) * 1e3,
+        "driver_power_mw": loop.mean_between(table["time"], drivers, start, stop) * 1e3,
+        "t0_ps": t0 * 1e12,
+        "cycle_spread_ps": float(np.max(np.abs(in_window - t0))) * 1e12,
+        "locked_phase_ps": float(np.mean(in_window - t0)) * 1e12,
+        "cycles_freq_error_ppm": abs(loop.window_frequency(clk, start, stop)
+                                     / (loop.FCW / loop.T_REF) - 1) * 1e6,
+        "first_divd_ps": (errors[first_edge] - t0) * 1e12,
+        "first_divd_codes": int(cycles["tdc_code"][first] - setpoint),
+        "acquire_cycles": int(len(acquiring)),
+        "track_cycle": int(cycles["cycle"][tracking[0]]) if len(tracking) else -1,
+        "measured_in_acquire": int(sum(state == STATE_ACQUIRE for state in states)),
+        "catch_lead_min_ps": min(leads) * 1e12,
+        "catch_lead_max_ps": max(leads) * 1e12,
+        "catch_lead_mean_ps": float(np.mean(leads)) * 1e12,
+        "details": wrong_count + wrong_sign,
+        "leads": leads,
+    }
+
+
+# ---- presets of the closed run -----------------------------------------------------------------
+
+# T0, DIVD's place after REFCK in lock (the NORSHA architecture, section 1: the least interval the
+# TDC reads right at every corner, 0.15 ns, plus TRACK's excursions, under half a lap)
+T0_S = 0.3e-9
+
+
+def align_k(fit, t0_s):
+    """k of the first modulus N - k after the sync release. The first DIV edge comes on the MMD's
+    (N - k)-th DCO edge, up to one DCO period before (N - k) Tdco after the REF rise, and its DTC
+    code D0 + g*alpha takes alpha's share, so the first DIVD lands in (e - Tdco, e] from T0 with
+    e = -k Tdco + d - T0, d the DIV path and the DTC's delay at D0; k = round((d - T0)/Tdco - 1/2)
+    centres it."""
+    t_dco = loop.T_REF / loop.FCW
+    delay = fit.dtc_d0_s + loop.OFFSET_CODE * fit.dtc_step_s + loop.DIV_PATH_S
+    k = round((delay - t0_s) / t_dco - 0.5)
+    if not -4 <= k <= 3:
+        raise SimulationError(f"the sync release needs k = {k}, outside the CAL field's -4..3")
+    return k
+
+
+def presets(fit, line, fine, t0_s=T0_S):
+    """Register presets of the closed run: the loop's (gains, g, band, weights) at fine code FINE,
+    a zero trim kept, T0 in codes of LINE, the first modulus N - k for it, no captured phase."""
+    found = loop.presets_for(fit, fine, trim=0, capture=False)
+    found.setpoint = int(round((t0_s - line.offset_s) / line.fit.step_s))
+    if not 0 < found.setpoint < 2**15:
+        raise SimulationError(f"T0 {t0_s * 1e12:.0f} ps is {found.setpoint} codes of this TDC")
+    found.align_k = align_k(fit, line.interval_for(found.setpoint))
+    return found

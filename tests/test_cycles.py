@@ -1,0 +1,382 @@
+"""Tests of the cycles bench's step control, TDC line, presets and measurements (norsha/cycles.py)."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from norsha import cycles, loop, tdc  # noqa: E402
+from norsha.spice import SimulationError  # noqa: E402
+
+LAP = 2 * tdc.STAGES
+
+
+def test_step_control_option_line_and_refusals():
+    control = cycles.StepControl(100e-12, 1.0)
+    assert control.option_line() == "option trtol=1"
+    assert cycles.StepControl(100e-12, 0.1, 1e-4).option_line() == "option trtol=0.1 reltol=0.0001"
+    for bad in ((0.0, 1.0), (2e-9, 1.0), (100e-12, 0.0), (100e-12, 8.0)):
+        with pytest.raises(ValueError):
+            cycles.StepControl(*bad)
+    with pytest.raises(ValueError):
+        cycles.StepControl(100e-12, 1.0, 0.5)
+
+
+def test_controlled_sets_the_cap_and_the_options_before_the_transient():
+    lines = loop.tran_lines(170.5e-9, 25e-12, "v(a)", "t.txt", uic=True)
+    done = cycles.controlled(lines, cycles.StepControl(100e-12, 1.0))
+    at = next(index for index, line in enumerate(done) if line.startswith("tran "))
+    assert done[at - 1] == "option trtol=1"
+    fields = done[at].split()
+    assert float(fields[2]) == pytest.approx(170.5e-9) and float(fields[4]) == pytest.approx(100e-12)
+    assert fields[-1] == "uic" and len(done) == len(lines) + 1
+    # the TDC deck's form, a print step and a stop only
+    plain = cycles.controlled(["tran 10p 300n"], cycles.StepControl(50e-12, 1.0))
+    assert plain[1].split()[3:] == ["0", "5.000e-11"] and not plain[1].endswith("uic")
+    with pytest.raises(SimulationError):
+        cycles.controlled(["* no transient"], cycles.CONTROL)
+    with pytest.raises(SimulationError):
+        cycles.controlled(["tran 10p 1n", "tran 10p 2n"], cycles.CONTROL)
+
+
+def test_tdc_codes_count_stages_and_laps_from_the_last_stop():
+    per_lap = 50.0
+    slow = fast = tdc.CLEARED
+    words, expected = [], []
+    for laps, extra in [(0, 4), (2, 3), (1, 5)]:
+        slow += LAP * laps + extra
+        fast += extra
+        words.append(tdc.word_for(slow, fast))
+        expected.append(LAP * laps + extra + laps * per_lap)
+    codes = cycles.tdc_codes(words, [False] * 3, per_lap)
+    assert codes == pytest.approx(expected)
+    # a code from cleared rings is not a held-phase code; a timeout breaks the chain after it
+    codes = cycles.tdc_codes(words, [False, True, False], per_lap)
+    assert np.isnan(codes[1]) and codes[2] == pytest.approx(expected[2])
+    late = [words[0], tdc.word_for(slow, fast, caught=0), words[2]]
+    assert np.isnan(cycles.tdc_codes(late, [False] * 3, per_lap)[1:]).all()
+
+
+def test_tdc_line_interval_for_a_code():
+    line = cycles.TdcLine(loop.TdcFit(6.0e-12, 60e-12, 54e-12, (0, 0x3000)), 20e-12)
+    assert line.interval_for(0) == pytest.approx(20e-12)
+    assert line.interval_for(47) == pytest.approx(302e-12)
+
+
+def fitted(d0=1.696e-9, step=2.916e-12):
+    return loop.Fit(175, 712.5e6, 193.7e3, step, d0, loop.TdcFit(6.0e-12, 60.7e-12, 54.6e-12, (0, 13918)))
+
+
+def test_align_k_centres_the_first_divd_on_t0():
+    t_dco = loop.T_REF / loop.FCW
+    fit = fitted()
+    d = fit.dtc_d0_s + loop.OFFSET_CODE * fit.dtc_step_s + loop.DIV_PATH_S
+    k = cycles.align_k(fit, 0.3e-9)
+    e = -k * t_dco + d - 0.3e-9
+    # the first DIVD lands in (e - Tdco, e]: centred, e is within half a period of Tdco/2
+    assert abs(e - t_dco / 2) <= t_dco / 2
+    # one DCO period more of delay asks for k one larger; a later T0 for k smaller
+    assert cycles.align_k(fitted(d0=fit.dtc_d0_s + t_dco), 0.3e-9) == k + 1
+    assert cycles.align_k(fit, 0.3e-9 + t_dco) == k - 1
+    with pytest.raises(SimulationError):
+        cycles.align_k(fitted(d0=fit.dtc_d0_s + 6 * t_dco), 0.3e-9)
+
+
+def test_presets_t0_in_codes_of_the_line_and_no_capture():
+    fit = fitted()
+    line = cycles.TdcLine(fit.tdc, 12e-12)
+    found = cycles.presets(fit, line, 35.4)
+    assert found.setpoint == round((0.3e-9 - 12e-12) / 6.0e-12) == 48
+    assert not found.capture and found.trim == 0 and found.fine == 35
+    writes = found.writes(preload=True)
+    assert (0, loop.SETPOINT, 48) in writes
+    assert (0, loop.CTRL, loop.RUN | loop.KEEP_TRIM) in writes
+    k = cycles.align_k(fit, line.interval_for(48))
+    assert (0, loop.CAL, ((k & 0x7) << 4) | loop.MU_SHIFT) in writes
+
+
+def test_start_code_from_the_top_frequency_and_its_sign():
+    fit = fitted()
+    target = loop.FCW / loop.T_REF
+    # the top reads 10 fine LSB slow at fine 30: start 10 codes higher (a code adds Kdco)
+    assert cycles.start_code(fit, 30, target - 10 * fit.kdco_hz) == pytest.approx(40)
+    assert cycles.start_code(fit, 30, target + 5 * fit.kdco_hz) == pytest.approx(25)
+    with pytest.raises(SimulationError):
+        cycles.start_code(fit, 30, target - 40 * fit.kdco_hz)
+
+
+def edges_of_ring(start, stage, count):
+    """Crossings of a 3-stage inverting ring whose edge leaves node 0 at START: edge n reaches
+    node n mod 3 at START + n*STAGE, rising for even n."""
+    return [(start + n * stage, n % tdc.STAGES, "rise" if n % 2 == 0 else "fall")
+            for n in range(count)]
+
+
+def node_waves(t, crossings, vdd=1.8, ramp=4e-12):
+    """Node voltages of a ring from its crossings: node k starts low if its first
+    edge rises; each crossing a linear ramp of RAMP centred on it."""
+    waves = []
+    for node in range(tdc.STAGES):
+        mine = sorted((at, sense) for at, which, sense in crossings if which == node)
+        level = np.zeros_like(t) if not mine or mine[0][1] == "rise" else np.ones_like(t)
+        steps = np.zeros_like(t)
+        for at, sense in mine:
+            sign = 1.0 if sense == "rise" else -1.0
+            first = int(np.searchsorted(t, at - ramp / 2))
+            last = int(np.searchsorted(t, at + ramp / 2))
+            part = np.clip((t[first:last] - at) / ramp + 0.5, 0, 1)
+            level[first:last] += sign * part
+            if last < len(t):
+                steps[last] += sign
+        waves.append((level + np.cumsum(steps)) * vdd)
+    return waves
+
+
+def ring_table(t, slow, fast, caught, vdd=1.8):
+    table = {"time": t, cycles.CATCH_NODE: vdd * (1 - np.clip((t - caught) / 4e-12 + 0.5, 0, 1))}
+    for name, wave in zip(cycles.SLOW_NODES, node_waves(t, slow, vdd)):
+        table[name] = wave
+    for name, wave in zip(cycles.FAST_NODES, node_waves(t, fast, vdd)):
+        table[name] = wave
+    return table
+
+
+def test_catch_lead_of_a_fast_edge_ahead_and_behind():
+    t = np.arange(0.9e-9, 1.6e-9, 0.5e-12)
+    # slow 60 ps a stage from 1.00 ns, fast 50 ps from 1.03 ns: the fast edge passes at the
+    # third stage; at its sixth edge (1.28 ns, node 2) it leads the slow one (1.30 ns) by 20 ps
+    slow, fast = edges_of_ring(1.0e-9, 60e-12, 7), edges_of_ring(1.03e-9, 50e-12, 6)
+    table = ring_table(t, slow, fast, caught=1.29e-9)
+    assert cycles.catch_lead(table, 1.8, 0.95e-9, 60e-12) == pytest.approx(20e-12, abs=0.2e-12)
+    # the slow ring stopped before node 2: its node-1 edge (1.24 ns) plus one slow stage
+    table = ring_table(t, slow[:5], fast, caught=1.29e-9)
+    assert cycles.catch_lead(table, 1.8, 0.95e-9, 70e-12) == pytest.approx(30e-12, abs=0.2e-12)
+    # a fast ring that still lags at the catch: its last edge (1.25 ns, node 1) after the slow
+    # one (1.24 ns): negative
+    lagging = edges_of_ring(1.05e-9, 50e-12, 5)
+    table = ring_table(t, slow, lagging, caught=1.26e-9)
+    assert cycles.catch_lead(table, 1.8, 0.95e-9, 60e-12) == pytest.approx(-10e-12, abs=0.2e-12)
+
+
+def test_catch_lead_refuses_a_conversion_without_a_catch_or_edges():
+    t = np.arange(0.9e-9, 1.6e-9, 0.5e-12)
+    slow, fast = edges_of_ring(1.0e-9, 60e-12, 7), edges_of_ring(1.03e-9, 50e-12, 6)
+    table = ring_table(t, slow, fast, caught=1.29e-9)
+    with pytest.raises(SimulationError):
+        cycles.catch_lead(table, 1.8, 1.35e-9, 60e-12, window=0.2e-9)      # no catch after
+    table = ring_table(t, slow, [], caught=1.29e-9)
+    with pytest.raises(SimulationError):
+        cycles.catch_lead(table, 1.8, 0.95e-9, 60e-12)                     # no fast edge
+    table = ring_table(t, [], fast, caught=1.29e-9)
+    with pytest.raises(SimulationError):
+        cycles.catch_lead(table, 1.8, 0.95e-9, 60e-12)                     # no slow edge
+
+
+def square(t, rises, high, vdd=1.8, edge=4e-12):
+    """A signal at VDD for HIGH after each of RISES, with EDGE ramps (crossings at the rises)."""
+    crossings = [(rise, 0, "rise") for rise in rises] + [(rise + high, 0, "fall") for rise in rises]
+    return node_waves(t, crossings, vdd, edge)[0]
+
+
+LINE = cycles.TdcLine(loop.TdcFit(7e-12, 60e-12, 53e-12, (0, 0x3000)), 20e-12)
+SETPOINT = 40          # T0 = 20 ps + 40 * 7 ps = 300 ps at the pins
+
+
+def locked_run(count=16, skew=None, codes=None, drop=None, acquire=(2, 6), lead=20e-12):
+    """A closed run's table and log at FCW 14 (modulus 14, mod pins 010): REF edges every 20 ns
+    from 5 ns, DIVD T0 after each plus SKEW[n], DCO edges every 20/14 ns with the DCO edge DROP
+    left out, 1 mA from each analog supply and 0.5 mA from the drivers, and at each REF edge a
+    conversion whose fast edge leads the slow one by LEAD at the catch. Log lines 1..count-2:
+    ALIGN, then ACQUIRE over the lines ACQUIRE[0] to ACQUIRE[1] - 1, then TRACK."""
+    t = np.arange(0, 5e-9 + (count - 0.5) * loop.T_REF, 2e-12)
+    ref = 5e-9 + loop.T_REF * np.arange(count)
+    skew = np.zeros(count) if skew is None else np.asarray(skew)
+    t_dco = loop.T_REF / 14
+    clk = 0.2e-9 + t_dco * np.arange(int(t[-1] / t_dco))
+    div = clk[::14] + 0.3e-9
+    if drop is not None:
+        clk = np.delete(clk, drop)
+    divd = ref + LINE.interval_for(SETPOINT) + skew
+    table = {"time": t, "v(refck)": square(t, ref, loop.T_REF / 2),
+             "v(divd)": square(t, divd, 3e-9), "v(div)": square(t, div, 2e-9),
+             "v(xtop.dcop)": square(t, clk, t_dco / 2),
+             "v(xtop.mod2)": np.zeros_like(t), "v(xtop.mod1)": np.full_like(t, 1.8),
+             "v(xtop.mod0)": np.zeros_like(t)}
+    slow, fast, catches = [], [], []
+    for edge in ref:
+        slow += edges_of_ring(edge + 1e-9, 60e-12, 7)
+        # the fast ring's sixth edge (node 2) comes LEAD before the slow ring's
+        fast += edges_of_ring(edge + 1e-9 + 5 * 10e-12 - lead, 50e-12, 6)
+        catches.append(edge + 1.29e-9)
+    rings = ring_table(t, slow, fast, caught=0.0)
+    rings[cycles.CATCH_NODE] = 1.8 - square(t, catches, 2e-9)
+    table.update(rings)
+    for name in loop.SUPPLIES:
+        table[f"i(v{name})"] = np.full_like(t, -1e-3)
+    table["i(vvddl)"] = np.full_like(t, -0.5e-3)
+    lines = count - 2
+    number = np.arange(1, lines + 1)
+    state = np.where(number < acquire[0], 6, np.where(number < acquire[1], 5, loop.STATE_TRACK))
+    code = np.zeros(lines) if codes is None else np.asarray(codes)[1:lines + 1]
+    log = {"cycle": number, "time_ps": (ref[1:lines + 1] + loop.T_REF / 2) * 1e12,
+           "state": state, "code": code, "tdc_code": code + SETPOINT,
+           "setpoint": np.full(lines, float(SETPOINT)),
+           "valid": np.ones(lines), "held": np.zeros(lines), "guard_hits": np.zeros(lines),
+           "fine": np.full(lines, 40.0)}
+    return table, log
+
+
+def analysed(table, log):
+    return cycles.analyse_cycles(table, log, 1.8, LINE, SETPOINT)
+
+
+def test_analyse_cycles_in_lock_counts_nothing_and_reads_power_t0_and_lead():
+    skew = np.zeros(16)
+    skew[2] = 85e-12                          # the first ACQUIRE line's edge: 85 ps late
+    codes = np.zeros(16)
+    codes[2] = 12
+    table, log = locked_run(skew=skew, codes=codes, acquire=(2, 5))
+    result = analysed(table, log)
+    assert result["cycle_errors"] == 0 and result["codes_held_out"] == 0
+    assert result["power_mw"] == pytest.approx(7 * 1.8, rel=1e-6)
+    assert result["driver_power_mw"] == pytest.approx(0.9, rel=1e-6)
+    assert result["t0_ps"] == pytest.approx(300, abs=1e-6)
+    assert result["cycle_spread_ps"] == pytest.approx(0, abs=0.1)
+    assert result["first_divd_ps"] == pytest.approx(85, abs=0.1)
+    assert result["first_divd_codes"] == 12
+    assert result["acquire_cycles"] == 3 and result["track_cycle"] == 5
+    assert result["measured_in_acquire"] == 0
+    assert result["catch_lead_mean_ps"] == pytest.approx(20, abs=0.3)
+    assert result["cycles_freq_error_ppm"] == pytest.approx(1e6 / 57, rel=1e-3)  # 14 against 14.25
+
+
+def test_analyse_cycles_counts_a_wrong_sign_and_a_missing_dco_edge():
+    skew = np.zeros(16)
+    skew[10], skew[12] = 30e-12, -30e-12
+    codes = np.zeros(16)
+    codes[10], codes[12] = -4, 4          # both read against the time error at the pins
+    table, log = locked_run(skew=skew, codes=codes)
+    result = analysed(table, log)
+    assert result["sign_errors"] == 2 and result["count_errors"] == 0
+    assert result["cycle_spread_ps"] == pytest.approx(30, abs=0.1)
+    # the largest distance either way: early larger than late, then late larger than early
+    skew[10], skew[12] = 20e-12, -35e-12
+    assert analysed(*locked_run(skew=skew))["cycle_spread_ps"] == pytest.approx(35, abs=0.1)
+    skew[10], skew[12] = 35e-12, -20e-12
+    assert analysed(*locked_run(skew=skew))["cycle_spread_ps"] == pytest.approx(35, abs=0.1)
+    codes[10], codes[12] = 4, -4          # the right signs
+    skew[10], skew[12] = 30e-12, -30e-12
+    assert analysed(*locked_run(skew=skew, codes=codes))["sign_errors"] == 0
+    result = analysed(*locked_run(drop=14 * 9 + 5))
+    assert result["count_errors"] == 1 and result["cycle_errors"] == 1
+
+
+def test_analyse_cycles_refuses_cycles_not_taken_against_t0_or_a_short_log():
+    table, log = locked_run()
+    log["setpoint"][10] = SETPOINT - 4          # ACQUIRE's working setpoint not yet at T0
+    with pytest.raises(SimulationError):
+        analysed(table, log)
+    # log line n is REF edge n's; the measured are edges 5 to 14: 7 of them in ACQUIRE, at T0
+    table, log = locked_run(acquire=(2, 12))
+    assert analysed(table, log)["measured_in_acquire"] == 7
+    table, log = locked_run()
+    log["state"] = np.full(len(log["state"]), 6.0)   # never left ALIGN
+    with pytest.raises(SimulationError):
+        analysed(table, log)
+    table, log = locked_run()
+    del log["setpoint"]
+    with pytest.raises(SimulationError):
+        analysed(table, log)
+
+
+OP_PRINT = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+b0 = 1.8000000000e+00
+dcop = 1.9379037595e-07
+vbn = 9.4742618513e-01
+vbp = 5.7150622791e-01
+vdd#branch = -1.2e-04
+xbias.src = 1.7205463888e-01
+xdco.vbk = 7.5766038104e-01
+xdco.vg = 5.7150622791e-01
+xdco.xbn1.x7 = 7.46e-01
+m.xdco.xs4.xmpp.d = 1.0e+00
+"""
+
+
+def test_state_lines_take_the_bias_and_dco_nodes_and_the_supplies():
+    lines = cycles.state_lines(OP_PRINT, 1.8)
+    assert all(line.startswith(".ic ") for line in lines)
+    pairs = dict(pair.split("=") for line in lines for pair in line.split()[1:])
+    assert float(pairs["v(xtop.vbp)"]) == pytest.approx(0.571506)
+    assert float(pairs["v(xtop.xdco.vbk)"]) == pytest.approx(0.75766)
+    assert float(pairs["v(xtop.xdco.xbn1.x7)"]) == pytest.approx(0.746)
+    assert float(pairs["v(xtop.xbias.src)"]) == pytest.approx(0.172055)
+    assert float(pairs["v(vdd_dco)"]) == pytest.approx(1.8) and float(pairs["v(vddl)"]) == pytest.approx(1.8)
+    # the top's own pins, other blocks' nodes, device nodes and branch currents are left out
+    assert not any(name.startswith(("v(xtop.dcop", "v(xtop.b0", "v(xtop.m.", "v(xtop.vdd#"))
+                   for name in pairs)
+    with pytest.raises(SimulationError):
+        cycles.state_lines(OP_PRINT.replace("xdco.vg =", "xdco.vgx ="), 1.8)
+    with pytest.raises(SimulationError):
+        cycles.state_lines("", 1.8)
+
+
+def open_table(f_dco, div_every=14, stop=60e-9, first=1.3e-9):
+    """An open-loop run's DCO and DIV edges: DCO rises every 1/F_DCO from FIRST, DIV on every
+    DIV_EVERY-th of them, 0.3 ns later."""
+    t = np.arange(0, stop, 2e-12)
+    clk = first + np.arange(int((stop - first) * f_dco)) / f_dco
+    div = clk[::div_every] + 0.3e-9
+    return {"time": t, "v(xtop.dcop)": square(t, clk[clk < stop - 1e-9], 0.5 / f_dco),
+            "v(div)": square(t, div[div < stop - 3e-9], 2e-9)}
+
+
+def test_open_loop_frequency_over_whole_div_periods():
+    table = open_table(712.5e6, stop=70e-9)
+    assert cycles.open_loop_frequency(table, 1.8) == pytest.approx(712.5e6, rel=2e-5)
+    slow = open_table(356.25e6, stop=130e-9)
+    assert cycles.open_loop_frequency(slow, 1.8) == pytest.approx(356.25e6, rel=2e-5)
+    with pytest.raises(SimulationError):
+        cycles.open_loop_frequency(open_table(712.5e6, stop=50e-9), 1.8)    # one DIV period only
+    with pytest.raises(SimulationError):
+        cycles.open_loop_frequency({"time": table["time"], "v(div)": table["v(div)"]}, 1.8)
+
+
+def deck_inputs(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tdc_core a b\n.ends\n")
+    return header, netlist
+
+
+def test_open_loop_deck_holds_the_lines_starts_from_the_state_at_the_control(tmp_path):
+    header, netlist = deck_inputs(tmp_path)
+    fit = fitted()
+    state = [".ic v(xtop.vbp)=0.57 v(vdd_dco)=1.8"]
+    deck = cycles.open_loop_deck(header, netlist, fit, 30, state).splitlines()
+    assert "vrefsource ref_in 0 0" in deck and not any(line.startswith("alines") for line in deck)
+    assert state[0] in deck
+    assert "vh_fine29_l fine29_l 0 0.0" in deck and "vh_fine30_l fine30_l 0 1.8" in deck
+    assert any(line.startswith("vh_en_l en_l 0 pwl(") for line in deck)
+    at = next(index for index, line in enumerate(deck) if line.startswith("tran "))
+    assert deck[at - 1] == "option trtol=1"
+    fields = deck[at].split()
+    assert float(fields[2]) == pytest.approx(cycles.OPEN_STOP_S) and float(fields[4]) == pytest.approx(100e-12)
+    assert fields[-1] == "uic"
+
+
+def test_cycles_deck_runs_the_logic_and_saves_the_rings(tmp_path):
+    header, netlist = deck_inputs(tmp_path)
+    state = [".ic v(xtop.vbp)=0.57"]
+    deck = cycles.cycles_deck(header, netlist, "loop_top.vvp", 20, state).splitlines()
+    assert state[0] in deck and any(line.startswith("alogic ") for line in deck)
+    assert not any(line.startswith("vh_") for line in deck)
+    saved = next(line for line in deck if line.startswith("save "))
+    for node in cycles.SLOW_NODES + cycles.FAST_NODES + [cycles.CATCH_NODE, "v(divd)", "i(vvdd_dco)"]:
+        assert node in saved.split()
+    at = next(index for index, line in enumerate(deck) if line.startswith("tran "))
+    assert deck[at - 1] == "option trtol=1"
+    assert float(deck[at].split()[2]) == pytest.approx(loop.FIRST_REF + 19.5 * loop.T_REF)
