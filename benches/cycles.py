@@ -31,7 +31,7 @@ RUN_TIMEOUT_S = 4 * 3600
 # reference cycles of the closed run: reset and ALIGN (the release at the second REF rise), the
 # first DIVD, ACQUIRE's pull-in to T0 (its working setpoint slews 4 codes a cycle from where the
 # first DIVD landed) and the ten measured
-CYCLES_RUN = 40
+CYCLES_RUN = 45
 MEASURED = 10
 
 
@@ -82,7 +82,7 @@ def main():
         run = folder / "cycles"
         run.mkdir(exist_ok=True)
         presets = cycles.presets(fit, line, fine)
-        (run / "presets.txt").write_text(loop.preset_file(presets.writes(preload=True), "benches/cycles.py"))
+        (run / "presets.txt").write_text(loop.preset_file(cycles.writes(presets), "benches/cycles.py"))
         vvp = loop.build_logic(run, fit, True, True)
         # the logic's codes in reset: band 128, fine 0, the DCO disabled
         state = cycles.block_state(header, netlist, run, cycles.RESET_BAND, 0)

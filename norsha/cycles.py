@@ -199,11 +199,13 @@ def state_lines(log, vdd):
 # from the operating point of its bias and disabled DCO (block_state), the DCO enabled at
 # OPEN_ENABLE_S; its frequency over OPEN_PERIODS whole DIV periods from the first DIV edge after
 # OPEN_SETTLE_S. Whole DIV periods, since the ring's period moves with the MMD's state: at tt
-# 5 ns windows read 712.59 to 713.03 MHz, the DIV periods from 17 and 37 ns 712.735 and 712.736.
+# 5 ns windows read 712.59 to 713.03 MHz, the DIV periods from 17 and 37 ns 712.735 and 712.736,
+# so one period from the first DIV edge after the enable (17.5 ns at tt, 14 DCO periods on)
+# is enough, and the run stops 5 ns after the second
 OPEN_ENABLE_S = 1e-9
 OPEN_SETTLE_S = 10e-9
-OPEN_PERIODS = 2
-OPEN_STOP_S = 52e-9
+OPEN_PERIODS = 1
+OPEN_STOP_S = 42e-9
 
 
 def open_loop_deck(header, netlist, fit, fine, state, control=CONTROL, stop=OPEN_STOP_S):
@@ -399,6 +401,8 @@ def analyse_cycles(table, cycles, vdd, line, setpoint, measured=10):
         "locked_phase_ps": float(np.mean(in_window - t0)) * 1e12,
         "cycles_freq_error_ppm": abs(loop.window_frequency(clk, start, stop)
                                      / (loop.FCW / loop.T_REF) - 1) * 1e6,
+        # the fine code the loop holds over the measured cycles, against the start code
+        "locked_fine": float(np.mean(cycles["fine"][lines])),
         "first_divd_ps": (errors[first_edge] - t0) * 1e12,
         "first_divd_codes": int(cycles["tdc_code"][first] - setpoint),
         "acquire_cycles": int(len(acquiring)),
@@ -431,6 +435,30 @@ def align_k(fit, t0_s):
     if not -4 <= k <= 3:
         raise SimulationError(f"the sync release needs k = {k}, outside the CAL field's -4..3")
     return k
+
+
+# the cycle at which the closed run writes CTRL (run, keep_trim) through the register port; every
+# other register is preloaded at reset release. With run preloaded too, RESET left for ALIGN at
+# the first fall and no rising edge of RESET or PRESET took the preloaded band and fine: the
+# closed run at tt ran ALIGN at band 128 and fine 0 (the logic's reset codes, logic at 64a116f).
+# Written later, RESET goes to PRESET, which loads band and fine, and ALIGN follows the write.
+# PRESET loads the band at about 45 ns, a step from the reset band 128 (47 codes at tt, 46 at
+# ff), and the switched-off plates then settle on their keepers (the DCO's block note: within
+# 100 ns of a band change). Written at cycle 1, ACQUIRE began 70 ns after the band load: at ff
+# its second and third codes read 40 and 50 codes late of a first DIVD 43 codes late, a DCO
+# about 0.3 % slow of the open-loop run, which drove the fine code 18 LSB up. Written at cycle
+# 3, ACQUIRE begins about 110 ns after it, as a host that waits for the DCO before it sets run.
+RUN_WRITE_CYCLE = 3
+
+
+def writes(found):
+    """The closed run's register writes: FOUND's preloads, with CTRL moved to RUN_WRITE_CYCLE."""
+    preloads = found.writes(preload=True)
+    control = [write for write in preloads if write[1] == loop.CTRL]
+    if len(control) != 1:
+        raise SimulationError("the presets have no single CTRL write")
+    return ([write for write in preloads if write[1] != loop.CTRL]
+            + [(RUN_WRITE_CYCLE, loop.CTRL, control[0][2])])
 
 
 def presets(fit, line, fine, t0_s=T0_S):

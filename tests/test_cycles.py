@@ -95,6 +95,11 @@ def test_presets_t0_in_codes_of_the_line_and_no_capture():
     assert (0, loop.CTRL, loop.RUN | loop.KEEP_TRIM) in writes
     k = cycles.align_k(fit, line.interval_for(48))
     assert (0, loop.CAL, ((k & 0x7) << 4) | loop.MU_SHIFT) in writes
+    # the run: every register preloaded but CTRL, which is written at its cycle
+    written = cycles.writes(found)
+    assert (cycles.RUN_WRITE_CYCLE, loop.CTRL, loop.RUN | loop.KEEP_TRIM) in written
+    assert cycles.RUN_WRITE_CYCLE > 0 and not any(w[0] == 0 and w[1] == loop.CTRL for w in written)
+    assert sorted(written[:-1]) == sorted(w for w in writes if w[1] != loop.CTRL)
 
 
 def test_start_code_from_the_top_frequency_and_its_sign():
@@ -249,6 +254,7 @@ def test_analyse_cycles_in_lock_counts_nothing_and_reads_power_t0_and_lead():
     assert result["acquire_cycles"] == 3 and result["track_cycle"] == 5
     assert result["measured_in_acquire"] == 0
     assert result["catch_lead_mean_ps"] == pytest.approx(20, abs=0.3)
+    assert result["locked_fine"] == pytest.approx(40.0)
     assert result["cycles_freq_error_ppm"] == pytest.approx(1e6 / 57, rel=1e-3)  # 14 against 14.25
 
 
@@ -338,8 +344,12 @@ def test_open_loop_frequency_over_whole_div_periods():
     assert cycles.open_loop_frequency(table, 1.8) == pytest.approx(712.5e6, rel=2e-5)
     slow = open_table(356.25e6, stop=130e-9)
     assert cycles.open_loop_frequency(slow, 1.8) == pytest.approx(356.25e6, rel=2e-5)
+    # two periods asked of a run with one; a run with no whole DIV period after the settling
+    assert cycles.open_loop_frequency(table, 1.8, periods=2) == pytest.approx(712.5e6, rel=2e-5)
     with pytest.raises(SimulationError):
-        cycles.open_loop_frequency(open_table(712.5e6, stop=50e-9), 1.8)    # one DIV period only
+        cycles.open_loop_frequency(open_table(712.5e6, stop=50e-9), 1.8, periods=2)
+    with pytest.raises(SimulationError):
+        cycles.open_loop_frequency(open_table(712.5e6, stop=40e-9), 1.8)
     with pytest.raises(SimulationError):
         cycles.open_loop_frequency({"time": table["time"], "v(div)": table["v(div)"]}, 1.8)
 
