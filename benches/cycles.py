@@ -105,6 +105,10 @@ def main():
         print(f"# first DIVD after the release: {result['first_divd_ps']:.1f} ps from T0 at the "
               f"pins ({result['first_divd_codes']} codes in the log); {result['acquire_cycles']} "
               f"cycles in ACQUIRE; {result['measured_in_acquire']} of the measured in ACQUIRE")
+        moved = result["locked_fine"] - fine
+        print(f"# locked fine code {result['locked_fine']:.2f} against the start code {fine:.2f}: "
+              f"{moved * fit.kdco_hz / target * 1e6:.0f} ppm of the DCO")
+        print(f"start_code_error_ppm = {moved * fit.kdco_hz / target * 1e6:.4g}")
         spread = result["cycle_spread_ps"]
         print(f"# O1: the ten cycles {'within' if spread <= 30 else 'outside'} T0 +- 30 ps at the "
               f"TDC pins (largest {spread:.1f} ps)")
