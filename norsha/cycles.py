@@ -101,14 +101,23 @@ def tdc_codes(words, cleared, codes_per_lap):
     return np.array(codes, dtype=float)
 
 
+# Conversions from cleared rings that set the clear offset (TDC_W0), ns, each after a clear: normal
+# conversions near where the closed run's first DIVD after the release lands (its first code
+# follows the clears of ALIGN's timeouts), not the zero-mode conversion of the loop's fit, which
+# the closed run (zero trim kept) never makes. With the zero-mode one, the first code of ACQUIRE at
+# ss read 69 codes (534 ps) where the pins had 818 ps, a working setpoint 37 codes off.
+CLEARED_NS = [0.3, 1.0]
+
+
 def tdc_fit(header, netlist, folder, control=CONTROL):
     """Vernier step, stage delays, readout weights and the code-zero interval from the TDC deck
-    of norsha.tdc over the loop's calibration intervals (loop.TDC_CALIBRATION_NS), run at
-    CONTROL, the control of the runs that use it."""
+    of norsha.tdc over the loop's calibration intervals (loop.TDC_CALIBRATION_NS) and
+    CLEARED_NS from cleared rings, run at CONTROL, the control of the runs that use it."""
     cycles = [("warm", 0.5e-9, False, False)] * 2
     cycles += [("cal", interval * 1e-9, False, False) for interval in loop.TDC_CALIBRATION_NS]
-    cycles[-1] = cycles[-1][:2] + (True, False)
-    cycles.append(("cal", 0.0, False, True))
+    for interval in CLEARED_NS:
+        cycles[-1] = cycles[-1][:2] + (True, False)
+        cycles.append(("cal", interval * 1e-9, False, False))
     text = tdc.deck(cycles, header, netlist).replace("tdc_run.txt", "tdc_fit.txt")
     lines = controlled(text.splitlines(), control)
     spice.run_ngspice("\n".join(lines) + "\n", folder, "tdc_fit")
@@ -287,11 +296,11 @@ def cycles_deck(header, netlist, vvp, cycles, state, control=CONTROL):
 def catch_lead(table, vdd, start, slow_stage_s, window=10e-9):
     """Lead of the fast ring's edge over the slow ring's at the catch of the conversion started
     at START (a REF rise): the last fast-ring crossing before the catch node falls, at node i,
-    against the slow ring's edge of the same sense, which had passed node i-1 (the opposite
-    sense) before it: the slow ring's crossing of node i within two slow stages of that, or,
-    where the slow ring stopped first, that crossing plus one slow stage SLOW_STAGE_S. Positive:
-    the fast edge came first. Raises when the conversion has no catch, no fast edge before it or
-    no slow edge ahead of it."""
+    against the slow ring's edge of the same sense at node i nearest to it, within half a lap
+    (three slow stages SLOW_STAGE_S): the slow ring's crossing of node i, or, where the slow ring
+    stopped before node i, its crossing of node i-1 (the opposite sense) plus one slow stage.
+    Positive: the fast edge came first. Raises when the conversion has no catch, no fast edge
+    before it or no slow edge within half a lap of it."""
     t = table["time"]
     catch = measure.crossings(t, table[CATCH_NODE], vdd / 2, "fall")
     catch = catch[(catch > start) & (catch < start + window)]
@@ -309,14 +318,15 @@ def catch_lead(table, vdd, start, slow_stage_s, window=10e-9):
         raise SimulationError(f"no fast-ring edge before the catch at {caught * 1e9:.3f} ns")
     fast_time, node, sense = last
     other = "fall" if sense == "rise" else "rise"
-    passed = measure.crossings(t, table[SLOW_NODES[(node - 1) % tdc.STAGES]], vdd / 2, other)
-    passed = passed[(passed > start) & (passed < fast_time)]
-    if len(passed) == 0:
-        raise SimulationError(f"no slow-ring edge ahead of the catch at {caught * 1e9:.3f} ns")
     arrived = measure.crossings(t, table[SLOW_NODES[node]], vdd / 2, sense)
-    arrived = arrived[(arrived > passed[-1]) & (arrived < passed[-1] + 2 * slow_stage_s)]
-    slow_time = arrived[0] if len(arrived) else passed[-1] + slow_stage_s
-    return float(slow_time - fast_time)
+    passed = measure.crossings(t, table[SLOW_NODES[(node - 1) % tdc.STAGES]], vdd / 2, other)
+    candidates = np.concatenate([arrived, passed + slow_stage_s])
+    candidates = candidates[(candidates > start) & (candidates < start + window)]
+    if len(candidates):
+        slow_time = candidates[np.argmin(np.abs(candidates - fast_time))]
+        if abs(slow_time - fast_time) < tdc.STAGES * slow_stage_s:
+            return float(slow_time - fast_time)
+    raise SimulationError(f"no slow-ring edge within half a lap of the catch at {caught * 1e9:.3f} ns")
 
 
 STATE_ACQUIRE = 5

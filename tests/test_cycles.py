@@ -158,6 +158,13 @@ def test_catch_lead_of_a_fast_edge_ahead_and_behind():
     # the slow ring stopped before node 2: its node-1 edge (1.24 ns) plus one slow stage
     table = ring_table(t, slow[:5], fast, caught=1.29e-9)
     assert cycles.catch_lead(table, 1.8, 0.95e-9, 70e-12) == pytest.approx(30e-12, abs=0.2e-12)
+    # the catch as the rings have it: the slow edge passes node i-1 just after the fast edge
+    # reaches node i (lead a little over one slow stage), and the rings stop before node i;
+    # the slow ring's node i-1 crossing a lap earlier is no candidate
+    wide = np.arange(0.6e-9, 1.6e-9, 0.5e-12)
+    late = edges_of_ring(1.282e-9 - 10 * 60e-12, 60e-12, 11)      # its last, node 1 rising, 1.282 ns
+    table = ring_table(wide, late, fast, caught=1.29e-9)
+    assert cycles.catch_lead(table, 1.8, 0.65e-9, 60e-12) == pytest.approx(62e-12, abs=0.2e-12)
     # a fast ring that still lags at the catch: its last edge (1.25 ns, node 1) after the slow
     # one (1.24 ns): negative
     lagging = edges_of_ring(1.05e-9, 50e-12, 5)
