@@ -335,7 +335,8 @@ STATE_ACQUIRE = 5
 def analyse_cycles(table, cycles, vdd, line, setpoint, measured=10):
     """Figures of the closed run over its last MEASURED reference cycles, every one taken against
     T0 (the log's setpoint equal to SETPOINT, the register: ACQUIRE once its working setpoint has
-    reached T0, or TRACK and LOCK). T0 at the TDC pins is LINE's interval for SETPOINT codes.
+    reached T0, or TRACK and LOCK). T0 at the TDC pins is the interval at which the run's own TDC
+    reads SETPOINT codes (t0_ps); LINE's interval for SETPOINT codes is printed beside it.
     Also the first DIVD after the sync release against T0 (the first ACQUIRE line's code of
     the log), the ACQUIRE cycles, and the catch lead of each measured conversion."""
     for column in ("cycle", "time_ps", "state", "code", "valid", "fine", "guard_hits", "tdc_code",
@@ -364,6 +365,21 @@ def analyse_cycles(table, cycles, vdd, line, setpoint, measured=10):
 
     window = ref[-measured - 1:-1]
     start, stop = window[0], ref[-1]
+    # T0 as the run's own TDC reads it: the interval at the pins at which it reads SETPOINT codes,
+    # from each measured cycle's interval and code at the fit's step (the median, so a misread
+    # moves it little). The fit's line puts it elsewhere by the TDC's own offset in the top
+    # (its START from the reference buffer, its STOP from the DTC, against the fit deck's sources).
+    measured_lines = [int(np.searchsorted(fall_times, edge)) for edge in window]
+    if measured_lines[-1] >= len(fall_times):
+        raise SimulationError("a measured cycle has no log line")
+    indices = range(len(ref) - measured - 1, len(ref) - 1)
+    readable = [(errors[index] - line.fit.step_s * (cycles["tdc_code"][at] - setpoint))
+                for index, at in zip(indices, measured_lines)
+                if cycles["valid"][at] and abs(cycles["tdc_code"][at]) < 2047 and np.isfinite(errors[index])]
+    if len(readable) < measured // 2:
+        raise SimulationError(f"only {len(readable)} of the measured codes are valid and unsaturated")
+    t0_fit = t0
+    t0 = float(np.median(readable))
     wrong_count = [(t, c, m) for t, c, m in zip(div[:-1], counts, moduli)
                    if start - loop.T_REF / 2 < t < stop - loop.T_REF / 2 and c != m]
     wrong_sign, not_taken, lines, leads, states = [], [], [], [], []
@@ -407,6 +423,7 @@ def analyse_cycles(table, cycles, vdd, line, setpoint, measured=10):
         "power_mw": loop.mean_between(table["time"], analog, start, stop) * 1e3,
         "driver_power_mw": loop.mean_between(table["time"], drivers, start, stop) * 1e3,
         "t0_ps": t0 * 1e12,
+        "t0_fit_line_ps": t0_fit * 1e12,
         "cycle_spread_ps": float(np.max(np.abs(in_window - t0))) * 1e12,
         "locked_phase_ps": float(np.mean(in_window - t0)) * 1e12,
         "cycles_freq_error_ppm": abs(loop.window_frequency(clk, start, stop)

@@ -397,3 +397,22 @@ def test_cycles_deck_runs_the_logic_and_saves_the_rings(tmp_path):
     at = next(index for index, line in enumerate(deck) if line.startswith("tran "))
     assert deck[at - 1] == "option trtol=1"
     assert float(deck[at].split()[2]) == pytest.approx(loop.FIRST_REF + 19.5 * loop.T_REF)
+
+
+def test_analyse_cycles_takes_t0_where_the_runs_own_tdc_reads_the_setpoint():
+    # the TDC in the top reads 45 ps longer than the fit's line: the loop holds DIVD 45 ps early
+    # of the line's T0 with codes of 0; one cycle misreads by +7 codes with DIVD where it was
+    skew = np.full(16, -45e-12)
+    codes = np.zeros(16)
+    codes[11] = 7
+    table, log = locked_run(skew=skew, codes=codes)
+    result = analysed(table, log)
+    assert result["t0_ps"] == pytest.approx(255, abs=0.1)
+    assert result["t0_fit_line_ps"] == pytest.approx(300, abs=1e-6)
+    assert result["cycle_spread_ps"] == pytest.approx(0, abs=0.1)
+    assert result["sign_errors"] == 0          # 0 ps against +7 codes is inside two steps
+    # against the other sign: DIVD 30 ps late of the run's T0 read as -5 codes
+    skew[11] = -45e-12 + 30e-12
+    codes[11] = -5
+    result = analysed(*locked_run(skew=skew, codes=codes))
+    assert result["sign_errors"] == 1 and result["cycle_spread_ps"] == pytest.approx(30, abs=0.1)
