@@ -104,8 +104,9 @@ def tdc_codes(words, cleared, codes_per_lap):
 # Conversions from cleared rings that set the clear offset (TDC_W0), ns, each after a clear: normal
 # conversions near where the closed run's first DIVD after the release lands (its first code
 # follows the clears of ALIGN's timeouts), not the zero-mode conversion of the loop's fit, which
-# the closed run (zero trim kept) never makes. With the zero-mode one, the first code of ACQUIRE at
-# ss read 69 codes (534 ps) where the pins had 818 ps, a working setpoint 37 codes off.
+# the closed run (zero trim kept) never makes. They moved the offset by +1.1, +0.2 and -2.9 codes
+# at tt, ss and ff against the zero-mode one; the first code of ACQUIRE at ss, 69 codes (534 ps)
+# where the pins had 818 ps, is not explained by it (open).
 CLEARED_NS = [0.3, 1.0]
 
 
