@@ -472,10 +472,11 @@ def align_k(fit, t0_s):
 # Written later, RESET goes to PRESET, which loads band and fine, and ALIGN follows the write.
 # PRESET loads the band at about 45 ns, a step from the reset band 128 (47 codes at tt, 46 at
 # ff), and the switched-off plates then settle on their keepers (the DCO's block note: within
-# 100 ns of a band change). Written at cycle 1, ACQUIRE began 70 ns after the band load: at ff
-# its second and third codes read 40 and 50 codes late of a first DIVD 43 codes late, a DCO
-# about 0.3 % slow of the open-loop run, which drove the fine code 18 LSB up. Written at cycle
-# 3, ACQUIRE begins about 110 ns after it, as a host that waits for the DCO before it sets run.
+# 100 ns of a band change). Written at cycle 1, ACQUIRE began 70 ns after the band load (at ff
+# its second and third codes read 40 and 50 codes above its first, and fine went 18 LSB up; that
+# run was stopped before its table was written, so the pins were not read). Written at cycle 3,
+# ACQUIRE begins about 110 ns after it, as a host that waits out the band's settling before it
+# sets run.
 RUN_WRITE_CYCLE = 3
 
 
