@@ -107,6 +107,31 @@ integrator (time constant KP/KI = 32 cycles) with codes of −5 to −10 at ss; 
 175 ps early at cycle 34. The one wrong-sign cycle at tt is a conversion that read +7 codes with
 DIVD 16 ps early, a TDC misread (design review V1, open).
 
+The same bench at c6a7a9e (the TDC's clear offset from normal conversions; decks and presets as
+at the branch's last commit), run the same way, its figures re-analysed on its run folders at the
+last commit where the analysis changed since (0352d0d: T0 from the run's own TDC):
+
+| closed run (c6a7a9e) | tt | ss | ff |
+|---|---|---|---|
+| first DIVD against T0 at the pins (log codes) | +257 ps (+45) | +822 ps (+70) | see below |
+| cycles with a wrong count or a correction of the wrong sign | no figure: out of lock (below) | 0 | see below |
+| largest distance of DIVD from T0 over the ten, ps | 3,215 (fit line's T0) | 72 | |
+| catch lead over the ten, ps (min, mean, max) | 18, 65, 125 | 83, 87, 90 | |
+| analog power over the ten, mW | 5.713 (out of lock) | 4.349 | |
+| locked fine code against the start code | 0 (rail) against 36.87 | 35.90 against 36.84 | |
+| closed-run DCO against the open-loop run (median), ppm | +224 | +124 | |
+| closed run (points a cycle); bench wall (CPU) | 2,851 s (1,659); 3,166 s (3,162) | 2,319 s (1,390); 2,620 s (2,617) | |
+
+At tt this run lost lock: at cycle 21, with the working setpoint at T0, one conversion read +125
+codes and entered the filter at 4× KP (fine 41 to 64); the DCO left at 64 took DIVD early, three
+early conversions drove fine to 0 by their side, and from cycle 27 DIVD walked late by about 70
+codes a cycle, every code more than half a lap from the last taken: the guard held each, fine
+stayed at 0, DIVD ended 3.2 ns from T0. The bench at c6a7a9e printed cycle_errors = 0 for it (held
+codes were not sign-checked); since 0352d0d the analysis refuses ten cycles without valid codes,
+so the bench fails there. The run at ac8d3ee, whose TDC fit differed only in its clear offset (1.1
+codes), read its conversions otherwise and did not lose lock: the trajectory turns on the TDC's
+misreads.
+
 ## Cost
 
 The budget (the NORSHA architecture, section 7) is 25 minutes a corner with the fits on the
