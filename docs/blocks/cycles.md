@@ -113,14 +113,14 @@ last commit where the analysis changed since (0352d0d: T0 from the run's own TDC
 
 | closed run (c6a7a9e) | tt | ss | ff |
 |---|---|---|---|
-| first DIVD against T0 at the pins (log codes) | +257 ps (+45) | +822 ps (+70) | see below |
-| cycles with a wrong count or a correction of the wrong sign | no figure: out of lock (below) | 0 | see below |
-| largest distance of DIVD from T0 over the ten, ps | 3,215 (fit line's T0) | 72 | |
-| catch lead over the ten, ps (min, mean, max) | 18, 65, 125 | 83, 87, 90 | |
-| analog power over the ten, mW | 5.713 (out of lock) | 4.349 | |
-| locked fine code against the start code | 0 (rail) against 36.87 | 35.90 against 36.84 | |
-| closed-run DCO against the open-loop run (median), ppm | +224 | +124 | |
-| closed run (points a cycle); bench wall (CPU) | 2,851 s (1,659); 3,166 s (3,162) | 2,319 s (1,390); 2,620 s (2,617) | |
+| first DIVD against T0 at the pins (log codes) | +257 ps (+45) | +822 ps (+70) | +95 ps (+10) |
+| cycles with a wrong count or a correction of the wrong sign | no figure: out of lock (below) | 0 | 0 (2 at c6a7a9e's fit-line T0) |
+| largest distance of DIVD from T0 over the ten, ps | 3,215 (fit line's T0) | 72 | 7.8 (T0 272 ps; the fit's line 301) |
+| catch lead over the ten, ps (min, mean, max) | 18, 65, 125 | 83, 87, 90 | 14, 50, 87 |
+| analog power over the ten, mW | 5.713 (out of lock) | 4.349 | 6.560 |
+| locked fine code against the start code | 0 (rail) against 36.87 | 35.90 against 36.84 (not settled) | 32.70 against 32.64 (+14 ppm) |
+| closed-run DCO against the open-loop run (median), ppm | +224 | +124 | +18 |
+| closed run (points a cycle); bench wall (CPU) | 2,851 s (1,659); 3,166 s (3,162) | 2,319 s (1,390); 2,620 s (2,617) | 3,163 s (1,969); 3,522 s (3,518) |
 
 At tt this run lost lock: at cycle 21, with the working setpoint at T0, one conversion read +125
 codes and entered the filter at 4× KP (fine 41 to 64); the DCO left at 64 took DIVD early, three
@@ -130,7 +130,8 @@ stayed at 0, DIVD ended 3.2 ns from T0. The bench at c6a7a9e printed cycle_error
 codes were not sign-checked); since 0352d0d the analysis refuses ten cycles without valid codes,
 so the bench fails there. The run at ac8d3ee, whose TDC fit differed only in its clear offset (1.1
 codes), read its conversions otherwise and did not lose lock: the trajectory turns on the TDC's
-misreads.
+misreads. At ff it reached TRACK at cycle 43 (36 cycles of ACQUIRE), the ten within 7.8 ps of
+T0, no cycle error; at ss the ten were ACQUIRE's tail, 72 ps from T0, no cycle error.
 
 ## Cost
 
