@@ -14,6 +14,7 @@ REFCK against T0 at the TDC pins (O1), the catch lead of each conversion; and th
 after the release against T0 and the cycles spent in ACQUIRE.
 """
 import argparse
+import dataclasses
 import os
 import sys
 import time
@@ -57,6 +58,15 @@ def main():
               f"({fitted - started:.0f} s)")
         print(f"tdc_fit_step_ps = {fit.tdc.step_s * 1e12:.4g}")
         print(f"tdc_fit_codes_per_lap = {fit.tdc.weight_words[1] / 256:.4g}")
+        # the run's own TDC fit against the TDC bench at its corner (the design review's V4):
+        # outside 5 % or 2 codes a lap the run fails here, before the runs of the top
+        own = dataclasses.replace(fit.tdc, codes_per_lap=fit.tdc.weight_words[1] / 256)
+        reference = loop.read_tdc_reference(os.environ.get("SIGNOFF_CORNER", ""),
+                                            conditions=loop.corner_conditions())
+        step_error, lap_error, verdict = loop.check_tdc_fit(own, reference)
+        print(f"# {verdict}")
+        print(f"tdc_fit_step_error_pct = {step_error * 100:.3g}")
+        print(f"tdc_fit_lap_error_codes = {lap_error:.3g}")
 
         # the start code: the top's own frequency at the fitted fine code, open loop
         target = loop.FCW / loop.T_REF

@@ -146,15 +146,6 @@ def profile(header, netlist, fit, folder, vdd):
         describe_cost(name, table, cost, wall, vdd)
 
 
-def corner_conditions():
-    """The corner as signoff set it, for the check against the TDC bench's table."""
-    values = {"process": os.environ.get("SIGNOFF_PROCESS")}
-    for name in ("vdd", "temp"):
-        text = os.environ.get(f"SIGNOFF_{name.upper()}")
-        values[name] = float(text) if text else None
-    return values
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--swap", default="refbuf,dtc,tdc",
@@ -185,7 +176,7 @@ def main():
         max_step_s = cap * 1e-12
     try:
         vdd = dco.header_vdd(header)
-        reference = loop.read_tdc_reference(corner, conditions=corner_conditions())
+        reference = loop.read_tdc_reference(corner, conditions=loop.corner_conditions())
         fit = loop.fit_blocks(header, netlist, folder, max_step_s, trtol)
         fitted = time.monotonic()
         print(f"# fit: {fit.describe()} ({fitted - started:.0f} s)")

@@ -493,7 +493,7 @@ def writes(found):
 def presets(fit, line, fine, t0_s=T0_S):
     """Register presets of the closed run: the loop's (gains, g, band, weights) at fine code FINE,
     a zero trim kept, T0 in codes of LINE, the first modulus N - k for it, no captured phase."""
-    found = loop.presets_for(fit, fine, trim=0, capture=False)
+    found = loop.presets_for(fit, fine, trim=0)
     found.setpoint = int(round((t0_s - line.offset_s) / line.fit.step_s))
     if not 0 < found.setpoint < 2**15:
         raise SimulationError(f"T0 {t0_s * 1e12:.0f} ps is {found.setpoint} codes of this TDC")

@@ -27,7 +27,6 @@ RUN = 1
 LOGIC_RTL = ["mash1.sv", "dtc_ctrl.sv", "loop_filter.sv", "regs.sv", "seq.sv", "freq_search.sv",
              "dtc_lms.sv", "lock_detect.sv", "monitor.sv", "tdc_readout.sv", "norsha_logic.sv"]
 KEEP_TRIM = 1 << 4
-CAPTURE_PHASE = 1 << 5
 AUTO_START = 1 << 6     # lock from a cold start: bias wait, band and fine search, ALIGN, ACQUIRE
 CAL_ON = 1 << 7         # DTC gain LMS in TRACK
 MONITOR_LOG2_SHIFT = 8  # CTRL[11:8]: monitor window, log2 of its cycles (6 to 13)
@@ -163,8 +162,6 @@ FIRST_REF = 5e-9
 FCW = 14.25
 # DTC code offset: keeps D0 + g*r inside the 10-bit code for g up to about 900
 OFFSET_CODE = 64
-# phase setpoint T0: DIVD this long after REFCK in lock
-SETPOINT_S = 1e-9
 # T0 of the product's path, set by the SETPOINT register: 0.15 ns, the least interval the TDC
 # reads right at every corner, plus the excursions of TRACK, under half a lap (NORSHA
 # architecture, section 1)
@@ -346,6 +343,15 @@ def read_tdc_reference(corner, path=TDC_REFERENCE, digest=None, conditions=None)
     return row
 
 
+def corner_conditions():
+    """The corner as signoff set it, for the check against the TDC bench's table."""
+    values = {"process": os.environ.get("SIGNOFF_PROCESS")}
+    for name in ("vdd", "temp"):
+        text = os.environ.get(f"SIGNOFF_{name.upper()}")
+        values[name] = float(text) if text else None
+    return values
+
+
 def check_tdc_fit(found, reference):
     """A run's own TDC fit (TdcFit) against the TDC bench's figures at its corner: the step
     within TDC_STEP_TOLERANCE and the codes a lap within TDC_LAP_TOLERANCE. Returns the step's
@@ -373,7 +379,6 @@ class Presets:
     weights: tuple           # TDC_W0, TDC_W1
     setpoint: int            # TDC codes that the loop holds DIVD after REFCK
     trim: int = None         # TDC trim to load; None runs the zero trim
-    capture: bool = False    # take the phase found on entering TRACK as the setpoint
     align_k: int = 0         # first modulus N - k after the sync release
     extra: list = field(default_factory=list)
     control_extra: int = 0   # more CTRL bits (the monitor window)
@@ -393,8 +398,6 @@ class Presets:
         if self.trim is not None:
             writes.append((TDC_TRIM, self.trim & 0xFFFF))
             control |= KEEP_TRIM
-        if self.capture:
-            control |= CAPTURE_PHASE
         writes += self.extra
         if preload:
             return ([(0, address, value) for address, value in writes]
@@ -409,8 +412,8 @@ class Presets:
 # block note)
 G_LOOP = 0.080
 DAMPING = 0.8
-# LMS step of the CAL register, its reset value (the DTC gain LMS stays off: CTRL cal_on clear)
-MU_SHIFT = 10
+# LMS step of the CAL register, its reset value 2^-5 (the DTC gain LMS stays off: CTRL cal_on clear)
+MU_SHIFT = 5
 # the MMD's retiming and the wire from DIV to the DTC, an estimate for the ALIGN release
 DIV_PATH_S = 50e-12
 
@@ -423,7 +426,7 @@ def gains(fit):
     return kp, ki
 
 
-def presets_for(fit, fine, trim=None, capture=False, setpoint_s=SETPOINT_S, residue=False):
+def presets_for(fit, fine, trim=None, setpoint_s=T0_S, residue=False):
     """Register presets for the loop benches from the fits: SETPOINT_S the phase setpoint T0,
     and with RESIDUE the first modulus after the sync release counts the residue that the
     first DIVD edge carries (align_k)."""
@@ -435,10 +438,10 @@ def presets_for(fit, fine, trim=None, capture=False, setpoint_s=SETPOINT_S, resi
     return Presets(band=fit.band, fine=int(np.clip(round(fine), 0, 64)), gain=gain,
                    offset=OFFSET_CODE, kp=round(kp * 4096), ki=round(ki * 65536),
                    weights=fit.tdc.weight_words, setpoint=round(setpoint_s / fit.tdc.step_s),
-                   trim=trim, capture=capture, align_k=align_k(fit, setpoint_s, residue))
+                   trim=trim, align_k=align_k(fit, setpoint_s, residue))
 
 
-def align_k(fit, setpoint_s=SETPOINT_S, residue=False):
+def align_k(fit, setpoint_s=T0_S, residue=False):
     """k of the first modulus N - k after the sync release, so that the first DIVD lands within
     half a DCO period of the setpoint. The first DIV edge comes on the MMD's M-th DCO edge, up to
     one DCO period before M*Tdco after the release on a REF edge; DIVD follows it by the DTC's

@@ -89,7 +89,7 @@ def test_presets_t0_in_codes_of_the_line_and_no_capture():
     line = cycles.TdcLine(fit.tdc, 12e-12)
     found = cycles.presets(fit, line, 35.4)
     assert found.setpoint == round((0.3e-9 - 12e-12) / 6.0e-12) == 48
-    assert not found.capture and found.trim == 0 and found.fine == 35
+    assert found.trim == 0 and found.fine == 35
     writes = found.writes(preload=True)
     assert (0, loop.SETPOINT, 48) in writes
     assert (0, loop.CTRL, loop.RUN | loop.KEEP_TRIM) in writes

@@ -129,12 +129,13 @@ def test_run_cost_reads_rusage_and_refuses_a_missing_line():
         loop.run_cost(log.replace("Transient timepoints = 568", ""))
 
 
-def test_presets_load_trim_and_capture_apart():
+def test_presets_load_the_trim_and_run_from_the_setpoint_register():
     fit = loop.Fit(150, 712.5e6, 280e3, 2.9e-12, 0.5e-9,
                    loop.TdcFit(6.7e-12, 60e-12, 53e-12, (0x10, 0x2000)))
-    writes = loop.presets_for(fit, 30.6, trim=0, capture=True).writes(preload=True)
+    writes = loop.presets_for(fit, 30.6, trim=0).writes(preload=True)
     control = [value for cycle, address, value in writes if address == loop.CTRL]
-    assert control == [loop.RUN | loop.KEEP_TRIM | loop.CAPTURE_PHASE]
+    assert control == [loop.RUN | loop.KEEP_TRIM]
+    assert (0, loop.SETPOINT, round(loop.T0_S / 6.7e-12)) in writes
     assert (0, loop.FINE, 31) in writes and (0, loop.TDC_TRIM, 0) in writes
     writes = loop.presets_for(fit, 30.4).writes(preload=False)
     assert writes[-1][1:] == (loop.CTRL, loop.RUN)

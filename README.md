@@ -24,8 +24,8 @@ bias (beta multiplier) ──▶ dco (light starving)
 
 Figures from the schematic (hand-written SPICE with junction areas and estimated wire loads)
 or from the behavioural model, each with the run that made it; nothing is drawn or extracted yet.
-Bench runs are `signoff sim signoff/norsha.toml BENCH --corner C` on a 2.0 GHz machine of the
-slower kind, with other jobs running.
+Bench runs are `signoff sim signoff/norsha.toml BENCH --corner C` with other jobs running, on
+the 2.0 GHz machine of the slower kind unless a row says otherwise.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -36,21 +36,27 @@ slower kind, with other jobs running.
 | DTC span, ns | ≥ 1.7 at ff | 2.98 | 3.61 | 2.61 | DTC bench, schematic |
 | TDC step, ps | ≤ 15 at ss | 6.079 | 7.624 (8.61 to 9.31 in 5 mismatch samples) | 4.494 | TDC bench, schematic (83 conversions; the samples the first 18) |
 | TDC accumulated error over 32 conversions, steps | ≤ 2 | 1.65 | 6.82 | 22.8 | TDC bench, schematic: not met at ss and ff |
-| frequency error after a +100 ps step, ppm | ≤ 50 | 5.75 | 7.35 | 7.22 | loop bench, settling run of 126 cycles (last 32): refbuf, DTC and TDC schematic, DCO and divider model |
-| cycles with a wrong count or sign, of ten | 0 | 0 | 1 (a code of 0 with DIVD 2.8 steps late: a TDC misread) | 1 (a code of 0 with DIVD 3.1 steps early: a TDC misread) | cycles bench, CI run at 829b95e: every analog block schematic |
-| largest distance of DIVD from its setpoint in the ten cycles, ps | ≤ 30 (the design review's O1) | 9.7 | 27.8 | 27.7 | cycles bench, CI run at 829b95e, schematic |
-| analog power, mW | ≤ 22 at tt | 5.63 | 4.51 | 6.87 | cycles bench, CI run at 829b95e, schematic |
-| logic bench cases failed, of 32 (4 listed misses apart); unknown output bits after reset | 0; 0 | 0; 0 | | | logic bench, model |
+| frequency error after a +100 ps step, ppm | ≤ 50 | not measured: no gear shift from ACQUIRE (longest run within ±2 codes 7 of 8) | not measured: no gear shift (3 of 8) | not measured: the run's TDC fit fails its check (+6.3 %) | loop bench on the product's path, runs at dcd7aee and 08db1b0: refbuf, DTC and TDC schematic, DCO and divider model |
+| first DIVD after the release against T0, ps | within one DCO period (1404 ps) | +276 | +932 | +956 (under a 50 ps cap) | loop bench, runs at dcd7aee, schematic and model as above |
+| cycles with a wrong count or sign, of the last ten | 0 | 1 (a +7-code misread, in ACQUIRE; ac8d3ee); out of lock at c6a7a9e | 0 (ACQUIRE's tail) | 0, in TRACK (before the fit check was added) | cycles bench, runs at ac8d3ee and c6a7a9e: every analog block schematic |
+| largest distance of DIVD from T0 over the ten, ps | ≤ 30 (the design review's O1) | 185 (ac8d3ee) | 57 | 6.4 | cycles bench, run at ac8d3ee, schematic |
+| analog power over the ten, mW | ≤ 22 at tt | 5.33 | 4.36 | 6.64 | cycles bench, run at ac8d3ee, schematic |
+| logic bench cases failed, of 78 (1 listed miss apart); unknown output bits after reset | 0; 0 | 0; 0 | | | logic bench at 8cd1a63, model |
 | loop delay, reference cycles | 2.0 | 2.001 | | | `make loop-behav`, model |
 
-The loop figures come from `signoff sim signoff/norsha.toml loop --corner C` (67 to 76 minutes a
-corner), and the cycles figures from the whole CI run on a clean clone at 829b95e (`.ci/run`,
-107 minutes, SIGNOFF OPEN; its cycles bench 55 to 80 minutes a corner), which gave the loop
-figures again (docs/blocks/loop.md, Results).
+The loop and cycles figures come from `signoff sim signoff/norsha.toml loop --corner C` and
+`... cycles --corner C` on the 8-core AMD EPYC (the faster kind) with other runs beside them, on
+the product's path: the logic from reset through ALIGN (the sync release with its first modulus
+N − k), ACQUIRE at four times the gains and TRACK, T0 from the SETPOINT register, every run at
+TRTOL 1 under a 100 ps cap with its own TDC fit checked against the TDC bench's (docs/blocks/loop.md
+and docs/blocks/cycles.md, Results). The transistor TDC's misreads keep ACQUIRE from shifting
+gear, so the settling rows give no figure yet; the earlier form, with a setpoint captured on
+entering TRACK and no ACQUIRE, read 5.75, 7.35 and 7.22 ppm (the ff figure under a 50 ps cap, of
+the TDC as that cap simulates it).
 The TDC figures come from `signoff sim signoff/norsha.toml tdc --corner C` (13 to 17 minutes a
 corner; `--corner ss --samples 5` for the mismatch samples, about 4 minutes each; docs/blocks/tdc.md). The loop bandwidth, jitter, spurs, lock time from a cold start,
-the model's agreement with the transistors, the monitor's offset on transistors, the logic's
-flow and the drawn TDC core are not built yet.
+the model's agreement with the transistors, the logic's flow and the drawn TDC core are not
+built yet; the monitor's offset on transistors is built but waits for a run that reaches TRACK.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in
 `signoff/pending`; the datasheet (docs/datasheet.md) gives every figure with its corner and
@@ -70,7 +76,7 @@ python3 -m pip install -r requirements.txt && make loop-tt   # the closed loop a
 python3 -m pip install -r requirements.txt && make check     # the tests: measurements, RTL benches, model precision
 ```
 
-`make loop-tt` takes about 75 minutes on a 2.0 GHz machine and writes `build/loop_lock_tt.png`;
+`make loop-tt` takes about 22 minutes on the AMD EPYC (about 50 on the 2.0 GHz machine) and writes `build/loop_lock_tt.png`;
 `make cycles-tt` runs the ten transistor cycles and the power, and `make logic-bench` the
 logic's bench. `bash .ci/run` does what CI does: installs the Python packages, builds the model
 and the logic, runs `make check`, then `signoff run` on signoff/norsha.toml and, beside it, on

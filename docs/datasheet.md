@@ -41,7 +41,7 @@ FCW_LO (and GAIN) first and FCW_HI last.
 
 | addr | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0x00 | CTRL | 0 run, 1 open_loop, 2 hold, 3 trim, 4 keep_trim, 5 capture_phase, 6 auto, 7 cal_on, 11:8 monitor window, 12 measure codes per DCO period | 0 (window 6) | trim and bit 12 are one-cycle requests and read back 0; keep_trim skips the zero trim in ALIGN and keeps the trim loaded through TDC_TRIM; capture_phase takes the code of the first TRACK cycle of the preset path as the setpoint; auto selects the search path; cal_on lets `dtc_lms` learn in TRACK; the monitor window is 2^(11:8) cycles, 6 to 13 |
+| 0x00 | CTRL | 0 run, 1 open_loop, 2 hold, 3 trim, 4 keep_trim, 5 unused (reads 0), 6 auto, 7 cal_on, 11:8 monitor window, 12 measure codes per DCO period | 0 (window 6) | trim and bit 12 are one-cycle requests and read back 0; keep_trim skips the zero trim in ALIGN and keeps the trim loaded through TDC_TRIM; the loop's phase setpoint T0 is the SETPOINT register alone; auto selects the search path (clear: the preset path RESET → ALIGN → ACQUIRE → TRACK from the written band, fine, gains and g); cal_on lets `dtc_lms` learn in TRACK; the monitor window is 2^(11:8) cycles, 6 to 13 |
 | 0x01 | FCW_LO | α[15:0] | 0 | shadow only |
 | 0x02 | FCW_HI | 8:4 N, 3:0 α[19:16] | 14, 0 | writing it moves N, α and the GAIN shadow into use at that fall and presets g; a word below 12.0 or above 16.0 (with the FCW_LO shadow) is refused |
 | 0x03 | GAIN | g, Q10.6 | 0 | shadow, taken with FCW_HI |
@@ -54,7 +54,7 @@ FCW_LO (and GAIN) first and FCW_HI last.
 | 0x0A | TDC_W1 | weights[31:16] | 0 | codes per lap, 8 fraction bits; also sets the guard's half lap; 0 is refused |
 | 0x0B | TDC_TRIM | signed, 8 fraction bits | 0 | loaded into the readout's trim at the next rise |
 | 0x0C | SETPOINT | signed TDC codes | 0 | phase setpoint T0: the loop error is the trimmed code less this |
-| 0x0D | CAL | 3:0 mu_shift, 6:4 k (signed), 15:8 B | 10, 0, 0 | LMS step 2^−mu_shift; first modulus N − k after the ALIGN release; band step in fine LSBs for re-centring (0: off) |
+| 0x0D | CAL | 3:0 mu_shift, 6:4 k (signed), 15:8 B | 5, 0, 0 | LMS step 2^−mu_shift; first modulus N − k after the ALIGN release; band step in fine LSBs for re-centring (0: off) |
 | 0x0E | PHASE_OFFSET | signed TDC codes | 0 | added to the setpoint: an injected phase offset |
 | 0x0F | CODES_PER_TDCO | Q8.8 | 0 | TDC codes in one DCO period, for the monitor's fs figures until a measurement (CTRL bit 12) has been taken |
 | 0x10 | STATE | 3:0 | | sequencer state (read only) |
@@ -76,28 +76,31 @@ FCW_LO (and GAIN) first and FCW_HI last.
 
 ## Loop
 
-The loop is checked in the specification's two-run form (docs/blocks/loop.md), FCW 14.25, at
-tt, ss and ff: the settling run with refbuf, DTC and TDC on transistors (schematic) and the DCO
-and divider as the model fitted at the corner; ten reference cycles with every analog block on
-transistors (schematic). Runs: `signoff sim signoff/norsha.toml loop|cycles --corner C`.
+The loop is checked in the specification's two-run form, FCW 14.25, at tt, ss and ff, on the
+product's path (RESET → ALIGN → ACQUIRE → TRACK, T0 from the SETPOINT register, about 0.3 ns):
+the settling run with refbuf, DTC and TDC on transistors (schematic) and the DCO and divider as
+the model fitted at the corner (docs/blocks/loop.md); ten reference cycles with every analog
+block on transistors (schematic, docs/blocks/cycles.md). Every run steps at TRTOL 1 under a
+100 ps cap and checks its own TDC fit against the TDC bench's (step within 5 %, codes a lap
+within 2). Runs: `signoff sim signoff/norsha.toml loop|cycles --corner C` on the 8-core AMD
+EPYC with other runs beside them.
 
 | figure | tt | ss | ff | row | run |
 |---|---|---|---|---|---|
-| frequency error over the last 32 of 126 cycles, after a +100 ps step, ppm | 5.751 | 7.345 | 7.22 | ≤ 50 | loop bench, settling run |
-| settling of the step to ±2 TDC steps of the final phase, cycles | 58 | 73 | 87 | | loop bench |
-| step seen at the TDC pins, ps | 91.8 | 92.8 | 95.9 | | loop bench |
-| peak-to-peak time error over the last ten cycles, ps | 11.8 | 16.0 | 15.2 | | loop bench |
-| codes held out by the guard | 0 | 1 | 5 | | loop bench |
-| cycles with a wrong count or sign, of ten | 0 | 1 | 1 | 0 | cycles bench (CI run at 829b95e) |
-| analog power over the ten cycles, mW | 5.63 | 4.51 | 6.87 | ≤ 22 at tt | cycles bench (CI run at 829b95e) |
-| largest distance of DIVD from its setpoint in the ten cycles, ps | 9.7 | 27.8 | 27.7 | O1: ≤ 30 | cycles bench (CI run at 829b95e) |
+| frequency error after a +100 ps step, ppm | not measured: no gear shift from ACQUIRE | not measured: no gear shift | not measured: the TDC fit check fails (+6.3 %, −3.60 codes a lap) | ≤ 50 | loop bench, runs at dcd7aee and 08db1b0 |
+| the run's TDC fit against the TDC bench: step, codes a lap | −0.8 %, +1.03 | +1.5 %, −0.38 | +6.3 %, −3.60 | 5 %, 2 | loop bench |
+| first DIVD after the release against T0, ps | +276 | +932 | +956 (50 ps cap) | one DCO period, 1404 ps | loop bench, runs at dcd7aee |
+| longest run of codes within ±2 in ACQUIRE (eight shift gear) | 7 | 3 | 5 (50 ps cap) | | loop bench, runs at dcd7aee |
+| cycles with a wrong count or sign, of the last ten | 1 (ac8d3ee; out of lock at c6a7a9e) | 0 (ACQUIRE's tail) | 0 (TRACK from cycle 34, before the fit check) | 0 | cycles bench, runs at ac8d3ee and c6a7a9e |
+| largest distance of DIVD from T0 over the ten, ps | 185 | 57 | 6.4 | O1: ≤ 30 | cycles bench, run at ac8d3ee |
+| analog power over the ten cycles, mW | 5.330 | 4.358 | 6.638 | ≤ 22 at tt | cycles bench, run at ac8d3ee |
 
-At ff the settling run's 50 ps largest step is longer than the TDC's stages, and its figures
-are of the TDC as such a run simulates it (docs/blocks/loop.md, Results). The ten cycles hold
-within T0 ± 30 ps at every corner, from a start code that a replay of the closed run with its
-fine lines held sets; at ss and ff one of the ten conversions read code 0 with DIVD about three
-TDC steps from the setpoint, the TDC's own misreads, and is counted as a cycle error
-(docs/blocks/loop.md, Results; docs/failures.md, loop integration).
+On the transistor TDC ACQUIRE never sees eight codes in a row within ±2 codes, so no settling
+run reaches TRACK and none gives a frequency error or the monitor's offset; the earlier form,
+which captured its setpoint on entering TRACK and skipped ACQUIRE, read 5.751, 7.345 and
+7.22 ppm (ff under a 50 ps cap; design review V4, V5). The cycles run reaches TRACK only at ff
+within its 45 cycles, and at ff its TDC fit now fails the check (Design failures, the product's
+path on transistors).
 
 ## Blocks (schematic)
 
@@ -140,12 +143,12 @@ and docs/blocks/tdc.md.
 
 | figure | value | run |
 |---|---|---|
-| logic bench cases failed, of 32 (4 listed misses apart) | 0 | `python3 benches/logic.py`, 96 s in the CI run at 829b95e |
+| logic bench cases failed, of 78 (1 listed miss apart) | 0 | `python3 benches/logic.py` at 8cd1a63, 67 s on the AMD EPYC |
 | output bits unknown after reset | 0 | reset test in the logic bench |
-| worst search result over 1,944 points (FCW 12.0…16.0 by 0.05, 8 phases) | 0.243 % tt, 0.226 % ss, 0.220 % ff | `make logic-bench-full` |
+| worst search result over 1,944 points (FCW 12.0…16.0 by 0.05, 8 phases) | 0.217 % tt, 0.231 % ss, 0.242 % ff | `make logic-bench-full` at 8f1b49c |
 | loop delay, reference cycles | 2.001 | `make loop-behav` |
 | settling of a +250 ps step to ±2 TDC steps, cycles (the guard holds the step's code out for 3) | 79 | `make loop-behav` |
-| generic cells after Yosys synthesis | 19,629 | `make logic-synth-check` |
+| generic cells after Yosys synthesis | 22,089 | a Yosys `stat` run on the RTL before 7628943 |
 
 ## Not measured yet
 

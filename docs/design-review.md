@@ -53,7 +53,7 @@ and the others are the sign-off benches on the schematic.
 | R3 | A ring held with node 0 at mid level: counter and captured tap decide differently, a lap off. | One decision of the node for counter and readout; counts held 40 ns at ss, 125 °C; the logic's guard. | TDC bench of 200 conversions with misreads printed; the loop bench prints the codes held out. | Guard built: a code more than half a lap from the last taken one is held out, counted (status 0x14, `codes_held_out`) and clears the rings (readout vectors with lap misreads). The TDC bench completes (83 conversions; its sequence has no 40 ns hold) and prints `misreads`: 24, 19 and 25 of 58 conversions more than two steps off its line at tt, ss and ff, none half a lap off, and one conversion of the lap sweep a lap off on mismatch sample 1 at ss (schematic). The TDC's own fix is open (tdc_lap_misread, tdc_late_catch): Schmitt stages on the taps made count and tap agree in 36 of 36 ring-conversions but left single conversions up to 15 steps off the line and slowed the loop's run 2.7×, so they were not taken. |
 | R4 | After the sync release the first DIVD lands 0.4–3.0 ns from T0; the settling run moved REF. | First modulus N − k after sync; the loop benches start from the real release. | Model cold start from 8 phases; transistor loop from the real release. | Built: the loop benches release sync on a REF edge with N − k from the fitted DTC delay, REF on its grid, and the logic takes the phase found on entering TRACK as its setpoint, once the TDC has given three codes since its last clear (the first codes after a clear read up to 15 steps off, Design failures). The first DIVD landed 1.98, 2.62 and 1.58 ns after REFCK at tt, ss and ff in the settling runs. The logic bench's searches run from 8 start phases (model). The model's cold start is not built yet. |
 | R5 | The ten transistor cycles ran 1405 ppm from the DCO bench's fit; a switched-off plate floats. | A DC path for each switched-off plate; the start codes from the assembled top. | DCO drift from 100 ns to 1 µs after a 20-band change; ten cycles within T0 ± 30 ps. | Fixed: keepers gated at `vbk` tie each off plate to its ring node; drift 0.1, 1.1, 1.6 ppm at tt, ss, ff (DCO bench, schematic). The 1405 ppm came from the floating plates' charge at the operating point: the same code read 712.345 MHz from a DC and 714.695 MHz from a transient operating point before the keepers, and 1.4 ppm apart with them. The cycles bench takes its start code from a replay of the closed top with its fine lines held, which reads the closed run's frequency at tt within about 40 ppm; the ten cycles hold within T0 ± 30 ps at every corner (see O1). At ff the ring's simulated frequency at the 25 ps cap moves with the other blocks' activity by over 0.1 % (docs/failures.md, loop integration). |
-| R6 | The settling run took about 10 s a cycle at tt and did not end at ss and ff within 70 minutes. | Measure where the points go and cut; a whole-transistor run of at most 80 cycles, two runs where a corner measures over 30 minutes. | The loop bench prints its wall time and points. | Measured (docs/blocks/loop.md): on the 2.0 GHz machine of these runs the settling run takes 28 to 32 s a reference cycle at a 50 ps cap (points go where the TDC's rings run) and the whole top 1.3 to 2.6 minutes a cycle at 25 ps, so the two-run form stands. The settling run is 126 cycles (a +100 ps step, 85 cycles to settle at the loop's 25-cycle time constant, a 32-cycle window) and takes 67 to 76 minutes a corner; lock_transistors is met at tt, ss and ff (5.75, 7.35, 7.22 ppm; the ff figure is of the TDC as a 50 ps run simulates it, V4). In the CI run at 829b95e the cycles bench took 55 to 80 minutes a corner, and cycles_transistors is met at tt and missed at ss and ff by one cycle each (a TDC misread, O1). |
+| R6 | The settling run took about 10 s a cycle at tt and did not end at ss and ff within 70 minutes. | Measure where the points go and cut; a whole-transistor run of at most 80 cycles, two runs where a corner measures over 30 minutes. | The loop bench prints its wall time and points. | Measured (docs/blocks/loop.md): on the 2.0 GHz machine of these runs the settling run takes 28 to 32 s a reference cycle at a 50 ps cap (points go where the TDC's rings run) and the whole top 1.3 to 2.6 minutes a cycle at 25 ps, so the two-run form stands. The settling run of the earlier form (126 cycles from a captured setpoint, no ACQUIRE) took 67 to 76 minutes a corner and read 5.75, 7.35, 7.22 ppm (the ff figure of the TDC as a 50 ps run simulates it, V4). In the CI run at 829b95e the cycles bench took 55 to 80 minutes a corner, and cycles_transistors is met at tt and missed at ss and ff by one cycle each (a TDC misread, O1). On the product's path (V5) and the checked control (V4) the settling rows are missed at every corner: ACQUIRE does not shift gear on the transistor TDC (loop_acquire_gear_shift). |
 | R7 | Model agreement against a settling run whose oscillator is the model compares the model with itself. | Compare against the whole-transistor response or name the run. | `model_agreement` at every corner. | Not built yet (model bench). |
 | R8 | Fine range 2.70 band steps at tt and 1.64 at ss against 3. | More fine reach, or finer low band steps. | DCO bench: least fine range at each corner. | Failing at ss (dco_fine_range): 3.10, 2.13, 4.03 band steps at tt, ss, ff (DCO bench, schematic), after three recorded attempts; at ss the MIM band unit is at its high corner and the gate-cap fine unit is not. |
 | R9 | CI ran 89 minutes on a slower machine and ended SIGNOFF FAIL: the benches hit their `minutes`. | Whole CI ≤ 30 minutes and each bench's `minutes` ≥ 4× its wall time, on the machine where measured. | `.ci/run` prints each bench run's wall time and the whole. | Printing built. The budgets are not met (ci_time): on a 2.0 GHz machine of the slower kind a whole CI run on a clean clone at 829b95e took 107 minutes (SIGNOFF OPEN on both configurations), the loop bench 70 to 81 minutes a corner and the cycles bench 55 to 80 (its replay of the top 15 to 25 of them), starting after the DCO bench (10.6 to 13.5 minutes a corner) and the TDC bench's mismatch samples (3.0 to 3.3 minutes; its nominal corners 15 to 18). |
@@ -73,10 +73,10 @@ at this commit.
 | V1 | The catch is an AND of level samples from TSPC flip-flops, which do not regenerate, clocked by taps with 100–138 ps edges; an undecided flip-flop pulses its q, and the precharged armed and catch nodes keep the pulse. At tt in lock a start 50–105 ps ahead of the slow edge catches 45–75 ps late: a code 7–11 steps off, which the next gives back. | One regenerative arbiter (cross-coupled, reset each conversion) per like-sense node pair on equal-slew buffered nodes, read one or two fast stages after it fires; arming only from a "slow first" decision at least two stages older than the catch; taps with edges shorter than a stage. | A start-phase sweep: the start lead stepped over one lap in 5 ps steps, 8 conversions each, at tt, ss and ff: the catch lead within Δ of its mean, misreads 0. | Not built yet (the TDC's decision path): the core still catches with TSPC flip-flop samples into precharged armed and catch nodes, and no bench runs the sweep. The TDC bench reads 24, 19 and 25 misreads of 58 at tt, ss and ff (schematic). Three attempts on the late catch, recorded before this review, were not taken (tdc_late_catch; Design failures, TDC). |
 | V2 | At ss, 125 °C in lock a conversion passes about 6 fast stages, so fast counter bit 4 is clocked once in 16 conversions (320 ns); a TSPC bit's qb floats while its clock rests low, and a slip of bit 4 moves the count by 16 laps (about 900 codes). The 40 ns hold of R3 is 4–8 times too short. | Static flip-flops for the counter bits that toggle at 1 GHz or less (bits 2–4); a keeper on bits 0–1, on only while the ring is held. | At ss, 125 °C and ff, 125 °C: counts 01111 and 10000 held 1 µs, then 50 conversions at the lock's few stages: every count difference right. | Not built yet (the TDC's counters): all ten period-counter bits are TSPC flip-flops, and the TDC bench's sequence has no hold. A short deck of the raw-hold attempt at ff saw a fast counter bit of the circuit as it is fall 6.6 ns after its clock's last edge while the ring was held (Design failures, TDC; not traced). |
 | V3 | The gain search's forced modulus changes need D0 + 2g ≤ 1023 DTC codes, so they run only above 817 MHz at ff and 715 MHz at tt: at near-integer words below, g stays at its preset (12 % low for a tt preset at ff), a carry moves DIVD by about 37 codes, past the half-lap guard, and the spur is near −16 dBc until LMS converges. The logic bench's DTC has a 5 ps step, and C1 was judged on it. | Search g where the DTC has room (for example at N + ½, scaled by (N + ½)/FCW, since g ∝ 1/f), or give the DTC the range. | Logic bench with each corner's fitted DTC step and offset at near-integer words, from presets 20 % low and 28 % high: g within 1 %. | Built (logic bench, model): the gain search at near-integer words runs on a shifted word (N + 1/12 or N + 11/12) with g scaled by FCW'/FCW, and the bench's DTC takes each corner's DTC bench step and offset; g within 0.69 % from presets 20 % low and 28 % high at near-integer words with the 5 ps DTC and with each corner's DTC, gain_no_room within 0.33 %. The 36-run grid that chose the schedule is not held out (the logic's block note). |
-| V4 | The ff settling run steps at 50 ps against TDC stages of 41 and 46 ps: its fit reads 5.11 ps against 3.92 at 10 ps, five codes are held out, and it undershoots −102 ps where the linear loop gives −20 ps. A phase-locked type-II loop's slope reads well whatever the TDC does, so the ff 7.22 ppm is no measurement of the TDC in the loop. | A transistor run's own TDC fit must agree with the TDC bench at its corner (step within 5 %, codes a lap within 2), or the run fails; TRTOL 1 under a 100 ps cap is the first control to try. | Settling run at ff under that control: no code held out, undershoot within twice the z-domain figure, the fit against the TDC bench printed. | Not built yet (the loop bench): the settling run steps under a 50 ps cap and does not compare its fit with the TDC bench (loop_ff_step_cap). lock_transistors at ff (R6) is met as signoff judges it, of the TDC as a 50 ps run simulates it. |
+| V4 | The ff settling run steps at 50 ps against TDC stages of 41 and 46 ps: its fit reads 5.11 ps against 3.92 at 10 ps, five codes are held out, and it undershoots −102 ps where the linear loop gives −20 ps. A phase-locked type-II loop's slope reads well whatever the TDC does, so the ff 7.22 ppm is no measurement of the TDC in the loop. | A transistor run's own TDC fit must agree with the TDC bench at its corner (step within 5 %, codes a lap within 2), or the run fails; TRTOL 1 under a 100 ps cap is the first control to try. | Settling run at ff under that control: no code held out, undershoot within twice the z-domain figure, the fit against the TDC bench printed. | Built, not met at ff (loop bench, cycles bench): every settling and cycles run steps at TRTOL 1 under a 100 ps cap and checks its own TDC fit against a table of the TDC bench's figures (generated by `make tdc-reference`, with a digest of the TDC's sources), failing outside 5 % or 2 codes a lap; tt and ss pass (−0.8 %, +1.03; +1.5 %, −0.38), ff fails (+6.3 %, −3.60), and under a 50 ps cap passes (+2.2 %, −1.61) but stays in ACQUIRE. lock_transistors is not called met at any corner (loop_ff_step_cap). |
 | V5 | The benches never run the product's path: with capture_phase the setpoint is wherever the sync release lands (1.6–2.6 ns), and align_k at ss is 0, so the first DIVD lands 1.62 ns from T0, more than one Tdco (R4); ACQUIRE, its slew, its saturated-code sides and its gain search never run on transistors. | T0 a register set near 0.3 ns (under half a lap); k includes α·g; the transistor runs go RESET → ALIGN → ACQUIRE → TRACK from the real release, with no captured setpoint. | Settling and cycles runs print the first DIVD against T0 (within one Tdco), the ACQUIRE cycles and the catch lead in lock. | Logic built (logic bench, model): T0 is the SETPOINT register (0.3 ns in codes), capture_phase is gone, and the preset path is RESET → ALIGN → ACQUIRE → TRACK; the host's k centres the first DIVD (first DIVD −585 to +692 ps from T0 with a 5 ps DTC; at 12.05 with the ss DTC +1718 ps against one Tdco of 1660 ps at one phase of eight, a listed miss, align_first_divd_ss). The settling and cycles runs take the product's path and print the first DIVD against T0 (+276, +932 ps at tt, ss in the settling runs at dcd7aee, schematic) and the ACQUIRE cycles; no settling run shifts gear from ACQUIRE on the transistor TDC (loop_acquire_gear_shift), so the catch lead in lock is printed by the cycles runs only. |
 | V6 | A word change while locked (12.0 → 13.0, or 12.0 → 16.0) saturates the TDC; each saturated code brings a clear, a dropped conversion and a held probe, which break `lock_detect`'s run of 32 saturated codes, so only the 2^13-cycle window ends LOCK: about 150 µs frozen in LOCK against the 20 µs of a lock (logic bench machinery, behavioural blocks, tt and ss). | Cycles with no code entered count toward loss of lock; or an FCW write beyond the fine range goes straight to BAND. | Logic bench: word changes of one step in N and of 12.0 → 16.0 while locked, at every corner's band table: within 50 ppm in 20 µs. | Built (logic bench, model): 32 cycles in a row with no readable code entered are a loss of lock; word changes 13.25 → 14.25 and 12.0 → 16.0 while locked return to BAND 36 cycles after the write and are within 50 ppm after 11.0 µs at the tt, ss and ff tables. |
 | V7 | LMS at a near-integer word whose residue period is about 2^10 cycles diverges at μ = 2^−5, the step the logic bench writes: g walks 13 % low in 6 ms, the spur reaches about −18 dBc, CAL_FAIL never sets and the state stays LOCK (logic bench machinery, tt). The likely cause, not shown: r̄'s 2^10-cycle window follows the residue's own period. | Find the cause; a regressor mean that cannot follow the residue's period, a μ set by the word's carry rate, and CAL_FAIL also when g leaves ±5 % of its searched value. | Logic bench at words with residue periods from 2^8 to 2^12 cycles, LMS at its product step, 5 ms: g within 1 %, spur within −32 dBc. | Built (logic bench, model): the suspected cause was not it (a 2^12-cycle r̄ walked too); the type-II loop takes up the residue's slow ramp, so e·(r − r̄) shrinks to about α/ωn² a cycle and the fine code's limit cycle and the TDC's rounding drive g. The update now runs on second differences of the code and the residue; at μ = 2^−5, now the reset value, g stays within −0.72 % to +0.78 % over 5 ms (248,000 cycles) at residue periods 2^8 to 2^12 at tt, ss and ff (`make logic-bench-lms`); CAL_FAIL also when g leaves ±5 % of its preset. The CI bench runs the short LMS cases; no spur is measured yet (model bench). |
 | V8 | KP or KI written to its largest value while locked is taken: the loop saturates, loses lock and runs search and ACQUIRE timeouts for ever with LOL_COUNT at 1 (logic bench machinery, every corner). | Gains outside the stable range (0.5× to 2× the design) refused with the status flag, like a bad FCW; ACQUIRE timeouts counted in LOL_COUNT. | Logic bench: gains at 0, at the largest value and just outside the range: refused with the flag, lock held. | Built (logic bench, model): KP or KI written while the loop runs outside 0.5× to 2× of the value in use when it left reset is refused with the status flag, 0 always; writes at 0, the largest value and just outside the range are refused at tt, ss and ff with lock held; ACQUIRE timeouts count in LOL_COUNT. |
-| V9 | No simulator setting cuts the settling run's cost several-fold: on the 10-cycle settling deck at tt KLU costs 10 % more, device bypass saves about 10 % (inside the noise), TRTOL 1 without a cap costs the same, and PWL corners force shorter steps. The TDC's rings stop 3–7 ns after START at every interval, and the DTC's delay reads 0.7 % long at the 50 ps cap. | The cost comes out of cycles and runs: the settling run through ACQUIRE's gains and a window of 32 cycles after the gear shift; no replay and no second TDC fit where one bench can carry both runs; fits at the step of the run they serve. | Each bench prints its CPU seconds; `.ci/run` prints the sum and the whole. | Open: a helper for a bench's wall and CPU seconds, with those of the runs it waited for, is built and tested, but no bench prints it, and `.ci/run` prints wall times only. The cuts are not made: the settling run is 126 cycles from the preset path and the cycles bench runs its replay; the whole CI run at 829b95e took 107 minutes (ci_time). The closed loop's block note still gives the rings "about 7 ns for each ns of interval". |
-| V10 | At the TDC bench's step control (TRTOL 1, reltol 1e-3 under a 100 ps cap) the step is about 20 ps while the rings run: each stage reads about 1 % long and the Vernier difference 2–4.5 % low, which gives the largest late catches (17–20 steps) and most of the bench's spread under inert deck edits. At TRTOL 0.1 and reltol 1e-4 the stage delays converge, at three times the cost, and 13–24 of 58 conversions still misread: those are the circuit's (V1). | TDC decks at TRTOL 0.1 and reltol 1e-4 under the 100 ps cap, or a control shown to give the same stage delays; the loop's runs check their own TDC fit against the TDC bench (V4); the start-phase sweep in full a make target with its result recorded, a coarse one in CI. | The TDC bench prints its stage delays; the same sequence with an inert RC added moves no code once V1 is fixed. | Not built yet (the TDC bench's control): the bench runs at TRTOL 1 under the 100 ps cap and prints its stage delays (60.12 and 53.57 ps at tt, schematic); its one inert-RC run, with the circuit as it is, moved the step from 6.079 to 7.50 ps (tdc_bench_spread); there is no sweep target. |
+| V9 | No simulator setting cuts the settling run's cost several-fold: on the 10-cycle settling deck at tt KLU costs 10 % more, device bypass saves about 10 % (inside the noise), TRTOL 1 without a cap costs the same, and PWL corners force shorter steps. The TDC's rings stop 3–7 ns after START at every interval, and the DTC's delay reads 0.7 % long at the 50 ps cap. | The cost comes out of cycles and runs: the settling run through ACQUIRE's gains and a window of 32 cycles after the gear shift; no replay and no second TDC fit where one bench can carry both runs; fits at the step of the run they serve. | Each bench prints its CPU seconds; `.ci/run` prints the sum and the whole. | Partly built: the DCO, TDC, DTC, logic, loop and cycles benches print their wall and CPU seconds and `.ci/run` prints the CPU model, each bench's wall time and their sum; the replay and the 126-cycle run are gone (the loop bench stops at REF edge 127 while ACQUIRE has not shifted gear, 22 minutes a corner on the AMD EPYC), but the cycles bench takes 39 to 59 minutes a corner there, so the budgets are not met (ci_time, cycles_budget). The rings' stop time is corrected in the closed loop's block note. |
+| V10 | At the TDC bench's step control (TRTOL 1, reltol 1e-3 under a 100 ps cap) the step is about 20 ps while the rings run: each stage reads about 1 % long and the Vernier difference 2–4.5 % low, which gives the largest late catches (17–20 steps) and most of the bench's spread under inert deck edits. At TRTOL 0.1 and reltol 1e-4 the stage delays converge, at three times the cost, and 13–24 of 58 conversions still misread: those are the circuit's (V1). | TDC decks at TRTOL 0.1 and reltol 1e-4 under the 100 ps cap, or a control shown to give the same stage delays; the loop's runs check their own TDC fit against the TDC bench (V4); the start-phase sweep in full a make target with its result recorded, a coarse one in CI. | The TDC bench prints its stage delays; the same sequence with an inert RC added moves no code once V1 is fixed. | Not built yet (the TDC bench's control): the bench runs at TRTOL 1 under the 100 ps cap and prints its stage delays (60.12 and 53.57 ps at tt, schematic); its one inert-RC run, with the circuit as it is, moved the step from 6.079 to 7.50 ps (tdc_bench_spread); there is no sweep target. The loop's runs check their own TDC fit against the TDC bench (V4). |

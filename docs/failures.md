@@ -516,3 +516,38 @@ calls stay at 25 ps.
 - **The cycles run's log was overwritten.** ngspice's log of a deck named `cycles` and the
   logic's `cycles.log` shared one file name in the run folder. Fix: the transistor deck is named
   `transistor`.
+
+### The product's path on transistors
+
+- **A preloaded run skipped the band and fine presets.** With CTRL's run bit preloaded at reset
+  release, RESET went straight to ALIGN at the first fall, before any rising edge in RESET or
+  PRESET loaded the band and fine presets: the settling and cycles runs at tt released at band
+  128 and fine 0 (about 8,000 ppm slow). Fix: both benches write CTRL through the register port
+  after the preload (cycles 1 and 3), as a host does; the preload is the cosimulation's, not the
+  product's.
+- **ACQUIRE never shifts gear on the transistor TDC.** Settling runs at dcd7aee and 08db1b0 at
+  tt, ss and ff (refbuf, DTC, TDC schematic; DCO and divider model; TRTOL 1 under 100 ps): the
+  time error at the pins stays within a few codes of T0, but the TDC's codes scatter about it
+  (173 of 246 more than two codes from their reading at the pins at tt), and at four times the
+  gains no eight codes in a row fall within ±2 (longest 7, 3, 5). Over 32-cycle windows in
+  ACQUIRE the phase slope reads −153 to +89 ppm at tt. Cause: the TDC's misreads (the design
+  review's V1). Not fixed: it waits for the TDC's decision path (loop_acquire_gear_shift).
+- **The ff TDC fit fails its check at TRTOL 1 under 100 ps.** The run's fit reads 4.778 ps and
+  51.96 codes a lap against the TDC bench's 4.494 and 55.56 (+6.3 %, −3.60), so the loop and
+  cycles runs stop after their fits; under a 50 ps cap the loop's fit passes (+2.2 %, −1.61) and
+  the run still stays in ACQUIRE. Cause: the TDC's figures move with the time points (its race
+  and the bench's spread). Not fixed (loop_ff_step_cap).
+- **The cycles run at tt left lock after one misread.** At c6a7a9e a +125-code TDC misread in
+  ACQUIRE entered the filter at four times the gains, fine went to 64 and then 0, DIVD walked
+  faster than half a lap a cycle and the guard held every code after it. Cause: the TDC's misread
+  and a guard with no way out once the phase runs away. Not fixed (cycles_transistors_tt).
+- **The closed run and its open-loop start code differ by +165, +130 and +16 ppm at tt, ss and
+  ff.** At TRTOL 1 the ring keeps a truncation error of about 1,340 ppm against a 10 ps cap, and
+  the other blocks' events take part of it away (REF running and the TDC converting moved the
+  open-loop run +421 ppm at tt). Not fixed: a tighter control costs more than the budget; the
+  start code is half a fine LSB low, which ACQUIRE takes in (cycles bench note).
+- **A fixed T0 from the fit's line counted false wrong-sign cycles at ff.** The TDC in the top
+  read 44 ps longer than the fit deck's line, so four cycles in lock counted as corrections of
+  the wrong sign. Fix: T0 at the pins is where the run's own TDC reads SETPOINT, the median over
+  the measured cycles (tested); the catch lead takes the slow edge nearest the fast one, within
+  half a lap (it had taken the previous lap's, about −300 ps).

@@ -75,6 +75,15 @@ therefore about half a fine LSB low at tt and ss, which ACQUIRE takes in; a cont
 ring's error is small enough that activity does not move it (V10's TRTOL 0.1 and reltol 1e-4, or
 a 10 ps cap, which read 713.639 MHz) costs more than the budget (not run on the closed deck).
 
+## TDC fit check
+
+After its fits the bench checks its own TDC fit against the TDC bench's step and codes a lap at
+its corner (the generated table norsha/tdc_reference.txt, as the loop bench does; the design
+review's V4) and fails outside 5 % or 2 codes. At the bench's control tt reads −0.8 % and +1.03
+codes and goes on; ff reads +6.3 % and −3.60 codes and stops after 186 s (runs at the commit that
+added the check, `signoff sim signoff/norsha.toml cycles --corner C`, AMD EPYC, schematic). The
+ff results below came before the check.
+
 ## Results
 
 Runs of `signoff sim signoff/norsha.toml cycles --corner C --out build/cycles-C` on the 8-core
