@@ -105,8 +105,20 @@ def main():
               f"a cycle), {cost['seconds']:.0f} s in the transient, {done - opened:.0f} s wall, "
               f"d_cosim shim time reversals {spice.shim_reversals(log)}")
         table = spice.read_table(run / "cycles.txt")
-        result = cycles.analyse_cycles(table, loop.read_cycles(run / "cycles.log"), vdd, line,
-                                       presets.setpoint, MEASURED)
+        analog, drivers = cycles.window_power(table, vdd, MEASURED)
+        try:
+            result = cycles.analyse_cycles(table, loop.read_cycles(run / "cycles.log"), vdd, line,
+                                           presets.setpoint, MEASURED)
+        except (spice.SimulationError, measure.MeasureError) as failure:
+            # the power over the last ten cycles is still measured; cycle_errors is not printed,
+            # so its row fails as not measured
+            print(f"cycles bench: the last {MEASURED} cycles can't be judged: {failure}", file=sys.stderr)
+            print(f"# the last {MEASURED} cycles are not judged ({failure}); their power is of a "
+                  f"loop that the analysis did not find taken against T0")
+            print(f"power_mw = {analog * 1e3:.4g}")
+            print(f"driver_power_mw = {drivers * 1e3:.4g}")
+            print(cost_line(started))
+            return 0
         for detail in result.pop("details"):
             print(f"# cycle error: {detail}")
         leads = result.pop("leads")

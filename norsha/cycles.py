@@ -333,6 +333,19 @@ def catch_lead(table, vdd, start, slow_stage_s, window=10e-9):
 STATE_ACQUIRE = 5
 
 
+def window_power(table, vdd, measured=10):
+    """Mean supply power (W) of the analog blocks and, apart, of the logic's output drivers over
+    the run's last MEASURED whole reference cycles, as (analog, drivers)."""
+    ref = loop.rising(table, "v(refck)", vdd)
+    if len(ref) < measured + 2:
+        raise SimulationError(f"only {len(ref)} REF edges in the cycles run")
+    start, stop = ref[-measured - 1], ref[-1]
+    analog = -sum(table[f"i(v{name})"] for name in loop.SUPPLIES) * vdd
+    drivers = -table["i(vvddl)"] * vdd
+    return (loop.mean_between(table["time"], analog, start, stop),
+            loop.mean_between(table["time"], drivers, start, stop))
+
+
 def analyse_cycles(table, cycles, vdd, line, setpoint, measured=10):
     """Figures of the closed run over its last MEASURED reference cycles, every one taken against
     T0 (the log's setpoint equal to SETPOINT, the register: ACQUIRE once its working setpoint has
@@ -411,8 +424,7 @@ def analyse_cycles(table, cycles, vdd, line, setpoint, measured=10):
         previous_f = f_now
         leads.append(catch_lead(table, vdd, edge, line.fit.slow_s))
 
-    analog = -sum(table[f"i(v{name})"] for name in loop.SUPPLIES) * vdd
-    drivers = -table["i(vvddl)"] * vdd
+    analog, drivers = window_power(table, vdd, measured)
     in_window = errors[len(ref) - measured - 1:len(ref) - 1]
     return {
         "cycle_errors": len(wrong_count) + len(wrong_sign),
@@ -421,8 +433,8 @@ def analyse_cycles(table, cycles, vdd, line, setpoint, measured=10):
         "codes_held_out": int(cycles["guard_hits"][lines[-1]]
                               - (cycles["guard_hits"][lines[0] - 1] if lines[0] > 0 else 0)),
         "codes_not_taken": len(not_taken),
-        "power_mw": loop.mean_between(table["time"], analog, start, stop) * 1e3,
-        "driver_power_mw": loop.mean_between(table["time"], drivers, start, stop) * 1e3,
+        "power_mw": analog * 1e3,
+        "driver_power_mw": drivers * 1e3,
         "t0_ps": t0 * 1e12,
         "t0_fit_line_ps": t0_fit * 1e12,
         "cycle_spread_ps": float(np.max(np.abs(in_window - t0))) * 1e12,

@@ -416,3 +416,20 @@ def test_analyse_cycles_takes_t0_where_the_runs_own_tdc_reads_the_setpoint():
     codes[11] = -5
     result = analysed(*locked_run(skew=skew, codes=codes))
     assert result["sign_errors"] == 1 and result["cycle_spread_ps"] == pytest.approx(30, abs=0.1)
+
+
+def test_window_power_over_the_last_cycles_only_and_a_short_run_fails():
+    table, _ = locked_run()
+    analog, drivers = cycles.window_power(table, 1.8, 10)
+    assert analog == pytest.approx(len(loop.SUPPLIES) * 1e-3 * 1.8, rel=1e-6)
+    assert drivers == pytest.approx(0.5e-3 * 1.8, rel=1e-6)
+    # twice the current before the last ten cycles moves nothing; inside them it shows
+    ref = loop.rising(table, "v(refck)", 1.8)
+    early = table["time"] < ref[-11] - 1e-9
+    for name in loop.SUPPLIES:
+        table[f"i(v{name})"] = np.where(early, -2e-3, table[f"i(v{name})"])
+    assert cycles.window_power(table, 1.8, 10)[0] == pytest.approx(analog, rel=1e-6)
+    table["i(vvdd_dco)"] = table["i(vvdd_dco)"] * 3
+    assert cycles.window_power(table, 1.8, 10)[0] == pytest.approx(analog + 2e-3 * 1.8, rel=1e-6)
+    with pytest.raises(SimulationError):
+        cycles.window_power(table, 1.8, len(ref))
