@@ -38,10 +38,10 @@ the 2.0 GHz machine of the slower kind unless a row says otherwise.
 | TDC accumulated error over 32 conversions, steps | ≤ 2 | 1.65 | 6.82 | 22.8 | TDC bench, schematic: not met at ss and ff |
 | frequency error after a +100 ps step, ppm | ≤ 50 | not measured: no gear shift from ACQUIRE (longest run within ±2 codes 7 of 8) | not measured: no gear shift (3 of 8) | not measured: the run's TDC fit fails its check (+6.3 %) | loop bench on the product's path, runs at dcd7aee and 08db1b0: refbuf, DTC and TDC schematic, DCO and divider model |
 | first DIVD after the release against T0, ps | within one DCO period (1404 ps) | +276 | +932 | +956 (under a 50 ps cap) | loop bench, runs at dcd7aee, schematic and model as above |
-| cycles with a wrong count or sign, of the last ten | 0 | 1 (a +7-code misread, in ACQUIRE; ac8d3ee); out of lock at c6a7a9e | 0 (ACQUIRE's tail) | 0, in TRACK (before the fit check was added) | cycles bench, runs at ac8d3ee and c6a7a9e: every analog block schematic |
-| largest distance of DIVD from T0 over the ten, ps | ≤ 30 (the design review's O1) | 185 (ac8d3ee) | 57 | 6.4 | cycles bench, run at ac8d3ee, schematic |
-| analog power over the ten, mW | ≤ 22 at tt | 5.33 | 4.36 | 6.64 | cycles bench, run at ac8d3ee, schematic |
-| logic bench cases failed, of 78 (1 listed miss apart); unknown output bits after reset | 0; 0 | 0; 0 | | | logic bench at 8cd1a63, model |
+| cycles with a wrong count or sign, of the last ten | 0 | not judged: out of lock after a +125-code TDC misread (CI run at 1a0966b) | 0, in ACQUIRE's tail (CI run at 1a0966b) | not measured: the TDC fit check fails (+6.3 %); before the check 0, in TRACK (ac8d3ee) | cycles bench: every analog block schematic |
+| largest distance of DIVD from T0 over the ten, ps | ≤ 30 (the design review's O1) | not judged | 72.2 (CI run at 1a0966b) | 6.4 (ac8d3ee, before the check) | cycles bench, schematic |
+| analog power over the last ten cycles, mW | ≤ 22 at tt | 5.713 (a loop out of lock; 5.330 in ACQUIRE at ac8d3ee) | 4.349 | 6.638 (ac8d3ee) | cycles bench, CI run at 1a0966b unless named, schematic |
+| logic bench cases failed, of 78 (1 listed miss apart); unknown output bits after reset | 0; 0 | 0; 0 | | | logic bench, CI run at 1a0966b (65 s), model |
 | loop delay, reference cycles | 2.0 | 2.001 | | | `make loop-behav`, model |
 
 The loop and cycles figures come from `signoff sim signoff/norsha.toml loop --corner C` and
@@ -50,7 +50,8 @@ the product's path: the logic from reset through ALIGN (the sync release with it
 N − k), ACQUIRE at four times the gains and TRACK, T0 from the SETPOINT register, every run at
 TRTOL 1 under a 100 ps cap with its own TDC fit checked against the TDC bench's (docs/blocks/loop.md
 and docs/blocks/cycles.md, Results). The transistor TDC's misreads keep ACQUIRE from shifting
-gear, so the settling rows give no figure yet; the earlier form, with a setpoint captured on
+gear, so the settling rows give no figure yet (the same in the whole CI run on a clean clone at
+1a0966b: 56 minutes, SIGNOFF OPEN on both configurations, 10 of 25 rows met); the earlier form, with a setpoint captured on
 entering TRACK and no ACQUIRE, read 5.75, 7.35 and 7.22 ppm (the ff figure under a 50 ps cap, of
 the TDC as that cap simulates it).
 The TDC figures come from `signoff sim signoff/norsha.toml tdc --corner C` (13 to 17 minutes a

@@ -91,9 +91,9 @@ EPYC with other runs beside them.
 | the run's TDC fit against the TDC bench: step, codes a lap | −0.8 %, +1.03 | +1.5 %, −0.38 | +6.3 %, −3.60 | 5 %, 2 | loop bench |
 | first DIVD after the release against T0, ps | +276 | +932 | +956 (50 ps cap) | one DCO period, 1404 ps | loop bench, runs at dcd7aee |
 | longest run of codes within ±2 in ACQUIRE (eight shift gear) | 7 | 3 | 5 (50 ps cap) | | loop bench, runs at dcd7aee |
-| cycles with a wrong count or sign, of the last ten | 1 (ac8d3ee; out of lock at c6a7a9e) | 0 (ACQUIRE's tail) | 0 (TRACK from cycle 34, before the fit check) | 0 | cycles bench, runs at ac8d3ee and c6a7a9e |
-| largest distance of DIVD from T0 over the ten, ps | 185 | 57 | 6.4 | O1: ≤ 30 | cycles bench, run at ac8d3ee |
-| analog power over the ten cycles, mW | 5.330 | 4.358 | 6.638 | ≤ 22 at tt | cycles bench, run at ac8d3ee |
+| cycles with a wrong count or sign, of the last ten | not judged: out of lock after a +125-code misread (CI run at 1a0966b; 1 at ac8d3ee) | 0 (ACQUIRE's tail; CI run at 1a0966b) | not measured: the fit check fails; before it 0, in TRACK from cycle 34 (ac8d3ee) | 0 | cycles bench |
+| largest distance of DIVD from T0 over the ten, ps | not judged (185 at ac8d3ee) | 72.2 (CI run at 1a0966b) | 6.4 (ac8d3ee) | O1: ≤ 30 | cycles bench |
+| analog power over the last ten cycles, mW | 5.713 (out of lock, CI run at 1a0966b; 5.330 at ac8d3ee) | 4.349 (CI run at 1a0966b) | 6.638 (ac8d3ee) | ≤ 22 at tt | cycles bench |
 
 On the transistor TDC ACQUIRE never sees eight codes in a row within ±2 codes, so no settling
 run reaches TRACK and none gives a frequency error or the monitor's offset; the earlier form,
@@ -143,7 +143,7 @@ and docs/blocks/tdc.md.
 
 | figure | value | run |
 |---|---|---|
-| logic bench cases failed, of 78 (1 listed miss apart) | 0 | `python3 benches/logic.py` at 8cd1a63, 67 s on the AMD EPYC |
+| logic bench cases failed, of 78 (1 listed miss apart) | 0 | `python3 benches/logic.py`, 65 s in the CI run at 1a0966b (AMD EPYC) |
 | output bits unknown after reset | 0 | reset test in the logic bench |
 | worst search result over 1,944 points (FCW 12.0…16.0 by 0.05, 8 phases) | 0.217 % tt, 0.231 % ss, 0.242 % ff | `make logic-bench-full` at 8f1b49c |
 | loop delay, reference cycles | 2.001 | `make loop-behav` |

@@ -78,5 +78,5 @@ at this commit.
 | V6 | A word change while locked (12.0 → 13.0, or 12.0 → 16.0) saturates the TDC; each saturated code brings a clear, a dropped conversion and a held probe, which break `lock_detect`'s run of 32 saturated codes, so only the 2^13-cycle window ends LOCK: about 150 µs frozen in LOCK against the 20 µs of a lock (logic bench machinery, behavioural blocks, tt and ss). | Cycles with no code entered count toward loss of lock; or an FCW write beyond the fine range goes straight to BAND. | Logic bench: word changes of one step in N and of 12.0 → 16.0 while locked, at every corner's band table: within 50 ppm in 20 µs. | Built (logic bench, model): 32 cycles in a row with no readable code entered are a loss of lock; word changes 13.25 → 14.25 and 12.0 → 16.0 while locked return to BAND 36 cycles after the write and are within 50 ppm after 11.0 µs at the tt, ss and ff tables. |
 | V7 | LMS at a near-integer word whose residue period is about 2^10 cycles diverges at μ = 2^−5, the step the logic bench writes: g walks 13 % low in 6 ms, the spur reaches about −18 dBc, CAL_FAIL never sets and the state stays LOCK (logic bench machinery, tt). The likely cause, not shown: r̄'s 2^10-cycle window follows the residue's own period. | Find the cause; a regressor mean that cannot follow the residue's period, a μ set by the word's carry rate, and CAL_FAIL also when g leaves ±5 % of its searched value. | Logic bench at words with residue periods from 2^8 to 2^12 cycles, LMS at its product step, 5 ms: g within 1 %, spur within −32 dBc. | Built (logic bench, model): the suspected cause was not it (a 2^12-cycle r̄ walked too); the type-II loop takes up the residue's slow ramp, so e·(r − r̄) shrinks to about α/ωn² a cycle and the fine code's limit cycle and the TDC's rounding drive g. The update now runs on second differences of the code and the residue; at μ = 2^−5, now the reset value, g stays within −0.72 % to +0.78 % over 5 ms (248,000 cycles) at residue periods 2^8 to 2^12 at tt, ss and ff (`make logic-bench-lms`); CAL_FAIL also when g leaves ±5 % of its preset. The CI bench runs the short LMS cases; no spur is measured yet (model bench). |
 | V8 | KP or KI written to its largest value while locked is taken: the loop saturates, loses lock and runs search and ACQUIRE timeouts for ever with LOL_COUNT at 1 (logic bench machinery, every corner). | Gains outside the stable range (0.5× to 2× the design) refused with the status flag, like a bad FCW; ACQUIRE timeouts counted in LOL_COUNT. | Logic bench: gains at 0, at the largest value and just outside the range: refused with the flag, lock held. | Built (logic bench, model): KP or KI written while the loop runs outside 0.5× to 2× of the value in use when it left reset is refused with the status flag, 0 always; writes at 0, the largest value and just outside the range are refused at tt, ss and ff with lock held; ACQUIRE timeouts count in LOL_COUNT. |
-| V9 | No simulator setting cuts the settling run's cost several-fold: on the 10-cycle settling deck at tt KLU costs 10 % more, device bypass saves about 10 % (inside the noise), TRTOL 1 without a cap costs the same, and PWL corners force shorter steps. The TDC's rings stop 3–7 ns after START at every interval, and the DTC's delay reads 0.7 % long at the 50 ps cap. | The cost comes out of cycles and runs: the settling run through ACQUIRE's gains and a window of 32 cycles after the gear shift; no replay and no second TDC fit where one bench can carry both runs; fits at the step of the run they serve. | Each bench prints its CPU seconds; `.ci/run` prints the sum and the whole. | Partly built: the DCO, TDC, DTC, logic, loop and cycles benches print their wall and CPU seconds and `.ci/run` prints the CPU model, each bench's wall time and their sum; the replay and the 126-cycle run are gone (the loop bench stops at REF edge 127 while ACQUIRE has not shifted gear, 22 minutes a corner on the AMD EPYC), but the cycles bench takes 39 to 59 minutes a corner there, so the budgets are not met (ci_time, cycles_budget). The rings' stop time is corrected in the closed loop's block note. |
+| V9 | No simulator setting cuts the settling run's cost several-fold: on the 10-cycle settling deck at tt KLU costs 10 % more, device bypass saves about 10 % (inside the noise), TRTOL 1 without a cap costs the same, and PWL corners force shorter steps. The TDC's rings stop 3–7 ns after START at every interval, and the DTC's delay reads 0.7 % long at the 50 ps cap. | The cost comes out of cycles and runs: the settling run through ACQUIRE's gains and a window of 32 cycles after the gear shift; no replay and no second TDC fit where one bench can carry both runs; fits at the step of the run they serve. | Each bench prints its CPU seconds; `.ci/run` prints the sum and the whole. | Partly built: the DCO, TDC, DTC, logic, loop and cycles benches print their wall and CPU seconds and `.ci/run` prints the CPU model, each bench's wall time and their sum; the replay and the 126-cycle run are gone (the loop bench stops at REF edge 127 while ACQUIRE has not shifted gear, 22 minutes a corner on the AMD EPYC), but the cycles bench takes 39 to 59 minutes a corner there, and the whole CI run on a clean clone at 1a0966b took 56 minutes there against 22, so the budgets are not met (ci_time, cycles_budget). The rings' stop time is corrected in the closed loop's block note. |
 | V10 | At the TDC bench's step control (TRTOL 1, reltol 1e-3 under a 100 ps cap) the step is about 20 ps while the rings run: each stage reads about 1 % long and the Vernier difference 2–4.5 % low, which gives the largest late catches (17–20 steps) and most of the bench's spread under inert deck edits. At TRTOL 0.1 and reltol 1e-4 the stage delays converge, at three times the cost, and 13–24 of 58 conversions still misread: those are the circuit's (V1). | TDC decks at TRTOL 0.1 and reltol 1e-4 under the 100 ps cap, or a control shown to give the same stage delays; the loop's runs check their own TDC fit against the TDC bench (V4); the start-phase sweep in full a make target with its result recorded, a coarse one in CI. | The TDC bench prints its stage delays; the same sequence with an inert RC added moves no code once V1 is fixed. | Not built yet (the TDC bench's control): the bench runs at TRTOL 1 under the 100 ps cap and prints its stage delays (60.12 and 53.57 ps at tt, schematic); its one inert-RC run, with the circuit as it is, moved the step from 6.079 to 7.50 ps (tdc_bench_spread); there is no sweep target. The loop's runs check their own TDC fit against the TDC bench (V4). |

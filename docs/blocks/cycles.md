@@ -142,6 +142,12 @@ codes), read its conversions otherwise and did not lose lock: the trajectory tur
 misreads. At ff it reached TRACK at cycle 43 (36 cycles of ACQUIRE), the ten within 7.8 ps of
 T0, no cycle error; at ss the ten were ACQUIRE's tail, 72 ps from T0, no cycle error.
 
+In the whole CI run on a clean clone at 1a0966b (`.ci/run`, AMD EPYC, 56 minutes, SIGNOFF OPEN)
+the bench read at tt: out of lock after a +125-code misread, no measured code readable, so no
+cycle_errors (power over the last ten cycles 5.713 mW, of that loop; 3,315 s); at ss: 0 errors,
+all ten in ACQUIRE, 72.2 ps from T0, 4.349 mW (2,625 s); at ff: stopped at the TDC fit check
+(+6.3 %, −3.60 codes; 197 s).
+
 ## Cost
 
 The budget (the NORSHA architecture, section 7) is 25 minutes a corner with the fits on the
