@@ -51,7 +51,7 @@ N − k), ACQUIRE at four times the gains and TRACK, T0 from the SETPOINT regist
 TRTOL 1 under a 100 ps cap with its own TDC fit checked against the TDC bench's (docs/blocks/loop.md
 and docs/blocks/cycles.md, Results). The transistor TDC's misreads keep ACQUIRE from shifting
 gear, so the settling rows give no figure yet (the same in the whole CI run on a clean clone at
-1a0966b: 56 minutes, SIGNOFF OPEN on both configurations, 10 of 25 rows met); the earlier form, with a setpoint captured on
+b6f88da: 37 minutes, SIGNOFF OPEN on both configurations, 10 of 25 rows met; 56 minutes at 1a0966b); the earlier form, with a setpoint captured on
 entering TRACK and no ACQUIRE, read 5.75, 7.35 and 7.22 ppm (the ff figure under a 50 ps cap, of
 the TDC as that cap simulates it).
 The TDC figures come from `signoff sim signoff/norsha.toml tdc --corner C` (13 to 17 minutes a
