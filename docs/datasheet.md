@@ -74,8 +74,8 @@ first and FCW_HI last.
 | 0x02 | FCW_HI | 8:4 N, 3:0 α[19:16] | 14, 0 | writing it moves N, α and the GAIN shadow into use at that fall and presets g; a word below 12.0 or above 16.0 (with the FCW_LO shadow) is refused |
 | 0x03 | GAIN | g, Q10.6 | 0 | shadow, taken with FCW_HI |
 | 0x04 | DTC_OFFSET | 9:0 D0 | 0 | DTC offset code |
-| 0x05 | KP | Q4.12 | 492 (0.120) | takes effect at the next fall; 0 is refused, and while the loop runs (any state but RESET and PRESET) so is a value outside 0.5× to 2× of the KP in use when the loop left RESET or PRESET |
-| 0x06 | KI | Q0.16 | 262 (0.0040) | as KP |
+| 0x05 | KP | Q4.12 | 492 (0.120) | takes effect at the next fall; 0 is refused, and while the loop runs (any state but RESET and PRESET) so is a value outside 0.5× to 2× of the KP in use when the loop left RESET or PRESET. The reset value suits Kdco = 190 kHz per fine LSB and a 7 ps TDC step (G = 0.09 at 712.5 MHz). The host writes KP = 0.080·f·Δ/(Kdco·T_ref), with f the output frequency, Δ the TDC step, Kdco in Hz per fine LSB and T_ref = 20 ns, as the model bench does: at tt it writes 363 (0.0886) from its fit (Kdco 193.7 kHz, Δ 6.030 ps at 712.5 MHz; Verification, and the model's block note). Kept at the reset value, KP gives G = 0.108 with that fit, and the loop at tt fails the bandwidth row (Loop (model)) |
+| 0x06 | KI | Q0.16 | 262 (0.0040) | as KP; the reset value suits the same Kdco and step. The host writes KI = KP·0.080/(4·0.8²), that is KP/32, as the model bench does: at tt it writes 182 (0.00278) from the same fit |
 | 0x07 | BAND | 7:0 | 128 | band preset (preset path, and while parked) |
 | 0x08 | FINE | 6:0 | 32 | fine preset, 0…64; above 64 refused |
 | 0x09 | TDC_W0 | weights[15:0] | 0 | TDC readout weights: offset of the first code after a clear |
@@ -128,7 +128,12 @@ take a fixed number of cycles, so they read the same in every run. One further r
 timeout case, went back to BAND after 8.02 µs of ACQUIRE and reached TRACK 29.56 µs after the
 write. On the preset path the logic's top RTL bench reached TRACK at cycle 62 after reset (model,
 the logic's block note). Lock to 50 ppm from a cold start is the specification's lock time, which the model bench
-measures: 14.71 µs at tt and 14.85 µs at ss, no lock within 20 µs at ff (Loop (model) above).
+measures: 14.71 µs at tt and 14.85 µs at ss, no lock within 20 µs at ff (Loop (model) below).
+The row is missed at tt and ss as well while the TDC misreads: the tt and ss figures hold only
+with the model's 11-conversion deviation list (rms 2.56 and 1.40 steps), lighter than the
+transistor TDC, which reads 24 and 19 of 58 conversions more than two steps off its line (TDC
+bench), and on whose codes ACQUIRE never sees more than two in a row within ±2 at tt or ss
+(loop bench); a cold start passes through ACQUIRE.
 
 ## Timing of the logic's interfaces
 
@@ -168,7 +173,7 @@ the 8-core AMD EPYC.
 | cycle errors, of ten TRACK cycles after the warm restart | 9 | 2 | 6 | 0 | cycles bench |
 | largest distance of DIVD from T0 over the ten, ps | 14.1 | 52.4 | 38.1 | 30 (the design review's O1) | cycles bench |
 | first DIVD after the release against T0 at the pins, ps | −14.1 | −2.7 | +19.3 | one DCO period | cycles bench |
-| analog power over the ten cycles, mW | 5.267 | 4.377 | 6.592 | ≤ 22 at tt | cycles bench |
+| power of the analog supplies alone over the ten cycles, mW | 5.267 | 4.377 | 6.592 | the row, ≤ 22 at tt, is the whole IP's and is not shown met: the logic is not in this figure, and its pipelined variant read 45.9 mW alone at tt (the design review's X3) | cycles bench |
 
 On the transistor TDC ACQUIRE never sees eight codes in a row within ±2 codes, so no settling
 run reaches TRACK and none gives a frequency error, the monitor's offset or the model's
@@ -186,10 +191,10 @@ the transistor TDC shows at that corner (docs/blocks/model.md). Figures from the
 
 | figure | tt | ss | ff | row | run |
 |---|---|---|---|---|---|
-| closed-loop bandwidth, MHz | 1.007 | 1.010 | 1.005 | 0.7 to 1.3 at tt | model bench |
+| closed-loop bandwidth, MHz, at the gains that the bench writes from its fit (KP 363, KI 182 at tt; Registers) | 1.007 | 1.010 | 1.005 | 0.7 to 1.3 at tt: met at those gains only; the loop at tt with the reset gains (G 0.108 with the same fit) fails it | model bench |
 | peaking, dB | 1.97 | 1.97 | 1.96 | | model bench |
 | loop delay, reference cycles | 2.11 | 2.14 | 2.09 | | model bench |
-| lock time from a cold start to 50 ppm, µs | 14.71 | 14.85 | no lock within 20 µs | ≤ 20 | model bench |
+| lock time from a cold start to 50 ppm, µs | 14.71, only with the model's 11-conversion deviation list (rms 2.56 steps) | 14.85, likewise (rms 1.40 steps) | no lock within 20 µs | ≤ 20: missed at tt and ss as well while the TDC misreads (Start-up sequence) | model bench |
 | worst fractional spur, dBc (ideal shaped TDC) | −45.69 (−49.40) | −46.23 (−49.99) | no figure: two words left TRACK | ≤ −32 | model bench |
 | fine-code quantisation jitter term, ps rms | 4.24 | 5.26 | 3.44 | | model bench |
 | TDC jitter term as built (ideal), ps rms | 3.90 (0.13) | 2.75 (0.17) | 4.79 (0.10) | | model bench |
@@ -228,7 +233,7 @@ Runs on the 2.0 GHz machine with other jobs running, unless a row names another.
 | TDC | step, ps | 6.079 | 7.624 | 4.494 | row ≤ 15 at ss (8.61 to 9.31 in 5 mismatch samples) | TDC bench, 83 conversions (samples: the first 18) |
 | TDC | accumulated error over 32 conversions at 150 ps, steps | 1.65 | 6.82 | 22.8 | row ≤ 2: not met at ss and ff | TDC bench |
 | TDC | conversions over two steps off the line, of 58 | 24 | 19 | 25 | 0 (the design review's R3): not met | TDC bench |
-| TDC core, drawn | DRC errors, LVS, area | 0, match, 5,903 µm² | | | 0, match | `signoff run signoff/tdc.toml`, CI run at 8f33e52; the step on the extracted core gives no value (a calibration conversion times out at ss) |
+| TDC core, drawn | DRC errors, LVS, area | 0, match, 5,903 µm² | | | 0, match | `signoff run signoff/tdc.toml`, CI run at 8f33e52; the step on the extracted core gives no value: at ss a calibration conversion times out, and at tt its buffered nodes and counter clocks do not follow the rings, so its counters do not count; the drawn core fails at tt as well as at ss |
 | TDC | power, mW | 1.53 | 1.16 | 1.72 | ≤ 3 | TDC bench |
 
 The DCO figures come from the DCO with its plate keepers (runs at the DCO block note's commit);
@@ -294,4 +299,4 @@ applies to a copy of the project; its row must go from met to missed.
 | the logic's routing, slack and power | flow_setup_slack, flow_hold_slack, flow_routing, logic_power | the stock OpenROAD flow script is not built yet |
 | the IP's whole power | total_power_mw | it adds the logic's power from the flow |
 | the register port's setup and hold, the modulus setup and hold at the MMD | | the logic's flow and a transistor run of the mod pins near the DIV edge are not built |
-| the TDC step on the extracted core | tdc_core_step | drawn, DRC and LVS clean; on the extracted core at ss a calibration conversion times out (slower extracted stages), so the bench gives no step |
+| the TDC step on the extracted core | tdc_core_step | drawn, DRC and LVS clean; on the extracted core at ss a calibration conversion times out (slower extracted stages), so the bench gives no step, and at tt the core's buffered nodes and counter clocks do not follow the rings, so its counters do not count: the drawn core fails at tt as well as at ss |

@@ -295,6 +295,14 @@ TDC bench at ss, `--step-only` (18 conversions), schematic against extracted:
 Runs: schematic `signoff sim signoff/tdc.toml tdc --corner ss --schematic --samples 0 -j 1`
 (at 3e400ef, the same circuits, 1.5 minutes); extracted `signoff run signoff/tdc.toml` at afddaf3 (the bench 81 s).
 
+The drawn core fails at tt as well as at ss. On the extracted core at tt the slow and fast rings
+run and their taps t0 follow them, but the slow ring's buffered node u0, with 36.3 fF of drawn
+wiring behind its inverter, and both counter clocks, stap0 and ftap0, cross mid-rail only at
+the rings' starts and stops: the buffered nodes and counter clocks do not follow the rings, so
+the lap counters do not count, and no line fits the conversions (a run of the extracted core
+at tt with the top's REF path, DTC and wire loads, outside the benches; the sign-off runs the
+TDC bench on the extracted core at ss alone).
+
 What moved: every ring node carries 6 to 10 fF of wiring against about 12 fF of devices, so the
 stages run 1.8 to 2.0 times slower, and the Vernier difference follows the wiring that one ring
 carries more than the other: between the last two drawings 1.25 fF more on the slow ring (over
