@@ -41,8 +41,8 @@ behavioural model, or from the drawn TDC core, as each row says.
 | settling-run codes more than two codes from their reading at the pins | | 99 of 123 | 73 of 119 | 87 of 113 | loop bench, as above |
 | cycles with an error, of ten in TRACK after the warm restart | 0 | 9 | 2 | 6 | cycles bench, every analog block schematic |
 | largest distance of DIVD from T0 over the ten, ps | ≤ 30 (the design review's O1) | 14.1 | 52.4 | 38.1 | cycles bench, schematic |
-| power of the analog supplies alone over the ten cycles, mW | ≤ 22 at tt for the whole IP: not shown met | 5.267 | 4.377 | 6.592 | cycles bench, schematic; the logic is not in it, and its pipelined variant read 45.9 mW alone at tt (the design review's X3) |
-| closed-loop bandwidth, MHz (peaking, dB) | 0.7 to 1.3 at tt | 1.007 (1.97) | 1.010 | 1.005 | model bench, model, at the gains that it writes from its fit (KP 363, KI 182 at tt); the loop at tt with the reset gains (492, 262) fails the row |
+| power of the analog supplies alone over the ten cycles, mW | ≤ 22 at tt for the whole IP: not shown met | 5.267 | 4.377 | 6.592 | cycles bench, schematic; the logic is not in it, and its pipelined variant read 45.9 mW alone at tt in a routed trial of the flow (the design review's X3) |
+| closed-loop bandwidth, MHz (peaking, dB) | 0.7 to 1.3 at tt | 1.007 (1.97) | 1.010 | 1.005 | model bench, model, at the gains that it writes from its fit (KP 363, KI 182 at tt, from the fit in the CI run at bacd96a); the loop at tt with the reset gains (492, 262) fails the row |
 | lock time from a cold start to 50 ppm, µs | ≤ 20 | 14.71 | 14.85 | no lock: the TDC's modelled deviations keep ACQUIRE from shifting gear | model bench, model; the tt and ss figures hold only with the model's 11-conversion TDC deviation list, lighter than the transistor TDC reads, and the row is missed at tt and ss as well while the TDC misreads |
 | worst fractional spur after calibration, dBc (ideal TDC) | ≤ −32 | −45.69 (−49.40) | −46.23 (−49.99) | no figure: two words left TRACK | model bench, model |
 | random jitter 10 kHz to 25 MHz, ps rms | ≤ 15 at tt | not estimated: the DCO's device noise is not built; the quantisation terms are 4.24 ps (fine code) and 3.90 ps (TDC as built) | | | model bench, model |

@@ -74,7 +74,7 @@ first and FCW_HI last.
 | 0x02 | FCW_HI | 8:4 N, 3:0 α[19:16] | 14, 0 | writing it moves N, α and the GAIN shadow into use at that fall and presets g; a word below 12.0 or above 16.0 (with the FCW_LO shadow) is refused |
 | 0x03 | GAIN | g, Q10.6 | 0 | shadow, taken with FCW_HI |
 | 0x04 | DTC_OFFSET | 9:0 D0 | 0 | DTC offset code |
-| 0x05 | KP | Q4.12 | 492 (0.120) | takes effect at the next fall; 0 is refused, and while the loop runs (any state but RESET and PRESET) so is a value outside 0.5× to 2× of the KP in use when the loop left RESET or PRESET. The reset value suits Kdco = 190 kHz per fine LSB and a 7 ps TDC step (G = 0.09 at 712.5 MHz). The host writes KP = 0.080·f·Δ/(Kdco·T_ref), with f the output frequency, Δ the TDC step, Kdco in Hz per fine LSB and T_ref = 20 ns, as the model bench does: at tt it writes 363 (0.0886) from its fit (Kdco 193.7 kHz, Δ 6.030 ps at 712.5 MHz; Verification, and the model's block note). Kept at the reset value, KP gives G = 0.108 with that fit, and the loop at tt fails the bandwidth row (Loop (model)) |
+| 0x05 | KP | Q4.12 | 492 (0.120) | takes effect at the next fall; 0 is refused, and while the loop runs (any state but RESET and PRESET) so is a value outside 0.5× to 2× of the KP in use when the loop left RESET or PRESET. The reset value suits Kdco = 190 kHz per fine LSB and a 7 ps TDC step (G = 0.09 at 712.5 MHz). The host writes KP = 0.080·f·Δ/(Kdco·T_ref), with f the output frequency, Δ the TDC step, Kdco in Hz per fine LSB and T_ref = 20 ns, as the model bench does: at tt it writes 363 (0.0886) from its fit to the schematic blocks (Kdco 193.7 kHz, Δ 6.030 ps at 712.5 MHz; model bench, CI run at bacd96a). Kept at the reset value, KP gives G = 0.108 with that fit (arithmetic), and the loop at tt fails the bandwidth row (Loop (model)) |
 | 0x06 | KI | Q0.16 | 262 (0.0040) | as KP; the reset value suits the same Kdco and step. The host writes KI = KP·0.080/(4·0.8²), that is KP/32, as the model bench does: at tt it writes 182 (0.00278) from the same fit |
 | 0x07 | BAND | 7:0 | 128 | band preset (preset path, and while parked) |
 | 0x08 | FINE | 6:0 | 32 | fine preset, 0…64; above 64 refused |
@@ -132,8 +132,8 @@ measures: 14.71 µs at tt and 14.85 µs at ss, no lock within 20 µs at ff (Loop
 The row is missed at tt and ss as well while the TDC misreads: the tt and ss figures hold only
 with the model's 11-conversion deviation list (rms 2.56 and 1.40 steps), lighter than the
 transistor TDC, which reads 24 and 19 of 58 conversions more than two steps off its line (TDC
-bench), and on whose codes ACQUIRE never sees more than two in a row within ±2 at tt or ss
-(loop bench); a cold start passes through ACQUIRE.
+bench, schematic), and on whose codes ACQUIRE never sees more than two in a row within ±2 at tt
+or ss (loop bench, TDC schematic, CI run at 8f33e52); a cold start passes through ACQUIRE.
 
 ## Timing of the logic's interfaces
 
@@ -173,7 +173,7 @@ the 8-core AMD EPYC.
 | cycle errors, of ten TRACK cycles after the warm restart | 9 | 2 | 6 | 0 | cycles bench |
 | largest distance of DIVD from T0 over the ten, ps | 14.1 | 52.4 | 38.1 | 30 (the design review's O1) | cycles bench |
 | first DIVD after the release against T0 at the pins, ps | −14.1 | −2.7 | +19.3 | one DCO period | cycles bench |
-| power of the analog supplies alone over the ten cycles, mW | 5.267 | 4.377 | 6.592 | the row, ≤ 22 at tt, is the whole IP's and is not shown met: the logic is not in this figure, and its pipelined variant read 45.9 mW alone at tt (the design review's X3) | cycles bench |
+| power of the analog supplies alone over the ten cycles, mW | 5.267 | 4.377 | 6.592 | the row, ≤ 22 at tt, is the whole IP's and is not shown met: the logic is not in this figure, and its pipelined variant read 45.9 mW alone at tt in a routed trial of the flow, from its own activity (the design review's X3) | cycles bench |
 
 On the transistor TDC ACQUIRE never sees eight codes in a row within ±2 codes, so no settling
 run reaches TRACK and none gives a frequency error, the monitor's offset or the model's
